@@ -1,0 +1,12 @@
+pub mod error;
+
+pub mod cell;
+pub mod device;
+pub mod flavour;
+pub mod kit;
+pub mod liberty;
+pub mod report;
+pub mod spice;
+pub mod verify;
+
+pub use error::{Error, Result};
