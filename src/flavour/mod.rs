@@ -1,0 +1,3 @@
+pub mod devices;
+pub mod ladder;
+pub mod netlist;

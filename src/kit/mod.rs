@@ -1,0 +1,4 @@
+pub mod header;
+pub mod lef;
+pub mod models;
+pub mod netlist;
