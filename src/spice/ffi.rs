@@ -1,0 +1,228 @@
+use std::ffi::{CStr, CString, c_char, c_int, c_short, c_void};
+use std::path::Path;
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicBool, AtomicI32, Ordering};
+
+use libloading::Library;
+
+use crate::error::{Result, error};
+use crate::fail;
+
+#[repr(C)]
+struct VectorInfo {
+    name: *mut c_char,
+    kind: c_int,
+    flags: c_short,
+    real: *mut f64,
+    complex: *mut c_void,
+    length: c_int,
+}
+
+type SendChar = extern "C" fn(*mut c_char, c_int, *mut c_void) -> c_int;
+type SendStat = extern "C" fn(*mut c_char, c_int, *mut c_void) -> c_int;
+type ControlledExit = extern "C" fn(c_int, bool, bool, c_int, *mut c_void) -> c_int;
+type BackgroundRunning = extern "C" fn(bool, c_int, *mut c_void) -> c_int;
+type Init = unsafe extern "C" fn(
+    Option<SendChar>,
+    Option<SendStat>,
+    Option<ControlledExit>,
+    *mut c_void,
+    *mut c_void,
+    Option<BackgroundRunning>,
+    *mut c_void,
+) -> c_int;
+type Command = unsafe extern "C" fn(*const c_char) -> c_int;
+type Circuit = unsafe extern "C" fn(*mut *mut c_char) -> c_int;
+type VectorLookup = unsafe extern "C" fn(*const c_char) -> *mut VectorInfo;
+
+static OUTPUT: Mutex<Vec<String>> = Mutex::new(Vec::new());
+static EXITED: AtomicBool = AtomicBool::new(false);
+static EXIT_STATUS: AtomicI32 = AtomicI32::new(0);
+static RUNNING: AtomicBool = AtomicBool::new(false);
+
+extern "C" fn send_char(text: *mut c_char, _id: c_int, _user: *mut c_void) -> c_int {
+    if !text.is_null() {
+        let line = unsafe { CStr::from_ptr(text) }.to_string_lossy().into_owned();
+        OUTPUT.lock().unwrap_or_else(|poison| poison.into_inner()).push(line);
+    }
+    0
+}
+
+extern "C" fn send_stat(_text: *mut c_char, _id: c_int, _user: *mut c_void) -> c_int {
+    0
+}
+
+extern "C" fn controlled_exit(status: c_int, _unload: bool, _quit: bool, _id: c_int, _user: *mut c_void) -> c_int {
+    EXIT_STATUS.store(status, Ordering::SeqCst);
+    EXITED.store(true, Ordering::SeqCst);
+    0
+}
+
+extern "C" fn background_running(running: bool, _id: c_int, _user: *mut c_void) -> c_int {
+    RUNNING.store(running, Ordering::SeqCst);
+    0
+}
+
+pub struct Ngspice {
+    _library: Library,
+    command: Command,
+    circuit: Circuit,
+    vector: VectorLookup,
+}
+
+pub struct Reply {
+    pub lines: Vec<String>,
+}
+
+impl Ngspice {
+    pub fn open(path: Option<&Path>) -> Result<Ngspice> {
+        let name = match path {
+            Some(path) => path.as_os_str().to_owned(),
+            None => std::env::var_os("FATGATE_NGSPICE").unwrap_or_else(|| "libngspice.so.0".into()),
+        };
+        let library = unsafe { Library::new(&name) }
+            .map_err(|cause| error(format!("cannot load libngspice from {}: {cause}", name.to_string_lossy())))?;
+        let (init, command, circuit, vector) = unsafe {
+            let init: Init = *library.get::<Init>(b"ngSpice_Init\0").map_err(missing)?;
+            let command: Command = *library.get::<Command>(b"ngSpice_Command\0").map_err(missing)?;
+            let circuit: Circuit = *library.get::<Circuit>(b"ngSpice_Circ\0").map_err(missing)?;
+            let vector: VectorLookup = *library.get::<VectorLookup>(b"ngGet_Vec_Info\0").map_err(missing)?;
+            (init, command, circuit, vector)
+        };
+
+        let status = unsafe {
+            init(
+                Some(send_char),
+                Some(send_stat),
+                Some(controlled_exit),
+                std::ptr::null_mut(),
+                std::ptr::null_mut(),
+                Some(background_running),
+                std::ptr::null_mut(),
+            )
+        };
+        if status != 0 {
+            fail!("ngSpice_Init returned {status}");
+        }
+        let ngspice = Ngspice { _library: library, command, circuit, vector };
+        ngspice.drain();
+        Ok(ngspice)
+    }
+
+    pub fn background_thread(&self) -> bool {
+        RUNNING.load(Ordering::SeqCst)
+    }
+
+    pub fn exited(&self) -> Option<i32> {
+        EXITED.load(Ordering::SeqCst).then(|| EXIT_STATUS.load(Ordering::SeqCst))
+    }
+
+    fn drain(&self) -> Vec<String> {
+        std::mem::take(&mut *OUTPUT.lock().unwrap_or_else(|poison| poison.into_inner()))
+    }
+
+    fn finish(&self, what: &str, status: c_int) -> Result<Reply> {
+        let lines = self.drain();
+        if let Some(code) = self.exited() {
+            fail!("ngspice called ControlledExit ({code}) during {what}\n{}", lines.join("\n"));
+        }
+        let errors: Vec<&String> = lines.iter().filter(|line| is_error(line)).collect();
+        if status != 0 || !errors.is_empty() {
+            fail!("ngspice failed on {what} (status {status})\n{}", lines.join("\n"));
+        }
+        Ok(Reply { lines })
+    }
+
+    pub fn command(&self, text: &str) -> Result<Reply> {
+        let text_c = CString::new(text).map_err(|_| error(format!("command holds a NUL byte: {text}")))?;
+        self.drain();
+        let status = unsafe { (self.command)(text_c.as_ptr()) };
+        self.finish(text, status)
+    }
+
+    pub fn load(&self, deck: &str) -> Result<Reply> {
+        let mut lines: Vec<CString> = Vec::new();
+        for line in deck.lines() {
+            lines.push(CString::new(line).map_err(|_| error("deck holds a NUL byte"))?);
+        }
+        if !deck.lines().any(|line| line.trim().eq_ignore_ascii_case(".end")) {
+            lines.push(CString::new(".end").expect("literal"));
+        }
+        let mut pointers: Vec<*mut c_char> = lines.iter().map(|line| line.as_ptr() as *mut c_char).collect();
+        pointers.push(std::ptr::null_mut());
+        self.drain();
+        let status = unsafe { (self.circuit)(pointers.as_mut_ptr()) };
+        let title = deck.lines().next().unwrap_or("").to_string();
+        self.finish(&format!("loading circuit '{title}'"), status)
+    }
+
+    pub fn vector(&self, name: &str) -> Result<Vec<f64>> {
+        let name_c = CString::new(name).map_err(|_| error("vector name holds a NUL byte"))?;
+        self.drain();
+        let info = unsafe { (self.vector)(name_c.as_ptr()) };
+        let lines = self.drain();
+        if info.is_null() {
+            fail!("ngspice has no vector {name}\n{}", lines.join("\n"));
+        }
+        let info = unsafe { &*info };
+        let length = usize::try_from(info.length).map_err(|_| error(format!("vector {name} has length {}", info.length)))?;
+        if !info.real.is_null() {
+            Ok(unsafe { std::slice::from_raw_parts(info.real, length) }.to_vec())
+        } else if !info.complex.is_null() {
+            fail!("vector {name} is complex")
+        } else {
+            fail!("vector {name} holds no data")
+        }
+    }
+
+    pub fn version(&self) -> Result<String> {
+        let reply = self.command("version -f")?;
+        reply
+            .lines
+            .iter()
+            .map(|line| strip_stream(line).trim().trim_start_matches('*').trim().to_string())
+            .find(|line| line.starts_with("ngspice-"))
+            .ok_or_else(|| error(format!("no version line in\n{}", reply.lines.join("\n"))))
+    }
+}
+
+fn missing(cause: libloading::Error) -> crate::error::Error {
+    error(format!("libngspice lacks a symbol: {cause}"))
+}
+
+pub fn strip_stream(line: &str) -> &str {
+    line.strip_prefix("stdout ").or_else(|| line.strip_prefix("stderr ")).unwrap_or(line)
+}
+
+pub fn is_error(line: &str) -> bool {
+    let lower = line.to_ascii_lowercase();
+    let stderr = lower.starts_with("stderr");
+    lower.contains("timestep too small")
+        || lower.contains("error")
+        || lower.contains("aborted")
+        || (stderr && (lower.contains("could not find") || lower.contains("no such") || lower.contains("fatal")))
+        || (stderr && lower.contains("unknown"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn error_lines() {
+        assert!(is_error("stderr Error: no such vector y"));
+        assert!(is_error("stdout doAnalyses: TRAN:  Timestep too small; time = 1e-9"));
+        assert!(is_error("stderr tran simulation(s) aborted"));
+        assert!(is_error("stderr Error on line 12 : could not find a valid modelname"));
+        assert!(!is_error("stderr Warning: Pd = 0 is less than W."));
+        assert!(!is_error("stdout Note: No compatibility mode selected!"));
+        assert!(!is_error("stdout Doing analysis at TEMP = 25.000000"));
+    }
+
+    #[test]
+    fn streams() {
+        assert_eq!(strip_stream("stdout ** ngspice-45"), "** ngspice-45");
+        assert_eq!(strip_stream("stderr x"), "x");
+        assert_eq!(strip_stream("x"), "x");
+    }
+}
