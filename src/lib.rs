@@ -1,5 +1,7 @@
 pub mod error;
 
+pub mod build;
+
 pub mod cell;
 pub mod device;
 pub mod flavour;

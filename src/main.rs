@@ -12,6 +12,15 @@ struct Arguments {
 
 #[derive(Subcommand)]
 enum Action {
+    /// Fit the flavours and write the device file, netlists and Liberty of a sample
+    Build {
+        #[arg(long, default_value = "ci")]
+        sample: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long)]
+        no_cache: bool,
+    },
     #[command(hide = true)]
     Worker {
         #[arg(long)]
@@ -19,9 +28,20 @@ enum Action {
     },
 }
 
+fn jobs(requested: Option<usize>) -> usize {
+    requested.unwrap_or_else(|| std::thread::available_parallelism().map(usize::from).unwrap_or(1))
+}
+
 fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let outcome = match arguments.command {
+        Action::Build { sample, jobs: requested, no_cache } => {
+            fatgate::build::build(&PathBuf::from("."), &sample, jobs(requested), !no_cache).map(|built| {
+                for row in &built.excluded {
+                    println!("left out: {row}");
+                }
+            })
+        }
         Action::Worker { folder } => fatgate::spice::worker::serve(&folder),
     };
     match outcome {

@@ -1,0 +1,450 @@
+use crate::error::Result;
+use crate::fail;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rising",
+            Edge::Fall => "falling",
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Source {
+    pub name: String,
+    pub volts: f64,
+    pub amps: f64,
+}
+
+fn check_record(time: &[f64], wave: &[f64], what: &str) -> Result<()> {
+    if time.len() != wave.len() {
+        fail!("{} has {} samples against {} time points", what, wave.len(), time.len());
+    }
+    if time.len() < 2 {
+        fail!("{} has {} samples, at least 2 are needed", what, time.len());
+    }
+    Ok(())
+}
+
+fn check_sample(time: &[f64], wave: &[f64], index: usize, what: &str) -> Result<()> {
+    if !time[index].is_finite() || !wave[index].is_finite() {
+        fail!("{} sample {} is not finite (t = {}, value = {})", what, index, time[index], wave[index]);
+    }
+    if index > 0 && time[index] < time[index - 1] {
+        fail!("{} time goes back at sample {} ({} after {})", what, index, time[index], time[index - 1]);
+    }
+    Ok(())
+}
+
+pub fn crossing(time: &[f64], wave: &[f64], level: f64, edge: Edge, after: f64) -> Result<f64> {
+    check_record(time, wave, "waveform")?;
+    if !level.is_finite() || after.is_nan() {
+        fail!("crossing of level {} after {} cannot be searched", level, after);
+    }
+
+    // skip the intervals that end before the search starts
+    let first = time.iter().position(|&t| t >= after).unwrap_or(time.len()).max(1) - 1;
+    check_sample(time, wave, first, "waveform")?;
+
+    for index in first..time.len() - 1 {
+        check_sample(time, wave, index + 1, "waveform")?;
+        let (t0, t1) = (time[index], time[index + 1]);
+        let (v0, v1) = (wave[index], wave[index + 1]);
+        let crosses = match edge {
+            Edge::Rise => v0 < level && v1 >= level,
+            Edge::Fall => v0 > level && v1 <= level,
+        };
+        if !crosses {
+            continue;
+        }
+        let at = t0 + (level - v0) / (v1 - v0) * (t1 - t0);
+        if at >= after {
+            return Ok(at);
+        }
+    }
+    fail!(
+        "no {} crossing of {} V at or after {} s (waveform ends at {} s)",
+        edge.name(),
+        level,
+        after,
+        time[time.len() - 1]
+    )
+}
+
+fn check_percent(pct: f64, what: &str) -> Result<()> {
+    if !(pct > 0.0 && pct < 100.0) {
+        fail!("{} threshold {}% is not between 0 and 100%", what, pct);
+    }
+    Ok(())
+}
+
+fn check_vdd(vdd: f64) -> Result<()> {
+    if !(vdd.is_finite() && vdd > 0.0) {
+        fail!("supply {} V is not a positive voltage", vdd);
+    }
+    Ok(())
+}
+
+fn starting_level(vdd: f64, edge: Edge) -> f64 {
+    match edge {
+        Edge::Rise => 0.01 * vdd,
+        Edge::Fall => 0.99 * vdd,
+    }
+}
+
+pub fn delay(
+    time: &[f64],
+    input: &[f64],
+    output: &[f64],
+    vdd: f64,
+    input_edge: Edge,
+    output_edge: Edge,
+    input_pct: f64,
+    output_pct: f64,
+) -> Result<f64> {
+    check_vdd(vdd)?;
+    check_percent(input_pct, "input")?;
+    check_percent(output_pct, "output")?;
+    check_record(time, output, "output")?;
+
+    // search the output from where the input leaves its rail (1% of the swing),
+    // so that an output crossing ahead of the input's own crossing still counts
+    let departure = crossing(time, input, starting_level(vdd, input_edge), input_edge, time[0])?;
+    let input_at = crossing(time, input, vdd * input_pct / 100.0, input_edge, departure)?;
+    let output_at = crossing(time, output, vdd * output_pct / 100.0, output_edge, departure)?;
+    Ok(output_at - input_at)
+}
+
+pub fn slew(
+    time: &[f64],
+    output: &[f64],
+    vdd: f64,
+    edge: Edge,
+    lower_pct: f64,
+    upper_pct: f64,
+    after: f64,
+) -> Result<f64> {
+    check_vdd(vdd)?;
+    check_percent(lower_pct, "lower slew")?;
+    check_percent(upper_pct, "upper slew")?;
+    if lower_pct >= upper_pct {
+        fail!("lower slew threshold {}% is not below the upper {}%", lower_pct, upper_pct);
+    }
+
+    let lower = vdd * lower_pct / 100.0;
+    let upper = vdd * upper_pct / 100.0;
+    match edge {
+        Edge::Rise => {
+            let start = crossing(time, output, lower, edge, after)?;
+            let end = crossing(time, output, upper, edge, start)?;
+            Ok(end - start)
+        }
+        Edge::Fall => {
+            let start = crossing(time, output, upper, edge, after)?;
+            let end = crossing(time, output, lower, edge, start)?;
+            Ok(end - start)
+        }
+    }
+}
+
+fn interpolate(t0: f64, v0: f64, t1: f64, v1: f64, at: f64) -> f64 {
+    if t1 == t0 { v0 } else { v0 + (v1 - v0) * (at - t0) / (t1 - t0) }
+}
+
+pub fn charge(time: &[f64], current: &[f64], from: f64, to: f64) -> Result<f64> {
+    check_record(time, current, "current")?;
+    if !(from.is_finite() && to.is_finite() && from < to) {
+        fail!("charge window {} to {} s is empty or not finite", from, to);
+    }
+    let (start, end) = (time[0], time[time.len() - 1]);
+    if !(from >= start && to <= end) {
+        fail!("charge window {} to {} s lies outside the record {} to {} s", from, to, start, end);
+    }
+
+    let mut total = 0.0;
+    check_sample(time, current, 0, "current")?;
+    for index in 0..time.len() - 1 {
+        let (t0, t1) = (time[index], time[index + 1]);
+        if t0 >= to {
+            break;
+        }
+        check_sample(time, current, index + 1, "current")?;
+        if t1 <= from {
+            continue;
+        }
+        let (i0, i1) = (current[index], current[index + 1]);
+        let a = t0.max(from);
+        let b = t1.min(to);
+        total += (b - a) * (interpolate(t0, i0, t1, i1, a) + interpolate(t0, i0, t1, i1, b)) / 2.0;
+    }
+    Ok(total)
+}
+
+pub fn capacitance(time: &[f64], current: &[f64], from: f64, to: f64, swing: f64) -> Result<f64> {
+    if !(swing.is_finite() && swing > 0.0) {
+        fail!("voltage swing {} V is not positive", swing);
+    }
+    Ok(charge(time, current, from, to)?.abs() / swing)
+}
+
+pub fn leakage_power(sources: &[Source]) -> Result<f64> {
+    if sources.is_empty() {
+        fail!("leakage power needs at least one source");
+    }
+    let mut total = 0.0;
+    for source in sources {
+        if !source.volts.is_finite() || !source.amps.is_finite() {
+            fail!("source {} reads {} V and {} A", source.name, source.volts, source.amps);
+        }
+        total -= source.volts * source.amps;
+    }
+
+    // a cell of passive devices cannot return power, so a negative sum is a broken run
+    if total < 0.0 {
+        fail!("sources {} deliver a negative total of {} W", names(sources), total);
+    }
+    Ok(total)
+}
+
+fn names(sources: &[Source]) -> String {
+    sources.iter().map(|source| source.name.as_str()).collect::<Vec<_>>().join(", ")
+}
+
+pub const GMIN_RELATIVE: f64 = 0.01;
+pub const GMIN_ABSOLUTE: f64 = 0.05e-12;
+
+pub fn gmin_agree(first: f64, second: f64) -> bool {
+    if !first.is_finite() || !second.is_finite() {
+        return false;
+    }
+    let bound = (GMIN_RELATIVE * first.abs().max(second.abs())).max(GMIN_ABSOLUTE);
+    (first - second).abs() <= bound
+}
+
+pub fn ramp(vdd: f64, slew: f64, lower_pct: f64, upper_pct: f64, start: f64, edge: Edge) -> Vec<(f64, f64)> {
+    let full = slew / ((upper_pct - lower_pct) / 100.0);
+    let (from, to) = match edge {
+        Edge::Rise => (0.0, vdd),
+        Edge::Fall => (vdd, 0.0),
+    };
+    vec![(start, from), (start + full, to)]
+}
+
+fn greatest<T: Copy>(values: &[(T, f64)], what: &str) -> Result<(T, f64)> {
+    let Some(&(mut key, mut value)) = values.first() else {
+        fail!("no values to pick the {} from", what);
+    };
+    for (index, &(candidate, measured)) in values.iter().enumerate() {
+        if !measured.is_finite() {
+            fail!("value {} of {} is {}, so the {} cannot be picked", index + 1, values.len(), measured, what);
+        }
+        if measured > value {
+            key = candidate;
+            value = measured;
+        }
+    }
+    Ok((key, value))
+}
+
+pub fn slowest<T: Copy>(values: &[(T, f64)]) -> Result<(T, f64)> {
+    greatest(values, "slowest side state")
+}
+
+pub fn worst<T: Copy>(values: &[(T, f64)]) -> Result<(T, f64)> {
+    greatest(values, "worst leakage state")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-12 * a.abs().max(b.abs()).max(1e-30)
+    }
+
+    #[test]
+    fn crossing_interpolates_between_samples() {
+        let time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0];
+        let wave = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0];
+        assert!(close(crossing(&time, &wave, 0.25, Edge::Rise, 0.0).unwrap(), 1.25));
+        assert!(close(crossing(&time, &wave, 0.25, Edge::Fall, 0.0).unwrap(), 3.75));
+        assert!(close(crossing(&time, &wave, 1.0, Edge::Rise, 0.0).unwrap(), 2.0));
+    }
+
+    #[test]
+    fn crossing_starts_at_after() {
+        let time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0];
+        let wave = [0.0, 1.0, 0.0, 1.0, 0.0, 1.0];
+        assert!(close(crossing(&time, &wave, 0.5, Edge::Rise, 0.0).unwrap(), 0.5));
+        assert!(close(crossing(&time, &wave, 0.5, Edge::Rise, 0.5).unwrap(), 0.5));
+        assert!(close(crossing(&time, &wave, 0.5, Edge::Rise, 0.6).unwrap(), 2.5));
+        assert!(close(crossing(&time, &wave, 0.5, Edge::Rise, 2.6).unwrap(), 4.5));
+        assert!(crossing(&time, &wave, 0.5, Edge::Rise, 4.6).is_err());
+    }
+
+    #[test]
+    fn crossing_past_the_end_fails() {
+        let time = [0.0, 1.0, 2.0];
+        let wave = [0.0, 0.5, 1.0];
+        assert!(crossing(&time, &wave, 1.0, Edge::Rise, 0.0).is_ok());
+        let error = crossing(&time, &wave, 1.0 + 1e-9, Edge::Rise, 0.0).unwrap_err();
+        assert!(error.0.contains("no rising crossing"), "{}", error);
+        assert!(crossing(&time, &wave, 0.5, Edge::Fall, 0.0).is_err());
+    }
+
+    #[test]
+    fn crossing_refuses_bad_records() {
+        let time = [0.0, 1.0, 2.0, 3.0];
+        let wave = [0.0, f64::NAN, 1.0, 1.0];
+        let error = crossing(&time, &wave, 0.5, Edge::Rise, 0.0).unwrap_err();
+        assert!(error.0.contains("sample 1"), "{}", error);
+        let wave = [0.0, 1.0, f64::INFINITY, 1.0];
+        assert!(crossing(&time, &wave, 0.5, Edge::Rise, 0.0).is_ok());
+        assert!(crossing(&time, &wave, 1.5, Edge::Rise, 0.0).is_err());
+        assert!(crossing(&time[..3], &wave, 0.5, Edge::Rise, 0.0).is_err());
+        assert!(crossing(&time[..1], &wave[..1], 0.5, Edge::Rise, 0.0).is_err());
+        assert!(crossing(&[1.0, 0.0], &[0.0, 1.0], 0.5, Edge::Rise, 0.0).is_err());
+    }
+
+    fn edges() -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+        let time: Vec<f64> = (0..=40).map(|step| step as f64 * 0.1e-9).collect();
+        let input = time.iter().map(|&t| (1.8 * (t - 1e-9) / 1e-9).clamp(0.0, 1.8)).collect();
+        let output = time.iter().map(|&t| 1.8 - (1.8 * (t - 1.5e-9) / 1e-9).clamp(0.0, 1.8)).collect();
+        (time, input, output)
+    }
+
+    #[test]
+    fn delay_of_shifted_ramps() {
+        let (time, input, output) = edges();
+        let measured = delay(&time, &input, &output, 1.8, Edge::Rise, Edge::Fall, 50.0, 50.0).unwrap();
+        assert!(close(measured, 0.5e-9), "{}", measured);
+        let measured = delay(&time, &input, &output, 1.8, Edge::Rise, Edge::Fall, 50.0, 80.0).unwrap();
+        assert!(close(measured, 0.2e-9), "{}", measured);
+    }
+
+    #[test]
+    fn delay_may_be_negative() {
+        let (time, input, _) = edges();
+        let output: Vec<f64> = time.iter().map(|&t| 1.8 - (1.8 * (t - 1.1e-9) / 0.2e-9).clamp(0.0, 1.8)).collect();
+        let measured = delay(&time, &input, &output, 1.8, Edge::Rise, Edge::Fall, 50.0, 50.0).unwrap();
+        assert!(close(measured, -0.3e-9), "{}", measured);
+    }
+
+    #[test]
+    fn delay_without_output_edge_fails() {
+        let (time, input, output) = edges();
+        assert!(delay(&time, &input, &output, 1.8, Edge::Rise, Edge::Rise, 50.0, 50.0).is_err());
+        assert!(delay(&time, &input, &output, 1.8, Edge::Fall, Edge::Fall, 50.0, 50.0).is_err());
+        assert!(delay(&time, &input, &output[..10], 1.8, Edge::Rise, Edge::Fall, 50.0, 50.0).is_err());
+    }
+
+    #[test]
+    fn slew_of_both_edges() {
+        let (time, input, output) = edges();
+        let rise = slew(&time, &input, 1.8, Edge::Rise, 20.0, 80.0, 0.0).unwrap();
+        assert!(close(rise, 0.6e-9), "{}", rise);
+        let fall = slew(&time, &output, 1.8, Edge::Fall, 20.0, 80.0, 0.0).unwrap();
+        assert!(close(fall, 0.6e-9), "{}", fall);
+        assert!(slew(&time, &output, 1.8, Edge::Rise, 20.0, 80.0, 0.0).is_err());
+        assert!(slew(&time, &output, 1.8, Edge::Fall, 80.0, 20.0, 0.0).is_err());
+        assert!(slew(&time, &output, 1.8, Edge::Fall, 20.0, 80.0, 2.5e-9).is_err());
+    }
+
+    #[test]
+    fn ramp_gives_back_its_slew() {
+        let points = ramp(1.8, 0.3e-9, 20.0, 80.0, 1e-9, Edge::Fall);
+        assert_eq!(points.len(), 2);
+        assert_eq!(points[0], (1e-9, 1.8));
+        assert!(close(points[1].0, 1.5e-9) && points[1].1 == 0.0);
+
+        let time: Vec<f64> = (0..=300).map(|step| step as f64 * 0.01e-9).collect();
+        let wave: Vec<f64> = time
+            .iter()
+            .map(|&t| {
+                let (t0, v0) = points[0];
+                let (t1, v1) = points[1];
+                v0 + (v1 - v0) * ((t - t0) / (t1 - t0)).clamp(0.0, 1.0)
+            })
+            .collect();
+        let measured = slew(&time, &wave, 1.8, Edge::Fall, 20.0, 80.0, 0.0).unwrap();
+        assert!((measured - 0.3e-9).abs() < 1e-21, "{}", measured);
+    }
+
+    #[test]
+    fn charge_of_constant_current() {
+        let time = [0.0, 0.3e-9, 0.6e-9, 1e-9];
+        let current = [2e-6; 4];
+        let measured = charge(&time, &current, 0.25e-9, 0.75e-9).unwrap();
+        assert!(close(measured, 1e-15), "{}", measured);
+        let farads = capacitance(&time, &[-2e-6; 4], 0.25e-9, 0.75e-9, 1.8).unwrap();
+        assert!(close(farads, 1e-15 / 1.8), "{}", farads);
+    }
+
+    #[test]
+    fn charge_interpolates_at_the_ends() {
+        let time = [0.0, 1.0, 2.0];
+        let current = [0.0, 1.0, 2.0];
+        assert!(close(charge(&time, &current, 0.5, 1.5).unwrap(), 1.0));
+        assert!(close(charge(&time, &current, 0.0, 2.0).unwrap(), 2.0));
+    }
+
+    #[test]
+    fn charge_refuses_bad_windows() {
+        let time = [0.0, 1.0, 2.0];
+        let current = [1.0, 1.0, 1.0];
+        assert!(charge(&time, &current, -0.1, 1.0).is_err());
+        assert!(charge(&time, &current, 1.0, 2.1).is_err());
+        assert!(charge(&time, &current, 1.0, 1.0).is_err());
+        assert!(charge(&time, &[1.0, f64::NAN, 1.0], 0.5, 1.5).is_err());
+        assert!(charge(&time, &current[..2], 0.5, 1.5).is_err());
+        assert!(capacitance(&time, &current, 0.5, 1.5, 0.0).is_err());
+    }
+
+    fn source(name: &str, volts: f64, amps: f64) -> Source {
+        Source { name: name.to_string(), volts, amps }
+    }
+
+    #[test]
+    fn leakage_sums_all_sources() {
+        let sources = [source("vpwr", 1.8, -1.5e-12), source("vpb", 1.8, -0.5e-12), source("vgnd", 0.0, 2e-12)];
+        let power = leakage_power(&sources).unwrap();
+        assert!(close(power, 3.6e-12), "{}", power);
+    }
+
+    #[test]
+    fn leakage_refuses_bad_sources() {
+        assert!(leakage_power(&[]).is_err());
+        assert!(leakage_power(&[source("vpwr", 1.8, f64::NAN)]).is_err());
+        assert!(leakage_power(&[source("vpwr", 1.8, 1e-12)]).is_err());
+    }
+
+    #[test]
+    fn gmin_limbs() {
+        assert!(gmin_agree(100e-12, 100.99e-12));
+        assert!(gmin_agree(100.99e-12, 100e-12));
+        assert!(!gmin_agree(100e-12, 101.02e-12));
+        assert!(!gmin_agree(101.02e-12, 100e-12));
+        assert!(gmin_agree(1e-15, 0.049e-12));
+        assert!(gmin_agree(0.049e-12, 1e-15));
+        assert!(!gmin_agree(1e-15, 0.052e-12));
+        assert!(!gmin_agree(0.052e-12, 1e-15));
+        assert!(!gmin_agree(1e-12, f64::NAN));
+    }
+
+    #[test]
+    fn greatest_in_both_orders() {
+        assert_eq!(slowest(&[('a', 1.0), ('b', 2.0)]).unwrap(), ('b', 2.0));
+        assert_eq!(slowest(&[('b', 2.0), ('a', 1.0)]).unwrap(), ('b', 2.0));
+        assert_eq!(worst(&[(0u8, 3e-12), (1u8, 5e-12)]).unwrap(), (1, 5e-12));
+        assert_eq!(worst(&[(1u8, 5e-12), (0u8, 3e-12)]).unwrap(), (1, 5e-12));
+        assert!(slowest::<char>(&[]).is_err());
+        assert!(worst(&[(0u8, 1.0), (1u8, f64::NAN)]).is_err());
+    }
+}

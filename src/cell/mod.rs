@@ -1,1 +1,4 @@
+pub mod bench;
+pub mod catalogue;
+pub mod characterise;
 pub mod measure;

@@ -1,2 +1,3 @@
+pub mod assemble;
 pub mod reader;
 pub mod writer;

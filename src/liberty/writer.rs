@@ -1,0 +1,840 @@
+use sha2::{Digest, Sha256};
+
+use crate::error::Result;
+use crate::fail;
+use crate::kit::header::Header;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Library {
+    pub name: String,
+    pub header: Header,
+    pub cells: Vec<Cell>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub area: f64,
+    pub pg_pins: Vec<PgPin>,
+    pub pins: Vec<Pin>,
+    pub leakage: Vec<Leakage>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct PgPin {
+    pub name: String,
+    pub pg_type: String,
+    pub voltage_name: String,
+    pub physical_connection: Option<String>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Leakage {
+    pub when: String,
+    pub value: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Sense {
+    PositiveUnate,
+    NegativeUnate,
+    NonUnate,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Direction,
+    pub function: Option<String>,
+    pub capacitance: Option<Capacitance>,
+    pub related_power_pin: String,
+    pub related_ground_pin: String,
+    pub max_transition: Option<f64>,
+    pub timing: Vec<Timing>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Capacitance {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Timing {
+    pub related_pin: String,
+    pub sense: Sense,
+    pub when: Option<String>,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub cell_rise: Vec<Vec<f64>>,
+    pub cell_fall: Vec<Vec<f64>>,
+    pub rise_transition: Vec<Vec<f64>>,
+    pub fall_transition: Vec<Vec<f64>>,
+}
+
+impl Direction {
+    fn keyword(self) -> &'static str {
+        match self {
+            Direction::Input => "input",
+            Direction::Output => "output",
+        }
+    }
+}
+
+impl Sense {
+    fn keyword(self) -> &'static str {
+        match self {
+            Sense::PositiveUnate => "positive_unate",
+            Sense::NegativeUnate => "negative_unate",
+            Sense::NonUnate => "non_unate",
+        }
+    }
+}
+
+const FLAVOURS: [&str; 7] = ["llvt", "lvt", "slvt", "svt", "hsvt", "hvt", "hhvt"];
+const LARGEST_BIAS_PCT: u32 = 10;
+
+pub fn library_name(corner: &str) -> Result<String> {
+    let parts: Vec<&str> = corner.split('_').collect();
+    let [process, flavour, bias] = parts[..] else {
+        fail!("corner {} is not named tt_FLAVOUR_bBIAS", corner);
+    };
+    if process != "tt" {
+        fail!("corner {} is not a tt corner", corner);
+    }
+    if !FLAVOURS.contains(&flavour) {
+        fail!("corner {} names flavour {}, not one of {}", corner, flavour, FLAVOURS.join(", "));
+    }
+    let digits = bias.strip_prefix('b').unwrap_or("");
+    let percent = match digits.parse::<u32>() {
+        Ok(percent) if digits.len() == 2 && digits.bytes().all(|b| b.is_ascii_digit()) => percent,
+        _ => fail!("corner {} gives bias {}, not b and two digits", corner, bias),
+    };
+    if percent > LARGEST_BIAS_PCT {
+        fail!("corner {} lengthens gates by {}%, more than {}%", corner, percent, LARGEST_BIAS_PCT);
+    }
+    Ok(format!("fatgate_hd_tt_025C_1v80_{}_b{}", flavour, digits))
+}
+
+// shortest text that reads back to the same f64
+pub fn format_number(value: f64) -> String {
+    let magnitude = value.abs();
+    if value == 0.0 {
+        "0".to_string()
+    } else if (1e-4..1e7).contains(&magnitude) {
+        format!("{}", value)
+    } else {
+        format!("{:e}", value)
+    }
+}
+
+fn finite(value: f64, what: impl FnOnce() -> String) -> Result<String> {
+    if !value.is_finite() {
+        fail!("{} is {}", what(), value);
+    }
+    Ok(format_number(value))
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|&value| format_number(value)).collect::<Vec<_>>().join(", ")
+}
+
+fn quote(text: &str, what: &str) -> Result<String> {
+    if text.contains(['"', '\n', '\r', '\\']) {
+        fail!("{} \"{}\" holds a character that Liberty cannot quote", what, text);
+    }
+    Ok(format!("\"{}\"", text))
+}
+
+struct Output {
+    text: String,
+    depth: usize,
+}
+
+impl Output {
+    fn line(&mut self, text: &str) {
+        for _ in 0..self.depth {
+            self.text.push_str("    ");
+        }
+        self.text.push_str(text);
+        self.text.push('\n');
+    }
+
+    fn open(&mut self, kind: &str, name: Option<&str>) -> Result<()> {
+        match name {
+            Some(name) => {
+                let name = quote(name, kind)?;
+                self.line(&format!("{} ({}) {{", kind, name));
+            }
+            None => self.line(&format!("{} () {{", kind)),
+        }
+        self.depth += 1;
+        Ok(())
+    }
+
+    fn close(&mut self) {
+        self.depth -= 1;
+        self.line("}");
+    }
+
+    fn simple(&mut self, key: &str, value: &str) {
+        self.line(&format!("{} : {};", key, value));
+    }
+
+    fn text(&mut self, key: &str, value: &str) -> Result<()> {
+        let value = quote(value, key)?;
+        self.simple(key, &value);
+        Ok(())
+    }
+
+    fn number(&mut self, key: &str, value: f64) -> Result<()> {
+        let value = finite(value, || format!("library attribute {}", key))?;
+        self.simple(key, &value);
+        Ok(())
+    }
+
+    fn index(&mut self, key: &str, values: &[f64]) {
+        self.line(&format!("{} (\"{}\");", key, list(values)));
+    }
+
+    fn values(&mut self, rows: &[Vec<f64>]) {
+        if rows.len() == 1 {
+            self.line(&format!("values (\"{}\");", list(&rows[0])));
+            return;
+        }
+        self.line("values ( \\");
+        self.depth += 1;
+        for (number, row) in rows.iter().enumerate() {
+            let end = if number + 1 == rows.len() { ");" } else { ", \\" };
+            self.line(&format!("\"{}\"{}", list(row), end));
+        }
+        self.depth -= 1;
+    }
+}
+
+struct Template {
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    name: String,
+}
+
+fn template_name(slews: &[f64], loads: &[f64]) -> String {
+    let digest = Sha256::digest(format!("{}\n{}", list(slews), list(loads)).as_bytes());
+    let short: String = digest.iter().take(4).map(|byte| format!("{:02x}", byte)).collect();
+    format!("delay_{}x{}_{}", slews.len(), loads.len(), short)
+}
+
+fn templates(library: &Library) -> Result<Vec<Template>> {
+    let mut templates: Vec<Template> = Vec::new();
+    for timing in library.cells.iter().flat_map(|cell| &cell.pins).flat_map(|pin| &pin.timing) {
+        if templates.iter().any(|known| known.slews == timing.slews && known.loads == timing.loads) {
+            continue;
+        }
+        let name = template_name(&timing.slews, &timing.loads);
+        if templates.iter().any(|known| known.name == name) {
+            fail!("two different indices share the template name {}", name);
+        }
+        templates.push(Template { slews: timing.slews.clone(), loads: timing.loads.clone(), name });
+    }
+    Ok(templates)
+}
+
+fn check_units(header: &Header) -> Result<()> {
+    if header.time_unit != "1ns" {
+        fail!("time unit {} differs from the ns that the tables hold", header.time_unit);
+    }
+    if header.leakage_power_unit != "1nW" {
+        fail!("leakage power unit {} differs from the nW that the cells hold", header.leakage_power_unit);
+    }
+    let (scale, unit) = &header.capacitive_load_unit;
+    if *scale != 1.0 || !unit.eq_ignore_ascii_case("pf") {
+        fail!("capacitive load unit {} {} differs from the pF that the pins hold", scale, unit);
+    }
+    Ok(())
+}
+
+fn write_header(output: &mut Output, header: &Header) -> Result<()> {
+    output.line("technology (\"cmos\");");
+    output.text("delay_model", &header.delay_model)?;
+    output.text("time_unit", &header.time_unit)?;
+    output.text("voltage_unit", &header.voltage_unit)?;
+    output.text("current_unit", &header.current_unit)?;
+    output.text("pulling_resistance_unit", &header.pulling_resistance_unit)?;
+    output.text("leakage_power_unit", &header.leakage_power_unit)?;
+    let (scale, unit) = &header.capacitive_load_unit;
+    let scale = finite(*scale, || "capacitive_load_unit".to_string())?;
+    output.line(&format!("capacitive_load_unit ({}, {});", scale, quote(unit, "capacitive_load_unit")?));
+
+    output.number("input_threshold_pct_rise", header.input_threshold_pct_rise)?;
+    output.number("input_threshold_pct_fall", header.input_threshold_pct_fall)?;
+    output.number("output_threshold_pct_rise", header.output_threshold_pct_rise)?;
+    output.number("output_threshold_pct_fall", header.output_threshold_pct_fall)?;
+    output.number("slew_lower_threshold_pct_rise", header.slew_lower_threshold_pct_rise)?;
+    output.number("slew_lower_threshold_pct_fall", header.slew_lower_threshold_pct_fall)?;
+    output.number("slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise)?;
+    output.number("slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall)?;
+    output.number("slew_derate_from_library", header.slew_derate_from_library)?;
+
+    let conditions = &header.operating_conditions;
+    if header.default_operating_conditions != conditions.name {
+        fail!(
+            "default operating conditions {} name no operating_conditions group (only {})",
+            header.default_operating_conditions,
+            conditions.name
+        );
+    }
+    output.open("operating_conditions", Some(&conditions.name))?;
+    output.number("process", conditions.process)?;
+    output.number("voltage", conditions.voltage)?;
+    output.number("temperature", conditions.temperature)?;
+    output.text("tree_type", &conditions.tree_type)?;
+    output.close();
+    output.text("default_operating_conditions", &header.default_operating_conditions)?;
+    output.number("nom_process", header.nom_process)?;
+    output.number("nom_voltage", header.nom_voltage)?;
+    output.number("nom_temperature", header.nom_temperature)?;
+
+    for (name, volts) in &header.voltage_map {
+        let volts = finite(*volts, || format!("voltage_map {}", name))?;
+        output.line(&format!("voltage_map ({}, {});", quote(name, "voltage_map")?, volts));
+    }
+    output.number("default_max_transition", header.default_max_transition)?;
+    Ok(())
+}
+
+fn write_driver_waveform(output: &mut Output, header: &Header) -> Result<()> {
+    let lower = header.slew_lower_threshold_pct_rise;
+    let upper = header.slew_upper_threshold_pct_rise;
+    if lower != header.slew_lower_threshold_pct_fall || upper != header.slew_upper_threshold_pct_fall {
+        fail!("one ramp cannot serve slew thresholds that differ between rise and fall");
+    }
+    if !(lower >= 0.0 && lower < upper && upper <= 100.0) {
+        fail!("slew thresholds {}% and {}% do not define a ramp", lower, upper);
+    }
+    let slews = &header.driver_waveform_slews;
+    check_index(slews, "driver waveform slews")?;
+
+    // time to reach each normalized voltage on a straight ramp of full swing
+    let voltages = [0.0, 0.5, 1.0];
+    let span = (upper - lower) / 100.0;
+    let rows: Vec<Vec<f64>> = slews.iter().map(|slew| voltages.iter().map(|v| slew / span * v).collect()).collect();
+
+    let template = "driver_waveform";
+    output.open("lu_table_template", Some(template))?;
+    output.simple("variable_1", "input_net_transition");
+    output.simple("variable_2", "normalized_voltage");
+    output.index("index_1", slews);
+    output.index("index_2", &voltages);
+    output.close();
+
+    output.open("normalized_driver_waveform", Some(template))?;
+    output.text("driver_waveform_name", &header.driver_waveform_name)?;
+    output.index("index_1", slews);
+    output.index("index_2", &voltages);
+    output.values(&rows);
+    output.close();
+    Ok(())
+}
+
+fn check_index(values: &[f64], what: &str) -> Result<()> {
+    if values.is_empty() {
+        fail!("{} are empty", what);
+    }
+    for (number, &value) in values.iter().enumerate() {
+        if !(value.is_finite() && value > 0.0) {
+            fail!("{} point {} is {}, not a positive number", what, number + 1, value);
+        }
+    }
+    if values.windows(2).any(|pair| pair[1] <= pair[0]) {
+        fail!("{} do not increase", what);
+    }
+    Ok(())
+}
+
+fn check_table(rows: &[Vec<f64>], timing: &Timing, place: &str, table: &str, positive: bool) -> Result<()> {
+    if rows.len() != timing.slews.len() {
+        fail!("{} {} has {} rows for {} slews", place, table, rows.len(), timing.slews.len());
+    }
+    for (slew, row) in rows.iter().enumerate() {
+        if row.len() != timing.loads.len() {
+            fail!("{} {} row {} has {} values for {} loads", place, table, slew + 1, row.len(), timing.loads.len());
+        }
+        for (load, &value) in row.iter().enumerate() {
+            if !value.is_finite() || (positive && value < 0.0) {
+                fail!("{} {} holds {} at slew {} and load {}", place, table, value, slew + 1, load + 1);
+            }
+        }
+    }
+    Ok(())
+}
+
+fn write_timing(output: &mut Output, timing: &Timing, template: &str, place: &str) -> Result<()> {
+    check_index(&timing.slews, &format!("{} slews", place))?;
+    check_index(&timing.loads, &format!("{} loads", place))?;
+    let tables = [
+        ("cell_rise", &timing.cell_rise, false),
+        ("cell_fall", &timing.cell_fall, false),
+        ("rise_transition", &timing.rise_transition, true),
+        ("fall_transition", &timing.fall_transition, true),
+    ];
+    for (name, rows, positive) in tables {
+        check_table(rows, timing, place, name, positive)?;
+    }
+
+    output.open("timing", None)?;
+    output.text("related_pin", &timing.related_pin)?;
+    output.simple("timing_sense", timing.sense.keyword());
+    output.simple("timing_type", "combinational");
+    if let Some(when) = &timing.when {
+        output.text("when", when)?;
+    }
+    for (name, rows, _) in tables {
+        output.open(name, Some(template))?;
+        output.index("index_1", &timing.slews);
+        output.index("index_2", &timing.loads);
+        output.values(rows);
+        output.close();
+    }
+    output.close();
+    Ok(())
+}
+
+fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin, templates: &[Template]) -> Result<()> {
+    let place = format!("cell {} pin {}", cell.name, pin.name);
+    for (key, related) in [("related_power_pin", &pin.related_power_pin), ("related_ground_pin", &pin.related_ground_pin)] {
+        if !cell.pg_pins.iter().any(|pg_pin| &pg_pin.name == related) {
+            fail!("{} gives {} {}, which is not a pg_pin of the cell", place, key, related);
+        }
+    }
+    if pin.direction == Direction::Input && pin.capacitance.is_none() {
+        fail!("{} is an input without a capacitance", place);
+    }
+    if pin.direction == Direction::Input && !pin.timing.is_empty() {
+        fail!("{} is an input with timing arcs", place);
+    }
+
+    output.open("pin", Some(&pin.name))?;
+    output.simple("direction", pin.direction.keyword());
+    output.text("related_power_pin", &pin.related_power_pin)?;
+    output.text("related_ground_pin", &pin.related_ground_pin)?;
+    if let Some(capacitance) = pin.capacitance {
+        for (edge, value) in [("rise", capacitance.rise), ("fall", capacitance.fall)] {
+            if !(value.is_finite() && value >= 0.0) {
+                fail!("{} {} capacitance is {} pF", place, edge, value);
+            }
+        }
+        output.number("capacitance", capacitance.rise.max(capacitance.fall))?;
+        output.number("rise_capacitance", capacitance.rise)?;
+        output.number("fall_capacitance", capacitance.fall)?;
+    }
+    if let Some(max_transition) = pin.max_transition {
+        if !(max_transition.is_finite() && max_transition > 0.0) {
+            fail!("{} max_transition is {} ns", place, max_transition);
+        }
+        output.number("max_transition", max_transition)?;
+    }
+    if let Some(function) = &pin.function {
+        output.text("function", function)?;
+    }
+
+    for timing in &pin.timing {
+        let arc = format!("{} timing from {}", place, timing.related_pin);
+        let related = cell.pins.iter().find(|other| other.name == timing.related_pin);
+        if !related.is_some_and(|other| other.direction == Direction::Input) {
+            fail!("{} names no input pin of the cell", arc);
+        }
+        let Some(template) = templates.iter().find(|known| known.slews == timing.slews && known.loads == timing.loads)
+        else {
+            fail!("{} has no template", arc);
+        };
+        write_timing(output, timing, &template.name, &arc)?;
+    }
+    output.close();
+    Ok(())
+}
+
+fn write_cell(output: &mut Output, cell: &Cell, header: &Header, templates: &[Template]) -> Result<()> {
+    if !(cell.area.is_finite() && cell.area > 0.0) {
+        fail!("cell {} area is {}", cell.name, cell.area);
+    }
+    if cell.leakage.is_empty() {
+        fail!("cell {} has no leakage states", cell.name);
+    }
+    for (number, state) in cell.leakage.iter().enumerate() {
+        if state.when.trim().is_empty() {
+            fail!("cell {} leakage state {} has no when", cell.name, number + 1);
+        }
+        if !(state.value.is_finite() && state.value >= 0.0) {
+            fail!("cell {} leakage when {} is {} nW", cell.name, state.when, state.value);
+        }
+        if cell.leakage[..number].iter().any(|earlier| earlier.when == state.when) {
+            fail!("cell {} gives leakage when {} twice", cell.name, state.when);
+        }
+    }
+    for pg_pin in &cell.pg_pins {
+        if !header.voltage_map.iter().any(|(name, _)| name == &pg_pin.voltage_name) {
+            fail!("cell {} pg_pin {} names voltage {}, which the voltage map lacks", cell.name, pg_pin.name, pg_pin.voltage_name);
+        }
+    }
+    let mean = cell.leakage.iter().map(|state| state.value).sum::<f64>() / cell.leakage.len() as f64;
+
+    output.open("cell", Some(&cell.name))?;
+    output.number("area", cell.area)?;
+    output.number("cell_leakage_power", mean)?;
+    output.text("driver_waveform_rise", &header.driver_waveform_name)?;
+    output.text("driver_waveform_fall", &header.driver_waveform_name)?;
+    for state in &cell.leakage {
+        output.open("leakage_power", None)?;
+        output.text("when", &state.when)?;
+        output.number("value", state.value)?;
+        output.close();
+    }
+    for pg_pin in &cell.pg_pins {
+        output.open("pg_pin", Some(&pg_pin.name))?;
+        output.text("pg_type", &pg_pin.pg_type)?;
+        output.text("voltage_name", &pg_pin.voltage_name)?;
+        if let Some(connection) = &pg_pin.physical_connection {
+            output.text("physical_connection", connection)?;
+        }
+        output.close();
+    }
+    for pin in &cell.pins {
+        write_pin(output, cell, pin, templates)?;
+    }
+    output.close();
+    Ok(())
+}
+
+pub fn write(library: &Library) -> Result<String> {
+    let header = &library.header;
+    check_units(header)?;
+    let templates = templates(library)?;
+
+    let mut output = Output { text: String::new(), depth: 0 };
+    output.open("library", Some(&library.name))?;
+    write_header(&mut output, header)?;
+    write_driver_waveform(&mut output, header)?;
+    for template in &templates {
+        output.open("lu_table_template", Some(&template.name))?;
+        output.simple("variable_1", "input_net_transition");
+        output.simple("variable_2", "total_output_net_capacitance");
+        output.index("index_1", &template.slews);
+        output.index("index_2", &template.loads);
+        output.close();
+    }
+    for cell in &library.cells {
+        if library.cells.iter().filter(|other| other.name == cell.name).count() > 1 {
+            fail!("cell {} appears twice in library {}", cell.name, library.name);
+        }
+        write_cell(&mut output, cell, header, &templates)?;
+    }
+    output.close();
+    Ok(output.text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::header::OperatingConditions;
+    use crate::liberty::reader::{Group, Value, parse, table};
+
+    fn header() -> Header {
+        Header {
+            delay_model: "table_lookup".to_string(),
+            time_unit: "1ns".to_string(),
+            voltage_unit: "1V".to_string(),
+            leakage_power_unit: "1nW".to_string(),
+            current_unit: "1mA".to_string(),
+            pulling_resistance_unit: "1kohm".to_string(),
+            capacitive_load_unit: (1.0, "pf".to_string()),
+            default_max_transition: 1.5,
+            default_operating_conditions: "tt_025C_1v80".to_string(),
+            operating_conditions: OperatingConditions {
+                name: "tt_025C_1v80".to_string(),
+                process: 1.0,
+                voltage: 1.8,
+                temperature: 25.0,
+                tree_type: "balanced_tree".to_string(),
+            },
+            nom_process: 1.0,
+            nom_voltage: 1.8,
+            nom_temperature: 25.0,
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+            voltage_map: vec![
+                ("VPWR".to_string(), 1.8),
+                ("VGND".to_string(), 0.0),
+                ("VPB".to_string(), 1.8),
+                ("VNB".to_string(), 0.0),
+            ],
+            driver_waveform_name: "ramp".to_string(),
+            driver_waveform_slews: vec![0.02, 0.2, 1.2],
+        }
+    }
+
+    // made-up values, all different, with digits that only an exact writer keeps
+    fn grid(base: f64, step: f64) -> Vec<Vec<f64>> {
+        (0..3)
+            .map(|slew| (0..3).map(|load| base * (1.0 + step * (slew as f64 + 1.0) * (load as f64 * 2.7 + 1.3)) / 3.0).collect())
+            .collect()
+    }
+
+    fn pg_pin(name: &str, pg_type: &str, physical: bool) -> PgPin {
+        PgPin {
+            name: name.to_string(),
+            pg_type: pg_type.to_string(),
+            voltage_name: name.to_string(),
+            physical_connection: physical.then(|| "device_layer".to_string()),
+        }
+    }
+
+    fn library() -> Library {
+        let timing = Timing {
+            related_pin: "A".to_string(),
+            sense: Sense::NegativeUnate,
+            when: None,
+            slews: vec![0.03, 0.17, 0.9],
+            loads: vec![0.0007, 0.0041, 0.033],
+            cell_rise: grid(0.031, 0.71),
+            cell_fall: grid(0.022, 0.53),
+            rise_transition: grid(0.047, 0.89),
+            fall_transition: grid(0.029, 0.67),
+        };
+        Library {
+            name: "fatgate_hd_tt_025C_1v80_svt_b00".to_string(),
+            header: header(),
+            cells: vec![Cell {
+                name: "fatgate_test_inv".to_string(),
+                area: 3.7537,
+                pg_pins: vec![
+                    pg_pin("VPWR", "primary_power", false),
+                    pg_pin("VGND", "primary_ground", false),
+                    pg_pin("VPB", "nwell", true),
+                    pg_pin("VNB", "pwell", true),
+                ],
+                pins: vec![
+                    Pin {
+                        name: "A".to_string(),
+                        direction: Direction::Input,
+                        function: None,
+                        capacitance: Some(Capacitance { rise: 0.0023456789, fall: 0.0021987654 }),
+                        related_power_pin: "VPWR".to_string(),
+                        related_ground_pin: "VGND".to_string(),
+                        max_transition: Some(1.5),
+                        timing: Vec::new(),
+                    },
+                    Pin {
+                        name: "Y".to_string(),
+                        direction: Direction::Output,
+                        function: Some("(!A)".to_string()),
+                        capacitance: None,
+                        related_power_pin: "VPWR".to_string(),
+                        related_ground_pin: "VGND".to_string(),
+                        max_transition: None,
+                        timing: vec![timing],
+                    },
+                ],
+                leakage: vec![
+                    Leakage { when: "A".to_string(), value: 0.0031234 },
+                    Leakage { when: "!A".to_string(), value: 2.3e-5 },
+                ],
+            }],
+        }
+    }
+
+    fn timing_of(library: &Library) -> &Timing {
+        &library.cells[0].pins[1].timing[0]
+    }
+
+    fn read_back(text: &str) -> Group {
+        parse(text, "written.lib").unwrap()
+    }
+
+    #[test]
+    fn tables_read_back_exactly() {
+        let library = library();
+        let text = write(&library).unwrap();
+        let read = read_back(&text);
+        assert_eq!(read.name.as_deref(), Some("fatgate_hd_tt_025C_1v80_svt_b00"));
+        let cell = read.find("cell", Some("fatgate_test_inv")).unwrap();
+        let timing = cell.find("pin", Some("Y")).unwrap().find("timing", None).unwrap();
+        assert_eq!(timing.text("related_pin").unwrap(), "A");
+        assert_eq!(timing.text("timing_sense").unwrap(), "negative_unate");
+        assert_eq!(timing.text("timing_type").unwrap(), "combinational");
+
+        let expected = timing_of(&library);
+        let tables = [
+            ("cell_rise", &expected.cell_rise),
+            ("cell_fall", &expected.cell_fall),
+            ("rise_transition", &expected.rise_transition),
+            ("fall_transition", &expected.fall_transition),
+        ];
+        for (name, values) in tables {
+            let group = timing.find(name, None).unwrap();
+            let parsed = table(group).unwrap();
+            assert_eq!(parsed.index_1, expected.slews, "{}", name);
+            assert_eq!(parsed.index_2, expected.loads, "{}", name);
+            assert_eq!(&parsed.values, values, "{}", name);
+            let template = group.name.as_deref().unwrap();
+            assert!(template.starts_with("delay_3x3_"), "{}", template);
+            let template = read.find("lu_table_template", Some(template)).unwrap();
+            assert_eq!(table_index(template, "index_1"), expected.slews);
+            assert_eq!(table_index(template, "index_2"), expected.loads);
+        }
+    }
+
+    fn table_index(group: &Group, key: &str) -> Vec<f64> {
+        match group.attribute(key) {
+            Some(Value::Complex(items)) => items[0].split(',').map(|item| item.trim().parse().unwrap()).collect(),
+            other => panic!("{:?}", other),
+        }
+    }
+
+    #[test]
+    fn cell_attributes_read_back() {
+        let library = library();
+        let read = read_back(&write(&library).unwrap());
+        let cell = read.find("cell", Some("fatgate_test_inv")).unwrap();
+        assert_eq!(cell.number("area").unwrap(), 3.7537);
+        assert_eq!(cell.number("cell_leakage_power").unwrap(), (0.0031234 + 2.3e-5) / 2.0);
+        let states: Vec<(&str, f64)> = cell
+            .find_all("leakage_power")
+            .map(|group| (group.text("when").unwrap(), group.number("value").unwrap()))
+            .collect();
+        assert_eq!(states, vec![("A", 0.0031234), ("!A", 2.3e-5)]);
+
+        let input = cell.find("pin", Some("A")).unwrap();
+        assert_eq!(input.text("direction").unwrap(), "input");
+        assert_eq!(input.number("capacitance").unwrap(), 0.0023456789);
+        assert_eq!(input.number("rise_capacitance").unwrap(), 0.0023456789);
+        assert_eq!(input.number("fall_capacitance").unwrap(), 0.0021987654);
+        assert_eq!(input.text("related_power_pin").unwrap(), "VPWR");
+        assert_eq!(input.text("related_ground_pin").unwrap(), "VGND");
+        let output = cell.find("pin", Some("Y")).unwrap();
+        assert_eq!(output.text("function").unwrap(), "(!A)");
+        let nwell = cell.find("pg_pin", Some("VPB")).unwrap();
+        assert_eq!(nwell.text("pg_type").unwrap(), "nwell");
+        assert_eq!(nwell.text("physical_connection").unwrap(), "device_layer");
+    }
+
+    #[test]
+    fn header_and_driver_waveform() {
+        let read = read_back(&write(&library()).unwrap());
+        assert_eq!(read.text("time_unit").unwrap(), "1ns");
+        assert_eq!(read.number("slew_lower_threshold_pct_rise").unwrap(), 20.0);
+        assert_eq!(read.number("nom_voltage").unwrap(), 1.8);
+        assert_eq!(read.find("operating_conditions", Some("tt_025C_1v80")).unwrap().number("temperature").unwrap(), 25.0);
+        let waveform = read.find("normalized_driver_waveform", None).unwrap();
+        assert_eq!(waveform.text("driver_waveform_name").unwrap(), "ramp");
+        let ramp = table(waveform).unwrap();
+        assert_eq!(ramp.index_1, vec![0.02, 0.2, 1.2]);
+        for (slew, row) in ramp.index_1.iter().zip(&ramp.values) {
+            let full = slew / 0.6;
+            assert!((row[0]).abs() < 1e-15);
+            assert!((row[1] - full * 0.5).abs() < 1e-15, "{:?}", row);
+            assert!((row[2] - full).abs() < 1e-15, "{:?}", row);
+        }
+    }
+
+    #[test]
+    fn when_is_written_where_given() {
+        let mut library = library();
+        library.cells[0].pins[1].timing[0].when = Some("!B".to_string());
+        library.cells[0].pins[1].timing[0].sense = Sense::PositiveUnate;
+        let read = read_back(&write(&library).unwrap());
+        let timing = read.find("cell", None).unwrap().find("pin", Some("Y")).unwrap().find("timing", None).unwrap();
+        assert_eq!(timing.text("when").unwrap(), "!B");
+        assert_eq!(timing.text("timing_sense").unwrap(), "positive_unate");
+    }
+
+    #[test]
+    fn one_template_per_index_pair() {
+        let mut library = library();
+        let mut second = library.cells[0].clone();
+        second.name = "fatgate_test_inv_2".to_string();
+        library.cells.push(second.clone());
+        second.name = "fatgate_test_inv_3".to_string();
+        second.pins[1].timing[0].loads[2] = 0.034;
+        library.cells.push(second);
+        let read = read_back(&write(&library).unwrap());
+        let names: Vec<&str> = read.find_all("lu_table_template").filter_map(|group| group.name.as_deref()).collect();
+        assert_eq!(names.len(), 3, "{:?}", names);
+        assert!(names[1] != names[2]);
+    }
+
+    #[test]
+    fn numbers_round_trip() {
+        for value in [1.8, 0.1 + 0.2, 1e-9, 2.3e-17, 123456789.123, -0.0123456789012345, 1e-4, 9.99999e6] {
+            assert_eq!(format_number(value).parse::<f64>().unwrap(), value, "{}", format_number(value));
+        }
+    }
+
+    #[test]
+    fn refuses_a_nan_in_a_table() {
+        let mut library = library();
+        library.cells[0].pins[1].timing[0].cell_fall[2][1] = f64::NAN;
+        let error = write(&library).unwrap_err();
+        assert!(error.0.contains("cell_fall holds NaN at slew 3 and load 2"), "{}", error);
+    }
+
+    #[test]
+    fn refuses_a_table_of_the_wrong_size() {
+        let mut library = library();
+        library.cells[0].pins[1].timing[0].rise_transition[1].pop();
+        let error = write(&library).unwrap_err();
+        assert!(error.0.contains("rise_transition row 2 has 2 values for 3 loads"), "{}", error);
+        let mut library = self::library();
+        library.cells[0].pins[1].timing[0].cell_rise.pop();
+        assert!(write(&library).is_err());
+    }
+
+    #[test]
+    fn refuses_bad_numbers_elsewhere() {
+        let mut library = library();
+        library.cells[0].pins[0].capacitance = Some(Capacitance { rise: 0.002, fall: -1e-6 });
+        assert!(write(&library).unwrap_err().0.contains("fall capacitance"));
+        let mut library = self::library();
+        library.cells[0].leakage[1].value = f64::INFINITY;
+        assert!(write(&library).is_err());
+        let mut library = self::library();
+        library.cells[0].leakage.clear();
+        assert!(write(&library).is_err());
+        let mut library = self::library();
+        library.cells[0].pins[1].timing[0].slews[1] = 0.02;
+        assert!(write(&library).is_err());
+        let mut library = self::library();
+        library.cells[0].pins[1].timing[0].related_pin = "B".to_string();
+        assert!(write(&library).is_err());
+        let mut library = self::library();
+        library.header.time_unit = "1ps".to_string();
+        assert!(write(&library).is_err());
+        let mut library = self::library();
+        library.header.default_operating_conditions = "ff_n40C_1v95".to_string();
+        assert!(write(&library).is_err());
+        let mut library = self::library();
+        library.cells[0].pg_pins[2].voltage_name = "KAPWR".to_string();
+        assert!(write(&library).is_err());
+    }
+
+    #[test]
+    fn library_names() {
+        assert_eq!(library_name("tt_svt_b00").unwrap(), "fatgate_hd_tt_025C_1v80_svt_b00");
+        assert_eq!(library_name("tt_lvt_b10").unwrap(), "fatgate_hd_tt_025C_1v80_lvt_b10");
+        for corner in ["tt_svt_b0", "tt_svt_b11", "ss_svt_b00", "tt_xvt_b00", "tt_svt_00", "tt_svt_b00_x", "tt_svt_b+1", ""] {
+            assert!(library_name(corner).is_err(), "{}", corner);
+        }
+    }
+}

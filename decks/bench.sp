@@ -1,0 +1,8 @@
+* {cell} bench at 5 fF with a 53.1 ps ramp, every flavour and the real-device counterparts
+{preamble}
+.include "{devices}"
+.include "{subcircuits}"
+.temp {temp}
+.option gmin=1e-15 klu reltol=1e-4 method=gear
+{body}
+.end

@@ -1,0 +1,143 @@
+use std::path::Path;
+
+use crate::cell::measure::{self, Edge};
+use crate::error::Result;
+use crate::fail;
+use crate::flavour::ladder::{LADDER, Shifts, Steps, shifts};
+use crate::flavour::netlist::{renamed, swap_models, variant};
+use crate::kit::netlist::Netlist;
+use crate::spice::deck;
+use crate::spice::pool::Session;
+
+pub const TEMPLATE: &str = include_str!("../../decks/bench.sp");
+pub const LOAD: f64 = 5e-15;
+pub const SLEW: f64 = 53.1329e-12;
+pub const START: f64 = 20e-12;
+pub const STEP: f64 = 0.2e-12;
+pub const STOP: f64 = 600e-12;
+
+pub const N_SWAP: (&str, &str) = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt");
+pub const P_SWAP: (&str, &str) = ("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8");
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Variant {
+    pub name: String,
+    pub netlist: Netlist,
+}
+
+pub fn variants(drawn: &Netlist, steps: Steps) -> Result<Vec<Variant>> {
+    let mut list = Vec::new();
+    for flavour in LADDER {
+        list.push(Variant { name: flavour.name().to_string(), netlist: variant(drawn, shifts(flavour, steps), 0)? });
+    }
+    let lvt = shifts(crate::flavour::ladder::Flavour::Lvt, steps);
+    list.push(Variant { name: "n_step".into(), netlist: variant(drawn, Shifts { n: lvt.n, p: 0.0 }, 0)? });
+    list.push(Variant { name: "p_step".into(), netlist: variant(drawn, Shifts { n: 0.0, p: lvt.p }, 0)? });
+    list.push(Variant { name: "real_n".into(), netlist: swap_models(drawn, &[N_SWAP])? });
+    list.push(Variant { name: "real_p".into(), netlist: swap_models(drawn, &[P_SWAP])? });
+    list.push(Variant { name: "real_lvt".into(), netlist: swap_models(drawn, &[N_SWAP, P_SWAP])? });
+    Ok(list)
+}
+
+pub fn subcircuits(variants: &[Variant]) -> String {
+    variants.iter().map(|variant| renamed(&variant.netlist, &format!("bench_{}", variant.name)).to_spice()).collect::<Vec<_>>().join("\n")
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Delays {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+impl Delays {
+    pub fn mean(&self) -> f64 {
+        0.5 * (self.rise + self.fall)
+    }
+}
+
+pub fn deck(drawn: &Netlist, variants: &[Variant], preamble: &str, devices: &Path, subcircuits: &Path, vdd: f64, temp: f64) -> Result<String> {
+    let mut body = format!("vvpwr vpwr 0 {vdd}\nvvpb vpb 0 {vdd}\nvvgnd vgnd 0 0\nvvnb vnb 0 0\nva a 0 pwl(0 0 1 0)\n");
+    for variant in variants {
+        let mut line = format!("x{}", variant.name);
+        for port in &drawn.ports {
+            match port.as_str() {
+                "A" => line.push_str(" a"),
+                "Y" => line.push_str(&format!(" y_{}", variant.name)),
+                "VPWR" | "VPB" | "VGND" | "VNB" => line.push_str(&format!(" {}", port.to_ascii_lowercase())),
+                other => fail!("{}: unexpected port {other} on the bench cell", drawn.name),
+            }
+        }
+        line.push_str(&format!(" bench_{}\ncload_{} y_{} 0 {LOAD:e}\n", variant.name, variant.name, variant.name));
+        body.push_str(&line);
+    }
+    deck::fill(
+        TEMPLATE,
+        "decks/bench.sp",
+        &[
+            ("cell", drawn.name.clone()),
+            ("preamble", preamble.trim_end().to_string()),
+            ("devices", devices.display().to_string()),
+            ("subcircuits", subcircuits.display().to_string()),
+            ("temp", temp.to_string()),
+            ("body", body.trim_end().to_string()),
+        ],
+    )
+}
+
+pub fn run(session: &mut Session, deck: String, variants: &[Variant], vdd: f64) -> Result<Vec<(String, Delays)>> {
+    session.load(deck);
+    let full = SLEW / 0.6;
+    let names: Vec<String> = variants.iter().map(|variant| format!("v(y_{})", variant.name)).collect();
+    let mut wanted: Vec<&str> = vec!["time", "v(a)"];
+    wanted.extend(names.iter().map(String::as_str));
+
+    let mut results: Vec<(String, Delays)> =
+        variants.iter().map(|variant| (variant.name.clone(), Delays { rise: f64::NAN, fall: f64::NAN })).collect();
+    for input in [Edge::Rise, Edge::Fall] {
+        let (from, to) = if input == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
+        session.command(format!("alter @va[pwl] = [ 0 {from} {START:e} {from} {:e} {to} 1 {to} ]", START + full));
+        session.command(format!("tran {STEP:e} {STOP:e} 0 {STEP:e}"));
+        let vectors = session.take(&wanted)?;
+        let time = vectors.get("time")?;
+        let wave = vectors.get("v(a)")?;
+        let output = if input == Edge::Rise { Edge::Fall } else { Edge::Rise };
+        for (slot, name) in names.iter().enumerate() {
+            let delay = measure::delay(time, wave, vectors.get(name)?, vdd, input, output, 50.0, 50.0)?;
+            match output {
+                Edge::Rise => results[slot].1.rise = delay,
+                Edge::Fall => results[slot].1.fall = delay,
+            }
+        }
+    }
+    Ok(results)
+}
+
+pub fn edge_error(value: f64, reference: f64) -> (f64, f64) {
+    (100.0 * (value / reference - 1.0), value - reference)
+}
+
+pub fn edge_passes(value: f64, reference: f64, percent: f64, seconds: f64) -> bool {
+    let difference = (value - reference).abs();
+    difference <= seconds || difference <= percent / 100.0 * reference.abs()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn edge_bound_is_the_larger_limb() {
+        assert!(edge_passes(20.9e-12, 20e-12, 5.0, 2e-12));
+        assert!(edge_passes(21.9e-12, 20e-12, 5.0, 2e-12));
+        assert!(!edge_passes(22.1e-12, 20e-12, 5.0, 2e-12));
+        assert!(edge_passes(104.9e-12, 100e-12, 5.0, 2e-12));
+        assert!(!edge_passes(105.1e-12, 100e-12, 5.0, 2e-12));
+        assert!(!edge_passes(94.9e-12, 100e-12, 5.0, 2e-12));
+        assert!(!edge_passes(f64::NAN, 100e-12, 5.0, 2e-12));
+    }
+
+    #[test]
+    fn mean_of_edges() {
+        assert_eq!(Delays { rise: 10.0, fall: 20.0 }.mean(), 15.0);
+    }
+}

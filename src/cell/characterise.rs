@@ -1,0 +1,675 @@
+use std::path::PathBuf;
+
+use crate::cell::catalogue::{Arc, CellSpec, POWER, Unate, when};
+use crate::cell::measure::{self, Edge, Source, gmin_agree};
+use crate::error::{Result, error};
+use crate::fail;
+use crate::kit::header::Header;
+use crate::spice::deck;
+use crate::spice::pool::{Pool, Session};
+use crate::spice::worker::Vectors;
+
+pub const TEMPLATE: &str = include_str!("../../decks/cell.sp");
+pub const LIGHTEST_LOAD: f64 = 0.5e-15;
+pub const START: f64 = 20e-12;
+pub const SLEWS_A_SESSION: usize = 5;
+pub const SEARCH_STEPS: usize = 16;
+pub const SEARCH_BISECTIONS: usize = 30;
+pub const SEARCH_RATIO: f64 = 1.01;
+pub const STEP_FRACTION: f64 = 0.2;
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub lower_rise: f64,
+    pub lower_fall: f64,
+    pub upper_rise: f64,
+    pub upper_fall: f64,
+}
+
+impl Thresholds {
+    pub fn from_header(header: &Header) -> Thresholds {
+        Thresholds {
+            input_rise: header.input_threshold_pct_rise,
+            input_fall: header.input_threshold_pct_fall,
+            output_rise: header.output_threshold_pct_rise,
+            output_fall: header.output_threshold_pct_fall,
+            lower_rise: header.slew_lower_threshold_pct_rise,
+            lower_fall: header.slew_lower_threshold_pct_fall,
+            upper_rise: header.slew_upper_threshold_pct_rise,
+            upper_fall: header.slew_upper_threshold_pct_fall,
+        }
+    }
+
+    fn input(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.input_rise,
+            Edge::Fall => self.input_fall,
+        }
+    }
+
+    fn output(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.output_rise,
+            Edge::Fall => self.output_fall,
+        }
+    }
+
+    fn slew(&self, edge: Edge) -> (f64, f64) {
+        match edge {
+            Edge::Rise => (self.lower_rise, self.upper_rise),
+            Edge::Fall => (self.lower_fall, self.upper_fall),
+        }
+    }
+
+    fn full_swing(&self, slew: f64, edge: Edge) -> f64 {
+        let (lower, upper) = self.slew(edge);
+        slew / ((upper - lower) / 100.0)
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Setup {
+    pub cell: CellSpec,
+    pub corner: String,
+    pub preamble: String,
+    pub devices: Option<PathBuf>,
+    pub netlist: PathBuf,
+    pub ports: Vec<String>,
+    pub vdd: f64,
+    pub temp: f64,
+    pub thresholds: Thresholds,
+    pub max_transition: f64,
+    pub slews: Vec<f64>,
+}
+
+pub fn geometric_index(points: &[f64]) -> Result<Vec<f64>> {
+    if points.len() < 2 {
+        fail!("an index needs at least two points, got {}", points.len());
+    }
+    let mut index = Vec::with_capacity(2 * points.len() - 1);
+    for pair in points.windows(2) {
+        if !(pair[0] > 0.0) || !(pair[1] > pair[0]) {
+            fail!("index points {} and {} are not positive and rising", pair[0], pair[1]);
+        }
+        index.push(pair[0]);
+        index.push((pair[0] * pair[1]).sqrt());
+    }
+    index.push(points[points.len() - 1]);
+    Ok(index)
+}
+
+pub fn geometric_points(first: f64, last: f64, count: usize) -> Result<Vec<f64>> {
+    if count < 2 || !(first > 0.0) || !(last > first) {
+        fail!("cannot space {count} points from {first} to {last}");
+    }
+    let ratio = (last / first).powf(1.0 / (count - 1) as f64);
+    Ok((0..count).map(|index| if index + 1 == count { last } else { first * ratio.powi(index as i32) }).collect())
+}
+
+fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+fn number(value: f64) -> String {
+    format!("{value:.6e}")
+}
+
+impl Setup {
+    fn deck(&self, purpose: &str, body: &str) -> Result<String> {
+        let devices = match &self.devices {
+            Some(path) => format!(".include \"{}\"", path.display()),
+            None => String::new(),
+        };
+        deck::fill(
+            TEMPLATE,
+            "decks/cell.sp",
+            &[
+                ("cell", self.cell.name.to_string()),
+                ("corner", self.corner.clone()),
+                ("purpose", purpose.to_string()),
+                ("preamble", self.preamble.trim_end().to_string()),
+                ("devices", devices),
+                ("netlist", self.netlist.display().to_string()),
+                ("temp", self.temp.to_string()),
+                ("body", body.trim_end().to_string()),
+            ],
+        )
+    }
+
+    fn rail(&self, pin: &str) -> Option<f64> {
+        POWER.iter().find(|(name, _)| *name == pin).map(|(_, high)| if *high { self.vdd } else { 0.0 })
+    }
+
+    fn instance(&self, copy: &str, rails: &str, inputs: &str, output: &str) -> Result<String> {
+        let mut line = format!("x{copy}");
+        for port in &self.ports {
+            let net = if self.rail(port).is_some() {
+                format!("{}{rails}", node(port))
+            } else if self.cell.inputs.contains(&port.as_str()) {
+                format!("{}{inputs}", node(port))
+            } else if port == self.cell.output {
+                format!("{}{output}", node(port))
+            } else {
+                fail!("{}: port {port} is neither a rail, an input nor the output", self.cell.name);
+            };
+            line.push(' ');
+            line.push_str(&net);
+        }
+        line.push(' ');
+        line.push_str(self.cell.name);
+        Ok(line)
+    }
+
+    fn rails(&self, suffix: &str) -> String {
+        POWER
+            .iter()
+            .map(|(pin, high)| format!("v{0}{suffix} {0}{suffix} 0 {1}\n", node(pin), if *high { self.vdd } else { 0.0 }))
+            .collect()
+    }
+
+    fn timing_body(&self, arc: &Arc, side: &[(&str, bool)], loads: &[f64]) -> Result<String> {
+        let mut body = self.rails("");
+        for pin in &self.cell.inputs {
+            if *pin == arc.input {
+                body.push_str(&format!("v{0} {0} 0 pwl(0 0 1 0)\n", node(pin)));
+            } else {
+                let Some((_, level)) = side.iter().find(|(name, _)| name == pin) else {
+                    fail!("{}: side state {side:?} leaves input {pin} undriven", self.cell.name);
+                };
+                body.push_str(&format!("v{0} {0} 0 {1}\n", node(pin), if *level { self.vdd } else { 0.0 }));
+            }
+        }
+        for (copy, load) in loads.iter().enumerate() {
+            body.push_str(&self.instance(&copy.to_string(), "", "", &copy.to_string())?);
+            body.push('\n');
+            if *load > 0.0 {
+                body.push_str(&format!("cload{copy} {}{copy} 0 {}\n", node(self.cell.output), number(*load)));
+            }
+        }
+        Ok(body)
+    }
+
+    fn ramp_command(&self, pin: &str, slew: f64, edge: Edge) -> String {
+        let full = self.thresholds.full_swing(slew, edge);
+        let (from, to) = match edge {
+            Edge::Rise => (0.0, self.vdd),
+            Edge::Fall => (self.vdd, 0.0),
+        };
+        format!(
+            "alter @v{}[pwl] = [ 0 {from} {} {from} {} {to} 1 {to} ]",
+            node(pin),
+            number(START),
+            number(START + full)
+        )
+    }
+}
+
+fn output_edge(arc: &Arc, input: Edge) -> Edge {
+    match (arc.unate, input) {
+        (Unate::Positive, edge) => edge,
+        (Unate::Negative, Edge::Rise) => Edge::Fall,
+        (Unate::Negative, Edge::Fall) => Edge::Rise,
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    pub delay: f64,
+    pub slew: f64,
+}
+
+pub struct Transient<'a> {
+    pub setup: &'a Setup,
+    pub arc: &'a Arc,
+    pub input_edge: Edge,
+    pub step: f64,
+    pub settle: f64,
+}
+
+pub const SETTLE: f64 = 3.0;
+pub const SEARCH_SETTLE: f64 = 8.0;
+
+impl Transient<'_> {
+    fn stop(&self, slew: f64) -> f64 {
+        START + self.setup.thresholds.full_swing(slew, self.input_edge) + self.settle * self.setup.max_transition
+    }
+
+    pub fn run(&self, session: &mut Session, slew: f64, copies: usize) -> Result<Vec<Point>> {
+        let setup = self.setup;
+        session.command(setup.ramp_command(self.arc.input, slew, self.input_edge));
+        session.command(format!("tran {0} {1} 0 {0}", number(self.step), number(self.stop(slew))));
+        let input = format!("v({})", node(self.arc.input));
+        let outputs: Vec<String> = (0..copies).map(|copy| format!("v({}{copy})", node(setup.cell.output))).collect();
+        let mut names: Vec<&str> = vec!["time", &input];
+        names.extend(outputs.iter().map(String::as_str));
+        let vectors = session.take(&names)?;
+        self.measure(&vectors, &input, &outputs)
+    }
+
+    fn measure(&self, vectors: &Vectors, input: &str, outputs: &[String]) -> Result<Vec<Point>> {
+        let setup = self.setup;
+        let time = vectors.get("time")?;
+        let wave = vectors.get(input)?;
+        let edge = output_edge(self.arc, self.input_edge);
+        let (lower, upper) = setup.thresholds.slew(edge);
+        outputs
+            .iter()
+            .map(|name| {
+                let output = vectors.get(name)?;
+                let delay = measure::delay(
+                    time,
+                    wave,
+                    output,
+                    setup.vdd,
+                    self.input_edge,
+                    edge,
+                    setup.thresholds.input(self.input_edge),
+                    setup.thresholds.output(edge),
+                )?;
+                let slew = measure::slew(time, output, setup.vdd, edge, lower, upper, START)?;
+                Ok(Point { delay, slew })
+            })
+            .collect::<Result<Vec<Point>>>()
+            .map_err(|cause| error(format!("{} {} edge: {cause}", self.arc.input, self.input_edge.name())))
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct LoadLimit {
+    pub load: f64,
+    pub fastest_slew: f64,
+}
+
+pub fn load_limit(session: &mut Session, setup: &Setup) -> Result<LoadLimit> {
+    let arc = &setup.cell.arcs[0];
+    let side = &arc.sides[0];
+    let body = setup.timing_body(arc, side, &[LIGHTEST_LOAD])?;
+    session.load(setup.deck("load index search", &body)?);
+    let slew = setup.slews[0];
+
+    // the fastest output edge sets the step of every table run
+    let fine = 0.2e-12;
+    let mut fastest = f64::INFINITY;
+    for edge in [Edge::Rise, Edge::Fall] {
+        let transient = Transient { setup, arc, input_edge: edge, step: fine, settle: SETTLE };
+        fastest = fastest.min(transient.run(session, slew, 1)?[0].slew);
+    }
+
+    let coarse = fastest * STEP_FRACTION;
+    let slowest_at = |session: &mut Session, load: f64| -> Result<f64> {
+        session.command(format!("alter cload0 = {}", number(load)));
+        let mut slowest: f64 = 0.0;
+        for edge in [Edge::Rise, Edge::Fall] {
+            let transient = Transient { setup, arc, input_edge: edge, step: coarse, settle: SEARCH_SETTLE };
+            slowest = slowest.max(transient.run(session, slew, 1)?[0].slew);
+        }
+        Ok(slowest)
+    };
+
+    let mut low = LIGHTEST_LOAD;
+    let mut high = 16.0 * LIGHTEST_LOAD;
+    let mut found = false;
+    for _ in 0..SEARCH_STEPS {
+        if slowest_at(session, high)? > setup.max_transition {
+            found = true;
+            break;
+        }
+        low = high;
+        high *= 2.0;
+    }
+    if !found {
+        fail!("{}: output slew stays under {} s up to {high:e} F", setup.cell.name, setup.max_transition);
+    }
+    for _ in 0..SEARCH_BISECTIONS {
+        if high / low <= SEARCH_RATIO {
+            return Ok(LoadLimit { load: (low * high).sqrt(), fastest_slew: fastest });
+        }
+        let middle = (low * high).sqrt();
+        if slowest_at(session, middle)? > setup.max_transition {
+            high = middle;
+        } else {
+            low = middle;
+        }
+    }
+    fail!("{}: load search did not converge", setup.cell.name)
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub input_edge: Edge,
+    pub output_edge: Edge,
+    pub points: Vec<Vec<Point>>,
+}
+
+pub fn table_rows(
+    session: &mut Session,
+    setup: &Setup,
+    arc: &Arc,
+    side: &[(&str, bool)],
+    input_edge: Edge,
+    slews: &[f64],
+    loads: &[f64],
+    step: f64,
+) -> Result<Vec<Vec<Point>>> {
+    let body = setup.timing_body(arc, side, loads)?;
+    session.load(setup.deck(&format!("{} {} input, side {}", arc.input, input_edge.name(), when(side)), &body)?);
+    let transient = Transient { setup, arc, input_edge, step, settle: SETTLE };
+    slews.iter().map(|slew| transient.run(session, *slew, loads.len())).collect()
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Capacitance {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+pub fn input_capacitance(session: &mut Session, setup: &Setup, pin: &'static str, side: &[(&'static str, bool)]) -> Result<Capacitance> {
+    let arc = Arc { input: pin, unate: Unate::Negative, sides: vec![side.to_vec()], split: false };
+    let body = setup.timing_body(&arc, side, &[0.0])?;
+    session.load(setup.deck(&format!("capacitance of {pin}, side {}", when(side)), &body)?);
+    let slew = setup.slews[setup.slews.len() / 2];
+    let mut values = [0.0; 2];
+    for (slot, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+        let stop = START + setup.thresholds.full_swing(slew, edge) + setup.max_transition;
+        session.command(setup.ramp_command(pin, slew, edge));
+        session.command(format!("tran {0} {1} 0 {0}", number(1e-12), number(stop)));
+        let current = format!("i(v{})", node(pin));
+        let vectors = session.take(&["time", &current])?;
+        let time = vectors.get("time")?;
+        let drawn: Vec<f64> = vectors.get(&current)?.iter().map(|amps| -amps).collect();
+        values[slot] = measure::capacitance(time, &drawn, time[0], time[time.len() - 1], setup.vdd)?;
+    }
+    Ok(Capacitance { rise: values[0], fall: values[1] })
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct LeakageState {
+    pub vector: Vec<(&'static str, bool)>,
+    pub power: f64,
+}
+
+pub fn leakage(session: &mut Session, setup: &Setup) -> Result<Vec<LeakageState>> {
+    let vectors = setup.cell.vectors();
+    let mut body = String::new();
+    let mut sources: Vec<Vec<(String, f64)>> = Vec::new();
+    for (index, vector) in vectors.iter().enumerate() {
+        let suffix = format!("_{index}");
+        body.push_str(&setup.rails(&suffix));
+        let mut list: Vec<(String, f64)> =
+            POWER.iter().map(|(pin, high)| (format!("v{}{suffix}", node(pin)), if *high { setup.vdd } else { 0.0 })).collect();
+        for (pin, level) in vector {
+            let volts = if *level { setup.vdd } else { 0.0 };
+            body.push_str(&format!("v{0}{suffix} {0}{suffix} 0 {volts}\n", node(pin)));
+            list.push((format!("v{}{suffix}", node(pin)), volts));
+        }
+        body.push_str(&setup.instance(&suffix, &suffix, &suffix, &suffix)?);
+        body.push('\n');
+        sources.push(list);
+    }
+    session.load(setup.deck("leakage of every input vector", &body)?);
+
+    let names: Vec<String> = sources.iter().flatten().map(|(source, _)| format!("i({source})")).collect();
+    let refs: Vec<&str> = names.iter().map(String::as_str).collect();
+    session.command("op");
+    let coarse = session.take(&refs)?;
+    session.command("option gmin=1e-16");
+    session.command("op");
+    let fine = session.take(&refs)?;
+    session.command("option gmin=1e-15");
+
+    let power = |result: &Vectors, list: &[(String, f64)]| -> Result<f64> {
+        let sources = list
+            .iter()
+            .map(|(source, volts)| Ok(Source { name: source.clone(), volts: *volts, amps: result.scalar(&format!("i({source})"))? }))
+            .collect::<Result<Vec<Source>>>()?;
+        measure::leakage_power(&sources)
+    };
+    let mut states = Vec::new();
+    for (vector, list) in vectors.into_iter().zip(&sources) {
+        let first = power(&coarse, list)?;
+        let second = power(&fine, list)?;
+        if !gmin_agree(first / setup.vdd, second / setup.vdd) {
+            fail!("{} leakage at {}: {first:e} W at gmin 1e-15 and {second:e} W at 1e-16 disagree", setup.cell.name, when(&vector));
+        }
+        if !(first > 0.0) {
+            fail!("{} leakage at {} is {first:e} W", setup.cell.name, when(&vector));
+        }
+        states.push(LeakageState { vector, power: first });
+    }
+    Ok(states)
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcModel {
+    pub arc: Arc,
+    pub when: Option<String>,
+    pub rise: Vec<Vec<Point>>,
+    pub fall: Vec<Vec<Point>>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellModel {
+    pub cell: CellSpec,
+    pub corner: String,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub limit: LoadLimit,
+    pub step: f64,
+    pub arcs: Vec<ArcModel>,
+    pub capacitance: Vec<(&'static str, Capacitance)>,
+    pub leakage: Vec<LeakageState>,
+}
+
+enum Part {
+    Rows(usize, usize, Edge, usize, Vec<Vec<Point>>),
+    Capacitance(&'static str, Capacitance),
+    Leakage(Vec<LeakageState>),
+}
+
+type Task<'a> = Box<dyn FnOnce(&mut Session) -> Result<Part> + Send + 'a>;
+
+pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellModel> {
+    let name = format!("{}/{}", setup.cell.name, setup.corner);
+    let limit = pool
+        .run(vec![(format!("{name} load index"), |session: &mut Session| load_limit(session, setup))])
+        .pop()
+        .expect("one result")?;
+    let loads = geometric_index(&geometric_points(LIGHTEST_LOAD, limit.load, 8)?)?;
+    let step = limit.fastest_slew * STEP_FRACTION * step_scale;
+
+    let mut tasks: Vec<(String, Task)> = Vec::new();
+    for (arc_index, arc) in setup.cell.arcs.iter().enumerate() {
+        for (side_index, side) in arc.sides.iter().enumerate() {
+            for edge in [Edge::Rise, Edge::Fall] {
+                for (chunk_index, chunk) in setup.slews.chunks(SLEWS_A_SESSION).enumerate() {
+                    let loads = &loads;
+                    let label = format!("{name} {} {} side {side_index} slews {chunk_index}", arc.input, edge.name());
+                    tasks.push((
+                        label,
+                        Box::new(move |session: &mut Session| {
+                            let rows = table_rows(session, setup, arc, side, edge, chunk, loads, step)?;
+                            Ok(Part::Rows(arc_index, side_index, edge, chunk_index, rows))
+                        }),
+                    ));
+                }
+            }
+        }
+    }
+    for pin in &setup.cell.inputs {
+        let sides = side_states(setup, pin);
+        for (side_index, side) in sides.into_iter().enumerate() {
+            let pin: &'static str = pin;
+            tasks.push((
+                format!("{name} capacitance {pin} side {side_index}"),
+                Box::new(move |session: &mut Session| {
+                    Ok(Part::Capacitance(pin, input_capacitance(session, setup, pin, &side)?))
+                }),
+            ));
+        }
+    }
+    tasks.push((format!("{name} leakage"), Box::new(|session: &mut Session| Ok(Part::Leakage(leakage(session, setup)?)))));
+
+    let mut parts = Vec::new();
+    for result in pool.run(tasks) {
+        parts.push(result?);
+    }
+    assemble(setup, limit, loads, step, parts)
+}
+
+fn side_states(setup: &Setup, pin: &str) -> Vec<Vec<(&'static str, bool)>> {
+    let others: Vec<&'static str> = setup.cell.inputs.iter().copied().filter(|other| *other != pin).collect();
+    (0..1usize << others.len())
+        .map(|bits| others.iter().enumerate().map(|(index, other)| (*other, bits >> index & 1 == 1)).collect())
+        .collect()
+}
+
+fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, step: f64, parts: Vec<Part>) -> Result<CellModel> {
+    let chunks = setup.slews.chunks(SLEWS_A_SESSION).count();
+    let mut arcs = Vec::new();
+    for (arc_index, arc) in setup.cell.arcs.iter().enumerate() {
+        let mut per_side: Vec<(Vec<Vec<Point>>, Vec<Vec<Point>>)> = Vec::new();
+        for side_index in 0..arc.sides.len() {
+            let mut rise = Vec::new();
+            let mut fall = Vec::new();
+            for edge in [Edge::Rise, Edge::Fall] {
+                for chunk in 0..chunks {
+                    let rows = parts.iter().find_map(|part| match part {
+                        Part::Rows(a, s, e, c, rows) if *a == arc_index && *s == side_index && *e == edge && *c == chunk => {
+                            Some(rows.clone())
+                        }
+                        _ => None,
+                    });
+                    let Some(rows) = rows else {
+                        fail!("{}: rows of arc {} side {side_index} chunk {chunk} are missing", setup.cell.name, arc.input);
+                    };
+                    let target = if output_edge(arc, edge) == Edge::Rise { &mut rise } else { &mut fall };
+                    target.extend(rows);
+                }
+            }
+            per_side.push((rise, fall));
+        }
+        if arc.split {
+            for (side, (rise, fall)) in arc.sides.iter().zip(per_side) {
+                arcs.push(ArcModel { arc: arc.clone(), when: Some(when(side)), rise, fall });
+            }
+        } else {
+            let (rise, fall) = slowest_entries(&per_side)?;
+            arcs.push(ArcModel { arc: arc.clone(), when: None, rise, fall });
+        }
+    }
+
+    let mut capacitance = Vec::new();
+    for pin in &setup.cell.inputs {
+        let values: Vec<Capacitance> = parts
+            .iter()
+            .filter_map(|part| match part {
+                Part::Capacitance(name, value) if name == pin => Some(*value),
+                _ => None,
+            })
+            .collect();
+        if values.is_empty() {
+            fail!("{}: capacitance of {pin} is missing", setup.cell.name);
+        }
+        let rise = measure::worst(&values.iter().map(|value| ((), value.rise)).collect::<Vec<_>>())?.1;
+        let fall = measure::worst(&values.iter().map(|value| ((), value.fall)).collect::<Vec<_>>())?.1;
+        capacitance.push((*pin, Capacitance { rise, fall }));
+    }
+
+    let leakage = parts
+        .into_iter()
+        .find_map(|part| match part {
+            Part::Leakage(states) => Some(states),
+            _ => None,
+        })
+        .ok_or_else(|| error(format!("{}: leakage is missing", setup.cell.name)))?;
+
+    Ok(CellModel {
+        cell: setup.cell.clone(),
+        corner: setup.corner.clone(),
+        slews: setup.slews.clone(),
+        loads,
+        limit,
+        step,
+        arcs,
+        capacitance,
+        leakage,
+    })
+}
+
+type Tables = (Vec<Vec<Point>>, Vec<Vec<Point>>);
+
+pub fn slowest_entries(per_side: &[Tables]) -> Result<Tables> {
+    let Some(first) = per_side.first() else {
+        fail!("no side state to pick the slowest from");
+    };
+    let pick = |select: fn(&Tables) -> &Vec<Vec<Point>>| -> Result<Vec<Vec<Point>>> {
+        let mut table = select(first).clone();
+        for (row, row_points) in table.iter_mut().enumerate() {
+            for (column, point) in row_points.iter_mut().enumerate() {
+                let candidates: Vec<(Point, f64)> = per_side
+                    .iter()
+                    .map(|tables| {
+                        let point = select(tables)[row][column];
+                        (point, point.delay)
+                    })
+                    .collect();
+                *point = measure::slowest(&candidates)?.0;
+            }
+        }
+        Ok(table)
+    };
+    Ok((pick(|tables| &tables.0)?, pick(|tables| &tables.1)?))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn index_has_midpoints() {
+        let index = geometric_index(&[1.0, 4.0, 16.0]).unwrap();
+        assert_eq!(index, vec![1.0, 2.0, 4.0, 8.0, 16.0]);
+        assert!(geometric_index(&[1.0]).is_err());
+        assert!(geometric_index(&[2.0, 1.0]).is_err());
+        assert!(geometric_index(&[0.0, 1.0]).is_err());
+    }
+
+    #[test]
+    fn points_are_geometric_and_end_exactly() {
+        let points = geometric_points(0.5e-15, 0.2e-12, 8).unwrap();
+        assert_eq!(points.len(), 8);
+        assert_eq!(points[0], 0.5e-15);
+        assert_eq!(points[7], 0.2e-12);
+        let ratio = points[1] / points[0];
+        assert!((points[5] / points[4] - ratio).abs() < 1e-9);
+        assert!(geometric_points(1.0, 0.5, 8).is_err());
+    }
+
+    fn point(delay: f64) -> Point {
+        Point { delay, slew: delay * 2.0 }
+    }
+
+    #[test]
+    fn slowest_side_state_in_both_orders() {
+        let fast = (vec![vec![point(1.0), point(5.0)]], vec![vec![point(2.0), point(2.0)]]);
+        let slow = (vec![vec![point(3.0), point(4.0)]], vec![vec![point(1.0), point(6.0)]]);
+        for sides in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
+            let (rise, fall) = slowest_entries(&sides).unwrap();
+            assert_eq!(rise[0], vec![point(3.0), point(5.0)]);
+            assert_eq!(fall[0], vec![point(2.0), point(6.0)]);
+        }
+        assert!(slowest_entries(&[]).is_err());
+    }
+
+    #[test]
+    fn output_edges_follow_sense() {
+        let arc = Arc { input: "A", unate: Unate::Negative, sides: vec![vec![]], split: false };
+        assert_eq!(output_edge(&arc, Edge::Rise), Edge::Fall);
+        let arc = Arc { unate: Unate::Positive, ..arc };
+        assert_eq!(output_edge(&arc, Edge::Rise), Edge::Rise);
+    }
+}

@@ -1,0 +1,2 @@
+.lib tt
+.include inside.spice
