@@ -203,6 +203,12 @@ pub fn setup(context: &Context, corner: &Corner, cell: &CellSpec, steps: Steps) 
     })
 }
 
+pub fn models(root: &Path) -> Result<()> {
+    let context = Context::open(root)?;
+    let section = read_section(&context.kit.combined_lib(), "tt")?;
+    write_shifted_devices(&section, &SHIFTED_DEVICES, &context.devices)
+}
+
 pub struct Built {
     pub fits: Vec<PairFit>,
     pub bench: Vec<(String, Delays)>,
@@ -216,8 +222,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
     let names: Vec<&str> = sample.cells.iter().map(|cell| cell.name).collect();
     context.extract(&names)?;
 
-    let section = read_section(&context.kit.combined_lib(), "tt")?;
-    write_shifted_devices(&section, &SHIFTED_DEVICES, &context.devices)?;
+    models(root)?;
 
     let executable = std::env::current_exe()?;
     let pool = Pool::new(executable, &context.build, jobs, cache)?;

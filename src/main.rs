@@ -21,6 +21,13 @@ enum Action {
         #[arg(long)]
         no_cache: bool,
     },
+    /// Write the shifted-device model file alone
+    Models,
+    /// Run the project's own checks on what build wrote: fits, or all
+    Verify {
+        #[arg(default_value = "all")]
+        what: String,
+    },
     #[command(hide = true)]
     Worker {
         #[arg(long)]
@@ -42,6 +49,8 @@ fn main() -> ExitCode {
                 }
             })
         }
+        Action::Models => fatgate::build::models(&PathBuf::from(".")),
+        Action::Verify { what } => fatgate::verify::run(&PathBuf::from("."), &what),
         Action::Worker { folder } => fatgate::spice::worker::serve(&folder),
     };
     match outcome {
