@@ -17,6 +17,7 @@ use crate::kit::lef::macro_size;
 use crate::kit::models::read_section;
 use crate::kit::netlist::{Netlist, read_subckt};
 use crate::liberty::{assemble, writer};
+use crate::report;
 use crate::spice::pool::{Pool, Session};
 
 pub const CONFIG: &str = "signoff/fatgate.toml";
@@ -214,6 +215,8 @@ pub struct Built {
     pub bench: Vec<(String, Delays)>,
     pub models: Vec<CellModel>,
     pub excluded: Vec<String>,
+    pub simulations: usize,
+    pub worker_seconds: f64,
 }
 
 pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result<Built> {
@@ -231,6 +234,9 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
     write(&context.build.join("fits.csv"), &fits_csv(&fits)?)?;
     let steps = steps(&fits)?;
     let bench = bench(&pool, &context, steps)?;
+    write(&context.build.join("bench.csv"), &report::bench_csv(&bench))?;
+    let run = report::run_line(&context.root, &format!("fatgate build --sample {sample_name}"))?;
+    write(&context.build.join("reports").join("fits.md"), &report::fits(&run, &fits, steps, &bench)?)?;
 
     let mut models = Vec::new();
     let mut excluded = Vec::new();
@@ -255,5 +261,6 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
         write(&context.library(&corner.name()), &writer::write(&library)?)?;
     }
     write(&context.build.join("excluded.txt"), &excluded.iter().map(|row| format!("{row}\n")).collect::<String>())?;
-    Ok(Built { fits, bench, models, excluded })
+    let (simulations, busy) = pool.usage();
+    Ok(Built { fits, bench, models, excluded, simulations, worker_seconds: busy.as_secs_f64() })
 }

@@ -7,6 +7,7 @@ pub mod device;
 pub mod flavour;
 pub mod kit;
 pub mod liberty;
+pub mod pending;
 pub mod report;
 pub mod spice;
 pub mod verify;

@@ -28,6 +28,11 @@ enum Action {
         #[arg(default_value = "all")]
         what: String,
     },
+    /// Compare signoff/pending with what the build left out
+    Pending {
+        #[arg(long, default_value = "ci")]
+        sample: String,
+    },
     #[command(hide = true)]
     Worker {
         #[arg(long)]
@@ -47,10 +52,33 @@ fn main() -> ExitCode {
                 for row in &built.excluded {
                     println!("left out: {row}");
                 }
+                for model in &built.models {
+                    println!(
+                        "build: {} at {}: {} table transients in {:.1} s of worker time, {:.2} s each, step {:.2} ps, loads to {:.1} fF",
+                        model.cell.name,
+                        model.corner,
+                        model.transients,
+                        model.table_seconds,
+                        model.table_seconds / model.transients.max(1) as f64,
+                        model.step * 1e12,
+                        model.limit.load * 1e15
+                    );
+                }
+                println!(
+                    "build: {} simulations run in {:.0} worker-seconds, {:.2} s each",
+                    built.simulations,
+                    built.worker_seconds,
+                    built.worker_seconds / built.simulations.max(1) as f64
+                );
             })
         }
         Action::Models => fatgate::build::models(&PathBuf::from(".")),
         Action::Verify { what } => fatgate::verify::run(&PathBuf::from("."), &what),
+        Action::Pending { sample } => fatgate::build::sample(&sample).and_then(|sample| {
+            let corners: Vec<String> = sample.corners.iter().map(|corner| corner.name()).collect();
+            let names: Vec<&str> = corners.iter().map(String::as_str).collect();
+            fatgate::pending::check(&PathBuf::from("."), &names)
+        }),
         Action::Worker { folder } => fatgate::spice::worker::serve(&folder),
     };
     match outcome {

@@ -462,10 +462,12 @@ pub struct CellModel {
     pub arcs: Vec<ArcModel>,
     pub capacitance: Vec<(&'static str, Capacitance)>,
     pub leakage: Vec<LeakageState>,
+    pub transients: usize,
+    pub table_seconds: f64,
 }
 
 enum Part {
-    Rows(usize, usize, Edge, usize, Vec<Vec<Point>>),
+    Rows(usize, usize, Edge, usize, Vec<Vec<Point>>, f64),
     Capacitance(&'static str, Capacitance),
     Leakage(Vec<LeakageState>),
 }
@@ -491,8 +493,9 @@ pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellM
                     tasks.push((
                         label,
                         Box::new(move |session: &mut Session| {
+                            let began = std::time::Instant::now();
                             let rows = table_rows(session, setup, arc, side, edge, chunk, loads, step)?;
-                            Ok(Part::Rows(arc_index, side_index, edge, chunk_index, rows))
+                            Ok(Part::Rows(arc_index, side_index, edge, chunk_index, rows, began.elapsed().as_secs_f64()))
                         }),
                     ));
                 }
@@ -538,7 +541,7 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, step: f64, parts: 
             for edge in [Edge::Rise, Edge::Fall] {
                 for chunk in 0..chunks {
                     let rows = parts.iter().find_map(|part| match part {
-                        Part::Rows(a, s, e, c, rows) if *a == arc_index && *s == side_index && *e == edge && *c == chunk => {
+                        Part::Rows(a, s, e, c, rows, _) if *a == arc_index && *s == side_index && *e == edge && *c == chunk => {
                             Some(rows.clone())
                         }
                         _ => None,
@@ -579,6 +582,15 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, step: f64, parts: 
         capacitance.push((*pin, Capacitance { rise, fall }));
     }
 
+    let mut transients = 0;
+    let mut table_seconds = 0.0;
+    for part in &parts {
+        if let Part::Rows(_, _, _, _, rows, seconds) = part {
+            transients += rows.len();
+            table_seconds += seconds;
+        }
+    }
+
     let leakage = parts
         .into_iter()
         .find_map(|part| match part {
@@ -597,6 +609,8 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, step: f64, parts: 
         arcs,
         capacitance,
         leakage,
+        transients,
+        table_seconds,
     })
 }
 

@@ -192,8 +192,10 @@ pub fn fit_pair(session: &mut Session, pair: &Pair, preamble: &str, conditions: 
     let at_shift = bench.shifted(shift)?;
     let at_shift_on = bench.shifted(shift_on)?;
 
-    // a shift well past the fit shows the off-current floor that no threshold reaches
-    let deep_shift = shift + DEEP_SHIFT * shift.signum();
+    // a shift well past the fit toward a higher threshold shows the off-current
+    // floor, the part of Ioff that no threshold shift moves
+    let raise = if is_p_channel(&pair.reference)? { -1.0 } else { 1.0 };
+    let deep_shift = shift + DEEP_SHIFT * raise;
     let at_deep_shift = bench.shifted(deep_shift)?;
 
     Ok(PairFit {

@@ -73,7 +73,8 @@ pub struct Shifts {
 
 pub fn shifts(flavour: Flavour, steps: Steps) -> Shifts {
     let rung = flavour.half_steps() as f64;
-    Shifts { n: -rung * steps.n_lowering / 2.0, p: rung * steps.p_lowering / 2.0 }
+    // adding zero turns the negative zero of the middle rung into a plain zero
+    Shifts { n: -rung * steps.n_lowering / 2.0 + 0.0, p: rung * steps.p_lowering / 2.0 + 0.0 }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -115,7 +116,9 @@ mod tests {
     #[test]
     fn rungs_are_equally_spaced_and_centred() {
         let steps = Steps::from_fits(-0.1, -0.3).unwrap();
-        assert_eq!(shifts(Flavour::Svt, steps), Shifts { n: 0.0, p: 0.0 });
+        let svt = shifts(Flavour::Svt, steps);
+        assert_eq!(svt, Shifts { n: 0.0, p: 0.0 });
+        assert!(svt.n.is_sign_positive() && svt.p.is_sign_positive());
         let lvt = shifts(Flavour::Lvt, steps);
         assert!((lvt.n + 0.1).abs() < 1e-12 && (lvt.p - 0.3).abs() < 1e-12);
         let hhvt = shifts(Flavour::Hhvt, steps);

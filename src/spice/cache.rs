@@ -8,6 +8,7 @@ use crate::error::{Result, error};
 use crate::spice::worker::Vectors;
 
 pub const FORMAT: u32 = 1;
+pub const MAXIMUM_DEPTH: usize = 8;
 
 pub struct Cache {
     folder: Option<PathBuf>,
@@ -43,11 +44,25 @@ impl Cache {
     }
 
     pub fn file_digest(&self, path: &Path) -> Result<String> {
+        self.nested_digest(path, 0)
+    }
+
+    // the kit's files include others up to three deep, and each of those is a model file the deck reads
+    fn nested_digest(&self, path: &Path, depth: usize) -> Result<String> {
         if let Some(known) = self.digests.lock().expect("digest table").get(path) {
             return Ok(known.clone());
         }
+        if depth > MAXIMUM_DEPTH {
+            return Err(error(format!("includes nest deeper than {MAXIMUM_DEPTH} at {}", path.display())));
+        }
         let bytes = std::fs::read(path).map_err(|cause| error(format!("cannot read model file {}: {cause}", path.display())))?;
-        let value = digest(&bytes);
+        let mut text = digest(&bytes);
+        let folder = path.parent().unwrap_or(Path::new("."));
+        for nested in included_files(&String::from_utf8_lossy(&bytes)) {
+            let nested = if nested.is_absolute() { nested } else { folder.join(nested) };
+            text.push_str(&self.nested_digest(&nested, depth + 1)?);
+        }
+        let value = digest(text.as_bytes());
         self.digests.lock().expect("digest table").insert(path.to_path_buf(), value.clone());
         Ok(value)
     }
@@ -109,6 +124,22 @@ mod tests {
         let fresh = Cache::new(None);
         std::fs::write(&model, "* two").unwrap();
         assert_ne!(base, fresh.key("ngspice-45", &deck, &["op".into()]).unwrap());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn nested_include_changes_the_key() {
+        let folder = std::env::temp_dir().join(format!("fatgate-cache-nested-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let outer = folder.join("outer.spice");
+        std::fs::write(&outer, ".include inner.spice\n").unwrap();
+        std::fs::write(folder.join("inner.spice"), "* one").unwrap();
+        let deck = format!("* t\n.include \"{}\"\n", outer.display());
+        let first = Cache::new(None).key("v", &deck, &[]).unwrap();
+        std::fs::write(folder.join("inner.spice"), "* two").unwrap();
+        assert_ne!(first, Cache::new(None).key("v", &deck, &[]).unwrap());
+        std::fs::remove_file(folder.join("inner.spice")).unwrap();
+        assert!(Cache::new(None).key("v", &deck, &[]).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

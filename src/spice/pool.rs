@@ -2,7 +2,8 @@ use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 use std::sync::Mutex;
-use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::atomic::{AtomicU64, AtomicUsize, Ordering};
+use std::time::{Duration, Instant};
 
 use crate::error::{Error, Result, error};
 use crate::fail;
@@ -85,6 +86,8 @@ pub struct Pool {
     jobs: usize,
     idle: Mutex<Vec<Worker>>,
     spawned: AtomicUsize,
+    simulations: AtomicUsize,
+    busy_nanos: AtomicU64,
     pub version: String,
     pub cache: Cache,
 }
@@ -114,6 +117,8 @@ impl Pool {
             jobs,
             idle: Mutex::new(Vec::new()),
             spawned: AtomicUsize::new(0),
+            simulations: AtomicUsize::new(0),
+            busy_nanos: AtomicU64::new(0),
             version: String::new(),
             cache: Cache::new(folder),
         };
@@ -125,6 +130,10 @@ impl Pool {
 
     pub fn jobs(&self) -> usize {
         self.jobs
+    }
+
+    pub fn usage(&self) -> (usize, Duration) {
+        (self.simulations.load(Ordering::SeqCst), Duration::from_nanos(self.busy_nanos.load(Ordering::SeqCst)))
     }
 
     fn spawn(&self) -> Result<(Worker, String)> {
@@ -203,7 +212,10 @@ impl Session<'_> {
             }
         }
 
+        let began = Instant::now();
         let outcome = self.simulate(&deck, names);
+        self.pool.busy_nanos.fetch_add(began.elapsed().as_nanos() as u64, Ordering::SeqCst);
+        self.pool.simulations.fetch_add(1, Ordering::SeqCst);
         match outcome {
             Ok(vectors) => {
                 self.pool.cache.put(&key, &vectors)?;

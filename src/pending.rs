@@ -1,0 +1,131 @@
+use std::collections::BTreeSet;
+use std::path::Path;
+
+use crate::error::{Result, error};
+use crate::fail;
+
+pub const PROJECT: &str = "fatgate";
+pub const GATES: [&str; 6] = ["verify", "arcs", "reference", "goals", "rebuilt", "faults"];
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub key: String,
+    pub reason: String,
+    pub line: usize,
+}
+
+pub fn parse(text: &str, origin: &str) -> Result<Vec<Row>> {
+    let mut rows = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let trimmed = line.trim();
+        if trimmed.is_empty() || trimmed.starts_with('#') {
+            continue;
+        }
+        let (key, reason) = trimmed.split_once(char::is_whitespace).unwrap_or((trimmed, ""));
+        let reason = reason.trim();
+        if reason.is_empty() {
+            fail!("{origin}:{}: row {key} gives no reason", number + 1);
+        }
+        let parts: Vec<&str> = key.split(':').collect();
+        if parts.len() < 2 || parts.len() > 3 || parts.iter().any(|part| part.is_empty()) {
+            fail!("{origin}:{}: key '{key}' is not NAME:CHECK or NAME:CHECK:ITEM", number + 1);
+        }
+        rows.push(Row { key: key.to_string(), reason: reason.to_string(), line: number + 1 });
+    }
+    Ok(rows)
+}
+
+pub fn read(path: &Path) -> Result<Vec<Row>> {
+    let text = std::fs::read_to_string(path).map_err(|cause| error(format!("{}: {cause}", path.display())))?;
+    parse(&text, &path.display().to_string())
+}
+
+fn check_of(key: &str) -> &str {
+    key.split(':').nth(1).unwrap_or("")
+}
+
+pub fn judge(pending: &[Row], excluded: &[Row], corners: &[&str]) -> Vec<String> {
+    let mut faults = Vec::new();
+
+    for row in pending {
+        if GATES.contains(&check_of(&row.key)) {
+            faults.push(format!("line {}: {} names an accuracy gate, which may not stand on the pending list", row.line, row.key));
+        }
+    }
+
+    let built = |key: &str| -> bool {
+        key.strip_prefix(&format!("{PROJECT}:liberty:"))
+            .and_then(|item| item.strip_suffix("/present"))
+            .and_then(|item| item.rsplit_once('/'))
+            .is_some_and(|(_, corner)| corners.contains(&corner))
+    };
+    let listed: BTreeSet<&str> = pending.iter().map(|row| row.key.as_str()).filter(|key| built(key)).collect();
+    let left_out: BTreeSet<&str> = excluded.iter().map(|row| row.key.as_str()).collect();
+    for key in left_out.difference(&listed) {
+        faults.push(format!("{key} was left out of the library but is not on the pending list"));
+    }
+    for key in listed.difference(&left_out) {
+        faults.push(format!("{key} is on the pending list but the build wrote it, so the row must be removed"));
+    }
+    faults
+}
+
+pub fn check(root: &Path, corners: &[&str]) -> Result<()> {
+    let pending = read(&root.join("signoff").join("pending"))?;
+    let excluded = read(&root.join("build").join("excluded.txt")).or_else(|cause| {
+        if root.join("build").join("excluded.txt").is_file() { Err(cause) } else { fail!("build/excluded.txt is missing: run fatgate build first") }
+    })?;
+    let faults = judge(&pending, &excluded, corners);
+    if faults.is_empty() {
+        println!("pending: {} rows, none names an accuracy gate; {} left out, all listed", pending.len(), excluded.len());
+        Ok(())
+    } else {
+        fail!("pending list disagrees with the build\n{}", faults.join("\n"))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn rows(text: &str) -> Vec<Row> {
+        parse(text, "pending").unwrap()
+    }
+
+    #[test]
+    fn parses_keys_and_reasons() {
+        let list = rows("# comment\nfatgate:unbuilt:tables   not built yet\n\nfatgate:liberty:x/tt_svt_b00/present  12% off\n");
+        assert_eq!(list.len(), 2);
+        assert_eq!(list[0].reason, "not built yet");
+        assert_eq!(list[1].line, 4);
+    }
+
+    #[test]
+    fn garbled_rows_fail() {
+        assert!(parse("fatgate:unbuilt:tables\n", "p").is_err());
+        assert!(parse("fatgate  no check\n", "p").is_err());
+        assert!(parse("fatgate::x reason\n", "p").is_err());
+        assert!(parse("a:b:c:d reason\n", "p").is_err());
+    }
+
+    #[test]
+    fn gate_rows_fail() {
+        for key in ["fatgate:verify:fits", "fatgate:arcs:x", "fatgate:reference:tt_svt_b00", "fatgate:goals"] {
+            let faults = judge(&rows(&format!("{key} because\n")), &[], &["tt_svt_b00"]);
+            assert_eq!(faults.len(), 1, "{key}");
+        }
+        assert!(judge(&rows("fatgate:equivalence:pfet_01v8_hvt Ion -11%\n"), &[], &["tt_svt_b00"]).is_empty());
+    }
+
+    #[test]
+    fn exclusions_must_match_both_ways() {
+        let corners = ["tt_svt_b00", "tt_lvt_b00"];
+        let left_out = rows("fatgate:liberty:inv/tt_lvt_b00/present  failed\n");
+        let listed = rows("fatgate:liberty:inv/tt_lvt_b00/present  failed\n");
+        assert!(judge(&listed, &left_out, &corners).is_empty());
+        assert_eq!(judge(&[], &left_out, &corners).len(), 1);
+        assert_eq!(judge(&listed, &[], &corners).len(), 1);
+        let other_corner = rows("fatgate:liberty:inv/tt_hvt_b10/present  not built yet\n");
+        assert!(judge(&other_corner, &[], &corners).is_empty());
+    }
+}
