@@ -1,6 +1,7 @@
 pub mod error;
 
 pub mod build;
+pub mod exclude;
 
 pub mod cell;
 pub mod device;

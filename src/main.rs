@@ -28,6 +28,13 @@ enum Action {
         #[arg(default_value = "all")]
         what: String,
     },
+    /// Leave out of the written libraries each cell that signoff's arcs check failed on the candidate library
+    Exclude {
+        #[arg(long, default_value = "ci")]
+        sample: String,
+        #[arg(long)]
+        from: PathBuf,
+    },
     /// Compare signoff/pending with what the build left out
     Pending {
         #[arg(long, default_value = "ci")]
@@ -42,6 +49,10 @@ enum Action {
 
 fn jobs(requested: Option<usize>) -> usize {
     requested.unwrap_or_else(|| std::thread::available_parallelism().map(usize::from).unwrap_or(1))
+}
+
+fn corners(sample: &str) -> fatgate::Result<Vec<String>> {
+    Ok(fatgate::build::sample(sample)?.corners.iter().map(|corner| corner.name()).collect())
 }
 
 fn main() -> ExitCode {
@@ -74,8 +85,16 @@ fn main() -> ExitCode {
         }
         Action::Models => fatgate::build::models(&PathBuf::from(".")),
         Action::Verify { what } => fatgate::verify::run(&PathBuf::from("."), &what),
-        Action::Pending { sample } => fatgate::build::sample(&sample).and_then(|sample| {
-            let corners: Vec<String> = sample.corners.iter().map(|corner| corner.name()).collect();
+        Action::Exclude { sample, from } => corners(&sample).and_then(|corners| {
+            let names: Vec<&str> = corners.iter().map(String::as_str).collect();
+            let rows = fatgate::exclude::apply(&PathBuf::from("."), &from, &names)?;
+            println!("exclude: {} cells left out after signoff's arcs check", rows.len());
+            for row in rows {
+                println!("left out: {} {}", row.key, row.reason);
+            }
+            Ok(())
+        }),
+        Action::Pending { sample } => corners(&sample).and_then(|corners| {
             let names: Vec<&str> = corners.iter().map(String::as_str).collect();
             fatgate::pending::check(&PathBuf::from("."), &names)
         }),

@@ -94,7 +94,7 @@ mod tests {
 
     #[test]
     fn parses_keys_and_reasons() {
-        let list = rows("# comment\nfatgate:unbuilt:tables   not built yet\n\nfatgate:liberty:x/tt_svt_b00/present  12% off\n");
+        let list = rows("# comment\nproject:unbuilt:tables   not built yet\n\nfatgate:liberty:x/tt_svt_b00/present  12% off\n");
         assert_eq!(list.len(), 2);
         assert_eq!(list[0].reason, "not built yet");
         assert_eq!(list[1].line, 4);
@@ -102,7 +102,7 @@ mod tests {
 
     #[test]
     fn garbled_rows_fail() {
-        assert!(parse("fatgate:unbuilt:tables\n", "p").is_err());
+        assert!(parse("project:unbuilt:tables\n", "p").is_err());
         assert!(parse("fatgate  no check\n", "p").is_err());
         assert!(parse("fatgate::x reason\n", "p").is_err());
         assert!(parse("a:b:c:d reason\n", "p").is_err());
@@ -114,7 +114,7 @@ mod tests {
             let faults = judge(&rows(&format!("{key} because\n")), &[], &["tt_svt_b00"]);
             assert_eq!(faults.len(), 1, "{key}");
         }
-        assert!(judge(&rows("fatgate:equivalence:pfet_01v8_hvt Ion -11%\n"), &[], &["tt_svt_b00"]).is_empty());
+        assert!(judge(&rows("project:equivalence:pfet_01v8_hvt Ion -11%\n"), &[], &["tt_svt_b00"]).is_empty());
     }
 
     #[test]

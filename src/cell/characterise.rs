@@ -1,5 +1,7 @@
 use std::path::PathBuf;
 
+use rayon::prelude::*;
+
 use crate::cell::catalogue::{Arc, CellSpec, POWER, Unate, when};
 use crate::cell::measure::{self, Edge, Source, gmin_agree};
 use crate::error::{Result, error};
@@ -257,7 +259,7 @@ impl Transient<'_> {
         let edge = output_edge(self.arc, self.input_edge);
         let (lower, upper) = setup.thresholds.slew(edge);
         outputs
-            .iter()
+            .par_iter()
             .map(|name| {
                 let output = vectors.get(name)?;
                 let delay = measure::delay(

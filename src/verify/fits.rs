@@ -771,7 +771,7 @@ mod tests {
         );
 
         let row = format!(
-            "fatgate:equivalence:pfet_01v8_hvt fitted shift misses: {}\n",
+            "project:equivalence:pfet_01v8_hvt fitted shift misses: {}\n",
             p.errors()
         );
         let (lines, problems) = verdicts(
@@ -786,7 +786,7 @@ mod tests {
         assert_eq!(
             lines[2],
             format!(
-                "  pending row: fatgate:equivalence:pfet_01v8_hvt {}",
+                "  pending row: project:equivalence:pfet_01v8_hvt {}",
                 p.errors()
             )
         );

@@ -3,7 +3,7 @@ use std::path::Path;
 use crate::error::Result;
 use crate::fail;
 
-pub const PREFIX: &str = "fatgate:equivalence:";
+pub const PREFIX: &str = "project:equivalence:";
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Row {
@@ -69,7 +69,7 @@ impl Pending {
         self.rows.iter().filter(|row| row.key == key).collect()
     }
 
-    // every fatgate:equivalence row must stand under a listable pair that misses, with its errors
+    // every project:equivalence row must stand under a listable pair that misses, with its errors
     pub fn check(&self, judged: &[Judged]) -> Vec<String> {
         let origin = &self.origin;
         let mut problems = Vec::new();
@@ -140,13 +140,13 @@ mod tests {
         parse(text, "signoff/pending")
     }
 
-    const ROW: &str = "# equivalence\n\nfatgate:liberty:tt_lvt_b10/present not built yet\nfatgate:equivalence:pfet_01v8_hvt  the fitted shift misses: Ion -11.3%, Ioff +12.8%, rise +1.0%, fall -2.0%\n";
+    const ROW: &str = "# equivalence\n\nfatgate:liberty:tt_lvt_b10/present not built yet\nproject:equivalence:pfet_01v8_hvt  the fitted shift misses: Ion -11.3%, Ioff +12.8%, rise +1.0%, fall -2.0%\n";
 
     #[test]
     fn rows_are_read() {
         let pending = list(ROW);
         assert_eq!(pending.rows.len(), 2);
-        assert_eq!(pending.rows[1].key, "fatgate:equivalence:pfet_01v8_hvt");
+        assert_eq!(pending.rows[1].key, "project:equivalence:pfet_01v8_hvt");
         assert_eq!(pending.rows[1].line, 4);
         assert!(
             pending.rows[1]
@@ -176,10 +176,10 @@ mod tests {
         assert_eq!(
             problems,
             vec![format!(
-                "fatgate:equivalence:pfet_01v8_hvt misses ({ERRORS}) and has no row in signoff/pending"
+                "project:equivalence:pfet_01v8_hvt misses ({ERRORS}) and has no row in signoff/pending"
             )]
         );
-        let problems = list("fatgate:equivalence:pfet_01v8_hvt_extra x\n").check(&[judged(
+        let problems = list("project:equivalence:pfet_01v8_hvt_extra x\n").check(&[judged(
             "pfet_01v8_hvt",
             false,
             false,
@@ -192,20 +192,20 @@ mod tests {
         let problems = list(ROW).check(&[judged("pfet_01v8_hvt", false, true)]);
         assert_eq!(problems.len(), 1);
         assert!(
-            problems[0].starts_with("signoff/pending:4: fatgate:equivalence:pfet_01v8_hvt passes"),
+            problems[0].starts_with("signoff/pending:4: project:equivalence:pfet_01v8_hvt passes"),
             "{problems:?}"
         );
     }
 
     #[test]
     fn gate_row_fails() {
-        let text = "fatgate:equivalence:nfet_01v8_lvt waiting\n";
+        let text = "project:equivalence:nfet_01v8_lvt waiting\n";
         for passes in [true, false] {
             let problems = list(text).check(&[judged("nfet_01v8_lvt", true, passes)]);
             assert_eq!(problems.len(), 1);
             assert!(
                 problems[0].contains(
-                    "signoff/pending:1: fatgate:equivalence:nfet_01v8_lvt names an accuracy gate"
+                    "signoff/pending:1: project:equivalence:nfet_01v8_lvt names an accuracy gate"
                 ),
                 "{problems:?}"
             );
@@ -222,11 +222,11 @@ mod tests {
     #[test]
     fn stale_or_repeated_rows_fail() {
         let stale =
-            "fatgate:equivalence:pfet_01v8_hvt Ion -11.5%, Ioff +12.8%, rise +1.0%, fall -2.0%\n";
+            "project:equivalence:pfet_01v8_hvt Ion -11.5%, Ioff +12.8%, rise +1.0%, fall -2.0%\n";
         let problems = list(stale).check(&[judged("pfet_01v8_hvt", false, false)]);
         assert!(problems[0].ends_with("must carry the measured errors \"Ion -11.3%, Ioff +12.8%, rise +1.0%, fall -2.0%\", it lacks \"Ion -11.3%\""), "{problems:?}");
 
-        let reworded = "fatgate:equivalence:pfet_01v8_hvt misses: Ion -11.3% and Ioff +12.8% (edges: rise +1.0%, fall -2.0%)\n";
+        let reworded = "project:equivalence:pfet_01v8_hvt misses: Ion -11.3% and Ioff +12.8% (edges: rise +1.0%, fall -2.0%)\n";
         assert!(
             list(reworded)
                 .check(&[judged("pfet_01v8_hvt", false, false)])
@@ -238,16 +238,16 @@ mod tests {
         assert_eq!(
             problems,
             vec![
-                "signoff/pending:8: fatgate:equivalence:pfet_01v8_hvt is listed again, first at line 4"
+                "signoff/pending:8: project:equivalence:pfet_01v8_hvt is listed again, first at line 4"
             ]
         );
 
-        let orphan = "fatgate:equivalence:pfet_01v8_lvt not fitted\n";
+        let orphan = "project:equivalence:pfet_01v8_lvt not fitted\n";
         let problems = list(orphan).check(&[]);
         assert_eq!(
             problems,
             vec![
-                "signoff/pending:1: fatgate:equivalence:pfet_01v8_lvt names no fitted pair, so nothing fails under it"
+                "signoff/pending:1: project:equivalence:pfet_01v8_lvt names no fitted pair, so nothing fails under it"
             ]
         );
     }

@@ -1,0 +1,119 @@
+Design review findings
+======================
+
+This table follows "Design review of the fatgate architecture", its sections Findings (R1 to R13) and Found while writing the plan (P1 to P4), and four cases of a second review (S1 to S4). For each it gives the failing case, the severity the review gave, the fix and what covers it. Findings that the reviews did not rate are marked "not rated". A test is named by its file and function, and a run by its command. "not built yet" means that the covering test does not exist, and the part then stands in ``signoff/pending`` under the key given. Figures in the case column are the reviews' own, and figures from this project's runs name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - ``pfet_01v8`` at 1.00/0.15 um cannot be shifted onto ``pfet_01v8_hvt`` within 5%, because one VTH0 shift that matches Ion leaves Ioff more than doubled and the best single shift leaves both about 12% off.
+     - high
+     - The fit stays as specified and is reported with the Ion-only shift beside it. The fitted p-channel flavour is left out of every claim of equivalence and listed by name with its errors, and the ladder keeps the step as a defined shift.
+     - ``fatgate verify fits``, run in ``.ci/run`` through ``fatgate verify all``, which judges both pairs, fails on a miss of the n-channel pair and requires ``project:equivalence:pfet_01v8_hvt`` to carry the measured errors. ``src/verify/fits.rs`` ``verdicts_follow_the_pending_list``, and ``src/verify/pending.rs`` ``listed_miss_with_its_row_passes``, ``miss_without_its_row_fails``, ``pass_with_its_row_fails``, ``gate_row_fails`` and ``stale_or_repeated_rows_fail``. The ``[[fault]]`` ``reversed_dvt_sign`` of ``signoff/fatgate.toml``, run by ``signoff run signoff/fatgate.toml``.
+   * - R2
+     - The fitted LVT inv_4 falls 12.7% slower than the same cell with real devices, while the mean of its two edges agrees within 2.1%.
+     - high
+     - Each edge is judged on its own.
+     - ``fatgate verify fits`` judges the rising and the falling delay of inv_4 apart for each fitted step. ``src/verify/fits.rs`` ``edge_bound_limbs`` and ``table_and_csv_carry_every_quantity``, and ``src/cell/bench.rs`` ``edge_bound_is_the_larger_limb``. ``build/reports/fits.md`` gives both edges of each step and of the LVT cell. The LVT cell with both steps is reported and judged by no check. In ``fatgate build --sample ci`` at commit de916ad4d960 its fall is +10.3% (+2.09 ps).
+   * - R3
+     - Between gmin 1e-15 and 1e-16, correct femtoampere leakage of nand3_2 and inv_4 and the Ioff of ``nfet_01v8`` at the HHVT shift differ by more than 1%, so a 1% rule rejects them.
+     - high
+     - The two runs must agree within 1% or 0.05 pA, whichever is larger, and signoff's ``[spice]`` sets the same gmin.
+     - ``src/cell/measure.rs`` ``gmin_limbs`` and ``src/verify/fits.rs`` ``gmin_pair_rule``, each with pairs just inside and just outside both limbs. ``options = "gmin=1e-15"`` in ``signoff/fatgate.toml``. The nand3_2 off states at ``tt_svt_b00``: not built yet (``project:unbuilt:cell_sky130_fd_sc_hd__nand3_2``).
+   * - R4
+     - Three xor2_1 stages timed in OpenSTA with one non_unate arc per input come out 31% slower than with the arcs split by ``when`` on B.
+     - high
+     - Every arc whose sense depends on a side input (xor2_1 A and B, mux2i_1 S) is written once per side state with its ``when``, and the chain ties side inputs to constants.
+     - ``src/liberty/writer.rs`` ``when_is_written_where_given`` covers the writing of ``when``. The xor2_1 and mux2i_1 chains against their rings: not built yet (``project:unbuilt:rings`` and the rows of both cells).
+   * - R5
+     - Device tables with 0.2 V gate steps put ``nfet_01v8`` near threshold more than five times off a direct run, and an Id-Vgs table with two drain values is 30% off.
+     - high
+     - One two-dimensional table at 10 mV in both axes with VDD included, interpolated in ``ln(abs(Id))`` along Vgs.
+     - Not built yet (``project:unbuilt:device_tables``).
+   * - R6
+     - The eight cells have 34 (arc, side state) pairs, not 19, so a corner costs far more than first budgeted.
+     - high
+     - The budget counts pairs, and the CI sample is two corners.
+     - ``.ci/run`` prints its wall time and cores on every run. ``fatgate build`` prints, for each cell and corner, its table transients and their worker time. The time of a corner of eight cells: not built yet (the rows of the seven cells not built).
+   * - R7
+     - ``reset`` at every point costs 0.07 to 0.72 s, so sweeps and cell tables spend most of their time re-parsing.
+     - high
+     - Device sweeps use nested ``.dc``, cell points use ``alter`` on the sources, and ``reset`` runs once per variant.
+     - ``tests/step.rs`` ``pwl_alter_takes_effect_without_reset``. ``fatgate build`` prints the worker time per table transient. Device sweeps with nested ``.dc``: not built yet (``project:unbuilt:device_tables``).
+   * - R8
+     - A 10 ps step cap puts slews of nand2_1 and inv_4 more than 2 ps off at light loads.
+     - high
+     - The maximum step is a fifth of the fastest output slew the deck can produce, with the lightest loads in a deck of their own where that is faster.
+     - ``tests/step.rs`` ``halving_the_step_moves_no_table_entry``, which runs one 15 by 15 inv_4 table at the step and at half of it and allows no entry to move more than 0.5 ps. The separate deck for the lightest loads: not built yet.
+   * - R9
+     - a2bb2o_1 with A2_N and B1 low inverts A1_N, so a ring of 11 stages and an inv_4 would latch.
+     - medium
+     - a2bb2o_1 rings are driven at A1_N with A2_N and B1 low, and buf_1 gets no ring.
+     - The parity check of every ring: not built yet (``project:unbuilt:rings``).
+   * - R10
+     - A ``netlist`` inside a ``[[corner]]`` fails ``signoff validate`` as an unknown setting.
+     - medium
+     - One ``netlist = "build/netlists/{corner}/{cell}.spice"`` under ``[library]``.
+     - ``signoff/fatgate.toml`` holds the key under ``[library]``. ``signoff run signoff/fatgate.toml`` in ``.ci/run`` reads the configuration and stops on an unknown key. ``.ci/run`` does not run ``signoff validate`` on its own.
+   * - R11
+     - A fault that lengthens only p-channel devices moves inv_4 at ``tt_hhvt_b10`` past 5% only at 1.5 ns slew with 5 fF, and moves its leakage by femtoamperes.
+     - medium
+     - The bias check's fixed points include the largest slew with the smallest load, and it checks each device's length.
+     - Not built yet (``project:unbuilt:bias_check``, ``project:unbuilt:fault_p_only_bias``).
+   * - R12
+     - If the writer drops every cell with a pending row, a mended cell never returns and a new project writes empty libraries.
+     - medium
+     - Every run characterises and checks every cell, excludes by its own errors and prints the rows it excluded, and CI compares them with ``signoff/pending``.
+     - ``src/pending.rs`` ``exclusions_must_match_both_ways``, and ``fatgate pending --sample ci`` in ``.ci/run``. The build leaves a cell out only when its characterisation fails. Leaving out a cell for a measured miss is not built yet, because no per-cell accuracy check runs inside the build.
+   * - R13
+     - With an empty HOME, cargo does not start because rustup finds no toolchain.
+     - medium
+     - ``.ci/run`` exports ``RUSTUP_HOME=/root/.rustup`` and a ``CARGO_HOME`` inside the clone.
+     - ``.ci/run``, run from a clean clone with an empty HOME.
+   * - P1
+     - Yosys (ABC) cannot map onto a library of the six specified cells, because it finds no buffer and no two-input NAND, AND, OR or NOR.
+     - not rated
+     - The library carries buf_1 and nand2_1.
+     - Not built yet (``project:unbuilt:mapping``, ``project:unbuilt:cell_sky130_fd_sc_hd__buf_1``, ``project:unbuilt:cell_sky130_fd_sc_hd__nand2_1``).
+   * - P2
+     - ``alter`` of a device's ``l`` across a model bin edge stops with "no model available" and leaves the old current in place.
+     - not rated
+     - Length is changed only by ``alterparam`` of a netlist parameter followed by ``reset``, which selects the new bin.
+     - ``tests/routes.rs`` ``length_crosses_a_bin_edge_by_parameter_and_reset``.
+   * - P3
+     - ngspice ignores an unknown parameter on a subcircuit call without a message, so ``dvt`` or ``delvto`` on a kit device call does nothing.
+     - not rated
+     - The generated ``fatgate_`` device copies take ``dvt``.
+     - ``src/flavour/devices.rs`` ``generated_file_differs_from_the_kit_by_three_edits`` and ``delvto_must_be_one_braced_expression``, and ``tests/routes.rs`` ``shift_by_copied_device_equals_shift_by_alter``.
+   * - P4
+     - Loading the tt models through ``.lib`` takes many times longer than including the same files directly.
+     - not rated
+     - Decks include the ``tt`` section's files directly, read from ``sky130.lib.spice``.
+     - ``src/kit/models.rs`` ``kit_tt_section_lists_its_includes_in_order``, and ``tests/routes.rs`` ``lib_route_equals_direct_includes``.
+   * - S1
+     - A leakage check with a 5 pA floor passes a zero or a doubled value for states that leak a few picoamperes or less, such as nand2_1 with both inputs high and most off states of nand3_2.
+     - not rated
+     - The leakage bound is 5% or 0.05 pA, whichever is larger.
+     - The leakage check: not built yet (``project:unbuilt:leakage_check``). ``tests/hand.rs`` ``leakage_with_a_high_matches_four_p_channel_off_currents`` holds inv_4's leakage with A high within 10% of four times the off-current of one ``pfet_01v8_hvt``, at 1.8 V.
+   * - S2
+     - A ring's supply current is compared only with itself, so an error of a factor of 2 passes.
+     - not rated
+     - A row is added that holds one ring's mean supply current within 5% of an ngspice-binary run of an independently built netlist.
+     - Not built yet (``project:unbuilt:ring_current``).
+   * - S3
+     - The one-parameter p-channel fit cannot meet 5%, so ``signoff/pending`` always holds a row and no release can be tagged.
+     - not rated
+     - Open. The row ``project:equivalence:pfet_01v8_hvt`` stays listed with its errors. The suggested second fitted parameter, ``mulu0``, is not built.
+     - ``fatgate verify fits`` keeps the row in step with the measured errors. In ``fatgate build --sample ci`` at commit de916ad4d960, ``build/reports/fits.md`` gives ``pfet_01v8`` at dvt -598.9 mV, 300 mV from the fit toward a higher threshold, leaking 1.358 pA against the target's 1.515 pA. That floor lies under the target, so a deeper shift alone can bring Ioff down to the target. Ion falls further with that shift and would be left to the mobility correction.
+   * - S4
+     - open
+     - not rated
+     - open
+     - See ``signoff/pending``.

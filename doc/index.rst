@@ -1,0 +1,469 @@
+fatgate reference manual
+========================
+
+Design
+------
+
+fatgate applies the method of the study "Impact of Gate-Length Biasing on Threshold-Voltage Selection" (sections 3 and 4.1) to sky130A. A standard-threshold device is shifted in VTH0 until its on and off currents match a foundry flavour, synthetic flavours are placed midway between their neighbours, and gates may later be lengthened by at most 10% of drawn length. The plan is "fatgate architecture", and its review is "Design review of the fatgate architecture".
+
+Shifted devices
+~~~~~~~~~~~~~~~
+
+The kit's device subcircuits compute their own ``delvto`` from corner and mismatch parameters, and ngspice ignores an unknown parameter on a subcircuit call without a message ("Design review of the fatgate architecture", P3). fatgate therefore copies each device subcircuit from the ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` into ``build/models/fatgate_devices.spice`` under the name ``fatgate_DEVICE``. It adds ``dvt=0`` to the subcircuit line and appends ``+dvt`` to the one braced ``delvto`` expression, and changes nothing else. The term lies outside the kit's geometry factor, so ``dvt`` adds to VTH0 as it is. The copied devices are ``nfet_01v8``, ``nfet_01v8_lvt``, ``pfet_01v8``, ``pfet_01v8_hvt`` and ``pfet_01v8_lvt``. A variant netlist calls ``fatgate_nfet_01v8 ... dvt=-0.103369``, and signoff includes the same file, so signoff simulates what fatgate characterised.
+
+The writer refuses a device subcircuit that already uses the name ``dvt``, that has no braced ``delvto`` expression or more than one, or whose expression has a conditional at its top.
+
+A negative ``dvt`` lowers the threshold of an n-channel device and raises ``abs(Vth)`` of a p-channel device. Every table states the change of ``abs(Vth)`` in mV beside the raw ``dvt``.
+
+Fitted pairs
+~~~~~~~~~~~~
+
+Two pairs are fitted at the geometry of the hd cells. The fit minimises the larger of ``abs(ln(Ion/Ion_target))`` and ``abs(ln(Ioff/Ioff_target))`` over one ``dvt``, and the shift that matches Ion alone is reported beside it. The figures below are from ``fatgate build --sample ci`` at commit de916ad4d960, as reported in ``build/reports/fits.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reference to target
+     - W/L (um)
+     - dvt (mV)
+     - change of abs(Vth) (mV)
+     - Ion error
+     - Ioff error
+     - Ion-only dvt (mV)
+     - Ioff error at Ion-only dvt
+   * - nfet_01v8 to nfet_01v8_lvt
+     - 0.65/0.15
+     - -103.4
+     - -103.4
+     - -2.9%
+     - +3.1%
+     - -129.2
+     - +101.1%
+   * - pfet_01v8 to pfet_01v8_hvt
+     - 1/0.15
+     - -298.9
+     - +298.9
+     - -11.3%
+     - +12.8%
+     - -227.6
+     - +128.3%
+
+The p-channel fit misses the 5% bound. At this geometry most of the off-current of ``pfet_01v8_hvt`` is gate-induced drain leakage, which a VTH0 shift does not move ("fatgate architecture", Flavours). In the same run, ``pfet_01v8`` shifted 300 mV from the fit toward a higher threshold still leaks 1.358 pA against the target's 1.515 pA, while ``nfet_01v8`` at the same distance leaks 0.012 pA against 1.647 pA. The fitted p-channel flavour is left out of every claim of equivalence with ``pfet_01v8_hvt`` and stands in ``signoff/pending`` as ``project:equivalence:pfet_01v8_hvt`` with its measured errors. The ladder still uses its step, because a rung is defined as a shift and not as a copy of a foundry device.
+
+The ladder
+~~~~~~~~~~
+
+With ``h_n`` and ``h_p`` half of the fitted n-channel and p-channel steps, each taken as a lowering of ``abs(Vth)``, a flavour is the pair of shifts below, relative to the devices of the shipped cell (``nfet_01v8`` and ``pfet_01v8_hvt``). The rungs are equally spaced, so each synthetic rung lies midway between its neighbours. The shifts are those of the same run of ``fatgate build --sample ci``, as reported in ``build/reports/fits.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour
+     - lowering of abs(Vth)
+     - n dvt (mV)
+     - p dvt (mV)
+     - foundry counterpart
+   * - LLVT
+     - 3 h
+     - -155.1
+     - +448.3
+     - none
+   * - LVT
+     - 2 h
+     - -103.4
+     - +298.9
+     - nfet_01v8_lvt with pfet_01v8
+   * - SLVT
+     - h
+     - -51.7
+     - +149.4
+     - none
+   * - SVT
+     - 0
+     - 0
+     - 0
+     - the shipped cell
+   * - HSVT
+     - -h
+     - +51.7
+     - -149.4
+     - none
+   * - HVT
+     - -2 h
+     - +103.4
+     - -298.9
+     - none
+   * - HHVT
+     - -3 h
+     - +155.1
+     - -448.3
+     - none
+
+The SVT flavour is the kit cell itself, with the kit's device names. Because the p-channel step misses, the LVT cell's pull-up differs from ``pfet_01v8``, and the report gives that error rather than hiding it.
+
+Gate-length bias
+~~~~~~~~~~~~~~~~
+
+Gate-length bias is not built yet. The variant writer can lengthen every device's ``l`` by 4, 6, 8 or 10%, and corner names accept those biases, but no built corner is biased and the check of biased netlists does not exist. Both stand in ``signoff/pending`` (``project:unbuilt:corners_bias`` and ``project:unbuilt:bias_check``). Length must only be changed through a netlist parameter followed by ``reset``, because ``alter`` of ``l`` across a model bin edge fails ("Design review of the fatgate architecture", P2).
+
+Normal operation
+----------------
+
+``fatgate build --sample ci`` runs from the project's root with ``PDK_ROOT`` set. The CI sample is every cell of the catalogue (at present ``sky130_fd_sc_hd__inv_4``) at the corners ``tt_svt_b00`` and ``tt_lvt_b00``. A corner is named ``tt_FLAVOUR_bBIAS``. The build's stages run in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - reads
+     - writes
+     - code
+   * - kit
+     - the ``tt`` section of the combined models and the tt Liberty header, under ``$PDK_ROOT/sky130A``
+     - nothing
+     - ``src/kit/``
+   * - extraction
+     - the kit's layout, through ``signoff extract signoff/fatgate.toml CELL`` for each cell without a netlist
+     - ``build/extracted/CELL.spice``
+     - ``src/build.rs``
+   * - shifted devices
+     - the section's model files
+     - ``build/models/fatgate_devices.spice``
+     - ``src/flavour/devices.rs``
+   * - fits
+     - ``decks/pair.sp``
+     - ``build/fits.csv``
+     - ``src/device/``
+   * - ladder and bench
+     - ``decks/bench.sp``, the extracted inv_4
+     - ``build/bench/``, ``build/bench.csv``, ``build/reports/fits.md``
+     - ``src/cell/bench.rs``, ``src/report/``
+   * - variant netlists
+     - the extracted netlist, the corner's shifts
+     - ``build/netlists/CORNER/CELL.spice``
+     - ``src/flavour/netlist.rs``
+   * - characterisation
+     - ``decks/cell.sp``, the variant netlist
+     - nothing (held in memory)
+     - ``src/cell/characterise.rs``
+   * - Liberty
+     - the cell models, the tt header, the cell's area from the kit LEF
+     - ``build/lib/CORNER.lib``
+     - ``src/liberty/``
+   * - exclusions
+     - the cells that failed
+     - ``build/excluded.txt``
+     - ``src/build.rs``
+
+A failed extraction, fit or bench stops the build. A cell whose characterisation fails at a corner is left out of that corner's library, its row ``fatgate:liberty:CELL/CORNER/present`` goes to ``build/excluded.txt``, and the build goes on. For each cell and corner the build prints the number of table transients, their worker time, the time step and the heaviest load, and at the end the number of simulations run.
+
+After the build, ``fatgate verify all``, ``fatgate pending --sample ci`` and ``signoff run signoff/fatgate.toml`` judge what it wrote. ``.ci/run`` runs all four in that order.
+
+Decks
+-----
+
+Deck templates live in ``decks/`` as plain SPICE. A placeholder is a name in braces, ``{name}``, and a literal brace is doubled, so the SPICE expression ``{l*(1+b)}`` is written ``{{l*(1+{bias})}}``. A placeholder with no value, a value with no placeholder, a lone ``}``, an unclosed ``{`` or a name other than letters, digits and underscores fails with the template's name and line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - template
+     - used for
+     - placeholders
+   * - ``decks/pair.sp``
+     - both fits
+     - ``reference``, ``target``, ``preamble``, ``temp``, ``width``, ``length``, ``drain``, ``gate_on``, ``source``
+   * - ``decks/bench.sp``
+     - the inv_4 bench
+     - ``cell``, ``preamble``, ``devices``, ``subcircuits``, ``temp``, ``body``
+   * - ``decks/cell.sp``
+     - load search, tables, capacitance, leakage
+     - ``cell``, ``corner``, ``purpose``, ``preamble``, ``devices``, ``netlist``, ``temp``, ``body``
+
+The preamble is the ``tt`` section's ``.param`` lines and an ``.include`` of each of its model files, read from ``sky130.lib.spice``. It is used in place of the ``.lib`` route, which is slower to load and gives the same currents ("Design review of the fatgate architecture", P4). Every template sets ``.option gmin=1e-15``, and ``decks/bench.sp`` and ``decks/cell.sp`` add ``klu reltol=1e-4 method=gear``. The decks of ``fatgate verify`` are written by ``src/verify/decks.rs`` and not from these templates.
+
+Engine
+------
+
+``src/spice/ffi.rs`` opens libngspice through libloading, from ``FATGATE_NGSPICE`` or else ``libngspice.so.0``, and calls ``ngSpice_Init`` with SendChar, SendStat, ControlledExit and BGThreadRunning callbacks. Circuits are loaded with ``ngSpice_Circ``, commands go through ``ngSpice_Command``, and vectors are copied out with ``ngGet_Vec_Info``. A command fails when ngspice returns a nonzero status, prints a line that holds "error", "timestep too small" or "aborted", prints a stderr line that holds "could not find", "no such", "fatal" or "unknown", or calls ControlledExit.
+
+libngspice holds global state and cannot be loaded twice in one process, so the build runs one worker process a core (``--jobs``, default the cores the machine reports). Each worker is ``fatgate worker --folder build/run/worker-K``, owns that run folder, and runs with HOME set to it, because ngspice reads ``.spiceinit`` from the working folder and from HOME. Before any circuit it sets ``num_threads=1`` and ``ngbehavior=hsa``, then reports its version. Workers are started as jobs need them, and every worker must report the same version line as the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line on the pipe
+     - direction
+     - meaning
+   * - ``ready VERSION``
+     - worker to parent
+     - libngspice is open and set up
+   * - ``load DECK``
+     - parent to worker
+     - free any earlier circuit and load this one
+   * - ``command TEXT``
+     - parent to worker
+     - run one ngspice command
+   * - ``take NAMES``
+     - parent to worker
+     - copy out these vectors, then ``destroy all``
+   * - ``ok TEXT`` or ``fail TEXT``
+     - worker to parent
+     - the reply, with the vectors or the error and ngspice's lines
+
+Text on the pipe is escaped so that each request and reply is one line. A failed job comes back with its name and ngspice's output. Its worker is stopped and the next job gets a new one. A worker that sees ControlledExit reports the failure and exits. A failed job is reported and never retried. ``tests/failures.rs`` runs an unknown model, a missing vector and a ControlledExit through the pool.
+
+A job is a session that loads one circuit once and then alters it for each point, so ``reset`` is never run per point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - job
+     - circuit loaded once
+     - per point
+   * - fit
+     - the reference and the target device
+     - ``alter`` of the instance ``delvto`` to the kit's value plus ``dvt``, ``alter`` of the gate source, ``op``
+   * - bench
+     - twelve inv_4 variants at 5 fF
+     - ``alter`` of the input ``pwl``, ``tran``
+   * - load search
+     - one copy of the cell at 0.5 fF
+     - ``alter`` of the load and of the input ``pwl``, ``tran``
+   * - table rows
+     - one copy of the cell for each of the 15 loads
+     - ``alter`` of the input ``pwl`` for each of five slews, ``tran``
+   * - capacitance
+     - one unloaded copy, for one side state
+     - ``alter`` of the input ``pwl`` for each edge, ``tran``
+   * - leakage
+     - one copy for each input vector
+     - ``op`` at gmin 1e-15, then at 1e-16
+
+A result is stored in ``build/cache/KEY.vec``, written aside and renamed. The key is a SHA-256 over the cache format number, the ngspice version line, the path and digest of each file the deck includes (with the files those include, up to eight deep), the deck text and every command of the session up to that result. A hit returns the stored vectors without a worker. A later miss in the same session loads the deck and replays its commands. A failed run is never stored, ``--no-cache`` neither reads nor writes the cache, and ``fatgate verify`` never reads it.
+
+Measurements
+------------
+
+Conditions are the nominal voltage and temperature of the tt Liberty header, 1.8 V and 25 C. Thresholds are the header's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - method
+     - code
+   * - Ion
+     - Drain terminal current at ``abs(Vgs) = abs(Vds) = VDD``, source and body at their rail, one operating point. A current of the wrong sense fails.
+     - ``src/device/pair.rs``
+   * - Ioff
+     - Drain terminal current at ``Vgs = 0``, ``abs(Vds) = VDD``, taken at gmin 1e-15 and again at 1e-16. The two must agree within 1% or 0.05 pA, whichever is larger, or the fit fails.
+     - ``src/device/pair.rs``
+   * - fitted shift
+     - The root of the sum of both logarithmic errors, bracketed by eight probes from 50 mV, each double the last (to 6.4 V), then bisected to 0.1 mV. The off-current 300 mV past the fit, toward a higher threshold, is reported as the floor that no shift moves.
+     - ``src/device/fit.rs``
+   * - input ramp
+     - A straight ramp of full swing over the slew divided by the span of the slew thresholds (0.6), starting at 20 ps.
+     - ``src/cell/characterise.rs``
+   * - delay
+     - From the input's crossing of its threshold (50%) to the output's (50%). Crossings are interpolated linearly, and the output is searched from where the input leaves its rail by 1% of the swing, so a negative delay is kept.
+     - ``src/cell/measure.rs``
+   * - slew
+     - Time between the output's 20% and 80% crossings, searched after the ramp starts.
+     - ``src/cell/measure.rs``
+   * - input capacitance
+     - Charge drawn from the input source over the whole transient, divided by VDD, for a rising and a falling input at the middle slew of the index, output unloaded. The largest over all side states is kept for each edge.
+     - ``src/cell/characterise.rs``
+   * - leakage
+     - Power summed over all sources of one copy (the four rails and every input), ``-sum(V*I)``, at gmin 1e-15 and 1e-16. The two must agree within 1% or 0.05 pA after division by VDD. A total of zero or less fails.
+     - ``src/cell/characterise.rs``
+   * - unate arc
+     - Each table entry takes the slowest side state.
+     - ``src/cell/characterise.rs``
+
+The inv_4 bench drives 5 fF from a 53.1 ps ramp (20 to 80%), a point of the header's slew index, with a 0.2 ps step. It runs every rung of the ladder, each fitted step alone and the real-device counterparts, and reports the rising and the falling delay apart, because their mean can agree while one edge misses ("Design review of the fatgate architecture", R2).
+
+Liberty
+-------
+
+Indices
+~~~~~~~
+
+The slew index is the eight points of the header's driver-waveform index (0.01 to 1.5 ns) with the geometric midpoint of each interval, 15 points in all.
+
+The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew on the cell's first arc and side state, with the slower of the two output edges. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In ``fatgate build --sample ci`` at commit de916ad4d960 the heaviest inv_4 load written to ``build/lib/CORNER.lib`` is 569.0 fF at ``tt_svt_b00`` and 817.9 fF at ``tt_lvt_b00``.
+
+The maximum time step of every table run is a fifth of the fastest output slew, which is the faster edge at the smallest slew and 0.5 fF, run at a 0.2 ps step. A 10 ps cap put slews more than 2 ps off at light loads ("Design review of the fatgate architecture", R8). The lightest loads do not yet get a deck of their own.
+
+Contents
+~~~~~~~~
+
+The header is written from the units, thresholds, operating conditions, nominal values, voltage map and default maximum transition of ``sky130_fd_sc_hd__tt_025C_1v80.lib``. Tables are in ns and pF and leakage in nW, and a kit header with other units is refused. No table, index or attribute of a kit cell is read or copied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - written
+   * - library
+     - header, ``normalized_driver_waveform`` as a straight ramp over the header's eight slews, one ``lu_table_template`` for each pair of indices
+   * - cell
+     - ``area`` from the kit LEF, ``cell_leakage_power`` (the mean over input vectors), one ``leakage_power`` with ``when`` for each input vector, ``driver_waveform_rise`` and ``driver_waveform_fall``
+   * - pg_pin
+     - VPWR (primary_power), VGND (primary_ground), VPB (nwell) and VNB (pwell), each with its ``voltage_name``, the wells with ``physical_connection``
+   * - input pin
+     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``capacitance`` (the larger edge), ``rise_capacitance``, ``fall_capacitance``
+   * - output pin
+     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``function``, and one ``timing`` for each arc with ``related_pin``, ``timing_sense``, ``timing_type`` combinational, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, and ``when`` on an arc split by side state
+
+Internal power, output pin capacitance, ``max_capacitance`` and ``max_transition`` on pins are not written. The catalogue holds only combinational cells, so no constraint is written either.
+
+Verification
+------------
+
+Own checks
+~~~~~~~~~~
+
+``fatgate verify fits`` reads ``build/fits.csv`` and, for each pair, writes two decks under ``build/verify/TARGET/`` by a rewrite of its own and runs them through the ngspice binary (``ngspice -b``), keeping each deck's ``.out`` and ``.err``. The device deck sets the fitted ``fatgate_`` device with the fitted ``dvt`` against the real target, for Ion and for Ioff at both gmin values. The inverter deck sets the extracted inv_4 carrying the fitted device (the reference shifted forward, or the target shifted back) against the same cell with the real counterpart, at 5 fF and a 53.1 ps ramp. Ion and Ioff must agree within 5%, and each edge within 5% or 2 ps. The n-channel pair is an accuracy gate and may not stand in ``signoff/pending``. The p-channel pair may stand there under ``project:equivalence:pfet_01v8_hvt``, and its row must carry each measured error as the check prints it. A pair that passes with a row, a second row or a row for no fitted pair fails. The results go to ``build/verify/fits.csv``, and the last line is ``verify fits: PASS`` or ``verify fits: FAIL``.
+
+``fatgate verify all`` adds the read-back of every ``build/lib/*.lib``. Each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must be their mean within one part in a billion.
+
+``fatgate pending --sample ci`` reads ``signoff/pending`` and ``build/excluded.txt``. It fails when a row names an accuracy gate (the checks ``verify``, ``arcs``, ``reference``, ``goals``, ``rebuilt`` and ``faults``), when a cell was left out of a built corner without a row, and when a row of a built corner names a cell that the build wrote.
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/fatgate.toml`` judges every written library. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - setting
+   * - ``kind``, ``kit``
+     - ``models``, ``sky130hd``
+   * - ``[[corner]]``
+     - ``tt_svt_b00`` and ``tt_lvt_b00``, each with its ``lib``. ``tt_lvt_b00`` sets ``unlike_kit`` with its shifts, so it is not compared with the kit's tables.
+   * - ``[library]``
+     - ``cells`` (inv_4) and one ``netlist = "build/netlists/{corner}/{cell}.spice"``, because signoff refuses a netlist in a corner
+   * - ``[spice]``
+     - includes ``build/models/fatgate_devices.spice`` and sets ``gmin=1e-15``
+   * - ``[[goal]]``
+     - ``kit_median_error_tt_svt_b00_extracted_pct`` at most 10
+   * - ``[[rebuilt]]``
+     - ``liberty/tt_svt_b00.lib`` against ``build/lib/tt_svt_b00.lib``
+   * - ``[[fault]]``
+     - ``reversed_dvt_sign``, below
+
+The last ``signoff run signoff/fatgate.toml``, made on an earlier build of the same sample before the ``[[goal]]``, ``[[rebuilt]]`` and ``[[fault]]`` entries were added, ended SIGNOFF PASS. Its liberty check passed 14 of 14 items and its arcs check 24 of 24. The ``tt_svt_b00`` kit median error was 2.9812% over 840 entries. It compared capacitance and leakage only roughly and left a tighter bound on both to the project.
+
+The fault
+~~~~~~~~~
+
+``tests/faults/reversed_dvt_sign.patch`` makes the shifted-device writer subtract ``dvt`` instead of adding it, so the fitted LVT step is built as HVT. Its ``[[fault]]`` entry rebuilds the device file with ``fatgate models`` and runs ``fatgate verify fits``, which must print ``verify fits: FAIL``. The other faults of the plan are not built yet and stand in ``signoff/pending``.
+
+Integration tests
+~~~~~~~~~~~~~~~~~
+
+``cargo test`` runs the unit tests in ``src/`` and the integration tests below, which need the kit and libngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - test
+     - holds
+   * - ``tests/engine.rs``
+     - ``operating_point_in_memory``
+     - a divider's operating point through one worker
+   * - ``tests/failures.rs``
+     - ``unknown_model_fails_with_ngspice_lines``, ``missing_vector_fails``, ``controlled_exit_fails_the_job_and_a_new_worker_serves_the_next``
+     - failed jobs carry ngspice's lines, are not cached, and leave the pool fit for the next job
+   * - ``tests/fits.rs``
+     - ``both_pairs_fit``
+     - both fits run to a shift (their errors are printed, not judged)
+   * - ``tests/routes.rs``
+     - ``length_crosses_a_bin_edge_by_parameter_and_reset``
+     - ``alterparam`` and ``reset`` across the 0.18 um bin edge equal a fresh load within one part in a million, and ``alter`` of ``l`` fails
+   * - ``tests/routes.rs``
+     - ``shift_by_copied_device_equals_shift_by_alter``
+     - a ``fatgate_`` device with ``dvt`` equals the kit device with ``delvto`` altered by the same amount within 0.1%, and ``dvt=0`` equals the kit device
+   * - ``tests/routes.rs``
+     - ``lib_route_equals_direct_includes``
+     - the ``.lib`` route and the direct includes give the same Ion within one part in a million
+   * - ``tests/step.rs``
+     - ``pwl_alter_takes_effect_without_reset``
+     - moving the input ramp by ``alter`` moves the output by the same 100 ps without ``reset``
+   * - ``tests/step.rs``
+     - ``halving_the_step_moves_no_table_entry``
+     - halving the step moves no entry of one 15 by 15 inv_4 table by more than 0.5 ps
+   * - ``tests/hand.rs``
+     - ``leakage_with_a_high_matches_four_p_channel_off_currents``
+     - inv_4's leakage with A high lies within 10% of four times the off-current of one ``pfet_01v8_hvt`` at 1.8 V
+   * - ``tests/hand.rs``
+     - ``input_capacitance_matches_oxide_overlap_and_wiring``
+     - inv_4's input capacitance lies within 25% of the sum of oxide, overlap and wiring capacitance, drawn and lengthened by 10%, and grows with length
+
+Limits
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bound
+     - figure
+     - guards
+   * - Ion and Ioff of a fitted device against the real one
+     - 5%
+     - equivalence of a fitted flavour
+   * - each inverter edge against the real devices
+     - 5% or 2 ps, whichever is larger
+     - equivalence of a fitted flavour in a cell
+   * - gmin pair, 1e-15 against 1e-16
+     - 1% or 0.05 pA, whichever is larger
+     - Ioff and every leakage state
+   * - fit resolution
+     - 0.1 mV
+     - the fitted ``dvt``
+   * - fit bracket
+     - eight probes from 50 mV to 6.4 V
+     - a fit with no root fails
+   * - off-current floor
+     - 300 mV past the fit
+     - shows the part of Ioff that no shift moves
+   * - lightest load
+     - 0.5 fF
+     - the start of the load index
+   * - heaviest load
+     - output slew at the default maximum transition (1.5 ns), bracket within 1%
+     - the end of the load index
+   * - table time step
+     - a fifth of the fastest output slew
+     - slews at light loads
+   * - halving the step
+     - no entry moves more than 0.5 ps
+     - the step rule, in ``tests/step.rs``
+   * - shift by ``dvt`` against shift by ``alter`` of ``delvto``
+     - 0.1%
+     - the shifted-device file, in ``tests/routes.rs``
+   * - inv_4 leakage with A high against four p-channel off-currents
+     - 10%
+     - the leakage measurement, in ``tests/hand.rs``
+   * - settling time
+     - three times the maximum transition after the ramp, eight times in the load search
+     - the output reaches its rail
+   * - slews in one table job
+     - 5
+     - the length of one session
+   * - gate-length bias
+     - 0, 4, 6, 8 or 10%
+     - corner names and library names
+   * - cache include depth
+     - 8
+     - a loop of includes
+   * - ``cell_leakage_power`` read back
+     - one part in a billion of the mean
+     - the Liberty writer
+   * - kit median error at ``tt_svt_b00``
+     - 10%
+     - the ``[[goal]]`` of signoff

@@ -1,0 +1,78 @@
+# fatgate
+
+fatgate builds threshold-voltage flavours of sky130 devices and `sky130_fd_sc_hd` cells from its own ngspice runs, following the study "Impact of Gate-Length Biasing on Threshold-Voltage Selection" (sections 3 and 4.1). A flavour is a shift of VTH0, made by adding a parameter `dvt` to the BSIM4 `delvto` expression of copies of the kit's device subcircuits. One shift is fitted from `nfet_01v8` to `nfet_01v8_lvt` and one from `pfet_01v8` to `pfet_01v8_hvt`, and the seven flavours LLVT to HHVT are spaced by half of each fitted step around the shipped cell. One `fatgate` command drives libngspice in worker processes, measures and fits in Rust, and writes the shifted device file, the variant netlists, Liberty libraries and a report of the fits. `signoff` judges every written library, and `fatgate verify` judges what signoff does not. Gate-length bias is not built yet. The reference manual is `doc/index.rst`, and `doc/design_review.rst` maps each finding of the design review to the test that covers it.
+
+## Set-up
+
+From the project's root, with `PDK_ROOT` set to the folder that holds `sky130A`:
+
+```
+cargo install --path .
+fatgate build --sample ci
+```
+
+The second command builds the CI sample, which is every catalogued cell at the corners `tt_svt_b00` and `tt_lvt_b00`.
+
+## Test
+
+```
+.ci/run
+```
+
+`.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked`, the sample build, `fatgate verify all`, `fatgate pending --sample ci` and `signoff run signoff/fatgate.toml`. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `fatgate build [--sample ci] [--jobs N] [--no-cache]` | Extracts missing cells, writes the shifted device file, fits both pairs, runs the inv_4 bench, and characterises every cell of the sample at each of its corners into one Liberty a corner. `--jobs` sets the number of worker processes (default the cores the machine reports), and `--no-cache` runs every simulation afresh. |
+| `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
+| `fatgate verify [fits\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary and decks of its own. `fits` checks both fitted pairs, and `all` (the default) adds the read-back of every Liberty. |
+| `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate. |
+| `fatgate worker --folder DIR` | Hidden. One libngspice server, started by the build's worker pool and fed over a pipe. |
+
+## Outputs
+
+Everything under `build/` is written by the commands above and is never committed.
+
+| path | contents |
+|---|---|
+| `models/fatgate_devices.spice` | The kit's device subcircuits copied as `fatgate_DEVICE`, each with `dvt=0` on its subcircuit line and `+dvt` at the end of its `delvto` expression |
+| `extracted/CELL.spice` | The cell's netlist from `signoff extract` |
+| `netlists/CORNER/CELL.spice` | The extracted netlist with the corner's shifts, as characterised and as signoff simulates it |
+| `lib/CORNER.lib` | The corner's Liberty, named `fatgate_hd_tt_025C_1v80_FLAVOUR_bBIAS` |
+| `fits.csv` | Both fits, with the shifts, currents, errors and the off-current 300 mV past the fit |
+| `bench.csv` | Rise, fall and mean delay of each inv_4 variant |
+| `bench/sky130_fd_sc_hd__inv_4.spice` | The bench's variant subcircuits |
+| `excluded.txt` | One `fatgate:liberty:CELL/CORNER/present` row for each cell left out of a library |
+| `reports/fits.md` | The fits, the ladder and the fitted steps against real devices, with the run that made them |
+| `cache/` | Stored simulation results, one file a key |
+| `run/worker-K/` | The run folder and log of worker K |
+| `verify/` | Decks, outputs and `fits.csv` of `fatgate verify` |
+| `signoff/` | signoff's extraction folders and reports |
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | `libngspice.so.0` for the build's workers (`FATGATE_NGSPICE` overrides its path), and the `ngspice` binary for `fatgate verify` |
+| sky130A | The kit under `PDK_ROOT`, read for the combined models, the hd cell netlists, the tt Liberty header and the LEF |
+| OpenSTA and Yosys | Read each written Liberty during `signoff run` |
+| `signoff` | The project's sign-off. It extracts the cells and judges every written library. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. |
+| `patch`, `git` | Used by signoff's fault runs and by the report's run line |
+
+## Crates
+
+| crate | used for |
+|---|---|
+| clap | The command line |
+| nom | The readers of the combined model file, cell netlists, the Liberty header, the LEF and the written Liberty |
+| rayon | Declared for measurement and fitting in the parent process. No code calls it yet. |
+| libloading | Opening libngspice and its four entry points |
+| sha2 | The cache key and the names of Liberty table templates |
+
+nalgebra is not used yet and is not a dependency.
+
+## Pending list
+
+`signoff/pending` lists every figure not yet met and every part not built yet, one row each with its reason. No release is tagged while it holds a row.
