@@ -179,18 +179,25 @@ impl Quantity {
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Outcome {
-    pub pair: Pair,
+    pub label: String,
+    pub target: String,
+    pub gate: bool,
     pub quantities: Vec<Quantity>,
 }
 
 impl Outcome {
-    pub fn label(&self) -> String {
+    pub fn of_pair(pair: &Pair, quantities: Vec<Quantity>) -> Outcome {
         let name = |device: &str| base_name(device).unwrap_or(device).to_string();
-        format!(
-            "{} to {}",
-            name(&self.pair.reference),
-            name(&self.pair.target)
-        )
+        Outcome {
+            label: format!("{} to {}", name(&pair.reference), name(&pair.target)),
+            target: name(&pair.target),
+            gate: !listable(pair),
+            quantities,
+        }
+    }
+
+    pub fn label(&self) -> String {
+        self.label.clone()
     }
 
     pub fn passes(&self) -> bool {
@@ -208,10 +215,8 @@ impl Outcome {
 
     pub fn judged(&self) -> Judged {
         Judged {
-            target: base_name(&self.pair.target)
-                .unwrap_or(&self.pair.target)
-                .to_string(),
-            gate: !listable(&self.pair),
+            target: self.target.clone(),
+            gate: self.gate,
             passes: self.passes(),
             errors: self.errors(),
         }
@@ -370,11 +375,15 @@ fn inverter(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
         (&fitted_name, &fitted),
         (&real_name, &real),
     )?;
-    let output = ngspice::run(&deck, &text)?;
+    edges(&deck, &text)
+}
+
+fn edges(deck: &Path, text: &str) -> Result<Vec<Quantity>> {
+    let output = ngspice::run(deck, text)?;
     let values = ngspice::values(&output, &decks::INVERTER_VALUES)?;
     let mut checked_values = Vec::new();
     for (name, value) in decks::INVERTER_VALUES.iter().zip(values) {
-        checked_values.push(checked(name, value, &deck)?);
+        checked_values.push(checked(name, value, deck)?);
     }
     let [rise_fitted, fall_fitted, rise_real, fall_real] = checked_values[..] else {
         fail!(
@@ -405,6 +414,35 @@ fn inverter(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
     ])
 }
 
+pub const LVT_CELL: &str = "lvt_inv_4";
+pub const LVT_CELL_LABEL: &str = "LVT inv_4 to nfet_01v8_lvt with pfet_01v8";
+
+// the LVT rung lowers both channels by one fitted step, so its counterpart swaps both devices
+fn lvt_cell(setting: &Setting, pairs: &[Pair]) -> Result<Vec<Quantity>> {
+    let origin = &setting.inverter_origin;
+    let text = &setting.inverter;
+    let step = |target: &str| -> Result<&Pair> {
+        match pairs.iter().find(|pair| pair.target == target) {
+            Some(pair) => Ok(pair),
+            None => fail!("no fitted pair with target {target}, so the LVT cell cannot be built"),
+        }
+    };
+    let n = step("sky130_fd_pr__nfet_01v8_lvt")?;
+    let p = step("sky130_fd_pr__pfet_01v8_hvt")?;
+    let shipped_n = n.reference.as_str();
+    let shipped_p = p.target.as_str();
+
+    let half = netlist::rewrite(text, origin, INVERTER_CELL, "inv_4_lvt_n", &Swap { model: shipped_n, into: &product_name(shipped_n)?, dvt: Some(n.dvt_v) })?;
+    let fitted = netlist::rewrite(&half, origin, "inv_4_lvt_n", "inv_4_fitted_lvt", &Swap { model: shipped_p, into: &product_name(shipped_p)?, dvt: Some(-p.dvt_v) })?;
+    let half = netlist::rewrite(text, origin, INVERTER_CELL, "inv_4_real_n", &Swap { model: shipped_n, into: &n.target, dvt: None })?;
+    let real = netlist::rewrite(&half, origin, "inv_4_real_n", "inv_4_real_lvt", &Swap { model: shipped_p, into: &p.reference, dvt: None })?;
+
+    let deck = setting.folder.join(LVT_CELL).join("inverter.sp");
+    let ports = netlist::ports(text, origin, INVERTER_CELL)?;
+    let text = decks::inverter_deck(&setting.preamble, &setting.product, &ports, ("inv_4_fitted_lvt", &fitted), ("inv_4_real_lvt", &real))?;
+    edges(&deck, &text)
+}
+
 fn read(path: &Path) -> Result<String> {
     std::fs::read_to_string(path)
         .map_err(|error| Error(format!("{}: cannot read: {error}", path.display())))
@@ -431,11 +469,17 @@ pub fn measure(root: &Path) -> Result<Vec<Outcome>> {
     };
 
     let mut outcomes = Vec::new();
-    for pair in pairs {
-        let mut quantities = devices(&setting, &pair)?;
-        quantities.extend(inverter(&setting, &pair)?);
-        outcomes.push(Outcome { pair, quantities });
+    for pair in &pairs {
+        let mut quantities = devices(&setting, pair)?;
+        quantities.extend(inverter(&setting, pair)?);
+        outcomes.push(Outcome::of_pair(&pair, quantities));
     }
+    outcomes.push(Outcome {
+        label: LVT_CELL_LABEL.to_string(),
+        target: LVT_CELL.to_string(),
+        gate: false,
+        quantities: lvt_cell(&setting, &pairs)?,
+    });
     Ok(outcomes)
 }
 
@@ -740,15 +784,15 @@ mod tests {
             real,
             bound,
         };
-        Outcome {
-            pair,
-            quantities: vec![
+        Outcome::of_pair(
+            &pair,
+            vec![
                 quantity("Ion", "uA", 1e6, 1.3373e-4, ratios[0], device),
                 quantity("Ioff", "pA", 1e12, 1.5154e-12, ratios[1], device),
                 quantity("rise", "ps", 1e12, 46.40e-12, ratios[2], edge),
                 quantity("fall", "ps", 1e12, 20.31e-12, ratios[3], edge),
             ],
-        }
+        )
     }
 
     #[test]
