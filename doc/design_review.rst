@@ -21,7 +21,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - The fitted LVT inv_4 falls 12.7% slower than the same cell with real devices, while the mean of its two edges agrees within 2.1%.
      - high
      - Each edge is judged on its own.
-     - ``fatgate verify fits`` judges the rising and the falling delay of inv_4 apart for each fitted step. ``src/verify/fits.rs`` ``edge_bound_limbs`` and ``table_and_csv_carry_every_quantity``, and ``src/cell/bench.rs`` ``edge_bound_is_the_larger_limb``. ``build/reports/fits.md`` gives both edges of each step and of the LVT cell. The LVT cell with both steps is reported and judged by no check. In ``fatgate build --sample ci`` at commit de916ad4d960 its fall is +10.3% (+2.09 ps).
+     - ``fatgate verify fits`` judges the rising and the falling delay of inv_4 apart for each fitted step. ``src/verify/fits.rs`` ``edge_bound_limbs`` and ``table_and_csv_carry_every_quantity``, and ``src/cell/bench.rs`` ``edge_bound_is_the_larger_limb``. ``reports/fits.md`` gives both edges of each step and of the LVT cell. ``fatgate verify fits`` also judges the LVT inv_4, with both steps, against inv_4 with ``nfet_01v8_lvt`` and ``pfet_01v8``. It misses on its fall (+10.3%, +2.09 ps against 2 ps, ``fatgate verify fits``) and stands in ``signoff/pending`` as ``project:equivalence:lvt_inv_4``, because it rests on the p-channel step.
    * - R3
      - Between gmin 1e-15 and 1e-16, correct femtoampere leakage of nand3_2 and inv_4 and the Ioff of ``nfet_01v8`` at the HHVT shift differ by more than 1%, so a 1% rule rejects them.
      - high
@@ -86,7 +86,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - ``alter`` of a device's ``l`` across a model bin edge stops with "no model available" and leaves the old current in place.
      - not rated
      - Length is changed only by ``alterparam`` of a netlist parameter followed by ``reset``, which selects the new bin.
-     - ``tests/routes.rs`` ``length_crosses_a_bin_edge_by_parameter_and_reset``.
+     - ``tests/routes.rs`` ``length_crosses_a_bin_edge_by_parameter_and_reset``. The same test shows that under the kit's ``scale=1u`` any ``alter`` of ``l`` stops with "no model available", inside a bin too, and the engine fails such a job.
    * - P3
      - ngspice ignores an unknown parameter on a subcircuit call without a message, so ``dvt`` or ``delvto`` on a kit device call does nothing.
      - not rated
@@ -111,9 +111,9 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - The one-parameter p-channel fit cannot meet 5%, so ``signoff/pending`` always holds a row and no release can be tagged.
      - not rated
      - Open. The row ``project:equivalence:pfet_01v8_hvt`` stays listed with its errors. The suggested second fitted parameter, ``mulu0``, is not built.
-     - ``fatgate verify fits`` keeps the row in step with the measured errors. In ``fatgate build --sample ci`` at commit de916ad4d960, ``build/reports/fits.md`` gives ``pfet_01v8`` at dvt -598.9 mV, 300 mV from the fit toward a higher threshold, leaking 1.358 pA against the target's 1.515 pA. That floor lies under the target, so a deeper shift alone can bring Ioff down to the target. Ion falls further with that shift and would be left to the mobility correction.
+     - ``fatgate verify fits`` keeps the row in step with the measured errors. In the run of ``fatgate build --sample ci`` that made ``reports/fits.md``, that report gives ``pfet_01v8`` at dvt -598.9 mV, 300 mV from the fit toward a higher threshold, leaking 1.358 pA against the target's 1.515 pA. That floor lies under the target, so a deeper shift alone can bring Ioff down to the target. Ion falls further with that shift and would be left to the mobility correction.
    * - S4
-     - open
+     - A cell that misses signoff's arcs check after the build has written the library cannot be left out, because ``build/excluded.txt`` is decided before signoff runs and ``signoff/pending`` must hold exactly the rows it names.
      - not rated
-     - open
-     - See ``signoff/pending``.
+     - ``.ci/run`` runs ``signoff run signoff/fatgate.toml --only arcs -v`` on the candidate library that the build wrote, and ``fatgate exclude`` removes each cell that a failed arcs item names, adds its row with signoff's message to ``build/excluded.txt``, and leaves the rest. ``fatgate verify all``, ``fatgate pending`` and the whole ``signoff run`` then judge the final library. A cell that passes again comes back by itself at the next build.
+     - ``src/exclude.rs`` ``reads_arcs_misses_only``, ``missing_section_or_garbled_item_fails``, ``removes_one_whole_cell`` and ``absent_or_unclosed_cell_fails``, and ``src/pending.rs`` ``exclusions_must_match_both_ways``. The step runs in ``.ci/run``. No cell has missed in it yet, so the removal has run only in the unit tests.

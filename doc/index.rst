@@ -18,7 +18,7 @@ A negative ``dvt`` lowers the threshold of an n-channel device and raises ``abs(
 Fitted pairs
 ~~~~~~~~~~~~
 
-Two pairs are fitted at the geometry of the hd cells. The fit minimises the larger of ``abs(ln(Ion/Ion_target))`` and ``abs(ln(Ioff/Ioff_target))`` over one ``dvt``, and the shift that matches Ion alone is reported beside it. The figures below are from ``fatgate build --sample ci`` at commit de916ad4d960, as reported in ``build/reports/fits.md``.
+Two pairs are fitted at the geometry of the hd cells. The fit minimises the larger of ``abs(ln(Ion/Ion_target))`` and ``abs(ln(Ioff/Ioff_target))`` over one ``dvt``, and the shift that matches Ion alone is reported beside it. The figures below are from ``fatgate build --sample ci`` as reported in ``reports/fits.md``, which names its commit and date.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ The p-channel fit misses the 5% bound. At this geometry most of the off-current 
 The ladder
 ~~~~~~~~~~
 
-With ``h_n`` and ``h_p`` half of the fitted n-channel and p-channel steps, each taken as a lowering of ``abs(Vth)``, a flavour is the pair of shifts below, relative to the devices of the shipped cell (``nfet_01v8`` and ``pfet_01v8_hvt``). The rungs are equally spaced, so each synthetic rung lies midway between its neighbours. The shifts are those of the same run of ``fatgate build --sample ci``, as reported in ``build/reports/fits.md``.
+With ``h_n`` and ``h_p`` half of the fitted n-channel and p-channel steps, each taken as a lowering of ``abs(Vth)``, a flavour is the pair of shifts below, relative to the devices of the shipped cell (``nfet_01v8`` and ``pfet_01v8_hvt``). The rungs are equally spaced, so each synthetic rung lies midway between its neighbours. The shifts are those of the same run of ``fatgate build --sample ci``, as reported in ``reports/fits.md``.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +291,7 @@ Indices
 
 The slew index is the eight points of the header's driver-waveform index (0.01 to 1.5 ns) with the geometric midpoint of each interval, 15 points in all.
 
-The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew on the cell's first arc and side state, with the slower of the two output edges. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In ``fatgate build --sample ci`` at commit de916ad4d960 the heaviest inv_4 load written to ``build/lib/CORNER.lib`` is 569.0 fF at ``tt_svt_b00`` and 817.9 fF at ``tt_lvt_b00``.
+The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew on the cell's first arc and side state, with the slower of the two output edges. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In the run of ``fatgate build --sample ci`` that made ``reports/fits.md``, the heaviest inv_4 load written to ``build/lib/CORNER.lib`` is 569.0 fF at ``tt_svt_b00`` and 817.9 fF at ``tt_lvt_b00``.
 
 The maximum time step of every table run is a fifth of the fastest output slew, which is the faster edge at the smallest slew and 0.5 fF, run at a 0.2 ps step. A 10 ps cap put slews more than 2 ps off at light loads ("Design review of the fatgate architecture", R8). The lightest loads do not yet get a deck of their own.
 

@@ -49,7 +49,7 @@ fn leakage_with_a_high_matches_four_p_channel_off_currents() {
     println!("pfet_01v8_hvt Ioff {off_current:.4e} A, hand figure 4 x Ioff x 1.8 V = {hand:.4e} W");
     println!("product leakage with A high {high:.4e} W ({:+.2}% from the hand figure), with A low {low:.4e} W", 100.0 * (high / hand - 1.0));
     assert_eq!(states.len(), 2);
-    assert!(relative(high, hand) < 0.10, "A high leaks {high:e} W against {hand:e} W by hand");
+    assert!(relative(high, hand) < 0.10, "A high leaks {high:e} W against {hand:e} W from the device off-currents");
     std::fs::remove_dir_all(build).unwrap();
 }
 
@@ -212,7 +212,7 @@ fn input_capacitance_matches_oxide_overlap_and_wiring() {
             100.0 * (product.fall / hand - 1.0)
         );
         for value in [product.rise, product.fall] {
-            assert!(relative(value, hand) < 0.25, "{name}: product {value:e} F against {hand:e} F by hand");
+            assert!(relative(value, hand) < 0.25, "{name}: product {value:e} F against {hand:e} F from tox, W, L and the overlaps");
         }
         hands.push(hand);
     }

@@ -820,7 +820,7 @@ mod tests {
         );
         let (lines, problems) = verdicts(
             &[n.clone(), p.clone()],
-            &pending::parse(&row, "signoff/pending"),
+            &pending::parse(&row, "signoff/pending").unwrap(),
         );
         assert!(problems.is_empty(), "{problems:?}");
         assert_eq!(
@@ -837,7 +837,7 @@ mod tests {
 
         let (_, problems) = verdicts(
             &[n.clone(), p.clone()],
-            &pending::parse("", "signoff/pending"),
+            &pending::parse("", "signoff/pending").unwrap(),
         );
         assert_eq!(problems.len(), 1, "{problems:?}");
 
@@ -846,7 +846,7 @@ mod tests {
             "sky130_fd_pr__nfet_01v8_lvt",
             [1.06, 1.0, 1.0, 1.0],
         );
-        let (_, problems) = verdicts(&[n_miss, p], &pending::parse(&row, "signoff/pending"));
+        let (_, problems) = verdicts(&[n_miss, p], &pending::parse(&row, "signoff/pending").unwrap());
         assert_eq!(
             problems,
             vec![

@@ -5,12 +5,7 @@ use crate::fail;
 
 pub const PREFIX: &str = "project:equivalence:";
 
-#[derive(Debug, Clone, PartialEq)]
-pub struct Row {
-    pub key: String,
-    pub reason: String,
-    pub line: usize,
-}
+pub use crate::pending::Row;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pending {
@@ -18,32 +13,18 @@ pub struct Pending {
     pub rows: Vec<Row>,
 }
 
-pub fn parse(text: &str, origin: &str) -> Pending {
-    let rows = text
-        .lines()
-        .enumerate()
-        .filter(|(_, line)| !line.trim().is_empty() && !line.trim_start().starts_with('#'))
-        .map(|(index, line)| {
-            let line = line.trim();
-            let (key, reason) = line.split_once(char::is_whitespace).unwrap_or((line, ""));
-            Row {
-                key: key.to_string(),
-                reason: reason.trim().to_string(),
-                line: index + 1,
-            }
-        })
-        .collect();
-    Pending {
+pub fn parse(text: &str, origin: &str) -> Result<Pending> {
+    Ok(Pending {
         origin: origin.to_string(),
-        rows,
-    }
+        rows: crate::pending::parse(text, origin)?,
+    })
 }
 
 // a missing list counts as an empty one
 pub fn read(path: &Path) -> Result<Pending> {
     let origin = path.display().to_string();
     match std::fs::read_to_string(path) {
-        Ok(text) => Ok(parse(&text, &origin)),
+        Ok(text) => parse(&text, &origin),
         Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(Pending {
             origin,
             rows: Vec::new(),
@@ -137,7 +118,7 @@ mod tests {
     }
 
     fn list(text: &str) -> Pending {
-        parse(text, "signoff/pending")
+        parse(text, "signoff/pending").unwrap()
     }
 
     const ROW: &str = "# equivalence\n\nfatgate:liberty:tt_lvt_b10/present not built yet\nproject:equivalence:pfet_01v8_hvt  the fitted shift misses: Ion -11.3%, Ioff +12.8%, rise +1.0%, fall -2.0%\n";

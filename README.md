@@ -19,7 +19,7 @@ The second command builds the CI sample, which is every catalogued cell at the c
 .ci/run
 ```
 
-`.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked`, the sample build, `fatgate verify all`, `fatgate pending --sample ci` and `signoff run signoff/fatgate.toml`. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing.
+`.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked` and the sample build. It then runs signoff's arcs check on the candidate library (`signoff run signoff/fatgate.toml --only arcs -v`), leaves out each cell that failed it with `fatgate exclude`, and runs `fatgate verify all`, `fatgate pending --sample ci` and the whole `signoff run signoff/fatgate.toml` on the final library. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing.
 
 ## Commands
 
@@ -28,6 +28,7 @@ The second command builds the CI sample, which is every catalogued cell at the c
 | `fatgate build [--sample ci] [--jobs N] [--no-cache]` | Extracts missing cells, writes the shifted device file, fits both pairs, runs the inv_4 bench, and characterises every cell of the sample at each of its corners into one Liberty a corner. `--jobs` sets the number of worker processes (default the cores the machine reports), and `--no-cache` runs every simulation afresh. |
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
 | `fatgate verify [fits\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary and decks of its own. `fits` checks both fitted pairs, and `all` (the default) adds the read-back of every Liberty. |
+| `fatgate exclude [--sample ci] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. |
 | `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate. |
 | `fatgate worker --folder DIR` | Hidden. One libngspice server, started by the build's worker pool and fed over a pipe. |
 
@@ -45,6 +46,7 @@ Everything under `build/` is written by the commands above and is never committe
 | `bench.csv` | Rise, fall and mean delay of each inv_4 variant |
 | `bench/sky130_fd_sc_hd__inv_4.spice` | The bench's variant subcircuits |
 | `excluded.txt` | One `fatgate:liberty:CELL/CORNER/present` row for each cell left out of a library |
+| `candidate.txt` | signoff's verbose output of the arcs check on the candidate library, written by `.ci/run` |
 | `reports/fits.md` | The fits, the ladder and the fitted steps against real devices, with the run that made them |
 | `cache/` | Stored simulation results, one file a key |
 | `run/worker-K/` | The run folder and log of worker K |
@@ -67,7 +69,7 @@ Everything under `build/` is written by the commands above and is never committe
 |---|---|
 | clap | The command line |
 | nom | The readers of the combined model file, cell netlists, the Liberty header, the LEF and the written Liberty |
-| rayon | Declared for measurement and fitting in the parent process. No code calls it yet. |
+| rayon | Measurement of the copies of a cell transient in parallel, inside the parent process |
 | libloading | Opening libngspice and its four entry points |
 | sha2 | The cache key and the names of Liberty table templates |
 
