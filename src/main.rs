@@ -65,13 +65,13 @@ fn main() -> ExitCode {
                 }
                 for model in &built.models {
                     println!(
-                        "build: {} at {}: {} table transients in {:.1} s of worker time, {:.2} s each, step {:.2} ps, loads to {:.1} fF",
+                        "build: {} at {}: {} table transients in {:.1} s of worker time, {:.2} s each, steps {} ps, loads to {:.1} fF",
                         model.cell.name,
                         model.corner,
                         model.transients,
                         model.table_seconds,
                         model.table_seconds / model.transients.max(1) as f64,
-                        model.step * 1e12,
+                        model.groups.iter().map(|group| format!("{:.2}", group.step * 1e12)).collect::<Vec<_>>().join(", "),
                         model.limit.load * 1e15
                     );
                 }

@@ -220,3 +220,28 @@ fn input_capacitance_matches_oxide_overlap_and_wiring() {
     assert!(measured[1].rise > measured[0].rise && measured[1].fall > measured[0].fall, "{measured:?}");
     std::fs::remove_dir_all(build).unwrap();
 }
+
+// the second review's case S1: this state leaks so little that a 5 pA floor would pass
+// a zero or a doubled value, and the leakage check takes 5% or 0.05 pA instead
+#[test]
+fn nand2_1_with_both_inputs_high_leaks_under_the_old_floor() {
+    let build = folder("hand-nand2");
+    let pool = pool(&build, 1);
+    let name = "sky130_fd_sc_hd__nand2_1";
+    let spice = common::kit().cell_spice();
+    let mut setup = setup(&spice);
+    setup.cell = fatgate::cell::catalogue::CellSpec { name, inputs: vec!["A", "B"], output: "Y", function: "!(A&B)", arcs: Vec::new() };
+    setup.ports = read_subckt(&spice, name).unwrap().ports;
+
+    let states = pool
+        .run(vec![("nand2_1 leakage".to_string(), |session: &mut Session| leakage(session, &setup))])
+        .pop()
+        .unwrap()
+        .unwrap();
+    let both_high = states.iter().find(|state| state.vector == [("A", true), ("B", true)]).expect("state A&B");
+    let current = both_high.power / VDD;
+    println!("nand2_1 with A and B high leaks {:.3} pA ({:.3} pW)", current * 1e12, both_high.power * 1e12);
+    assert!(current < 5e-12, "the case no longer holds: {current:e} A");
+    assert!(current > 20.0 * 0.05e-12, "0.05 pA is no longer under 5% of this state: {current:e} A");
+    std::fs::remove_dir_all(build).unwrap();
+}

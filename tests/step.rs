@@ -2,7 +2,7 @@ mod common;
 
 use std::time::Instant;
 
-use fatgate::cell::characterise::{LIGHTEST_LOAD, Point, STEP_FRACTION, geometric_index, geometric_points, table_rows};
+use fatgate::cell::characterise::{Point, STEP_FRACTION, geometric_index, geometric_points, load_groups, table_rows};
 use fatgate::cell::measure::{Edge, crossing};
 use fatgate::spice::pool::Session;
 
@@ -76,51 +76,60 @@ fn halving_the_step_moves_no_table_entry() {
     let arc = &setup.cell.arcs[0];
     let side = &arc.sides[0];
 
-    // fastest output edge, measured as the product's load search does
-    let fastest_tasks: Vec<_> = [Edge::Rise, Edge::Fall]
-        .into_iter()
-        .map(|edge| {
-            let (setup, fastest_slew) = (&setup, setup.slews[0]);
-            (format!("fastest {} input", edge.name()), move |session: &mut Session| {
-                table_rows(session, setup, arc, side, edge, &[fastest_slew], &[LIGHTEST_LOAD], 0.2e-12)
-            })
-        })
-        .collect();
-    let fastest = pool
-        .run(fastest_tasks)
-        .into_iter()
-        .map(|rows| rows.unwrap()[0][0].slew)
-        .fold(f64::INFINITY, f64::min);
-    let step = STEP_FRACTION * fastest;
-    println!("fastest output slew {:.3} ps, step {:.3} ps and {:.3} ps", fastest * 1e12, step * 1e12, step * 0.5e12);
-    assert!(fastest > 2e-12 && fastest < 10e-12, "fastest output slew {fastest:e} s");
-
+    // the product's own load groups, each with the step its lightest load needs
     let loads = geometric_index(&geometric_points(0.5e-15, 0.5e-12, 8).unwrap()).unwrap();
     assert_eq!((setup.slews.len(), loads.len()), (15, 15));
-    let chunks: Vec<&[f64]> = setup.slews.chunks(setup.slews.len().div_ceil(common::cores()).max(1)).collect();
+    let groups = pool
+        .run(vec![("load groups".to_string(), |session: &mut Session| load_groups(session, &setup, &loads))])
+        .pop()
+        .unwrap()
+        .unwrap();
+    for group in &groups {
+        println!(
+            "loads from {:.3} fF: step {:.3} ps and {:.3} ps, settling {:.1} ps",
+            group.loads[0] * 1e15,
+            group.step * 1e12,
+            group.step * 0.5e12,
+            group.settle * 1e12
+        );
+    }
+    let fastest = groups[0].step / STEP_FRACTION;
+    assert!(fastest > 2e-12 && fastest < 10e-12, "fastest output slew {fastest:e} s");
+
+    let chunks: Vec<&[f64]> = setup.slews.chunks(5).collect();
     let mut tasks = Vec::new();
     for scale in [1.0, 0.5] {
         for (index, chunk) in chunks.iter().enumerate() {
-            let (setup, loads, chunk) = (&setup, &loads, *chunk);
-            tasks.push((format!("step x{scale} slews {index}"), move |session: &mut Session| {
-                let began = Instant::now();
-                let rows = table_rows(session, setup, arc, side, Edge::Rise, chunk, loads, step * scale)?;
-                Ok((rows, began.elapsed().as_secs_f64()))
-            }));
+            for group in &groups {
+                let (setup, chunk) = (&setup, *chunk);
+                tasks.push((format!("step x{scale} slews {index} loads {}", group.first), move |session: &mut Session| {
+                    let began = Instant::now();
+                    let rows = table_rows(session, setup, arc, side, Edge::Rise, chunk, group, scale)?;
+                    Ok((index, group.first, rows, began.elapsed().as_secs_f64()))
+                }));
+            }
         }
     }
-    let results: Vec<(Rows, f64)> = pool.run(tasks).into_iter().map(Result::unwrap).collect();
-    let (coarse_parts, fine_parts) = results.split_at(chunks.len());
+    let results: Vec<(usize, usize, Rows, f64)> = pool.run(tasks).into_iter().map(Result::unwrap).collect();
+    let (coarse_parts, fine_parts) = results.split_at(results.len() / 2);
     let mut tables = Vec::new();
     for (scale, parts) in [(1.0, coarse_parts), (0.5, fine_parts)] {
-        let rows: Rows = parts.iter().flat_map(|(rows, _)| rows.clone()).collect();
-        let seconds: f64 = parts.iter().map(|(_, seconds)| seconds).sum();
-        println!("step x{scale}: {} transients of 15 loads, {:.1} s each on average", rows.len(), seconds / rows.len() as f64);
-        tables.push(rows);
+        let mut table = vec![vec![None; loads.len()]; setup.slews.len()];
+        let mut seconds = 0.0;
+        for (chunk, first, rows, spent) in parts {
+            seconds += spent;
+            for (row, points) in rows.iter().enumerate() {
+                for (column, point) in points.iter().enumerate() {
+                    table[chunk * 5 + row][first + column] = Some(*point);
+                }
+            }
+        }
+        println!("step x{scale}: {} transients, {:.2} s each on average", parts.len() * 5, seconds / (parts.len() * 5) as f64);
+        let table: Rows = table.into_iter().map(|row| row.into_iter().map(Option::unwrap).collect()).collect();
+        tables.push(table);
     }
     let fine = tables.pop().unwrap();
     let coarse = tables.pop().unwrap();
-    assert_eq!((coarse.len(), fine.len()), (15, 15));
 
     let mut largest = (0.0, "", 0, 0);
     for (row, (coarse_row, fine_row)) in coarse.iter().zip(&fine).enumerate() {

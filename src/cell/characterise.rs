@@ -230,20 +230,31 @@ pub struct Transient<'a> {
     pub input_edge: Edge,
     pub step: f64,
     pub settle: f64,
+    pub scale: f64,
 }
 
 pub const SETTLE: f64 = 3.0;
 pub const SEARCH_SETTLE: f64 = 8.0;
+pub const GROUP_SIZE: usize = 5;
+pub const PROBE_STEP: f64 = 0.2e-12;
+pub const SETTLE_MARGIN: f64 = 100e-12;
+pub const LARGEST_STEP: f64 = 5e-12;
 
 impl Transient<'_> {
     fn stop(&self, slew: f64) -> f64 {
-        START + self.setup.thresholds.full_swing(slew, self.input_edge) + self.settle * self.setup.max_transition
+        START + self.setup.thresholds.full_swing(slew, self.input_edge) + self.settle
+    }
+
+    // the step resolves the input ramp as well as the fastest output edge, because a
+    // heavy load's slow output hides a coarse ramp only partly
+    pub fn step(&self, slew: f64) -> f64 {
+        self.scale * self.step.min(slew * STEP_FRACTION)
     }
 
     pub fn run(&self, session: &mut Session, slew: f64, copies: usize) -> Result<Vec<Point>> {
         let setup = self.setup;
         session.command(setup.ramp_command(self.arc.input, slew, self.input_edge));
-        session.command(format!("tran {0} {1} 0 {0}", number(self.step), number(self.stop(slew))));
+        session.command(format!("tran {0} {1} 0 {0}", number(self.step(slew)), number(self.stop(slew))));
         let input = format!("v({})", node(self.arc.input));
         let outputs: Vec<String> = (0..copies).map(|copy| format!("v({}{copy})", node(setup.cell.output))).collect();
         let mut names: Vec<&str> = vec!["time", &input];
@@ -297,7 +308,7 @@ pub fn load_limit(session: &mut Session, setup: &Setup) -> Result<LoadLimit> {
     let fine = 0.2e-12;
     let mut fastest = f64::INFINITY;
     for edge in [Edge::Rise, Edge::Fall] {
-        let transient = Transient { setup, arc, input_edge: edge, step: fine, settle: SETTLE };
+        let transient = Transient { setup, arc, input_edge: edge, step: fine, settle: SETTLE * setup.max_transition, scale: 1.0 };
         fastest = fastest.min(transient.run(session, slew, 1)?[0].slew);
     }
 
@@ -306,7 +317,7 @@ pub fn load_limit(session: &mut Session, setup: &Setup) -> Result<LoadLimit> {
         session.command(format!("alter cload0 = {}", number(load)));
         let mut slowest: f64 = 0.0;
         for edge in [Edge::Rise, Edge::Fall] {
-            let transient = Transient { setup, arc, input_edge: edge, step: coarse, settle: SEARCH_SETTLE };
+            let transient = Transient { setup, arc, input_edge: edge, step: coarse, settle: SEARCH_SETTLE * setup.max_transition, scale: 1.0 };
             slowest = slowest.max(transient.run(session, slew, 1)?[0].slew);
         }
         Ok(slowest)
@@ -347,6 +358,48 @@ pub struct Table {
     pub points: Vec<Vec<Point>>,
 }
 
+#[derive(Debug, Clone, PartialEq)]
+pub struct Group {
+    pub first: usize,
+    pub loads: Vec<f64>,
+    pub step: f64,
+    pub settle: f64,
+}
+
+// each group of loads gets a deck of its own, so that the step the lightest load needs
+// and the settling time the heaviest load needs are never paid together
+pub fn load_groups(session: &mut Session, setup: &Setup, loads: &[f64]) -> Result<Vec<Group>> {
+    let arc = &setup.cell.arcs[0];
+    let side = &arc.sides[0];
+    let body = setup.timing_body(arc, side, &[LIGHTEST_LOAD])?;
+    session.load(setup.deck("step and settling probe", &body)?);
+    let slew = setup.slews[0];
+
+    let mut groups = Vec::new();
+    for (index, chunk) in loads.chunks(GROUP_SIZE).enumerate() {
+        let lightest = chunk[0];
+        let heaviest = chunk[chunk.len() - 1];
+
+        session.command(format!("alter cload0 = {}", number(lightest)));
+        let mut fastest = f64::INFINITY;
+        for edge in [Edge::Rise, Edge::Fall] {
+            let transient = Transient { setup, arc, input_edge: edge, step: PROBE_STEP, settle: SETTLE * setup.max_transition, scale: 1.0 };
+            fastest = fastest.min(transient.run(session, slew, 1)?[0].slew);
+        }
+        // a fifth of a heavy load's output slew still moved entries by 0.9 ps when halved
+        let step = (fastest * STEP_FRACTION).min(LARGEST_STEP);
+
+        session.command(format!("alter cload0 = {}", number(heaviest)));
+        let mut slowest: f64 = 0.0;
+        for edge in [Edge::Rise, Edge::Fall] {
+            let transient = Transient { setup, arc, input_edge: edge, step, settle: SEARCH_SETTLE * setup.max_transition, scale: 1.0 };
+            slowest = slowest.max(transient.run(session, slew, 1)?[0].slew);
+        }
+        groups.push(Group { first: index * GROUP_SIZE, loads: chunk.to_vec(), step, settle: SETTLE * slowest + SETTLE_MARGIN });
+    }
+    Ok(groups)
+}
+
 pub fn table_rows(
     session: &mut Session,
     setup: &Setup,
@@ -354,13 +407,14 @@ pub fn table_rows(
     side: &[(&str, bool)],
     input_edge: Edge,
     slews: &[f64],
-    loads: &[f64],
-    step: f64,
+    group: &Group,
+    scale: f64,
 ) -> Result<Vec<Vec<Point>>> {
-    let body = setup.timing_body(arc, side, loads)?;
-    session.load(setup.deck(&format!("{} {} input, side {}", arc.input, input_edge.name(), when(side)), &body)?);
-    let transient = Transient { setup, arc, input_edge, step, settle: SETTLE };
-    slews.iter().map(|slew| transient.run(session, *slew, loads.len())).collect()
+    let body = setup.timing_body(arc, side, &group.loads)?;
+    let purpose = format!("{} {} input, side {}, loads from {:.3e} F", arc.input, input_edge.name(), when(side), group.loads[0]);
+    session.load(setup.deck(&purpose, &body)?);
+    let transient = Transient { setup, arc, input_edge, step: group.step, settle: group.settle, scale };
+    slews.iter().map(|slew| transient.run(session, *slew, group.loads.len())).collect()
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -460,7 +514,7 @@ pub struct CellModel {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
     pub limit: LoadLimit,
-    pub step: f64,
+    pub groups: Vec<Group>,
     pub arcs: Vec<ArcModel>,
     pub capacitance: Vec<(&'static str, Capacitance)>,
     pub leakage: Vec<LeakageState>,
@@ -468,8 +522,18 @@ pub struct CellModel {
     pub table_seconds: f64,
 }
 
+struct Placed {
+    arc: usize,
+    side: usize,
+    edge: Edge,
+    first_slew: usize,
+    first_load: usize,
+    rows: Vec<Vec<Point>>,
+    seconds: f64,
+}
+
 enum Part {
-    Rows(usize, usize, Edge, usize, Vec<Vec<Point>>, f64),
+    Rows(Placed),
     Capacitance(&'static str, Capacitance),
     Leakage(Vec<LeakageState>),
 }
@@ -483,23 +547,33 @@ pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellM
         .pop()
         .expect("one result")?;
     let loads = geometric_index(&geometric_points(LIGHTEST_LOAD, limit.load, 8)?)?;
-    let step = limit.fastest_slew * STEP_FRACTION * step_scale;
+    let groups = pool
+        .run(vec![(format!("{name} load groups"), |session: &mut Session| load_groups(session, setup, &loads))])
+        .pop()
+        .expect("one result")?;
 
     let mut tasks: Vec<(String, Task)> = Vec::new();
     for (arc_index, arc) in setup.cell.arcs.iter().enumerate() {
         for (side_index, side) in arc.sides.iter().enumerate() {
             for edge in [Edge::Rise, Edge::Fall] {
                 for (chunk_index, chunk) in setup.slews.chunks(SLEWS_A_SESSION).enumerate() {
-                    let loads = &loads;
-                    let label = format!("{name} {} {} side {side_index} slews {chunk_index}", arc.input, edge.name());
-                    tasks.push((
-                        label,
-                        Box::new(move |session: &mut Session| {
-                            let began = std::time::Instant::now();
-                            let rows = table_rows(session, setup, arc, side, edge, chunk, loads, step)?;
-                            Ok(Part::Rows(arc_index, side_index, edge, chunk_index, rows, began.elapsed().as_secs_f64()))
-                        }),
-                    ));
+                    for group in &groups {
+                        let label = format!(
+                            "{name} {} {} side {side_index} slews {chunk_index} loads {}",
+                            arc.input,
+                            edge.name(),
+                            group.first
+                        );
+                        tasks.push((
+                            label,
+                            Box::new(move |session: &mut Session| {
+                                let began = std::time::Instant::now();
+                                let rows = table_rows(session, setup, arc, side, edge, chunk, group, step_scale)?;
+                                let seconds = began.elapsed().as_secs_f64();
+                                Ok(Part::Rows(Placed { arc: arc_index, side: side_index, edge, first_slew: chunk_index * SLEWS_A_SESSION, first_load: group.first, rows, seconds }))
+                            }),
+                        ));
+                    }
                 }
             }
         }
@@ -522,7 +596,7 @@ pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellM
     for result in pool.run(tasks) {
         parts.push(result?);
     }
-    assemble(setup, limit, loads, step, parts)
+    assemble(setup, limit, loads, groups.clone(), parts)
 }
 
 fn side_states(setup: &Setup, pin: &str) -> Vec<Vec<(&'static str, bool)>> {
@@ -532,29 +606,38 @@ fn side_states(setup: &Setup, pin: &str) -> Vec<Vec<(&'static str, bool)>> {
         .collect()
 }
 
-fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, step: f64, parts: Vec<Part>) -> Result<CellModel> {
-    let chunks = setup.slews.chunks(SLEWS_A_SESSION).count();
+fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, groups: Vec<Group>, parts: Vec<Part>) -> Result<CellModel> {
     let mut arcs = Vec::new();
     for (arc_index, arc) in setup.cell.arcs.iter().enumerate() {
         let mut per_side: Vec<(Vec<Vec<Point>>, Vec<Vec<Point>>)> = Vec::new();
         for side_index in 0..arc.sides.len() {
-            let mut rise = Vec::new();
-            let mut fall = Vec::new();
-            for edge in [Edge::Rise, Edge::Fall] {
-                for chunk in 0..chunks {
-                    let rows = parts.iter().find_map(|part| match part {
-                        Part::Rows(a, s, e, c, rows, _) if *a == arc_index && *s == side_index && *e == edge && *c == chunk => {
-                            Some(rows.clone())
+            let mut tables: [Vec<Vec<Option<Point>>>; 2] =
+                std::array::from_fn(|_| vec![vec![None; loads.len()]; setup.slews.len()]);
+            for part in &parts {
+                let Part::Rows(placed) = part else { continue };
+                if placed.arc != arc_index || placed.side != side_index {
+                    continue;
+                }
+                let slot = if output_edge(arc, placed.edge) == Edge::Rise { 0 } else { 1 };
+                for (row, points) in placed.rows.iter().enumerate() {
+                    for (column, point) in points.iter().enumerate() {
+                        let cell = &mut tables[slot][placed.first_slew + row][placed.first_load + column];
+                        if cell.is_some() {
+                            fail!("{}: arc {} side {side_index} has two entries at slew {} load {}", setup.cell.name, arc.input, placed.first_slew + row, placed.first_load + column);
                         }
-                        _ => None,
-                    });
-                    let Some(rows) = rows else {
-                        fail!("{}: rows of arc {} side {side_index} chunk {chunk} are missing", setup.cell.name, arc.input);
-                    };
-                    let target = if output_edge(arc, edge) == Edge::Rise { &mut rise } else { &mut fall };
-                    target.extend(rows);
+                        *cell = Some(*point);
+                    }
                 }
             }
+            let [rise, fall] = tables.map(|table| {
+                table
+                    .into_iter()
+                    .map(|row| row.into_iter().collect::<Option<Vec<Point>>>())
+                    .collect::<Option<Vec<Vec<Point>>>>()
+            });
+            let (Some(rise), Some(fall)) = (rise, fall) else {
+                fail!("{}: entries of arc {} side {side_index} are missing", setup.cell.name, arc.input);
+            };
             per_side.push((rise, fall));
         }
         if arc.split {
@@ -587,9 +670,9 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, step: f64, parts: 
     let mut transients = 0;
     let mut table_seconds = 0.0;
     for part in &parts {
-        if let Part::Rows(_, _, _, _, rows, seconds) = part {
-            transients += rows.len();
-            table_seconds += seconds;
+        if let Part::Rows(placed) = part {
+            transients += placed.rows.len();
+            table_seconds += placed.seconds;
         }
     }
 
@@ -607,7 +690,7 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, step: f64, parts: 
         slews: setup.slews.clone(),
         loads,
         limit,
-        step,
+        groups,
         arcs,
         capacitance,
         leakage,
