@@ -41,7 +41,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - The eight cells have 34 (arc, side state) pairs, not 19, so a corner costs far more than first budgeted.
      - high
      - The budget counts pairs, and the CI sample is two corners.
-     - ``.ci/run`` prints its wall time and cores on every run. ``fatgate build`` prints, for each cell and corner, its table transients and their worker time. The time of a corner of eight cells: not built yet (the rows of the seven cells not built).
+     - ``.ci/run`` prints its wall time and cores on every run. ``fatgate build`` prints, for each cell and corner, its table transients and their worker time. A table point of 15 loads costs 1.8 s of worker time, three load groups at 0.61 s each (``fatgate build --sample ci --no-cache``), above the 0.5 to 1.7 s planned, so a corner of eight cells would take about 31 core-minutes. That figure stands in ``signoff/pending`` as ``project:budget:corner_time``, and the seven cells are not built yet.
    * - R7
      - ``reset`` at every point costs 0.07 to 0.72 s, so sweeps and cell tables spend most of their time re-parsing.
      - high
@@ -51,7 +51,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - A 10 ps step cap puts slews of nand2_1 and inv_4 more than 2 ps off at light loads.
      - high
      - The maximum step is a fifth of the fastest output slew the deck can produce, with the lightest loads in a deck of their own where that is faster.
-     - ``tests/step.rs`` ``halving_the_step_moves_no_table_entry``, which runs one 15 by 15 inv_4 table at the step and at half of it and allows no entry to move more than 0.5 ps. The separate deck for the lightest loads: not built yet.
+     - ``tests/step.rs`` ``halving_the_step_moves_no_table_entry``, which runs one 15 by 15 inv_4 table at the product's steps and at half of them and allows no entry to move more than 0.5 ps. The loads are split into three decks of five, each with its own step. A fifth of the output slew alone moved heavy-load entries by 0.9 ps when halved, so the step is also held to 5 ps and to a fifth of the input slew.
    * - R9
      - a2bb2o_1 with A2_N and B1 low inverts A1_N, so a ring of 11 stages and an inv_4 would latch.
      - medium
@@ -71,7 +71,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - If the writer drops every cell with a pending row, a mended cell never returns and a new project writes empty libraries.
      - medium
      - Every run characterises and checks every cell, excludes by its own errors and prints the rows it excluded, and CI compares them with ``signoff/pending``.
-     - ``src/pending.rs`` ``exclusions_must_match_both_ways``, and ``fatgate pending --sample ci`` in ``.ci/run``. The build leaves a cell out only when its characterisation fails. Leaving out a cell for a measured miss is not built yet, because no per-cell accuracy check runs inside the build.
+     - ``src/pending.rs`` ``exclusions_must_match_both_ways``, and ``fatgate pending --sample ci`` in ``.ci/run``. The build leaves a cell out when its characterisation fails, and ``fatgate exclude`` leaves it out when signoff's arcs check fails it on the candidate library (S4).
    * - R13
      - With an empty HOME, cargo does not start because rustup finds no toolchain.
      - medium
@@ -101,7 +101,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - A leakage check with a 5 pA floor passes a zero or a doubled value for states that leak a few picoamperes or less, such as nand2_1 with both inputs high and most off states of nand3_2.
      - not rated
      - The leakage bound is 5% or 0.05 pA, whichever is larger.
-     - The leakage check: not built yet (``project:unbuilt:leakage_check``). ``tests/hand.rs`` ``leakage_with_a_high_matches_four_p_channel_off_currents`` holds inv_4's leakage with A high within 10% of four times the off-current of one ``pfet_01v8_hvt``, at 1.8 V.
+     - The leakage check: not built yet (``project:unbuilt:leakage_check``). ``tests/hand.rs`` ``nand2_1_with_both_inputs_high_leaks_under_the_old_floor`` shows the case (3.03 pA with both inputs high in that test), and ``leakage_with_a_high_matches_four_p_channel_off_currents`` holds inv_4's leakage with A high within 10% of four times the off-current of one ``pfet_01v8_hvt``, at 1.8 V.
    * - S2
      - A ring's supply current is compared only with itself, so an error of a factor of 2 passes.
      - not rated

@@ -151,13 +151,21 @@ Normal operation
      - ``build/lib/CORNER.lib``
      - ``src/liberty/``
    * - exclusions
-     - the cells that failed
+     - the cells whose characterisation failed
      - ``build/excluded.txt``
      - ``src/build.rs``
+   * - candidate arcs (``.ci/run``)
+     - signoff's arcs check on the libraries just written, ``signoff run signoff/fatgate.toml --only arcs -v``
+     - ``build/candidate.txt``
+     - signoff
+   * - signoff exclusions (``fatgate exclude``)
+     - ``build/candidate.txt``
+     - ``build/lib/CORNER.lib`` less each cell that a failed arcs item names, and its row in ``build/excluded.txt``
+     - ``src/exclude.rs``
 
-A failed extraction, fit or bench stops the build. A cell whose characterisation fails at a corner is left out of that corner's library, its row ``fatgate:liberty:CELL/CORNER/present`` goes to ``build/excluded.txt``, and the build goes on. For each cell and corner the build prints the number of table transients, their worker time, the time step and the heaviest load, and at the end the number of simulations run.
+A failed extraction, fit or bench stops the build. A cell whose characterisation fails at a corner is left out of that corner's library, its row ``fatgate:liberty:CELL/CORNER/present`` goes to ``build/excluded.txt``, and the build goes on. For each cell and corner the build prints the number of table transients, their worker time, the time step of each load group and the heaviest load, and at the end the number of simulations run.
 
-After the build, ``fatgate verify all``, ``fatgate pending --sample ci`` and ``signoff run signoff/fatgate.toml`` judge what it wrote. ``.ci/run`` runs all four in that order.
+After the build, ``.ci/run`` runs signoff's arcs check on the candidate libraries and ``fatgate exclude``, which leaves out each cell that the check failed and lists it in ``build/excluded.txt`` with signoff's message. ``fatgate verify all``, ``fatgate pending --sample ci`` and the whole ``signoff run signoff/fatgate.toml`` then judge the final libraries. A cell left out comes back by itself at the next build that passes it.
 
 Decks
 -----
@@ -293,7 +301,7 @@ The slew index is the eight points of the header's driver-waveform index (0.01 t
 
 The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew on the cell's first arc and side state, with the slower of the two output edges. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In the run of ``fatgate build --sample ci`` that made ``reports/fits.md``, the heaviest inv_4 load written to ``build/lib/CORNER.lib`` is 569.0 fF at ``tt_svt_b00`` and 817.9 fF at ``tt_lvt_b00``.
 
-The maximum time step of every table run is a fifth of the fastest output slew, which is the faster edge at the smallest slew and 0.5 fF, run at a 0.2 ps step. A 10 ps cap put slews more than 2 ps off at light loads ("Design review of the fatgate architecture", R8). The lightest loads do not yet get a deck of their own.
+The 15 loads are split into three groups of five, and each group is characterised in a deck of its own, so that the fine step of the lightest loads and the long settling of the heaviest are never paid together. Before the tables, one probe deck measures for each group the fastest output slew, at its lightest load and the smallest slew with a 0.2 ps step, and the slowest, at its heaviest load. The group's maximum time step is a fifth of its fastest output slew and at most 5 ps, and within a run it is also no more than a fifth of the input slew. Its settling time after the input ramp is three times its slowest output slew plus 100 ps. A 10 ps cap put slews more than 2 ps off at light loads ("Design review of the fatgate architecture", R8), and at heavy loads a fifth of the output slew alone moved entries by 0.9 ps when halved, which is why the step is also held to 5 ps and to the input slew. ``tests/step.rs`` ``halving_the_step_moves_no_table_entry`` halves every step of one whole table and requires no entry to move by more than 0.5 ps.
 
 Contents
 ~~~~~~~~
@@ -324,7 +332,7 @@ Verification
 Own checks
 ~~~~~~~~~~
 
-``fatgate verify fits`` reads ``build/fits.csv`` and, for each pair, writes two decks under ``build/verify/TARGET/`` by a rewrite of its own and runs them through the ngspice binary (``ngspice -b``), keeping each deck's ``.out`` and ``.err``. The device deck sets the fitted ``fatgate_`` device with the fitted ``dvt`` against the real target, for Ion and for Ioff at both gmin values. The inverter deck sets the extracted inv_4 carrying the fitted device (the reference shifted forward, or the target shifted back) against the same cell with the real counterpart, at 5 fF and a 53.1 ps ramp. Ion and Ioff must agree within 5%, and each edge within 5% or 2 ps. The n-channel pair is an accuracy gate and may not stand in ``signoff/pending``. The p-channel pair may stand there under ``project:equivalence:pfet_01v8_hvt``, and its row must carry each measured error as the check prints it. A pair that passes with a row, a second row or a row for no fitted pair fails. The results go to ``build/verify/fits.csv``, and the last line is ``verify fits: PASS`` or ``verify fits: FAIL``.
+``fatgate verify fits`` reads ``build/fits.csv`` and, for each pair, writes two decks under ``build/verify/TARGET/`` by a rewrite of its own and runs them through the ngspice binary (``ngspice -b``), keeping each deck's ``.out`` and ``.err``. The device deck sets the fitted ``fatgate_`` device with the fitted ``dvt`` against the real target, for Ion and for Ioff at both gmin values. The inverter deck sets the extracted inv_4 carrying the fitted device (the reference shifted forward, or the target shifted back) against the same cell with the real counterpart, at 5 fF and a 53.1 ps ramp. Ion and Ioff must agree within 5%, and each edge within 5% or 2 ps. The n-channel pair is an accuracy gate and may not stand in ``signoff/pending``. The p-channel pair may stand there under ``project:equivalence:pfet_01v8_hvt``, and its row must carry each measured error as the check prints it. A pair that passes with a row, a second row or a row for no fitted pair fails. It also judges the LVT inv_4, both channels shifted by their fitted steps, against inv_4 with ``nfet_01v8_lvt`` and ``pfet_01v8``, on both edges. That cell rests on the p-channel step, so its miss may stand in ``signoff/pending`` as ``project:equivalence:lvt_inv_4`` under the same rules. The results go to ``build/verify/fits.csv``, and the last line is ``verify fits: PASS`` or ``verify fits: FAIL``.
 
 ``fatgate verify all`` adds the read-back of every ``build/lib/*.lib``. Each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must be their mean within one part in a billion.
 
@@ -381,7 +389,7 @@ Integration tests
      - failed jobs carry ngspice's lines, are not cached, and leave the pool fit for the next job
    * - ``tests/fits.rs``
      - ``both_pairs_fit``
-     - both fits run to a shift (their errors are printed, not judged)
+     - the n-channel fit lands near -0.10 V within 5% on both currents, and the p-channel fit near -0.30 V misses on both, with its Ion-only shift near -0.228 V more than doubling Ioff
    * - ``tests/routes.rs``
      - ``length_crosses_a_bin_edge_by_parameter_and_reset``
      - ``alterparam`` and ``reset`` across the 0.18 um bin edge equal a fresh load within one part in a million, and ``alter`` of ``l`` fails
@@ -403,6 +411,9 @@ Integration tests
    * - ``tests/hand.rs``
      - ``input_capacitance_matches_oxide_overlap_and_wiring``
      - inv_4's input capacitance lies within 25% of the sum of oxide, overlap and wiring capacitance, drawn and lengthened by 10%, and grows with length
+   * - ``tests/hand.rs``
+     - ``nand2_1_with_both_inputs_high_leaks_under_the_old_floor``
+     - nand2_1 with both inputs high leaks less than 5 pA and more than twenty times 0.05 pA, the case that set the leakage check's floor
 
 Limits
 ------
@@ -429,7 +440,7 @@ Limits
      - eight probes from 50 mV to 6.4 V
      - a fit with no root fails
    * - off-current floor
-     - 300 mV past the fit
+     - 300 mV from the fit toward a higher threshold
      - shows the part of Ioff that no shift moves
    * - lightest load
      - 0.5 fF
@@ -438,8 +449,11 @@ Limits
      - output slew at the default maximum transition (1.5 ns), bracket within 1%
      - the end of the load index
    * - table time step
-     - a fifth of the fastest output slew
-     - slews at light loads
+     - a fifth of the group's fastest output slew, at most 5 ps and at most a fifth of the input slew
+     - delays and slews at every load
+   * - load groups
+     - three decks of five loads
+     - the cost of a table point
    * - halving the step
      - no entry moves more than 0.5 ps
      - the step rule, in ``tests/step.rs``
@@ -450,8 +464,8 @@ Limits
      - 10%
      - the leakage measurement, in ``tests/hand.rs``
    * - settling time
-     - three times the maximum transition after the ramp, eight times in the load search
-     - the output reaches its rail
+     - three times the group's slowest output slew plus 100 ps after the ramp, eight times the maximum transition in the load search
+     - the output crosses its last threshold
    * - slews in one table job
      - 5
      - the length of one session
@@ -467,3 +481,9 @@ Limits
    * - kit median error at ``tt_svt_b00``
      - 10%
      - the ``[[goal]]`` of signoff
+   * - leakage against the independently built netlist (not built yet)
+     - 5% or 0.05 pA, whichever is larger
+     - every leakage state, in the planned leakage check
+   * - ring mean supply current against an ngspice-binary run (not built yet)
+     - 5%
+     - the ring's current, in the planned oscillator checks
