@@ -363,7 +363,7 @@ Sign-off
    * - ``[[fault]]``
      - ``reversed_dvt_sign``, below
 
-The last ``signoff run signoff/fatgate.toml``, made on an earlier build of the same sample before the ``[[goal]]``, ``[[rebuilt]]`` and ``[[fault]]`` entries were added, ended SIGNOFF PASS. Its liberty check passed 14 of 14 items and its arcs check 24 of 24. The ``tt_svt_b00`` kit median error was 2.9812% over 840 entries. It compared capacitance and leakage only roughly and left a tighter bound on both to the project.
+In ``.ci/run`` at commit 52004682fe85, run from a clean clone on 2 cores, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 14 of 14 items, logic 2 of 2, arcs 24 of 24, rebuilt 1 of 1 and the fault 1 of 1, and the ``tt_svt_b00`` kit median error was 2.9776% over 840 entries. It compared capacitance and leakage only roughly and left a tighter bound on both to the project. The whole ``.ci/run`` took 419 s on those 2 cores.
 
 The fault
 ~~~~~~~~~

@@ -75,6 +75,10 @@ Everything under `build/` is written by the commands above and is never committe
 
 nalgebra is not used yet and is not a dependency.
 
+## Committed samples
+
+`liberty/tt_svt_b00.lib` is the `tt_svt_b00` library as `fatgate build --sample ci` writes it, and signoff's `[[rebuilt]]` holds it to each CI rebuild. `reports/fits.md` is a copy of `build/reports/fits.md` from a CI run, and its second line names the commit and date of that run.
+
 ## Pending list
 
 `signoff/pending` lists every figure not yet met and every part not built yet, one row each with its reason. No release is tagged while it holds a row.
