@@ -167,6 +167,17 @@ mod tests {
     }
 
     #[test]
+    fn removes_a_cell_from_a_written_library() {
+        let path = concat!(env!("CARGO_MANIFEST_DIR"), "/liberty/tt_svt_b00.lib");
+        let text = std::fs::read_to_string(path).unwrap();
+        let kept = remove_cell(&text, path, "sky130_fd_sc_hd__inv_4").unwrap();
+        let library = crate::liberty::reader::parse(&kept, "kept").unwrap();
+        assert!(library.find("cell", Some("sky130_fd_sc_hd__inv_4")).is_none());
+        assert!(library.find("lu_table_template", None).is_some());
+        assert!(kept.len() < text.len() / 2);
+    }
+
+    #[test]
     fn absent_or_unclosed_cell_fails() {
         assert!(remove_cell(LIBRARY, "l.lib", "c").is_err());
         assert!(remove_cell("library (\"l\") {\n    cell (\"a\") {\n", "l.lib", "a").is_err());

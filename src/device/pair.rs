@@ -85,7 +85,8 @@ pub fn percent(value: f64, target: f64) -> f64 {
 }
 
 pub fn threshold_change_mv(device: &str, shift: f64) -> Result<f64> {
-    Ok(1000.0 * if is_p_channel(device)? { -shift } else { shift })
+    let change = 1000.0 * if is_p_channel(device)? { -shift } else { shift };
+    Ok(change + 0.0)
 }
 
 pub fn deck(pair: &Pair, preamble: &str, conditions: Conditions) -> Result<String> {
@@ -286,5 +287,7 @@ mod tests {
         fit.pair = pairs[1].clone();
         fit.shift = -0.3;
         assert!((fit.threshold_change_mv().unwrap() - 300.0).abs() < 1e-9);
+        let unshifted = threshold_change_mv("sky130_fd_pr__pfet_01v8_hvt", 0.0).unwrap();
+        assert!(unshifted == 0.0 && unshifted.is_sign_positive());
     }
 }
