@@ -1,6 +1,6 @@
 # Fitted flavours and the inv_4 bench
 
-Made by `fatgate build --sample ci` at commit 52004682fe85 on 2026-12-19 23:17 UTC.
+Made by `fatgate build --sample ci` at commit 577908acb981 on 2026-12-19 23:27 UTC.
 
 Each fit shifts the reference device's VTH0 by an added `dvt` until its Ion and Ioff match the target device, minimising the larger of the two logarithmic errors, as in the study's section 3. The shift that matches Ion alone is given beside it. Currents are taken at 25 C and 1.8 V, Ioff at the drain terminal.
 
@@ -21,7 +21,7 @@ The rungs are equal steps of half the fitted shifts, relative to the devices of 
 | LLVT | -155.1 | 448.3 | -155.1 | -448.3 | 31.04 | 20.39 | 25.72 |
 | LVT | -103.4 | 298.9 | -103.4 | -298.9 | 35.03 | 22.34 | 28.69 |
 | SLVT | -51.7 | 149.4 | -51.7 | -149.4 | 40.37 | 24.62 | 32.49 |
-| SVT | 0.0 | 0.0 | +0.0 | -0.0 | 47.03 | 27.20 | 37.11 |
+| SVT | 0.0 | 0.0 | +0.0 | +0.0 | 47.03 | 27.20 | 37.11 |
 | HSVT | 51.7 | -149.4 | +51.7 | +149.4 | 56.19 | 30.04 | 43.12 |
 | HVT | 103.4 | -298.9 | +103.4 | +298.9 | 70.88 | 33.03 | 51.96 |
 | HHVT | 155.1 | -448.3 | +155.1 | +448.3 | 97.20 | 36.03 | 66.62 |
