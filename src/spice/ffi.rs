@@ -76,12 +76,11 @@ pub struct Reply {
 
 impl Ngspice {
     pub fn open(path: Option<&Path>) -> Result<Ngspice> {
-        let name = match path {
-            Some(path) => path.as_os_str().to_owned(),
-            None => std::env::var_os("FATGATE_NGSPICE").unwrap_or_else(|| "libngspice.so.0".into()),
+        let library = match path.map(|path| path.as_os_str().to_owned()).or_else(|| std::env::var_os("FATGATE_NGSPICE")) {
+            Some(name) => unsafe { Library::new(&name) }
+                .map_err(|cause| error(format!("cannot load libngspice from {}: {cause}", name.to_string_lossy())))?,
+            None => load_installed()?,
         };
-        let library = unsafe { Library::new(&name) }
-            .map_err(|cause| error(format!("cannot load libngspice from {}: {cause}", name.to_string_lossy())))?;
         let (init, command, circuit, vector) = unsafe {
             let init: Init = *library.get::<Init>(b"ngSpice_Init\0").map_err(missing)?;
             let command: Command = *library.get::<Command>(b"ngSpice_Command\0").map_err(missing)?;
@@ -184,6 +183,26 @@ impl Ngspice {
             .find(|line| line.starts_with("ngspice-"))
             .ok_or_else(|| error(format!("no version line in\n{}", reply.lines.join("\n"))))
     }
+}
+
+// the loader cache may not list /usr/local/lib, so the folder beside the ngspice binary is tried next
+fn load_installed() -> Result<Library> {
+    let mut tried = vec![];
+    let mut names = vec![std::ffi::OsString::from("libngspice.so.0")];
+    if let Some(binary) = std::env::var_os("PATH").and_then(|paths| {
+        std::env::split_paths(&paths).map(|folder| folder.join("ngspice")).find(|binary| binary.is_file())
+    }) {
+        if let Some(prefix) = binary.parent().and_then(Path::parent) {
+            names.push(prefix.join("lib").join("libngspice.so.0").into_os_string());
+        }
+    }
+    for name in names {
+        match unsafe { Library::new(&name) } {
+            Ok(library) => return Ok(library),
+            Err(cause) => tried.push(format!("{}: {cause}", name.to_string_lossy())),
+        }
+    }
+    fail!("cannot load libngspice ({})", tried.join("; "))
 }
 
 fn missing(cause: libloading::Error) -> crate::error::Error {
