@@ -1,4 +1,4 @@
-* {cell} bench at 5 fF with a 53.1 ps ramp, every flavour and the real-device counterparts
+* {cell} bench at 5 fF with a 53.1 ps ramp, every flavour, the real-device counterparts and the biased SVT and LVT cells
 {preamble}
 .include "{devices}"
 .include "{subcircuits}"

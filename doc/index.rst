@@ -104,12 +104,40 @@ The SVT flavour is the kit cell itself, with the kit's device names. Because the
 Gate-length bias
 ~~~~~~~~~~~~~~~~
 
-Gate-length bias is not built yet. The variant writer can lengthen every device's ``l`` by 4, 6, 8 or 10%, and corner names accept those biases, but no built corner is biased and the check of biased netlists does not exist. Both stand in ``signoff/pending`` (``project:unbuilt:corners_bias`` and ``project:unbuilt:bias_check``). Length must only be changed through a netlist parameter followed by ``reset``, because ``alter`` of ``l`` across a model bin edge fails ("Design review of the fatgate architecture", P2).
+A bias lengthens every transistor of a cell to its drawn length times (1 + bias), for biases of 4, 6, 8 and 10%. Width, diffusion areas and perimeters and the extracted wiring stay as drawn. The variant writer (``src/flavour/netlist.rs``) sets the new length in the instance's ``l=``, so ngspice selects the model bin when the netlist is loaded. Each corner's netlist is loaded fresh, and ``alter`` of ``l`` is never used, because across a model bin edge it fails and keeps the old result ("Design review of the fatgate architecture", P2). Where a loaded circuit must change length, as in the device sweeps, the length is a netlist parameter changed by ``alterparam`` and followed by ``reset``. ``tests/routes.rs`` ``length_crosses_a_bin_edge_by_parameter_and_reset`` compares that route with a fresh load across the 0.18 um edge.
+
+The build writes the variant netlist of every catalogued cell at all 35 corners, seven flavours by five biases, to ``build/netlists/CORNER/CELL.spice``. Libraries are written for the CI corners only. ``fatgate netlists`` writes the same netlists again from ``build/fits.csv`` without simulating.
+
+``build/reports/bias.md``, committed as ``reports/bias.md``, gives inv_4 at SVT and LVT for every bias. In the run of ``fatgate build --sample ci`` that made it, a 10% bias raises inv_4's input capacitance by 6.0% at SVT and 6.2% at LVT, and its mean delay at 5 fF and 53.1 ps by 4.9% and 5.0%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input capacitance (fF)
+     - rise (ps)
+     - fall (ps)
+   * - ``tt_svt_b00``
+     - 9.601
+     - 47.03
+     - 27.20
+   * - ``tt_svt_b10``
+     - 10.178
+     - 49.68
+     - 28.20
+   * - ``tt_lvt_b00``
+     - 10.208
+     - 35.03
+     - 22.34
+   * - ``tt_lvt_b10``
+     - 10.841
+     - 36.91
+     - 23.35
 
 Normal operation
 ----------------
 
-``fatgate build --sample ci`` runs from the project's root with ``PDK_ROOT`` set. The CI sample is every cell of the catalogue (at present ``sky130_fd_sc_hd__inv_4``) at the corners ``tt_svt_b00`` and ``tt_lvt_b00``. A corner is named ``tt_FLAVOUR_bBIAS``. The build's stages run in this order.
+``fatgate build --sample ci`` runs from the project's root with ``PDK_ROOT`` set. The CI sample is every cell of the catalogue (at present ``sky130_fd_sc_hd__inv_4``) at the corners ``tt_svt_b00`` and ``tt_lvt_b10``. A corner is named ``tt_FLAVOUR_bBIAS``. The build's stages run in this order.
 
 .. list-table::
    :header-rows: 1
@@ -138,9 +166,13 @@ Normal operation
      - ``decks/bench.sp``, the extracted inv_4
      - ``build/bench/``, ``build/bench.csv``, ``build/reports/fits.md``
      - ``src/cell/bench.rs``, ``src/report/``
+   * - bias study
+     - ``decks/cell.sp``, the bench, inv_4 at SVT and LVT for every bias
+     - ``build/reports/bias.md``
+     - ``src/build.rs``, ``src/report/``
    * - variant netlists
-     - the extracted netlist, the corner's shifts
-     - ``build/netlists/CORNER/CELL.spice``
+     - the extracted netlist, each corner's shifts and bias
+     - ``build/netlists/CORNER/CELL.spice`` for all 35 corners
      - ``src/flavour/netlist.rs``
    * - characterisation
      - ``decks/cell.sp``, the variant netlist
@@ -193,7 +225,7 @@ The preamble is the ``tt`` section's ``.param`` lines and an ``.include`` of eac
 Engine
 ------
 
-``src/spice/ffi.rs`` opens libngspice through libloading, from ``FATGATE_NGSPICE`` or else ``libngspice.so.0``, and calls ``ngSpice_Init`` with SendChar, SendStat, ControlledExit and BGThreadRunning callbacks. Circuits are loaded with ``ngSpice_Circ``, commands go through ``ngSpice_Command``, and vectors are copied out with ``ngGet_Vec_Info``. A command fails when ngspice returns a nonzero status, prints a line that holds "error", "timestep too small" or "aborted", prints a stderr line that holds "could not find", "no such", "fatal" or "unknown", or calls ControlledExit.
+``src/spice/ffi.rs`` opens libngspice through libloading, from ``FATGATE_NGSPICE``, else as ``libngspice.so.0`` through the loader's search, else from the ``lib`` folder beside the ``ngspice`` binary on PATH, and calls ``ngSpice_Init`` with SendChar, SendStat, ControlledExit and BGThreadRunning callbacks. Circuits are loaded with ``ngSpice_Circ``, commands go through ``ngSpice_Command``, and vectors are copied out with ``ngGet_Vec_Info``. A command fails when ngspice returns a nonzero status, prints a line that holds "error", "timestep too small" or "aborted", prints a stderr line that holds "could not find", "no such", "fatal" or "unknown", or calls ControlledExit.
 
 libngspice holds global state and cannot be loaded twice in one process, so the build runs one worker process a core (``--jobs``, default the cores the machine reports). Each worker is ``fatgate worker --folder build/run/worker-K``, owns that run folder, and runs with HOME set to it, because ngspice reads ``.spiceinit`` from the working folder and from HOME. Before any circuit it sets ``num_threads=1`` and ``ngbehavior=hsa``, then reports its version. Workers are started as jobs need them, and every worker must report the same version line as the first.
 
@@ -289,7 +321,7 @@ Conditions are the nominal voltage and temperature of the tt Liberty header, 1.8
      - Each table entry takes the slowest side state.
      - ``src/cell/characterise.rs``
 
-The inv_4 bench drives 5 fF from a 53.1 ps ramp (20 to 80%), a point of the header's slew index, with a 0.2 ps step. It runs every rung of the ladder, each fitted step alone and the real-device counterparts, and reports the rising and the falling delay apart, because their mean can agree while one edge misses ("Design review of the fatgate architecture", R2).
+The inv_4 bench drives 5 fF from a 53.1 ps ramp (20 to 80%), a point of the header's slew index, with a 0.2 ps step. It runs every rung of the ladder, each fitted step alone, the real-device counterparts and the biased SVT and LVT cells, and reports the rising and the falling delay apart, because their mean can agree while one edge misses ("Design review of the fatgate architecture", R2).
 
 Liberty
 -------
@@ -334,7 +366,21 @@ Own checks
 
 ``fatgate verify fits`` reads ``build/fits.csv`` and, for each pair, writes two decks under ``build/verify/TARGET/`` by a rewrite of its own and runs them through the ngspice binary (``ngspice -b``), keeping each deck's ``.out`` and ``.err``. The device deck sets the fitted ``fatgate_`` device with the fitted ``dvt`` against the real target, for Ion and for Ioff at both gmin values. The inverter deck sets the extracted inv_4 carrying the fitted device (the reference shifted forward, or the target shifted back) against the same cell with the real counterpart, at 5 fF and a 53.1 ps ramp. Ion and Ioff must agree within 5%, and each edge within 5% or 2 ps. The n-channel pair is an accuracy gate and may not stand in ``signoff/pending``. The p-channel pair may stand there under ``project:equivalence:pfet_01v8_hvt``, and its row must carry each measured error as the check prints it. A pair that passes with a row, a second row or a row for no fitted pair fails. It also judges the LVT inv_4, both channels shifted by their fitted steps, against inv_4 with ``nfet_01v8_lvt`` and ``pfet_01v8``, on both edges. That cell rests on the p-channel step, so its miss may stand in ``signoff/pending`` as ``project:equivalence:lvt_inv_4`` under the same rules. The results go to ``build/verify/fits.csv``, and the last line is ``verify fits: PASS`` or ``verify fits: FAIL``.
 
-``fatgate verify all`` adds the read-back of every ``build/lib/*.lib``. Each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must be their mean within one part in a billion.
+``fatgate verify bias`` holds the product's variant netlists to a rewrite of its own ("Design review of the fatgate architecture", R11). From ``build/extracted/CELL.spice`` and ``build/fits.csv`` it writes each netlist again by its own rule, with the ladder's shifts and every transistor's ``l`` multiplied by (1 + bias), and compares it with ``build/netlists/CORNER/CELL.spice``. It runs for every catalogued cell at the CI corners and for inv_4 at ``tt_hhvt_b10``. Each device of the product's netlist must carry the drawn length times (1 + bias) within 1e-6 um, and the rung's model and ``dvt`` within 1e-6 V. Both netlists then sit side by side in one deck per arc, side state and slew, driven by the same ramp, and the ngspice binary gives their 50% delays on both output edges at the fixed points below. Each delay must agree within 5% or 2 ps, whichever is larger. A length or shift mismatch does not stop the delay comparison, and the reasons list delay failures first. The last line is ``verify bias: PASS`` or ``verify bias: FAIL``, and the points go to ``build/verify/bias/bias.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - fixed points
+   * - input slew (20 to 80%)
+     - 0.01, 0.0531 and 1.5 ns
+   * - load
+     - 0.5, 5 and 50 fF
+
+``fatgate verify capacitance`` reads every input pin of every cell in ``build/lib/*.lib`` and runs the independently rewritten netlist of that corner through the ngspice binary. The input is driven by a full-swing ramp at the middle slew of the table index with the output unloaded, and the charge drawn over each swing, divided by VDD, is taken at every side state of the other inputs. The largest over side states must lie within 5% of ``rise_capacitance`` and ``fall_capacitance``. The last line is ``verify capacitance: PASS`` or ``verify capacitance: FAIL``. It shares the characteriser's method but not its netlist writer or engine. ``tests/hand.rs`` holds the same capacitance to a hand calculation at bias 0 and 10%.
+
+``fatgate verify all`` runs the fits, the read-back of every ``build/lib/*.lib``, the bias check and the capacitance check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must be their mean within one part in a billion.
 
 ``fatgate pending --sample ci`` reads ``signoff/pending`` and ``build/excluded.txt``. It fails when a row names an accuracy gate (the checks ``verify``, ``arcs``, ``reference``, ``goals``, ``rebuilt`` and ``faults``), when a cell was left out of a built corner without a row, and when a row of a built corner names a cell that the build wrote.
 
@@ -351,7 +397,7 @@ Sign-off
    * - ``kind``, ``kit``
      - ``models``, ``sky130hd``
    * - ``[[corner]]``
-     - ``tt_svt_b00`` and ``tt_lvt_b00``, each with its ``lib``. ``tt_lvt_b00`` sets ``unlike_kit`` with its shifts, so it is not compared with the kit's tables.
+     - ``tt_svt_b00`` and ``tt_lvt_b10``, each with its ``lib``. ``tt_lvt_b10`` sets ``unlike_kit`` with its shifts and bias, so it is not compared with the kit's tables.
    * - ``[library]``
      - ``cells`` (inv_4) and one ``netlist = "build/netlists/{corner}/{cell}.spice"``, because signoff refuses a netlist in a corner
    * - ``[spice]``
@@ -361,14 +407,30 @@ Sign-off
    * - ``[[rebuilt]]``
      - ``liberty/tt_svt_b00.lib`` against ``build/lib/tt_svt_b00.lib``
    * - ``[[fault]]``
-     - ``reversed_dvt_sign``, below
+     - ``reversed_dvt_sign`` and ``p_only_bias``, below
 
 In ``.ci/run`` at commit 52004682fe85, run from a clean clone on 2 cores, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 14 of 14 items, logic 2 of 2, arcs 24 of 24, rebuilt 1 of 1 and the fault 1 of 1, and the ``tt_svt_b00`` kit median error was 2.9776% over 840 entries. It compared capacitance and leakage only roughly and left a tighter bound on both to the project. The whole ``.ci/run`` took 419 s on those 2 cores.
 
-The fault
-~~~~~~~~~
+Faults
+~~~~~~
 
-``tests/faults/reversed_dvt_sign.patch`` makes the shifted-device writer subtract ``dvt`` instead of adding it, so the fitted LVT step is built as HVT. Its ``[[fault]]`` entry rebuilds the device file with ``fatgate models`` and runs ``fatgate verify fits``, which must print ``verify fits: FAIL``. The other faults of the plan are not built yet and stand in ``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - rebuilt by
+     - must print
+   * - ``reversed_dvt_sign``
+     - the shifted-device writer subtracts ``dvt`` instead of adding it, so the fitted LVT step is built as HVT
+     - ``fatgate models``
+     - ``verify fits: FAIL``, from ``fatgate verify fits``
+   * - ``p_only_bias``
+     - the variant writer lengthens p-channel devices only
+     - ``fatgate netlists``
+     - ``verify bias: FAIL (delay``, from ``fatgate verify bias``
+
+Under ``p_only_bias``, one delay point of the 54 fails, inv_4 at ``tt_hhvt_b10`` with a 1.5 ns slew and 0.5 fF, where the falling output moves from 95.67 to 106.04 ps (+10.8%). At 1.5 ns and 5 fF it moves by 4.9%, under the bound, and at ``tt_lvt_b10`` no point moves by more than 4%. The length comparison fails on every n-channel device of both biased corners. These figures are from ``fatgate verify bias`` on a patched copy, after ``fatgate netlists``. The leakage-complement fault is not built yet and stands in ``signoff/pending``.
 
 Integration tests
 ~~~~~~~~~~~~~~~~~
@@ -410,7 +472,13 @@ Integration tests
      - inv_4's leakage with A high lies within 10% of four times the off-current of one ``pfet_01v8_hvt`` at 1.8 V
    * - ``tests/hand.rs``
      - ``input_capacitance_matches_oxide_overlap_and_wiring``
-     - inv_4's input capacitance lies within 25% of the sum of oxide, overlap and wiring capacitance, drawn and lengthened by 10%, and grows with length
+     - inv_4's input capacitance lies within 25% of the sum of oxide, overlap and wiring capacitance, drawn and lengthened by 10%, and its growth from 0 to 10% lies within 20% of the added Cox W dL scaled by the share of Cox W L that the drawn cell shows
+   * - ``tests/verify.rs``
+     - ``p_only_bias_is_found_by_length_and_the_delays_still_run``
+     - a product netlist biased on p-channel devices only fails the length comparison on each n-channel device, and all 18 delay points are still measured
+   * - ``tests/verify.rs``
+     - ``written_capacitance_is_held_to_a_direct_run``
+     - a written capacitance 9% off fails the capacitance check, and a missing attribute or a garbled library fails it too
    * - ``tests/hand.rs``
      - ``nand2_1_with_both_inputs_high_leaks_under_the_old_floor``
      - nand2_1 with both inputs high leaks less than 5 pA and more than twenty times 0.05 pA, the case that set the leakage check's floor

@@ -4,12 +4,12 @@ use std::process::Command;
 
 use crate::cell::bench::{self, Delays};
 use crate::cell::catalogue::{self, CellSpec};
-use crate::cell::characterise::{self, CellModel, Setup, Thresholds};
+use crate::cell::characterise::{self, Capacitance, CellModel, Setup, Thresholds};
 use crate::device::pair::{Conditions, PairFit, fit_pair, fitted_pairs};
 use crate::error::{Result, error};
 use crate::fail;
 use crate::flavour::devices::write_shifted_devices;
-use crate::flavour::ladder::{Corner, Steps, shifts};
+use crate::flavour::ladder::{Corner, Steps, matrix, shifts};
 use crate::flavour::netlist::variant;
 use crate::kit::Kit;
 use crate::kit::header::{Header, read_header};
@@ -37,7 +37,7 @@ pub struct Sample {
 pub fn sample(name: &str) -> Result<Sample> {
     match name {
         "ci" => Ok(Sample {
-            corners: vec![Corner::parse("tt_svt_b00")?, Corner::parse("tt_lvt_b00")?],
+            corners: vec![Corner::parse("tt_svt_b00")?, Corner::parse("tt_lvt_b10")?],
             cells: catalogue::catalogue(),
         }),
         other => fail!("unknown sample '{other}'; the built sample is ci"),
@@ -182,11 +182,98 @@ pub fn bench(pool: &Pool, context: &Context, steps: Steps) -> Result<Vec<(String
         .expect("one result")
 }
 
+pub fn write_netlist(context: &Context, corner: &Corner, drawn: &Netlist, steps: Steps) -> Result<PathBuf> {
+    let varied = variant(drawn, shifts(corner.flavour, steps), corner.bias_pct)?;
+    let path = context.netlist(&corner.name(), &drawn.name);
+    write(&path, &format!("* {} at {}, written by fatgate from the extracted netlist\n{}", drawn.name, corner.name(), varied.to_spice()))?;
+    Ok(path)
+}
+
+pub fn netlists(context: &Context, cells: &[CellSpec], steps: Steps) -> Result<usize> {
+    let mut written = 0;
+    for cell in cells {
+        let drawn = context.drawn(cell.name)?;
+        for corner in matrix() {
+            write_netlist(context, &corner, &drawn, steps)?;
+            written += 1;
+        }
+    }
+    Ok(written)
+}
+
+pub fn read_steps(path: &Path) -> Result<Steps> {
+    let text = std::fs::read_to_string(path).map_err(|cause| error(format!("{}: cannot read: {cause}", path.display())))?;
+    let mut lines = text.lines().enumerate();
+    let Some((_, header)) = lines.next() else {
+        fail!("{}: empty", path.display());
+    };
+    let columns: Vec<&str> = header.split(',').collect();
+    let column = |name: &str| -> Result<usize> {
+        match columns.iter().position(|column| *column == name) {
+            Some(index) => Ok(index),
+            None => fail!("{}:1: no column {name}", path.display()),
+        }
+    };
+    let (reference, dvt) = (column("reference")?, column("dvt_v")?);
+    let mut found: Vec<(String, f64)> = Vec::new();
+    for (index, line) in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != columns.len() {
+            fail!("{}:{}: {} fields for {} columns", path.display(), index + 1, fields.len(), columns.len());
+        }
+        let value: f64 = match fields[dvt].parse() {
+            Ok(value) => value,
+            Err(_) => fail!("{}:{}: dvt_v is \"{}\", not a number", path.display(), index + 1, fields[dvt]),
+        };
+        found.push((fields[reference].to_string(), value));
+    }
+    let shift = |device: &str| -> Result<f64> {
+        match found.iter().find(|(reference, _)| reference == device) {
+            Some((_, value)) => Ok(*value),
+            None => fail!("{}: no fit of {device}", path.display()),
+        }
+    };
+    Steps::from_fits(shift("sky130_fd_pr__nfet_01v8")?, shift("sky130_fd_pr__pfet_01v8")?)
+}
+
+pub fn write_netlists(root: &Path, sample_name: &str) -> Result<usize> {
+    let context = Context::open(root)?;
+    let sample = sample(sample_name)?;
+    let steps = read_steps(&context.build.join("fits.csv"))?;
+    netlists(&context, &sample.cells, steps)
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct BiasRow {
+    pub corner: Corner,
+    pub delays: Delays,
+    pub capacitance: Capacitance,
+}
+
+pub fn bias_study(pool: &Pool, context: &Context, steps: Steps, bench: &[(String, Delays)]) -> Result<Vec<BiasRow>> {
+    let Some(cell) = catalogue::catalogue().into_iter().find(|cell| cell.name == BENCH_CELL) else {
+        fail!("{BENCH_CELL} is not in the catalogue");
+    };
+    let corners = bench::bias_corners();
+    let setups = corners.iter().map(|corner| setup(context, corner, &cell, steps)).collect::<Result<Vec<Setup>>>()?;
+    let tasks: Vec<_> = setups
+        .iter()
+        .map(|setup| (format!("{BENCH_CELL}/{} bias capacitance", setup.corner), move |session: &mut Session| characterise::input_capacitance(session, setup, "A", &[])))
+        .collect();
+    let mut rows = Vec::new();
+    for (corner, capacitance) in corners.iter().zip(pool.run(tasks)) {
+        let name = bench::bias_name(corner);
+        let Some((_, delays)) = bench.iter().find(|(variant, _)| *variant == name) else {
+            fail!("the bench has no variant {name}");
+        };
+        rows.push(BiasRow { corner: *corner, delays: *delays, capacitance: capacitance? });
+    }
+    Ok(rows)
+}
+
 pub fn setup(context: &Context, corner: &Corner, cell: &CellSpec, steps: Steps) -> Result<Setup> {
     let drawn = context.drawn(cell.name)?;
-    let varied = variant(&drawn, shifts(corner.flavour, steps), corner.bias_pct)?;
-    let path = context.netlist(&corner.name(), cell.name);
-    write(&path, &format!("* {} at {}, written by fatgate from the extracted netlist\n{}", cell.name, corner.name(), varied.to_spice()))?;
+    let path = write_netlist(context, corner, &drawn, steps)?;
     let unit = context.header.time_unit_seconds()?;
     let slews = characterise::geometric_index(&context.header.driver_waveform_slews)?.into_iter().map(|slew| slew * unit).collect();
     Ok(Setup {
@@ -213,6 +300,7 @@ pub fn models(root: &Path) -> Result<()> {
 pub struct Built {
     pub fits: Vec<PairFit>,
     pub bench: Vec<(String, Delays)>,
+    pub bias: Vec<BiasRow>,
     pub models: Vec<CellModel>,
     pub excluded: Vec<String>,
     pub simulations: usize,
@@ -237,6 +325,10 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
     write(&context.build.join("bench.csv"), &report::bench_csv(&bench))?;
     let run = report::run_line(&context.root, &format!("fatgate build --sample {sample_name}"))?;
     write(&context.build.join("reports").join("fits.md"), &report::fits(&run, &fits, steps, &bench)?)?;
+    let bias = bias_study(&pool, &context, steps, &bench)?;
+    write(&context.build.join("reports").join("bias.md"), &report::bias(&run, &bias)?)?;
+
+    netlists(&context, &sample.cells, steps)?;
 
     let mut models = Vec::new();
     let mut excluded = Vec::new();
@@ -262,5 +354,49 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
     }
     write(&context.build.join("excluded.txt"), &excluded.iter().map(|row| format!("{row}\n")).collect::<String>())?;
     let (simulations, busy) = pool.usage();
-    Ok(Built { fits, bench, models, excluded, simulations, worker_seconds: busy.as_secs_f64() })
+    Ok(Built { fits, bench, bias, models, excluded, simulations, worker_seconds: busy.as_secs_f64() })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const FITS: &str = "reference,target,width_um,length_um,dvt_v\n\
+        sky130_fd_pr__nfet_01v8,sky130_fd_pr__nfet_01v8_lvt,0.65,0.15,-0.103369\n\
+        sky130_fd_pr__pfet_01v8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,-0.298877\n";
+
+    fn steps_of(name: &str, text: &str) -> Result<Steps> {
+        let folder = std::env::temp_dir().join(format!("fatgate-steps-{}-{name}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("fits.csv");
+        std::fs::write(&path, text).unwrap();
+        let steps = read_steps(&path);
+        std::fs::remove_dir_all(&folder).unwrap();
+        steps
+    }
+
+    #[test]
+    fn steps_come_from_both_fits() {
+        let steps = steps_of("good", FITS).unwrap();
+        assert_eq!(steps, Steps { n_lowering: 0.103369, p_lowering: 0.298877 });
+        let lines: Vec<&str> = FITS.lines().collect();
+        let swapped = format!("{}\n{}\n{}\n", lines[0], lines[2], lines[1]);
+        assert_eq!(steps_of("swapped", &swapped).unwrap(), steps);
+    }
+
+    #[test]
+    fn garbled_fits_fail() {
+        for (name, text, reason) in [
+            ("empty", "", "empty"),
+            ("column", &FITS.replace("dvt_v", "shift"), "no column dvt_v"),
+            ("number", &FITS.replace("-0.298877", "-0.29x"), "dvt_v is \"-0.29x\""),
+            ("fields", &FITS.replace(",0.65,", ","), "4 fields for 5 columns"),
+            ("missing", &FITS[..FITS.rfind("sky130_fd_pr__pfet_01v8,").unwrap()], "no fit of sky130_fd_pr__pfet_01v8"),
+            ("sign", &FITS.replace("-0.103369", "0.103369"), "must both be negative"),
+        ] {
+            let error = steps_of(name, text).unwrap_err();
+            assert!(error.0.contains(reason), "{name}: {error}");
+        }
+        assert!(read_steps(Path::new("/nonexistent/fits.csv")).unwrap_err().0.contains("cannot read"));
+    }
 }

@@ -23,7 +23,12 @@ enum Action {
     },
     /// Write the shifted-device model file alone
     Models,
-    /// Run the project's own checks on what build wrote: fits, or all
+    /// Write the variant netlists of every corner from the fits that build wrote
+    Netlists {
+        #[arg(long, default_value = "ci")]
+        sample: String,
+    },
+    /// Run the project's own checks on what build wrote: fits, liberty, bias, capacitance, or all
     Verify {
         #[arg(default_value = "all")]
         what: String,
@@ -84,6 +89,9 @@ fn main() -> ExitCode {
             })
         }
         Action::Models => fatgate::build::models(&PathBuf::from(".")),
+        Action::Netlists { sample } => fatgate::build::write_netlists(&PathBuf::from("."), &sample).map(|written| {
+            println!("netlists: {written} variant netlists written to build/netlists");
+        }),
         Action::Verify { what } => fatgate::verify::run(&PathBuf::from("."), &what),
         Action::Exclude { sample, from } => corners(&sample).and_then(|corners| {
             let names: Vec<&str> = corners.iter().map(String::as_str).collect();

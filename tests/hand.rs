@@ -114,9 +114,21 @@ fn cards(text: &str, origin: &str) -> Vec<Card> {
 
 // Cox W L + (cgso + cgdo) W for each transistor, plus the wiring of A with A-Y counted twice
 // because Y swings against A
-fn hand_capacitance(netlist: &Netlist, ratio: f64) -> f64 {
+struct Hand {
+    oxide: f64,
+    overlap: f64,
+    wiring: f64,
+}
+
+impl Hand {
+    fn total(&self) -> f64 {
+        self.oxide + self.overlap + self.wiring
+    }
+}
+
+fn hand_capacitance(netlist: &Netlist, ratio: f64) -> Hand {
     let files = section().all_files().unwrap();
-    let mut total = 0.0;
+    let (mut oxide_total, mut overlap_total) = (0.0, 0.0);
     for device in netlist.devices() {
         let width = length_um(device.param("w").unwrap()).unwrap() * 1e-6;
         let length = length_um(device.param("l").unwrap()).unwrap() * 1e-6;
@@ -139,7 +151,8 @@ fn hand_capacitance(netlist: &Netlist, ratio: f64) -> f64 {
             oxide * 1e15,
             overlap * 1e15
         );
-        total += oxide + overlap;
+        oxide_total += oxide;
+        overlap_total += overlap;
     }
     let mut wiring = 0.0;
     for element in &netlist.elements {
@@ -158,7 +171,7 @@ fn hand_capacitance(netlist: &Netlist, ratio: f64) -> f64 {
     }
     println!("wiring of A {:.4} fF", wiring * 1e15);
     assert!(wiring > 0.0, "{} has no wiring capacitor on A", netlist.name);
-    total + wiring
+    Hand { oxide: oxide_total, overlap: overlap_total, wiring }
 }
 
 fn lengthened(folder: &Path, factor: f64) -> std::path::PathBuf {
@@ -205,19 +218,35 @@ fn input_capacitance_matches_oxide_overlap_and_wiring() {
         let hand = hand_capacitance(&read_subckt(netlist, INV_4).unwrap(), ratio);
         println!(
             "{name}: hand {:.4} fF, product rise {:.4} fF ({:+.1}%), fall {:.4} fF ({:+.1}%)",
-            hand * 1e15,
+            hand.total() * 1e15,
             product.rise * 1e15,
-            100.0 * (product.rise / hand - 1.0),
+            100.0 * (product.rise / hand.total() - 1.0),
             product.fall * 1e15,
-            100.0 * (product.fall / hand - 1.0)
+            100.0 * (product.fall / hand.total() - 1.0)
         );
         for value in [product.rise, product.fall] {
-            assert!(relative(value, hand) < 0.25, "{name}: product {value:e} F against {hand:e} F from tox, W, L and the overlaps");
+            assert!(relative(value, hand.total()) < 0.25, "{name}: product {value:e} F against {:e} F from tox, W, L and the overlaps", hand.total());
         }
         hands.push(hand);
     }
-    assert!(hands[1] > hands[0]);
+    assert!(hands[1].total() > hands[0].total());
+    assert!(hands[1].overlap == hands[0].overlap && hands[1].wiring == hands[0].wiring);
     assert!(measured[1].rise > measured[0].rise && measured[1].fall > measured[0].fall, "{measured:?}");
+
+    // the bias adds gate area only, so the growth is the added Cox W dL scaled by the share
+    // of Cox W L that the drawn cell shows once its overlaps and wiring are taken off
+    let added = hands[1].oxide - hands[0].oxide;
+    for (edge, drawn, lengthened) in [("rise", measured[0].rise, measured[1].rise), ("fall", measured[0].fall, measured[1].fall)] {
+        let share = (drawn - hands[0].overlap - hands[0].wiring) / hands[0].oxide;
+        let growth = lengthened - drawn;
+        println!(
+            "{edge}: growth {:.4} fF against {:.4} fF of added gate area at a share of {share:.3} ({:+.1}%)",
+            growth * 1e15,
+            share * added * 1e15,
+            100.0 * (growth / (share * added) - 1.0)
+        );
+        assert!(relative(growth, share * added) < 0.2, "{edge}: growth {growth:e} F against {:e} F", share * added);
+    }
     std::fs::remove_dir_all(build).unwrap();
 }
 

@@ -3,7 +3,7 @@ use std::path::Path;
 use crate::cell::measure::{self, Edge};
 use crate::error::Result;
 use crate::fail;
-use crate::flavour::ladder::{LADDER, Shifts, Steps, shifts};
+use crate::flavour::ladder::{BIASES, Corner, Flavour, LADDER, Shifts, Steps, shifts};
 use crate::flavour::netlist::{renamed, swap_models, variant};
 use crate::kit::netlist::Netlist;
 use crate::spice::deck;
@@ -30,13 +30,26 @@ pub fn variants(drawn: &Netlist, steps: Steps) -> Result<Vec<Variant>> {
     for flavour in LADDER {
         list.push(Variant { name: flavour.name().to_string(), netlist: variant(drawn, shifts(flavour, steps), 0)? });
     }
-    let lvt = shifts(crate::flavour::ladder::Flavour::Lvt, steps);
+    let lvt = shifts(Flavour::Lvt, steps);
     list.push(Variant { name: "n_step".into(), netlist: variant(drawn, Shifts { n: lvt.n, p: 0.0 }, 0)? });
     list.push(Variant { name: "p_step".into(), netlist: variant(drawn, Shifts { n: 0.0, p: lvt.p }, 0)? });
     list.push(Variant { name: "real_n".into(), netlist: swap_models(drawn, &[N_SWAP])? });
     list.push(Variant { name: "real_p".into(), netlist: swap_models(drawn, &[P_SWAP])? });
     list.push(Variant { name: "real_lvt".into(), netlist: swap_models(drawn, &[N_SWAP, P_SWAP])? });
+    for corner in bias_corners() {
+        if corner.bias_pct != 0 {
+            list.push(Variant { name: corner.name(), netlist: variant(drawn, shifts(corner.flavour, steps), corner.bias_pct)? });
+        }
+    }
     Ok(list)
+}
+
+pub fn bias_corners() -> Vec<Corner> {
+    [Flavour::Svt, Flavour::Lvt].into_iter().flat_map(|flavour| BIASES.into_iter().map(move |bias_pct| Corner { flavour, bias_pct })).collect()
+}
+
+pub fn bias_name(corner: &Corner) -> String {
+    if corner.bias_pct == 0 { corner.flavour.name().to_string() } else { corner.name() }
 }
 
 pub fn subcircuits(variants: &[Variant]) -> String {

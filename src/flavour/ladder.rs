@@ -85,6 +85,10 @@ pub struct Corner {
 
 pub const BIASES: [u32; 5] = [0, 4, 6, 8, 10];
 
+pub fn matrix() -> Vec<Corner> {
+    LADDER.iter().flat_map(|flavour| BIASES.iter().map(|bias_pct| Corner { flavour: *flavour, bias_pct: *bias_pct })).collect()
+}
+
 impl Corner {
     pub fn name(&self) -> String {
         format!("tt_{}_b{:02}", self.flavour.name(), self.bias_pct)
@@ -143,6 +147,11 @@ mod tests {
         assert_eq!(corner, Corner { flavour: Flavour::Lvt, bias_pct: 10 });
         assert_eq!(corner.name(), "tt_lvt_b10");
         assert_eq!(Corner::parse("tt_svt_b00").unwrap().name(), "tt_svt_b00");
+        let names: Vec<String> = matrix().iter().map(Corner::name).collect();
+        assert_eq!(names.len(), 35);
+        assert_eq!(names[0], "tt_llvt_b00");
+        assert_eq!(names[34], "tt_hhvt_b10");
+        assert!(names.iter().all(|name| Corner::parse(name).is_ok()));
         for bad in ["ss_svt_b00", "tt_xvt_b00", "tt_svt_b5", "tt_svt_b05", "tt_svt", "tt_svt_bxx"] {
             assert!(Corner::parse(bad).is_err(), "{bad}");
         }

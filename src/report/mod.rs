@@ -2,7 +2,9 @@ use std::fmt::Write as _;
 use std::path::Path;
 use std::process::Command;
 
+use crate::build::BiasRow;
 use crate::cell::bench::{Delays, edge_error};
+use crate::cell::characterise::Capacitance;
 use crate::device::pair::{PairFit, percent, threshold_change_mv};
 use crate::error::{Result, error};
 use crate::fail;
@@ -146,6 +148,65 @@ pub fn fits(run: &str, fits: &[PairFit], steps: Steps, bench: &[(String, Delays)
             picoseconds(counterpart.fall),
             signed(fall_pct),
             fall_s * 1e12
+        )
+        .expect("string");
+    }
+    Ok(text)
+}
+
+fn change(value: f64, reference: f64) -> String {
+    format!("{:+.1}%", percent(value, reference))
+}
+
+pub fn bias(run: &str, rows: &[BiasRow]) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "# Gate-length bias on inv_4\n").expect("string");
+    writeln!(text, "{run}\n").expect("string");
+    writeln!(
+        text,
+        "Every transistor of sky130_fd_sc_hd__inv_4 (extracted netlist) is lengthened by the bias, from its drawn 0.15 um. \
+         Delays are 50% delays driving 5 fF from a straight ramp of 53.1 ps (20 to 80%). \
+         Input capacitance is the charge drawn from the input source over a full swing divided by VDD, with the output unloaded, \
+         at the middle slew of the table index. Changes are against the same flavour without bias.\n"
+    )
+    .expect("string");
+    writeln!(text, "| corner | L (nm) | rise (ps) | fall (ps) | rise change | fall change | rise capacitance (fF) | fall capacitance (fF) | rise capacitance change | fall capacitance change |").expect("string");
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|").expect("string");
+    let reference = |row: &BiasRow| -> Result<BiasRow> {
+        match rows.iter().find(|other| other.corner.flavour == row.corner.flavour && other.corner.bias_pct == 0) {
+            Some(found) => Ok(*found),
+            None => fail!("no unbiased {} row for {}", row.corner.flavour.name(), row.corner.name()),
+        }
+    };
+    for row in rows {
+        let base = reference(row)?;
+        writeln!(
+            text,
+            "| {} | {:.0} | {} | {} | {} | {} | {:.3} | {:.3} | {} | {} |",
+            row.corner.name(),
+            150.0 * (1.0 + row.corner.bias_pct as f64 / 100.0),
+            picoseconds(row.delays.rise),
+            picoseconds(row.delays.fall),
+            change(row.delays.rise, base.delays.rise),
+            change(row.delays.fall, base.delays.fall),
+            row.capacitance.rise * 1e15,
+            row.capacitance.fall * 1e15,
+            change(row.capacitance.rise, base.capacitance.rise),
+            change(row.capacitance.fall, base.capacitance.fall)
+        )
+        .expect("string");
+    }
+    writeln!(text).expect("string");
+    for row in rows.iter().filter(|row| row.corner.bias_pct == 10) {
+        let base = reference(row)?;
+        let mean = |capacitance: Capacitance| 0.5 * (capacitance.rise + capacitance.fall);
+        writeln!(
+            text,
+            "At {} the 10% bias raises the input capacitance by {:.1}% ({:+.3} fF, mean of both swings) and the mean delay by {:.1}%.",
+            row.corner.flavour.name().to_ascii_uppercase(),
+            percent(mean(row.capacitance), mean(base.capacitance)),
+            (mean(row.capacitance) - mean(base.capacitance)) * 1e15,
+            percent(row.delays.mean(), base.delays.mean())
         )
         .expect("string");
     }

@@ -1,5 +1,6 @@
 use crate::error::Result;
 use crate::fail;
+use crate::verify::decks::{KIT_PREFIX, PRODUCT_PREFIX};
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Swap<'a> {
@@ -70,12 +71,71 @@ pub fn uses(netlist: &str, origin: &str, model: &str) -> Result<bool> {
     }))
 }
 
-pub fn rewrite(netlist: &str, origin: &str, cell: &str, name: &str, swap: &Swap) -> Result<String> {
+pub fn is_transistor(model: &str) -> bool {
+    let lower = model.to_ascii_lowercase();
+    [KIT_PREFIX, PRODUCT_PREFIX].iter().any(|prefix| {
+        lower
+            .strip_prefix(prefix)
+            .is_some_and(|base| base.starts_with("nfet_") || base.starts_with("pfet_"))
+    })
+}
+
+fn model_at(words: &[&str], origin: &str, number: usize, line: &str) -> Result<usize> {
+    match words.iter().rposition(|word| !word.contains('=')) {
+        Some(at) if at >= 1 => Ok(at),
+        _ => fail!("{origin}:{number}: instance without a subcircuit name: {line}"),
+    }
+}
+
+fn parameter<'a>(words: &[&'a str], key: &str) -> Option<(usize, &'a str)> {
+    words.iter().enumerate().find_map(|(at, word)| {
+        let (name, value) = word.split_once('=')?;
+        name.eq_ignore_ascii_case(key).then_some((at, value))
+    })
+}
+
+fn plain_number(value: &str, key: &str, origin: &str, number: usize) -> Result<f64> {
+    match value.parse::<f64>() {
+        Ok(parsed) if parsed.is_finite() => Ok(parsed),
+        _ => fail!("{origin}:{number}: {key}={value} is not a plain number"),
+    }
+}
+
+// a biased length is rounded to 1e-9 um, far under the 1e-6 um that the check allows
+fn biased_length(
+    words: &[&str],
+    bias_pct: u32,
+    origin: &str,
+    number: usize,
+) -> Result<(usize, String)> {
+    let Some((at, value)) = parameter(words, "l") else {
+        fail!("{origin}:{number}: {} has no l=", words[0]);
+    };
+    let drawn = plain_number(value, "l", origin, number)?;
+    let biased = (drawn * (100 + bias_pct) as f64 / 100.0 * 1e9).round() / 1e9;
+    Ok((at, format!("l={biased}")))
+}
+
+struct Edited {
+    text: String,
+    swapped: usize,
+    transistors: usize,
+}
+
+fn edit(
+    netlist: &str,
+    origin: &str,
+    cell: &str,
+    name: &str,
+    swaps: &[Swap],
+    bias_pct: Option<u32>,
+) -> Result<Edited> {
     let lines = logical_lines(netlist, origin)?;
     let mut text = String::new();
     let mut subckts = 0;
     let mut ends = 0;
     let mut swapped = 0;
+    let mut transistors = 0;
     for (number, line) in lines {
         let words: Vec<&str> = line.split_whitespace().collect();
         let renamed = match keyword(&line).as_str() {
@@ -106,27 +166,29 @@ pub fn rewrite(netlist: &str, origin: &str, cell: &str, name: &str, swap: &Swap)
                 format!(".ends {name}")
             }
             word if word.starts_with('x') => {
-                let Some(model_at) = words.iter().rposition(|word| !word.contains('=')) else {
-                    fail!("{origin}:{number}: instance without a subcircuit name: {line}");
-                };
-                if model_at < 1 || !words[model_at].eq_ignore_ascii_case(swap.model) {
-                    line.clone()
-                } else {
-                    if words
-                        .iter()
-                        .any(|word| word.to_ascii_lowercase().starts_with("dvt="))
-                    {
+                let model_at = model_at(&words, origin, number, &line)?;
+                let mut changed: Vec<String> = words.iter().map(|word| word.to_string()).collect();
+                if let Some(bias_pct) = bias_pct
+                    && is_transistor(words[model_at])
+                {
+                    transistors += 1;
+                    let (at, length) = biased_length(&words, bias_pct, origin, number)?;
+                    changed[at] = length;
+                }
+                if let Some(swap) = swaps
+                    .iter()
+                    .find(|swap| words[model_at].eq_ignore_ascii_case(swap.model))
+                {
+                    if parameter(&words, "dvt").is_some() {
                         fail!("{origin}:{number}: instance already carries a dvt: {line}");
                     }
                     swapped += 1;
-                    let mut changed: Vec<String> =
-                        words.iter().map(|word| word.to_string()).collect();
                     changed[model_at] = swap.into.to_string();
                     if let Some(dvt) = swap.dvt {
                         changed.push(format!("dvt={dvt}"));
                     }
-                    changed.join(" ")
                 }
+                changed.join(" ")
             }
             _ => line.clone(),
         };
@@ -139,13 +201,83 @@ pub fn rewrite(netlist: &str, origin: &str, cell: &str, name: &str, swap: &Swap)
             "{origin}: {subckts} .subckt and {ends} .ends lines, one of each was expected for {cell}"
         );
     }
-    if swapped == 0 {
+    Ok(Edited {
+        text,
+        swapped,
+        transistors,
+    })
+}
+
+pub fn rewrite(netlist: &str, origin: &str, cell: &str, name: &str, swap: &Swap) -> Result<String> {
+    let edited = edit(
+        netlist,
+        origin,
+        cell,
+        name,
+        std::slice::from_ref(swap),
+        None,
+    )?;
+    if edited.swapped == 0 {
         fail!(
             "{origin}: {cell} has no instance of {}, so nothing was rewritten",
             swap.model
         );
     }
-    Ok(text)
+    Ok(edited.text)
+}
+
+// every transistor is lengthened by the bias, whether or not a swap takes it
+pub fn rewrite_biased(
+    netlist: &str,
+    origin: &str,
+    cell: &str,
+    name: &str,
+    swaps: &[Swap],
+    bias_pct: u32,
+) -> Result<String> {
+    let edited = edit(netlist, origin, cell, name, swaps, Some(bias_pct))?;
+    if edited.transistors == 0 {
+        fail!("{origin}: {cell} has no transistor to lengthen");
+    }
+    Ok(edited.text)
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Transistor {
+    pub name: String,
+    pub model: String,
+    pub length_um: f64,
+    pub dvt: Option<f64>,
+    pub line: usize,
+}
+
+pub fn transistors(netlist: &str, origin: &str) -> Result<Vec<Transistor>> {
+    let mut found = Vec::new();
+    for (number, line) in logical_lines(netlist, origin)? {
+        if !keyword(&line).starts_with('x') {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let model = words[model_at(&words, origin, number, &line)?];
+        if !is_transistor(model) {
+            continue;
+        }
+        let Some((_, length)) = parameter(&words, "l") else {
+            fail!("{origin}:{number}: {} has no l=", words[0]);
+        };
+        let dvt = match parameter(&words, "dvt") {
+            Some((_, value)) => Some(plain_number(value, "dvt", origin, number)?),
+            None => None,
+        };
+        found.push(Transistor {
+            name: words[0].to_string(),
+            model: model.to_string(),
+            length_um: plain_number(length, "l", origin, number)?,
+            dvt,
+            line: number,
+        });
+    }
+    Ok(found)
 }
 
 #[cfg(test)]
@@ -243,6 +375,93 @@ mod tests {
         assert!(
             text.contains("\nX2 Y A VGND VNB fatgate_nfet_01v8 w=0.65 l=0.15 dvt=-0.103369\n"),
             "{text}"
+        );
+    }
+
+    #[test]
+    fn bias_lengthens_every_transistor_and_keeps_the_rest() {
+        let netlist = ".subckt sky130_fd_sc_hd__inv_4 A VGND VNB VPB VPWR Y\n\
+            X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15\n\
+            X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 L=0.17 m=2\n\
+            Cw4 A Y 3.5989e-16\n\
+            .ends sky130_fd_sc_hd__inv_4\n";
+        let text =
+            rewrite_biased(netlist, "case.spice", CELL, "inv_b10", &[shifted_n()], 10).unwrap();
+        assert_eq!(
+            text,
+            ".subckt inv_b10 A VGND VNB VPB VPWR Y\n\
+            X2 Y A VGND VNB fatgate_nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.165 dvt=-0.103369\n\
+            X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.187 m=2\n\
+            Cw4 A Y 3.5989e-16\n\
+            .ends inv_b10\n"
+        );
+
+        let text = rewrite_biased(INV_4, "inv_4.spice", CELL, "inv_b06", &[], 6).unwrap();
+        assert_eq!(text.matches(" l=0.159\n").count(), 8);
+        assert!(!text.contains("l=0.15\n"));
+        assert_eq!(text.lines().count(), INV_4.lines().count());
+        let drawn = transistors(INV_4, "inv_4.spice").unwrap();
+        let biased = transistors(&text, "rewrite.spice").unwrap();
+        for (drawn, biased) in drawn.iter().zip(&biased) {
+            assert_eq!(drawn.name, biased.name);
+            assert!((biased.length_um - drawn.length_um * 1.06).abs() < 1e-12);
+        }
+
+        let text = rewrite_biased(INV_4, "inv_4.spice", CELL, "inv_b00", &[], 0).unwrap();
+        assert_eq!(text.matches(" l=0.15\n").count(), 8);
+    }
+
+    #[test]
+    fn transistor_without_length_fails() {
+        let netlist = ".subckt sky130_fd_sc_hd__inv_4 A Y\n\
+            X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65\n\
+            .ends\n";
+        let error = rewrite_biased(netlist, "case.spice", CELL, "inv", &[], 10).unwrap_err();
+        assert_eq!(error.0, "case.spice:2: X1 has no l=");
+        let error = transistors(netlist, "case.spice").unwrap_err();
+        assert_eq!(error.0, "case.spice:2: X1 has no l=");
+
+        let garbled = netlist.replace("w=0.65", "w=0.65 l=0.15x");
+        let error = rewrite_biased(&garbled, "case.spice", CELL, "inv", &[], 10).unwrap_err();
+        assert_eq!(error.0, "case.spice:2: l=0.15x is not a plain number");
+
+        // without a bias the length is not needed
+        assert!(rewrite(netlist, "case.spice", CELL, "inv", &shifted_n()).is_ok());
+
+        let empty = ".subckt sky130_fd_sc_hd__inv_4 A Y\nCw0 A Y 1e-16\n.ends\n";
+        let error = rewrite_biased(empty, "case.spice", CELL, "inv", &[], 10).unwrap_err();
+        assert!(error.0.contains("has no transistor to lengthen"), "{error}");
+    }
+
+    #[test]
+    fn transistors_are_read_from_either_netlist() {
+        let netlist = "* product\n.subckt sky130_fd_sc_hd__inv_4 A Y\n\
+            X0 VPWR A Y VPB fatgate_pfet_01v8_hvt w=1 l=0.165000\n+ dvt=-0.448315\n\
+            X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n\
+            X9 A Y nokit_cell\n\
+            .ends\n";
+        let found = transistors(netlist, "product.spice").unwrap();
+        assert_eq!(found.len(), 2);
+        assert_eq!(
+            found[0],
+            Transistor {
+                name: "X0".to_string(),
+                model: "fatgate_pfet_01v8_hvt".to_string(),
+                length_um: 0.165,
+                dvt: Some(-0.448315),
+                line: 3,
+            }
+        );
+        assert_eq!(found[1].dvt, None);
+        assert_eq!(found[1].line, 5);
+        assert!(is_transistor("SKY130_FD_PR__PFET_01V8_HVT"));
+        assert!(!is_transistor("sky130_fd_pr__res_generic_po"));
+
+        let garbled = netlist.replace("dvt=-0.448315", "dvt=-0.44.8");
+        let error = transistors(&garbled, "product.spice").unwrap_err();
+        assert_eq!(
+            error.0,
+            "product.spice:3: dvt=-0.44.8 is not a plain number"
         );
     }
 

@@ -1,6 +1,6 @@
 # fatgate
 
-fatgate builds threshold-voltage flavours of sky130 devices and `sky130_fd_sc_hd` cells from its own ngspice runs, following the study "Impact of Gate-Length Biasing on Threshold-Voltage Selection" (sections 3 and 4.1). A flavour is a shift of VTH0, made by adding a parameter `dvt` to the BSIM4 `delvto` expression of copies of the kit's device subcircuits. One shift is fitted from `nfet_01v8` to `nfet_01v8_lvt` and one from `pfet_01v8` to `pfet_01v8_hvt`, and the seven flavours LLVT to HHVT are spaced by half of each fitted step around the shipped cell. One `fatgate` command drives libngspice in worker processes, measures and fits in Rust, and writes the shifted device file, the variant netlists, Liberty libraries and a report of the fits. `signoff` judges every written library, and `fatgate verify` judges what signoff does not. Gate-length bias is not built yet. The reference manual is `doc/index.rst`, and `doc/design_review.rst` maps each finding of the design review to the test that covers it.
+fatgate builds threshold-voltage flavours of sky130 devices and `sky130_fd_sc_hd` cells from its own ngspice runs, following the study "Impact of Gate-Length Biasing on Threshold-Voltage Selection" (sections 3 and 4.1). A flavour is a shift of VTH0, made by adding a parameter `dvt` to the BSIM4 `delvto` expression of copies of the kit's device subcircuits. One shift is fitted from `nfet_01v8` to `nfet_01v8_lvt` and one from `pfet_01v8` to `pfet_01v8_hvt`, and the seven flavours LLVT to HHVT are spaced by half of each fitted step around the shipped cell. One `fatgate` command drives libngspice in worker processes, measures and fits in Rust, and writes the shifted device file, the variant netlists, Liberty libraries and a report of the fits. A gate-length bias of 4, 6, 8 or 10% lengthens every transistor of a cell. `signoff` judges every written library, and `fatgate verify` judges what signoff does not. The reference manual is `doc/index.rst`, and `doc/design_review.rst` maps each finding of the design review to the test that covers it.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ cargo install --path .
 fatgate build --sample ci
 ```
 
-The second command builds the CI sample, which is every catalogued cell at the corners `tt_svt_b00` and `tt_lvt_b00`.
+The second command builds the CI sample, which is every catalogued cell at the corners `tt_svt_b00` and `tt_lvt_b10`.
 
 ## Test
 
@@ -19,7 +19,7 @@ The second command builds the CI sample, which is every catalogued cell at the c
 .ci/run
 ```
 
-`.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked` and the sample build. It then runs signoff's arcs check on the candidate library (`signoff run signoff/fatgate.toml --only arcs -v`), leaves out each cell that failed it with `fatgate exclude`, and runs `fatgate verify all`, `fatgate pending --sample ci` and the whole `signoff run signoff/fatgate.toml` on the final library. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing.
+`.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked` and the sample build. It then runs signoff's arcs check on the candidate library (`signoff run signoff/fatgate.toml --only arcs -v`), leaves out each cell that failed it with `fatgate exclude`, and runs `fatgate verify all`, `fatgate pending --sample ci` and the whole `signoff run signoff/fatgate.toml` on the final library. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing. It looks for `libngspice.so.0` beside the `ngspice` binary and in the system's library folders, without the loader cache, and passes its path on in `FATGATE_NGSPICE`.
 
 ## Commands
 
@@ -27,7 +27,8 @@ The second command builds the CI sample, which is every catalogued cell at the c
 |---|---|
 | `fatgate build [--sample ci] [--jobs N] [--no-cache]` | Extracts missing cells, writes the shifted device file, fits both pairs, runs the inv_4 bench, and characterises every cell of the sample at each of its corners into one Liberty a corner. `--jobs` sets the number of worker processes (default the cores the machine reports), and `--no-cache` runs every simulation afresh. |
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
-| `fatgate verify [fits\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary and decks of its own. `fits` checks both fitted pairs, and `all` (the default) adds the read-back of every Liberty. |
+| `fatgate netlists [--sample ci]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/fits.csv`, without simulating. |
+| `fatgate verify [fits\|liberty\|bias\|capacitance\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary and decks of its own. `fits` checks both fitted pairs, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, and `all` (the default) runs the four. |
 | `fatgate exclude [--sample ci] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. |
 | `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate. |
 | `fatgate worker --folder DIR` | Hidden. One libngspice server, started by the build's worker pool and fed over a pipe. |
@@ -40,7 +41,7 @@ Everything under `build/` is written by the commands above and is never committe
 |---|---|
 | `models/fatgate_devices.spice` | The kit's device subcircuits copied as `fatgate_DEVICE`, each with `dvt=0` on its subcircuit line and `+dvt` at the end of its `delvto` expression |
 | `extracted/CELL.spice` | The cell's netlist from `signoff extract` |
-| `netlists/CORNER/CELL.spice` | The extracted netlist with the corner's shifts, as characterised and as signoff simulates it |
+| `netlists/CORNER/CELL.spice` | The extracted netlist with the corner's shifts and bias, as characterised and as signoff simulates it, for all 35 corners |
 | `lib/CORNER.lib` | The corner's Liberty, named `fatgate_hd_tt_025C_1v80_FLAVOUR_bBIAS` |
 | `fits.csv` | Both fits, with the shifts, currents, errors and the off-current 300 mV past the fit |
 | `bench.csv` | Rise, fall and mean delay of each inv_4 variant |
@@ -48,16 +49,17 @@ Everything under `build/` is written by the commands above and is never committe
 | `excluded.txt` | One `fatgate:liberty:CELL/CORNER/present` row for each cell left out of a library |
 | `candidate.txt` | signoff's verbose output of the arcs check on the candidate library, written by `.ci/run` |
 | `reports/fits.md` | The fits, the ladder and the fitted steps against real devices, with the run that made them |
+| `reports/bias.md` | inv_4's input capacitance and delays at SVT and LVT for every bias, with the run that made them |
 | `cache/` | Stored simulation results, one file a key |
 | `run/worker-K/` | The run folder and log of worker K |
-| `verify/` | Decks, outputs and `fits.csv` of `fatgate verify` |
+| `verify/` | Decks, outputs and result CSVs of `fatgate verify` |
 | `signoff/` | signoff's extraction folders and reports |
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| ngspice 45 | `libngspice.so.0` for the build's workers (`FATGATE_NGSPICE` overrides its path), and the `ngspice` binary for `fatgate verify` |
+| ngspice 45 | `libngspice.so.0` for the build's workers, from `FATGATE_NGSPICE`, else the loader's search, else the `lib` folder beside the `ngspice` binary, and the `ngspice` binary for `fatgate verify` |
 | sky130A | The kit under `PDK_ROOT`, read for the combined models, the hd cell netlists, the tt Liberty header and the LEF |
 | OpenSTA and Yosys | Read each written Liberty during `signoff run` |
 | `signoff` | The project's sign-off. It extracts the cells and judges every written library. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. |
@@ -77,7 +79,7 @@ nalgebra is not used yet and is not a dependency.
 
 ## Committed samples
 
-`liberty/tt_svt_b00.lib` is the `tt_svt_b00` library as `fatgate build --sample ci` writes it, and signoff's `[[rebuilt]]` holds it to each CI rebuild. `reports/fits.md` is a copy of `build/reports/fits.md` from a CI run, and its second line names the commit and date of that run.
+`liberty/tt_svt_b00.lib` is the `tt_svt_b00` library as `fatgate build --sample ci` writes it, and signoff's `[[rebuilt]]` holds it to each CI rebuild. `reports/fits.md` and `reports/bias.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it.
 
 ## Pending list
 
