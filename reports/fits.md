@@ -1,6 +1,6 @@
 # Fitted flavours and the inv_4 bench
 
-Made by `fatgate build --sample ci` at commit 577908acb981 on 2026-12-19 23:27 UTC.
+Made by `fatgate build --sample ci` at commit c02ac7a88116 on 2026-12-20 00:11 UTC.
 
 Each fit shifts the reference device's VTH0 by an added `dvt` until its Ion and Ioff match the target device, minimising the larger of the two logarithmic errors, as in the study's section 3. The shift that matches Ion alone is given beside it. Currents are taken at 25 C and 1.8 V, Ioff at the drain terminal.
 
