@@ -3,13 +3,14 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use crate::cell::catalogue::{self, Arc, CellSpec, Unate, when};
-use crate::error::{Error, Result};
+use crate::error::Result;
 use crate::fail;
 use crate::verify::decks::VDD;
 use crate::verify::fits::{Bound, EDGE_BOUND, EDGE_FLOOR};
 use crate::verify::netlist::{self, Transistor};
 use crate::verify::ngspice;
 use crate::verify::variant::{self, Edge, Ramp, Setting, Thresholds, Variant, rail};
+use crate::verify::verdict;
 
 pub const FOLDER: &str = "build/verify/bias";
 pub const EXTRA: [(&str, &str); 1] = [("sky130_fd_sc_hd__inv_4", "tt_hhvt_b10")];
@@ -600,14 +601,7 @@ pub fn run(root: &Path) -> Result<()> {
     if outcome.points.is_empty() {
         reasons.push("delay: no point was measured".to_string());
     }
-    if reasons.is_empty() {
-        println!("verify bias: PASS");
-        Ok(())
-    } else {
-        let reason = reasons.join("; ");
-        println!("verify bias: FAIL ({reason})");
-        Err(Error(format!("verify bias failed: {reason}")))
-    }
+    verdict("bias", &reasons)
 }
 
 #[cfg(test)]

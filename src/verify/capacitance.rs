@@ -10,6 +10,7 @@ use crate::verify::fits::Bound;
 use crate::verify::netlist;
 use crate::verify::ngspice;
 use crate::verify::variant::{self, Edge, Ramp, Setting, Variant, rail};
+use crate::verify::verdict;
 
 pub const FOLDER: &str = "build/verify/capacitance";
 pub const LIBRARIES: &str = "build/lib";
@@ -503,14 +504,7 @@ pub fn run(root: &Path) -> Result<()> {
     if outcome.points.is_empty() {
         reasons.push("no capacitance was measured".to_string());
     }
-    if reasons.is_empty() {
-        println!("verify capacitance: PASS");
-        Ok(())
-    } else {
-        let reason = reasons.join("; ");
-        println!("verify capacitance: FAIL ({reason})");
-        Err(Error(format!("verify capacitance failed: {reason}")))
-    }
+    verdict("capacitance", &reasons)
 }
 
 #[cfg(test)]

@@ -28,6 +28,17 @@ fn check(root: &Path, what: &str) -> Result<()> {
     }
 }
 
+pub fn verdict(check: &str, reasons: &[String]) -> Result<()> {
+    if reasons.is_empty() {
+        println!("verify {check}: PASS");
+        Ok(())
+    } else {
+        let reason = reasons.join("; ");
+        println!("verify {check}: FAIL ({reason})");
+        fail!("verify {check} failed: {reason}")
+    }
+}
+
 // every check runs even when an earlier one fails
 pub fn run(root: &Path, what: &str) -> Result<()> {
     if what != "all" {
