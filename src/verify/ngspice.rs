@@ -44,6 +44,10 @@ pub fn run(deck: &Path, text: &str) -> Result<Output> {
     std::fs::create_dir_all(folder).map_err(|error| failed("make its folder", error))?;
     std::fs::write(deck, text).map_err(|error| failed("write", error))?;
 
+    // the binary runs its models on several threads unless told otherwise, and with decks
+    // side by side on two cores that made each deck six times slower
+    std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n")
+        .map_err(|error| failed("write its .spiceinit", error))?;
     let result = Command::new(BINARY)
         .arg("-b")
         .arg(file_name)
@@ -248,6 +252,16 @@ mod tests {
                 .0
                 .contains("printed twice")
         );
+    }
+
+    #[test]
+    fn binary_runs_on_one_thread() {
+        let folder =
+            std::env::temp_dir().join(format!("fatgate-verify-threads-{}", std::process::id()));
+        let deck = folder.join("threads.sp");
+        let output = run(&deck, "* threads\nv1 a 0 1\nr1 a 0 1\n.control\nop\necho threads=$num_threads\n.endc\n.end\n").unwrap();
+        assert!(output.stdout.contains("threads=1\n"), "{}", output.stdout);
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
