@@ -331,7 +331,7 @@ Indices
 
 The slew index is the eight points of the header's driver-waveform index (0.01 to 1.5 ns) with the geometric midpoint of each interval, 15 points in all.
 
-The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew on the cell's first arc and side state, with the slower of the two output edges. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In the run of ``fatgate build --sample ci`` that made ``reports/fits.md``, the heaviest inv_4 load written to ``build/lib/CORNER.lib`` is 569.0 fF at ``tt_svt_b00`` and 817.9 fF at ``tt_lvt_b00``.
+The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew on the cell's first arc and side state, with the slower of the two output edges. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In the run of ``fatgate build --sample ci`` that made ``reports/fits.md``, the heaviest inv_4 load written to ``build/lib/CORNER.lib`` is 569.0 fF at ``tt_svt_b00`` and 813.5 fF at ``tt_lvt_b10``.
 
 The 15 loads are split into three groups of five, and each group is characterised in a deck of its own, so that the fine step of the lightest loads and the long settling of the heaviest are never paid together. Before the tables, one probe deck measures for each group the fastest output slew, at its lightest load and the smallest slew with a 0.2 ps step, and the slowest, at its heaviest load. The group's maximum time step is a fifth of its fastest output slew and at most 5 ps, and within a run it is also no more than a fifth of the input slew. Its settling time after the input ramp is three times its slowest output slew plus 100 ps. A 10 ps cap put slews more than 2 ps off at light loads ("Design review of the fatgate architecture", R8), and at heavy loads a fifth of the output slew alone moved entries by 0.9 ps when halved, which is why the step is also held to 5 ps and to the input slew. ``tests/step.rs`` ``halving_the_step_moves_no_table_entry`` halves every step of one whole table and requires no entry to move by more than 0.5 ps.
 
@@ -409,7 +409,7 @@ Sign-off
    * - ``[[fault]]``
      - ``reversed_dvt_sign`` and ``p_only_bias``, below
 
-In ``.ci/run`` at commit 52004682fe85, run from a clean clone on 2 cores, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 14 of 14 items, logic 2 of 2, arcs 24 of 24, rebuilt 1 of 1 and the fault 1 of 1, and the ``tt_svt_b00`` kit median error was 2.9776% over 840 entries. It compared capacitance and leakage only roughly and left a tighter bound on both to the project. The whole ``.ci/run`` took 419 s on those 2 cores.
+In ``.ci/run`` at commit fb4e889, run from a clean clone with an empty HOME on 2 cores, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 14 of 14 items, logic 2 of 2, reference 1 of 1, arcs 24 of 24, rebuilt 1 of 1 and faults 2 of 2, and the ``tt_svt_b00`` kit median error was 2.9776%. It compared capacitance and leakage only roughly and left a tighter bound on both to the project. The whole ``.ci/run`` took 547 s on those 2 cores.
 
 Faults
 ~~~~~~
@@ -540,6 +540,18 @@ Limits
    * - gate-length bias
      - 0, 4, 6, 8 or 10%
      - corner names and library names
+   * - device length in a variant netlist against drawn times (1 + bias)
+     - 1e-6 um
+     - the variant writer, in ``fatgate verify bias``
+   * - delay of the variant netlist against the independent rewrite
+     - 5% or 2 ps, whichever is larger, at 3 slews by 3 loads on both edges
+     - the variant writer, in ``fatgate verify bias``
+   * - written input capacitance against a direct run
+     - 5%
+     - the capacitance measurement, in ``fatgate verify capacitance``
+   * - input capacitance against oxide, overlap and wiring
+     - 25% on the total, 20% on the growth from 0 to 10% bias
+     - the capacitance measurement, in ``tests/hand.rs``
    * - cache include depth
      - 8
      - a loop of includes
