@@ -66,7 +66,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - A fault that lengthens only p-channel devices moves inv_4 at ``tt_hhvt_b10`` past 5% only at 1.5 ns slew with 5 fF, and moves its leakage by femtoamperes.
      - medium
      - The bias check's fixed points include the largest slew with the smallest load, and it checks each device's length.
-     - ``fatgate verify bias`` and the ``p_only_bias`` ``[[fault]]`` entry, run by ``signoff run``. On a patched copy the fault moved inv_4's falling delay at ``tt_hhvt_b10`` by 4.9% at 1.5 ns with 5 fF, not the 6.5% that the finding gives, and by 10.8% at 1.5 ns with 0.5 fF, the one delay point that catches it. ``tests/verify.rs`` ``p_only_bias_is_found_by_length_and_the_delays_still_run`` covers the length comparison.
+     - ``fatgate verify bias`` and the ``p_only_bias`` ``[[fault]]`` entry, run by ``signoff run``. In signoff's run of the fault in ``.ci/run`` at commit 7b03f48, it moved inv_4's falling delay at ``tt_hhvt_b10`` by 4.9% at 1.5 ns with 5 fF, not the 6.5% that the finding gives, and by 10.8% at 1.5 ns with 0.5 fF, the one delay point that catches it. ``tests/verify.rs`` ``p_only_bias_is_found_by_length_and_the_delays_still_run`` covers the length comparison.
    * - R12
      - If the writer drops every cell with a pending row, a mended cell never returns and a new project writes empty libraries.
      - medium

@@ -364,7 +364,7 @@ Verification
 Own checks
 ~~~~~~~~~~
 
-``fatgate verify fits`` reads ``build/fits.csv`` and, for each pair, writes two decks under ``build/verify/TARGET/`` by a rewrite of its own and runs them through the ngspice binary (``ngspice -b``), keeping each deck's ``.out`` and ``.err``. Each deck's folder gets a ``.spiceinit`` that sets ``num_threads=1``, because the binary otherwise runs its models on several threads, and two decks side by side on two cores then ran six times slower. The device deck sets the fitted ``fatgate_`` device with the fitted ``dvt`` against the real target, for Ion and for Ioff at both gmin values. The inverter deck sets the extracted inv_4 carrying the fitted device (the reference shifted forward, or the target shifted back) against the same cell with the real counterpart, at 5 fF and a 53.1 ps ramp. Ion and Ioff must agree within 5%, and each edge within 5% or 2 ps. The n-channel pair is an accuracy gate and may not stand in ``signoff/pending``. The p-channel pair may stand there under ``project:equivalence:pfet_01v8_hvt``, and its row must carry each measured error as the check prints it. A pair that passes with a row, a second row or a row for no fitted pair fails. It also judges the LVT inv_4, both channels shifted by their fitted steps, against inv_4 with ``nfet_01v8_lvt`` and ``pfet_01v8``, on both edges. That cell rests on the p-channel step, so its miss may stand in ``signoff/pending`` as ``project:equivalence:lvt_inv_4`` under the same rules. The results go to ``build/verify/fits.csv``, and the last line is ``verify fits: PASS`` or ``verify fits: FAIL``.
+``fatgate verify fits`` reads ``build/fits.csv`` and, for each pair, writes two decks under ``build/verify/TARGET/`` by a rewrite of its own and runs them through the ngspice binary (``ngspice -b``), keeping each deck's ``.out`` and ``.err``. Each deck's folder gets a ``.spiceinit`` that sets ``num_threads=1``, because the binary otherwise runs its models on several threads. Two ``fatgate verify bias`` decks of ``tt_svt_b00`` run side by side on two cores at commit d7b4820 took 35.95 s each without it and 5.57 s with it. The device deck sets the fitted ``fatgate_`` device with the fitted ``dvt`` against the real target, for Ion and for Ioff at both gmin values. The inverter deck sets the extracted inv_4 carrying the fitted device (the reference shifted forward, or the target shifted back) against the same cell with the real counterpart, at 5 fF and a 53.1 ps ramp. Ion and Ioff must agree within 5%, and each edge within 5% or 2 ps. The n-channel pair is an accuracy gate and may not stand in ``signoff/pending``. The p-channel pair may stand there under ``project:equivalence:pfet_01v8_hvt``, and its row must carry each measured error as the check prints it. A pair that passes with a row, a second row or a row for no fitted pair fails. It also judges the LVT inv_4, both channels shifted by their fitted steps, against inv_4 with ``nfet_01v8_lvt`` and ``pfet_01v8``, on both edges. That cell rests on the p-channel step, so its miss may stand in ``signoff/pending`` as ``project:equivalence:lvt_inv_4`` under the same rules. The results go to ``build/verify/fits.csv``, and the last line is ``verify fits: PASS`` or ``verify fits: FAIL``.
 
 ``fatgate verify bias`` holds the product's variant netlists to a rewrite of its own ("Design review of the fatgate architecture", R11). From ``build/extracted/CELL.spice`` and ``build/fits.csv`` it writes each netlist again by its own rule, with the ladder's shifts and every transistor's ``l`` multiplied by (1 + bias), and compares it with ``build/netlists/CORNER/CELL.spice``. It runs for every catalogued cell at the CI corners and for inv_4 at ``tt_hhvt_b10``. Each device of the product's netlist must carry the drawn length times (1 + bias) within 1e-6 um, and the rung's model and ``dvt`` within 1e-6 V. Both netlists then sit side by side in one deck per arc, side state and slew, driven by the same ramp, and the ngspice binary gives their 50% delays on both output edges at the fixed points below. Each delay must agree within 5% or 2 ps, whichever is larger. A length or shift mismatch does not stop the delay comparison, and the reasons list delay failures first. The last line is ``verify bias: PASS`` or ``verify bias: FAIL``, and the points go to ``build/verify/bias/bias.csv``.
 
@@ -430,7 +430,7 @@ Faults
      - ``fatgate netlists``
      - ``verify bias: FAIL (delay``, from ``fatgate verify bias``
 
-Under ``p_only_bias``, one delay point of the 54 fails, inv_4 at ``tt_hhvt_b10`` with a 1.5 ns slew and 0.5 fF, where the falling output moves from 95.67 to 106.04 ps (+10.8%). At 1.5 ns and 5 fF it moves by 4.9%, under the bound, and at ``tt_lvt_b10`` no point moves by more than 4%. The length comparison fails on every n-channel device of both biased corners. These figures are from ``fatgate verify bias`` on a patched copy, after ``fatgate netlists``. The leakage-complement fault is not built yet and stands in ``signoff/pending``.
+Under ``p_only_bias``, one delay point of the 54 fails, inv_4 at ``tt_hhvt_b10`` with a 1.5 ns slew and 0.5 fF, where the falling output moves from 95.67 to 106.04 ps (+10.8%). At 1.5 ns and 5 fF it moves by 4.9%, under the bound, and at ``tt_lvt_b10`` no point moves by more than 4.03%. The length comparison fails on every n-channel device of both biased corners. These figures are from signoff's run of this fault in ``.ci/run`` at commit 7b03f48 on 2 cores. The leakage-complement fault is not built yet and stands in ``signoff/pending``.
 
 Integration tests
 ~~~~~~~~~~~~~~~~~
