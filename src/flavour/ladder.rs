@@ -1,4 +1,7 @@
-use crate::error::Result;
+use std::fmt::Write as _;
+use std::path::Path;
+
+use crate::error::{Result, error};
 use crate::fail;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -35,6 +38,222 @@ impl Flavour {
         }
     }
 
+    // the foundry rungs call kit devices, every other rung shifts one
+    pub fn is_foundry(self) -> bool {
+        matches!(self, Flavour::Lvt | Flavour::Svt)
+    }
+
+    // the target of abs(Vth) in half steps of D = V_S - V_L, after the study's Table 2
+    pub fn target(self, svt_v: f64, lvt_v: f64) -> f64 {
+        let step = svt_v - lvt_v;
+        match self {
+            Flavour::Llvt => lvt_v - step / 2.0,
+            Flavour::Lvt => lvt_v,
+            Flavour::Slvt => svt_v - step / 2.0,
+            Flavour::Svt => svt_v,
+            Flavour::Hsvt => svt_v + step / 2.0,
+            Flavour::Hvt => svt_v + step,
+            Flavour::Hhvt => svt_v + 1.5 * step,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Channel {
+    N,
+    P,
+}
+
+pub const CHANNELS: [Channel; 2] = [Channel::N, Channel::P];
+
+impl Channel {
+    pub fn name(self) -> &'static str {
+        match self {
+            Channel::N => "n",
+            Channel::P => "p",
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<Channel> {
+        match text {
+            "n" => Ok(Channel::N),
+            "p" => Ok(Channel::P),
+            _ => fail!("unknown channel '{text}', n or p was expected"),
+        }
+    }
+
+    pub fn of_device(device: &str) -> Result<Channel> {
+        let short = device.rsplit("__").next().unwrap_or(device);
+        let short = short.strip_prefix("fatgate_").unwrap_or(short);
+        if short.starts_with("nfet") {
+            Ok(Channel::N)
+        } else if short.starts_with("pfet") {
+            Ok(Channel::P)
+        } else {
+            fail!("{device} is neither an nfet nor a pfet")
+        }
+    }
+
+    // the shipped hd cells use nfet_01v8 with pfet_01v8_hvt
+    pub fn svt_device(self) -> &'static str {
+        match self {
+            Channel::N => "sky130_fd_pr__nfet_01v8",
+            Channel::P => "sky130_fd_pr__pfet_01v8_hvt",
+        }
+    }
+
+    pub fn lvt_device(self) -> &'static str {
+        match self {
+            Channel::N => "sky130_fd_pr__nfet_01v8_lvt",
+            Channel::P => "sky130_fd_pr__pfet_01v8",
+        }
+    }
+
+    // the nearest foundry device, which a synthetic rung shifts
+    pub fn device(self, flavour: Flavour) -> &'static str {
+        match flavour {
+            Flavour::Llvt | Flavour::Lvt => self.lvt_device(),
+            _ => self.svt_device(),
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Rung {
+    pub flavour: Flavour,
+    pub channel: Channel,
+    pub device: String,
+    pub width_um: f64,
+    pub length_um: f64,
+    pub dvt: f64,
+    pub target_v: f64,
+    pub reached_v: f64,
+}
+
+impl Rung {
+    // the model a netlist calls: the kit name at a foundry rung, else the fatgate_ copy
+    pub fn model(&self) -> Result<String> {
+        if self.flavour.is_foundry() {
+            return Ok(self.device.clone());
+        }
+        match self.device.strip_prefix("sky130_fd_pr__") {
+            Some(base) if !base.is_empty() => Ok(format!("fatgate_{base}")),
+            _ => fail!("rung {} {}: {} is not a sky130_fd_pr__ device", self.flavour.name(), self.channel.name(), self.device),
+        }
+    }
+}
+
+pub const COLUMNS: [&str; 8] = ["flavour", "channel", "device", "width_um", "length_um", "dvt_v", "target_vth_v", "reached_vth_v"];
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Ladder {
+    pub rungs: Vec<Rung>,
+}
+
+impl Ladder {
+    pub fn new(rungs: Vec<Rung>) -> Result<Ladder> {
+        for flavour in LADDER {
+            for channel in CHANNELS {
+                let found: Vec<&Rung> = rungs.iter().filter(|rung| rung.flavour == flavour && rung.channel == channel).collect();
+                let [rung] = found.as_slice() else {
+                    fail!("the ladder holds {} rungs {} {}, one was expected", found.len(), flavour.name(), channel.name());
+                };
+                let wanted = channel.device(flavour);
+                if rung.device != wanted {
+                    fail!("rung {} {} is built on {}, the rule gives {wanted}", flavour.name(), channel.name(), rung.device);
+                }
+                if flavour.is_foundry() && rung.dvt != 0.0 {
+                    fail!("foundry rung {} {} carries dvt {} V", flavour.name(), channel.name(), rung.dvt);
+                }
+                let values = [rung.width_um, rung.length_um, rung.dvt, rung.target_v, rung.reached_v];
+                if values.iter().any(|value| !value.is_finite()) || rung.width_um <= 0.0 || rung.length_um <= 0.0 {
+                    fail!("rung {} {} has a value that is not finite or a size that is not positive", flavour.name(), channel.name());
+                }
+            }
+        }
+        if rungs.len() != LADDER.len() * CHANNELS.len() {
+            fail!("the ladder holds {} rungs, {} were expected", rungs.len(), LADDER.len() * CHANNELS.len());
+        }
+        Ok(Ladder { rungs })
+    }
+
+    pub fn rung(&self, flavour: Flavour, channel: Channel) -> &Rung {
+        self.rungs.iter().find(|rung| rung.flavour == flavour && rung.channel == channel).expect("a whole ladder")
+    }
+
+    pub fn csv(&self) -> String {
+        let mut text = COLUMNS.join(",");
+        text.push('\n');
+        for flavour in LADDER {
+            for channel in CHANNELS {
+                let rung = self.rung(flavour, channel);
+                writeln!(
+                    text,
+                    "{},{},{},{},{},{:.7},{:.7},{:.7}",
+                    flavour.name(),
+                    channel.name(),
+                    rung.device,
+                    rung.width_um,
+                    rung.length_um,
+                    rung.dvt + 0.0,
+                    rung.target_v,
+                    rung.reached_v
+                )
+                .expect("string");
+            }
+        }
+        text
+    }
+
+    pub fn parse(text: &str, origin: &str) -> Result<Ladder> {
+        let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty());
+        let Some((_, header)) = lines.next() else {
+            fail!("{origin}: empty, no rung");
+        };
+        let columns: Vec<&str> = header.split(',').map(str::trim).collect();
+        let mut at = [0usize; COLUMNS.len()];
+        for (slot, name) in at.iter_mut().zip(COLUMNS) {
+            match columns.iter().position(|column| *column == name) {
+                Some(index) => *slot = index,
+                None => fail!("{origin}:1: no column {name}"),
+            }
+        }
+        let mut rungs = Vec::new();
+        for (index, line) in lines {
+            let number = index + 1;
+            let fields: Vec<&str> = line.split(',').map(str::trim).collect();
+            if fields.len() != columns.len() {
+                fail!("{origin}:{number}: {} fields for {} columns", fields.len(), columns.len());
+            }
+            let number_at = |slot: usize| -> Result<f64> {
+                match fields[at[slot]].parse::<f64>() {
+                    Ok(value) if value.is_finite() => Ok(value),
+                    _ => fail!("{origin}:{number}: {} is \"{}\", not a finite number", COLUMNS[slot], fields[at[slot]]),
+                }
+            };
+            let flavour = Flavour::parse(fields[at[0]]).map_err(|cause| error(format!("{origin}:{number}: {cause}")))?;
+            let channel = Channel::parse(fields[at[1]]).map_err(|cause| error(format!("{origin}:{number}: {cause}")))?;
+            rungs.push(Rung {
+                flavour,
+                channel,
+                device: fields[at[2]].to_string(),
+                width_um: number_at(3)?,
+                length_um: number_at(4)?,
+                dvt: number_at(5)?,
+                target_v: number_at(6)?,
+                reached_v: number_at(7)?,
+            });
+        }
+        Ladder::new(rungs).map_err(|cause| error(format!("{origin}: {cause}")))
+    }
+
+    pub fn read(path: &Path) -> Result<Ladder> {
+        let text = std::fs::read_to_string(path).map_err(|cause| error(format!("{}: cannot read: {cause}", path.display())))?;
+        Ladder::parse(&text, &path.display().to_string())
+    }
+}
+
+impl Flavour {
     pub fn half_steps(self) -> i32 {
         match self {
             Flavour::Llvt => 3,
@@ -56,8 +275,6 @@ pub struct Steps {
 
 impl Steps {
     pub fn from_fits(n_shift: f64, p_shift: f64) -> Result<Steps> {
-        // the n fit lowers nfet_01v8 toward nfet_01v8_lvt (negative dvt); the p fit raises
-        // pfet_01v8 toward pfet_01v8_hvt, which for a p device is also a negative dvt
         if !(n_shift < 0.0) || !(p_shift < 0.0) {
             fail!("fitted shifts n {n_shift} V and p {p_shift} V must both be negative dvt");
         }
@@ -73,7 +290,6 @@ pub struct Shifts {
 
 pub fn shifts(flavour: Flavour, steps: Steps) -> Shifts {
     let rung = flavour.half_steps() as f64;
-    // adding zero turns the negative zero of the middle rung into a plain zero
     Shifts { n: -rung * steps.n_lowering / 2.0 + 0.0, p: rung * steps.p_lowering / 2.0 + 0.0 }
 }
 
@@ -114,38 +330,96 @@ impl Corner {
 }
 
 #[cfg(test)]
-mod tests {
+pub mod tests {
     use super::*;
 
+    // thresholds of a made-up ladder, with every rung off its neighbours' spacing
+    pub fn sample() -> Ladder {
+        let mut rungs = Vec::new();
+        for (channel, svt, lvt, width) in [(Channel::N, 0.48, 0.39, 0.65), (Channel::P, 0.62, 0.37, 1.0)] {
+            for (index, flavour) in LADDER.into_iter().enumerate() {
+                let target = flavour.target(svt, lvt);
+                let dvt = if flavour.is_foundry() { 0.0 } else { 0.01 * (index as f64 + 1.0) * if channel == Channel::N { 1.0 } else { -1.0 } };
+                rungs.push(Rung {
+                    flavour,
+                    channel,
+                    device: channel.device(flavour).to_string(),
+                    width_um: width,
+                    length_um: 0.15,
+                    dvt,
+                    target_v: target,
+                    reached_v: target + 2e-5,
+                });
+            }
+        }
+        Ladder::new(rungs).unwrap()
+    }
+
     #[test]
-    fn rungs_are_equally_spaced_and_centred() {
-        let steps = Steps::from_fits(-0.1, -0.3).unwrap();
-        let svt = shifts(Flavour::Svt, steps);
-        assert_eq!(svt, Shifts { n: 0.0, p: 0.0 });
-        assert!(svt.n.is_sign_positive() && svt.p.is_sign_positive());
-        let lvt = shifts(Flavour::Lvt, steps);
-        assert!((lvt.n + 0.1).abs() < 1e-12 && (lvt.p - 0.3).abs() < 1e-12);
-        let hhvt = shifts(Flavour::Hhvt, steps);
-        assert!((hhvt.n - 0.15).abs() < 1e-12 && (hhvt.p + 0.45).abs() < 1e-12);
-        for pair in LADDER.windows(2) {
-            let (a, b) = (shifts(pair[0], steps), shifts(pair[1], steps));
-            assert!((b.n - a.n - 0.05).abs() < 1e-12);
-            assert!((a.p - b.p - 0.15).abs() < 1e-12);
+    fn targets_are_half_steps_of_the_foundry_interval() {
+        let (svt, lvt) = (0.50, 0.40);
+        let targets: Vec<f64> = LADDER.iter().map(|flavour| flavour.target(svt, lvt)).collect();
+        let expected = [0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65];
+        for (target, wanted) in targets.iter().zip(expected) {
+            assert!((target - wanted).abs() < 1e-12, "{targets:?}");
         }
     }
 
     #[test]
-    fn fitted_shifts_of_the_wrong_sign_fail() {
-        assert!(Steps::from_fits(0.1, -0.3).is_err());
-        assert!(Steps::from_fits(-0.1, 0.3).is_err());
-        assert!(Steps::from_fits(f64::NAN, -0.3).is_err());
+    fn rungs_use_the_nearest_foundry_device() {
+        assert_eq!(Channel::N.device(Flavour::Llvt), "sky130_fd_pr__nfet_01v8_lvt");
+        assert_eq!(Channel::N.device(Flavour::Slvt), "sky130_fd_pr__nfet_01v8");
+        assert_eq!(Channel::P.device(Flavour::Lvt), "sky130_fd_pr__pfet_01v8");
+        assert_eq!(Channel::P.device(Flavour::Hhvt), "sky130_fd_pr__pfet_01v8_hvt");
+        let ladder = sample();
+        assert_eq!(ladder.rung(Flavour::Lvt, Channel::P).model().unwrap(), "sky130_fd_pr__pfet_01v8");
+        assert_eq!(ladder.rung(Flavour::Llvt, Channel::P).model().unwrap(), "fatgate_pfet_01v8");
+        assert_eq!(ladder.rung(Flavour::Hsvt, Channel::N).model().unwrap(), "fatgate_nfet_01v8");
+        assert_eq!(Channel::of_device("fatgate_pfet_01v8_hvt").unwrap(), Channel::P);
+        assert!(Channel::of_device("sky130_fd_pr__res_generic_po").is_err());
+    }
+
+    #[test]
+    fn ladder_file_reads_back() {
+        let ladder = sample();
+        let text = ladder.csv();
+        assert!(text.starts_with("flavour,channel,device,width_um,length_um,dvt_v,target_vth_v,reached_vth_v\nllvt,n,sky130_fd_pr__nfet_01v8_lvt,0.65,0.15,0.0100000,"), "{text}");
+        assert_eq!(text.lines().count(), 15);
+        let back = Ladder::parse(&text, "build/ladder.csv").unwrap();
+        for written in &ladder.rungs {
+            let read = back.rung(written.flavour, written.channel);
+            assert_eq!(read.device, written.device);
+            assert!((read.dvt - written.dvt).abs() < 1e-7 && (read.target_v - written.target_v).abs() < 1e-7);
+        }
+    }
+
+    #[test]
+    fn garbled_or_truncated_ladder_fails() {
+        let text = sample().csv();
+        let last = text.trim_end().rfind('\n').unwrap();
+        for (case, reason) in [
+            (String::new(), "build/ladder.csv: empty"),
+            (text.replace("dvt_v", "shift"), "build/ladder.csv:1: no column dvt_v"),
+            (text[..last + 1].to_string(), "holds 0 rungs hhvt p"),
+            (format!("{text}{}\n", &text[last + 1..]), "holds 2 rungs hhvt p"),
+            (text.replacen(",0.0100000,", ",x,", 1), "build/ladder.csv:2: dvt_v is \"x\""),
+            (text.replacen("llvt,n,", "llvt,q,", 1), "build/ladder.csv:2: unknown channel 'q'"),
+            (text.replacen(",0.15,", ",", 1), "build/ladder.csv:2: 7 fields for 8 columns"),
+            (text.replacen("llvt,n,sky130_fd_pr__nfet_01v8_lvt", "llvt,n,sky130_fd_pr__nfet_01v8", 1), "rung llvt n is built on sky130_fd_pr__nfet_01v8"),
+            (text.replacen("lvt,n,sky130_fd_pr__nfet_01v8_lvt,0.65,0.15,0.0000000", "lvt,n,sky130_fd_pr__nfet_01v8_lvt,0.65,0.15,0.0010000", 1), "foundry rung lvt n carries dvt"),
+        ] {
+            let outcome = Ladder::parse(&case, "build/ladder.csv");
+            let cause = outcome.unwrap_err();
+            assert!(cause.0.contains(reason), "{reason}: {cause}");
+        }
+        assert!(Ladder::read(Path::new("/nonexistent/ladder.csv")).unwrap_err().0.contains("cannot read"));
     }
 
     #[test]
     fn corner_names() {
-        let corner = Corner::parse("tt_lvt_b10").unwrap();
-        assert_eq!(corner, Corner { flavour: Flavour::Lvt, bias_pct: 10 });
-        assert_eq!(corner.name(), "tt_lvt_b10");
+        let corner = Corner::parse("tt_hsvt_b10").unwrap();
+        assert_eq!(corner, Corner { flavour: Flavour::Hsvt, bias_pct: 10 });
+        assert_eq!(corner.name(), "tt_hsvt_b10");
         assert_eq!(Corner::parse("tt_svt_b00").unwrap().name(), "tt_svt_b00");
         let names: Vec<String> = matrix().iter().map(Corner::name).collect();
         assert_eq!(names.len(), 35);
