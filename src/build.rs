@@ -5,17 +5,18 @@ use std::process::Command;
 use crate::cell::bench::{self, Delays};
 use crate::cell::catalogue::{self, CellSpec};
 use crate::cell::characterise::{self, Capacitance, CellModel, Setup, Thresholds};
-use crate::device::pair::{Conditions, PairFit, fit_pair, fitted_pairs};
+use crate::device::pair::{Conditions, PairFit, fit_pair, fitted_pairs, percent, threshold_change_mv};
+use crate::device::rungs::{self, Survey};
 use crate::error::{Result, error};
 use crate::fail;
 use crate::flavour::devices::write_shifted_devices;
-use crate::flavour::ladder::{Corner, Steps, matrix, shifts};
+use crate::flavour::ladder::{BIASES, CHANNELS, Channel, Corner, Ladder, Rung, matrix};
 use crate::flavour::netlist::variant;
 use crate::kit::Kit;
 use crate::kit::header::{Header, read_header};
 use crate::kit::lef::macro_size;
 use crate::kit::models::read_section;
-use crate::kit::netlist::{Netlist, read_subckt};
+use crate::kit::netlist::{Netlist, length_um, read_subckt};
 use crate::liberty::{assemble, writer};
 use crate::report;
 use crate::spice::pool::{Pool, Session};
@@ -37,7 +38,7 @@ pub struct Sample {
 pub fn sample(name: &str) -> Result<Sample> {
     match name {
         "ci" => Ok(Sample {
-            corners: vec![Corner::parse("tt_svt_b00")?, Corner::parse("tt_lvt_b10")?],
+            corners: vec![Corner::parse("tt_svt_b00")?, Corner::parse("tt_hsvt_b10")?],
             cells: catalogue::catalogue(),
         }),
         other => fail!("unknown sample '{other}'; the built sample is ci"),
@@ -118,61 +119,146 @@ pub fn write(path: &Path, text: &str) -> Result<()> {
     std::fs::write(path, text).map_err(|cause| error(format!("cannot write {}: {cause}", path.display())))
 }
 
-pub fn fits(pool: &Pool, context: &Context) -> Result<Vec<PairFit>> {
-    let tasks: Vec<_> = fitted_pairs()
-        .into_iter()
-        .map(|pair| {
-            let preamble = context.preamble.clone();
-            let conditions = context.conditions;
-            (format!("fit {}", pair.target), move |session: &mut Session| fit_pair(session, &pair, &preamble, conditions))
-        })
-        .collect();
-    pool.run(tasks).into_iter().collect()
+enum Device {
+    Fit(PairFit),
+    Rungs(Vec<Rung>),
+}
+
+// both fits and both channels of the ladder share one queue
+pub fn devices(pool: &Pool, context: &Context, geometry: &[(Channel, f64, f64)]) -> Result<(Vec<PairFit>, Ladder)> {
+    type Task = Box<dyn FnOnce(&mut Session) -> Result<Device> + Send>;
+    let mut tasks: Vec<(String, Task)> = Vec::new();
+    for pair in fitted_pairs() {
+        let (preamble, devices, conditions) = (context.preamble.clone(), context.devices.clone(), context.conditions);
+        tasks.push((format!("fit {}", pair.target), Box::new(move |session: &mut Session| Ok(Device::Fit(fit_pair(session, &pair, &preamble, &devices, conditions)?)))));
+    }
+    for &(channel, width, length) in geometry {
+        let (preamble, devices, conditions) = (context.preamble.clone(), context.devices.clone(), context.conditions);
+        tasks.push((
+            format!("ladder {} channel", channel.name()),
+            Box::new(move |session: &mut Session| Ok(Device::Rungs(rungs::solve(session, channel, width, length, &preamble, &devices, conditions)?))),
+        ));
+    }
+    let mut fits = Vec::new();
+    let mut found = Vec::new();
+    for outcome in pool.run(tasks) {
+        match outcome? {
+            Device::Fit(fit) => fits.push(fit),
+            Device::Rungs(list) => found.extend(list),
+        }
+    }
+    Ok((fits, Ladder::new(found)?))
 }
 
 pub fn fits_csv(fits: &[PairFit]) -> Result<String> {
-    let mut text = String::from("reference,target,width_um,length_um,dvt_v,vth_change_mv,dvt_ion_only_v,ion_target_a,ioff_target_a,ion_a,ioff_a,ion_error_pct,ioff_error_pct,ion_only_ioff_error_pct,deep_dvt_v,deep_ioff_a\n");
+    let mut text = String::from(
+        "reference,target,width_um,length_um,dvt_v,mu,iterations,vth_change_mv,ion_target_a,ioff_target_a,vth_target_v,ion_a,ioff_a,vth_v,ion_error_pct,ioff_error_pct,\
+         study_dvt_v,study_ion_error_pct,study_ioff_error_pct,ion_only_dvt_v,ion_only_ioff_error_pct\n",
+    );
     for fit in fits {
         writeln!(
             text,
-            "{},{},{},{},{:.6},{:.1},{:.6},{:e},{:e},{:e},{:e},{:.2},{:.2},{:.2},{:.6},{:e}",
+            "{},{},{},{},{:.7},{:.7},{},{:.1},{:e},{:e},{:.7},{:e},{:e},{:.7},{:.4},{:.4},{:.7},{:.3},{:.3},{:.7},{:.3}",
             fit.pair.reference,
             fit.pair.target,
             fit.pair.width,
             fit.pair.length,
-            fit.shift,
-            fit.threshold_change_mv()?,
-            fit.shift_on,
+            fit.proof.dvt,
+            fit.proof.mu,
+            fit.iterations,
+            threshold_change_mv(&fit.pair.reference, fit.proof.dvt)?,
             fit.target.on,
             fit.target.off,
-            fit.at_shift.on,
-            fit.at_shift.off,
-            fit.on_error_pct(),
-            fit.off_error_pct(),
-            crate::device::pair::percent(fit.at_shift_on.off, fit.target.off),
-            fit.deep_shift,
-            fit.at_deep_shift.off
+            fit.target.vth,
+            fit.at_proof.on,
+            fit.at_proof.off,
+            fit.at_proof.vth,
+            percent(fit.at_proof.on, fit.target.on),
+            percent(fit.at_proof.off, fit.target.off),
+            fit.study,
+            percent(fit.at_study.on, fit.target.on),
+            percent(fit.at_study.off, fit.target.off),
+            fit.ion_only,
+            percent(fit.at_ion_only.off, fit.target.off)
         )
         .expect("string");
     }
     Ok(text)
 }
 
-pub fn steps(fits: &[PairFit]) -> Result<Steps> {
-    let shift = |device: &str| -> Result<f64> {
-        match fits.iter().find(|fit| fit.pair.reference == device) {
-            Some(fit) => Ok(fit.shift),
-            None => fail!("no fit of {device}"),
-        }
-    };
-    Steps::from_fits(shift("sky130_fd_pr__nfet_01v8")?, shift("sky130_fd_pr__pfet_01v8")?)
-}
-
 pub const BENCH_CELL: &str = "sky130_fd_sc_hd__inv_4";
 
-pub fn bench(pool: &Pool, context: &Context, steps: Steps) -> Result<Vec<(String, Delays)>> {
+// the ladder's thresholds are set at the geometry of the bench cell's own devices
+pub fn bench_geometry(drawn: &Netlist) -> Result<Vec<(Channel, f64, f64)>> {
+    let mut geometry = Vec::new();
+    for channel in CHANNELS {
+        let mut sizes: Vec<(f64, f64)> = Vec::new();
+        for device in drawn.devices() {
+            if Channel::of_device(&device.model)? != channel {
+                continue;
+            }
+            let (Some(width), Some(length)) = (device.param("w"), device.param("l")) else {
+                fail!("{}: device {} lacks w or l", drawn.name, device.name);
+            };
+            let size = (length_um(width)?, length_um(length)?);
+            if !sizes.iter().any(|known| (known.0 - size.0).abs() < 1e-9 && (known.1 - size.1).abs() < 1e-9) {
+                sizes.push(size);
+            }
+        }
+        let [(width, length)] = sizes[..] else {
+            fail!("{}: the {} devices come in {} sizes, one was expected", drawn.name, channel.name(), sizes.len());
+        };
+        geometry.push((channel, width, length));
+    }
+    Ok(geometry)
+}
+
+// every width of each channel that the sample's cells use
+pub fn cell_widths(context: &Context, cells: &[CellSpec]) -> Result<Vec<(Channel, Vec<f64>)>> {
+    let mut widths: Vec<(Channel, Vec<f64>)> = CHANNELS.iter().map(|channel| (*channel, Vec::new())).collect();
+    for cell in cells {
+        let drawn = context.drawn(cell.name)?;
+        for device in drawn.devices() {
+            let channel = Channel::of_device(&device.model)?;
+            let Some(width) = device.param("w") else {
+                fail!("{}: device {} has no width", drawn.name, device.name);
+            };
+            let width = (length_um(width)? * 1e6).round() / 1e6;
+            let list = &mut widths.iter_mut().find(|(known, _)| *known == channel).expect("both channels").1;
+            if !list.contains(&width) {
+                list.push(width);
+            }
+        }
+    }
+    for (_, list) in &mut widths {
+        list.sort_by(f64::total_cmp);
+    }
+    Ok(widths)
+}
+
+pub fn survey(pool: &Pool, context: &Context, ladder: &Ladder, widths: &[(Channel, Vec<f64>)]) -> Result<Vec<Survey>> {
+    let tasks: Vec<_> = ladder
+        .rungs
+        .iter()
+        .map(|rung| {
+            let (preamble, devices, conditions) = (context.preamble.clone(), context.devices.clone(), context.conditions);
+            let list = widths.iter().find(|(channel, _)| *channel == rung.channel).map(|(_, list)| list.clone()).unwrap_or_default();
+            let rung = rung.clone();
+            (format!("survey {} {}", rung.flavour.name(), rung.channel.name()), move |session: &mut Session| {
+                rungs::survey(session, std::slice::from_ref(&rung), &list, &BIASES, &preamble, &devices, conditions)
+            })
+        })
+        .collect();
+    let mut rows = Vec::new();
+    for outcome in pool.run(tasks) {
+        rows.extend(outcome?);
+    }
+    Ok(rows)
+}
+
+pub fn bench(pool: &Pool, context: &Context, ladder: &Ladder, fits: &[PairFit]) -> Result<Vec<(String, Delays)>> {
     let drawn = context.drawn(BENCH_CELL)?;
-    let variants = bench::variants(&drawn, steps)?;
+    let variants = bench::variants(&drawn, ladder, fits)?;
     let subcircuits = context.build.join("bench").join(format!("{BENCH_CELL}.spice"));
     write(&subcircuits, &bench::subcircuits(&variants))?;
     let deck = bench::deck(&drawn, &variants, &context.preamble, &context.devices, &subcircuits, context.conditions.vdd, context.conditions.temp)?;
@@ -182,65 +268,34 @@ pub fn bench(pool: &Pool, context: &Context, steps: Steps) -> Result<Vec<(String
         .expect("one result")
 }
 
-pub fn write_netlist(context: &Context, corner: &Corner, drawn: &Netlist, steps: Steps) -> Result<PathBuf> {
-    let varied = variant(drawn, shifts(corner.flavour, steps), corner.bias_pct)?;
+pub fn write_netlist(context: &Context, corner: &Corner, drawn: &Netlist, ladder: &Ladder) -> Result<PathBuf> {
+    let varied = variant(drawn, ladder, corner.flavour, corner.bias_pct)?;
     let path = context.netlist(&corner.name(), &drawn.name);
     write(&path, &format!("* {} at {}, written by fatgate from the extracted netlist\n{}", drawn.name, corner.name(), varied.to_spice()))?;
     Ok(path)
 }
 
-pub fn netlists(context: &Context, cells: &[CellSpec], steps: Steps) -> Result<usize> {
+pub fn netlists(context: &Context, cells: &[CellSpec], ladder: &Ladder) -> Result<usize> {
     let mut written = 0;
     for cell in cells {
         let drawn = context.drawn(cell.name)?;
         for corner in matrix() {
-            write_netlist(context, &corner, &drawn, steps)?;
+            write_netlist(context, &corner, &drawn, ladder)?;
             written += 1;
         }
     }
     Ok(written)
 }
 
-pub fn read_steps(path: &Path) -> Result<Steps> {
-    let text = std::fs::read_to_string(path).map_err(|cause| error(format!("{}: cannot read: {cause}", path.display())))?;
-    let mut lines = text.lines().enumerate();
-    let Some((_, header)) = lines.next() else {
-        fail!("{}: empty", path.display());
-    };
-    let columns: Vec<&str> = header.split(',').collect();
-    let column = |name: &str| -> Result<usize> {
-        match columns.iter().position(|column| *column == name) {
-            Some(index) => Ok(index),
-            None => fail!("{}:1: no column {name}", path.display()),
-        }
-    };
-    let (reference, dvt) = (column("reference")?, column("dvt_v")?);
-    let mut found: Vec<(String, f64)> = Vec::new();
-    for (index, line) in lines {
-        let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != columns.len() {
-            fail!("{}:{}: {} fields for {} columns", path.display(), index + 1, fields.len(), columns.len());
-        }
-        let value: f64 = match fields[dvt].parse() {
-            Ok(value) => value,
-            Err(_) => fail!("{}:{}: dvt_v is \"{}\", not a number", path.display(), index + 1, fields[dvt]),
-        };
-        found.push((fields[reference].to_string(), value));
-    }
-    let shift = |device: &str| -> Result<f64> {
-        match found.iter().find(|(reference, _)| reference == device) {
-            Some((_, value)) => Ok(*value),
-            None => fail!("{}: no fit of {device}", path.display()),
-        }
-    };
-    Steps::from_fits(shift("sky130_fd_pr__nfet_01v8")?, shift("sky130_fd_pr__pfet_01v8")?)
+pub fn ladder_path(context: &Context) -> PathBuf {
+    context.build.join("ladder.csv")
 }
 
 pub fn write_netlists(root: &Path, sample_name: &str) -> Result<usize> {
     let context = Context::open(root)?;
     let sample = sample(sample_name)?;
-    let steps = read_steps(&context.build.join("fits.csv"))?;
-    netlists(&context, &sample.cells, steps)
+    let ladder = Ladder::read(&ladder_path(&context))?;
+    netlists(&context, &sample.cells, &ladder)
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -250,12 +305,12 @@ pub struct BiasRow {
     pub capacitance: Capacitance,
 }
 
-pub fn bias_study(pool: &Pool, context: &Context, steps: Steps, bench: &[(String, Delays)]) -> Result<Vec<BiasRow>> {
+pub fn bias_study(pool: &Pool, context: &Context, ladder: &Ladder, bench: &[(String, Delays)]) -> Result<Vec<BiasRow>> {
     let Some(cell) = catalogue::catalogue().into_iter().find(|cell| cell.name == BENCH_CELL) else {
         fail!("{BENCH_CELL} is not in the catalogue");
     };
     let corners = bench::bias_corners();
-    let setups = corners.iter().map(|corner| setup(context, corner, &cell, steps)).collect::<Result<Vec<Setup>>>()?;
+    let setups = corners.iter().map(|corner| setup(context, corner, &cell, ladder)).collect::<Result<Vec<Setup>>>()?;
     let tasks: Vec<_> = setups
         .iter()
         .map(|setup| (format!("{BENCH_CELL}/{} bias capacitance", setup.corner), move |session: &mut Session| characterise::input_capacitance(session, setup, "A", &[])))
@@ -271,9 +326,9 @@ pub fn bias_study(pool: &Pool, context: &Context, steps: Steps, bench: &[(String
     Ok(rows)
 }
 
-pub fn setup(context: &Context, corner: &Corner, cell: &CellSpec, steps: Steps) -> Result<Setup> {
+pub fn setup(context: &Context, corner: &Corner, cell: &CellSpec, ladder: &Ladder) -> Result<Setup> {
     let drawn = context.drawn(cell.name)?;
-    let path = write_netlist(context, corner, &drawn, steps)?;
+    let path = write_netlist(context, corner, &drawn, ladder)?;
     let unit = context.header.time_unit_seconds()?;
     let slews = characterise::geometric_index(&context.header.driver_waveform_slews)?.into_iter().map(|slew| slew * unit).collect();
     Ok(Setup {
@@ -297,8 +352,32 @@ pub fn models(root: &Path) -> Result<()> {
     write_shifted_devices(&section, &SHIFTED_DEVICES, &context.devices)
 }
 
+pub struct Devices {
+    pub fits: Vec<PairFit>,
+    pub ladder: Ladder,
+}
+
+// the device file, both fits and the ladder, which every later stage reads
+pub fn device_stage(pool: &Pool, context: &Context) -> Result<Devices> {
+    let section = read_section(&context.kit.combined_lib(), "tt")?;
+    write_shifted_devices(&section, &SHIFTED_DEVICES, &context.devices)?;
+    let geometry = bench_geometry(&context.drawn(BENCH_CELL)?)?;
+    let (fits, ladder) = devices(pool, context, &geometry)?;
+    write(&context.build.join("fits.csv"), &fits_csv(&fits)?)?;
+    write(&ladder_path(context), &ladder.csv())?;
+    Ok(Devices { fits, ladder })
+}
+
+pub fn fits_and_ladder(root: &Path, jobs: usize, cache: bool) -> Result<Devices> {
+    let context = Context::open(root)?;
+    context.extract(&[BENCH_CELL])?;
+    let pool = Pool::new(std::env::current_exe()?, &context.build, jobs, cache)?;
+    device_stage(&pool, &context)
+}
+
 pub struct Built {
     pub fits: Vec<PairFit>,
+    pub ladder: Ladder,
     pub bench: Vec<(String, Delays)>,
     pub bias: Vec<BiasRow>,
     pub models: Vec<CellModel>,
@@ -313,29 +392,28 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
     let names: Vec<&str> = sample.cells.iter().map(|cell| cell.name).collect();
     context.extract(&names)?;
 
-    models(root)?;
-
-    let executable = std::env::current_exe()?;
-    let pool = Pool::new(executable, &context.build, jobs, cache)?;
-
-    let fits = fits(&pool, &context)?;
-    write(&context.build.join("fits.csv"), &fits_csv(&fits)?)?;
-    let steps = steps(&fits)?;
-    let bench = bench(&pool, &context, steps)?;
+    let pool = Pool::new(std::env::current_exe()?, &context.build, jobs, cache)?;
+    let Devices { fits, ladder } = device_stage(&pool, &context)?;
+    let widths = cell_widths(&context, &sample.cells)?;
+    let survey = survey(&pool, &context, &ladder, &widths)?;
+    let bench = bench(&pool, &context, &ladder, &fits)?;
     write(&context.build.join("bench.csv"), &report::bench_csv(&bench))?;
-    let run = report::run_line(&context.root, &format!("fatgate build --sample {sample_name}"))?;
-    write(&context.build.join("reports").join("fits.md"), &report::fits(&run, &fits, steps, &bench)?)?;
-    let bias = bias_study(&pool, &context, steps, &bench)?;
-    write(&context.build.join("reports").join("bias.md"), &report::bias(&run, &bias)?)?;
 
-    netlists(&context, &sample.cells, steps)?;
+    let run = report::run_line(&context.root, &format!("fatgate build --sample {sample_name}"))?;
+    let reports = context.build.join("reports");
+    write(&reports.join("fits.md"), &report::fits(&run, &fits, &bench)?)?;
+    write(&reports.join("ladder.md"), &report::ladder(&run, &ladder, &survey, &bench)?)?;
+    let bias = bias_study(&pool, &context, &ladder, &bench)?;
+    write(&reports.join("bias.md"), &report::bias(&run, &bias)?)?;
+
+    netlists(&context, &sample.cells, &ladder)?;
 
     let mut models = Vec::new();
     let mut excluded = Vec::new();
     for corner in &sample.corners {
         let mut cells = Vec::new();
         for cell in &sample.cells {
-            let outcome = setup(&context, corner, cell, steps).and_then(|setup| characterise::characterise(&pool, &setup, 1.0));
+            let outcome = setup(&context, corner, cell, &ladder).and_then(|setup| characterise::characterise(&pool, &setup, 1.0));
             match outcome {
                 Ok(model) => {
                     let (width, height) = macro_size(&context.kit.lef(), cell.name)?;
@@ -354,49 +432,28 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
     }
     write(&context.build.join("excluded.txt"), &excluded.iter().map(|row| format!("{row}\n")).collect::<String>())?;
     let (simulations, busy) = pool.usage();
-    Ok(Built { fits, bench, bias, models, excluded, simulations, worker_seconds: busy.as_secs_f64() })
+    Ok(Built { fits, ladder, bench, bias, models, excluded, simulations, worker_seconds: busy.as_secs_f64() })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    const FITS: &str = "reference,target,width_um,length_um,dvt_v\n\
-        sky130_fd_pr__nfet_01v8,sky130_fd_pr__nfet_01v8_lvt,0.65,0.15,-0.103369\n\
-        sky130_fd_pr__pfet_01v8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,-0.298877\n";
-
-    fn steps_of(name: &str, text: &str) -> Result<Steps> {
-        let folder = std::env::temp_dir().join(format!("fatgate-steps-{}-{name}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        let path = folder.join("fits.csv");
-        std::fs::write(&path, text).unwrap();
-        let steps = read_steps(&path);
-        std::fs::remove_dir_all(&folder).unwrap();
-        steps
-    }
+    use crate::kit::netlist::parse_subckt;
 
     #[test]
-    fn steps_come_from_both_fits() {
-        let steps = steps_of("good", FITS).unwrap();
-        assert_eq!(steps, Steps { n_lowering: 0.103369, p_lowering: 0.298877 });
-        let lines: Vec<&str> = FITS.lines().collect();
-        let swapped = format!("{}\n{}\n{}\n", lines[0], lines[2], lines[1]);
-        assert_eq!(steps_of("swapped", &swapped).unwrap(), steps);
-    }
-
-    #[test]
-    fn garbled_fits_fail() {
-        for (name, text, reason) in [
-            ("empty", "", "empty"),
-            ("column", &FITS.replace("dvt_v", "shift"), "no column dvt_v"),
-            ("number", &FITS.replace("-0.298877", "-0.29x"), "dvt_v is \"-0.29x\""),
-            ("fields", &FITS.replace(",0.65,", ","), "4 fields for 5 columns"),
-            ("missing", &FITS[..FITS.rfind("sky130_fd_pr__pfet_01v8,").unwrap()], "no fit of sky130_fd_pr__pfet_01v8"),
-            ("sign", &FITS.replace("-0.103369", "0.103369"), "must both be negative"),
-        ] {
-            let error = steps_of(name, text).unwrap_err();
-            assert!(error.0.contains(reason), "{name}: {error}");
-        }
-        assert!(read_steps(Path::new("/nonexistent/fits.csv")).unwrap_err().0.contains("cannot read"));
+    fn bench_geometry_needs_one_size_a_channel() {
+        let inverter = ".subckt inv A VGND VNB VPB VPWR Y\n\
+            X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n\
+            X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n\
+            X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n\
+            .ends inv\n";
+        let geometry = bench_geometry(&parse_subckt(inverter, "test", "inv").unwrap()).unwrap();
+        assert_eq!(geometry, vec![(Channel::N, 0.65, 0.15), (Channel::P, 1.0, 0.15)]);
+        let mixed = inverter.replacen("w=0.65", "w=0.42", 1);
+        let error = bench_geometry(&parse_subckt(&mixed, "test", "inv").unwrap()).unwrap_err();
+        assert!(error.0.contains("the n devices come in 2 sizes"), "{error}");
+        let no_p = inverter.replace("X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n", "");
+        let error = bench_geometry(&parse_subckt(&no_p, "test", "inv").unwrap()).unwrap_err();
+        assert!(error.0.contains("the p devices come in 0 sizes"), "{error}");
     }
 }

@@ -23,12 +23,19 @@ enum Action {
     },
     /// Write the shifted-device model file alone
     Models,
-    /// Write the variant netlists of every corner from the fits that build wrote
+    /// Write the shifted-device model file, both fits and the flavour ladder, without the bench or any cell
+    Fits {
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long)]
+        no_cache: bool,
+    },
+    /// Write the variant netlists of every corner from the ladder that build wrote
     Netlists {
         #[arg(long, default_value = "ci")]
         sample: String,
     },
-    /// Run the project's own checks on what build wrote: fits, liberty, bias, capacitance, or all
+    /// Run the project's own checks on what build wrote: fits, ladder, liberty, bias, capacitance, or all
     Verify {
         #[arg(default_value = "all")]
         what: String,
@@ -89,6 +96,31 @@ fn main() -> ExitCode {
             })
         }
         Action::Models => fatgate::build::models(&PathBuf::from(".")),
+        Action::Fits { jobs: requested, no_cache } => fatgate::build::fits_and_ladder(&PathBuf::from("."), jobs(requested), !no_cache).map(|devices| {
+            for fit in &devices.fits {
+                println!(
+                    "fits: {} to {}: dvt {:.1} mV, mu {:.4} after {} iterations; one-parameter dvt {:.1} mV",
+                    fit.pair.reference,
+                    fit.pair.target,
+                    fit.proof.dvt * 1e3,
+                    fit.proof.mu,
+                    fit.iterations,
+                    fit.study * 1e3
+                );
+            }
+            for rung in devices.ladder.rungs.iter().filter(|rung| !rung.flavour.is_foundry()) {
+                println!(
+                    "ladder: {} {} on {}: dvt {:.1} mV, abs(Vth) {:.2} mV against a target of {:.2} mV",
+                    rung.flavour.name(),
+                    rung.channel.name(),
+                    rung.device,
+                    rung.dvt * 1e3,
+                    rung.reached_v * 1e3,
+                    rung.target_v * 1e3
+                );
+            }
+            println!("fits: build/models/fatgate_devices.spice, build/fits.csv and build/ladder.csv written");
+        }),
         Action::Netlists { sample } => fatgate::build::write_netlists(&PathBuf::from("."), &sample).map(|written| {
             println!("netlists: {written} variant netlists written to build/netlists");
         }),

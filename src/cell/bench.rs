@@ -1,10 +1,11 @@
 use std::path::Path;
 
 use crate::cell::measure::{self, Edge};
+use crate::device::pair::PairFit;
 use crate::error::Result;
 use crate::fail;
-use crate::flavour::ladder::{BIASES, Corner, Flavour, LADDER, Shifts, Steps, shifts};
-use crate::flavour::netlist::{renamed, swap_models, variant};
+use crate::flavour::ladder::{BIASES, Channel, Corner, Flavour, LADDER, Ladder};
+use crate::flavour::netlist::{Replacement, renamed, replaced, variant};
 use crate::kit::netlist::Netlist;
 use crate::spice::deck;
 use crate::spice::pool::Session;
@@ -12,12 +13,11 @@ use crate::spice::pool::Session;
 pub const TEMPLATE: &str = include_str!("../../decks/bench.sp");
 pub const LOAD: f64 = 5e-15;
 pub const SLEW: f64 = 53.1329e-12;
-pub const START: f64 = 20e-12;
 pub const STEP: f64 = 0.2e-12;
 pub const STOP: f64 = 600e-12;
 
-pub const N_SWAP: (&str, &str) = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt");
-pub const P_SWAP: (&str, &str) = ("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8");
+// a ramp corner on the print grid stopped runs with "Timestep too small", so the ramp starts 0.3 ps off it
+pub const START: f64 = 20.3e-12;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Variant {
@@ -25,20 +25,63 @@ pub struct Variant {
     pub netlist: Netlist,
 }
 
-pub fn variants(drawn: &Netlist, steps: Steps) -> Result<Vec<Variant>> {
+pub fn fit_of(fits: &[PairFit], channel: Channel) -> Result<&PairFit> {
+    let reference = match channel {
+        Channel::N => "sky130_fd_pr__nfet_01v8",
+        Channel::P => "sky130_fd_pr__pfet_01v8",
+    };
+    match fits.iter().find(|fit| fit.pair.reference == reference) {
+        Some(fit) => Ok(fit),
+        None => fail!("no fit of {reference}"),
+    }
+}
+
+// the fitted step stands in for the target device, and the counterpart holds the target itself
+fn fitted(fit: &PairFit, mu: Option<f64>, dvt: f64) -> Result<Replacement> {
+    let Some(base) = fit.pair.reference.strip_prefix("sky130_fd_pr__") else {
+        fail!("{} is not a sky130_fd_pr__ device", fit.pair.reference);
+    };
+    let mut parameters = vec![("dvt".to_string(), format!("{dvt:.6}"))];
+    if let Some(mu) = mu {
+        parameters.push(("mu".to_string(), format!("{mu:.6}")));
+    }
+    Ok(Replacement { model: format!("fatgate_{base}"), parameters })
+}
+
+pub fn fit_name(channel: Channel, fit: &str, bias_pct: u32) -> String {
+    if bias_pct == 0 { format!("{}_{fit}", channel.name()) } else { format!("{}_{fit}_b{bias_pct:02}", channel.name()) }
+}
+
+pub fn variants(drawn: &Netlist, ladder: &Ladder, fits: &[PairFit]) -> Result<Vec<Variant>> {
     let mut list = Vec::new();
     for flavour in LADDER {
-        list.push(Variant { name: flavour.name().to_string(), netlist: variant(drawn, shifts(flavour, steps), 0)? });
+        list.push(Variant { name: flavour.name().to_string(), netlist: variant(drawn, ladder, flavour, 0)? });
     }
-    let lvt = shifts(Flavour::Lvt, steps);
-    list.push(Variant { name: "n_step".into(), netlist: variant(drawn, Shifts { n: lvt.n, p: 0.0 }, 0)? });
-    list.push(Variant { name: "p_step".into(), netlist: variant(drawn, Shifts { n: 0.0, p: lvt.p }, 0)? });
-    list.push(Variant { name: "real_n".into(), netlist: swap_models(drawn, &[N_SWAP])? });
-    list.push(Variant { name: "real_p".into(), netlist: swap_models(drawn, &[P_SWAP])? });
-    list.push(Variant { name: "real_lvt".into(), netlist: swap_models(drawn, &[N_SWAP, P_SWAP])? });
+    let shipped = |channel: Channel| Replacement::kit(channel.svt_device());
+    for channel in [Channel::N, Channel::P] {
+        let fit = fit_of(fits, channel)?;
+        let target = Replacement::kit(&fit.pair.target);
+        let cells = [
+            ("proof", fitted(fit, Some(fit.proof.mu), fit.proof.dvt)?),
+            ("study", fitted(fit, None, fit.study)?),
+            ("real", target),
+        ];
+        for bias_pct in BIASES {
+            for (name, replacement) in &cells {
+                if bias_pct != 0 && *name == "study" {
+                    continue;
+                }
+                let netlist = match channel {
+                    Channel::N => replaced(drawn, replacement, &shipped(Channel::P), bias_pct)?,
+                    Channel::P => replaced(drawn, &shipped(Channel::N), replacement, bias_pct)?,
+                };
+                list.push(Variant { name: fit_name(channel, name, bias_pct), netlist });
+            }
+        }
+    }
     for corner in bias_corners() {
         if corner.bias_pct != 0 {
-            list.push(Variant { name: corner.name(), netlist: variant(drawn, shifts(corner.flavour, steps), corner.bias_pct)? });
+            list.push(Variant { name: corner.name(), netlist: variant(drawn, ladder, corner.flavour, corner.bias_pct)? });
         }
     }
     Ok(list)
@@ -147,6 +190,20 @@ mod tests {
         assert!(!edge_passes(105.1e-12, 100e-12, 5.0, 2e-12));
         assert!(!edge_passes(94.9e-12, 100e-12, 5.0, 2e-12));
         assert!(!edge_passes(f64::NAN, 100e-12, 5.0, 2e-12));
+    }
+
+    fn off_grid(time: f64, step: f64) -> bool {
+        let steps = time / step;
+        (steps - steps.round()).abs() > 0.01
+    }
+
+    #[test]
+    fn ramp_corners_fall_off_the_print_grid() {
+        for corner in [START, START + SLEW / 0.6] {
+            assert!(off_grid(corner, STEP), "{corner:e} s on the {STEP:e} s grid");
+        }
+        assert!(!off_grid(20e-12, STEP));
+        assert!(!off_grid(100e-12, 5e-12));
     }
 
     #[test]

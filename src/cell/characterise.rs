@@ -13,7 +13,8 @@ use crate::spice::worker::Vectors;
 
 pub const TEMPLATE: &str = include_str!("../../decks/cell.sp");
 pub const LIGHTEST_LOAD: f64 = 0.5e-15;
-pub const START: f64 = 20e-12;
+// a ramp corner on the print grid stopped runs with "Timestep too small", so the ramp starts 0.3 ps off it
+pub const START: f64 = 20.3e-12;
 pub const SLEWS_A_SESSION: usize = 5;
 pub const SEARCH_STEPS: usize = 16;
 pub const SEARCH_BISECTIONS: usize = 30;
@@ -727,6 +728,14 @@ pub fn slowest_entries(per_side: &[Tables]) -> Result<Tables> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn ramps_start_off_the_fixed_print_grids() {
+        for step in [PROBE_STEP, 1e-12, LARGEST_STEP] {
+            let steps = START / step;
+            assert!((steps - steps.round()).abs() > 0.01, "{START:e} s on the {step:e} s grid");
+        }
+    }
 
     #[test]
     fn index_has_midpoints() {

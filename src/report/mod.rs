@@ -3,12 +3,13 @@ use std::path::Path;
 use std::process::Command;
 
 use crate::build::BiasRow;
-use crate::cell::bench::{Delays, edge_error};
+use crate::cell::bench::{Delays, edge_error, fit_name};
 use crate::cell::characterise::Capacitance;
-use crate::device::pair::{PairFit, percent, threshold_change_mv};
+use crate::device::pair::{PairFit, percent};
+use crate::device::rungs::Survey;
 use crate::error::{Result, error};
 use crate::fail;
-use crate::flavour::ladder::{LADDER, Steps, shifts};
+use crate::flavour::ladder::{BIASES, CHANNELS, Channel, Flavour, LADDER, Ladder};
 
 fn command_line(program: &str, arguments: &[&str], root: &Path) -> Result<String> {
     let output = Command::new(program)
@@ -45,109 +46,285 @@ fn delays<'a>(bench: &'a [(String, Delays)], name: &str) -> Result<&'a Delays> {
     }
 }
 
-pub fn fits(run: &str, fits: &[PairFit], steps: Steps, bench: &[(String, Delays)]) -> Result<String> {
+fn millivolts(volts: f64) -> String {
+    format!("{:.1}", volts * 1e3)
+}
+
+fn edge(value: f64, reference: f64) -> String {
+    let (pct, seconds) = edge_error(value, reference);
+    format!("{}% ({:+.2} ps)", signed(pct), seconds * 1e12)
+}
+
+fn fit_edges(bench: &[(String, Delays)], channel: Channel, fit: &str, bias_pct: u32) -> Result<(Delays, Delays)> {
+    Ok((*delays(bench, &fit_name(channel, fit, bias_pct))?, *delays(bench, &fit_name(channel, "real", bias_pct))?))
+}
+
+pub fn fits(run: &str, fits: &[PairFit], bench: &[(String, Delays)]) -> Result<String> {
     let mut text = String::new();
-    writeln!(text, "# Fitted flavours and the inv_4 bench\n").expect("string");
+    writeln!(text, "# Fitted steps\n").expect("string");
     writeln!(text, "{run}\n").expect("string");
     writeln!(
         text,
-        "Each fit shifts the reference device's VTH0 by an added `dvt` until its Ion and Ioff match the target device, \
-         minimising the larger of the two logarithmic errors, as in the study's section 3. \
-         The shift that matches Ion alone is given beside it. Currents are taken at 25 C and 1.8 V, Ioff at the drain terminal.\n"
+        "Each pair shifts the reference device through its fatgate_ copy until its Ion and Ioff match the target device. \
+         The study's fit (section 3) moves VTH0 alone by `dvt` and minimises the larger of the two logarithmic errors. \
+         The proof's fit adds `mu`, a factor on the mobility (`mulu0`), and solves both errors to under 0.1% by Newton iteration. \
+         The shift that matches Ion alone is given beside them. \
+         Currents are taken at 25 C and 1.8 V, Ioff at the drain terminal with the gate at its source's rail, \
+         and abs(Vth) by the constant-current method at 100 nA x W/L with abs(Vds) = 1.8 V.\n"
+    )
+    .expect("string");
+    writeln!(
+        text,
+        "Edges are the 50% delays of sky130_fd_sc_hd__inv_4 (extracted netlist) driving 5 fF from a straight ramp of 53.1 ps (20 to 80%). \
+         For the n-channel pair the fitted device replaces nfet_01v8 and the counterpart is the cell with nfet_01v8_lvt. \
+         For the p-channel pair the fitted device replaces pfet_01v8_hvt and the counterpart is the shipped cell. \
+         `fatgate verify fits` judges the proof's fit against 5% on both currents and 5% or 2 ps on each edge. The study's fit is reported, not judged.\n"
     )
     .expect("string");
 
-    writeln!(text, "| reference | target | W/L (um) | dvt (mV) | change of abs(Vth) (mV) | Ion error | Ioff error | Ion-only dvt (mV) | Ioff error at Ion-only dvt |").expect("string");
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|").expect("string");
+    writeln!(text, "| reference | target | W/L (um) | fit | dvt (mV) | mu | Ion error | Ioff error | abs(Vth) (mV) | abs(Vth) against the target (mV) | rise error | fall error |").expect("string");
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|").expect("string");
     for fit in fits {
+        let channel = Channel::of_device(&fit.pair.reference)?;
+        let geometry = format!("{}/{}", fit.pair.width, fit.pair.length);
+        let (real_rise, real_fall) = {
+            let real = delays(bench, &fit_name(channel, "real", 0))?;
+            (real.rise, real.fall)
+        };
         writeln!(
             text,
-            "| {} | {} | {}/{} | {:.1} | {:+.1} | {}% | {}% | {:.1} | {}% |",
+            "| {} | {} | {geometry} | target | | | {:.2} uA | {:.4} pA | {} | | {} ps | {} ps |",
             fit.pair.reference,
             fit.pair.target,
-            fit.pair.width,
-            fit.pair.length,
-            fit.shift * 1e3,
-            fit.threshold_change_mv()?,
-            signed(fit.on_error_pct()),
-            signed(fit.off_error_pct()),
-            fit.shift_on * 1e3,
-            signed(percent(fit.at_shift_on.off, fit.target.off))
+            fit.target.on * 1e6,
+            fit.target.off * 1e12,
+            millivolts(fit.target.vth),
+            picoseconds(real_rise),
+            picoseconds(real_fall)
         )
         .expect("string");
-    }
-    writeln!(text).expect("string");
-    for fit in fits {
+        for (name, label, dvt, mu, figures) in [
+            ("proof", "two parameters", fit.proof.dvt, Some(fit.proof.mu), fit.at_proof),
+            ("study", "VTH0 alone", fit.study, None, fit.at_study),
+        ] {
+            let (fitted, real) = fit_edges(bench, channel, name, 0)?;
+            writeln!(
+                text,
+                "| {} | {} | {geometry} | {label} | {:.1} | {} | {}% | {}% | {} | {:+.1} | {} | {} |",
+                fit.pair.reference,
+                fit.pair.target,
+                dvt * 1e3,
+                mu.map_or("1".to_string(), |mu| format!("{mu:.4}")),
+                signed(percent(figures.on, fit.target.on)),
+                signed(percent(figures.off, fit.target.off)),
+                millivolts(figures.vth),
+                (figures.vth - fit.target.vth) * 1e3,
+                edge(fitted.rise, real.rise),
+                edge(fitted.fall, real.fall)
+            )
+            .expect("string");
+        }
         writeln!(
             text,
-            "At dvt {:.1} mV, {:.0} mV from the fit toward a higher threshold, {} leaks {:.3} pA against the target's {:.3} pA.",
-            fit.deep_shift * 1e3,
-            (fit.deep_shift - fit.shift).abs() * 1e3,
+            "| {} | {} | {geometry} | Ion alone | {:.1} | 1 | {}% | {}% | {} | {:+.1} | not run | not run |",
             fit.pair.reference,
-            fit.at_deep_shift.off * 1e12,
-            fit.target.off * 1e12
+            fit.pair.target,
+            fit.ion_only * 1e3,
+            signed(percent(fit.at_ion_only.on, fit.target.on)),
+            signed(percent(fit.at_ion_only.off, fit.target.off)),
+            millivolts(fit.at_ion_only.vth),
+            (fit.at_ion_only.vth - fit.target.vth) * 1e3
+        )
+        .expect("string");
+    }
+    for fit in fits {
+        writeln!(text, "\nThe proof's fit of {} converged in {} iterations.", fit.pair.reference, fit.iterations).expect("string");
+    }
+
+    writeln!(text, "\n## Off-currents\n").expect("string");
+    writeln!(
+        text,
+        "Drain and source currents with the gate at its source's rail, for the target device and both fits. \
+         The two fits match the target's drain current at 1.8 V only, so the rows at 0.9 and 0.1 V and the source currents show \
+         how far the match reaches. Where drain and source currents differ, the rest flows to the body.\n"
+    )
+    .expect("string");
+    writeln!(text, "| reference | device | abs(Vds) (V) | drain (pA) | source (pA) |").expect("string");
+    writeln!(text, "|---|---|---|---|---|").expect("string");
+    for fit in fits {
+        for (label, rows) in [
+            (fit.pair.target.as_str(), &fit.target_leakage),
+            ("two-parameter fit", &fit.proof_leakage),
+            ("one-parameter fit", &fit.study_leakage),
+        ] {
+            for row in rows {
+                writeln!(text, "| {} | {label} | {} | {:.4} | {:.4} |", fit.pair.reference, row.vds, row.drain * 1e12, row.source * 1e12).expect("string");
+            }
+        }
+    }
+
+    writeln!(text, "\n## The proof's fit under bias\n").expect("string");
+    writeln!(
+        text,
+        "The fitted (`dvt`, `mu`) is kept, and both the fitted and the target device are lengthened by the bias. \
+         The fit is made at the drawn length only, so these rows show how far it holds at other lengths.\n"
+    )
+    .expect("string");
+    writeln!(text, "| reference | bias | Ion error | Ioff error | abs(Vth) against the target (mV) | rise error | fall error |").expect("string");
+    writeln!(text, "|---|---|---|---|---|---|---|").expect("string");
+    for fit in fits {
+        let channel = Channel::of_device(&fit.pair.reference)?;
+        for row in &fit.biased {
+            let (fitted, real) = fit_edges(bench, channel, "proof", row.bias_pct)?;
+            writeln!(
+                text,
+                "| {} | {}% | {}% | {}% | {:+.1} | {} | {} |",
+                fit.pair.reference,
+                row.bias_pct,
+                signed(percent(row.fitted.on, row.target.on)),
+                signed(percent(row.fitted.off, row.target.off)),
+                (row.fitted.vth - row.target.vth) * 1e3,
+                edge(fitted.rise, real.rise),
+                edge(fitted.fall, real.fall)
+            )
+            .expect("string");
+        }
+    }
+    Ok(text)
+}
+
+fn surveyed<'a>(survey: &'a [Survey], flavour: Flavour, channel: Channel, width: f64, bias_pct: u32) -> Result<&'a Survey> {
+    match survey.iter().find(|row| row.flavour == flavour && row.channel == channel && (row.width_um - width).abs() < 1e-9 && row.bias_pct == bias_pct) {
+        Some(row) => Ok(row),
+        None => fail!("the survey has no {} {} row at W = {width} um and {bias_pct}%", flavour.name(), channel.name()),
+    }
+}
+
+fn bias_header(text: &mut String, first: &str) {
+    let columns: Vec<String> = BIASES.iter().map(|bias| format!("{bias}%")).collect();
+    writeln!(text, "| {first} | {} |", columns.join(" | ")).expect("string");
+    writeln!(text, "|---|{}", "---|".repeat(BIASES.len())).expect("string");
+}
+
+pub fn ladder(run: &str, ladder: &Ladder, survey: &[Survey], bench: &[(String, Delays)]) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "# Flavour ladder\n").expect("string");
+    writeln!(text, "{run}\n").expect("string");
+    writeln!(
+        text,
+        "SVT is the shipped cell (nfet_01v8 with pfet_01v8_hvt) and LVT is nfet_01v8_lvt with pfet_01v8, each called by its kit name. \
+         V_S and V_L are the constant-current thresholds (abs(Id) = 100 nA x W/L at abs(Vds) = 1.8 V) of a channel's SVT and LVT devices \
+         at the geometry of inv_4's devices, and D = V_S - V_L. Each synthetic rung is the nearest foundry device with VTH0 shifted by `dvt` alone, \
+         solved by bisection until its threshold lies within 0.1 mV of its target, as in the study's section 4.1 and Table 2. \
+         The shift stays fixed under bias.\n"
+    )
+    .expect("string");
+    for channel in CHANNELS {
+        let svt = ladder.rung(Flavour::Svt, channel);
+        let lvt = ladder.rung(Flavour::Lvt, channel);
+        writeln!(
+            text,
+            "The {} channel at W/L {}/{} um has V_S = {} mV, V_L = {} mV and D = {} mV.",
+            channel.name(),
+            svt.width_um,
+            svt.length_um,
+            millivolts(svt.reached_v),
+            millivolts(lvt.reached_v),
+            millivolts(svt.reached_v - lvt.reached_v)
         )
         .expect("string");
     }
 
-    writeln!(text, "\n## Ladder\n").expect("string");
-    writeln!(
-        text,
-        "The rungs are equal steps of half the fitted shifts, relative to the devices of the shipped cell. \
-         Delays are the 50% delays of sky130_fd_sc_hd__inv_4 (extracted netlist) driving 5 fF from a straight ramp of 53.1 ps (20 to 80%).\n"
-    )
-    .expect("string");
-    writeln!(text, "| flavour | n dvt (mV) | p dvt (mV) | n change of abs(Vth) (mV) | p change of abs(Vth) (mV) | rise (ps) | fall (ps) | mean (ps) |").expect("string");
-    writeln!(text, "|---|---|---|---|---|---|---|---|").expect("string");
+    writeln!(text, "\n| flavour | channel | device | dvt (mV) | target abs(Vth) (mV) | reached abs(Vth) (mV) | error (mV) |").expect("string");
+    writeln!(text, "|---|---|---|---|---|---|---|").expect("string");
     for flavour in LADDER {
-        let shift = shifts(flavour, steps);
-        let delay = delays(bench, flavour.name())?;
-        writeln!(
-            text,
-            "| {} | {:.1} | {:.1} | {:+.1} | {:+.1} | {} | {} | {} |",
-            flavour.name().to_uppercase(),
-            shift.n * 1e3,
-            shift.p * 1e3,
-            threshold_change_mv("sky130_fd_pr__nfet_01v8", shift.n)?,
-            threshold_change_mv("sky130_fd_pr__pfet_01v8_hvt", shift.p)?,
-            picoseconds(delay.rise),
-            picoseconds(delay.fall),
-            picoseconds(delay.mean())
-        )
-        .expect("string");
+        for channel in CHANNELS {
+            let rung = ladder.rung(flavour, channel);
+            writeln!(
+                text,
+                "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:+.3} |",
+                flavour.name().to_uppercase(),
+                channel.name(),
+                rung.model()?,
+                rung.dvt * 1e3,
+                rung.target_v * 1e3,
+                rung.reached_v * 1e3,
+                (rung.reached_v - rung.target_v) * 1e3
+            )
+            .expect("string");
+        }
     }
 
-    writeln!(text, "\n## Fitted steps against real devices\n").expect("string");
+    writeln!(text, "\n## inv_4\n").expect("string");
+    writeln!(text, "50% delays of sky130_fd_sc_hd__inv_4 (extracted netlist) driving 5 fF from a straight ramp of 53.1 ps (20 to 80%), without bias.\n").expect("string");
+    writeln!(text, "| flavour | rise (ps) | fall (ps) | mean (ps) |").expect("string");
+    writeln!(text, "|---|---|---|---|").expect("string");
+    for flavour in LADDER {
+        let delay = delays(bench, flavour.name())?;
+        writeln!(text, "| {} | {} | {} | {} |", flavour.name().to_uppercase(), picoseconds(delay.rise), picoseconds(delay.fall), picoseconds(delay.mean())).expect("string");
+    }
+
+    let mut widths: Vec<(Channel, f64)> = Vec::new();
+    for row in survey {
+        if !widths.iter().any(|(channel, width)| *channel == row.channel && (width - row.width_um).abs() < 1e-9) {
+            widths.push((row.channel, row.width_um));
+        }
+    }
+    widths.sort_by(|a, b| a.0.cmp(&b.0).then(a.1.total_cmp(&b.1)));
+    for (channel, width) in &widths {
+        let length = ladder.rung(Flavour::Svt, *channel).length_um;
+        writeln!(text, "\n## {} channel at W = {width} um\n", channel.name()).expect("string");
+        writeln!(text, "Drawn length {length} um, lengthened by the bias in each column. The second table gives each rung's interval to the rung below it in threshold.\n").expect("string");
+        for (title, unit) in [("abs(Vth)", "mV"), ("interval", "mV"), ("Ioff", "pA"), ("Ion", "uA")] {
+            bias_header(&mut text, &format!("{title} ({unit})"));
+            for (index, flavour) in LADDER.into_iter().enumerate() {
+                if title == "interval" && index == 0 {
+                    continue;
+                }
+                let mut cells = Vec::new();
+                for bias in BIASES {
+                    let row = surveyed(survey, flavour, *channel, *width, bias)?;
+                    cells.push(match title {
+                        "abs(Vth)" => format!("{:.1}", row.vth * 1e3),
+                        "interval" => format!("{:.1}", (row.vth - surveyed(survey, LADDER[index - 1], *channel, *width, bias)?.vth) * 1e3),
+                        "Ioff" => format!("{:.4}", row.ioff * 1e12),
+                        _ => format!("{:.2}", row.ion * 1e6),
+                    });
+                }
+                let label = if title == "interval" { format!("{} to {}", LADDER[index - 1].name().to_uppercase(), flavour.name().to_uppercase()) } else { flavour.name().to_uppercase() };
+                writeln!(text, "| {label} | {} |", cells.join(" | ")).expect("string");
+            }
+            writeln!(text).expect("string");
+        }
+    }
+
+    // p-channel leakage above SVT and the seam between the device families
+    let p_width = ladder.rung(Flavour::Svt, Channel::P).width_um;
+    let above: Vec<f64> = [Flavour::Svt, Flavour::Hsvt, Flavour::Hvt, Flavour::Hhvt]
+        .iter()
+        .map(|flavour| surveyed(survey, *flavour, Channel::P, p_width, 0).map(|row| row.ioff))
+        .collect::<Result<Vec<f64>>>()?;
+    let (least, most) = above.iter().fold((f64::INFINITY, 0.0f64), |(least, most), value| (least.min(*value), most.max(*value)));
+    let svt_biased = surveyed(survey, Flavour::Svt, Channel::P, p_width, 10)?.ioff;
+    let conclusion = if most - least < 0.25 * most { ", so a higher p-channel threshold buys little leakage in these cells" } else { "" };
     writeln!(
         text,
-        "Each fitted step in inv_4 is set against the same cell with the real device in its place. Each edge is judged on its own, \
-         because their mean can agree while one edge misses.\n"
+        "At W = {p_width} um without bias, the p-channel rungs SVT to HHVT leak between {:.3} and {:.3} pA{conclusion}. \
+         At SVT a 10% longer gate leaks {:.3} pA.",
+        least * 1e12,
+        most * 1e12,
+        svt_biased * 1e12
     )
     .expect("string");
-    writeln!(text, "| fitted | real counterpart | rise (ps) | real rise (ps) | rise error | fall (ps) | real fall (ps) | fall error |").expect("string");
-    writeln!(text, "|---|---|---|---|---|---|---|---|").expect("string");
-    for (fitted, real, description) in [
-        ("n_step", "real_n", "nfet_01v8_lvt in place of nfet_01v8"),
-        ("p_step", "real_p", "pfet_01v8 in place of pfet_01v8_hvt"),
-        ("lvt", "real_lvt", "both"),
-    ] {
-        let model = delays(bench, fitted)?;
-        let counterpart = delays(bench, real)?;
-        let (rise_pct, rise_s) = edge_error(model.rise, counterpart.rise);
-        let (fall_pct, fall_s) = edge_error(model.fall, counterpart.fall);
+    for channel in CHANNELS {
+        let width = ladder.rung(Flavour::Svt, channel).width_um;
+        let seam = |bias: u32| -> Result<f64> { Ok(surveyed(survey, Flavour::Slvt, channel, width, bias)?.vth - surveyed(survey, Flavour::Lvt, channel, width, bias)?.vth) };
         writeln!(
             text,
-            "| {} | {} | {} | {} | {}% ({:+.2} ps) | {} | {} | {}% ({:+.2} ps) |",
-            fitted.replace('_', " "),
-            description,
-            picoseconds(model.rise),
-            picoseconds(counterpart.rise),
-            signed(rise_pct),
-            rise_s * 1e12,
-            picoseconds(model.fall),
-            picoseconds(counterpart.fall),
-            signed(fall_pct),
-            fall_s * 1e12
+            "The {} channel's interval from LVT to SLVT, where the device family changes, is {:.1} mV without bias and {:.1} mV at 10%.",
+            channel.name(),
+            seam(0)? * 1e3,
+            seam(10)? * 1e3
         )
         .expect("string");
     }

@@ -1,6 +1,6 @@
 # fatgate
 
-fatgate builds threshold-voltage flavours of sky130 devices and `sky130_fd_sc_hd` cells from its own ngspice runs, following the study "Impact of Gate-Length Biasing on Threshold-Voltage Selection" (sections 3 and 4.1). A flavour is a shift of VTH0, made by adding a parameter `dvt` to the BSIM4 `delvto` expression of copies of the kit's device subcircuits. One shift is fitted from `nfet_01v8` to `nfet_01v8_lvt` and one from `pfet_01v8` to `pfet_01v8_hvt`, and the seven flavours LLVT to HHVT are spaced by half of each fitted step around the shipped cell. One `fatgate` command drives libngspice in worker processes, measures and fits in Rust, and writes the shifted device file, the variant netlists, Liberty libraries and a report of the fits. A gate-length bias of 4, 6, 8 or 10% lengthens every transistor of a cell. `signoff` judges every written library, and `fatgate verify` judges what signoff does not. The reference manual is `doc/index.rst`, and `doc/design_review.rst` maps each finding of the design review to the test that covers it.
+fatgate builds threshold-voltage flavours of sky130 devices and `sky130_fd_sc_hd` cells from its own ngspice runs, following the study "Impact of Gate-Length Biasing on Threshold-Voltage Selection" (sections 3 and 4.1). A device is shifted by a parameter `dvt` added to the BSIM4 `delvto` expression of a copy of the kit's device subcircuit, and scaled in mobility by a second parameter `mu` on that copy's `mulu0`. Two pairs are fitted as the proof of the method, `nfet_01v8` to `nfet_01v8_lvt` and `pfet_01v8` to `pfet_01v8_hvt`. The study's fit moves `dvt` alone, and the proof's fit solves `dvt` and `mu` together. The seven flavours LLVT to HHVT form a ladder on threshold targets. SVT is the shipped cell and LVT is `nfet_01v8_lvt` with `pfet_01v8`. Every other rung shifts the nearest foundry device by `dvt` alone until its constant-current threshold meets a target spaced by half of the foundry step. A gate-length bias of 4, 6, 8 or 10% lengthens every transistor of a cell. One `fatgate` command drives libngspice in worker processes, measures and fits in Rust, and writes the shifted device file, the fits, the ladder, the variant netlists, Liberty libraries and reports. `signoff` judges every written library, and `fatgate verify` judges what signoff does not. The reference manual is `doc/index.rst`, and `doc/design_review.rst` maps each finding of the design review to the test that covers it.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ cargo install --path .
 fatgate build --sample ci
 ```
 
-The second command builds the CI sample, which is every catalogued cell at the corners `tt_svt_b00` and `tt_lvt_b10`.
+The second command builds the CI sample, which is every catalogued cell at the corners `tt_svt_b00` and `tt_hsvt_b10`.
 
 ## Test
 
@@ -25,12 +25,13 @@ The second command builds the CI sample, which is every catalogued cell at the c
 
 | command | what it does |
 |---|---|
-| `fatgate build [--sample ci] [--jobs N] [--no-cache]` | Extracts missing cells, writes the shifted device file, fits both pairs, runs the inv_4 bench, and characterises every cell of the sample at each of its corners into one Liberty a corner. `--jobs` sets the number of worker processes (default the cores the machine reports), and `--no-cache` runs every simulation afresh. |
+| `fatgate build [--sample ci] [--jobs N] [--no-cache]` | Extracts missing cells, writes the shifted device file, fits both pairs, solves the ladder, surveys every rung, runs the inv_4 bench, and characterises every cell of the sample at each of its corners into one Liberty a corner. `--jobs` sets the number of worker processes (default the cores the machine reports), and `--no-cache` runs every simulation afresh. |
+| `fatgate fits [--jobs N] [--no-cache]` | Writes the shifted device file, both fits and the ladder alone. |
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
-| `fatgate netlists [--sample ci]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/fits.csv`, without simulating. |
-| `fatgate verify [fits\|liberty\|bias\|capacitance\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary and decks of its own. `fits` checks both fitted pairs, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, and `all` (the default) runs the four. |
+| `fatgate netlists [--sample ci]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
+| `fatgate verify [fits\|ladder\|liberty\|bias\|capacitance\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, and `all` (the default) runs the five. |
 | `fatgate exclude [--sample ci] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. |
-| `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate. |
+| `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate, a fitted step or a fitted pair. |
 | `fatgate worker --folder DIR` | Hidden. One libngspice server, started by the build's worker pool and fed over a pipe. |
 
 ## Outputs
@@ -39,16 +40,18 @@ Everything under `build/` is written by the commands above and is never committe
 
 | path | contents |
 |---|---|
-| `models/fatgate_devices.spice` | The kit's device subcircuits copied as `fatgate_DEVICE`, each with `dvt=0` on its subcircuit line and `+dvt` at the end of its `delvto` expression |
+| `models/fatgate_devices.spice` | The kit's device subcircuits copied as `fatgate_DEVICE`, each with `dvt=0 mu=1` on its subcircuit line, `+dvt` at the end of its `delvto` expression and `+ mulu0 = {mu}` after it |
 | `extracted/CELL.spice` | The cell's netlist from `signoff extract` |
 | `netlists/CORNER/CELL.spice` | The extracted netlist with the corner's shifts and bias, as characterised and as signoff simulates it, for all 35 corners |
 | `lib/CORNER.lib` | The corner's Liberty, named `fatgate_hd_tt_025C_1v80_FLAVOUR_bBIAS` |
-| `fits.csv` | Both fits, with the shifts, currents, errors and the off-current 300 mV past the fit |
+| `fits.csv` | Both pairs, each with the two-parameter fit (`dvt_v`, `mu`), its currents and errors, the one-parameter fit and the Ion-only shift |
+| `ladder.csv` | Every rung of both channels, with its device, `dvt`, target and reached threshold |
 | `bench.csv` | Rise, fall and mean delay of each inv_4 variant |
 | `bench/sky130_fd_sc_hd__inv_4.spice` | The bench's variant subcircuits |
 | `excluded.txt` | One `fatgate:liberty:CELL/CORNER/present` row for each cell left out of a library |
 | `candidate.txt` | signoff's verbose output of the arcs check on the candidate library, written by `.ci/run` |
-| `reports/fits.md` | The fits, the ladder and the fitted steps against real devices, with the run that made them |
+| `reports/fits.md` | Both fits of both pairs with their currents, thresholds, inverter edges, off-currents and drift under bias, with the run that made them |
+| `reports/ladder.md` | Every rung's device, shift, target and reached threshold, its threshold, Ioff and Ion at every bias and cell width, and inv_4's delays, with the run that made them |
 | `reports/bias.md` | inv_4's input capacitance and delays at SVT and LVT for every bias, with the run that made them |
 | `cache/` | Stored simulation results, one file a key |
 | `run/worker-K/` | The run folder and log of worker K |
@@ -79,7 +82,7 @@ nalgebra is not used yet and is not a dependency.
 
 ## Committed samples
 
-`liberty/tt_svt_b00.lib` is the `tt_svt_b00` library as `fatgate build --sample ci` writes it, and signoff's `[[rebuilt]]` holds it to each CI rebuild. `reports/fits.md` and `reports/bias.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it.
+`liberty/tt_svt_b00.lib` and `liberty/tt_hsvt_b10.lib` are the two CI libraries as `fatgate build --sample ci` writes them, and signoff's `[[rebuilt]]` holds each to the CI rebuild. `reports/fits.md`, `reports/ladder.md` and `reports/bias.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it.
 
 ## Pending list
 
