@@ -9,6 +9,7 @@ use common::{deck, folder, pool, preamble, relative, section};
 
 const KIT_N: &str = "sky130_fd_pr__nfet_01v8";
 const KIT_P: &str = "sky130_fd_pr__pfet_01v8_hvt";
+const KIT_P_REFERENCE: &str = "sky130_fd_pr__pfet_01v8";
 
 fn length_deck(length: f64) -> String {
     let body = format!(".param lpar={length}\nxn d g 0 0 {KIT_N} w=1 l={{lpar}}\nvd d 0 1.8\nvg g 0 1.8\n");
@@ -175,5 +176,76 @@ fn lib_route_equals_direct_includes() {
     let ((by_lib, lib_time), (direct, direct_time)) = (results[0], results[1]);
     println!("Ion by .lib {by_lib:.9e} A in {lib_time:.2} s, by direct includes {direct:.9e} A in {direct_time:.2} s, {:.2e} apart", relative(by_lib, direct));
     assert!(relative(by_lib, direct) < 1e-6, "{by_lib:e} A against {direct:e} A");
+    std::fs::remove_dir_all(build).unwrap();
+}
+
+fn two_parameter_deck(devices: &std::path::Path, dvt: f64, mu: f64) -> String {
+    let mut body = format!(".include \"{}\"\nvrail rail 0 1.8\n", devices.display());
+    for (label, device, width, drain, gate_on, gate_off, source) in [
+        ("n", KIT_N, 0.65, "1.8", "rail", "0", "0"),
+        ("p", KIT_P_REFERENCE, 1.0, "0", "0", "rail", "rail"),
+    ] {
+        let copy = device.replace("sky130_fd_pr__", "fatgate_");
+        for (state, gate) in [("on", gate_on), ("off", gate_off)] {
+            body.push_str(&format!(
+                "xkit{label}{state} dkit{label}{state} {gate} {source} {source} {device} w={width} l=0.15\n\
+                 vkit{label}{state} dkit{label}{state} 0 {drain}\n\
+                 xcopy{label}{state} dcopy{label}{state} {gate} {source} {source} {copy} w={width} l=0.15 dvt={dvt} mu={mu}\n\
+                 vcopy{label}{state} dcopy{label}{state} 0 {drain}\n"
+            ));
+        }
+    }
+    deck("kit devices altered in delvto and mulu0 against copies with dvt and mu", &preamble(), &body)
+}
+
+#[test]
+fn two_parameter_copy_equals_alter_of_delvto_and_mulu0() {
+    let build = folder("routes-two");
+    let devices = build.join("fatgate_devices.spice");
+    std::fs::write(&devices, shifted_devices(&section(), &[KIT_N, KIT_P_REFERENCE]).unwrap()).unwrap();
+    let pool = pool(&build, 1);
+    let mut session = pool.session("two parameters by two routes");
+    let (dvt, mu) = (-0.1, 1.2);
+    session.load(two_parameter_deck(&devices, dvt, mu));
+
+    let instances: Vec<String> = ["non", "noff", "pon", "poff"]
+        .iter()
+        .map(|name| {
+            let device = if name.starts_with('n') { KIT_N } else { KIT_P_REFERENCE };
+            format!("@m.xkit{name}.m{device}")
+        })
+        .collect();
+    let delvto: Vec<String> = instances.iter().map(|instance| format!("{instance}[delvto]")).collect();
+    let copied_mulu0 = format!("@m.xcopypon.m{KIT_P_REFERENCE}[mulu0]");
+    let mut names: Vec<&str> = delvto.iter().map(String::as_str).collect();
+    names.extend(["i(vcopynon)", "i(vcopynoff)", "i(vcopypon)", "i(vcopypoff)", "i(vkitnon)", copied_mulu0.as_str()]);
+    session.command("op");
+    let before = session.take(&names).unwrap();
+
+    for (instance, delvto) in instances.iter().zip(&delvto) {
+        let kit = before.scalar(delvto).unwrap();
+        session.command(format!("alter {instance}[delvto] = {:.9}", kit + dvt));
+        session.command(format!("alter {instance}[mulu0] = {mu}"));
+    }
+    session.command("op");
+    let altered_mulu0 = format!("{}[mulu0]", instances[0]);
+    let after = session.take(&["i(vkitnon)", "i(vkitnoff)", "i(vkitpon)", "i(vkitpoff)", &altered_mulu0]).unwrap();
+    session.close();
+
+    // the copy's mu reaches the BSIM4 instance inside it
+    let (copied, altered) = (before.scalar(&copied_mulu0).unwrap(), after.scalar(&altered_mulu0).unwrap());
+    println!("mulu0 of the pfet_01v8 copy's instance {copied}, of the altered nfet_01v8 kit instance {altered}");
+    assert!(relative(copied, mu) < 1e-12 && relative(altered, mu) < 1e-12, "{copied} and {altered} against {mu}");
+
+    let unaltered = before.scalar("i(vkitnon)").unwrap().abs();
+    for (label, name) in [("nfet_01v8 Ion", "non"), ("nfet_01v8 Ioff", "noff"), ("pfet_01v8 Ion", "pon"), ("pfet_01v8 Ioff", "poff")] {
+        let copy = before.scalar(&format!("i(vcopy{name})")).unwrap().abs();
+        let altered = after.scalar(&format!("i(vkit{name})")).unwrap().abs();
+        println!("{label} at dvt {dvt} V, mu {mu}: copy {copy:.6e} A, altered kit instance {altered:.6e} A, {:.2e} apart", relative(copy, altered));
+        assert!(relative(copy, altered) < 1e-3, "{label}: {copy:e} A against {altered:e} A");
+    }
+    let shifted = after.scalar("i(vkitnon)").unwrap().abs();
+    println!("nfet_01v8 Ion unaltered {unaltered:.6e} A");
+    assert!(relative(shifted, unaltered) > 0.1, "the step moves Ion only from {unaltered:e} to {shifted:e} A");
     std::fs::remove_dir_all(build).unwrap();
 }

@@ -47,13 +47,18 @@ fn shifted_subckt(subckt: &Subckt) -> Result<String> {
     let text = subckt.text.as_str();
     let mut lines: Vec<String> = text.split('\n').map(str::to_string).collect();
 
-    // a dvt already in the subcircuit would be shadowed by the new parameter
+    // a name already in the subcircuit would be shadowed by the new parameters
     for (index, line) in lines.iter().enumerate() {
-        if !is_comment(line) && !word_positions(line, "dvt").is_empty() {
-            fail!(
-                "{}: subcircuit {device} already uses the name dvt",
-                at_line(index)
-            );
+        if is_comment(line) {
+            continue;
+        }
+        for name in ["dvt", "mu", "mulu0"] {
+            if !word_positions(line, name).is_empty() {
+                fail!(
+                    "{}: subcircuit {device} already uses the name {name}",
+                    at_line(index)
+                );
+            }
         }
     }
 
@@ -79,7 +84,7 @@ fn shifted_subckt(subckt: &Subckt) -> Result<String> {
         );
     }
     lines[0] = format!(
-        "{}{}{} dvt=0{}",
+        "{}{}{} dvt=0 mu=1{}",
         &body[..name_start],
         shifted,
         &body[name_end..],
@@ -154,7 +159,9 @@ fn shifted_subckt(subckt: &Subckt) -> Result<String> {
             at_line(index)
         );
     }
+    let ending = if line.ends_with('\r') { "\r" } else { "" };
     lines[index] = format!("{}+dvt{}", &line[..close_at], &line[close_at..]);
+    lines.insert(index + 1, format!("+ mulu0 = {{mu}}{ending}"));
     Ok(lines.join("\n"))
 }
 
@@ -260,8 +267,23 @@ mod tests {
             let kit = find_subckt(&files, device).unwrap().text;
             let generated = generated_subckt(&file, device);
             let kit_lines: Vec<&str> = kit.split('\n').collect();
-            let generated_lines: Vec<&str> = generated.split('\n').collect();
-            assert_eq!(kit_lines.len(), generated_lines.len(), "{device}");
+            let mut generated_lines: Vec<&str> = generated.split('\n').collect();
+            assert_eq!(kit_lines.len() + 1, generated_lines.len(), "{device}");
+
+            // the one inserted line follows the delvto line
+            let delvto: Vec<usize> = kit_lines
+                .iter()
+                .enumerate()
+                .filter(|(_, line)| line.trim_start().starts_with("+ delvto = {"))
+                .map(|(index, _)| index)
+                .collect();
+            assert_eq!(delvto.len(), 1, "{device}: delvto lines {delvto:?}");
+            let delvto = delvto[0];
+            assert_eq!(
+                generated_lines.remove(delvto + 1),
+                "+ mulu0 = {mu}",
+                "{device}"
+            );
 
             let mut changed = Vec::new();
             for (index, (before, after)) in kit_lines.iter().zip(&generated_lines).enumerate() {
@@ -269,22 +291,17 @@ mod tests {
                     changed.push(index);
                 }
             }
-            assert_eq!(changed.len(), 2, "{device}: lines {changed:?} changed");
-            assert_eq!(changed[0], 0, "{device}");
+            assert_eq!(changed, [0, delvto], "{device}: lines {changed:?} changed");
             let subckt_line = format!(
-                "{} dvt=0",
+                "{} dvt=0 mu=1",
                 kit_lines[0].replacen(device, &shifted_name(device).unwrap(), 1)
             );
             assert_eq!(generated_lines[0], subckt_line);
 
-            let before = kit_lines[changed[1]];
-            let after = generated_lines[changed[1]];
-            assert!(
-                before.trim_start().starts_with("+ delvto = {") && before.ends_with('}'),
-                "{device}: {before}"
-            );
+            let before = kit_lines[delvto];
+            let after = generated_lines[delvto];
+            assert!(before.ends_with('}'), "{device}: {before}");
             assert_eq!(after, format!("{}+dvt}}", &before[..before.len() - 1]));
-            assert!(after.ends_with("+dvt}"));
         }
     }
 
@@ -332,10 +349,10 @@ mod tests {
         )))
         .unwrap();
         assert!(
-            shifted.contains("\n+ delvto = {a*(1+b)+dvt}\n* + delvto = {c}\n"),
+            shifted.contains("\n+ delvto = {a*(1+b)+dvt}\n+ mulu0 = {mu}\n* + delvto = {c}\n"),
             "{shifted}"
         );
-        assert!(shifted.starts_with(".subckt fatgate_nfet_case d g s b mult=1 dvt=0\n"));
+        assert!(shifted.starts_with(".subckt fatgate_nfet_case d g s b mult=1 dvt=0 mu=1\n"));
 
         for (body, reason) in [
             (
@@ -359,12 +376,39 @@ mod tests {
                 "+ delvto = {a+dvt}\n",
                 "case.spice:12: subcircuit sky130_fd_pr__nfet_case already uses the name dvt",
             ),
+            (
+                "+ delvto = {a}\n+ mulu0 = 1.1\n",
+                "case.spice:13: subcircuit sky130_fd_pr__nfet_case already uses the name mulu0",
+            ),
+            (
+                ".param mu = 2\n+ delvto = {a*mu}\n",
+                "case.spice:12: subcircuit sky130_fd_pr__nfet_case already uses the name mu",
+            ),
         ] {
             let error = shifted_subckt(&subckt(&format!("{head}{body}.ends"))).unwrap_err();
             assert!(error.0.contains(reason), "{body}: {error}");
         }
         let shifted =
             shifted_subckt(&subckt(&format!("{head}+ delvto = {{a}} dvt0 = 0\n.ends"))).unwrap();
-        assert!(shifted.contains("+ delvto = {a+dvt} dvt0 = 0\n"));
+        assert!(shifted.contains("+ delvto = {a+dvt} dvt0 = 0\n+ mulu0 = {mu}\n.ends"));
+
+        // names inside comments and inside longer words stay allowed
+        let shifted = shifted_subckt(&subckt(&format!(
+            "{head}* + mulu0 = sw_u0\n+ delvto = {{mult*a}}\n* mu dvt\n.ends"
+        )))
+        .unwrap();
+        assert!(
+            shifted.contains("+ delvto = {mult*a+dvt}\n+ mulu0 = {mu}\n* mu dvt\n"),
+            "{shifted}"
+        );
+
+        let shifted = shifted_subckt(&subckt(
+            &format!("{head}+ delvto = {{a}}\n.ends").replace('\n', "\r\n"),
+        ))
+        .unwrap();
+        assert!(
+            shifted.contains("+ delvto = {a+dvt}\r\n+ mulu0 = {mu}\r\n.ends"),
+            "{shifted:?}"
+        );
     }
 }
