@@ -124,34 +124,33 @@ pub fn fits(pool: &Pool, context: &Context) -> Result<Vec<PairFit>> {
         .map(|pair| {
             let preamble = context.preamble.clone();
             let conditions = context.conditions;
-            (format!("fit {}", pair.target), move |session: &mut Session| fit_pair(session, &pair, &preamble, conditions))
+            let devices = context.devices.clone();
+            (format!("fit {}", pair.target), move |session: &mut Session| fit_pair(session, &pair, &preamble, &devices, conditions))
         })
         .collect();
     pool.run(tasks).into_iter().collect()
 }
 
 pub fn fits_csv(fits: &[PairFit]) -> Result<String> {
-    let mut text = String::from("reference,target,width_um,length_um,dvt_v,vth_change_mv,dvt_ion_only_v,ion_target_a,ioff_target_a,ion_a,ioff_a,ion_error_pct,ioff_error_pct,ion_only_ioff_error_pct,deep_dvt_v,deep_ioff_a\n");
+    let mut text = String::from("reference,target,width_um,length_um,dvt_v,vth_change_mv,dvt_ion_only_v,ion_target_a,ioff_target_a,ion_a,ioff_a,ion_error_pct,ioff_error_pct,ion_only_ioff_error_pct\n");
     for fit in fits {
         writeln!(
             text,
-            "{},{},{},{},{:.6},{:.1},{:.6},{:e},{:e},{:e},{:e},{:.2},{:.2},{:.2},{:.6},{:e}",
+            "{},{},{},{},{:.6},{:.1},{:.6},{:e},{:e},{:e},{:e},{:.2},{:.2},{:.2}",
             fit.pair.reference,
             fit.pair.target,
             fit.pair.width,
             fit.pair.length,
-            fit.shift,
-            fit.threshold_change_mv()?,
-            fit.shift_on,
+            fit.study,
+            fit.study_change_mv()?,
+            fit.ion_only,
             fit.target.on,
             fit.target.off,
-            fit.at_shift.on,
-            fit.at_shift.off,
-            fit.on_error_pct(),
-            fit.off_error_pct(),
-            crate::device::pair::percent(fit.at_shift_on.off, fit.target.off),
-            fit.deep_shift,
-            fit.at_deep_shift.off
+            fit.at_study.on,
+            fit.at_study.off,
+            crate::device::pair::percent(fit.at_study.on, fit.target.on),
+            crate::device::pair::percent(fit.at_study.off, fit.target.off),
+            crate::device::pair::percent(fit.at_ion_only.off, fit.target.off)
         )
         .expect("string");
     }
@@ -161,7 +160,7 @@ pub fn fits_csv(fits: &[PairFit]) -> Result<String> {
 pub fn steps(fits: &[PairFit]) -> Result<Steps> {
     let shift = |device: &str| -> Result<f64> {
         match fits.iter().find(|fit| fit.pair.reference == device) {
-            Some(fit) => Ok(fit.shift),
+            Some(fit) => Ok(fit.study),
             None => fail!("no fit of {device}"),
         }
     };

@@ -1,40 +1,116 @@
-use std::path::PathBuf;
+mod common;
 
-use fatgate::device::pair::{Conditions, fit_pair, fitted_pairs};
-use fatgate::kit::Kit;
-use fatgate::kit::models::read_section;
-use fatgate::spice::pool::Pool;
+use fatgate::device::pair::{Conditions, Figures, Leakage, Pair, PairFit, Step, fit_pair, fitted_pairs, percent};
+use fatgate::spice::pool::Session;
+
+use common::{devices, folder, pool, preamble};
+
+const CONDITIONS: Conditions = Conditions { vdd: 1.8, temp: 25.0 };
+
+fn within(value: f64, target: f64, bound: f64) -> bool {
+    (value / target - 1.0).abs() < bound
+}
+
+fn errors(label: &str, at: &Figures, target: &Figures) {
+    println!(
+        "  {label}: Ion {:.6e} A ({:+.3}%), Ioff {:.6e} A ({:+.3}%), Vth {:.2} mV ({:+.2} mV)",
+        at.on,
+        percent(at.on, target.on),
+        at.off,
+        percent(at.off, target.off),
+        at.vth * 1e3,
+        (at.vth - target.vth) * 1e3
+    );
+}
+
+fn leakage(label: &str, rows: &[Leakage]) {
+    for row in rows {
+        println!("  {label} at abs(Vds) {} V: drain {:.4} pA, source {:.4} pA", row.vds, row.drain * 1e12, row.source * 1e12);
+    }
+}
+
+fn print(fit: &PairFit) {
+    println!("{} to {} at {}/{} um", fit.pair.reference, fit.pair.target, fit.pair.width, fit.pair.length);
+    println!("  target: Ion {:.6e} A, Ioff {:.6e} A, Vth {:.2} mV", fit.target.on, fit.target.off, fit.target.vth * 1e3);
+    errors("unshifted", &fit.unshifted, &fit.target);
+    println!("  proof fit dvt {:.2} mV, mu {:.4} after {} Newton iterations", fit.proof.dvt * 1e3, fit.proof.mu, fit.iterations);
+    errors("proof", &fit.at_proof, &fit.target);
+    println!("  study fit dvt {:.2} mV", fit.study * 1e3);
+    errors("study", &fit.at_study, &fit.target);
+    println!("  Ion-only dvt {:.2} mV", fit.ion_only * 1e3);
+    errors("Ion-only", &fit.at_ion_only, &fit.target);
+    leakage("target", &fit.target_leakage);
+    leakage("proof", &fit.proof_leakage);
+    leakage("study", &fit.study_leakage);
+    for biased in &fit.biased {
+        errors(&format!("proof at {}% bias against the target at the same length", biased.bias_pct), &biased.fitted, &biased.target);
+    }
+}
 
 #[test]
 fn both_pairs_fit() {
-    let build = std::env::temp_dir().join(format!("fatgate-fits-{}", std::process::id()));
-    let pool = Pool::new(PathBuf::from(env!("CARGO_BIN_EXE_fatgate")), &build, 2, false).unwrap();
-    let kit = Kit::open("sky130A").unwrap();
-    let preamble = read_section(&kit.combined_lib(), "tt").unwrap().preamble();
-    let conditions = Conditions { vdd: 1.8, temp: 25.0 };
+    let build = folder("fits-pairs");
+    let devices = devices(&build);
+    let pool = pool(&build, 2);
+    let preamble = preamble();
     let tasks: Vec<_> = fitted_pairs()
         .into_iter()
         .map(|pair| {
-            let preamble = preamble.clone();
-            (pair.target.clone(), move |session: &mut fatgate::spice::pool::Session| fit_pair(session, &pair, &preamble, conditions))
+            let (preamble, devices) = (preamble.clone(), devices.clone());
+            (pair.target.clone(), move |session: &mut Session| fit_pair(session, &pair, &preamble, &devices, CONDITIONS))
         })
         .collect();
-    let fits: Vec<_> = pool.run(tasks).into_iter().map(Result::unwrap).collect();
+    let fits: Vec<PairFit> = pool.run(tasks).into_iter().map(Result::unwrap).collect();
     for fit in &fits {
-        println!("{} dvt {:.4} V: Ion {:+.2}%, Ioff {:+.2}%", fit.name(), fit.shift, fit.on_error_pct(), fit.off_error_pct());
+        print(fit);
     }
 
-    // the n-channel step meets 5% on both currents
-    let n = &fits[0];
-    assert!(n.shift < -0.09 && n.shift > -0.12, "{}", n.shift);
-    assert!(n.on_error_pct().abs() < 5.0 && n.off_error_pct().abs() < 5.0);
-    assert!(n.on_error_pct() < 0.0 && n.off_error_pct() > 0.0);
+    // the proof's fit meets both currents of both pairs
+    for fit in &fits {
+        assert!(within(fit.at_proof.on, fit.target.on, 1e-3), "{}: Ion {:+.4}%", fit.name(), percent(fit.at_proof.on, fit.target.on));
+        assert!(within(fit.at_proof.off, fit.target.off, 1e-3), "{}: Ioff {:+.4}%", fit.name(), percent(fit.at_proof.off, fit.target.off));
+        assert_eq!(fit.target_leakage.len(), 3);
+        assert_eq!(fit.target_leakage[0].drain, fit.target.off);
+        assert_eq!(fit.proof_leakage[0].drain, fit.at_proof.off);
+        assert_eq!(fit.study_leakage[0].drain, fit.at_study.off);
+        assert_eq!(fit.biased.iter().map(|biased| biased.bias_pct).collect::<Vec<u32>>(), [4, 6, 8, 10]);
+    }
 
-    // the p-channel step cannot, as the design review's R1 found
+    // the n-channel study step meets 5% on both currents
+    let n = &fits[0];
+    assert!(n.study < -0.09 && n.study > -0.12, "{}", n.study);
+    let (on, off) = (percent(n.at_study.on, n.target.on), percent(n.at_study.off, n.target.off));
+    assert!(on.abs() < 5.0 && off.abs() < 5.0, "{on} {off}");
+    assert!(on < 0.0 && off > 0.0, "{on} {off}");
+
+    // the p-channel study step cannot, as the design review found
     let p = &fits[1];
-    assert!(p.shift < -0.25 && p.shift > -0.35, "{}", p.shift);
-    assert!(p.on_error_pct() < -5.0 && p.off_error_pct() > 5.0);
-    assert!((p.shift_on + 0.228).abs() < 0.01, "{}", p.shift_on);
-    assert!(p.at_shift_on.off / p.target.off > 2.0);
+    assert!(p.study < -0.25 && p.study > -0.35, "{}", p.study);
+    assert!(percent(p.at_study.on, p.target.on) < -5.0 && percent(p.at_study.off, p.target.off) > 5.0);
+    assert!((p.ion_only + 0.228).abs() < 0.01, "{}", p.ion_only);
+    assert!(p.at_ion_only.off / p.target.off > 2.0);
+    std::fs::remove_dir_all(build).unwrap();
+}
+
+#[test]
+fn proof_fit_recovers_a_known_step() {
+    let build = folder("fits-known");
+    let devices = devices(&build);
+    let pool = pool(&build, 1);
+    let known = Step { dvt: -0.07, mu: 1.15 };
+    let pair = Pair { target: "sky130_fd_pr__nfet_01v8".into(), target_step: Some(known), ..fitted_pairs()[0].clone() };
+    let mut session = pool.session("known step");
+    let fit = fit_pair(&mut session, &pair, &preamble(), &devices, CONDITIONS).unwrap();
+    session.close();
+    print(&fit);
+    println!(
+        "known step (-70 mV, 1.15) recovered as ({:.3} mV, {:.5}), {:+.3} mV and {:+.3}% off",
+        fit.proof.dvt * 1e3,
+        fit.proof.mu,
+        (fit.proof.dvt - known.dvt) * 1e3,
+        percent(fit.proof.mu, known.mu)
+    );
+    assert!((fit.proof.dvt - known.dvt).abs() < 0.5e-3, "{:?}", fit.proof);
+    assert!(within(fit.proof.mu, known.mu, 5e-3), "{:?}", fit.proof);
     std::fs::remove_dir_all(build).unwrap();
 }

@@ -67,29 +67,16 @@ pub fn fits(run: &str, fits: &[PairFit], steps: Steps, bench: &[(String, Delays)
             fit.pair.target,
             fit.pair.width,
             fit.pair.length,
-            fit.shift * 1e3,
-            fit.threshold_change_mv()?,
-            signed(fit.on_error_pct()),
-            signed(fit.off_error_pct()),
-            fit.shift_on * 1e3,
-            signed(percent(fit.at_shift_on.off, fit.target.off))
+            fit.study * 1e3,
+            fit.study_change_mv()?,
+            signed(percent(fit.at_study.on, fit.target.on)),
+            signed(percent(fit.at_study.off, fit.target.off)),
+            fit.ion_only * 1e3,
+            signed(percent(fit.at_ion_only.off, fit.target.off))
         )
         .expect("string");
     }
     writeln!(text).expect("string");
-    for fit in fits {
-        writeln!(
-            text,
-            "At dvt {:.1} mV, {:.0} mV from the fit toward a higher threshold, {} leaks {:.3} pA against the target's {:.3} pA.",
-            fit.deep_shift * 1e3,
-            (fit.deep_shift - fit.shift).abs() * 1e3,
-            fit.pair.reference,
-            fit.at_deep_shift.off * 1e12,
-            fit.target.off * 1e12
-        )
-        .expect("string");
-    }
-
     writeln!(text, "\n## Ladder\n").expect("string");
     writeln!(
         text,

@@ -80,3 +80,17 @@ pub fn setup(netlist: &Path) -> Setup {
         slews: geometric_index(&DRIVER_SLEWS_NS).unwrap().into_iter().map(|slew| slew * 1e-9).collect(),
     }
 }
+
+pub const COPIED: [&str; 5] = [
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__pfet_01v8_hvt",
+    "sky130_fd_pr__pfet_01v8_lvt",
+];
+
+pub fn devices(folder: &Path) -> PathBuf {
+    let path = folder.join("models/fatgate_devices.spice");
+    fatgate::flavour::devices::write_shifted_devices(&section(), &COPIED, &path).unwrap();
+    path
+}
