@@ -1,6 +1,8 @@
 mod common;
 
 use fatgate::device::pair::{Conditions, Figures, Leakage, Pair, PairFit, Step, fit_pair, fitted_pairs, percent};
+use fatgate::device::rungs::{self, RESOLUTION};
+use fatgate::flavour::ladder::{Channel, Flavour, LADDER, Rung};
 use fatgate::spice::pool::Session;
 
 use common::{devices, folder, pool, preamble};
@@ -112,5 +114,84 @@ fn proof_fit_recovers_a_known_step() {
     );
     assert!((fit.proof.dvt - known.dvt).abs() < 0.5e-3, "{:?}", fit.proof);
     assert!(within(fit.proof.mu, known.mu, 5e-3), "{:?}", fit.proof);
+    std::fs::remove_dir_all(build).unwrap();
+}
+
+fn print_rungs(rungs: &[Rung], bisections: &[usize]) {
+    let svt = rungs.iter().find(|rung| rung.flavour == Flavour::Svt).unwrap().reached_v;
+    let lvt = rungs.iter().find(|rung| rung.flavour == Flavour::Lvt).unwrap().reached_v;
+    println!("{} channel: V_S {:.2} mV, V_L {:.2} mV, D {:.2} mV", rungs[0].channel.name(), svt * 1e3, lvt * 1e3, (svt - lvt) * 1e3);
+    for (rung, count) in rungs.iter().zip(bisections) {
+        println!(
+            "  {:>4} on {}: dvt {:+.3} mV, target {:.3} mV, reached {:.3} mV ({:+.4} mV), {count} bisections",
+            rung.flavour.name(),
+            rung.device,
+            rung.dvt * 1e3,
+            rung.target_v * 1e3,
+            rung.reached_v * 1e3,
+            (rung.reached_v - rung.target_v) * 1e3
+        );
+    }
+}
+
+#[test]
+fn ladder_rungs_meet_their_targets() {
+    let build = folder("fits-ladder");
+    let devices = devices(&build);
+    let pool = pool(&build, 2);
+    let preamble = preamble();
+    let tasks: Vec<_> = [(Channel::N, 0.65), (Channel::P, 1.0)]
+        .into_iter()
+        .map(|(channel, width)| {
+            let (preamble, devices) = (preamble.clone(), devices.clone());
+            (format!("ladder {}", channel.name()), move |session: &mut Session| rungs::solve(session, channel, width, 0.15, &preamble, &devices, CONDITIONS))
+        })
+        .collect();
+    let solved: Vec<(Vec<Rung>, Vec<usize>)> = pool.run(tasks).into_iter().map(Result::unwrap).collect();
+
+    let mut all = Vec::new();
+    for (rungs, bisections) in &solved {
+        print_rungs(rungs, bisections);
+        assert_eq!(rungs.iter().map(|rung| rung.flavour).collect::<Vec<_>>(), LADDER);
+        for (rung, count) in rungs.iter().zip(bisections) {
+            assert!((rung.reached_v - rung.target_v).abs() <= RESOLUTION, "{rung:?}");
+            if rung.flavour.is_foundry() {
+                assert_eq!((rung.dvt, *count), (0.0, 0), "{rung:?}");
+            } else {
+                assert!(*count > 0 && rung.dvt != 0.0, "{rung:?}");
+            }
+        }
+
+        // a raised n-channel threshold takes a positive dvt, a raised p-channel one a negative dvt
+        let sign = if rungs[0].channel == Channel::N { 1.0 } else { -1.0 };
+        for flavour in [Flavour::Hsvt, Flavour::Hvt, Flavour::Hhvt] {
+            assert!(sign * rungs.iter().find(|rung| rung.flavour == flavour).unwrap().dvt > 0.0, "{flavour:?}");
+        }
+        all.extend(rungs.iter().cloned());
+    }
+
+    // the survey at the bench geometry reads back the thresholds that the bisection reached
+    let widths = [0.42, 0.65, 1.0];
+    let biases = [0, 10];
+    let mut session = pool.session("ladder survey");
+    let survey = rungs::survey(&mut session, &all, &widths, &biases, &preamble, &devices, CONDITIONS).unwrap();
+    session.close();
+    assert_eq!(survey.len(), all.len() * widths.len() * biases.len());
+    for row in &survey {
+        println!(
+            "  {:>4} {} W {} um bias {:>2}%: Vth {:.2} mV, Ioff {:.4} pA, Ion {:.2} uA",
+            row.flavour.name(),
+            row.channel.name(),
+            row.width_um,
+            row.bias_pct,
+            row.vth * 1e3,
+            row.ioff * 1e12,
+            row.ion * 1e6
+        );
+    }
+    for rung in &all {
+        let row = survey.iter().find(|row| row.flavour == rung.flavour && row.channel == rung.channel && row.width_um == rung.width_um && row.bias_pct == 0).unwrap();
+        assert!((row.vth - rung.reached_v).abs() < 1e-6, "{rung:?} against {row:?}");
+    }
     std::fs::remove_dir_all(build).unwrap();
 }

@@ -1,3 +1,4 @@
 pub mod fit;
 pub mod pair;
+pub mod rungs;
 pub mod threshold;
