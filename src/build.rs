@@ -10,7 +10,7 @@ use crate::device::rungs::{self, Survey};
 use crate::error::{Result, error};
 use crate::fail;
 use crate::flavour::devices::write_shifted_devices;
-use crate::flavour::ladder::{BIASES, CHANNELS, Channel, Corner, Ladder, Rung, matrix};
+use crate::flavour::ladder::{BIASES, CHANNELS, Channel, Corner, Flavour, Ladder, Rung, matrix};
 use crate::flavour::netlist::variant;
 use crate::kit::Kit;
 use crate::kit::header::{Header, read_header};
@@ -121,11 +121,11 @@ pub fn write(path: &Path, text: &str) -> Result<()> {
 
 enum Device {
     Fit(PairFit),
-    Rungs(Vec<Rung>),
+    Rungs(Vec<Rung>, Vec<usize>),
 }
 
 // both fits and both channels of the ladder share one queue
-pub fn devices(pool: &Pool, context: &Context, geometry: &[(Channel, f64, f64)]) -> Result<(Vec<PairFit>, Ladder)> {
+pub fn devices(pool: &Pool, context: &Context, geometry: &[(Channel, f64, f64)]) -> Result<Devices> {
     type Task = Box<dyn FnOnce(&mut Session) -> Result<Device> + Send>;
     let mut tasks: Vec<(String, Task)> = Vec::new();
     for pair in fitted_pairs() {
@@ -136,18 +136,25 @@ pub fn devices(pool: &Pool, context: &Context, geometry: &[(Channel, f64, f64)])
         let (preamble, devices, conditions) = (context.preamble.clone(), context.devices.clone(), context.conditions);
         tasks.push((
             format!("ladder {} channel", channel.name()),
-            Box::new(move |session: &mut Session| Ok(Device::Rungs(rungs::solve(session, channel, width, length, &preamble, &devices, conditions)?))),
+            Box::new(move |session: &mut Session| {
+                let (rungs, bisections) = rungs::solve(session, channel, width, length, &preamble, &devices, conditions)?;
+                Ok(Device::Rungs(rungs, bisections))
+            }),
         ));
     }
     let mut fits = Vec::new();
     let mut found = Vec::new();
+    let mut bisections = Vec::new();
     for outcome in pool.run(tasks) {
         match outcome? {
             Device::Fit(fit) => fits.push(fit),
-            Device::Rungs(list) => found.extend(list),
+            Device::Rungs(list, counts) => {
+                bisections.extend(list.iter().zip(counts).map(|(rung, count)| (rung.flavour, rung.channel, count)));
+                found.extend(list);
+            }
         }
     }
-    Ok((fits, Ladder::new(found)?))
+    Ok(Devices { fits, ladder: Ladder::new(found)?, bisections })
 }
 
 pub fn fits_csv(fits: &[PairFit]) -> Result<String> {
@@ -355,6 +362,7 @@ pub fn models(root: &Path) -> Result<()> {
 pub struct Devices {
     pub fits: Vec<PairFit>,
     pub ladder: Ladder,
+    pub bisections: Vec<(Flavour, Channel, usize)>,
 }
 
 // the device file, both fits and the ladder, which every later stage reads
@@ -362,10 +370,10 @@ pub fn device_stage(pool: &Pool, context: &Context) -> Result<Devices> {
     let section = read_section(&context.kit.combined_lib(), "tt")?;
     write_shifted_devices(&section, &SHIFTED_DEVICES, &context.devices)?;
     let geometry = bench_geometry(&context.drawn(BENCH_CELL)?)?;
-    let (fits, ladder) = devices(pool, context, &geometry)?;
-    write(&context.build.join("fits.csv"), &fits_csv(&fits)?)?;
-    write(&ladder_path(context), &ladder.csv())?;
-    Ok(Devices { fits, ladder })
+    let found = devices(pool, context, &geometry)?;
+    write(&context.build.join("fits.csv"), &fits_csv(&found.fits)?)?;
+    write(&ladder_path(context), &found.ladder.csv())?;
+    Ok(found)
 }
 
 pub fn fits_and_ladder(root: &Path, jobs: usize, cache: bool) -> Result<Devices> {
@@ -393,7 +401,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
     context.extract(&names)?;
 
     let pool = Pool::new(std::env::current_exe()?, &context.build, jobs, cache)?;
-    let Devices { fits, ladder } = device_stage(&pool, &context)?;
+    let Devices { fits, ladder, bisections } = device_stage(&pool, &context)?;
     let widths = cell_widths(&context, &sample.cells)?;
     let survey = survey(&pool, &context, &ladder, &widths)?;
     let bench = bench(&pool, &context, &ladder, &fits)?;
@@ -402,7 +410,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
     let run = report::run_line(&context.root, &format!("fatgate build --sample {sample_name}"))?;
     let reports = context.build.join("reports");
     write(&reports.join("fits.md"), &report::fits(&run, &fits, &bench)?)?;
-    write(&reports.join("ladder.md"), &report::ladder(&run, &ladder, &survey, &bench)?)?;
+    write(&reports.join("ladder.md"), &report::ladder(&run, &ladder, &bisections, &survey, &bench)?)?;
     let bias = bias_study(&pool, &context, &ladder, &bench)?;
     write(&reports.join("bias.md"), &report::bias(&run, &bias)?)?;
 

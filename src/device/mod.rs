@@ -1,2 +1,4 @@
 pub mod fit;
 pub mod pair;
+pub mod rungs;
+pub mod threshold;

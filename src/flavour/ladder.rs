@@ -253,46 +253,6 @@ impl Ladder {
     }
 }
 
-impl Flavour {
-    pub fn half_steps(self) -> i32 {
-        match self {
-            Flavour::Llvt => 3,
-            Flavour::Lvt => 2,
-            Flavour::Slvt => 1,
-            Flavour::Svt => 0,
-            Flavour::Hsvt => -1,
-            Flavour::Hvt => -2,
-            Flavour::Hhvt => -3,
-        }
-    }
-}
-
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Steps {
-    pub n_lowering: f64,
-    pub p_lowering: f64,
-}
-
-impl Steps {
-    pub fn from_fits(n_shift: f64, p_shift: f64) -> Result<Steps> {
-        if !(n_shift < 0.0) || !(p_shift < 0.0) {
-            fail!("fitted shifts n {n_shift} V and p {p_shift} V must both be negative dvt");
-        }
-        Ok(Steps { n_lowering: -n_shift, p_lowering: -p_shift })
-    }
-}
-
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Shifts {
-    pub n: f64,
-    pub p: f64,
-}
-
-pub fn shifts(flavour: Flavour, steps: Steps) -> Shifts {
-    let rung = flavour.half_steps() as f64;
-    Shifts { n: -rung * steps.n_lowering / 2.0 + 0.0, p: rung * steps.p_lowering / 2.0 + 0.0 }
-}
-
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Corner {
     pub flavour: Flavour,

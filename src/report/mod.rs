@@ -206,7 +206,7 @@ fn bias_header(text: &mut String, first: &str) {
     writeln!(text, "|---|{}", "---|".repeat(BIASES.len())).expect("string");
 }
 
-pub fn ladder(run: &str, ladder: &Ladder, survey: &[Survey], bench: &[(String, Delays)]) -> Result<String> {
+pub fn ladder(run: &str, ladder: &Ladder, bisections: &[(Flavour, Channel, usize)], survey: &[Survey], bench: &[(String, Delays)]) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Flavour ladder\n").expect("string");
     writeln!(text, "{run}\n").expect("string");
@@ -235,14 +235,15 @@ pub fn ladder(run: &str, ladder: &Ladder, survey: &[Survey], bench: &[(String, D
         .expect("string");
     }
 
-    writeln!(text, "\n| flavour | channel | device | dvt (mV) | target abs(Vth) (mV) | reached abs(Vth) (mV) | error (mV) |").expect("string");
-    writeln!(text, "|---|---|---|---|---|---|---|").expect("string");
+    writeln!(text, "\n| flavour | channel | device | dvt (mV) | target abs(Vth) (mV) | reached abs(Vth) (mV) | error (mV) | bisections |").expect("string");
+    writeln!(text, "|---|---|---|---|---|---|---|---|").expect("string");
     for flavour in LADDER {
         for channel in CHANNELS {
             let rung = ladder.rung(flavour, channel);
+            let count = bisections.iter().find(|(of, on, _)| *of == flavour && *on == channel).map_or(String::new(), |(_, _, count)| count.to_string());
             writeln!(
                 text,
-                "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:+.3} |",
+                "| {} | {} | {} | {:.2} | {:.2} | {:.2} | {:+.3} | {count} |",
                 flavour.name().to_uppercase(),
                 channel.name(),
                 rung.model()?,
