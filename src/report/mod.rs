@@ -66,7 +66,7 @@ pub fn fits(run: &str, fits: &[PairFit], bench: &[(String, Delays)]) -> Result<S
     writeln!(
         text,
         "Each pair shifts the reference device through its fatgate_ copy until its Ion and Ioff match the target device. \
-         The study's fit (section 3) moves VTH0 alone by `dvt` and minimises the larger of the two logarithmic errors. \
+         The study's fit, after its section 3, moves VTH0 alone by `dvt` and minimises the larger of the two logarithmic errors. \
          The proof's fit adds `mu`, a factor on the mobility (`mulu0`), and solves both errors to under 0.1% by Newton iteration. \
          The shift that matches Ion alone is given beside them. \
          Currents are taken at 25 C and 1.8 V, Ioff at the drain terminal with the gate at its source's rail, \
@@ -137,9 +137,8 @@ pub fn fits(run: &str, fits: &[PairFit], bench: &[(String, Delays)]) -> Result<S
         )
         .expect("string");
     }
-    for fit in fits {
-        writeln!(text, "\nThe proof's fit of {} converged in {} iterations.", fit.pair.reference, fit.iterations).expect("string");
-    }
+    let iterations: Vec<String> = fits.iter().map(|fit| format!("{} in {}", fit.pair.reference, fit.iterations)).collect();
+    writeln!(text, "\nThe proof's fit converged for {} iterations.", iterations.join(" and ")).expect("string");
 
     writeln!(text, "\n## Off-currents\n").expect("string");
     writeln!(
