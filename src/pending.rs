@@ -7,6 +7,11 @@ use crate::fail;
 pub const PROJECT: &str = "fatgate";
 pub const GATES: [&str; 6] = ["verify", "arcs", "reference", "goals", "rebuilt", "faults"];
 
+// the fitted steps and the ladder are accuracy gates of their own
+pub const FITTED_CHECKS: [&str; 3] = ["equivalence", "fits", "ladder"];
+pub const FITTED_TARGETS: [&str; 2] = ["nfet_01v8_lvt", "pfet_01v8_hvt"];
+pub const FITTED_WORD: &str = "fitted";
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Row {
     pub key: String,
@@ -44,12 +49,41 @@ fn check_of(key: &str) -> &str {
     key.split(':').nth(1).unwrap_or("")
 }
 
+// a device name counts where no letter, digit or underscore continues it
+fn names_device(key: &str, device: &str) -> bool {
+    let lower = key.to_ascii_lowercase();
+    lower.match_indices(device).any(|(at, _)| {
+        !lower[at + device.len()..]
+            .chars()
+            .next()
+            .is_some_and(|next| next.is_ascii_alphanumeric() || next == '_')
+    })
+}
+
+pub fn fitted_reason(key: &str) -> Option<String> {
+    let check = check_of(key);
+    if FITTED_CHECKS.iter().any(|fitted| check.eq_ignore_ascii_case(fitted)) {
+        return Some(format!("the check {check}"));
+    }
+    if let Some(device) = FITTED_TARGETS.iter().find(|device| names_device(key, device)) {
+        return Some(format!("the fitted pair's target {device}"));
+    }
+    key.split(|c: char| !c.is_ascii_alphanumeric())
+        .any(|word| word.eq_ignore_ascii_case(FITTED_WORD))
+        .then(|| format!("the word {FITTED_WORD}"))
+}
+
 pub fn judge(pending: &[Row], excluded: &[Row], corners: &[&str]) -> Vec<String> {
     let mut faults = Vec::new();
 
     for row in pending {
         if GATES.contains(&check_of(&row.key)) {
             faults.push(format!("line {}: {} names an accuracy gate, which may not stand on the pending list", row.line, row.key));
+        } else if let Some(reason) = fitted_reason(&row.key) {
+            faults.push(format!(
+                "line {}: {} names a fitted step or pair by {reason}, an accuracy gate, which may not stand on the pending list",
+                row.line, row.key
+            ));
         }
     }
 
@@ -114,7 +148,42 @@ mod tests {
             let faults = judge(&rows(&format!("{key} because\n")), &[], &["tt_svt_b00"]);
             assert_eq!(faults.len(), 1, "{key}");
         }
-        assert!(judge(&rows("project:equivalence:pfet_01v8_hvt Ion -11%\n"), &[], &["tt_svt_b00"]).is_empty());
+    }
+
+    #[test]
+    fn fitted_rows_fail() {
+        for (key, reason) in [
+            ("project:equivalence:pfet_01v8_hvt", "by the check equivalence"),
+            ("project:equivalence:lvt_inv_4", "by the check equivalence"),
+            ("fatgate:fits:nfet_01v8", "by the check fits"),
+            ("project:ladder", "by the check ladder"),
+            ("project:Ladder:hsvt_p", "by the check Ladder"),
+            ("project:unbuilt:nfet_01v8_lvt", "by the fitted pair's target nfet_01v8_lvt"),
+            ("project:devices:sky130_fd_pr__pfet_01v8_hvt/1.00", "by the fitted pair's target pfet_01v8_hvt"),
+            ("project:unbuilt:step_PFET_01V8_HVT", "by the fitted pair's target pfet_01v8_hvt"),
+            ("project:unbuilt:fitted_p_step", "by the word fitted"),
+            ("project:Fitted:x", "by the word fitted"),
+        ] {
+            let faults = judge(&rows(&format!("{key}  Ion -11.3%\n")), &[], &["tt_svt_b00"]);
+            assert_eq!(faults.len(), 1, "{key}: {faults:?}");
+            assert!(faults[0].starts_with(&format!("line 1: {key} names a fitted step or pair {reason}")), "{faults:?}");
+        }
+    }
+
+    #[test]
+    fn rows_that_name_cells_or_other_devices_pass() {
+        for key in [
+            "fatgate:liberty:sky130_fd_sc_hd__inv_4/tt_hsvt_b10/present",
+            "project:unbuilt:cell_sky130_fd_sc_hd__nand3_2",
+            "project:unbuilt:ladder_table",
+            "project:unbuilt:pfet_01v8_hvt_tables",
+            "project:unbuilt:nfet_01v8",
+            "project:unbuilt:refitted",
+            "project:budget:corner_time",
+        ] {
+            let faults = judge(&rows(&format!("{key}  not built yet, fitted\n")), &[], &["tt_svt_b00"]);
+            assert!(faults.is_empty(), "{key}: {faults:?}");
+        }
     }
 
     #[test]
