@@ -1,6 +1,7 @@
 pub mod bias;
 pub mod capacitance;
 pub mod decks;
+pub mod devices;
 pub mod fits;
 pub mod liberty;
 pub mod netlist;
