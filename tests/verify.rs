@@ -1,31 +1,349 @@
 mod common;
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
 
 use fatgate::cell::catalogue;
 use fatgate::verify::bias::{self, Outcome};
-use fatgate::verify::capacitance;
-use fatgate::verify::variant::Setting;
+use fatgate::verify::decks::{self, Channel, Device};
+use fatgate::verify::devices::{self, DEVICES, Models};
+use fatgate::verify::ladder::{self, FLAVOURS, Probe};
+use fatgate::verify::netlist;
+use fatgate::verify::ngspice;
+use fatgate::verify::variant::{Edge, Setting, Variant};
+use fatgate::verify::{capacitance, fits};
 
 use common::{INV_4, fixture, folder};
 
-const FITS: &str = "reference,target,width_um,length_um,dvt_v\n\
-    sky130_fd_pr__nfet_01v8,sky130_fd_pr__nfet_01v8_lvt,0.65,0.15,-0.103369\n\
-    sky130_fd_pr__pfet_01v8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,-0.298877\n";
+// the design's probe values, where the solving starts
+const N_START: (f64, f64) = (-0.0986, 1.102);
+const P_START: (f64, f64) = (-0.3432, 1.377);
 
-// the shipped flavour needs no fatgate_ device, so an empty device file serves
-fn root(name: &str) -> std::path::PathBuf {
+const FIT_TOLERANCE: f64 = 1e-4;
+const FIT_TRIES: usize = 10;
+const RUNG_TOLERANCE_V: f64 = 0.05e-3;
+const RUNG_TRIES: usize = 12;
+
+struct Geometry {
+    channel: Channel,
+    width_um: f64,
+    length_um: f64,
+}
+
+const GEOMETRIES: [Geometry; 2] = [
+    Geometry {
+        channel: Channel::N,
+        width_um: 0.65,
+        length_um: 0.15,
+    },
+    Geometry {
+        channel: Channel::P,
+        width_um: 1.0,
+        length_um: 0.15,
+    },
+];
+
+struct Pair {
+    reference: &'static str,
+    target: &'static str,
+    width_um: f64,
+    length_um: f64,
+    dvt: f64,
+    mu: f64,
+}
+
+struct Rung {
+    flavour: &'static str,
+    channel: Channel,
+    width_um: f64,
+    length_um: f64,
+    dvt: f64,
+    target_v: f64,
+    reached_v: f64,
+}
+
+struct Good {
+    pairs: Vec<Pair>,
+    rungs: Vec<Rung>,
+}
+
+// ln of fitted over real, for Ion and Ioff
+fn log_errors(models: &Models, deck: &Path, pair: &Pair, dvt: f64, mu: f64) -> [f64; 2] {
+    let device = Device {
+        fitted: pair.reference,
+        real: pair.target,
+        width_um: pair.width_um,
+        length_um: pair.length_um,
+        dvt,
+        mu,
+    };
+    let text = decks::device_deck(&models.preamble, &models.devices, &device).unwrap();
+    let output = ngspice::run(deck, &text).unwrap();
+    let values = ngspice::values(&output, &decks::DEVICE_VALUES).unwrap();
+    [(values[0] / values[2]).ln(), (values[1] / values[3]).ln()]
+}
+
+// Newton steps on both logarithmic errors, the slopes taken by forward differences
+fn solve_pair(models: &Models, folder: &Path, mut pair: Pair) -> Pair {
+    let deck = folder.join(format!("{}.sp", pair.target));
+    let (step_dvt, step_mu) = (1e-3, 1e-3);
+    for tried in 0..FIT_TRIES {
+        let errors = log_errors(models, &deck, &pair, pair.dvt, pair.mu);
+        println!(
+            "fit {} step {tried}: dvt {:.4} mV, mu {:.5}, Ion {:+.4}%, Ioff {:+.4}%",
+            pair.target,
+            pair.dvt * 1e3,
+            pair.mu,
+            errors[0].exp_m1() * 1e2,
+            errors[1].exp_m1() * 1e2
+        );
+        if errors.iter().all(|error| error.abs() < FIT_TOLERANCE) {
+            return pair;
+        }
+        let by_dvt = log_errors(models, &deck, &pair, pair.dvt + step_dvt, pair.mu);
+        let by_mu = log_errors(models, &deck, &pair, pair.dvt, pair.mu + step_mu);
+        let slope =
+            |shifted: [f64; 2], index: usize, step: f64| (shifted[index] - errors[index]) / step;
+        let (a, b) = (slope(by_dvt, 0, step_dvt), slope(by_mu, 0, step_mu));
+        let (c, d) = (slope(by_dvt, 1, step_dvt), slope(by_mu, 1, step_mu));
+        let determinant = a * d - b * c;
+        pair.dvt -= (d * errors[0] - b * errors[1]) / determinant;
+        pair.mu -= (a * errors[1] - c * errors[0]) / determinant;
+    }
+    panic!("{}: no fit within {FIT_TRIES} Newton steps", pair.target);
+}
+
+// secant steps on each synthetic rung of a channel, all rungs in one sweep a step
+fn solve_channel(models: &Models, folder: &Path, geometry: &Geometry) -> Vec<Rung> {
+    let channel = geometry.channel;
+    let name = ladder::channel_name(channel);
+    let sweep = |label: &str, probes: &[Probe]| -> Vec<f64> {
+        let deck = folder.join(format!("{name}_{label}.sp"));
+        ladder::thresholds(
+            models,
+            &deck,
+            channel,
+            geometry.width_um,
+            geometry.length_um,
+            probes,
+        )
+        .unwrap()
+    };
+    let foundry = sweep(
+        "foundry",
+        &[
+            Probe {
+                model: ladder::svt_device(channel).to_string(),
+                dvt: None,
+            },
+            Probe {
+                model: ladder::lvt_device(channel).to_string(),
+                dvt: None,
+            },
+        ],
+    );
+    let (svt_v, lvt_v) = (foundry[0], foundry[1]);
+    println!(
+        "ladder {name}: V_S {:.4} mV, V_L {:.4} mV, D {:.4} mV",
+        svt_v * 1e3,
+        lvt_v * 1e3,
+        (svt_v - lvt_v) * 1e3
+    );
+
+    // dvt adds to VTH0, which is negative on the p channel
+    let sign = match channel {
+        Channel::N => 1.0,
+        Channel::P => -1.0,
+    };
+    let synthetic: Vec<&str> = FLAVOURS
+        .into_iter()
+        .filter(|flavour| !ladder::is_foundry(flavour))
+        .collect();
+    let targets: Vec<f64> = synthetic
+        .iter()
+        .map(|flavour| ladder::target(flavour, svt_v, lvt_v).unwrap())
+        .collect();
+    let bases: Vec<f64> = synthetic
+        .iter()
+        .map(|flavour| {
+            if ladder::rule_device(flavour, channel) == ladder::svt_device(channel) {
+                svt_v
+            } else {
+                lvt_v
+            }
+        })
+        .collect();
+    let models_of: Vec<String> = synthetic
+        .iter()
+        .map(|flavour| decks::product_name(ladder::rule_device(flavour, channel)).unwrap())
+        .collect();
+    let measure = |label: &str, shifts: &[f64]| -> Vec<f64> {
+        let probes: Vec<Probe> = models_of
+            .iter()
+            .zip(shifts)
+            .map(|(model, dvt)| Probe {
+                model: model.clone(),
+                dvt: Some(*dvt),
+            })
+            .collect();
+        sweep(label, &probes)
+    };
+
+    let mut previous: Vec<f64> = targets
+        .iter()
+        .zip(&bases)
+        .map(|(target, base)| sign * (target - base))
+        .collect();
+    let mut previous_reached = measure("start", &previous);
+    let mut shifts: Vec<f64> = previous.iter().map(|dvt| dvt * 1.1).collect();
+    for tried in 0..RUNG_TRIES {
+        let reached = measure(&format!("step{tried}"), &shifts);
+        let errors: Vec<f64> = reached
+            .iter()
+            .zip(&targets)
+            .map(|(reached, target)| reached - target)
+            .collect();
+        if errors.iter().all(|error| error.abs() < RUNG_TOLERANCE_V) {
+            return synthetic
+                .iter()
+                .enumerate()
+                .map(|(at, flavour)| {
+                    println!(
+                        "ladder {flavour} {name}: dvt {:+.4} mV, target {:.4} mV, reached {:.4} mV after {} sweeps",
+                        shifts[at] * 1e3,
+                        targets[at] * 1e3,
+                        reached[at] * 1e3,
+                        tried + 2
+                    );
+                    Rung {
+                        flavour,
+                        channel,
+                        width_um: geometry.width_um,
+                        length_um: geometry.length_um,
+                        dvt: shifts[at],
+                        target_v: targets[at],
+                        reached_v: reached[at],
+                    }
+                })
+                .chain(
+                    [("svt", svt_v), ("lvt", lvt_v)].map(|(flavour, threshold)| Rung {
+                        flavour,
+                        channel,
+                        width_um: geometry.width_um,
+                        length_um: geometry.length_um,
+                        dvt: 0.0,
+                        target_v: threshold,
+                        reached_v: threshold,
+                    }),
+                )
+                .collect();
+        }
+        let next: Vec<f64> = (0..shifts.len())
+            .map(|at| {
+                let slope = (reached[at] - previous_reached[at]) / (shifts[at] - previous[at]);
+                if errors[at].abs() < RUNG_TOLERANCE_V || slope == 0.0 {
+                    shifts[at]
+                } else {
+                    shifts[at] - errors[at] / slope
+                }
+            })
+            .collect();
+        previous = shifts;
+        previous_reached = reached;
+        shifts = next;
+    }
+    panic!("ladder {name}: no rung within {RUNG_TOLERANCE_V} V after {RUNG_TRIES} sweeps");
+}
+
+// solved once, from verify's own decks, for every test here
+fn good() -> &'static Good {
+    static GOOD: OnceLock<Good> = OnceLock::new();
+    GOOD.get_or_init(|| {
+        let root = folder("verify-solve");
+        let models = devices::prepare(&root).unwrap();
+        let solving = root.join("build/verify/solve");
+        let pairs = vec![
+            solve_pair(
+                &models,
+                &solving,
+                Pair {
+                    reference: "sky130_fd_pr__nfet_01v8",
+                    target: "sky130_fd_pr__nfet_01v8_lvt",
+                    width_um: 0.65,
+                    length_um: 0.15,
+                    dvt: N_START.0,
+                    mu: N_START.1,
+                },
+            ),
+            solve_pair(
+                &models,
+                &solving,
+                Pair {
+                    reference: "sky130_fd_pr__pfet_01v8",
+                    target: "sky130_fd_pr__pfet_01v8_hvt",
+                    width_um: 1.0,
+                    length_um: 0.15,
+                    dvt: P_START.0,
+                    mu: P_START.1,
+                },
+            ),
+        ];
+        let rungs = GEOMETRIES
+            .iter()
+            .flat_map(|geometry| solve_channel(&models, &solving, geometry))
+            .collect();
+        std::fs::remove_dir_all(root).unwrap();
+        Good { pairs, rungs }
+    })
+}
+
+fn fits_csv(pairs: &[Pair], n_sign: f64) -> String {
+    let mut text = String::from("reference,target,study_dvt_v,width_um,length_um,dvt_v,mu\n");
+    for pair in pairs {
+        let sign = if pair.reference.contains("nfet") {
+            n_sign
+        } else {
+            1.0
+        };
+        text.push_str(&format!(
+            "{},{},-0.1,{},{},{:.7},{:.7}\n",
+            pair.reference,
+            pair.target,
+            pair.width_um,
+            pair.length_um,
+            sign * pair.dvt,
+            pair.mu
+        ));
+    }
+    text
+}
+
+fn ladder_csv(rungs: &[Rung], sign: f64) -> String {
+    let mut text = ladder::COLUMNS.join(",");
+    text.push('\n');
+    for rung in rungs {
+        text.push_str(&format!(
+            "{},{},{},{},{},{:.7},{:.7},{:.7}\n",
+            rung.flavour,
+            ladder::channel_name(rung.channel),
+            ladder::rule_device(rung.flavour, rung.channel),
+            rung.width_um,
+            rung.length_um,
+            sign * rung.dvt + 0.0,
+            rung.target_v,
+            rung.reached_v
+        ));
+    }
+    text
+}
+
+fn root(name: &str) -> PathBuf {
+    let good = good();
     let root = folder(name);
     let build = root.join("build");
-    for folder in ["models", "extracted"] {
-        std::fs::create_dir_all(build.join(folder)).unwrap();
-    }
-    std::fs::write(build.join("fits.csv"), FITS).unwrap();
-    std::fs::write(
-        build.join("models/fatgate_devices.spice"),
-        "* no shifted device\n",
-    )
-    .unwrap();
+    std::fs::create_dir_all(build.join("extracted")).unwrap();
+    std::fs::write(build.join("fits.csv"), fits_csv(&good.pairs, 1.0)).unwrap();
+    std::fs::write(build.join("ladder.csv"), ladder_csv(&good.rungs, 1.0)).unwrap();
     std::fs::copy(fixture(), build.join(format!("extracted/{INV_4}.spice"))).unwrap();
     root
 }
@@ -37,31 +355,212 @@ fn write(root: &Path, path: &str, text: &str) {
 }
 
 #[test]
-fn p_only_bias_is_found_by_length_and_the_delays_still_run() {
-    let root = root("verify-bias");
+fn unshifted_copy_carries_the_kit_device_current() {
+    let root = folder("verify-copy");
+    let models = devices::prepare(&root).unwrap();
+    let mut text = decks::head(
+        "verify copy: kit against copy",
+        &models.preamble,
+        &models.devices,
+    );
+    text.push_str("vrail rail 0 1.8\nvhalf half 0 0.7\n");
+    let mut names = Vec::new();
+    for (index, device) in DEVICES.iter().enumerate() {
+        let base = device.strip_prefix("sky130_fd_pr__").unwrap();
+        let (drain, gate, source) = match decks::channel(device).unwrap() {
+            Channel::N => ("rail", "half", "0"),
+            Channel::P => ("0", "half", "rail"),
+        };
+        for (role, model, extra) in [
+            ("kit", device.to_string(), ""),
+            ("copy", format!("fatgate_{base}"), ""),
+            ("named", format!("fatgate_{base}"), " dvt=0 mu=1"),
+        ] {
+            text.push_str(&format!(
+                "v{role}_{index} {drain} d_{role}_{index} 0\nx{role}_{index} d_{role}_{index} {gate} {source} {source} {model} w=1 l=0.5{extra}\n"
+            ));
+            names.push(format!("i_{role}_{index}"));
+        }
+    }
+    text.push_str(".control\nop\n");
+    for index in 0..DEVICES.len() {
+        for role in ["kit", "copy", "named"] {
+            text.push_str(&format!("let i_{role}_{index} = abs(i(v{role}_{index}))\n"));
+        }
+        for role in ["copy", "named"] {
+            text.push_str(&format!(
+                "let d_{role}_{index} = abs(i(v{role}_{index}) - i(vkit_{index}))\n"
+            ));
+            names.push(format!("d_{role}_{index}"));
+        }
+    }
+    text.push_str(&format!("print {}\n.endc\n.end\n", names.join(" ")));
+    let output = ngspice::run(&root.join("build/verify/copy/copy.sp"), &text).unwrap();
+    let refs: Vec<&str> = names.iter().map(String::as_str).collect();
+    let values = ngspice::values(&output, &refs).unwrap();
+    let value = |name: String| values[names.iter().position(|found| *found == name).unwrap()];
+    for (index, device) in DEVICES.iter().enumerate() {
+        let kit = value(format!("i_kit_{index}"));
+        let copy = value(format!("i_copy_{index}"));
+        let differences = [
+            value(format!("d_copy_{index}")),
+            value(format!("d_named_{index}")),
+        ];
+        println!(
+            "{device}: kit {kit:e} A, copy {copy:e} A, differences {:e} and {:e} A",
+            differences[0], differences[1]
+        );
+        assert!(kit > 1e-9, "{device}: {kit:e}");
+
+        // the two circuits differ in the solver's rounding only
+        for difference in differences {
+            assert!(difference <= 1e-9 * kit, "{device}: {difference:e} A");
+        }
+    }
+    std::fs::remove_dir_all(root).unwrap();
+}
+
+#[test]
+fn fits_pass_with_the_solved_steps_and_fail_with_the_mirrored_n_step() {
+    let root = root("verify-fits");
+    let outcomes = fits::measure(&root).unwrap();
+    print!("{}", fits::table(&fits::rows(&outcomes)));
+    assert_eq!(outcomes.len(), 2);
+    for outcome in &outcomes {
+        assert!(outcome.passes(), "{}: {}", outcome.label, outcome.errors());
+    }
+    assert!(fits::run(&root).is_ok());
+
+    // the reversed-sign fault's case, with the n-channel step applied the wrong way
+    write(&root, "build/fits.csv", &fits_csv(&good().pairs, -1.0));
+    let outcomes = fits::measure(&root).unwrap();
+    print!("{}", fits::table(&fits::rows(&outcomes)));
+    assert!(!outcomes[0].passes(), "{}", outcomes[0].errors());
+    assert!(outcomes[1].passes(), "{}", outcomes[1].errors());
+    let error = fits::run(&root).unwrap_err();
+    assert!(
+        error
+            .0
+            .starts_with("verify fits failed: nfet_01v8 to nfet_01v8_lvt misses: Ion "),
+        "{error}"
+    );
+
+    write(
+        &root,
+        "build/fits.csv",
+        "reference,target,width_um,length_um,dvt_v\n",
+    );
+    let error = fits::run(&root).unwrap_err();
+    assert!(
+        error.0.ends_with("build/fits.csv:1: no column mu"),
+        "{error}"
+    );
+    std::fs::remove_dir_all(root).unwrap();
+}
+
+#[test]
+fn ladder_passes_with_the_solved_shifts_and_fails_with_every_sign_reversed() {
+    let root = root("verify-ladder");
+    let readings = ladder::measure(&root).unwrap();
+    print!("{}", ladder::table(&readings));
+    assert_eq!(readings.len(), 14);
+    assert!(
+        ladder::reasons(&readings).is_empty(),
+        "{:?}",
+        ladder::reasons(&readings)
+    );
+    assert!(ladder::run(&root).is_ok());
+    let written = std::fs::read_to_string(root.join("build/verify/ladder/ladder.csv")).unwrap();
+    assert_eq!(written.lines().count(), 15);
+
+    write(&root, "build/ladder.csv", &ladder_csv(&good().rungs, -1.0));
+    let readings = ladder::measure(&root).unwrap();
+    print!("{}", ladder::table(&readings));
+    for reading in &readings {
+        assert_eq!(
+            reading.passes(),
+            reading.rung.is_foundry(),
+            "{}",
+            reading.rung.name()
+        );
+    }
+    let error = ladder::run(&root).unwrap_err();
+    assert!(
+        error
+            .0
+            .starts_with("verify ladder failed: 10 of 10 synthetic rungs beyond 1 mV, worst "),
+        "{error}"
+    );
+    std::fs::remove_dir_all(root).unwrap();
+}
+
+// the product writes dvt with six decimals
+fn as_product(text: &str) -> String {
+    text.split('\n')
+        .map(|line| match line.find(" dvt=") {
+            Some(at) => {
+                let value: f64 = line[at + 5..].parse().unwrap();
+                format!("{} dvt={value:.6}", &line[..at])
+            }
+            None => line.to_string(),
+        })
+        .collect::<Vec<String>>()
+        .join("\n")
+}
+
+fn product(setting: &Setting, corner: &str) -> String {
     let drawn = std::fs::read_to_string(fixture()).unwrap();
-    let p_only: String = drawn
+    let variant = Variant::of(corner, &setting.rungs).unwrap();
+    as_product(&variant.netlist(&drawn, "fixture", INV_4, INV_4).unwrap())
+}
+
+#[test]
+fn synthetic_corner_passes_and_p_only_bias_is_found_by_length() {
+    let root = root("verify-bias");
+    let setting = Setting::open(&root).unwrap();
+    let cell = catalogue::find(INV_4).unwrap();
+    let folder = root.join(bias::FOLDER);
+
+    // a product netlist that follows the rule
+    write(
+        &root,
+        &format!("build/netlists/tt_hsvt_b10/{INV_4}.spice"),
+        &product(&setting, "tt_hsvt_b10"),
+    );
+    let mut outcome = Outcome::default();
+    bias::target(&setting, &folder, &cell, "tt_hsvt_b10", &mut outcome).unwrap();
+    assert_eq!(outcome.mismatches, bias::Mismatches::default());
+    assert!(outcome.delays.is_empty(), "{:?}", outcome.delays);
+    assert_eq!(outcome.points.len(), 18);
+    assert!(outcome.reasons().is_empty(), "{:?}", outcome.reasons());
+
+    // the p-only bias fault at the rung it was shown on
+    let p_only: String = product(&setting, "tt_hhvt_b10")
         .lines()
         .map(|line| {
-            if line.contains("pfet") {
-                line.replace("l=0.15", "l=0.165")
+            if line.contains("nfet") {
+                line.replace("l=0.165", "l=0.15")
             } else {
                 line.to_string()
             }
         })
         .map(|line| line + "\n")
         .collect();
+    let transistors = netlist::transistors(&p_only, "p_only").unwrap();
+    assert_eq!(
+        transistors
+            .iter()
+            .filter(|transistor| transistor.length_um == 0.15)
+            .count(),
+        4
+    );
     write(
         &root,
-        &format!("build/netlists/tt_svt_b10/{INV_4}.spice"),
+        &format!("build/netlists/tt_hhvt_b10/{INV_4}.spice"),
         &p_only,
     );
-
-    let setting = Setting::open(&root).unwrap();
-    let cell = catalogue::find(INV_4).unwrap();
-    let folder = root.join(bias::FOLDER);
     let mut outcome = Outcome::default();
-    bias::target(&setting, &folder, &cell, "tt_svt_b10", &mut outcome).unwrap();
+    bias::target(&setting, &folder, &cell, "tt_hhvt_b10", &mut outcome).unwrap();
     assert_eq!(
         outcome.mismatches.lengths.len(),
         4,
@@ -69,20 +568,38 @@ fn p_only_bias_is_found_by_length_and_the_delays_still_run() {
         outcome.mismatches
     );
     assert!(outcome.mismatches.lengths[0].ends_with(": X2 has l=0.15 where 0.165 was expected"));
-    assert!(outcome.mismatches.shifts.is_empty());
+    assert!(
+        outcome.mismatches.shifts.is_empty(),
+        "{:?}",
+        outcome.mismatches
+    );
     assert!(outcome.delays.is_empty(), "{:?}", outcome.delays);
     assert_eq!(outcome.points.len(), 18);
-    assert!(
-        outcome
-            .points
-            .iter()
-            .all(|point| point.product != point.rewrite)
+    for point in &outcome.points {
+        println!("{}", point.line());
+    }
+    let worst = outcome.worst().unwrap();
+    println!(
+        "p-only bias at tt_hhvt_b10, worst delay point: {}",
+        worst.line()
     );
 
-    let missing = bias::target(&setting, &folder, &cell, "tt_svt_b04", &mut outcome).unwrap_err();
+    // the delay catch rests on the slowest input with the lightest load
+    assert!(!worst.passes());
+    assert_eq!(
+        (worst.edge, worst.slew, worst.load),
+        (Edge::Fall, 1.5e-9, 0.5e-15)
+    );
+    assert!(
+        outcome.reasons()[0].starts_with("delay: "),
+        "{:?}",
+        outcome.reasons()
+    );
+
+    let missing = bias::target(&setting, &folder, &cell, "tt_hhvt_b04", &mut outcome).unwrap_err();
     assert!(
         missing.0.contains(&format!(
-            "build/netlists/tt_svt_b04/{INV_4}.spice: cannot read"
+            "build/netlists/tt_hhvt_b04/{INV_4}.spice: cannot read"
         )),
         "{missing}"
     );

@@ -9,7 +9,7 @@ use crate::verify::decks::VDD;
 use crate::verify::fits::{Bound, EDGE_BOUND, EDGE_FLOOR};
 use crate::verify::netlist::{self, Transistor};
 use crate::verify::ngspice;
-use crate::verify::variant::{self, Edge, Ramp, Setting, Thresholds, Variant, rail};
+use crate::verify::variant::{self, CORNERS, Edge, Ramp, Setting, Thresholds, Variant, rail};
 use crate::verify::verdict;
 
 pub const FOLDER: &str = "build/verify/bias";
@@ -18,6 +18,7 @@ pub const SLEWS: [f64; 3] = [0.01e-9, 0.0531e-9, 1.5e-9];
 pub const LOADS: [f64; 3] = [0.5e-15, 5e-15, 50e-15];
 pub const LENGTH_TOLERANCE_UM: f64 = 1e-6;
 pub const SHIFT_TOLERANCE_V: f64 = 1e-6;
+pub const MU_TOLERANCE: f64 = 1e-6;
 pub const SETTLED: f64 = 0.01;
 pub const ROLES: [&str; 2] = ["product", "rewrite"];
 
@@ -110,10 +111,19 @@ pub struct Mismatches {
 }
 
 fn shift_text(transistor: &Transistor) -> String {
-    match transistor.dvt {
-        Some(dvt) => format!("{} dvt={dvt}", transistor.model),
-        None => transistor.model.clone(),
+    let mut text = transistor.model.clone();
+    if let Some(dvt) = transistor.dvt {
+        text.push_str(&format!(" dvt={dvt}"));
     }
+    if let Some(mu) = transistor.mu {
+        text.push_str(&format!(" mu={mu}"));
+    }
+    text
+}
+
+// a mu of 1 is the copy's own default
+fn mobility(transistor: &Transistor) -> f64 {
+    transistor.mu.unwrap_or(1.0)
 }
 
 // product against the rewrite
@@ -161,7 +171,8 @@ pub fn compare(found: &[Transistor], expected: &[Transistor], origin: &str) -> M
             (None, None) => true,
             _ => false,
         };
-        if !dvt_agrees || !transistor.model.eq_ignore_ascii_case(&drawn.model) {
+        let mu_agrees = (mobility(transistor) - mobility(drawn)).abs() <= MU_TOLERANCE;
+        if !dvt_agrees || !mu_agrees || !transistor.model.eq_ignore_ascii_case(&drawn.model) {
             mismatches.shifts.push(format!(
                 "{origin}:{}: {} is {} where {} was expected",
                 transistor.line,
@@ -272,8 +283,8 @@ impl Bench<'_> {
         // a find measure prints its value on its own line, so only the delays are printed again
         let input = format!("v({})", self.arc.input.to_ascii_lowercase());
         let windows = [
-            (Edge::Rise, 0.0, ramp.fall_start()),
-            (Edge::Fall, ramp.fall_start(), ramp.stop()),
+            (Edge::Rise, 0.0, ramp.fall_start),
+            (Edge::Fall, ramp.fall_start, ramp.stop()),
         ];
         text.push_str(".control\n");
         text.push_str(&ramp.tran());
@@ -374,11 +385,10 @@ pub fn read_points(
 }
 
 pub fn targets() -> Result<Vec<(CellSpec, String)>> {
-    let sample = crate::build::sample("ci")?;
     let mut targets = Vec::new();
-    for corner in &sample.corners {
-        for cell in &sample.cells {
-            targets.push((cell.clone(), corner.name()));
+    for corner in CORNERS {
+        for cell in catalogue::catalogue() {
+            targets.push((cell, corner.to_string()));
         }
     }
     for (cell, corner) in EXTRA {
@@ -454,7 +464,7 @@ pub fn target(
     outcome: &mut Outcome,
 ) -> Result<()> {
     // independent netlist
-    let variant = Variant::of(corner, &setting.pairs)?;
+    let variant = Variant::of(corner, &setting.rungs)?;
     let extracted_path = setting.extracted(cell.name);
     let extracted = variant::read(&extracted_path)?;
     let extracted_origin = extracted_path.display().to_string();
@@ -620,6 +630,7 @@ mod tests {
             model: model.to_string(),
             length_um,
             dvt,
+            mu: None,
             line,
         }
     }
@@ -708,6 +719,21 @@ mod tests {
                 "p.spice:4: X2 is sky130_fd_pr__nfet_01v8 where fatgate_nfet_01v8 dvt=0.1550535 was expected"
             ]
         );
+
+        // mu=1 is the default, anything else is a shift of its own
+        let mut product = drawn();
+        product[0].mu = Some(1.0);
+        assert_eq!(
+            compare(&product, &drawn(), "p.spice"),
+            Mismatches::default()
+        );
+        product[0].mu = Some(1.000002);
+        assert_eq!(
+            compare(&product, &drawn(), "p.spice").shifts,
+            vec![
+                "p.spice:3: X0 is fatgate_pfet_01v8_hvt dvt=-0.4483155 mu=1.000002 where fatgate_pfet_01v8_hvt dvt=-0.4483155 was expected"
+            ]
+        );
     }
 
     fn point(product_ps: f64, rewrite_ps: f64) -> Point {
@@ -789,11 +815,7 @@ mod tests {
             cell,
             arc: &cell.arcs[0],
             side,
-            ramp: Ramp {
-                rise: 2.5e-9,
-                fall: 2.5e-9,
-                settle: 4.5e-9,
-            },
+            ramp: Ramp::new(2.5e-9, 2.5e-9, 4.5e-9).unwrap(),
             product: Subcircuit {
                 name: "sky130_fd_sc_hd__inv_4",
                 ports,
@@ -816,11 +838,18 @@ mod tests {
         assert_eq!(text.matches("\nva a 0 pwl(").count(), 1, "{text}");
         assert!(text.contains("\nxproduct_1 a vgnd vgnd vpwr vpwr y_product_1 sky130_fd_sc_hd__inv_4\ncproduct_1 y_product_1 0 5e-15\n"), "{text}");
         assert!(text.contains("\nxrewrite_2 a vgnd vgnd vpwr vpwr y_rewrite_2 verify_sky130_fd_sc_hd__inv_4\ncrewrite_2 y_rewrite_2 0 5e-14\n"));
-        assert!(text.contains("\ntran 1e-12 1.4051e-8 0 1e-12\n"));
-        assert!(text.contains(
-            "\nmeas tran d_rewrite_0_rise trig v(a) val=0.9 td=7.05e-9 fall=1 targ v(y_rewrite_0) val=0.9 td=7.05e-9 rise=1\n\
-             meas tran s_rewrite_0_1 find v(y_rewrite_0) at=1.405e-8\n"
-        ), "{text}");
+        assert!(text.contains("\ntran 1e-12 1.4051"), "{text}");
+        let ramp = Ramp::new(2.5e-9, 2.5e-9, 4.5e-9).unwrap();
+        assert!(text.contains(&format!(
+            "\nmeas tran d_rewrite_0_rise trig v(a) val=0.9 td={0:e} fall=1 targ v(y_rewrite_0) val=0.9 td={0:e} rise=1\n\
+             meas tran s_rewrite_0_1 find v(y_rewrite_0) at={1:e}\n",
+            ramp.fall_start,
+            ramp.stop()
+        )), "{text}");
+        assert!(
+            text.contains("\nva a 0 pwl(0 0 5.02e-11 0 2.5502e-9 1.8 7.0502e-9 1.8 9.5502e-9 0)\n"),
+            "{text}"
+        );
         assert!(text.contains("\nprint d_product_0_fall d_product_0_rise d_product_1_fall "));
         assert!(!text.contains("print s_"));
 
@@ -852,11 +881,7 @@ mod tests {
             cell: &cell,
             arc: &cell.arcs[0],
             side: &[],
-            ramp: Ramp {
-                rise: 1e-11,
-                fall: 1e-11,
-                settle: 4.5e-9,
-            },
+            ramp: Ramp::new(1e-11, 1e-11, 4.5e-9).unwrap(),
             product: Subcircuit {
                 name: "p",
                 ports: &ports,
@@ -906,9 +931,17 @@ mod tests {
             .map(|(cell, corner)| (cell.name, corner.as_str()))
             .collect();
         assert!(names.contains(&("sky130_fd_sc_hd__inv_4", "tt_hhvt_b10")));
-        for corner in crate::build::sample("ci").unwrap().corners {
-            assert!(names.iter().any(|(_, name)| *name == corner.name()));
+        assert_eq!(names.len(), 2 * catalogue::catalogue().len() + 1);
+        for corner in ["tt_svt_b00", "tt_hsvt_b10"] {
+            for cell in catalogue::catalogue() {
+                assert!(
+                    names.contains(&(cell.name, corner)),
+                    "{} {corner}",
+                    cell.name
+                );
+            }
         }
+        assert!(!names.iter().any(|(_, corner)| *corner == "tt_lvt_b10"));
         assert_eq!(short(0.0531), "0.0531");
         assert_eq!(short(50.0), "50");
         assert_eq!(first_line("a\n    b"), "a");

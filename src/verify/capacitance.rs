@@ -9,7 +9,7 @@ use crate::verify::decks::VDD;
 use crate::verify::fits::Bound;
 use crate::verify::netlist;
 use crate::verify::ngspice;
-use crate::verify::variant::{self, Edge, Ramp, Setting, Variant, rail};
+use crate::verify::variant::{self, CORNERS, Edge, Ramp, Setting, Variant, rail};
 use crate::verify::verdict;
 
 pub const FOLDER: &str = "build/verify/capacitance";
@@ -243,9 +243,9 @@ pub fn body(
         text.push_str(&format!(
             "meas tran {} integ i(vin_{copy}) from=0 to={:e}\nmeas tran {} integ i(vin_{copy}) from={:e} to={:e}\n",
             charge_name(Edge::Rise, copy),
-            ramp.fall_start(),
+            ramp.fall_start,
             charge_name(Edge::Fall, copy),
-            ramp.fall_start(),
+            ramp.fall_start,
             ramp.stop()
         ));
     }
@@ -303,7 +303,7 @@ fn cell_points(
     let spec =
         catalogue::find(name).map_err(|error| Error(format!("{}: {error}", cell.place())))?;
     // independent netlist
-    let variant = Variant::of(corner, &setting.pairs)?;
+    let variant = Variant::of(corner, &setting.rungs)?;
     let extracted_path = setting.extracted(name);
     let extracted = variant::read(&extracted_path)?;
     let rewrite_name = format!("verify_{name}");
@@ -442,9 +442,8 @@ pub fn measure(root: &Path) -> Result<Outcome> {
         points: Vec::new(),
         problems: Vec::new(),
     };
-    for corner in crate::build::sample("ci")?.corners {
-        let corner = corner.name();
-        match library_points(&setting, &folder, &corner, &ramp, &mut outcome.problems) {
+    for corner in CORNERS {
+        match library_points(&setting, &folder, corner, &ramp, &mut outcome.problems) {
             Ok(points) => outcome.points.extend(points),
             Err(error) => {
                 println!("{error}");
@@ -627,14 +626,10 @@ mod tests {
             .map(String::from)
             .to_vec();
         let sides = side_states(&cell, "B");
-        let ramp = Ramp {
-            rise: 0.31e-9,
-            fall: 0.31e-9,
-            settle: 4.5e-9,
-        };
+        let ramp = Ramp::new(0.31e-9, 0.31e-9, 4.5e-9).unwrap();
         let text = body(&cell, "B", &ports, "verify_cell", &sides, &ramp).unwrap();
         assert!(
-            text.contains("\nva_3 a_3 0 1.8\nvin_3 in_3 0 pwl(0 0 5e-11 0 3.6e-10 1.8 "),
+            text.contains("\nva_3 a_3 0 1.8\nvin_3 in_3 0 pwl(0 0 5.0225e-11 0 3.60225e-10 1.8 4.860225e-9 1.8 5.170225e-9 0)\n"),
             "{text}"
         );
         assert!(
@@ -644,7 +639,10 @@ mod tests {
         assert!(text.contains("\nvc_0 c_0 0 0\n"));
         assert!(!text.contains("cload") && !text.contains("\nc"));
         assert!(
-            text.contains("\nmeas tran q_fall_2 integ i(vin_2) from=4.86e-9 to=9.67e-9\n"),
+            text.contains(&format!(
+                "\nmeas tran q_fall_2 integ i(vin_2) from=4.860225e-9 to={:e}\n",
+                ramp.stop()
+            )),
             "{text}"
         );
         assert!(text.contains("\nprint q_rise_0 q_fall_0 q_rise_1 "));

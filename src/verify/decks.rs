@@ -50,10 +50,52 @@ pub fn channel(device: &str) -> Result<Channel> {
     }
 }
 
-fn head(title: &str, preamble: &str, product: &Path) -> String {
+// a kit name or a shifted copy's name
+pub fn model_channel(model: &str) -> Result<Channel> {
+    match model.strip_prefix(PRODUCT_PREFIX) {
+        Some(base) => channel(&format!("{KIT_PREFIX}{base}")),
+        None => channel(model),
+    }
+}
+
+pub fn head(title: &str, preamble: &str, devices: &Path) -> String {
     format!(
         "* {title}\n{preamble}.include \"{}\"\n.temp {TEMP}\n.option gmin={GMIN:e}\n",
-        product.display()
+        devices.display()
+    )
+}
+
+// a ramp corner is kept this many steps clear of the print grid
+pub const GRID_MARGIN: f64 = 0.2;
+pub const GRID_TRIES: usize = 40;
+
+// starts are written in tenths of a femtosecond
+pub const TIME_STEPS_PER_SECOND: f64 = 1e16;
+
+pub fn grid_distance(time: f64, step: f64) -> f64 {
+    let steps = time / step;
+    (steps - steps.round()).abs()
+}
+
+// a ramp corner on a multiple of the print step stopped runs with "Timestep too small",
+// so the start moves later by fortieths of a step until both corners lie clear of the grid
+pub fn off_grid(earliest: f64, duration: f64, step: f64) -> Result<f64> {
+    if !(step > 0.0 && duration > 0.0 && earliest >= 0.0) {
+        fail!(
+            "a ramp of {duration:e} s from {earliest:e} s on a step of {step:e} s cannot be placed"
+        );
+    }
+    for tried in 0..=GRID_TRIES {
+        let start = earliest + tried as f64 * step / GRID_TRIES as f64;
+        let start = (start * TIME_STEPS_PER_SECOND).round() / TIME_STEPS_PER_SECOND;
+        if grid_distance(start, step) >= GRID_MARGIN
+            && grid_distance(start + duration, step) >= GRID_MARGIN
+        {
+            return Ok(start);
+        }
+    }
+    fail!(
+        "no start within a step of {earliest:e} s keeps a ramp of {duration:e} s off the grid of {step:e} s"
     )
 }
 
@@ -64,6 +106,7 @@ pub struct Device<'a> {
     pub width_um: f64,
     pub length_um: f64,
     pub dvt: f64,
+    pub mu: f64,
 }
 
 pub const DEVICE_VALUES: [&str; 6] = [
@@ -75,7 +118,7 @@ pub const DEVICE_VALUES: [&str; 6] = [
     "ioff_real_low",
 ];
 
-pub fn device_deck(preamble: &str, product: &Path, device: &Device) -> Result<String> {
+pub fn device_deck(preamble: &str, devices: &Path, device: &Device) -> Result<String> {
     let kind = channel(device.fitted)?;
     if kind != channel(device.real)? {
         fail!(
@@ -95,11 +138,15 @@ pub fn device_deck(preamble: &str, product: &Path, device: &Device) -> Result<St
     let mut text = head(
         &format!("verify fits: {fitted} against {}", device.real),
         preamble,
-        product,
+        devices,
     );
     text.push_str(&format!("vrail rail 0 {VDD}\n"));
     for (role, model, shift) in [
-        ("fitted", fitted.as_str(), format!(" dvt={}", device.dvt)),
+        (
+            "fitted",
+            fitted.as_str(),
+            format!(" dvt={} mu={}", device.dvt, device.mu),
+        ),
         ("real", device.real, String::new()),
     ] {
         for (state, gate) in [("on", on_gate), ("off", off_gate)] {
@@ -142,17 +189,19 @@ fn inverter_node(port: &str, role: &str) -> Result<String> {
 
 pub fn inverter_deck(
     preamble: &str,
-    product: &Path,
+    devices: &Path,
     ports: &[String],
     fitted: (&str, &str),
     real: (&str, &str),
 ) -> Result<String> {
     let full = SLEW / SLEW_SPAN;
     let half = VDD / 2.0;
+    let rise_start = off_grid(RISE_START, full, MAX_STEP)?;
+    let fall_start = off_grid(FALL_START, full, MAX_STEP)?;
     let mut text = head(
         "verify fits: inv_4 with fitted devices against real devices",
         preamble,
-        product,
+        devices,
     );
     text.push_str(".option klu reltol=1e-4 method=gear\n");
     text.push_str(fitted.1);
@@ -160,9 +209,9 @@ pub fn inverter_deck(
     text.push_str(&format!(
         "vpwr vpwr 0 {VDD}\n\
          vgnd vgnd 0 0\n\
-         va a 0 pwl(0 0 {RISE_START:e} 0 {:e} {VDD} {FALL_START:e} {VDD} {:e} 0)\n",
-        RISE_START + full,
-        FALL_START + full
+         va a 0 pwl(0 0 {rise_start:e} 0 {:e} {VDD} {fall_start:e} {VDD} {:e} 0)\n",
+        rise_start + full,
+        fall_start + full
     ));
     for (role, name) in [("fitted", fitted.0), ("real", real.0)] {
         let nodes = ports
@@ -206,6 +255,7 @@ mod tests {
             width_um: 1.0,
             length_um: 0.15,
             dvt,
+            mu: 1.377,
         }
     }
 
@@ -230,7 +280,7 @@ mod tests {
 
     #[test]
     fn every_deck_sets_temperature_and_gmin() {
-        let product = Path::new("/build/models/fatgate_devices.spice");
+        let product = Path::new("/build/verify/devices.spice");
         let decks = [
             device_deck(
                 PREAMBLE,
@@ -254,7 +304,7 @@ mod tests {
         for deck in decks {
             assert!(deck.starts_with("* verify fits: "), "{deck}");
             assert!(deck.contains("\n.param mismatch_factor=1\n.include \"models.spice\"\n"));
-            assert!(deck.contains("\n.include \"/build/models/fatgate_devices.spice\"\n"));
+            assert!(deck.contains("\n.include \"/build/verify/devices.spice\"\n"));
             assert!(deck.contains("\n.temp 25\n.option gmin=1e-15\n"), "{deck}");
             assert!(!deck.contains(".lib "));
             assert!(deck.ends_with(".endc\n.end\n"));
@@ -273,9 +323,9 @@ mod tests {
             ),
         )
         .unwrap();
-        assert!(deck.contains("\nvd_fitted_on d_fitted_on 0 0\nxfitted_on d_fitted_on 0 rail rail fatgate_pfet_01v8 w=1 l=0.15 dvt=-0.298877\n"), "{deck}");
+        assert!(deck.contains("\nvd_fitted_on d_fitted_on 0 0\nxfitted_on d_fitted_on 0 rail rail fatgate_pfet_01v8 w=1 l=0.15 dvt=-0.298877 mu=1.377\n"), "{deck}");
         assert!(deck.contains(
-            "\nxfitted_off d_fitted_off rail rail rail fatgate_pfet_01v8 w=1 l=0.15 dvt=-0.298877\n"
+            "\nxfitted_off d_fitted_off rail rail rail fatgate_pfet_01v8 w=1 l=0.15 dvt=-0.298877 mu=1.377\n"
         ));
         assert!(deck.contains(
             "\nxreal_off d_real_off rail rail rail sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
@@ -293,11 +343,48 @@ mod tests {
         )
         .unwrap();
         assert!(deck.contains("\nvd_real_off d_real_off 0 1.8\nxreal_off d_real_off 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n"), "{deck}");
-        assert!(
-            deck.contains(
-                "\nxfitted_on d_fitted_on rail 0 0 fatgate_nfet_01v8 w=1 l=0.15 dvt=-0.1\n"
-            )
+        assert!(deck.contains(
+            "\nxfitted_on d_fitted_on rail 0 0 fatgate_nfet_01v8 w=1 l=0.15 dvt=-0.1 mu=1.377\n"
+        ));
+    }
+
+    #[test]
+    fn ramp_start_moves_off_the_grid() {
+        let ps = 1e-12;
+
+        // clear of the grid already, so kept
+        assert_eq!(off_grid(50.5e-12, 10e-12, ps).unwrap(), 50.5e-12);
+
+        // on the grid, and a whole number of steps long
+        let start = off_grid(50.0 * ps, 10.0 * ps, ps).unwrap();
+        assert!(((start - 50.0 * ps) / ps - 0.2).abs() < 0.026, "{start:e}");
+
+        // half a step long, so both corners need a quarter step
+        let start = off_grid(50.0 * ps, 10.5 * ps, ps).unwrap();
+        for corner in [start, start + 10.5 * ps] {
+            assert!(
+                grid_distance(corner, ps) >= GRID_MARGIN - 1e-9,
+                "{corner:e}"
+            );
+        }
+        assert!(start < 51.0 * ps);
+
+        assert!(grid_distance(50.0 * ps, 0.2 * ps) < 1e-9);
+        assert!((grid_distance(50.3 * ps, 0.2 * ps) - 0.5).abs() < 1e-9);
+        for (earliest, duration, step) in [
+            (0.0, 1.0, 0.0),
+            (0.0, 0.0, 1.0),
+            (-1.0, 1.0, 1.0),
+            (f64::NAN, 1.0, 1.0),
+        ] {
+            assert!(off_grid(earliest, duration, step).is_err());
+        }
+        assert_eq!(model_channel("fatgate_pfet_01v8").unwrap(), Channel::P);
+        assert_eq!(
+            model_channel("sky130_fd_pr__nfet_01v8_lvt").unwrap(),
+            Channel::N
         );
+        assert!(model_channel("fatgate_res").is_err());
     }
 
     #[test]
@@ -321,7 +408,7 @@ mod tests {
             ("b", ""),
         )
         .unwrap();
-        assert!(deck.contains("\nva a 0 pwl(0 0 5e-11 0 1.3855483333333333e-10 1.8 6e-10 1.8 6.885548333333333e-10 0)\n"), "{deck}");
+        assert!(deck.contains("\nva a 0 pwl(0 0 5.009e-11 0 1.3864483333333333e-10 1.8 6.0009e-10 1.8 6.886448333333334e-10 0)\n"), "{deck}");
         assert!(deck.contains("\n.option klu reltol=1e-4 method=gear\n"));
         assert!(deck.contains("\ntran 2e-13 1.2e-9 0 2e-13\n"));
         assert!(

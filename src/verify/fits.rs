@@ -3,36 +3,24 @@ use std::path::{Path, PathBuf};
 use crate::cell::measure::gmin_agree;
 use crate::error::{Error, Result};
 use crate::fail;
-use crate::kit::Kit;
-use crate::kit::models::read_section;
 use crate::verify::decks::{self, Device, base_name, product_name};
+use crate::verify::devices;
 use crate::verify::netlist::{self, Swap};
 use crate::verify::ngspice;
-use crate::verify::pending::{self, Judged};
+use crate::verify::verdict;
 
 pub const FITS: &str = "build/fits.csv";
-pub const PRODUCT: &str = "build/models/fatgate_devices.spice";
 pub const INVERTER_CELL: &str = "sky130_fd_sc_hd__inv_4";
 pub const INVERTER: &str = "build/extracted/sky130_fd_sc_hd__inv_4.spice";
 pub const FOLDER: &str = "build/verify";
-pub const PENDING: &str = "signoff/pending";
 
 pub const DEVICE_BOUND: f64 = 0.05;
 pub const EDGE_BOUND: f64 = 0.05;
 pub const EDGE_FLOOR: f64 = 2e-12;
 
-// the two fitted pairs, and whether a miss may stand in the pending list
-pub const PAIRS: [(&str, &str, bool); 2] = [
-    (
-        "sky130_fd_pr__nfet_01v8",
-        "sky130_fd_pr__nfet_01v8_lvt",
-        false,
-    ),
-    (
-        "sky130_fd_pr__pfet_01v8",
-        "sky130_fd_pr__pfet_01v8_hvt",
-        true,
-    ),
+pub const PAIRS: [(&str, &str); 2] = [
+    ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"),
+    ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"),
 ];
 
 #[derive(Debug, Clone, PartialEq)]
@@ -42,6 +30,7 @@ pub struct Pair {
     pub width_um: f64,
     pub length_um: f64,
     pub dvt_v: f64,
+    pub mu: f64,
     pub line: usize,
 }
 
@@ -64,6 +53,7 @@ pub fn parse_pairs(text: &str, origin: &str) -> Result<Vec<Pair>> {
         column("width_um")?,
         column("length_um")?,
         column("dvt_v")?,
+        column("mu")?,
     ];
 
     let mut pairs: Vec<Pair> = Vec::new();
@@ -92,6 +82,7 @@ pub fn parse_pairs(text: &str, origin: &str) -> Result<Vec<Pair>> {
             width_um: value(at[2])?,
             length_um: value(at[3])?,
             dvt_v: value(at[4])?,
+            mu: value(at[5])?,
             line: number,
         };
         if pair.width_um <= 0.0 || pair.length_um <= 0.0 {
@@ -100,6 +91,9 @@ pub fn parse_pairs(text: &str, origin: &str) -> Result<Vec<Pair>> {
                 pair.width_um,
                 pair.length_um
             );
+        }
+        if pair.mu <= 0.0 {
+            fail!("{origin}:{number}: mu {} is not positive", pair.mu);
         }
         base_name(&pair.reference).map_err(|error| Error(format!("{origin}:{number}: {error}")))?;
         base_name(&pair.target).map_err(|error| Error(format!("{origin}:{number}: {error}")))?;
@@ -113,7 +107,7 @@ pub fn parse_pairs(text: &str, origin: &str) -> Result<Vec<Pair>> {
         pairs.push(pair);
     }
 
-    for (reference, target, _) in PAIRS {
+    for (reference, target) in PAIRS {
         if !pairs
             .iter()
             .any(|pair| pair.reference == reference && pair.target == target)
@@ -122,12 +116,6 @@ pub fn parse_pairs(text: &str, origin: &str) -> Result<Vec<Pair>> {
         }
     }
     Ok(pairs)
-}
-
-pub fn listable(pair: &Pair) -> bool {
-    PAIRS.iter().any(|(reference, target, listable)| {
-        *listable && pair.reference == *reference && pair.target == *target
-    })
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -180,8 +168,6 @@ impl Quantity {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Outcome {
     pub label: String,
-    pub target: String,
-    pub gate: bool,
     pub quantities: Vec<Quantity>,
 }
 
@@ -190,14 +176,8 @@ impl Outcome {
         let name = |device: &str| base_name(device).unwrap_or(device).to_string();
         Outcome {
             label: format!("{} to {}", name(&pair.reference), name(&pair.target)),
-            target: name(&pair.target),
-            gate: !listable(pair),
             quantities,
         }
-    }
-
-    pub fn label(&self) -> String {
-        self.label.clone()
     }
 
     pub fn passes(&self) -> bool {
@@ -211,15 +191,6 @@ impl Outcome {
             .map(|quantity| format!("{} {:+.1}%", quantity.name, quantity.error_pct()))
             .collect();
         parts.join(", ")
-    }
-
-    pub fn judged(&self) -> Judged {
-        Judged {
-            target: self.target.clone(),
-            gate: self.gate,
-            passes: self.passes(),
-            errors: self.errors(),
-        }
     }
 }
 
@@ -246,15 +217,29 @@ fn gmin_checked(name: &str, value: f64, low: f64, deck: &Path) -> Result<f64> {
     Ok(value)
 }
 
-struct Setting {
-    preamble: String,
-    product: PathBuf,
-    inverter: String,
-    inverter_origin: String,
-    folder: PathBuf,
+pub struct Setting {
+    pub preamble: String,
+    pub devices: PathBuf,
+    pub inverter: String,
+    pub inverter_origin: String,
+    pub folder: PathBuf,
 }
 
-fn devices(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
+impl Setting {
+    pub fn open(root: &Path) -> Result<Setting> {
+        let models = devices::prepare(root)?;
+        let inverter_path = root.join(INVERTER);
+        Ok(Setting {
+            preamble: models.preamble,
+            devices: models.devices,
+            inverter: read(&inverter_path)?,
+            inverter_origin: inverter_path.display().to_string(),
+            folder: root.join(FOLDER),
+        })
+    }
+}
+
+pub fn devices(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
     let deck = setting
         .folder
         .join(base_name(&pair.target)?)
@@ -265,8 +250,9 @@ fn devices(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
         width_um: pair.width_um,
         length_um: pair.length_um,
         dvt: pair.dvt_v,
+        mu: pair.mu,
     };
-    let text = decks::device_deck(&setting.preamble, &setting.product, &device)?;
+    let text = decks::device_deck(&setting.preamble, &setting.devices, &device)?;
     let output = ngspice::run(&deck, &text)?;
     let values = ngspice::values(&output, &decks::DEVICE_VALUES)?;
     let [
@@ -318,17 +304,18 @@ fn devices(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
     ])
 }
 
-// the cell carries either the reference device, shifted forward, or the target, shifted back
-fn inverter(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
+// the fitted copy puts the shifted reference where the cell holds the reference or the target,
+// and the real copy puts the target there
+pub fn inverter(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
     let origin = &setting.inverter_origin;
     let text = &setting.inverter;
     let target = base_name(&pair.target)?;
-    let (shifted, dvt, counterpart) = match (
+    let held = match (
         netlist::uses(text, origin, &pair.reference)?,
         netlist::uses(text, origin, &pair.target)?,
     ) {
-        (true, false) => (pair.reference.as_str(), pair.dvt_v, pair.target.as_str()),
-        (false, true) => (pair.target.as_str(), -pair.dvt_v, pair.reference.as_str()),
+        (true, false) => pair.reference.as_str(),
+        (false, true) => pair.target.as_str(),
         (true, true) => fail!(
             "{origin}: {INVERTER_CELL} holds both {} and {}",
             pair.reference,
@@ -340,7 +327,7 @@ fn inverter(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
             pair.target
         ),
     };
-    let product = product_name(shifted)?;
+    let shifted = product_name(&pair.reference)?;
     let fitted_name = format!("inv_4_fitted_{target}");
     let real_name = format!("inv_4_real_{target}");
     let fitted = netlist::rewrite(
@@ -349,9 +336,10 @@ fn inverter(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
         INVERTER_CELL,
         &fitted_name,
         &Swap {
-            model: shifted,
-            into: &product,
-            dvt: Some(dvt),
+            model: held,
+            into: &shifted,
+            dvt: Some(pair.dvt_v),
+            mu: Some(pair.mu),
         },
     )?;
     let real = netlist::rewrite(
@@ -360,9 +348,10 @@ fn inverter(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
         INVERTER_CELL,
         &real_name,
         &Swap {
-            model: shifted,
-            into: counterpart,
+            model: held,
+            into: &pair.target,
             dvt: None,
+            mu: None,
         },
     )?;
 
@@ -370,7 +359,7 @@ fn inverter(setting: &Setting, pair: &Pair) -> Result<Vec<Quantity>> {
     let ports = netlist::ports(text, origin, INVERTER_CELL)?;
     let text = decks::inverter_deck(
         &setting.preamble,
-        &setting.product,
+        &setting.devices,
         &ports,
         (&fitted_name, &fitted),
         (&real_name, &real),
@@ -414,35 +403,6 @@ fn edges(deck: &Path, text: &str) -> Result<Vec<Quantity>> {
     ])
 }
 
-pub const LVT_CELL: &str = "lvt_inv_4";
-pub const LVT_CELL_LABEL: &str = "LVT inv_4 to nfet_01v8_lvt with pfet_01v8";
-
-// the LVT rung lowers both channels by one fitted step, so its counterpart swaps both devices
-fn lvt_cell(setting: &Setting, pairs: &[Pair]) -> Result<Vec<Quantity>> {
-    let origin = &setting.inverter_origin;
-    let text = &setting.inverter;
-    let step = |target: &str| -> Result<&Pair> {
-        match pairs.iter().find(|pair| pair.target == target) {
-            Some(pair) => Ok(pair),
-            None => fail!("no fitted pair with target {target}, so the LVT cell cannot be built"),
-        }
-    };
-    let n = step("sky130_fd_pr__nfet_01v8_lvt")?;
-    let p = step("sky130_fd_pr__pfet_01v8_hvt")?;
-    let shipped_n = n.reference.as_str();
-    let shipped_p = p.target.as_str();
-
-    let half = netlist::rewrite(text, origin, INVERTER_CELL, "inv_4_lvt_n", &Swap { model: shipped_n, into: &product_name(shipped_n)?, dvt: Some(n.dvt_v) })?;
-    let fitted = netlist::rewrite(&half, origin, "inv_4_lvt_n", "inv_4_fitted_lvt", &Swap { model: shipped_p, into: &product_name(shipped_p)?, dvt: Some(-p.dvt_v) })?;
-    let half = netlist::rewrite(text, origin, INVERTER_CELL, "inv_4_real_n", &Swap { model: shipped_n, into: &n.target, dvt: None })?;
-    let real = netlist::rewrite(&half, origin, "inv_4_real_n", "inv_4_real_lvt", &Swap { model: shipped_p, into: &p.reference, dvt: None })?;
-
-    let deck = setting.folder.join(LVT_CELL).join("inverter.sp");
-    let ports = netlist::ports(text, origin, INVERTER_CELL)?;
-    let text = decks::inverter_deck(&setting.preamble, &setting.product, &ports, ("inv_4_fitted_lvt", &fitted), ("inv_4_real_lvt", &real))?;
-    edges(&deck, &text)
-}
-
 fn read(path: &Path) -> Result<String> {
     std::fs::read_to_string(path)
         .map_err(|error| Error(format!("{}: cannot read: {error}", path.display())))
@@ -451,35 +411,13 @@ fn read(path: &Path) -> Result<String> {
 pub fn measure(root: &Path) -> Result<Vec<Outcome>> {
     let fits_path = root.join(FITS);
     let pairs = parse_pairs(&read(&fits_path)?, &fits_path.display().to_string())?;
-    let product_path = root.join(PRODUCT);
-    let product = product_path.canonicalize().map_err(|error| {
-        Error(format!(
-            "{}: cannot find the product's device file: {error}",
-            product_path.display()
-        ))
-    })?;
-    let inverter_path = root.join(INVERTER);
-    let kit = Kit::open("sky130A")?;
-    let setting = Setting {
-        preamble: read_section(&kit.combined_lib(), "tt")?.preamble(),
-        product,
-        inverter: read(&inverter_path)?,
-        inverter_origin: inverter_path.display().to_string(),
-        folder: root.join(FOLDER),
-    };
-
+    let setting = Setting::open(root)?;
     let mut outcomes = Vec::new();
     for pair in &pairs {
         let mut quantities = devices(&setting, pair)?;
         quantities.extend(inverter(&setting, pair)?);
-        outcomes.push(Outcome::of_pair(&pair, quantities));
+        outcomes.push(Outcome::of_pair(pair, quantities));
     }
-    outcomes.push(Outcome {
-        label: LVT_CELL_LABEL.to_string(),
-        target: LVT_CELL.to_string(),
-        gate: false,
-        quantities: lvt_cell(&setting, &pairs)?,
-    });
     Ok(outcomes)
 }
 
@@ -505,7 +443,7 @@ pub fn rows(outcomes: &[Outcome]) -> Vec<Row> {
                 ));
             }
             rows.push(Row {
-                pair: outcome.label(),
+                pair: outcome.label.clone(),
                 quantity: quantity.name.to_string(),
                 fitted: format!("{:.4} {}", quantity.fitted * quantity.scale, quantity.unit),
                 real: format!("{:.4} {}", quantity.real * quantity.scale, quantity.unit),
@@ -537,14 +475,18 @@ pub fn table(rows: &[Row]) -> String {
             .map(String::as_str)
         })
         .collect();
+    aligned(&header, &cells)
+}
+
+pub fn aligned<const N: usize>(header: &[&str; N], cells: &[[&str; N]]) -> String {
     let mut widths = header.map(str::len);
-    for line in &cells {
+    for line in cells {
         for (width, cell) in widths.iter_mut().zip(line) {
             *width = (*width).max(cell.len());
         }
     }
     let mut text = String::new();
-    for line in std::iter::once(&header).chain(&cells) {
+    for line in std::iter::once(header).chain(cells) {
         let padded: Vec<String> = line
             .iter()
             .zip(widths)
@@ -562,7 +504,7 @@ pub fn csv(outcomes: &[Outcome]) -> String {
         for quantity in &outcome.quantities {
             text.push_str(&format!(
                 "{},{},{},{:e},{:e},{:.3},{},{}\n",
-                outcome.label(),
+                outcome.label,
                 quantity.name,
                 if quantity.unit == "ps" { "s" } else { "A" },
                 quantity.fitted,
@@ -576,34 +518,21 @@ pub fn csv(outcomes: &[Outcome]) -> String {
     text
 }
 
-pub fn verdicts(outcomes: &[Outcome], pending: &pending::Pending) -> (Vec<String>, Vec<String>) {
+// every pair is an accuracy gate
+pub fn verdicts(outcomes: &[Outcome]) -> (Vec<String>, Vec<String>) {
     let mut lines = Vec::new();
     let mut problems = Vec::new();
-    let judged: Vec<Judged> = outcomes.iter().map(Outcome::judged).collect();
-    for (outcome, judged) in outcomes.iter().zip(&judged) {
-        let role = if judged.gate {
-            "an accuracy gate"
-        } else {
-            "a listed miss when it misses"
-        };
-        let verdict = if judged.passes { "pass" } else { "miss" };
+    for outcome in outcomes {
+        let verdict = if outcome.passes() { "pass" } else { "miss" };
         lines.push(format!(
-            "{}: {verdict}, {role} ({})",
-            outcome.label(),
-            judged.errors
+            "{}: {verdict} ({})",
+            outcome.label,
+            outcome.errors()
         ));
-        if !judged.passes && !judged.gate {
-            lines.push(format!(
-                "  pending row: {} {}",
-                pending::key(&judged.target),
-                judged.errors
-            ));
-        }
-        if judged.gate && !judged.passes {
-            problems.push(format!("{} misses: {}", outcome.label(), judged.errors));
+        if !outcome.passes() {
+            problems.push(format!("{} misses: {}", outcome.label, outcome.errors()));
         }
     }
-    problems.extend(pending.check(&judged));
     (lines, problems)
 }
 
@@ -615,7 +544,6 @@ pub fn run(root: &Path) -> Result<()> {
             return Err(error);
         }
     };
-    let pending = pending::read(&root.join(PENDING))?;
     print!("{}", table(&rows(&outcomes)));
     let path = root.join(FOLDER).join("fits.csv");
     let failed =
@@ -623,38 +551,33 @@ pub fn run(root: &Path) -> Result<()> {
     std::fs::create_dir_all(root.join(FOLDER)).map_err(failed)?;
     std::fs::write(&path, csv(&outcomes)).map_err(failed)?;
 
-    let (lines, problems) = verdicts(&outcomes, &pending);
+    let (lines, problems) = verdicts(&outcomes);
     for line in lines {
         println!("{line}");
     }
-    if problems.is_empty() {
-        println!("verify fits: PASS");
-        Ok(())
-    } else {
-        let reason = problems.join("; ");
-        println!("verify fits: FAIL ({reason})");
-        fail!("verify fits failed: {reason}")
-    }
+    verdict("fits", &problems)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    const FITS_CSV: &str = "reference,target,width_um,length_um,dvt_v,vth_change_mv\n\
-        sky130_fd_pr__nfet_01v8,sky130_fd_pr__nfet_01v8_lvt,0.65,0.15,-0.103369,-103.4\n\
-        sky130_fd_pr__pfet_01v8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,-0.298877,298.9\n";
+    // columns in another order than the product's, with columns that verify ignores
+    const FITS_CSV: &str = "target,reference,study_dvt_v,width_um,length_um,mu,dvt_v,ion_error_pct\n\
+        sky130_fd_pr__nfet_01v8_lvt,sky130_fd_pr__nfet_01v8,-0.103369,0.65,0.15,1.102,-0.0986,0.01\n\
+        sky130_fd_pr__pfet_01v8_hvt,sky130_fd_pr__pfet_01v8,-0.298877,1,0.15,1.377,-0.3432,-0.02\n";
 
     #[test]
     fn pairs_are_read() {
         let pairs = parse_pairs(FITS_CSV, "build/fits.csv").unwrap();
         assert_eq!(pairs.len(), 2);
+        assert_eq!(pairs[1].reference, "sky130_fd_pr__pfet_01v8");
         assert_eq!(pairs[1].target, "sky130_fd_pr__pfet_01v8_hvt");
-        assert_eq!(pairs[1].dvt_v, -0.298877);
+        assert_eq!(pairs[1].dvt_v, -0.3432);
+        assert_eq!(pairs[1].mu, 1.377);
+        assert_eq!(pairs[0].dvt_v, -0.0986);
         assert_eq!(pairs[0].width_um, 0.65);
         assert_eq!(pairs[1].line, 3);
-        assert!(!listable(&pairs[0]));
-        assert!(listable(&pairs[1]));
     }
 
     #[test]
@@ -666,16 +589,28 @@ mod tests {
                 "build/fits.csv:1: no column dvt_v",
             ),
             (
-                &FITS_CSV.replace("-0.103369", "nan"),
+                &FITS_CSV.replace(",mu,", ",mulu0,"),
+                "build/fits.csv:1: no column mu",
+            ),
+            (
+                &FITS_CSV.replace("-0.0986", "nan"),
                 "build/fits.csv:2: dvt_v is \"nan\", not a finite number",
             ),
             (
-                &FITS_CSV.replace("-0.298877", ""),
+                &FITS_CSV.replace("-0.3432", ""),
                 "build/fits.csv:3: dvt_v is \"\"",
             ),
             (
-                &FITS_CSV.replace(",298.9", ""),
-                "build/fits.csv:3: 5 fields for 6 columns",
+                &FITS_CSV.replace("1.377", "1.3x"),
+                "build/fits.csv:3: mu is \"1.3x\", not a finite number",
+            ),
+            (
+                &FITS_CSV.replace("1.377", "0"),
+                "build/fits.csv:3: mu 0 is not positive",
+            ),
+            (
+                &FITS_CSV.replace(",-0.02", ""),
+                "build/fits.csv:3: 7 fields for 8 columns",
             ),
             (
                 &FITS_CSV.replace("0.65,", "-0.65,"),
@@ -690,7 +625,7 @@ mod tests {
                 "build/fits.csv:3: sky130_fd_pr__nfet_01v8_lvt is fitted again, first at line 2",
             ),
             (
-                &FITS_CSV[..FITS_CSV.rfind("sky130_fd_pr__pfet_01v8,").unwrap()],
+                &FITS_CSV[..FITS_CSV.rfind("sky130_fd_pr__pfet_01v8_hvt,").unwrap()],
                 "no row fits sky130_fd_pr__pfet_01v8 to sky130_fd_pr__pfet_01v8_hvt",
             ),
         ] {
@@ -772,6 +707,7 @@ mod tests {
             width_um: 1.0,
             length_um: 0.15,
             dvt_v: -0.1,
+            mu: 1.1,
             line: 2,
         };
         let device = Bound::Relative(DEVICE_BOUND);
@@ -796,7 +732,7 @@ mod tests {
     }
 
     #[test]
-    fn verdicts_follow_the_pending_list() {
+    fn every_pair_is_a_gate() {
         let n = outcome(
             "sky130_fd_pr__nfet_01v8",
             "sky130_fd_pr__nfet_01v8_lvt",
@@ -809,50 +745,42 @@ mod tests {
         );
         assert!(n.passes());
         assert!(!p.passes());
-        assert_eq!(
-            p.errors(),
-            "Ion -11.3%, Ioff +12.8%, rise +0.0%, fall -2.0%"
-        );
 
-        let row = format!(
-            "project:equivalence:pfet_01v8_hvt fitted shift misses: {}\n",
-            p.errors()
-        );
-        let (lines, problems) = verdicts(
-            &[n.clone(), p.clone()],
-            &pending::parse(&row, "signoff/pending").unwrap(),
-        );
-        assert!(problems.is_empty(), "{problems:?}");
+        let (lines, problems) = verdicts(&[n.clone(), p.clone()]);
         assert_eq!(
-            lines[0],
-            "nfet_01v8 to nfet_01v8_lvt: pass, an accuracy gate (Ion -2.9%, Ioff +3.1%, rise +1.0%, fall +7.0%)"
+            lines,
+            vec![
+                "nfet_01v8 to nfet_01v8_lvt: pass (Ion -2.9%, Ioff +3.1%, rise +1.0%, fall +7.0%)",
+                "pfet_01v8 to pfet_01v8_hvt: miss (Ion -11.3%, Ioff +12.8%, rise +0.0%, fall -2.0%)"
+            ]
         );
-        assert_eq!(
-            lines[2],
-            format!(
-                "  pending row: project:equivalence:pfet_01v8_hvt {}",
-                p.errors()
-            )
-        );
-
-        let (_, problems) = verdicts(
-            &[n.clone(), p.clone()],
-            &pending::parse("", "signoff/pending").unwrap(),
-        );
-        assert_eq!(problems.len(), 1, "{problems:?}");
-
-        let n_miss = outcome(
-            "sky130_fd_pr__nfet_01v8",
-            "sky130_fd_pr__nfet_01v8_lvt",
-            [1.06, 1.0, 1.0, 1.0],
-        );
-        let (_, problems) = verdicts(&[n_miss, p], &pending::parse(&row, "signoff/pending").unwrap());
         assert_eq!(
             problems,
             vec![
-                "nfet_01v8 to nfet_01v8_lvt misses: Ion +6.0%, Ioff +0.0%, rise +0.0%, fall +0.0%"
+                "pfet_01v8 to pfet_01v8_hvt misses: Ion -11.3%, Ioff +12.8%, rise +0.0%, fall -2.0%"
             ]
         );
+
+        // a miss of the n-channel pair alone, by one quantity, in either place
+        for ratios in [[1.0, 0.9499, 1.0, 1.0], [1.0, 1.0, 1.051, 1.0]] {
+            let n_miss = outcome(
+                "sky130_fd_pr__nfet_01v8",
+                "sky130_fd_pr__nfet_01v8_lvt",
+                ratios,
+            );
+            let good_p = outcome(
+                "sky130_fd_pr__pfet_01v8",
+                "sky130_fd_pr__pfet_01v8_hvt",
+                [1.0; 4],
+            );
+            let (_, problems) = verdicts(&[n_miss, good_p]);
+            assert_eq!(problems.len(), 1, "{problems:?}");
+            assert!(
+                problems[0].starts_with("nfet_01v8 to nfet_01v8_lvt misses"),
+                "{problems:?}"
+            );
+        }
+        assert!(verdicts(&[n]).1.is_empty());
     }
 
     #[test]
@@ -870,6 +798,7 @@ mod tests {
         assert!(table.starts_with("pair"));
         assert_eq!(table.lines().count(), 5);
         let csv = csv(&[n]);
+        assert!(!csv.contains("lvt_inv_4"));
         assert!(csv.starts_with("pair,quantity,unit,fitted,real,error_pct,bound,verdict\n"));
         assert!(
             csv.contains("\nnfet_01v8 to nfet_01v8_lvt,Ioff,A,"),

@@ -3,10 +3,10 @@ pub mod capacitance;
 pub mod decks;
 pub mod devices;
 pub mod fits;
+pub mod ladder;
 pub mod liberty;
 pub mod netlist;
 pub mod ngspice;
-pub mod pending;
 pub mod variant;
 
 use std::path::Path;
@@ -14,11 +14,12 @@ use std::path::Path;
 use crate::error::Result;
 use crate::fail;
 
-pub const CHECKS: [&str; 4] = ["fits", "liberty", "bias", "capacitance"];
+pub const CHECKS: [&str; 5] = ["fits", "ladder", "liberty", "bias", "capacitance"];
 
 fn check(root: &Path, what: &str) -> Result<()> {
     match what {
         "fits" => fits::run(root),
+        "ladder" => ladder::run(root),
         "liberty" => liberty::run(root),
         "bias" => bias::run(root),
         "capacitance" => capacitance::run(root),
@@ -56,5 +57,119 @@ pub fn run(root: &Path, what: &str) -> Result<()> {
     } else {
         println!("verify all: FAIL");
         fail!("{}", failed.join("; "))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::PathBuf;
+
+    use super::*;
+    use crate::cell::catalogue;
+    use crate::kit::Kit;
+    use crate::kit::header::read_header;
+    use crate::verify::bias::{Bench, SLEWS, Subcircuit};
+    use crate::verify::decks::{GRID_MARGIN, grid_distance};
+    use crate::verify::variant::Setting;
+
+    // every time of every pwl source but the first
+    fn corners(deck: &str) -> Vec<f64> {
+        let mut times = Vec::new();
+        for line in deck.lines() {
+            let Some(start) = line.find("pwl(") else {
+                continue;
+            };
+            let inside = &line[start + 4..line.rfind(')').unwrap()];
+            let values: Vec<f64> = inside
+                .split_whitespace()
+                .map(|word| word.parse().unwrap())
+                .collect();
+            assert_eq!(values.len() % 2, 0, "{line}");
+            times.extend(values.iter().step_by(2).skip(1));
+        }
+        assert!(!times.is_empty(), "{deck}");
+        times
+    }
+
+    // print step and maximum step
+    fn steps(deck: &str) -> [f64; 2] {
+        let line = deck.lines().find(|line| line.starts_with("tran ")).unwrap();
+        let words: Vec<f64> = line
+            .split_whitespace()
+            .skip(1)
+            .map(|word| word.parse().unwrap())
+            .collect();
+        [words[0], words[3]]
+    }
+
+    fn held_off_the_grid(deck: &str) {
+        for step in steps(deck) {
+            for corner in corners(deck) {
+                assert!(
+                    grid_distance(corner, step) >= GRID_MARGIN - 1e-9,
+                    "{corner:e} on a step of {step:e}:\n{deck}"
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn all_runs_every_check_in_order() {
+        assert_eq!(CHECKS, ["fits", "ladder", "liberty", "bias", "capacitance"]);
+        let error = run(std::path::Path::new("/nonexistent"), "pairs").unwrap_err();
+        assert!(
+            error
+                .0
+                .starts_with("verify pairs: unknown check, one of fits, ladder, liberty"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn no_ramp_corner_lies_on_a_deck_step() {
+        let ports: Vec<String> = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+            .map(String::from)
+            .to_vec();
+        let devices = PathBuf::from("/build/verify/devices.spice");
+        held_off_the_grid(
+            &decks::inverter_deck("", &devices, &ports, ("a", ""), ("b", "")).unwrap(),
+        );
+
+        let kit = Kit::open("sky130A").unwrap();
+        let header = read_header(&kit.tt_liberty()).unwrap();
+        let time_unit = header.time_unit_seconds().unwrap();
+        let setting = Setting {
+            root: PathBuf::from("/"),
+            preamble: String::new(),
+            devices,
+            header,
+            rungs: Vec::new(),
+            time_unit,
+        };
+        let cell = catalogue::find("sky130_fd_sc_hd__inv_4").unwrap();
+        let mut slews = SLEWS.to_vec();
+        slews.push(capacitance::middle_slew(&setting).unwrap());
+        let index = capacitance::slew_index(&setting.header.driver_waveform_slews).unwrap();
+        slews.extend(index.iter().map(|slew| slew * time_unit));
+        for slew in slews {
+            let ramp = setting.ramp(slew).unwrap();
+            let bench = Bench {
+                cell: &cell,
+                arc: &cell.arcs[0],
+                side: &[],
+                ramp,
+                product: Subcircuit {
+                    name: "a",
+                    ports: &ports,
+                },
+                rewrite: Subcircuit {
+                    name: "b",
+                    ports: &ports,
+                },
+            };
+            held_off_the_grid(&bench.body(setting.thresholds()).unwrap());
+            let sides = capacitance::side_states(&cell, "A");
+            held_off_the_grid(&capacitance::body(&cell, "A", &ports, "b", &sides, &ramp).unwrap());
+        }
     }
 }

@@ -7,6 +7,7 @@ pub struct Swap<'a> {
     pub model: &'a str,
     pub into: &'a str,
     pub dvt: Option<f64>,
+    pub mu: Option<f64>,
 }
 
 // continuation lines are joined first, so that every device is one line
@@ -179,13 +180,18 @@ fn edit(
                     .iter()
                     .find(|swap| words[model_at].eq_ignore_ascii_case(swap.model))
                 {
-                    if parameter(&words, "dvt").is_some() {
-                        fail!("{origin}:{number}: instance already carries a dvt: {line}");
+                    for key in ["dvt", "mu"] {
+                        if parameter(&words, key).is_some() {
+                            fail!("{origin}:{number}: instance already carries a {key}: {line}");
+                        }
                     }
                     swapped += 1;
                     changed[model_at] = swap.into.to_string();
                     if let Some(dvt) = swap.dvt {
                         changed.push(format!("dvt={dvt}"));
+                    }
+                    if let Some(mu) = swap.mu {
+                        changed.push(format!("mu={mu}"));
                     }
                 }
                 changed.join(" ")
@@ -248,6 +254,7 @@ pub struct Transistor {
     pub model: String,
     pub length_um: f64,
     pub dvt: Option<f64>,
+    pub mu: Option<f64>,
     pub line: usize,
 }
 
@@ -269,11 +276,16 @@ pub fn transistors(netlist: &str, origin: &str) -> Result<Vec<Transistor>> {
             Some((_, value)) => Some(plain_number(value, "dvt", origin, number)?),
             None => None,
         };
+        let mu = match parameter(&words, "mu") {
+            Some((_, value)) => Some(plain_number(value, "mu", origin, number)?),
+            None => None,
+        };
         found.push(Transistor {
             name: words[0].to_string(),
             model: model.to_string(),
             length_um: plain_number(length, "l", origin, number)?,
             dvt,
+            mu,
             line: number,
         });
     }
@@ -292,6 +304,7 @@ mod tests {
             model: "sky130_fd_pr__nfet_01v8",
             into: "fatgate_nfet_01v8",
             dvt: Some(-0.103369),
+            mu: None,
         }
     }
 
@@ -312,6 +325,20 @@ mod tests {
     }
 
     #[test]
+    fn fitted_swap_carries_dvt_and_mu() {
+        let swap = Swap {
+            model: "sky130_fd_pr__pfet_01v8_hvt",
+            into: "fatgate_pfet_01v8",
+            dvt: Some(-0.3432),
+            mu: Some(1.377),
+        };
+        let text = rewrite(INV_4, "inv_4.spice", CELL, "inv_4_fitted", &swap).unwrap();
+        assert_eq!(text.matches(" fatgate_pfet_01v8 ").count(), 4, "{text}");
+        assert_eq!(text.matches(" dvt=-0.3432 mu=1.377\n").count(), 4, "{text}");
+        assert_eq!(text.matches("sky130_fd_pr__nfet_01v8 ").count(), 4);
+    }
+
+    #[test]
     fn extracted_cell_is_rewritten_line_by_line() {
         let text = rewrite(INV_4, "inv_4.spice", CELL, "inv_4_n_fitted", &shifted_n()).unwrap();
         assert_eq!(text.matches("fatgate_nfet_01v8 ").count(), 4);
@@ -323,6 +350,7 @@ mod tests {
             model: "sky130_fd_pr__nfet_01v8",
             into: "sky130_fd_pr__nfet_01v8_lvt",
             dvt: None,
+            mu: None,
         };
         let text = rewrite(INV_4, "inv_4.spice", CELL, "inv_4_n_real", &swap).unwrap();
         assert_eq!(text.matches("sky130_fd_pr__nfet_01v8_lvt ").count(), 4);
@@ -335,6 +363,7 @@ mod tests {
             model: "sky130_fd_pr__pfet_01v8",
             into: "fatgate_pfet_01v8",
             dvt: Some(0.1),
+            mu: None,
         };
         let error = rewrite(INV_4, "inv_4.spice", CELL, "inv_4_p", &swap).unwrap_err();
         assert_eq!(
@@ -449,11 +478,17 @@ mod tests {
                 model: "fatgate_pfet_01v8_hvt".to_string(),
                 length_um: 0.165,
                 dvt: Some(-0.448315),
+                mu: None,
                 line: 3,
             }
         );
         assert_eq!(found[1].dvt, None);
         assert_eq!(found[1].line, 5);
+        let with_mu = netlist.replace("+ dvt=-0.448315", "+ dvt=-0.448315 mu=1.377");
+        assert_eq!(
+            transistors(&with_mu, "product.spice").unwrap()[0].mu,
+            Some(1.377)
+        );
         assert!(is_transistor("SKY130_FD_PR__PFET_01V8_HVT"));
         assert!(!is_transistor("sky130_fd_pr__res_generic_po"));
 
@@ -483,6 +518,10 @@ mod tests {
             (
                 ".subckt sky130_fd_sc_hd__inv_4 A Y\nX1 A Y sky130_fd_pr__nfet_01v8 dvt=0\n.ends\n",
                 "case.spice:2: instance already carries a dvt",
+            ),
+            (
+                ".subckt sky130_fd_sc_hd__inv_4 A Y\nX1 A Y sky130_fd_pr__nfet_01v8 mu=1\n.ends\n",
+                "case.spice:2: instance already carries a mu",
             ),
             (
                 ".subckt sky130_fd_sc_hd__inv_4 A Y\n.ends sky130_fd_sc_hd__inv_2\n",

@@ -259,7 +259,11 @@ mod tests {
         let folder =
             std::env::temp_dir().join(format!("fatgate-verify-threads-{}", std::process::id()));
         let deck = folder.join("threads.sp");
-        let output = run(&deck, "* threads\nv1 a 0 1\nr1 a 0 1\n.control\nop\necho threads=$num_threads\n.endc\n.end\n").unwrap();
+        let output = run(
+            &deck,
+            "* threads\nv1 a 0 1\nr1 a 0 1\n.control\nop\necho threads=$num_threads\n.endc\n.end\n",
+        )
+        .unwrap();
         assert!(output.stdout.contains("threads=1\n"), "{}", output.stdout);
         std::fs::remove_dir_all(&folder).unwrap();
     }

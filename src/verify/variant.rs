@@ -2,29 +2,19 @@ use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
 use crate::fail;
-use crate::flavour::ladder::Corner;
 use crate::kit::Kit;
 use crate::kit::header::{Header, read_header};
-use crate::kit::models::read_section;
-use crate::verify::decks::{self, Channel, GMIN, TEMP, VDD, product_name};
-use crate::verify::fits::{self, Pair, parse_pairs};
+use crate::verify::decks::{self, GMIN, TEMP, VDD, off_grid};
+use crate::verify::devices;
+use crate::verify::ladder::{self, FLAVOURS, Rung, svt_device};
 use crate::verify::netlist::{self, Swap};
 
 pub const EXTRACTED: &str = "build/extracted";
 pub const NETLISTS: &str = "build/netlists";
-pub const N_REFERENCE: &str = "sky130_fd_pr__nfet_01v8";
-pub const P_REFERENCE: &str = "sky130_fd_pr__pfet_01v8";
 
-// half steps below the shipped threshold
-pub const RUNGS: [(&str, i32); 7] = [
-    ("llvt", 3),
-    ("lvt", 2),
-    ("slvt", 1),
-    ("svt", 0),
-    ("hsvt", -1),
-    ("hvt", -2),
-    ("hhvt", -3),
-];
+// the CI sample of corners
+pub const CORNERS: [&str; 2] = ["tt_svt_b00", "tt_hsvt_b10"];
+pub const BIASES: [u32; 5] = [0, 4, 6, 8, 10];
 
 pub const START: f64 = 50e-12;
 
@@ -36,75 +26,86 @@ pub const MAX_STEP: f64 = 1e-12;
 // settling after each ramp, in default maximum transitions
 pub const SETTLE_SPANS: f64 = 3.0;
 
-pub fn rung(flavour: &str) -> Result<i32> {
-    match RUNGS.iter().find(|(name, _)| *name == flavour) {
-        Some((_, rung)) => Ok(*rung),
-        None => fail!("flavour {flavour} has no rung"),
+pub fn parse_corner(corner: &str) -> Result<(&'static str, u32)> {
+    let Some((flavour, bias)) = corner
+        .strip_prefix("tt_")
+        .and_then(|rest| rest.rsplit_once("_b"))
+    else {
+        fail!("corner {corner} is not tt_FLAVOUR_bBIAS");
+    };
+    let Some(flavour) = FLAVOURS.iter().copied().find(|name| *name == flavour) else {
+        fail!("corner {corner}: flavour {flavour} is not on the ladder");
+    };
+    match bias.parse::<u32>() {
+        Ok(bias_pct) if bias.len() == 2 && BIASES.contains(&bias_pct) => Ok((flavour, bias_pct)),
+        _ => fail!("corner {corner}: bias {bias} is none of {BIASES:?} in two digits"),
     }
 }
 
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Shifts {
-    pub n: f64,
-    pub p: f64,
+#[derive(Debug, Clone, PartialEq)]
+pub struct Model {
+    pub name: String,
+    pub dvt: Option<f64>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Variant {
     pub corner: String,
-    pub rung: i32,
+    pub flavour: &'static str,
     pub bias_pct: u32,
-    pub shifts: Shifts,
+    pub n: Model,
+    pub p: Model,
 }
 
 impl Variant {
-    pub fn of(corner: &str, pairs: &[Pair]) -> Result<Variant> {
-        let parsed = Corner::parse(corner)?;
-        let rung = rung(parsed.flavour.name())?;
-        let step = |reference: &str| -> Result<f64> {
-            match pairs.iter().find(|pair| pair.reference == reference) {
-                Some(pair) => Ok(pair.dvt_v),
-                None => fail!("no fitted pair from {reference}, so {corner} cannot be rewritten"),
+    pub fn of(corner: &str, rungs: &[Rung]) -> Result<Variant> {
+        let (flavour, bias_pct) = parse_corner(corner)?;
+        let model = |channel: decks::Channel| -> Result<Model> {
+            match rungs
+                .iter()
+                .find(|rung| rung.flavour == flavour && rung.channel == channel)
+            {
+                Some(rung) => Ok(Model {
+                    name: rung.model()?,
+                    dvt: rung.shift(),
+                }),
+                None => fail!(
+                    "no rung {flavour} {} in the ladder, so {corner} cannot be rewritten",
+                    ladder::channel_name(channel)
+                ),
             }
         };
-
-        // both fitted steps are negative dvt, and a lower p-channel threshold is a positive dvt
-        let half = rung as f64 / 2.0;
         Ok(Variant {
             corner: corner.to_string(),
-            rung,
-            bias_pct: parsed.bias_pct,
-            shifts: Shifts {
-                n: half * step(N_REFERENCE)?,
-                p: -half * step(P_REFERENCE)?,
-            },
+            flavour,
+            bias_pct,
+            n: model(decks::Channel::N)?,
+            p: model(decks::Channel::P)?,
         })
     }
 
-    // the middle rung keeps the kit's devices, so its netlist carries no fatgate_ name and no dvt
+    // each channel's shipped device takes the rung's model, and no other device may stand in the cell
     pub fn netlist(&self, extracted: &str, origin: &str, cell: &str, name: &str) -> Result<String> {
-        let mut swaps: Vec<(String, String, f64)> = Vec::new();
-        if self.rung != 0 {
-            for transistor in netlist::transistors(extracted, origin)? {
-                if swaps.iter().any(|(model, _, _)| *model == transistor.model) {
-                    continue;
-                }
-                let shift = match decks::channel(&transistor.model)
-                    .map_err(|error| Error(format!("{origin}:{}: {error}", transistor.line)))?
-                {
-                    Channel::N => self.shifts.n,
-                    Channel::P => self.shifts.p,
-                };
-                let into = product_name(&transistor.model)?;
-                swaps.push((transistor.model, into, shift));
+        for transistor in netlist::transistors(extracted, origin)? {
+            let channel = decks::model_channel(&transistor.model)
+                .map_err(|error| Error(format!("{origin}:{}: {error}", transistor.line)))?;
+            let shipped = svt_device(channel);
+            if !transistor.model.eq_ignore_ascii_case(shipped) {
+                fail!(
+                    "{origin}:{}: {} is {}, not {shipped}, the shipped device of its channel",
+                    transistor.line,
+                    transistor.name,
+                    transistor.model
+                );
             }
         }
-        let swaps: Vec<Swap> = swaps
-            .iter()
-            .map(|(model, into, dvt)| Swap {
-                model,
-                into,
-                dvt: Some(*dvt),
+        let swaps: Vec<Swap> = [(decks::Channel::N, &self.n), (decks::Channel::P, &self.p)]
+            .into_iter()
+            .map(|(channel, model)| Swap {
+                model: svt_device(channel),
+                into: &model.name,
+                dvt: model.dvt,
+                mu: None,
             })
             .collect();
         netlist::rewrite_biased(extracted, origin, cell, name, &swaps, self.bias_pct)
@@ -159,21 +160,32 @@ impl Edge {
     }
 }
 
-// input rise, then fall
+// input rise, then fall, each placed off the print grid
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Ramp {
     pub rise: f64,
     pub fall: f64,
     pub settle: f64,
+    pub rise_start: f64,
+    pub fall_start: f64,
 }
 
 impl Ramp {
-    pub fn fall_start(&self) -> f64 {
-        START + self.rise + self.settle
+    pub fn new(rise: f64, fall: f64, settle: f64) -> Result<Ramp> {
+        let step = (rise.min(fall) / RAMP_STEPS).min(MAX_STEP);
+        let rise_start = off_grid(START, rise, step)?;
+        let fall_start = off_grid(rise_start + rise + settle, fall, step)?;
+        Ok(Ramp {
+            rise,
+            fall,
+            settle,
+            rise_start,
+            fall_start,
+        })
     }
 
     pub fn stop(&self) -> f64 {
-        self.fall_start() + self.fall + self.settle
+        self.fall_start + self.fall + self.settle
     }
 
     // the run goes one step past the stop, so that a measure at the stop lies inside it
@@ -185,13 +197,18 @@ impl Ramp {
         (self.rise.min(self.fall) / RAMP_STEPS).min(MAX_STEP)
     }
 
+    pub fn corners(&self) -> [f64; 4] {
+        [
+            self.rise_start,
+            self.rise_start + self.rise,
+            self.fall_start,
+            self.fall_start + self.fall,
+        ]
+    }
+
     pub fn source(&self) -> String {
-        let fall_start = self.fall_start();
-        format!(
-            "pwl(0 0 {START:e} 0 {:e} {VDD} {fall_start:e} {VDD} {:e} 0)",
-            START + self.rise,
-            fall_start + self.fall
-        )
+        let [rise_start, rise_end, fall_start, fall_end] = self.corners();
+        format!("pwl(0 0 {rise_start:e} 0 {rise_end:e} {VDD} {fall_start:e} {VDD} {fall_end:e} 0)")
     }
 
     pub fn tran(&self) -> String {
@@ -235,17 +252,15 @@ pub struct Setting {
     pub preamble: String,
     pub devices: PathBuf,
     pub header: Header,
-    pub pairs: Vec<Pair>,
+    pub rungs: Vec<Rung>,
     pub time_unit: f64,
 }
 
 impl Setting {
     pub fn open(root: &Path) -> Result<Setting> {
-        let fits_path = root.join(fits::FITS);
-        let pairs = parse_pairs(&read(&fits_path)?, &fits_path.display().to_string())?;
-        let devices = absolute(&root.join(fits::PRODUCT))?;
+        let rungs = ladder::read(&root.join(ladder::LADDER))?;
+        let models = devices::prepare(root)?;
         let kit = Kit::open("sky130A")?;
-        let preamble = read_section(&kit.combined_lib(), "tt")?.preamble();
         let header_path = kit.tt_liberty();
         let header = read_header(&header_path)?;
         if (header.nom_voltage - VDD).abs() > 1e-9 {
@@ -258,10 +273,10 @@ impl Setting {
         let time_unit = header.time_unit_seconds()?;
         Ok(Setting {
             root: root.to_path_buf(),
-            preamble,
-            devices,
+            preamble: models.preamble,
+            devices: models.devices,
             header,
-            pairs,
+            rungs,
             time_unit,
         })
     }
@@ -315,17 +330,17 @@ impl Setting {
             }
             Ok(slew / ((upper - lower) / 100.0))
         };
-        Ok(Ramp {
-            rise: span(
+        Ramp::new(
+            span(
                 header.slew_lower_threshold_pct_rise,
                 header.slew_upper_threshold_pct_rise,
             )?,
-            fall: span(
+            span(
                 header.slew_lower_threshold_pct_fall,
                 header.slew_upper_threshold_pct_fall,
             )?,
-            settle: SETTLE_SPANS * header.default_max_transition * self.time_unit,
-        })
+            SETTLE_SPANS * header.default_max_transition * self.time_unit,
+        )
     }
 }
 
@@ -333,43 +348,100 @@ impl Setting {
 mod tests {
     use super::*;
 
-    const FITS_CSV: &str = "reference,target,width_um,length_um,dvt_v\n\
-        sky130_fd_pr__nfet_01v8,sky130_fd_pr__nfet_01v8_lvt,0.65,0.15,-0.103369\n\
-        sky130_fd_pr__pfet_01v8,sky130_fd_pr__pfet_01v8_hvt,1,0.15,-0.298877\n";
     const INV_4: &str = include_str!("../../tests/fixtures/sky130_fd_sc_hd__inv_4.extracted.spice");
     const CELL: &str = "sky130_fd_sc_hd__inv_4";
 
-    fn pairs() -> Vec<Pair> {
-        parse_pairs(FITS_CSV, "fits.csv").unwrap()
+    pub fn rungs() -> Vec<Rung> {
+        let mut text = String::from(
+            "flavour,channel,device,width_um,length_um,dvt_v,target_vth_v,reached_vth_v\n",
+        );
+        for (channel, kind, width) in [
+            ("n", decks::Channel::N, 0.65),
+            ("p", decks::Channel::P, 1.0),
+        ] {
+            for (index, flavour) in FLAVOURS.iter().enumerate() {
+                let dvt = if ladder::is_foundry(flavour) {
+                    0.0
+                } else {
+                    0.0123 * (index as f64 - 3.0)
+                };
+                text.push_str(&format!(
+                    "{flavour},{channel},{},{width},0.15,{dvt:.7},0.5,0.5\n",
+                    ladder::rule_device(flavour, kind)
+                ));
+            }
+        }
+        ladder::parse(&text, "ladder.csv").unwrap()
     }
 
     #[test]
-    fn ladder_gives_the_product_shifts() {
-        let hhvt = Variant::of("tt_hhvt_b10", &pairs()).unwrap();
-        assert_eq!(hhvt.rung, -3);
+    fn rungs_give_each_channel_its_model() {
+        let hhvt = Variant::of("tt_hhvt_b10", &rungs()).unwrap();
         assert_eq!(hhvt.bias_pct, 10);
-        assert!((hhvt.shifts.n - 0.155054).abs() < 1e-6, "{:?}", hhvt.shifts);
-        assert!((hhvt.shifts.p + 0.448315).abs() < 1e-6, "{:?}", hhvt.shifts);
+        assert_eq!(
+            hhvt.n,
+            Model {
+                name: "fatgate_nfet_01v8".to_string(),
+                dvt: Some(0.0369)
+            }
+        );
+        assert_eq!(
+            hhvt.p,
+            Model {
+                name: "fatgate_pfet_01v8_hvt".to_string(),
+                dvt: Some(0.0369)
+            }
+        );
 
-        let lvt = Variant::of("tt_lvt_b10", &pairs()).unwrap();
-        assert!((lvt.shifts.n + 0.103369).abs() < 1e-12);
-        assert!((lvt.shifts.p - 0.298877).abs() < 1e-12);
+        let lvt = Variant::of("tt_lvt_b04", &rungs()).unwrap();
+        assert_eq!(
+            lvt.n,
+            Model {
+                name: "sky130_fd_pr__nfet_01v8_lvt".to_string(),
+                dvt: None
+            }
+        );
+        assert_eq!(
+            lvt.p,
+            Model {
+                name: "sky130_fd_pr__pfet_01v8".to_string(),
+                dvt: None
+            }
+        );
 
-        for corner in ["tt_nokit_b10", "tt_svt_b05", "ss_svt_b00"] {
-            assert!(Variant::of(corner, &pairs()).is_err(), "{corner}");
+        let llvt = Variant::of("tt_llvt_b00", &rungs()).unwrap();
+        assert_eq!(
+            llvt.p,
+            Model {
+                name: "fatgate_pfet_01v8".to_string(),
+                dvt: Some(-0.0369)
+            }
+        );
+
+        for (corner, reason) in [
+            ("tt_nokit_b10", "flavour nokit is not on the ladder"),
+            ("tt_svt_b05", "bias 05 is none of"),
+            ("tt_svt_b4", "bias 4 is none of"),
+            ("ss_svt_b00", "is not tt_FLAVOUR_bBIAS"),
+            ("tt_svt", "is not tt_FLAVOUR_bBIAS"),
+        ] {
+            let error = Variant::of(corner, &rungs()).unwrap_err();
+            assert!(error.0.contains(reason), "{corner}: {error}");
         }
-        let error = Variant::of("tt_lvt_b10", &pairs()[..1]).unwrap_err();
-        assert!(
-            error
-                .0
-                .contains("no fitted pair from sky130_fd_pr__pfet_01v8"),
-            "{error}"
+        let n_only: Vec<Rung> = rungs()
+            .into_iter()
+            .filter(|rung| rung.channel == decks::Channel::N)
+            .collect();
+        let error = Variant::of("tt_hsvt_b10", &n_only).unwrap_err();
+        assert_eq!(
+            error.0,
+            "no rung hsvt p in the ladder, so tt_hsvt_b10 cannot be rewritten"
         );
     }
 
     #[test]
-    fn shipped_flavour_keeps_the_kit_devices() {
-        let svt = Variant::of("tt_svt_b06", &pairs()).unwrap();
+    fn netlists_follow_the_rung() {
+        let svt = Variant::of("tt_svt_b06", &rungs()).unwrap();
         let text = svt
             .netlist(INV_4, "inv_4.spice", CELL, "verify_inv_4")
             .unwrap();
@@ -379,64 +451,113 @@ mod tests {
         );
         assert_eq!(text.matches(" l=0.159\n").count(), 8, "{text}");
 
-        let hhvt = Variant::of("tt_hhvt_b10", &pairs()).unwrap();
-        let text = hhvt
+        let hsvt = Variant::of("tt_hsvt_b10", &rungs()).unwrap();
+        let text = hsvt
             .netlist(INV_4, "inv_4.spice", CELL, "verify_inv_4")
             .unwrap();
         assert_eq!(text.matches(" fatgate_pfet_01v8_hvt ").count(), 4);
         assert_eq!(text.matches(" fatgate_nfet_01v8 ").count(), 4);
-        assert_eq!(text.matches(" l=0.165 dvt=").count(), 8, "{text}");
+        assert_eq!(text.matches(" l=0.165 dvt=0.0123\n").count(), 8, "{text}");
         assert!(
             text.starts_with("* sky130_fd_sc_hd__inv_4, extracted by Magic\n.subckt verify_inv_4 ")
         );
+
+        let lvt = Variant::of("tt_lvt_b10", &rungs()).unwrap();
+        let text = lvt
+            .netlist(INV_4, "inv_4.spice", CELL, "verify_inv_4")
+            .unwrap();
+        assert_eq!(text.matches(" sky130_fd_pr__nfet_01v8_lvt ").count(), 4);
+        assert_eq!(text.matches(" sky130_fd_pr__pfet_01v8 ").count(), 4);
+        assert!(!text.contains("dvt=") && !text.contains("_hvt"), "{text}");
+
+        let llvt = Variant::of("tt_llvt_b00", &rungs()).unwrap();
+        let text = llvt
+            .netlist(INV_4, "inv_4.spice", CELL, "verify_inv_4")
+            .unwrap();
+        assert_eq!(text.matches(" fatgate_nfet_01v8_lvt ").count(), 4);
+        assert_eq!(text.matches(" fatgate_pfet_01v8 ").count(), 4);
+        assert_eq!(text.matches(" l=0.15 dvt=-0.0369\n").count(), 8, "{text}");
     }
 
     #[test]
-    fn ramp_spans_the_slew() {
-        let ramp = Ramp {
-            rise: 0.01e-9 / 0.6,
-            fall: 0.01e-9 / 0.6,
-            settle: 4.5e-9,
-        };
-        assert!((ramp.step() - 0.01e-9 / 0.6 / 20.0).abs() < 1e-18);
-        assert!((ramp.fall_start() - (50e-12 + 0.01e-9 / 0.6 + 4.5e-9)).abs() < 1e-18);
-        let slow = Ramp {
-            rise: 2.5e-9,
-            fall: 2.5e-9,
-            settle: 4.5e-9,
-        };
-        assert_eq!(slow.step(), 1e-12);
-        assert_eq!(
-            slow.source(),
-            "pwl(0 0 5e-11 0 2.55e-9 1.8 7.05e-9 1.8 9.55e-9 0)"
+    fn other_devices_in_the_cell_fail() {
+        let odd = INV_4.replacen(
+            "sky130_fd_pr__pfet_01v8_hvt",
+            "sky130_fd_pr__pfet_01v8_lvt",
+            1,
         );
-        assert_eq!(slow.tran(), "tran 1e-12 1.4051e-8 0 1e-12\n");
+        let hsvt = Variant::of("tt_hsvt_b10", &rungs()).unwrap();
+        let error = hsvt
+            .netlist(&odd, "inv_4.spice", CELL, "verify_inv_4")
+            .unwrap_err();
+        assert!(
+            error.0.contains("is sky130_fd_pr__pfet_01v8_lvt, not sky130_fd_pr__pfet_01v8_hvt, the shipped device of its channel"),
+            "{error}"
+        );
     }
 
     #[test]
-    fn rails_and_rungs() {
+    fn ramp_spans_the_slew_off_the_grid() {
+        let rise = 0.01e-9 / 0.6;
+        let ramp = Ramp::new(rise, rise, 4.5e-9).unwrap();
+        assert!((ramp.step() - rise / 20.0).abs() < 1e-18);
+        assert!(ramp.rise_start > START && ramp.rise_start < START + ramp.step());
+        assert!(ramp.fall_start >= ramp.rise_start + rise + 4.5e-9);
+        for corner in ramp.corners() {
+            assert!(
+                decks::grid_distance(corner, ramp.step()) >= decks::GRID_MARGIN - 1e-9,
+                "{corner:e}"
+            );
+        }
+
+        let slow = Ramp::new(2.5e-9, 2.5e-9, 4.5e-9).unwrap();
+        assert_eq!(slow.step(), 1e-12);
+
+        // a fortieth of a step at a time, to 0.2 steps clear of the grid
+        for (start, earliest) in [(slow.rise_start, 50e-12), (slow.fall_start, 7050e-12)] {
+            let moved = (start - earliest) / 1e-12;
+            assert!((0.199..0.226).contains(&moved), "{start:e}");
+        }
+        assert!(
+            slow.source().starts_with("pwl(0 0 5.02"),
+            "{}",
+            slow.source()
+        );
+        assert!(
+            slow.source().ends_with(" 1.8 9.5502e-9 0)")
+                || slow.source().ends_with(" 1.8 9.550225e-9 0)"),
+            "{}",
+            slow.source()
+        );
+        assert!(
+            slow.tran().starts_with("tran 1e-12 1.4051"),
+            "{}",
+            slow.tran()
+        );
+    }
+
+    #[test]
+    fn rails() {
         assert_eq!(rail("VPB"), Some("vpwr"));
         assert_eq!(rail("vgnd"), Some("vgnd"));
         assert_eq!(rail("A"), None);
-        assert_eq!(rung("hsvt").unwrap(), -1);
-        assert!(rung("nokit").is_err());
         assert_eq!(Edge::Fall.opposite(), Edge::Rise);
     }
 
     #[test]
     fn missing_file_is_named() {
-        let error = read(Path::new("/nonexistent/build/fits.csv")).unwrap_err();
+        let error = read(Path::new("/nonexistent/build/ladder.csv")).unwrap_err();
         assert!(
             error
                 .0
-                .starts_with("/nonexistent/build/fits.csv: cannot read"),
+                .starts_with("/nonexistent/build/ladder.csv: cannot read"),
             "{error}"
         );
         let error = Setting::open(Path::new("/nonexistent")).err().unwrap();
         assert!(
             error
                 .0
-                .starts_with("/nonexistent/build/fits.csv: cannot read"),
+                .starts_with("/nonexistent/build/ladder.csv: cannot read"),
             "{error}"
         );
     }
