@@ -455,18 +455,27 @@ impl Reading {
         self.reached_v - self.target_v
     }
 
+    // the threshold that the ladder file reports, against the direct run
+    pub fn written_error_v(&self) -> f64 {
+        self.rung.reached_v - self.reached_v
+    }
+
+    pub fn written_passes(&self) -> bool {
+        self.written_error_v().abs() <= BOUND_V
+    }
+
     // a foundry rung sets its own target
     pub fn passes(&self) -> bool {
-        self.rung.is_foundry() || self.error_v().abs() <= BOUND_V
+        self.written_passes() && (self.rung.is_foundry() || self.error_v().abs() <= BOUND_V)
     }
 
     pub fn verdict(&self) -> &'static str {
-        if self.rung.is_foundry() {
-            "foundry"
-        } else if self.passes() {
-            "pass"
-        } else {
+        if !self.passes() {
             "miss"
+        } else if self.rung.is_foundry() {
+            "foundry"
+        } else {
+            "pass"
         }
     }
 }
@@ -554,12 +563,21 @@ pub fn worst(readings: &[Reading]) -> Option<&Reading> {
         .max_by(|first, second| first.error_v().abs().total_cmp(&second.error_v().abs()))
 }
 
+pub fn worst_written(readings: &[Reading]) -> Option<&Reading> {
+    readings
+        .iter()
+        .max_by(|first, second| first.written_error_v().abs().total_cmp(&second.written_error_v().abs()))
+}
+
 pub fn reasons(readings: &[Reading]) -> Vec<String> {
     let synthetic = readings
         .iter()
         .filter(|reading| !reading.rung.is_foundry())
         .count();
-    let missed = readings.iter().filter(|reading| !reading.passes()).count();
+    let missed = readings
+        .iter()
+        .filter(|reading| !reading.rung.is_foundry() && reading.error_v().abs() > BOUND_V)
+        .count();
     let mut reasons = Vec::new();
     if synthetic == 0 {
         reasons.push("no synthetic rung was measured".to_string());
@@ -571,6 +589,18 @@ pub fn reasons(readings: &[Reading]) -> Vec<String> {
             worst.rung.name(),
             worst.error_v() * 1e3,
             worst.target_v * 1e3,
+            worst.reached_v * 1e3
+        ));
+    }
+    let misreported = readings.iter().filter(|reading| !reading.written_passes()).count();
+    if let Some(worst) = worst_written(readings).filter(|_| misreported > 0) {
+        reasons.push(format!(
+            "{misreported} of {} rungs report a threshold beyond {} mV of the direct run, worst {} at {:+.3} mV (reported {:.3} mV, direct {:.3} mV)",
+            readings.len(),
+            BOUND_V * 1e3,
+            worst.rung.name(),
+            worst.written_error_v() * 1e3,
+            worst.rung.reached_v * 1e3,
             worst.reached_v * 1e3
         ));
     }
@@ -994,11 +1024,34 @@ mod tests {
                 length_um: 0.15,
                 dvt: if is_foundry(flavour) { 0.0 } else { -0.1 },
                 target_v: 0.6,
-                reached_v: 0.6,
+                reached_v: 0.6 + error_mv * 1e-3,
                 line: 2,
             },
             target_v: 0.6,
             reached_v: 0.6 + error_mv * 1e-3,
+        }
+    }
+
+    fn misreported(flavour: &'static str, channel: Channel, written_mv: f64) -> Reading {
+        let mut reading = reading(flavour, channel, 0.0);
+        reading.rung.reached_v += written_mv * 1e-3;
+        reading
+    }
+
+    #[test]
+    fn reported_threshold_is_held_to_the_direct_run() {
+        assert!(misreported("hsvt", Channel::N, 0.999).passes());
+        assert!(misreported("svt", Channel::P, -0.999).passes());
+        assert!(!misreported("hsvt", Channel::N, 1.001).passes());
+        assert!(!misreported("svt", Channel::P, -1.001).passes());
+        assert_eq!(misreported("lvt", Channel::N, 1.001).verdict(), "miss");
+        let small = misreported("lvt", Channel::P, 1.5);
+        let large = misreported("hvt", Channel::N, -3.0);
+        for readings in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            assert_eq!(
+                reasons(&readings),
+                vec!["2 of 2 rungs report a threshold beyond 1 mV of the direct run, worst hvt n at -3.000 mV (reported 597.000 mV, direct 600.000 mV)"]
+            );
         }
     }
 
@@ -1053,6 +1106,6 @@ mod tests {
         assert!(table.contains("+0.250 mV"), "{table}");
         let csv = csv(&readings);
         assert_eq!(csv.lines().count(), 3);
-        assert!(csv.contains("\nhsvt,n,sky130_fd_pr__nfet_01v8,1,0.15,-0.1000000,0.6000000,0.6002500,0.0002500,0.6000000,pass\n"), "{csv}");
+        assert!(csv.contains("\nhsvt,n,sky130_fd_pr__nfet_01v8,1,0.15,-0.1000000,0.6000000,0.6002500,0.0002500,0.6002500,pass\n"), "{csv}");
     }
 }
