@@ -91,7 +91,45 @@ fn both_pairs_fit() {
     assert!(percent(p.at_study.on, p.target.on) < -5.0 && percent(p.at_study.off, p.target.off) > 5.0);
     assert!((p.ion_only + 0.228).abs() < 0.01, "{}", p.ion_only);
     assert!(p.at_ion_only.off / p.target.off > 2.0);
+
+    off_currents_match_the_binary(&build, p);
     std::fs::remove_dir_all(build).unwrap();
+}
+
+// drain and source off-currents at 0.1 V, the least drain voltage of the report, through the
+// ngspice binary and verify's own copy of the devices
+fn off_currents_match_the_binary(build: &std::path::Path, fit: &PairFit) {
+    let copy = build.join("binary/devices.spice");
+    std::fs::create_dir_all(copy.parent().unwrap()).unwrap();
+    std::fs::write(&copy, fatgate::verify::devices::text(&common::section()).unwrap()).unwrap();
+    let row = |rows: &[Leakage]| *rows.iter().find(|row| row.vds == 0.1).unwrap();
+    let (target, fitted) = (row(&fit.target_leakage), row(&fit.proof_leakage));
+    let deck = format!(
+        "* off-currents at abs(Vds) = 0.1 V\n{}.include \"{}\"\n.temp 25\n.option gmin=1e-15\n\
+         vrail rail 0 1.8\n\
+         vdt dt 0 1.7\nvst st 0 1.8\nxt dt rail st rail {} w={} l={}\n\
+         vdf df 0 1.7\nvsf sf 0 1.8\nxf df rail sf rail fatgate_pfet_01v8 w={} l={} dvt={} mu={}\n\
+         .control\nop\n\
+         let target_drain = abs(i(vdt))\nlet target_source = abs(i(vst))\n\
+         let fitted_drain = abs(i(vdf))\nlet fitted_source = abs(i(vsf))\n\
+         print target_drain target_source fitted_drain fitted_source\n.endc\n.end\n",
+        preamble(),
+        copy.display(),
+        fit.pair.target,
+        fit.pair.width,
+        fit.pair.length,
+        fit.pair.width,
+        fit.pair.length,
+        fit.proof.dvt,
+        fit.proof.mu
+    );
+    let output = fatgate::verify::ngspice::run(&build.join("binary/off.sp"), &deck).unwrap();
+    let names = ["target_drain", "target_source", "fitted_drain", "fitted_source"];
+    let direct = fatgate::verify::ngspice::values(&output, &names).unwrap();
+    for (name, (product, binary)) in names.iter().zip([target.drain, target.source, fitted.drain, fitted.source].into_iter().zip(direct)) {
+        println!("{name} at 0.1 V: product {:.5} pA, binary {:.5} pA", product * 1e12, binary * 1e12);
+        assert!(within(product, binary, 0.02), "{name}: product {product:e} A against the binary's {binary:e} A");
+    }
 }
 
 #[test]
