@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows "Design review of the fatgate architecture", its sections Findings (R1 to R13) and Found while writing the plan (P1 to P4), and four cases of a second review (S1 to S4). For each it gives the failing case, the severity the review gave, the fix and what covers it. Findings that the reviews did not rate are marked "not rated". A test is named by its file and function, and a run by its command. "not built yet" means that the covering test does not exist, and the part then stands in ``signoff/pending`` under the key given. Figures in the case column are the reviews' own, and figures from this project's runs name the run that made them.
+This table follows "Design review of the fatgate architecture", its sections Findings (R1 to R13), Found while writing the plan (P1 to P4) and Review of the two-parameter fit and the foundry rungs (P5 to P8, F1 to F5), and four cases of a second review (S1 to S4). F1, F3 and F4 belong to the throughput work and are not in this table yet. For each it gives the failing case, the severity the review gave, the fix and what covers it. Findings that the reviews did not rate are marked "not rated". A test is named by its file and function, and a run by its command. "not built yet" means that the covering test does not exist, and the part then stands in ``signoff/pending`` under the key given. Figures in the case column are the reviews' own, and figures from this project's runs name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ This table follows "Design review of the fatgate architecture", its sections Fin
    * - R1
      - ``pfet_01v8`` at 1.00/0.15 um cannot be shifted onto ``pfet_01v8_hvt`` within 5%, because one VTH0 shift that matches Ion leaves Ioff more than doubled and the best single shift leaves both about 12% off.
      - high
-     - The fit stays as specified and is reported with the Ion-only shift beside it. The fitted p-channel flavour is left out of every claim of equivalence and listed by name with its errors, and the ladder keeps the step as a defined shift.
-     - ``fatgate verify fits``, run in ``.ci/run`` through ``fatgate verify all``, which judges both pairs, fails on a miss of the n-channel pair and requires ``project:equivalence:pfet_01v8_hvt`` to carry the measured errors. ``src/verify/fits.rs`` ``verdicts_follow_the_pending_list``, and ``src/verify/pending.rs`` ``listed_miss_with_its_row_passes``, ``miss_without_its_row_fails``, ``pass_with_its_row_fails``, ``gate_row_fails`` and ``stale_or_repeated_rows_fail``. The ``[[fault]]`` ``reversed_dvt_sign`` of ``signoff/fatgate.toml``, run by ``signoff run signoff/fatgate.toml``.
+     - A second fitted parameter, ``mu`` on the copy's ``mulu0``, is solved with ``dvt`` by Newton iteration until both currents lie within 0.1%. That two-parameter fit is the proof and an accuracy gate for both pairs. The study's one-parameter fit and the Ion-only shift are reported beside it and not judged.
+     - ``fatgate verify fits`` in ``.ci/run``, which fails on any miss of either pair. ``src/verify/fits.rs`` ``every_pair_is_a_gate``, ``device_bound_in_both_orders`` and ``edge_bound_limbs``. ``tests/fits.rs`` ``both_pairs_fit`` and ``proof_fit_recovers_a_known_step``. In ``fatgate build --sample ci`` at commit 7319f78, the p-channel pair fits at dvt -343.4 mV and mu 1.3779 with Ion and Ioff within 0.01%, and its one-parameter fit at -298.9 mV leaves Ion -11.3% and Ioff +12.8% (``reports/fits.md``).
    * - R2
      - The fitted LVT inv_4 falls 12.7% slower than the same cell with real devices, while the mean of its two edges agrees within 2.1%.
      - high
-     - Each edge is judged on its own.
-     - ``fatgate verify fits`` judges the rising and the falling delay of inv_4 apart for each fitted step. ``src/verify/fits.rs`` ``edge_bound_limbs`` and ``table_and_csv_carry_every_quantity``, and ``src/cell/bench.rs`` ``edge_bound_is_the_larger_limb``. ``reports/fits.md`` gives both edges of each step and of the LVT cell. ``fatgate verify fits`` also judges the LVT inv_4, with both steps, against inv_4 with ``nfet_01v8_lvt`` and ``pfet_01v8``. It misses on its fall (+10.3%, +2.09 ps against 2 ps, ``fatgate verify fits``) and stands in ``signoff/pending`` as ``project:equivalence:lvt_inv_4``, because it rests on the p-channel step.
+     - Each edge is judged on its own. The LVT rung is now built from foundry devices (P5), so the fitted steps are judged one channel at a time.
+     - ``fatgate verify fits`` judges the rising and the falling delay of inv_4 apart for each fitted pair. ``src/verify/fits.rs`` ``edge_bound_limbs`` and ``table_and_csv_carry_every_quantity``, and ``src/cell/bench.rs`` ``edge_bound_is_the_larger_limb``. ``reports/fits.md`` gives both edges of both fits of each pair.
    * - R3
      - Between gmin 1e-15 and 1e-16, correct femtoampere leakage of nand3_2 and inv_4 and the Ioff of ``nfet_01v8`` at the HHVT shift differ by more than 1%, so a 1% rule rejects them.
      - high
@@ -41,7 +41,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - The eight cells have 34 (arc, side state) pairs, not 19, so a corner costs far more than first budgeted.
      - high
      - The budget counts pairs, and the CI sample is two corners.
-     - ``.ci/run`` prints its wall time and cores on every run. ``fatgate build`` prints, for each cell and corner, its table transients and their worker time. A table point of 15 loads costs 1.8 s of worker time, three load groups at 0.61 s each (``fatgate build --sample ci --no-cache``), above the 0.5 to 1.7 s planned, so a corner of eight cells would take about 31 core-minutes. That figure stands in ``signoff/pending`` as ``project:budget:corner_time``, and the seven cells are not built yet.
+     - ``.ci/run`` prints its wall time and cores on every run. ``fatgate build`` prints, for each cell and corner, its table transients and their worker time. A table point of 15 loads costs 1.9 s of worker time, three load groups at 0.62 to 0.63 s a transient (``fatgate build --sample ci --no-cache`` at commit 7319f78 on 8 cores), above the 0.5 to 1.7 s planned, so a corner of eight cells would take about 32 core-minutes. That figure stands in ``signoff/pending`` as ``project:budget:corner_time``, and the seven cells are not built yet.
    * - R7
      - ``reset`` at every point costs 0.07 to 0.72 s, so sweeps and cell tables spend most of their time re-parsing.
      - high
@@ -66,7 +66,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - A fault that lengthens only p-channel devices moves inv_4 at ``tt_hhvt_b10`` past 5% only at 1.5 ns slew with 5 fF, and moves its leakage by femtoamperes.
      - medium
      - The bias check's fixed points include the largest slew with the smallest load, and it checks each device's length.
-     - ``fatgate verify bias`` and the ``p_only_bias`` ``[[fault]]`` entry, run by ``signoff run``. In signoff's run of the fault in ``.ci/run`` at commit 7b03f48, it moved inv_4's falling delay at ``tt_hhvt_b10`` by 4.9% at 1.5 ns with 5 fF, not the 6.5% that the finding gives, and by 10.8% at 1.5 ns with 0.5 fF, the one delay point that catches it. ``tests/verify.rs`` ``p_only_bias_is_found_by_length_and_the_delays_still_run`` covers the length comparison.
+     - ``fatgate verify bias`` and the ``p_only_bias`` ``[[fault]]`` entry, run by ``signoff run``. In ``signoff run signoff/fatgate.toml`` at commit 92ba3f8, with the HHVT rung on threshold targets, the fault moved inv_4's falling delay at ``tt_hhvt_b10`` by 18.2% at 1.5 ns with 0.5 fF and by 6.4% at 1.5 ns with 5 fF, and at ``tt_hsvt_b10`` by -15.3% and +48.3% at the same points. No point with a faster slew failed, so the catch on delay rests on the 1.5 ns slew. ``tests/verify.rs`` ``synthetic_corner_passes_and_p_only_bias_is_found_by_length`` covers the length comparison.
    * - R12
      - If the writer drops every cell with a pending row, a mended cell never returns and a new project writes empty libraries.
      - medium
@@ -97,6 +97,36 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - not rated
      - Decks include the ``tt`` section's files directly, read from ``sky130.lib.spice``.
      - ``src/kit/models.rs`` ``kit_tt_section_lists_its_includes_in_order``, and ``tests/routes.rs`` ``lib_route_equals_direct_includes``.
+   * - P5
+     - With both channels fitted by (``dvt``, ``mu``), inv_4 still misses the cell built from ``nfet_01v8_lvt`` and ``pfet_01v8`` by +12.0% (+2.05 ps) on the fall, because the shifted p-channel device carries more current at mid gate voltages and the shifted n-channel device more gate capacitance.
+     - high
+     - The LVT rung is built from the foundry devices, called by their kit names, and the fitted steps are the proof of the method, not rungs. The LVT-cell check of ``verify fits`` is removed.
+     - ``fatgate verify fits`` on both pairs. ``src/flavour/netlist.rs`` ``foundry_rung_swaps_kit_devices`` and ``src/verify/variant.rs`` ``netlists_follow_the_rung``. ``fatgate verify bias`` holds the model of every device at both CI corners.
+   * - P6
+     - Multiples of the fitted p-channel step shift ``pfet_01v8`` by about 860 mV at LLVT, while the foundry step is about 200 mV in constant-current threshold.
+     - high
+     - Synthetic rungs are placed on threshold targets spaced by half of the foundry step D = V_S - V_L, each the nearest foundry device shifted by ``dvt`` alone and solved by bisection to 0.1 mV.
+     - ``fatgate verify ladder`` in ``.ci/run``, which holds each synthetic rung within 1 mV of its own target and each reported threshold within 1 mV of its own run. ``src/verify/ladder.rs`` ``bound_on_both_sides``, ``worst_rung_in_both_orders`` and ``reported_threshold_is_held_to_the_direct_run``. ``tests/fits.rs`` ``ladder_rungs_meet_their_targets``. In ``fatgate build --sample ci`` at commit 7319f78, the largest shift is -391.1 mV (HHVT, p channel), and every rung lies within 0.09 mV of its target (``reports/ladder.md``).
+   * - P7
+     - Rungs on one foundry device keep their spacing under bias, but the interval from LVT to SLVT, where the device family changes, shrinks at 10% bias, and the p-channel rungs above SVT all leak about 1.5 pA of drain leakage.
+     - medium
+     - None to the rule, since an implant does not change with the gate. The ladder report gives every rung's threshold, interval, Ioff and Ion at every bias and at each width the cells use.
+     - ``reports/ladder.md``. In ``fatgate build --sample ci`` at commit 7319f78, the LVT to SLVT interval falls from 43.3 to 23.0 mV (n) and from 124.6 to 73.8 mV (p) at 10% bias, the p-channel rungs SVT to HHVT leak 1.511 to 1.515 pA at W = 1 um, and a 10% bias lowers SVT's p-channel leakage to 0.880 pA.
+   * - P8
+     - A falling ramp that started on the 0.1 ps print grid aborted a transient with "Timestep too small" at the source's branch.
+     - not rated
+     - Every ramp corner is placed off the print grid: the bench and the characteriser start their ramps at 20.3 ps, and verify moves each ramp start to at least a fifth of a step from the grid.
+     - ``src/cell/bench.rs`` ``ramp_corners_fall_off_the_print_grid``, ``src/cell/characterise.rs`` ``ramps_start_off_the_fixed_print_grids``, ``src/verify/decks.rs`` ``ramp_start_moves_off_the_grid`` and ``src/verify/variant.rs`` ``ramp_spans_the_slew_off_the_grid``. The characteriser's table steps follow measured slews, so the end of its ramps is not tested against their grid.
+   * - F2
+     - The fitted step holds only at its own geometry. At 10% bias the one-step ``pfet_01v8`` against ``pfet_01v8_hvt`` gives Ion -10.4%, Ioff -19.6% and an inv_4 rise 8.1% late, and rungs built as multiples of the step were unevenly spaced in threshold.
+     - high
+     - No library uses a fitted device. The ladder's rungs are set on threshold targets at the bench geometry, and the shift stays fixed under bias. The fit is judged at the geometry of the specification, and its drift under bias is reported.
+     - ``reports/fits.md``, section "The proof's fit under bias", and ``reports/ladder.md``. In ``fatgate build --sample ci`` at commit 7319f78, the p-channel two-parameter fit at 10% bias gives Ion -10.4%, Ioff -19.6%, abs(Vth) +99.4 mV and an inv_4 rise +8.7% (+4.32 ps) against ``pfet_01v8_hvt``. These figures are reported and not judged.
+   * - F5
+     - With the LVT rung on foundry devices, a reversed ``dvt`` sign where netlists are written leaves the fitted-step proof passing while every synthetic rung moves the wrong way.
+     - medium
+     - The fault reverses the sign where the device copies apply ``dvt``. The product's fits and ladder are solved through those copies, so their values carry the reversal into ``build/fits.csv`` and ``build/ladder.csv``, and verify's own copy of the devices then misses.
+     - The ``[[fault]]`` entries ``reversed_dvt_sign`` (``verify fits: FAIL``) and ``reversed_dvt_sign_ladder`` (``verify ladder: FAIL``) of ``signoff/fatgate.toml``, run by ``signoff run``. ``tests/verify.rs`` ``fits_pass_with_the_solved_steps_and_fail_with_the_mirrored_n_step`` and ``ladder_passes_with_the_solved_shifts_and_fail_with_every_sign_reversed``.
    * - S1
      - A leakage check with a 5 pA floor passes a zero or a doubled value for states that leak a few picoamperes or less, such as nand2_1 with both inputs high and most off states of nand3_2.
      - not rated
@@ -110,8 +140,8 @@ This table follows "Design review of the fatgate architecture", its sections Fin
    * - S3
      - The one-parameter p-channel fit cannot meet 5%, so ``signoff/pending`` always holds a row and no release can be tagged.
      - not rated
-     - Open. The row ``project:equivalence:pfet_01v8_hvt`` stays listed with its errors. The suggested second fitted parameter, ``mulu0``, is not built.
-     - ``fatgate verify fits`` keeps the row in step with the measured errors. In the run of ``fatgate build --sample ci`` that made ``reports/fits.md``, that report gives ``pfet_01v8`` at dvt -598.9 mV, 300 mV from the fit toward a higher threshold, leaking 1.358 pA against the target's 1.515 pA. That floor lies under the target, so a deeper shift alone can bring Ioff down to the target. Ion falls further with that shift and would be left to the mobility correction.
+     - Closed by the two-parameter fit of R1. The rows ``project:equivalence:pfet_01v8_hvt`` and ``project:equivalence:lvt_inv_4`` are removed, and ``fatgate pending`` now fails on any row whose check is ``equivalence``, ``fits`` or ``ladder`` or whose key names a fitted pair's device or the word ``fitted``.
+     - ``src/pending.rs`` ``fitted_rows_fail`` and ``rows_that_name_cells_or_other_devices_pass``, and ``fatgate pending --sample ci`` in ``.ci/run``.
    * - S4
      - A cell that misses signoff's arcs check after the build has written the library cannot be left out, because ``build/excluded.txt`` is decided before signoff runs and ``signoff/pending`` must hold exactly the rows it names.
      - not rated

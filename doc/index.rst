@@ -4,111 +4,173 @@ fatgate reference manual
 Design
 ------
 
-fatgate applies the method of the study "Impact of Gate-Length Biasing on Threshold-Voltage Selection" (sections 3 and 4.1) to sky130A. A standard-threshold device is shifted in VTH0 until its on and off currents match a foundry flavour, synthetic flavours are placed midway between their neighbours, and gates may later be lengthened by at most 10% of drawn length. The plan is "fatgate architecture", and its review is "Design review of the fatgate architecture".
+fatgate applies the method of the study "Impact of Gate-Length Biasing on Threshold-Voltage Selection" (sections 3 and 4.1) to sky130A. A standard-threshold device is shifted until its on and off currents match a foundry flavour, which is the proof of the method. Synthetic flavours are placed on threshold targets midway between their neighbours, and gates are lengthened by at most 10% of drawn length. The plan is "fatgate architecture", and its review is "Design review of the fatgate architecture".
 
 Shifted devices
 ~~~~~~~~~~~~~~~
 
-The kit's device subcircuits compute their own ``delvto`` from corner and mismatch parameters, and ngspice ignores an unknown parameter on a subcircuit call without a message ("Design review of the fatgate architecture", P3). fatgate therefore copies each device subcircuit from the ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` into ``build/models/fatgate_devices.spice`` under the name ``fatgate_DEVICE``. It adds ``dvt=0`` to the subcircuit line and appends ``+dvt`` to the one braced ``delvto`` expression, and changes nothing else. The term lies outside the kit's geometry factor, so ``dvt`` adds to VTH0 as it is. The copied devices are ``nfet_01v8``, ``nfet_01v8_lvt``, ``pfet_01v8``, ``pfet_01v8_hvt`` and ``pfet_01v8_lvt``. A variant netlist calls ``fatgate_nfet_01v8 ... dvt=-0.103369``, and signoff includes the same file, so signoff simulates what fatgate characterised.
-
-The writer refuses a device subcircuit that already uses the name ``dvt``, that has no braced ``delvto`` expression or more than one, or whose expression has a conditional at its top.
-
-A negative ``dvt`` lowers the threshold of an n-channel device and raises ``abs(Vth)`` of a p-channel device. Every table states the change of ``abs(Vth)`` in mV beside the raw ``dvt``.
-
-Fitted pairs
-~~~~~~~~~~~~
-
-Two pairs are fitted at the geometry of the hd cells. The fit minimises the larger of ``abs(ln(Ion/Ion_target))`` and ``abs(ln(Ioff/Ioff_target))`` over one ``dvt``, and the shift that matches Ion alone is reported beside it. The figures below are from ``fatgate build --sample ci`` as reported in ``reports/fits.md``, which names its commit and date.
+The kit's device subcircuits compute their own ``delvto`` from corner and mismatch parameters, and ngspice ignores an unknown parameter on a subcircuit call without a message ("Design review of the fatgate architecture", P3). fatgate therefore copies each device subcircuit from the ``tt`` section of ``libs.tech/combined/sky130.lib.spice`` into ``build/models/fatgate_devices.spice`` under the name ``fatgate_DEVICE``. It makes three edits and nothing else.
 
 .. list-table::
    :header-rows: 1
 
-   * - reference to target
-     - W/L (um)
+   * - line
+     - edit
+   * - subcircuit line
+     - ``dvt=0 mu=1`` added
+   * - the one braced ``delvto`` expression
+     - ``+dvt`` appended inside the braces
+   * - after that line
+     - ``+ mulu0 = {mu}`` inserted, the line that the kit text carries commented out
+
+The added term lies outside the kit's geometry factor, so ``dvt`` adds to VTH0 as it is, and ``mu`` multiplies the mobility ``u0`` of the BSIM4 instance. The copied devices are ``nfet_01v8``, ``nfet_01v8_lvt``, ``pfet_01v8``, ``pfet_01v8_hvt`` and ``pfet_01v8_lvt``. A variant netlist calls ``fatgate_nfet_01v8 ... dvt=0.042773``, and signoff includes the same file, so signoff simulates what fatgate characterised. The writer refuses a device subcircuit that already uses the name ``dvt``, ``mu`` or ``mulu0``, that has no braced ``delvto`` expression or more than one, or whose expression has a conditional at its top.
+
+A negative ``dvt`` lowers the threshold of an n-channel device and raises ``abs(Vth)`` of a p-channel device. ``dvt`` moves a p-channel threshold by less than its own value, so every rung's shift is solved and never set equal to the wanted change.
+
+Fitted pairs
+~~~~~~~~~~~~
+
+Two pairs are fitted at the geometry of inv_4's devices, ``nfet_01v8`` to ``nfet_01v8_lvt`` at W/L 0.65/0.15 um and ``pfet_01v8`` to ``pfet_01v8_hvt`` at 1.00/0.15 um. Ion is the drain current at abs(Vgs) = abs(Vds) = 1.8 V, and Ioff the drain terminal current at Vgs = 0 and abs(Vds) = 1.8 V, taken at gmin 1e-15 and 1e-16. The shifted device is the reference's ``fatgate_`` copy, and each trial sets ``dvt`` and ``mu`` by ``alterparam`` followed by ``reset``. A fault in the copies therefore reaches the fitted values. Two fits are made of each pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fit
+     - parameters
+     - method
+     - role
+   * - the study's fit
+     - ``dvt`` (``mu`` = 1)
+     - bisection on the sum of the two logarithmic errors, which minimises the larger of them, to 0.1 mV
+     - reported, with the Ion-only shift beside it
+   * - the proof's fit
+     - ``dvt`` and ``mu``
+     - Newton iteration on ``ln(Ion/Ion_target)`` and ``ln(Ioff/Ioff_target)`` with a Jacobian by differences, until each current lies within 0.1%, in at most 12 iterations
+     - judged by ``fatgate verify fits``
+
+A proof's fit that has not converged after 12 iterations fails with its last errors and writes no value. The figures below are from ``fatgate build --sample ci`` at commit 7319f78, as reported in ``reports/fits.md``. Edges are those of inv_4 at 5 fF and a 53.1 ps ramp. For the n-channel pair the fitted device replaces ``nfet_01v8`` and the counterpart is the cell with ``nfet_01v8_lvt``. For the p-channel pair the fitted device replaces ``pfet_01v8_hvt`` and the counterpart is the shipped cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair and fit
      - dvt (mV)
-     - change of abs(Vth) (mV)
+     - mu
      - Ion error
      - Ioff error
-     - Ion-only dvt (mV)
-     - Ioff error at Ion-only dvt
-   * - nfet_01v8 to nfet_01v8_lvt
-     - 0.65/0.15
+     - abs(Vth) against the target (mV)
+     - rise error
+     - fall error
+   * - n, two parameters
+     - -98.6
+     - 1.1024
+     - +0.0%
+     - +0.0%
+     - -17.0
+     - +0.9%
+     - +3.9% (+0.78 ps)
+   * - n, VTH0 alone
      - -103.4
-     - -103.4
+     - 1
      - -2.9%
      - +3.1%
+     - -17.5
+     - +1.0%
+     - +7.0% (+1.43 ps)
+   * - n, Ion alone
      - -129.2
+     - 1
+     - -0.0%
      - +101.1%
-   * - pfet_01v8 to pfet_01v8_hvt
-     - 1/0.15
+     - -43.4
+     - not run
+     - not run
+   * - p, two parameters
+     - -343.4
+     - 1.3779
+     - +0.0%
+     - +0.0%
+     - +44.1
+     - +2.4% (+1.12 ps)
+     - -1.5%
+   * - p, VTH0 alone
      - -298.9
-     - +298.9
+     - 1
      - -11.3%
      - +12.8%
+     - +24.6
+     - +7.8% (+3.68 ps)
+     - -0.7%
+   * - p, Ion alone
      - -227.6
+     - 1
+     - +0.0%
      - +128.3%
+     - -41.6
+     - not run
+     - not run
 
-The p-channel fit misses the 5% bound. At this geometry most of the off-current of ``pfet_01v8_hvt`` is gate-induced drain leakage, which a VTH0 shift does not move ("fatgate architecture", Flavours). In the same run, ``pfet_01v8`` shifted 300 mV from the fit toward a higher threshold still leaks 1.358 pA against the target's 1.515 pA, while ``nfet_01v8`` at the same distance leaks 0.012 pA against 1.647 pA. The fitted p-channel flavour is left out of every claim of equivalence with ``pfet_01v8_hvt`` and stands in ``signoff/pending`` as ``project:equivalence:pfet_01v8_hvt`` with its measured errors. The ladder still uses its step, because a rung is defined as a shift and not as a copy of a foundry device.
+One VTH0 shift cannot fit the p-channel pair, because most of the off-current of ``pfet_01v8_hvt`` at this geometry is gate-induced drain leakage (1.515 pA at the drain against 0.0046 pA at the source in the same run), which a VTH0 shift does not move. ``mu`` is a fitting parameter, not a claim about the implant. The fitted p-channel device matches both currents but its constant-current threshold lies 44 mV above the target's, and its source leaks 0.157 pA where the target's leaks 0.0046 pA. The report gives the drain and source currents of the target and both fits at abs(Vds) of 1.8, 0.9 and 0.1 V, and the proof's fit at every bias. At 10% bias the p-channel proof's fit gives Ion -10.4%, Ioff -19.6% and an inv_4 rise +8.7% (+4.32 ps) against ``pfet_01v8_hvt`` at the same length. No library uses a fitted device.
 
 The ladder
 ~~~~~~~~~~
 
-With ``h_n`` and ``h_p`` half of the fitted n-channel and p-channel steps, each taken as a lowering of ``abs(Vth)``, a flavour is the pair of shifts below, relative to the devices of the shipped cell (``nfet_01v8`` and ``pfet_01v8_hvt``). The rungs are equally spaced, so each synthetic rung lies midway between its neighbours. The shifts are those of the same run of ``fatgate build --sample ci``, as reported in ``reports/fits.md``.
+The seven flavour names of the study are kept with its midway definitions (section 4.1, Table 2). SVT is the shipped cell (``nfet_01v8`` with ``pfet_01v8_hvt``) and LVT is ``nfet_01v8_lvt`` with ``pfet_01v8``, both called by their kit names. V_S and V_L are the constant-current thresholds (abs(Id) = 100 nA x W/L at abs(Vds) = 1.8 V) of a channel's SVT and LVT devices at the geometry of inv_4's devices, and D = V_S - V_L. Each synthetic rung is the nearest foundry device with VTH0 shifted by ``dvt`` alone, solved by bisection within a bracket of -0.6 to 0.6 V until its threshold lies within 0.1 mV of its target. Both ends of the bracket are run first, and a target outside them fails without a bisection. The shift stays fixed under bias, as an implant would.
 
 .. list-table::
    :header-rows: 1
 
    * - flavour
-     - lowering of abs(Vth)
+     - target of abs(Vth)
+     - device shifted
      - n dvt (mV)
      - p dvt (mV)
-     - foundry counterpart
    * - LLVT
-     - 3 h
-     - -155.1
-     - +448.3
-     - none
+     - V_L - D/2
+     - the LVT device
+     - -44.68
+     - +137.99
    * - LVT
-     - 2 h
-     - -103.4
-     - +298.9
-     - nfet_01v8_lvt with pfet_01v8
+     - V_L
+     - none
+     - 0
+     - 0
    * - SLVT
-     - h
-     - -51.7
-     - +149.4
-     - none
+     - V_S - D/2
+     - the SVT device
+     - -42.92
+     - +138.28
    * - SVT
+     - V_S
+     - none
      - 0
      - 0
-     - 0
-     - the shipped cell
    * - HSVT
-     - -h
-     - +51.7
-     - -149.4
-     - none
+     - V_S + D/2
+     - the SVT device
+     - +42.77
+     - -135.06
    * - HVT
-     - -2 h
-     - +103.4
-     - -298.9
-     - none
+     - V_S + D
+     - the SVT device
+     - +85.55
+     - -265.43
    * - HHVT
-     - -3 h
-     - +155.1
-     - -448.3
-     - none
+     - V_S + 3D/2
+     - the SVT device
+     - +128.32
+     - -391.11
 
-The SVT flavour is the kit cell itself, with the kit's device names. Because the p-channel step misses, the LVT cell's pull-up differs from ``pfet_01v8``, and the report gives that error rather than hiding it.
+The shifts are from ``fatgate build --sample ci`` at commit 7319f78, as reported in ``reports/ladder.md`` and written to ``build/ladder.csv``. In that run V_S, V_L and D are 598.0, 511.5 and 86.6 mV for the n channel and 769.5, 520.0 and 249.5 mV for the p channel, every synthetic rung lies within 0.09 mV of its target, and each took 9 to 13 bisections. The rungs are equally spaced at the bench geometry by construction. The report gives every rung's threshold, interval to the rung below, Ioff and Ion at every bias and at each width that the cells use. At 10% bias the intervals between rungs on one foundry device lie within 1.0 mV of each other in that run, but the interval from LVT to SLVT, where the device family changes, shrinks from 43.3 to 23.0 mV on the n channel and from 124.6 to 73.8 mV on the p channel ("Design review of the fatgate architecture", P7). The p-channel rungs SVT to HHVT all leak 1.511 to 1.515 pA at W = 1 um, the drain leakage of ``pfet_01v8_hvt``, so a higher p-channel threshold buys little leakage in these cells, while a 10% longer gate lowers SVT's to 0.880 pA.
 
 Gate-length bias
 ~~~~~~~~~~~~~~~~
 
-A bias lengthens every transistor of a cell to its drawn length times (1 + bias), for biases of 4, 6, 8 and 10%. Width, diffusion areas and perimeters and the extracted wiring stay as drawn. The variant writer (``src/flavour/netlist.rs``) sets the new length in the instance's ``l=``, so ngspice selects the model bin when the netlist is loaded. Each corner's netlist is loaded fresh, and ``alter`` of ``l`` is never used, because across a model bin edge it fails and keeps the old result ("Design review of the fatgate architecture", P2). Where a loaded circuit must change length, as in the device sweeps, the length is a netlist parameter changed by ``alterparam`` and followed by ``reset``. ``tests/routes.rs`` ``length_crosses_a_bin_edge_by_parameter_and_reset`` compares that route with a fresh load across the 0.18 um edge.
+A bias lengthens every transistor of a cell to its drawn length times (1 + bias), for biases of 4, 6, 8 and 10%. Width, diffusion areas and perimeters and the extracted wiring stay as drawn. The variant writer (``src/flavour/netlist.rs``) replaces each shipped device by its rung's model and ``dvt`` and sets the new length in the instance's ``l=``, so ngspice selects the model bin when the netlist is loaded. A cell that holds any other device fails. Each corner's netlist is loaded fresh, and ``alter`` of ``l`` is never used, because across a model bin edge it fails and keeps the old result ("Design review of the fatgate architecture", P2). Where a loaded circuit must change length, as in the fits and the ladder survey, the length is a netlist parameter changed by ``alterparam`` and followed by ``reset``. ``tests/routes.rs`` ``length_crosses_a_bin_edge_by_parameter_and_reset`` compares that route with a fresh load across the 0.18 um edge.
 
-The build writes the variant netlist of every catalogued cell at all 35 corners, seven flavours by five biases, to ``build/netlists/CORNER/CELL.spice``. Libraries are written for the CI corners only. ``fatgate netlists`` writes the same netlists again from ``build/fits.csv`` without simulating.
+The build writes the variant netlist of every catalogued cell at all 35 corners, seven flavours by five biases, to ``build/netlists/CORNER/CELL.spice``. Libraries are written for the CI corners only. ``fatgate netlists`` writes the same netlists again from ``build/ladder.csv`` without simulating.
 
-``build/reports/bias.md``, committed as ``reports/bias.md``, gives inv_4 at SVT and LVT for every bias. In the run of ``fatgate build --sample ci`` that made it, a 10% bias raises inv_4's input capacitance by 6.0% at SVT and 6.2% at LVT, and its mean delay at 5 fF and 53.1 ps by 4.9% and 5.0%.
+``build/reports/bias.md``, committed as ``reports/bias.md``, gives inv_4 at SVT and LVT for every bias. In ``fatgate build --sample ci`` at commit 7319f78, a 10% bias raises inv_4's input capacitance by 6.0% at SVT and 5.1% at LVT, and its mean delay at 5 fF and 53.1 ps by 4.9% and 10.1%.
 
 .. list-table::
    :header-rows: 1
@@ -122,22 +184,22 @@ The build writes the variant netlist of every catalogued cell at all 35 corners,
      - 47.03
      - 27.20
    * - ``tt_svt_b10``
-     - 10.178
+     - 10.179
      - 49.68
      - 28.20
    * - ``tt_lvt_b00``
-     - 10.208
-     - 35.03
-     - 22.34
+     - 9.713
+     - 36.44
+     - 20.25
    * - ``tt_lvt_b10``
-     - 10.841
-     - 36.91
-     - 23.35
+     - 10.205
+     - 40.60
+     - 21.83
 
 Normal operation
 ----------------
 
-``fatgate build --sample ci`` runs from the project's root with ``PDK_ROOT`` set. The CI sample is every cell of the catalogue (at present ``sky130_fd_sc_hd__inv_4``) at the corners ``tt_svt_b00`` and ``tt_lvt_b10``. A corner is named ``tt_FLAVOUR_bBIAS``. The build's stages run in this order.
+``fatgate build --sample ci`` runs from the project's root with ``PDK_ROOT`` set. The CI sample is every cell of the catalogue (at present ``sky130_fd_sc_hd__inv_4``) at the corners ``tt_svt_b00`` and ``tt_hsvt_b10``. The second is a synthetic rung on both channels with the largest bias, so CI runs the shifted devices and the longer gates in a written library. A corner is named ``tt_FLAVOUR_bBIAS``. The build's stages run in this order.
 
 .. list-table::
    :header-rows: 1
@@ -158,20 +220,24 @@ Normal operation
      - the section's model files
      - ``build/models/fatgate_devices.spice``
      - ``src/flavour/devices.rs``
-   * - fits
-     - ``decks/pair.sp``
-     - ``build/fits.csv``
+   * - fits and ladder
+     - ``decks/pair.sp``, ``decks/threshold.sp``, the shifted devices, the geometry of the extracted inv_4's devices
+     - ``build/fits.csv``, ``build/ladder.csv``
      - ``src/device/``
-   * - ladder and bench
-     - ``decks/bench.sp``, the extracted inv_4
-     - ``build/bench/``, ``build/bench.csv``, ``build/reports/fits.md``
+   * - ladder survey
+     - ``decks/threshold.sp``, every rung at every bias and at each width the sample's cells use
+     - nothing (held in memory)
+     - ``src/device/rungs.rs``
+   * - bench
+     - ``decks/bench.sp``, the extracted inv_4, the ladder and both fits
+     - ``build/bench/``, ``build/bench.csv``, ``build/reports/fits.md``, ``build/reports/ladder.md``
      - ``src/cell/bench.rs``, ``src/report/``
    * - bias study
      - ``decks/cell.sp``, the bench, inv_4 at SVT and LVT for every bias
      - ``build/reports/bias.md``
      - ``src/build.rs``, ``src/report/``
    * - variant netlists
-     - the extracted netlist, each corner's shifts and bias
+     - the extracted netlist, each corner's rung and bias
      - ``build/netlists/CORNER/CELL.spice`` for all 35 corners
      - ``src/flavour/netlist.rs``
    * - characterisation
@@ -195,7 +261,7 @@ Normal operation
      - ``build/lib/CORNER.lib`` less each cell that a failed arcs item names, and its row in ``build/excluded.txt``
      - ``src/exclude.rs``
 
-A failed extraction, fit or bench stops the build. A cell whose characterisation fails at a corner is left out of that corner's library, its row ``fatgate:liberty:CELL/CORNER/present`` goes to ``build/excluded.txt``, and the build goes on. For each cell and corner the build prints the number of table transients, their worker time, the time step of each load group and the heaviest load, and at the end the number of simulations run.
+A failed extraction, fit, ladder solve, survey or bench stops the build. The fits and both channels of the ladder share one job queue. ``fatgate fits`` runs the stages up to the fits and ladder alone. A cell whose characterisation fails at a corner is left out of that corner's library, its row ``fatgate:liberty:CELL/CORNER/present`` goes to ``build/excluded.txt``, and the build goes on. For each cell and corner the build prints the number of table transients, their worker time, the time step of each load group and the heaviest load, and at the end the number of simulations run.
 
 After the build, ``.ci/run`` runs signoff's arcs check on the candidate libraries and ``fatgate exclude``, which leaves out each cell that the check failed and lists it in ``build/excluded.txt`` with signoff's message. ``fatgate verify all``, ``fatgate pending --sample ci`` and the whole ``signoff run signoff/fatgate.toml`` then judge the final libraries. A cell left out comes back by itself at the next build that passes it.
 
@@ -211,8 +277,11 @@ Deck templates live in ``decks/`` as plain SPICE. A placeholder is a name in bra
      - used for
      - placeholders
    * - ``decks/pair.sp``
-     - both fits
-     - ``reference``, ``target``, ``preamble``, ``temp``, ``width``, ``length``, ``drain``, ``gate_on``, ``source``
+     - both fits, with the shifted copy and the target each as an on device and three off devices at abs(Vds) of 1.8, 0.9 and 0.1 V
+     - ``reference``, ``target``, ``target_call``, ``fitted``, ``preamble``, ``devices``, ``temp``, ``vdd``, ``rail``, ``sense``, ``width``, ``length``, ``drain_0``, ``drain_1``, ``drain_2``
+   * - ``decks/threshold.sp``
+     - the ladder's thresholds and the survey
+     - ``title``, ``preamble``, ``devices``, ``temp``, ``params``, ``vdd``, ``body``
    * - ``decks/bench.sp``
      - the inv_4 bench
      - ``cell``, ``preamble``, ``devices``, ``subcircuits``, ``temp``, ``body``
@@ -220,7 +289,7 @@ Deck templates live in ``decks/`` as plain SPICE. A placeholder is a name in bra
      - load search, tables, capacitance, leakage
      - ``cell``, ``corner``, ``purpose``, ``preamble``, ``devices``, ``netlist``, ``temp``, ``body``
 
-The preamble is the ``tt`` section's ``.param`` lines and an ``.include`` of each of its model files, read from ``sky130.lib.spice``. It is used in place of the ``.lib`` route, which is slower to load and gives the same currents ("Design review of the fatgate architecture", P4). Every template sets ``.option gmin=1e-15``, and ``decks/bench.sp`` and ``decks/cell.sp`` add ``klu reltol=1e-4 method=gear``. The decks of ``fatgate verify`` are written by ``src/verify/decks.rs`` and not from these templates.
+The preamble is the ``tt`` section's ``.param`` lines and an ``.include`` of each of its model files, read from ``sky130.lib.spice``. It is used in place of the ``.lib`` route, which is slower to load and gives the same currents ("Design review of the fatgate architecture", P4). Every template sets ``.option gmin=1e-15``, and ``decks/bench.sp`` and ``decks/cell.sp`` add ``klu reltol=1e-4 method=gear``. A threshold is read from a ``.dc`` sweep of the gate in 1 mV steps from -0.9 to 1.8 V of abs(Vgs) at abs(Vds) = 1.8 V, as the first rise of abs(Id) through 100 nA x W/L, interpolated in ``ln(abs(Id))``. The sweep starts below zero so that a rung shifted to the end of the bracket still crosses. Ramps of the bench and the characteriser start at 20.3 ps, off the print grid, because a ramp corner on the grid aborted a probe's transient ("Design review of the fatgate architecture", P8). The decks of ``fatgate verify`` are written by ``src/verify/decks.rs`` and not from these templates.
 
 Engine
 ------
@@ -331,7 +400,7 @@ Indices
 
 The slew index is the eight points of the header's driver-waveform index (0.01 to 1.5 ns) with the geometric midpoint of each interval, 15 points in all.
 
-The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew on the cell's first arc and side state, with the slower of the two output edges. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In the run of ``fatgate build --sample ci`` that made ``reports/fits.md``, the heaviest inv_4 load written to ``build/lib/CORNER.lib`` is 569.0 fF at ``tt_svt_b00`` and 813.5 fF at ``tt_lvt_b10``.
+The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew on the cell's first arc and side state, with the slower of the two output edges. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In ``fatgate build --sample ci`` at commit 7319f78, the heaviest inv_4 load written to ``build/lib/CORNER.lib`` is 569.0 fF at ``tt_svt_b00`` and 424.7 fF at ``tt_hsvt_b10``.
 
 The 15 loads are split into three groups of five, and each group is characterised in a deck of its own, so that the fine step of the lightest loads and the long settling of the heaviest are never paid together. Before the tables, one probe deck measures for each group the fastest output slew, at its lightest load and the smallest slew with a 0.2 ps step, and the slowest, at its heaviest load. The group's maximum time step is a fifth of its fastest output slew and at most 5 ps, and within a run it is also no more than a fifth of the input slew. Its settling time after the input ramp is three times its slowest output slew plus 100 ps. A 10 ps cap put slews more than 2 ps off at light loads ("Design review of the fatgate architecture", R8), and at heavy loads a fifth of the output slew alone moved entries by 0.9 ps when halved, which is why the step is also held to 5 ps and to the input slew. ``tests/step.rs`` ``halving_the_step_moves_no_table_entry`` halves every step of one whole table and requires no entry to move by more than 0.5 ps.
 
@@ -364,9 +433,13 @@ Verification
 Own checks
 ~~~~~~~~~~
 
-``fatgate verify fits`` reads ``build/fits.csv`` and, for each pair, writes two decks under ``build/verify/TARGET/`` by a rewrite of its own and runs them through the ngspice binary (``ngspice -b``), keeping each deck's ``.out`` and ``.err``. Each deck's folder gets a ``.spiceinit`` that sets ``num_threads=1``, because the binary otherwise runs its models on several threads. Two ``fatgate verify bias`` decks of ``tt_svt_b00`` run side by side on two cores at commit d7b4820 took 35.95 s each without it and 5.57 s with it. The device deck sets the fitted ``fatgate_`` device with the fitted ``dvt`` against the real target, for Ion and for Ioff at both gmin values. The inverter deck sets the extracted inv_4 carrying the fitted device (the reference shifted forward, or the target shifted back) against the same cell with the real counterpart, at 5 fF and a 53.1 ps ramp. Ion and Ioff must agree within 5%, and each edge within 5% or 2 ps. The n-channel pair is an accuracy gate and may not stand in ``signoff/pending``. The p-channel pair may stand there under ``project:equivalence:pfet_01v8_hvt``, and its row must carry each measured error as the check prints it. A pair that passes with a row, a second row or a row for no fitted pair fails. It also judges the LVT inv_4, both channels shifted by their fitted steps, against inv_4 with ``nfet_01v8_lvt`` and ``pfet_01v8``, on both edges. That cell rests on the p-channel step, so its miss may stand in ``signoff/pending`` as ``project:equivalence:lvt_inv_4`` under the same rules. The results go to ``build/verify/fits.csv``, and the last line is ``verify fits: PASS`` or ``verify fits: FAIL``.
+Every check of ``fatgate verify`` first writes its own copy of the shifted devices to ``build/verify/devices.spice``. ``src/verify/devices.rs`` makes the same three edits as the product's writer by code of its own, and every verify deck includes that copy and never ``build/models/fatgate_devices.spice``. Each deck runs through the ngspice binary (``ngspice -b``) in a folder whose ``.spiceinit`` sets ``num_threads=1``, because the binary otherwise runs its models on several threads. Two ``fatgate verify bias`` decks of ``tt_svt_b00`` run side by side on two cores at commit d7b4820 took 35.95 s each without it and 5.57 s with it. Each deck's ``.out`` and ``.err`` are kept beside it.
 
-``fatgate verify bias`` holds the product's variant netlists to a rewrite of its own ("Design review of the fatgate architecture", R11). From ``build/extracted/CELL.spice`` and ``build/fits.csv`` it writes each netlist again by its own rule, with the ladder's shifts and every transistor's ``l`` multiplied by (1 + bias), and compares it with ``build/netlists/CORNER/CELL.spice``. It runs for every catalogued cell at the CI corners and for inv_4 at ``tt_hhvt_b10``. Each device of the product's netlist must carry the drawn length times (1 + bias) within 1e-6 um, and the rung's model and ``dvt`` within 1e-6 V. Both netlists then sit side by side in one deck per arc, side state and slew, driven by the same ramp, and the ngspice binary gives their 50% delays on both output edges at the fixed points below. Each delay must agree within 5% or 2 ps, whichever is larger. A length or shift mismatch does not stop the delay comparison, and the reasons list delay failures first. The last line is ``verify bias: PASS`` or ``verify bias: FAIL``, and the points go to ``build/verify/bias/bias.csv``.
+``fatgate verify fits`` reads the two-parameter fit (``dvt_v`` and ``mu``) of each pair from ``build/fits.csv`` and writes two decks under ``build/verify/TARGET/``. The device deck sets the fitted ``fatgate_`` device with its ``dvt`` and ``mu`` against the foundry target, for Ion and for Ioff at both gmin values. The inverter deck sets the extracted inv_4 with the fitted device in place of whichever of the pair's devices it holds, against the same cell with the target device, at 5 fF and a 53.1 ps ramp. For the p-channel pair that counterpart is the shipped cell itself. Ion and Ioff must agree within 5%, and each edge within 5% or 2 ps. Both pairs are accuracy gates, and a miss fails the check. The results go to ``build/verify/fits.csv``, and the last line is ``verify fits: PASS`` or ``verify fits: FAIL``. The study's one-parameter fit is not judged.
+
+``fatgate verify ladder`` reads ``build/ladder.csv`` with a reader of its own, which fails on a missing or repeated rung, a device other than the rule's, a foundry rung with a shift or a geometry other than the bench's. For each channel it sweeps all seven rungs in one deck of its own, with verify's copy of the devices and each synthetic rung's ``dvt``, and takes each constant-current threshold by its own crossing code. It derives V_S, V_L and every target from its own foundry thresholds. Each synthetic rung must lie within 1 mV of its target, and every threshold that the ladder file reports must lie within 1 mV of the direct run. The rungs go to ``build/verify/ladder/ladder.csv``, and the last line is ``verify ladder: PASS`` or ``verify ladder: FAIL``, naming the worst rung.
+
+``fatgate verify bias`` holds the product's variant netlists to a rewrite of its own ("Design review of the fatgate architecture", R11). From ``build/extracted/CELL.spice`` and ``build/ladder.csv`` it writes each netlist again by its own rule, with each channel's rung model and ``dvt`` in place of the shipped device and every transistor's ``l`` multiplied by (1 + bias), and compares it with ``build/netlists/CORNER/CELL.spice``. It runs for every catalogued cell at ``tt_svt_b00`` and ``tt_hsvt_b10`` and for inv_4 at ``tt_hhvt_b10``. Each device of the product's netlist must carry the drawn length times (1 + bias) within 1e-6 um, the rung's model, its ``dvt`` within 1e-6 V and no ``mu`` other than 1. Both netlists then sit side by side in one deck per arc, side state and slew, driven by the same ramp, and the ngspice binary gives their 50% delays on both output edges at the fixed points below. Each delay must agree within 5% or 2 ps, whichever is larger. A length or shift mismatch does not stop the delay comparison, and the reasons list delay failures first. The last line is ``verify bias: PASS`` or ``verify bias: FAIL``, and the points go to ``build/verify/bias/bias.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -380,9 +453,9 @@ Own checks
 
 ``fatgate verify capacitance`` reads every input pin of every cell in ``build/lib/*.lib`` and runs the independently rewritten netlist of that corner through the ngspice binary. The input is driven by a full-swing ramp at the middle slew of the table index with the output unloaded, and the charge drawn over each swing, divided by VDD, is taken at every side state of the other inputs. The largest over side states must lie within 5% of ``rise_capacitance`` and ``fall_capacitance``. The last line is ``verify capacitance: PASS`` or ``verify capacitance: FAIL``. It shares the characteriser's method but not its netlist writer or engine. ``tests/hand.rs`` holds the same capacitance to a hand calculation at bias 0 and 10%.
 
-``fatgate verify all`` runs the fits, the read-back of every ``build/lib/*.lib``, the bias check and the capacitance check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must be their mean within one part in a billion.
+``fatgate verify all`` runs the fits, the ladder, the read-back of every ``build/lib/*.lib``, the bias check and the capacitance check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must be their mean within one part in a billion.
 
-``fatgate pending --sample ci`` reads ``signoff/pending`` and ``build/excluded.txt``. It fails when a row names an accuracy gate (the checks ``verify``, ``arcs``, ``reference``, ``goals``, ``rebuilt`` and ``faults``), when a cell was left out of a built corner without a row, and when a row of a built corner names a cell that the build wrote.
+``fatgate pending --sample ci`` reads ``signoff/pending`` and ``build/excluded.txt``. It fails when a row names an accuracy gate (the checks ``verify``, ``arcs``, ``reference``, ``goals``, ``rebuilt`` and ``faults``), when a row names a fitted step or pair (the checks ``equivalence``, ``fits`` and ``ladder``, the devices ``nfet_01v8_lvt`` and ``pfet_01v8_hvt``, or the word ``fitted``), when a cell was left out of a built corner without a row, and when a row of a built corner names a cell that the build wrote.
 
 Sign-off
 ~~~~~~~~
@@ -397,7 +470,7 @@ Sign-off
    * - ``kind``, ``kit``
      - ``models``, ``sky130hd``
    * - ``[[corner]]``
-     - ``tt_svt_b00`` and ``tt_lvt_b10``, each with its ``lib``. ``tt_lvt_b10`` sets ``unlike_kit`` with its shifts and bias, so it is not compared with the kit's tables.
+     - ``tt_svt_b00`` and ``tt_hsvt_b10``, each with its ``lib``. ``tt_hsvt_b10`` sets ``unlike_kit`` with its devices, shifts and bias, so it is not compared with the kit's tables.
    * - ``[library]``
      - ``cells`` (inv_4) and one ``netlist = "build/netlists/{corner}/{cell}.spice"``, because signoff refuses a netlist in a corner
    * - ``[spice]``
@@ -405,11 +478,11 @@ Sign-off
    * - ``[[goal]]``
      - ``kit_median_error_tt_svt_b00_extracted_pct`` at most 10
    * - ``[[rebuilt]]``
-     - ``liberty/tt_svt_b00.lib`` against ``build/lib/tt_svt_b00.lib``
+     - ``liberty/tt_svt_b00.lib`` and ``liberty/tt_hsvt_b10.lib`` against the libraries just built
    * - ``[[fault]]``
-     - ``reversed_dvt_sign`` and ``p_only_bias``, below
+     - ``reversed_dvt_sign``, ``reversed_dvt_sign_ladder`` and ``p_only_bias``, below
 
-In ``.ci/run`` at commit fb4e889, run from a clean clone with an empty HOME on 2 cores, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 14 of 14 items, logic 2 of 2, reference 1 of 1, arcs 24 of 24, rebuilt 1 of 1 and faults 2 of 2, and the ``tt_svt_b00`` kit median error was 2.9776%. It compared capacitance and leakage only roughly and left a tighter bound on both to the project. The whole ``.ci/run`` took 547 s on those 2 cores.
+{CI}
 
 Faults
 ~~~~~~
@@ -422,15 +495,19 @@ Faults
      - rebuilt by
      - must print
    * - ``reversed_dvt_sign``
-     - the shifted-device writer subtracts ``dvt`` instead of adding it, so the fitted LVT step is built as HVT
-     - ``fatgate models``
+     - the shifted-device writer subtracts ``dvt`` instead of adding it, so the fits and the ladder, solved through the copies, carry every shift with its sign reversed
+     - ``fatgate fits``
      - ``verify fits: FAIL``, from ``fatgate verify fits``
+   * - ``reversed_dvt_sign_ladder``
+     - the same patch
+     - ``fatgate fits``
+     - ``verify ladder: FAIL``, from ``fatgate verify ladder``
    * - ``p_only_bias``
      - the variant writer lengthens p-channel devices only
      - ``fatgate netlists``
      - ``verify bias: FAIL (delay``, from ``fatgate verify bias``
 
-Under ``p_only_bias``, one delay point of the 54 fails, inv_4 at ``tt_hhvt_b10`` with a 1.5 ns slew and 0.5 fF, where the falling output moves from 95.67 to 106.04 ps (+10.8%). At 1.5 ns and 5 fF it moves by 4.9%, under the bound, and at ``tt_lvt_b10`` no point moves by more than 4.03%. The length comparison fails on every n-channel device of both biased corners. These figures are from signoff's run of this fault in ``.ci/run`` at commit 7b03f48 on 2 cores. The leakage-complement fault is not built yet and stands in ``signoff/pending``.
+Under ``reversed_dvt_sign`` the fits solve to the mirrored shifts (+98.6 mV for the n-channel pair, +343.4 mV for the p-channel pair), and ``verify fits`` misses both pairs: the n-channel pair by Ion -22.4%, Ioff -98.7% and a fall +55.6% (+11.29 ps), the p-channel pair by Ion +121.4% and a rise -54.7%. Under the same patch ``verify ladder`` misses every synthetic rung, the worst HHVT on the p channel by -723.6 mV, and finds 10 of the 14 reported thresholds beyond 1 mV of its own run. Under ``p_only_bias`` four delay points of the 54 fail, each with a 1.5 ns slew: inv_4 at ``tt_hhvt_b10`` falls 18.2% (+10.25 ps) late at 0.5 fF and 6.4% (+8.19 ps) at 5 fF, and at ``tt_hsvt_b10`` the fall moves by -15.3% (+7.70 ps) at 0.5 fF and +48.3% (+6.54 ps) at 5 fF. The length comparison fails on every n-channel device of both biased corners. These figures are from ``signoff run signoff/fatgate.toml`` at commit 92ba3f8. The leakage-complement fault is not built yet and stands in ``signoff/pending``.
 
 Integration tests
 ~~~~~~~~~~~~~~~~~
@@ -451,13 +528,22 @@ Integration tests
      - failed jobs carry ngspice's lines, are not cached, and leave the pool fit for the next job
    * - ``tests/fits.rs``
      - ``both_pairs_fit``
-     - the n-channel fit lands near -0.10 V within 5% on both currents, and the p-channel fit near -0.30 V misses on both, with its Ion-only shift near -0.228 V more than doubling Ioff
+     - the proof's fit meets Ion and Ioff of both pairs within 0.1%, the n-channel study fit lands near -0.10 V within 5% on both currents, the p-channel study fit near -0.30 V misses on both, its Ion-only shift near -0.228 V more than doubles Ioff, and the p-channel drain and source off-currents at 0.1 V of the target and the fitted device agree within 2% with a run of the ngspice binary
+   * - ``tests/fits.rs``
+     - ``proof_fit_recovers_a_known_step``
+     - a target built from ``fatgate_nfet_01v8`` itself with ``dvt`` -70 mV and ``mu`` 1.15 is recovered within 0.5 mV and 0.5%
+   * - ``tests/fits.rs``
+     - ``ladder_rungs_meet_their_targets``
+     - both channels' synthetic rungs lie within 0.1 mV of their targets, each shift has the sign its rung asks for, and the survey gives every rung at every width and bias and reads each bench threshold back within 1 uV
    * - ``tests/routes.rs``
      - ``length_crosses_a_bin_edge_by_parameter_and_reset``
      - ``alterparam`` and ``reset`` across the 0.18 um bin edge equal a fresh load within one part in a million, and ``alter`` of ``l`` fails
    * - ``tests/routes.rs``
      - ``shift_by_copied_device_equals_shift_by_alter``
      - a ``fatgate_`` device with ``dvt`` equals the kit device with ``delvto`` altered by the same amount within 0.1%, and ``dvt=0`` equals the kit device
+   * - ``tests/routes.rs``
+     - ``two_parameter_copy_equals_alter_of_delvto_and_mulu0``
+     - a ``fatgate_`` device with ``dvt`` -0.1 V and ``mu`` 1.2 equals the kit device with ``delvto`` and ``mulu0`` altered alike, within 0.1% on Ion and Ioff, for an n-channel and a p-channel device
    * - ``tests/routes.rs``
      - ``lib_route_equals_direct_includes``
      - the ``.lib`` route and the direct includes give the same Ion within one part in a million
@@ -474,8 +560,17 @@ Integration tests
      - ``input_capacitance_matches_oxide_overlap_and_wiring``
      - inv_4's input capacitance lies within 25% of the sum of oxide, overlap and wiring capacitance, drawn and lengthened by 10%, and its growth from 0 to 10% lies within 20% of the added Cox W dL scaled by the share of Cox W L that the drawn cell shows
    * - ``tests/verify.rs``
-     - ``p_only_bias_is_found_by_length_and_the_delays_still_run``
-     - a product netlist biased on p-channel devices only fails the length comparison on each n-channel device, and all 18 delay points are still measured
+     - ``unshifted_copy_carries_the_kit_device_current``
+     - verify's own copy at ``dvt=0`` and ``mu=1`` gives the kit device's currents
+   * - ``tests/verify.rs``
+     - ``fits_pass_with_the_solved_steps_and_fail_with_the_mirrored_n_step``
+     - ``verify fits`` passes on steps that the test solves with verify's own decks and fails when the n-channel ``dvt`` has its sign reversed
+   * - ``tests/verify.rs``
+     - ``ladder_passes_with_the_solved_shifts_and_fails_with_every_sign_reversed``
+     - ``verify ladder`` passes on shifts that the test solves and fails on every synthetic rung when each sign is reversed
+   * - ``tests/verify.rs``
+     - ``synthetic_corner_passes_and_p_only_bias_is_found_by_length``
+     - a product netlist that follows the rule at ``tt_hsvt_b10`` passes, and one biased on p-channel devices only at ``tt_hhvt_b10`` fails the length comparison on each n-channel device while its delays are still measured
    * - ``tests/verify.rs``
      - ``written_capacitance_is_held_to_a_direct_run``
      - a written capacitance 9% off fails the capacitance check, and a missing attribute or a garbled library fails it too
@@ -492,24 +587,39 @@ Limits
    * - bound
      - figure
      - guards
-   * - Ion and Ioff of a fitted device against the real one
+   * - Ion and Ioff of the two-parameter fit against the foundry device
      - 5%
-     - equivalence of a fitted flavour
-   * - each inverter edge against the real devices
+     - the fitted-step proof, in ``fatgate verify fits``
+   * - each inverter edge of the two-parameter fit against the foundry device
      - 5% or 2 ps, whichever is larger
-     - equivalence of a fitted flavour in a cell
+     - the fitted-step proof in a cell, in ``fatgate verify fits``
+   * - convergence of the two-parameter fit
+     - both currents within 0.1%, in at most 12 Newton iterations
+     - the fitted ``dvt`` and ``mu``
+   * - step of the two-parameter fit
+     - ``dvt`` at most 0.1 V an iteration, ``mu`` held within 0.5 to 2
+     - a Newton step that leaves the model's range
+   * - synthetic rung against its threshold target
+     - 0.1 mV by bisection within -0.6 to 0.6 V, at most 30 bisections
+     - every synthetic rung's ``dvt``
+   * - synthetic rung against its target, and each reported threshold against a direct run
+     - 1 mV
+     - the ladder, in ``fatgate verify ladder``
+   * - threshold sweep
+     - 1 mV steps, abs(Vgs) from -0.9 to 1.8 V, level 100 nA x W/L
+     - every constant-current threshold
    * - gmin pair, 1e-15 against 1e-16
      - 1% or 0.05 pA, whichever is larger
      - Ioff and every leakage state
-   * - fit resolution
+   * - resolution of the study's fit
      - 0.1 mV
-     - the fitted ``dvt``
-   * - fit bracket
+     - the one-parameter ``dvt`` and the Ion-only shift
+   * - bracket of the study's fit
      - eight probes from 50 mV to 6.4 V
      - a fit with no root fails
-   * - off-current floor
-     - 300 mV from the fit toward a higher threshold
-     - shows the part of Ioff that no shift moves
+   * - off-currents of the fits
+     - abs(Vds) of 1.8, 0.9 and 0.1 V, drain and source
+     - how far the match of Ioff reaches
    * - lightest load
      - 0.5 fF
      - the start of the load index
@@ -525,7 +635,7 @@ Limits
    * - halving the step
      - no entry moves more than 0.5 ps
      - the step rule, in ``tests/step.rs``
-   * - shift by ``dvt`` against shift by ``alter`` of ``delvto``
+   * - shift by ``dvt`` and ``mu`` against ``alter`` of ``delvto`` and ``mulu0``
      - 0.1%
      - the shifted-device file, in ``tests/routes.rs``
    * - inv_4 leakage with A high against four p-channel off-currents
