@@ -103,6 +103,7 @@ pub struct Session<'a> {
 }
 
 const TAKE: &str = "\u{1}take ";
+const CLEAR: &str = "\u{2}clear";
 
 impl Pool {
     pub fn new(executable: PathBuf, build: &Path, jobs: usize, cache: bool) -> Result<Pool> {
@@ -197,6 +198,11 @@ impl Session<'_> {
         self.commands.push(text.into());
     }
 
+    // deletes every stop condition and fails the next take if status still lists one
+    pub fn clear_stops(&mut self) {
+        self.commands.push(CLEAR.to_string());
+    }
+
     pub fn take(&mut self, names: &[&str]) -> Result<Vectors> {
         let Some(deck) = self.deck.clone() else {
             fail!("job {} takes vectors before loading a circuit", self.name);
@@ -246,6 +252,10 @@ impl Session<'_> {
         };
         self.sent = Some(start);
         for command in &self.commands[start..] {
+            if command == CLEAR {
+                worker.call(&Request::Clear)?;
+                continue;
+            }
             match command.strip_prefix(TAKE) {
                 Some(replayed) => {
                     worker.call(&Request::Take(replayed.split(' ').map(str::to_string).collect()))?;

@@ -91,10 +91,12 @@ impl Vectors {
     }
 }
 
+#[derive(Debug, Clone, PartialEq)]
 pub enum Request {
     Load(String),
     Command(String),
     Take(Vec<String>),
+    Clear,
 }
 
 impl Request {
@@ -103,6 +105,7 @@ impl Request {
             Request::Load(deck) => format!("load {}", escape(deck)),
             Request::Command(text) => format!("command {}", escape(text)),
             Request::Take(names) => format!("take {}", escape(&names.join("\n"))),
+            Request::Clear => "clear".to_string(),
         }
     }
 
@@ -113,6 +116,7 @@ impl Request {
             "load" => Ok(Request::Load(rest)),
             "command" => Ok(Request::Command(rest)),
             "take" => Ok(Request::Take(rest.lines().map(str::to_string).collect())),
+            "clear" => Ok(Request::Clear),
             other => fail!("unknown worker request '{other}'"),
         }
     }
@@ -163,6 +167,7 @@ fn handle(ngspice: &Ngspice, request: Request, loaded: &mut bool) -> Result<Stri
             Ok(reply.lines.join("\n"))
         }
         Request::Command(text) => Ok(ngspice.command(&text)?.lines.join("\n")),
+        Request::Clear => clear_stops(ngspice),
         Request::Take(names) => {
             let mut vectors = BTreeMap::new();
             for name in names {
@@ -176,6 +181,18 @@ fn handle(ngspice: &Ngspice, request: Request, loaded: &mut bool) -> Result<Stri
             Ok(Vectors(vectors).encode())
         }
     }
+}
+
+// ngspice keeps every stop condition with the circuit, so an earlier job's condition
+// would stop the next run at its first point; status prints nothing once all are gone
+pub fn clear_stops(ngspice: &Ngspice) -> Result<String> {
+    ngspice.command("delete all")?;
+    let reply = ngspice.command("status")?;
+    let listed: Vec<&String> = reply.lines.iter().filter(|line| !line.split_once(' ').map_or("", |(_, text)| text).trim().is_empty()).collect();
+    if !listed.is_empty() {
+        fail!("a stop condition outlived delete all: {}", listed.iter().map(|line| line.as_str()).collect::<Vec<_>>().join("; "));
+    }
+    Ok(String::new())
 }
 
 #[cfg(test)]
@@ -221,5 +238,6 @@ mod tests {
             _ => panic!("wrong request"),
         }
         assert!(Request::parse("jump x").is_err());
+        assert_eq!(Request::parse(&Request::Clear.line()).unwrap(), Request::Clear);
     }
 }
