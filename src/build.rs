@@ -312,12 +312,12 @@ pub struct BiasRow {
     pub capacitance: Capacitance,
 }
 
-pub fn bias_study(pool: &Pool, context: &Context, ladder: &Ladder, bench: &[(String, Delays)]) -> Result<Vec<BiasRow>> {
+pub fn bias_study(pool: &Pool, context: &Context, bench: &[(String, Delays)]) -> Result<Vec<BiasRow>> {
     let Some(cell) = catalogue::catalogue().into_iter().find(|cell| cell.name == BENCH_CELL) else {
         fail!("{BENCH_CELL} is not in the catalogue");
     };
     let corners = bench::bias_corners();
-    let setups = corners.iter().map(|corner| setup(context, corner, &cell, ladder)).collect::<Result<Vec<Setup>>>()?;
+    let setups = corners.iter().map(|corner| setup(context, corner, &cell)).collect::<Result<Vec<Setup>>>()?;
     let tasks: Vec<_> = setups
         .iter()
         .map(|setup| (format!("{BENCH_CELL}/{} bias capacitance", setup.corner), move |session: &mut Session| characterise::input_capacitance(session, setup, "A", &[])))
@@ -333,9 +333,13 @@ pub fn bias_study(pool: &Pool, context: &Context, ladder: &Ladder, bench: &[(Str
     Ok(rows)
 }
 
-pub fn setup(context: &Context, corner: &Corner, cell: &CellSpec, ladder: &Ladder) -> Result<Setup> {
+// the netlist is written beforehand, because setups of one corner run side by side and must not rewrite it
+pub fn setup(context: &Context, corner: &Corner, cell: &CellSpec) -> Result<Setup> {
     let drawn = context.drawn(cell.name)?;
-    let path = write_netlist(context, corner, &drawn, ladder)?;
+    let path = context.netlist(&corner.name(), &drawn.name);
+    if !path.is_file() {
+        fail!("{}: the variant netlist is not written", path.display());
+    }
     let unit = context.header.time_unit_seconds()?;
     let slews = characterise::geometric_index(&context.header.driver_waveform_slews)?.into_iter().map(|slew| slew * unit).collect();
     Ok(Setup {
@@ -403,25 +407,43 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
     let pool = Pool::new(std::env::current_exe()?, &context.build, jobs, cache)?;
     let Devices { fits, ladder, bisections } = device_stage(&pool, &context)?;
     let widths = cell_widths(&context, &sample.cells)?;
-    let survey = survey(&pool, &context, &ladder, &widths)?;
-    let bench = bench(&pool, &context, &ladder, &fits)?;
+    netlists(&context, &sample.cells, &ladder)?;
+
+    // the survey, the bench and every cell and corner share the pool's queue
+    let pairs: Vec<(Corner, CellSpec)> = sample.corners.iter().flat_map(|corner| sample.cells.iter().map(move |cell| (*corner, cell.clone()))).collect();
+    let (survey, studies, outcomes) = std::thread::scope(|scope| {
+        let survey = scope.spawn(|| survey(&pool, &context, &ladder, &widths));
+        let studies = scope.spawn(|| -> Result<(Vec<(String, Delays)>, Vec<BiasRow>)> {
+            let bench = bench(&pool, &context, &ladder, &fits)?;
+            let bias = bias_study(&pool, &context, &bench)?;
+            Ok((bench, bias))
+        });
+        let cells: Vec<_> = pairs
+            .iter()
+            .map(|(corner, cell)| {
+                let (context, pool) = (&context, &pool);
+                scope.spawn(move || setup(context, corner, cell).and_then(|setup| characterise::characterise(pool, &setup, 1.0)))
+            })
+            .collect();
+        let outcomes: Vec<Result<CellModel>> = cells.into_iter().map(|handle| handle.join().expect("characterisation thread")).collect();
+        (survey.join().expect("survey thread"), studies.join().expect("bench thread"), outcomes)
+    });
+    let survey = survey?;
+    let (bench, bias) = studies?;
     write(&context.build.join("bench.csv"), &report::bench_csv(&bench))?;
 
     let run = report::run_line(&context.root, &format!("fatgate build --sample {sample_name}"))?;
     let reports = context.build.join("reports");
     write(&reports.join("fits.md"), &report::fits(&run, &fits, &bench)?)?;
     write(&reports.join("ladder.md"), &report::ladder(&run, &ladder, &bisections, &survey, &bench)?)?;
-    let bias = bias_study(&pool, &context, &ladder, &bench)?;
     write(&reports.join("bias.md"), &report::bias(&run, &bias)?)?;
-
-    netlists(&context, &sample.cells, &ladder)?;
 
     let mut models = Vec::new();
     let mut excluded = Vec::new();
+    let mut outcomes = pairs.iter().zip(outcomes);
     for corner in &sample.corners {
         let mut cells = Vec::new();
-        for cell in &sample.cells {
-            let outcome = setup(&context, corner, cell, &ladder).and_then(|setup| characterise::characterise(&pool, &setup, 1.0));
+        for ((_, cell), outcome) in outcomes.by_ref().take(sample.cells.len()) {
             match outcome {
                 Ok(model) => {
                     let (width, height) = macro_size(&context.kit.lef(), cell.name)?;
