@@ -79,3 +79,53 @@ fn controlled_exit_fails_the_job_and_a_new_worker_serves_the_next() {
     assert!(build.join("run/worker-1").is_dir(), "no second worker was started");
     std::fs::remove_dir_all(build).unwrap();
 }
+
+#[test]
+fn worker_reuses_only_the_deck_it_holds() {
+    use std::io::{BufRead, BufReader, Write};
+
+    use fatgate::spice::worker::Request;
+
+    let build = folder("failures-reuse");
+    let mut child = std::process::Command::new(env!("CARGO_BIN_EXE_fatgate"))
+        .arg("worker")
+        .arg("--folder")
+        .arg(build.join("worker"))
+        .env("HOME", &build)
+        .stdin(std::process::Stdio::piped())
+        .stdout(std::process::Stdio::piped())
+        .stderr(std::process::Stdio::null())
+        .spawn()
+        .unwrap();
+    let mut input = child.stdin.take().unwrap();
+    let mut output = BufReader::new(child.stdout.take().unwrap());
+    let mut line = String::new();
+    output.read_line(&mut line).unwrap();
+    assert!(line.starts_with("ready "), "{line}");
+
+    // a failed request makes the worker forget its deck, so the reuse after it fails too
+    let other = DIVIDER.replace("2k", "3k");
+    let steps = [
+        (Request::Reuse(DIVIDER.into()), "fail"),
+        (Request::Load(DIVIDER.into()), "ok"),
+        (Request::Reuse(DIVIDER.into()), "ok"),
+        (Request::Reuse(other), "fail"),
+        (Request::Reuse(DIVIDER.into()), "fail"),
+        (Request::Load(DIVIDER.into()), "ok"),
+        (Request::Command("stop when v(out) > 1".into()), "ok"),
+        (Request::Reuse(DIVIDER.into()), "ok"),
+        (Request::Command("op".into()), "ok"),
+        (Request::Take(vec!["v(out)".into()]), "ok"),
+    ];
+    for (number, (request, expected)) in steps.into_iter().enumerate() {
+        writeln!(input, "{}", request.line()).unwrap();
+        input.flush().unwrap();
+        line.clear();
+        output.read_line(&mut line).unwrap();
+        let verdict = line.split(' ').next().unwrap().trim();
+        assert_eq!(verdict, expected, "step {number}: {line}");
+    }
+    drop(input);
+    assert!(child.wait().unwrap().success());
+    std::fs::remove_dir_all(build).unwrap();
+}

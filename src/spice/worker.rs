@@ -4,7 +4,7 @@ use std::path::Path;
 
 use crate::error::{Result, error};
 use crate::fail;
-use crate::spice::ffi::Ngspice;
+use crate::spice::ffi::{Ngspice, strip_stream};
 
 pub fn escape(text: &str) -> String {
     let mut out = String::with_capacity(text.len());
@@ -97,6 +97,7 @@ pub enum Request {
     Command(String),
     Take(Vec<String>),
     Clear,
+    Reuse(String),
 }
 
 impl Request {
@@ -106,6 +107,7 @@ impl Request {
             Request::Command(text) => format!("command {}", escape(text)),
             Request::Take(names) => format!("take {}", escape(&names.join("\n"))),
             Request::Clear => "clear".to_string(),
+            Request::Reuse(deck) => format!("reuse {}", escape(deck)),
         }
     }
 
@@ -117,6 +119,7 @@ impl Request {
             "command" => Ok(Request::Command(rest)),
             "take" => Ok(Request::Take(rest.lines().map(str::to_string).collect())),
             "clear" => Ok(Request::Clear),
+            "reuse" => Ok(Request::Reuse(rest)),
             other => fail!("unknown worker request '{other}'"),
         }
     }
@@ -135,13 +138,18 @@ pub fn serve(folder: &Path) -> Result<()> {
     writeln!(stdout, "ready {}", escape(&version))?;
     stdout.flush()?;
 
-    let mut loaded = false;
+    let mut circuit = Circuit::default();
     for line in stdin.lock().lines() {
         let line = line?;
         let reply = match Request::parse(&line) {
-            Ok(request) => handle(&ngspice, request, &mut loaded),
+            Ok(request) => handle(&ngspice, request, &mut circuit),
             Err(cause) => Err(cause),
         };
+
+        // a failed request leaves the circuit in a state no fresh load would give
+        if reply.is_err() {
+            circuit.deck = None;
+        }
         match reply {
             Ok(text) => writeln!(stdout, "ok {}", escape(&text))?,
             Err(cause) => writeln!(stdout, "fail {}", escape(&cause.0))?,
@@ -154,17 +162,32 @@ pub fn serve(folder: &Path) -> Result<()> {
     Ok(())
 }
 
-fn handle(ngspice: &Ngspice, request: Request, loaded: &mut bool) -> Result<String> {
+#[derive(Default)]
+struct Circuit {
+    present: bool,
+    deck: Option<String>,
+}
+
+fn handle(ngspice: &Ngspice, request: Request, circuit: &mut Circuit) -> Result<String> {
     match request {
         Request::Load(deck) => {
-            if *loaded {
+            circuit.deck = None;
+            if circuit.present {
                 ngspice.command("destroy all")?;
                 ngspice.command("remcirc")?;
             }
-            *loaded = false;
+            circuit.present = false;
             let reply = ngspice.load(&deck)?;
-            *loaded = true;
+            circuit.present = true;
+            circuit.deck = Some(deck);
             Ok(reply.lines.join("\n"))
+        }
+        Request::Reuse(deck) => {
+            if circuit.deck.as_deref() != Some(deck.as_str()) {
+                fail!("the worker holds no circuit of this deck to reuse");
+            }
+            ngspice.command("destroy all")?;
+            clear_stops(ngspice)
         }
         Request::Command(text) => Ok(ngspice.command(&text)?.lines.join("\n")),
         Request::Clear => clear_stops(ngspice),
@@ -187,12 +210,16 @@ fn handle(ngspice: &Ngspice, request: Request, loaded: &mut bool) -> Result<Stri
 // would stop the next run at its first point; status prints nothing once all are gone
 pub fn clear_stops(ngspice: &Ngspice) -> Result<String> {
     ngspice.command("delete all")?;
-    let reply = ngspice.command("status")?;
-    let listed: Vec<&String> = reply.lines.iter().filter(|line| !line.split_once(' ').map_or("", |(_, text)| text).trim().is_empty()).collect();
-    if !listed.is_empty() {
-        fail!("a stop condition outlived delete all: {}", listed.iter().map(|line| line.as_str()).collect::<Vec<_>>().join("; "));
-    }
+    nothing_listed(&ngspice.command("status")?.lines)?;
     Ok(String::new())
+}
+
+pub fn nothing_listed(status: &[String]) -> Result<()> {
+    let listed: Vec<&str> = status.iter().map(|line| strip_stream(line).trim()).filter(|text| !text.is_empty() && *text != "stdout" && *text != "stderr").collect();
+    if !listed.is_empty() {
+        fail!("a stop condition outlived delete all: {}", listed.join("; "));
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -239,5 +266,25 @@ mod tests {
         }
         assert!(Request::parse("jump x").is_err());
         assert_eq!(Request::parse(&Request::Clear.line()).unwrap(), Request::Clear);
+        let reuse = Request::Reuse("* rc\nr1 a 0 1k\n".into());
+        assert_eq!(Request::parse(&reuse.line()).unwrap(), reuse);
+    }
+
+    fn lines(texts: &[&str]) -> Vec<String> {
+        texts.iter().map(|text| text.to_string()).collect()
+    }
+
+    #[test]
+    fn status_with_nothing_listed_passes() {
+        assert!(nothing_listed(&[]).is_ok());
+        assert!(nothing_listed(&lines(&["stdout", "stdout ", "stderr   "])).is_ok());
+    }
+
+    #[test]
+    fn status_with_a_listed_condition_fails() {
+        let cause = nothing_listed(&lines(&["stdout 1    stop when v(out) > 1.44"])).unwrap_err();
+        assert!(cause.0.ends_with(": 1    stop when v(out) > 1.44"), "{cause}");
+        let cause = nothing_listed(&lines(&["stdout ", "stdout 2    stop after 50", "stdout 3    save out"])).unwrap_err();
+        assert!(cause.0.ends_with(": 2    stop after 50; 3    save out"), "{cause}");
     }
 }
