@@ -110,6 +110,7 @@ impl Pool {
         if jobs == 0 {
             fail!("--jobs must be at least 1");
         }
+        let build = std::path::absolute(build)?;
         let run = build.join("run");
         let folder = if cache { Some(build.join("cache")) } else { None };
         let mut pool = Pool {
@@ -121,7 +122,7 @@ impl Pool {
             simulations: AtomicUsize::new(0),
             busy_nanos: AtomicU64::new(0),
             version: String::new(),
-            cache: Cache::new(folder),
+            cache: Cache::new(folder, build.parent()),
         };
         let (worker, version) = pool.spawn()?;
         pool.version = version;
