@@ -439,8 +439,8 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
         write(&context.library(&corner.name()), &writer::write(&library)?)?;
     }
     write(&context.build.join("excluded.txt"), &excluded.iter().map(|row| format!("{row}\n")).collect::<String>())?;
-    let (simulations, busy) = pool.usage();
-    Ok(Built { fits, ladder, bench, bias, models, excluded, simulations, worker_seconds: busy.as_secs_f64() })
+    let usage = pool.usage();
+    Ok(Built { fits, ladder, bench, bias, models, excluded, simulations: usage.simulations, worker_seconds: usage.calls().as_secs_f64() })
 }
 
 #[cfg(test)]

@@ -1,8 +1,10 @@
+use std::cell::Cell;
+use std::collections::BTreeSet;
 use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
-use std::sync::Mutex;
-use std::sync::atomic::{AtomicU64, AtomicUsize, Ordering};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Condvar, Mutex};
 use std::time::{Duration, Instant};
 
 use crate::error::{Error, Result, error};
@@ -15,6 +17,7 @@ struct Worker {
     input: ChildStdin,
     output: BufReader<ChildStdout>,
     folder: PathBuf,
+    circuit: Option<Circuit>,
 }
 
 impl Worker {
@@ -37,7 +40,7 @@ impl Worker {
             .map_err(|cause| error(format!("cannot start worker {}: {cause}", executable.display())))?;
         let input = child.stdin.take().ok_or_else(|| error("worker has no stdin"))?;
         let output = BufReader::new(child.stdout.take().ok_or_else(|| error("worker has no stdout"))?);
-        let mut worker = Worker { child, input, output, folder: folder.to_path_buf() };
+        let mut worker = Worker { child, input, output, folder: folder.to_path_buf(), circuit: None };
         let line = worker.read_line()?;
         let Some(version) = line.strip_prefix("ready ") else {
             fail!("worker in {} did not start: {line}", folder.display());
@@ -71,6 +74,10 @@ impl Worker {
             fail!("worker in {} sent a garbled reply: {line}", self.folder.display())
         }
     }
+
+    fn serves(&self, deck: &str, commands: &[String]) -> bool {
+        self.circuit.as_ref().is_some_and(|circuit| circuit.serves(deck, commands))
+    }
 }
 
 impl Drop for Worker {
@@ -80,14 +87,192 @@ impl Drop for Worker {
     }
 }
 
+// a kept circuit serves a job only where a fresh load would run the same. Its deck text must be
+// identical, and every value that earlier jobs changed by alter or option must be set again
+// before the job's first solve. Any other command (alterparam, reset, set) ends the keeping, and
+// a deck with .save or .control lines is never kept, because the clear would delete its saves.
+#[derive(Debug, Clone, PartialEq)]
+struct Circuit {
+    deck: String,
+    changed: Option<BTreeSet<String>>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+enum Effect {
+    Sets(Vec<String>),
+    Solves,
+    Cleared,
+    Reads,
+    Unknown,
+}
+
+fn words(text: &str) -> String {
+    text.split_whitespace().collect::<Vec<_>>().join(" ").to_ascii_lowercase()
+}
+
+fn options(rest: &str) -> Effect {
+    let joined = rest.split('=').map(str::trim).collect::<Vec<_>>().join("=");
+    let names: Vec<String> = joined
+        .split_whitespace()
+        .map(|token| format!("option {}", token.split('=').next().unwrap_or(token).to_ascii_lowercase()))
+        .collect();
+    if names.is_empty() { Effect::Reads } else { Effect::Sets(names) }
+}
+
+fn effect(command: &str) -> Effect {
+    if command == CLEAR {
+        return Effect::Cleared;
+    }
+    if command.starts_with(TAKE) {
+        return Effect::Reads;
+    }
+    let text = command.trim();
+    let (verb, rest) = text.split_once(char::is_whitespace).unwrap_or((text, ""));
+    match verb.to_ascii_lowercase().as_str() {
+        "alter" => match rest.split_once('=') {
+            Some((target, _)) if !target.trim().is_empty() => Effect::Sets(vec![format!("alter {}", words(target))]),
+            _ => Effect::Unknown,
+        },
+        "option" | "options" => options(rest),
+        "op" | "tran" | "dc" | "ac" | "noise" | "tf" | "sens" | "pz" | "disto" | "sp" | "pss" | "run" => Effect::Solves,
+        "stop" | "save" | "trace" | "iplot" | "delete" => Effect::Cleared,
+        "status" | "print" | "echo" | "meas" | "measure" | "let" | "setplot" | "destroy" | "display" | "show" | "showmod"
+        | "listing" | "version" | "wrdata" | "write" => Effect::Reads,
+        _ => Effect::Unknown,
+    }
+}
+
+impl Circuit {
+    fn fresh(deck: &str) -> Circuit {
+        let keepable = !deck.lines().any(|line| {
+            let lower = line.trim_start().to_ascii_lowercase();
+            lower.starts_with(".save") || lower.starts_with(".control")
+        });
+        Circuit { deck: deck.to_string(), changed: keepable.then(BTreeSet::new) }
+    }
+
+    fn serves(&self, deck: &str, commands: &[String]) -> bool {
+        let Some(changed) = &self.changed else { return false };
+        if self.deck != deck {
+            return false;
+        }
+        let mut set = BTreeSet::new();
+        for command in commands {
+            match effect(command) {
+                Effect::Sets(targets) => set.extend(targets),
+                Effect::Cleared | Effect::Reads => {}
+                Effect::Solves | Effect::Unknown => break,
+            }
+        }
+        changed.is_subset(&set)
+    }
+
+    fn record(&mut self, command: &str) {
+        match effect(command) {
+            Effect::Sets(targets) => {
+                if let Some(changed) = &mut self.changed {
+                    changed.extend(targets);
+                }
+            }
+            Effect::Unknown => self.changed = None,
+            Effect::Solves | Effect::Cleared | Effect::Reads => {}
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Usage {
+    // takes that ran in a worker, failed ones included
+    pub simulations: usize,
+    pub cached: usize,
+    pub loads: usize,
+    // loads skipped because the worker kept the circuit
+    pub kept: usize,
+    pub workers: usize,
+    // load and reuse requests
+    pub load_time: Duration,
+    // commands and clears, the solves among them
+    pub command_time: Duration,
+    // takes, replayed ones included
+    pub take_time: Duration,
+    // time from a session's checkout of a worker to its return
+    pub session_time: Duration,
+}
+
+impl Usage {
+    pub fn add(&mut self, other: &Usage) {
+        self.simulations += other.simulations;
+        self.cached += other.cached;
+        self.loads += other.loads;
+        self.kept += other.kept;
+        self.workers += other.workers;
+        self.load_time += other.load_time;
+        self.command_time += other.command_time;
+        self.take_time += other.take_time;
+        self.session_time += other.session_time;
+    }
+
+    pub fn calls(&self) -> Duration {
+        self.load_time + self.command_time + self.take_time
+    }
+}
+
+// slots are handed out in the order they were asked for, so the tasks of
+// concurrent runs share the workers like one queue
+struct Slots {
+    turns: Mutex<Turns>,
+    changed: Condvar,
+}
+
+struct Turns {
+    free: usize,
+    issued: u64,
+    admitted: u64,
+}
+
+struct Slot<'a> {
+    slots: &'a Slots,
+}
+
+impl Slots {
+    fn new(count: usize) -> Slots {
+        Slots { turns: Mutex::new(Turns { free: count, issued: 0, admitted: 0 }), changed: Condvar::new() }
+    }
+
+    fn take(&self) -> Slot<'_> {
+        let mut turns = self.turns.lock().expect("slots");
+        let ticket = turns.issued;
+        turns.issued += 1;
+        while turns.admitted != ticket || turns.free == 0 {
+            turns = self.changed.wait(turns).expect("slots");
+        }
+        turns.free -= 1;
+        turns.admitted += 1;
+        self.changed.notify_all();
+        Slot { slots: self }
+    }
+}
+
+impl Drop for Slot<'_> {
+    fn drop(&mut self) {
+        self.slots.turns.lock().expect("slots").free += 1;
+        self.slots.changed.notify_all();
+    }
+}
+
+thread_local! {
+    // the pool whose slot this thread holds for a task of run
+    static TASK_OF: Cell<usize> = const { Cell::new(0) };
+}
+
 pub struct Pool {
     executable: PathBuf,
     run: PathBuf,
     jobs: usize,
     idle: Mutex<Vec<Worker>>,
+    slots: Slots,
     spawned: AtomicUsize,
-    simulations: AtomicUsize,
-    busy_nanos: AtomicU64,
+    usage: Mutex<Usage>,
     pub version: String,
     pub cache: Cache,
 }
@@ -99,7 +284,11 @@ pub struct Session<'a> {
     commands: Vec<String>,
     worker: Option<Worker>,
     sent: Option<usize>,
-    pub simulated: usize,
+    in_task: bool,
+    slot: Option<Slot<'a>>,
+    checked_out: Option<Instant>,
+    keys: Vec<String>,
+    usage: Usage,
 }
 
 const TAKE: &str = "\u{1}take ";
@@ -118,9 +307,9 @@ impl Pool {
             run,
             jobs,
             idle: Mutex::new(Vec::new()),
+            slots: Slots::new(jobs),
             spawned: AtomicUsize::new(0),
-            simulations: AtomicUsize::new(0),
-            busy_nanos: AtomicU64::new(0),
+            usage: Mutex::new(Usage::default()),
             version: String::new(),
             cache: Cache::new(folder, build.parent()),
         };
@@ -134,35 +323,67 @@ impl Pool {
         self.jobs
     }
 
-    pub fn usage(&self) -> (usize, Duration) {
-        (self.simulations.load(Ordering::SeqCst), Duration::from_nanos(self.busy_nanos.load(Ordering::SeqCst)))
+    pub fn usage(&self) -> Usage {
+        *self.usage.lock().expect("usage")
+    }
+
+    fn address(&self) -> usize {
+        self as *const Pool as usize
     }
 
     fn spawn(&self) -> Result<(Worker, String)> {
         let index = self.spawned.fetch_add(1, Ordering::SeqCst);
+        self.usage.lock().expect("usage").workers += 1;
         Worker::spawn(&self.executable, &self.run.join(format!("worker-{index}")))
     }
 
-    fn checkout(&self) -> Result<Worker> {
-        if let Some(worker) = self.idle.lock().expect("idle workers").pop() {
-            return Ok(worker);
+    // an idle worker that keeps the deck comes first, then the one idle longest
+    fn checkout(&self, deck: &str, commands: &[String]) -> Result<(Worker, bool)> {
+        {
+            let mut idle = self.idle.lock().expect("idle workers");
+            if let Some(position) = idle.iter().position(|worker| worker.serves(deck, commands)) {
+                return Ok((idle.remove(position), false));
+            }
+            if !idle.is_empty() {
+                return Ok((idle.remove(0), false));
+            }
         }
         let (worker, version) = self.spawn()?;
         if version != self.version {
             fail!("a new worker reports '{version}' where the pool runs '{}'", self.version);
         }
-        Ok(worker)
+        Ok((worker, true))
     }
 
     pub fn session(&self, name: impl Into<String>) -> Session<'_> {
-        Session { pool: self, name: name.into(), deck: None, commands: Vec::new(), worker: None, sent: None, simulated: 0 }
+        Session {
+            pool: self,
+            name: name.into(),
+            deck: None,
+            commands: Vec::new(),
+            worker: None,
+            sent: None,
+            in_task: false,
+            slot: None,
+            checked_out: None,
+            keys: Vec::new(),
+            usage: Usage::default(),
+        }
     }
 
+    // every task holds one of the pool's slots while it runs, so concurrent runs never
+    // hold more than `jobs` sessions, and so never more than `jobs` workers, at once
     pub fn run<T, F>(&self, tasks: Vec<(String, F)>) -> Vec<Result<T>>
     where
         T: Send,
         F: FnOnce(&mut Session) -> Result<T> + Send,
     {
+        if TASK_OF.with(Cell::get) == self.address() {
+            return tasks
+                .into_iter()
+                .map(|(name, _)| Err(error(format!("job {name}: run was called from a task of the same pool, which would wait for its own slot"))))
+                .collect();
+        }
         let count = tasks.len();
         let queue: Mutex<Vec<(usize, String, F)>> =
             Mutex::new(tasks.into_iter().enumerate().map(|(index, (name, task))| (index, name, task)).rev().collect());
@@ -171,10 +392,16 @@ impl Pool {
             for _ in 0..self.jobs.min(count) {
                 scope.spawn(|| {
                     loop {
+                        let slot = self.slots.take();
                         let Some((index, name, task)) = queue.lock().expect("queue").pop() else { break };
+                        TASK_OF.with(|task_of| task_of.set(self.address()));
                         let mut session = self.session(name.clone());
+                        session.in_task = true;
                         let outcome = task(&mut session).map_err(|cause| error(format!("job {name}: {cause}")));
                         session.close();
+                        drop(session);
+                        TASK_OF.with(|task_of| task_of.set(0));
+                        drop(slot);
                         results.lock().expect("results")[index] = Some(outcome);
                     }
                 });
@@ -204,6 +431,25 @@ impl Session<'_> {
         self.commands.push(CLEAR.to_string());
     }
 
+    // the time a worker is held so far counts before the session closes
+    pub fn usage(&self) -> Usage {
+        let mut usage = self.usage;
+        if let Some(began) = self.checked_out {
+            usage.session_time += began.elapsed();
+        }
+        usage
+    }
+
+    // the cache key of every take, in order, whether it ran or came from the cache
+    pub fn keys(&self) -> &[String] {
+        &self.keys
+    }
+
+    fn count(&mut self, change: impl Fn(&mut Usage)) {
+        change(&mut self.usage);
+        change(&mut self.pool.usage.lock().expect("usage"));
+    }
+
     pub fn take(&mut self, names: &[&str]) -> Result<Vectors> {
         let Some(deck) = self.deck.clone() else {
             fail!("job {} takes vectors before loading a circuit", self.name);
@@ -212,17 +458,17 @@ impl Session<'_> {
         let mut history = self.commands.clone();
         history.push(marker.clone());
         let key = self.pool.cache.key(&self.pool.version, &deck, &history)?;
-        if let Some(vectors) = self.pool.cache.get(&key) {
-            if names.iter().all(|name| vectors.0.contains_key(*name)) {
-                self.commands.push(marker);
-                return Ok(vectors);
-            }
+        self.keys.push(key.clone());
+        if let Some(vectors) = self.pool.cache.get(&key)
+            && names.iter().all(|name| vectors.0.contains_key(*name))
+        {
+            self.commands.push(marker);
+            self.count(|usage| usage.cached += 1);
+            return Ok(vectors);
         }
 
-        let began = Instant::now();
         let outcome = self.simulate(&deck, names);
-        self.pool.busy_nanos.fetch_add(began.elapsed().as_nanos() as u64, Ordering::SeqCst);
-        self.pool.simulations.fetch_add(1, Ordering::SeqCst);
+        self.count(|usage| usage.simulations += 1);
         match outcome {
             Ok(vectors) => {
                 self.pool.cache.put(&key, &vectors)?;
@@ -231,55 +477,241 @@ impl Session<'_> {
                 Ok(vectors)
             }
             Err(cause) => {
-                self.worker = None;
-                self.sent = None;
+                self.discard();
                 Err(cause)
             }
         }
     }
 
+    fn checkout(&mut self, deck: &str) -> Result<()> {
+        if !self.in_task && self.slot.is_none() {
+            if TASK_OF.with(Cell::get) == self.pool.address() {
+                fail!("job {} was opened inside a task of the same pool and would wait for its own slot", self.name);
+            }
+            self.slot = Some(self.pool.slots.take());
+        }
+        let began = Instant::now();
+        let (worker, spawned) = self.pool.checkout(deck, &self.commands)?;
+        if spawned {
+            self.usage.workers += 1;
+        }
+        self.worker = Some(worker);
+        self.checked_out = Some(began);
+        self.sent = None;
+        Ok(())
+    }
+
+    fn call(&mut self, request: &Request) -> Result<String> {
+        let began = Instant::now();
+        let reply = self.worker.as_mut().expect("a checked out worker").call(request);
+        let spent = began.elapsed();
+        match request {
+            Request::Load(_) | Request::Reuse(_) => self.count(|usage| usage.load_time += spent),
+            Request::Command(_) | Request::Clear => self.count(|usage| usage.command_time += spent),
+            Request::Take(_) => self.count(|usage| usage.take_time += spent),
+        }
+        reply
+    }
+
+    fn place(&mut self, deck: &str) -> Result<()> {
+        let worker = self.worker.as_mut().expect("a checked out worker");
+        if worker.serves(deck, &self.commands) {
+            self.call(&Request::Reuse(deck.to_string()))?;
+            self.count(|usage| usage.kept += 1);
+        } else {
+            worker.circuit = None;
+            self.call(&Request::Load(deck.to_string()))?;
+            self.worker.as_mut().expect("a checked out worker").circuit = Some(Circuit::fresh(deck));
+            self.count(|usage| usage.loads += 1);
+        }
+        Ok(())
+    }
+
     fn simulate(&mut self, deck: &str, names: &[&str]) -> Result<Vectors> {
         if self.worker.is_none() {
-            self.worker = Some(self.pool.checkout()?);
-            self.sent = None;
+            self.checkout(deck)?;
         }
-        let worker = self.worker.as_mut().expect("worker");
         let start = match self.sent {
             Some(sent) => sent,
             None => {
-                worker.call(&Request::Load(deck.to_string()))?;
+                self.place(deck)?;
                 0
             }
         };
         self.sent = Some(start);
-        for command in &self.commands[start..] {
-            if command == CLEAR {
-                worker.call(&Request::Clear)?;
-                continue;
-            }
-            match command.strip_prefix(TAKE) {
-                Some(replayed) => {
-                    worker.call(&Request::Take(replayed.split(' ').map(str::to_string).collect()))?;
+        for index in start..self.commands.len() {
+            let command = self.commands[index].clone();
+            let request = if command == CLEAR {
+                Request::Clear
+            } else {
+                match command.strip_prefix(TAKE) {
+                    Some(replayed) => Request::Take(replayed.split(' ').map(str::to_string).collect()),
+                    None => Request::Command(command.clone()),
                 }
-                None => {
-                    worker.call(&Request::Command(command.clone()))?;
-                }
+            };
+            self.call(&request)?;
+            if let Some(circuit) = self.worker.as_mut().and_then(|worker| worker.circuit.as_mut()) {
+                circuit.record(&command);
             }
         }
-        let text = worker.call(&Request::Take(names.iter().map(|name| name.to_string()).collect()))?;
-        self.simulated += 1;
+        let text = self.call(&Request::Take(names.iter().map(|name| name.to_string()).collect()))?;
         Vectors::decode(&text)
+    }
+
+    // a failed job takes its worker and circuit with it, so the next job loads afresh
+    fn discard(&mut self) {
+        self.worker = None;
+        self.sent = None;
+        self.release();
+    }
+
+    fn release(&mut self) {
+        if let Some(began) = self.checked_out.take() {
+            let spent = began.elapsed();
+            self.count(|usage| usage.session_time += spent);
+        }
+        self.slot = None;
     }
 
     pub fn close(&mut self) {
         if let Some(worker) = self.worker.take() {
             self.pool.idle.lock().expect("idle workers").push(worker);
         }
+        self.sent = None;
+        self.release();
     }
 }
 
 impl Drop for Session<'_> {
     fn drop(&mut self) {
         self.close();
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn commands(texts: &[&str]) -> Vec<String> {
+        texts.iter().map(|text| text.to_string()).collect()
+    }
+
+    const DECK: &str = "* rc\nv1 in 0 pwl(0 0 1 0)\nr1 in out 1k\nc1 out 0 1p\n";
+
+    #[test]
+    fn commands_are_sorted_by_effect() {
+        assert_eq!(effect("alter @V1[pwl] = [ 0 0 1n 1.8 ]"), Effect::Sets(vec!["alter @v1[pwl]".into()]));
+        assert_eq!(effect("alter  cload0   capacitance = 1f"), Effect::Sets(vec!["alter cload0 capacitance".into()]));
+        assert_eq!(effect("option gmin = 1e-16 reltol=1e-4 klu"), Effect::Sets(vec!["option gmin".into(), "option reltol".into(), "option klu".into()]));
+        assert_eq!(effect("option"), Effect::Reads);
+        assert_eq!(effect("tran 1p 1n 0 1p"), Effect::Solves);
+        assert_eq!(effect("stop when v(out) > 1.44"), Effect::Cleared);
+        assert_eq!(effect(CLEAR), Effect::Cleared);
+        assert_eq!(effect(&format!("{TAKE}v(out)")), Effect::Reads);
+        assert_eq!(effect("alter r1"), Effect::Unknown);
+        assert_eq!(effect("alterparam rtop=2k"), Effect::Unknown);
+        assert_eq!(effect("reset"), Effect::Unknown);
+        assert_eq!(effect("set temp=100"), Effect::Unknown);
+        assert_eq!(effect(""), Effect::Unknown);
+    }
+
+    #[test]
+    fn fresh_circuit_serves_the_same_deck_only() {
+        let circuit = Circuit::fresh(DECK);
+        assert!(circuit.serves(DECK, &commands(&["tran 1p 1n"])));
+        assert!(!circuit.serves(&DECK.replace("1k", "2k"), &commands(&["tran 1p 1n"])));
+        assert!(!Circuit::fresh(&format!("{DECK}.save v(out)\n")).serves(&format!("{DECK}.save v(out)\n"), &[]));
+        assert!(!Circuit::fresh(&format!("{DECK}.control\nop\n.endc\n")).serves(&format!("{DECK}.control\nop\n.endc\n"), &[]));
+    }
+
+    #[test]
+    fn a_change_must_be_set_again_before_the_first_solve() {
+        let mut circuit = Circuit::fresh(DECK);
+        for command in ["alter @v1[pwl] = [ 0 0 1n 1.8 ]", "stop when v(out) > 1.44", "tran 1p 1n", "alter r1 = 2k", "op"] {
+            circuit.record(command);
+        }
+        assert!(circuit.serves(DECK, &commands(&["alter r1 = 1k", "alter @v1[pwl] = [ 0 1.8 1n 0 ]", "stop when v(out) < 0.36", "tran 1p 1n"])));
+        assert!(!circuit.serves(DECK, &commands(&["alter @v1[pwl] = [ 0 1.8 1n 0 ]", "tran 1p 1n"])));
+        assert!(!circuit.serves(DECK, &commands(&["alter @v1[pwl] = [ 0 1.8 1n 0 ]", "tran 1p 1n", "alter r1 = 1k"])));
+        assert!(!circuit.serves(DECK, &commands(&["alter r1 = 1k", "reset", "alter @v1[pwl] = [ 0 1.8 1n 0 ]", "tran 1p 1n"])));
+        assert!(!circuit.serves(DECK, &[]));
+    }
+
+    #[test]
+    fn an_option_left_behind_is_not_kept() {
+        let mut circuit = Circuit::fresh(DECK);
+        for command in ["op", "option gmin=1e-16", "op"] {
+            circuit.record(command);
+        }
+        assert!(!circuit.serves(DECK, &commands(&["op"])));
+        assert!(circuit.serves(DECK, &commands(&["option gmin=1e-15", "op"])));
+    }
+
+    #[test]
+    fn an_unknown_command_ends_the_keeping() {
+        let mut circuit = Circuit::fresh(DECK);
+        circuit.record("alterparam rtop=2k");
+        circuit.record("alter r1 = 1k");
+        assert_eq!(circuit.changed, None);
+        assert!(!circuit.serves(DECK, &commands(&["alter r1 = 1k", "op"])));
+    }
+
+    #[test]
+    fn usage_adds_every_field() {
+        let second = Duration::from_secs(1);
+        let one = Usage {
+            simulations: 1,
+            cached: 2,
+            loads: 3,
+            kept: 4,
+            workers: 5,
+            load_time: second,
+            command_time: 2 * second,
+            take_time: 3 * second,
+            session_time: 7 * second,
+        };
+        let mut sum = one;
+        sum.add(&one);
+        assert_eq!(
+            sum,
+            Usage {
+                simulations: 2,
+                cached: 4,
+                loads: 6,
+                kept: 8,
+                workers: 10,
+                load_time: 2 * second,
+                command_time: 4 * second,
+                take_time: 6 * second,
+                session_time: 14 * second,
+            }
+        );
+        assert_eq!(one.calls(), 6 * second);
+    }
+
+    #[test]
+    fn slots_never_run_past_their_count() {
+        use std::sync::atomic::{AtomicUsize, Ordering};
+        let slots = Slots::new(2);
+        let active = AtomicUsize::new(0);
+        let most = AtomicUsize::new(0);
+        std::thread::scope(|scope| {
+            for _ in 0..8 {
+                scope.spawn(|| {
+                    for _ in 0..50 {
+                        let slot = slots.take();
+                        let now = active.fetch_add(1, Ordering::SeqCst) + 1;
+                        most.fetch_max(now, Ordering::SeqCst);
+                        for _ in 0..20 {
+                            std::thread::yield_now();
+                        }
+                        active.fetch_sub(1, Ordering::SeqCst);
+                        drop(slot);
+                    }
+                });
+            }
+        });
+        assert_eq!(most.load(Ordering::SeqCst), 2);
+        assert_eq!(slots.turns.lock().unwrap().free, 2);
     }
 }
