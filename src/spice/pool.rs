@@ -273,6 +273,7 @@ pub struct Pool {
     slots: Slots,
     spawned: AtomicUsize,
     usage: Mutex<Usage>,
+    finished: Mutex<Vec<(String, Usage)>>,
     pub version: String,
     pub cache: Cache,
 }
@@ -310,6 +311,7 @@ impl Pool {
             slots: Slots::new(jobs),
             spawned: AtomicUsize::new(0),
             usage: Mutex::new(Usage::default()),
+            finished: Mutex::new(Vec::new()),
             version: String::new(),
             cache: Cache::new(folder, build.parent()),
         };
@@ -321,6 +323,11 @@ impl Pool {
 
     pub fn jobs(&self) -> usize {
         self.jobs
+    }
+
+    // the name and usage of every task that run has finished, for the benchmark's sums by cell and corner
+    pub fn finished(&self) -> Vec<(String, Usage)> {
+        self.finished.lock().expect("finished tasks").clone()
     }
 
     pub fn usage(&self) -> Usage {
@@ -399,6 +406,7 @@ impl Pool {
                         session.in_task = true;
                         let outcome = task(&mut session).map_err(|cause| error(format!("job {name}: {cause}")));
                         session.close();
+                        self.finished.lock().expect("finished tasks").push((name, session.usage()));
                         drop(session);
                         TASK_OF.with(|task_of| task_of.set(0));
                         drop(slot);
