@@ -122,6 +122,46 @@ pub fn delay(
     Ok(output_at - input_at)
 }
 
+// the time at which a straight ramp between its two corners passes pct of the supply
+pub fn ramp_crossing(start: f64, end: f64, edge: Edge, pct: f64) -> Result<f64> {
+    check_percent(pct, "ramp")?;
+    if !(start.is_finite() && end.is_finite() && end > start) {
+        fail!("a ramp from {} to {} s does not move forward in time", start, end);
+    }
+    let fraction = match edge {
+        Edge::Rise => pct / 100.0,
+        Edge::Fall => 1.0 - pct / 100.0,
+    };
+    Ok(start + fraction * (end - start))
+}
+
+// the input crossings come from the ramp's corners, because a stopped run may end before
+// the input reaches its own threshold when a light copy's output leads it
+pub fn ramp_delay(
+    time: &[f64],
+    output: &[f64],
+    vdd: f64,
+    ramp: (f64, f64),
+    input_edge: Edge,
+    output_edge: Edge,
+    input_pct: f64,
+    output_pct: f64,
+) -> Result<f64> {
+    check_vdd(vdd)?;
+    check_percent(output_pct, "output")?;
+    check_record(time, output, "output")?;
+
+    let (start, end) = ramp;
+    let departure_pct = match input_edge {
+        Edge::Rise => 1.0,
+        Edge::Fall => 99.0,
+    };
+    let departure = ramp_crossing(start, end, input_edge, departure_pct)?;
+    let input_at = ramp_crossing(start, end, input_edge, input_pct)?;
+    let output_at = crossing(time, output, vdd * output_pct / 100.0, output_edge, departure)?;
+    Ok(output_at - input_at)
+}
+
 pub fn slew(
     time: &[f64],
     output: &[f64],
@@ -343,6 +383,68 @@ mod tests {
         assert!(delay(&time, &input, &output, 1.8, Edge::Rise, Edge::Rise, 50.0, 50.0).is_err());
         assert!(delay(&time, &input, &output, 1.8, Edge::Fall, Edge::Fall, 50.0, 50.0).is_err());
         assert!(delay(&time, &input, &output[..10], 1.8, Edge::Rise, Edge::Fall, 50.0, 50.0).is_err());
+    }
+
+    #[test]
+    fn ramp_crossings_of_both_edges() {
+        let at = |edge, pct| ramp_crossing(1e-9, 2e-9, edge, pct).unwrap();
+        assert!(close(at(Edge::Rise, 50.0), 1.5e-9));
+        assert!(close(at(Edge::Fall, 50.0), 1.5e-9));
+        assert!(close(at(Edge::Rise, 30.0), 1.3e-9));
+        assert!(close(at(Edge::Fall, 30.0), 1.7e-9));
+        assert!(close(at(Edge::Rise, 80.0), 1.8e-9));
+        assert!(close(at(Edge::Fall, 80.0), 1.2e-9));
+        assert!(close(at(Edge::Fall, 99.0), 1.01e-9));
+    }
+
+    #[test]
+    fn ramp_crossing_refuses_bad_ramps() {
+        assert!(ramp_crossing(1e-9, 2e-9, Edge::Rise, 0.0).is_err());
+        assert!(ramp_crossing(1e-9, 2e-9, Edge::Rise, 100.0).is_err());
+        assert!(ramp_crossing(1e-9, 2e-9, Edge::Rise, f64::NAN).is_err());
+        assert!(ramp_crossing(2e-9, 2e-9, Edge::Rise, 50.0).is_err());
+        assert!(ramp_crossing(2e-9, 1e-9, Edge::Fall, 50.0).is_err());
+        assert!(ramp_crossing(f64::NAN, 1e-9, Edge::Fall, 50.0).is_err());
+        assert!(ramp_crossing(0.0, f64::INFINITY, Edge::Fall, 50.0).is_err());
+    }
+
+    #[test]
+    fn ramp_delay_agrees_with_the_sampled_input() {
+        let (time, input, output) = edges();
+        for (input_pct, output_pct) in [(50.0, 50.0), (30.0, 70.0), (65.0, 40.0)] {
+            let sampled = delay(&time, &input, &output, 1.8, Edge::Rise, Edge::Fall, input_pct, output_pct).unwrap();
+            let ramped = ramp_delay(&time, &output, 1.8, (1e-9, 2e-9), Edge::Rise, Edge::Fall, input_pct, output_pct).unwrap();
+            assert!((sampled - ramped).abs() < 1e-21, "{sampled:e} against {ramped:e}");
+        }
+
+        // the output rises after a falling input at 2.5 ns
+        let output: Vec<f64> = time.iter().map(|&t| (1.8 * (t - 2.7e-9) / 0.4e-9).clamp(0.0, 1.8)).collect();
+        let measured = ramp_delay(&time, &output, 1.8, (2.5e-9, 3.5e-9), Edge::Fall, Edge::Rise, 40.0, 50.0).unwrap();
+        assert!(close(measured, 2.9e-9 - 3.1e-9), "{measured:e}");
+    }
+
+    #[test]
+    fn ramp_delay_may_be_negative_after_the_input_record_ends() {
+        // the record stops at 1.3 ns, before the input's own 50% point
+        let time: Vec<f64> = (0..=13).map(|step| step as f64 * 0.1e-9).collect();
+        let output: Vec<f64> = time.iter().map(|&t| 1.8 - (1.8 * (t - 1.1e-9) / 0.2e-9).clamp(0.0, 1.8)).collect();
+        let measured = ramp_delay(&time, &output, 1.8, (1e-9, 2e-9), Edge::Rise, Edge::Fall, 50.0, 50.0).unwrap();
+        assert!(close(measured, -0.3e-9), "{measured:e}");
+    }
+
+    #[test]
+    fn ramp_delay_without_output_edge_fails() {
+        let (time, _, output) = edges();
+        let ramp = (1e-9, 2e-9);
+        assert!(ramp_delay(&time, &output, 1.8, ramp, Edge::Rise, Edge::Rise, 50.0, 50.0).is_err());
+        assert!(ramp_delay(&time[..20], &output[..20], 1.8, ramp, Edge::Rise, Edge::Fall, 50.0, 50.0).is_err());
+        assert!(ramp_delay(&time, &output[..10], 1.8, ramp, Edge::Rise, Edge::Fall, 50.0, 50.0).is_err());
+        assert!(ramp_delay(&time, &output, 1.8, (2e-9, 1e-9), Edge::Rise, Edge::Fall, 50.0, 50.0).is_err());
+        assert!(ramp_delay(&time, &output, 0.0, ramp, Edge::Rise, Edge::Fall, 50.0, 50.0).is_err());
+
+        // an output that crossed before the input left its rail is not this edge
+        let early: Vec<f64> = time.iter().map(|&t| 1.8 - (1.8 * (t - 0.5e-9) / 0.2e-9).clamp(0.0, 1.8)).collect();
+        assert!(ramp_delay(&time, &early, 1.8, ramp, Edge::Rise, Edge::Fall, 50.0, 50.0).is_err());
     }
 
     #[test]
