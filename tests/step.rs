@@ -2,7 +2,7 @@ mod common;
 
 use std::time::Instant;
 
-use fatgate::cell::characterise::{Point, STEP_FRACTION, geometric_index, geometric_points, load_groups, table_rows};
+use fatgate::cell::characterise::{Ending, Point, STEP_FRACTION, geometric_index, geometric_points, load_groups, table_rows};
 use fatgate::cell::measure::{Edge, crossing};
 use fatgate::spice::pool::Session;
 
@@ -104,7 +104,7 @@ fn halving_the_step_moves_no_table_entry() {
                 let (setup, chunk) = (&setup, *chunk);
                 tasks.push((format!("step x{scale} slews {index} loads {}", group.first), move |session: &mut Session| {
                     let began = Instant::now();
-                    let rows = table_rows(session, setup, arc, side, Edge::Rise, chunk, group, scale)?;
+                    let rows = table_rows(session, setup, arc, side, Edge::Rise, chunk, group, scale, Ending::LastCrossing)?;
                     Ok((index, group.first, rows, began.elapsed().as_secs_f64()))
                 }));
             }

@@ -1,5 +1,6 @@
 use std::path::Path;
 
+use crate::cell::characterise::Run;
 use crate::cell::measure::{self, Edge};
 use crate::device::pair::PairFit;
 use crate::error::Result;
@@ -152,8 +153,7 @@ pub fn run(session: &mut Session, deck: String, variants: &[Variant], vdd: f64) 
     for input in [Edge::Rise, Edge::Fall] {
         let (from, to) = if input == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
         session.command(format!("alter @va[pwl] = [ 0 {from} {START:e} {from} {:e} {to} 1 {to} ]", START + full));
-        session.command(format!("tran {STEP:e} {STOP:e} 0 {STEP:e}"));
-        let vectors = session.take(&wanted)?;
+        let vectors = Run::new(STEP, STOP)?.take(session, &wanted)?;
         let time = vectors.get("time")?;
         let wave = vectors.get("v(a)")?;
         let output = if input == Edge::Rise { Edge::Fall } else { Edge::Rise };

@@ -196,18 +196,94 @@ impl Setup {
         Ok(body)
     }
 
-    fn ramp_command(&self, pin: &str, slew: f64, edge: Edge) -> String {
+    // the corners as written to the source, so that crossings taken from them match the run
+    pub fn ramp(&self, slew: f64, edge: Edge) -> Result<(f64, f64)> {
         let full = self.thresholds.full_swing(slew, edge);
+        Ok((written(START)?, written(START + full)?))
+    }
+
+    fn ramp_command(&self, pin: &str, slew: f64, edge: Edge) -> Result<String> {
+        let (start, end) = self.ramp(slew, edge)?;
         let (from, to) = match edge {
             Edge::Rise => (0.0, self.vdd),
             Edge::Fall => (self.vdd, 0.0),
         };
-        format!(
+        Ok(format!(
             "alter @v{}[pwl] = [ 0 {from} {} {from} {} {to} 1 {to} ]",
             node(pin),
-            number(START),
-            number(START + full)
-        )
+            number(start),
+            number(end)
+        ))
+    }
+}
+
+fn written(value: f64) -> Result<f64> {
+    number(value).parse().map_err(|_| error(format!("{value:e} s does not survive its own formatting")))
+}
+
+// a run that takes this many points has cut its step far below the print step
+pub const COUNT_MULTIPLE: usize = 4;
+pub const COUNT_MARGIN: usize = 100;
+
+pub fn count_limit(stop: f64, step: f64) -> Result<usize> {
+    if !(stop.is_finite() && step.is_finite() && stop > 0.0 && step > 0.0) {
+        fail!("no count limit for a run to {stop:e} s in steps of {step:e} s");
+    }
+    Ok(COUNT_MULTIPLE * (stop / step).round() as usize + COUNT_MARGIN)
+}
+
+pub fn stop_command(after: f64, vector: &str, edge: Edge, level: f64) -> String {
+    let sense = match edge {
+        Edge::Rise => '>',
+        Edge::Fall => '<',
+    };
+    format!("stop when time > {} when {vector} {sense} {}", number(after), number(level))
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Run {
+    pub step: f64,
+    pub stop: f64,
+    pub limit: usize,
+    pub condition: Option<String>,
+}
+
+impl Run {
+    pub fn new(step: f64, stop: f64) -> Result<Run> {
+        Ok(Run { step, stop, limit: count_limit(stop, step)?, condition: None })
+    }
+
+    pub fn commands(&self) -> Vec<String> {
+        let mut commands = vec![format!("stop after {}", self.limit)];
+        commands.extend(self.condition.clone());
+        commands.push(format!("tran {0} {1} 0 {0}", number(self.step), number(self.stop)));
+        commands
+    }
+
+    // a kept circuit still holds the stop conditions of earlier jobs, so they go first
+    pub fn take(&self, session: &mut Session, names: &[&str]) -> Result<Vectors> {
+        session.clear_stops();
+        for command in self.commands() {
+            session.command(command);
+        }
+        let vectors = session.take(names)?;
+        self.check(vectors.get("time")?)?;
+        Ok(vectors)
+    }
+
+    pub fn check(&self, time: &[f64]) -> Result<()> {
+        let Some(last) = time.last() else {
+            fail!("the run returned no time points");
+        };
+        if time.len() >= self.limit {
+            fail!("the run reached its count limit of {} points at {last:e} s", self.limit);
+        }
+        if let Some(condition) = &self.condition {
+            if !(*last < self.stop - 0.5 * self.step) {
+                fail!("the run reached its stop time of {:e} s without meeting its condition ({condition})", self.stop);
+            }
+        }
+        Ok(())
     }
 }
 
@@ -225,6 +301,12 @@ pub struct Point {
     pub slew: f64,
 }
 
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Ending {
+    LastCrossing,
+    StopTime,
+}
+
 pub struct Transient<'a> {
     pub setup: &'a Setup,
     pub arc: &'a Arc,
@@ -232,6 +314,7 @@ pub struct Transient<'a> {
     pub step: f64,
     pub settle: f64,
     pub scale: f64,
+    pub ending: Ending,
 }
 
 pub const SETTLE: f64 = 3.0;
@@ -240,10 +323,34 @@ pub const GROUP_SIZE: usize = 5;
 pub const PROBE_STEP: f64 = 0.2e-12;
 pub const SETTLE_MARGIN: f64 = 100e-12;
 pub const LARGEST_STEP: f64 = 5e-12;
+pub const CAPACITANCE_STEP: f64 = 1e-12;
 
 impl Transient<'_> {
     fn stop(&self, slew: f64) -> f64 {
         START + self.setup.thresholds.full_swing(slew, self.input_edge) + self.settle
+    }
+
+    // the stop waits for the ramp's end, because a light copy's output may move before
+    // the input's threshold. Its time sets a breakpoint, so it is the end as written to
+    // the source, which already has a breakpoint there.
+    pub fn plan(&self, slew: f64, copies: usize) -> Result<Run> {
+        if copies == 0 {
+            fail!("a run needs at least one copy");
+        }
+        let setup = self.setup;
+        let mut run = Run::new(self.step(slew), self.stop(slew))?;
+        if self.ending == Ending::LastCrossing {
+            let edge = output_edge(self.arc, self.input_edge);
+            let (lower, upper) = setup.thresholds.slew(edge);
+            let last = match edge {
+                Edge::Rise => upper,
+                Edge::Fall => lower,
+            };
+            let (_, ramp_end) = setup.ramp(slew, self.input_edge)?;
+            let heaviest = format!("v({}{})", node(setup.cell.output), copies - 1);
+            run.condition = Some(stop_command(ramp_end, &heaviest, edge, setup.vdd * last / 100.0));
+        }
+        Ok(run)
     }
 
     // the step resolves the input ramp as well as the fastest output edge, because a
@@ -254,31 +361,30 @@ impl Transient<'_> {
 
     pub fn run(&self, session: &mut Session, slew: f64, copies: usize) -> Result<Vec<Point>> {
         let setup = self.setup;
-        session.command(setup.ramp_command(self.arc.input, slew, self.input_edge));
-        session.command(format!("tran {0} {1} 0 {0}", number(self.step(slew)), number(self.stop(slew))));
-        let input = format!("v({})", node(self.arc.input));
+        let run = self.plan(slew, copies)?;
+        session.command(setup.ramp_command(self.arc.input, slew, self.input_edge)?);
         let outputs: Vec<String> = (0..copies).map(|copy| format!("v({}{copy})", node(setup.cell.output))).collect();
-        let mut names: Vec<&str> = vec!["time", &input];
+        let mut names: Vec<&str> = vec!["time"];
         names.extend(outputs.iter().map(String::as_str));
-        let vectors = session.take(&names)?;
-        self.measure(&vectors, &input, &outputs)
+        let vectors = run.take(session, &names)?;
+        self.measure(&vectors, slew, &outputs)
     }
 
-    fn measure(&self, vectors: &Vectors, input: &str, outputs: &[String]) -> Result<Vec<Point>> {
+    fn measure(&self, vectors: &Vectors, slew: f64, outputs: &[String]) -> Result<Vec<Point>> {
         let setup = self.setup;
         let time = vectors.get("time")?;
-        let wave = vectors.get(input)?;
+        let ramp = setup.ramp(slew, self.input_edge)?;
         let edge = output_edge(self.arc, self.input_edge);
         let (lower, upper) = setup.thresholds.slew(edge);
         outputs
             .par_iter()
             .map(|name| {
                 let output = vectors.get(name)?;
-                let delay = measure::delay(
+                let delay = measure::ramp_delay(
                     time,
-                    wave,
                     output,
                     setup.vdd,
+                    ramp,
                     self.input_edge,
                     edge,
                     setup.thresholds.input(self.input_edge),
@@ -309,7 +415,7 @@ pub fn load_limit(session: &mut Session, setup: &Setup) -> Result<LoadLimit> {
     let fine = 0.2e-12;
     let mut fastest = f64::INFINITY;
     for edge in [Edge::Rise, Edge::Fall] {
-        let transient = Transient { setup, arc, input_edge: edge, step: fine, settle: SETTLE * setup.max_transition, scale: 1.0 };
+        let transient = Transient { setup, arc, input_edge: edge, step: fine, settle: SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing };
         fastest = fastest.min(transient.run(session, slew, 1)?[0].slew);
     }
 
@@ -318,7 +424,7 @@ pub fn load_limit(session: &mut Session, setup: &Setup) -> Result<LoadLimit> {
         session.command(format!("alter cload0 = {}", number(load)));
         let mut slowest: f64 = 0.0;
         for edge in [Edge::Rise, Edge::Fall] {
-            let transient = Transient { setup, arc, input_edge: edge, step: coarse, settle: SEARCH_SETTLE * setup.max_transition, scale: 1.0 };
+            let transient = Transient { setup, arc, input_edge: edge, step: coarse, settle: SEARCH_SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing };
             slowest = slowest.max(transient.run(session, slew, 1)?[0].slew);
         }
         Ok(slowest)
@@ -384,7 +490,7 @@ pub fn load_groups(session: &mut Session, setup: &Setup, loads: &[f64]) -> Resul
         session.command(format!("alter cload0 = {}", number(lightest)));
         let mut fastest = f64::INFINITY;
         for edge in [Edge::Rise, Edge::Fall] {
-            let transient = Transient { setup, arc, input_edge: edge, step: PROBE_STEP, settle: SETTLE * setup.max_transition, scale: 1.0 };
+            let transient = Transient { setup, arc, input_edge: edge, step: PROBE_STEP, settle: SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing };
             fastest = fastest.min(transient.run(session, slew, 1)?[0].slew);
         }
         // a fifth of a heavy load's output slew still moved entries by 0.9 ps when halved
@@ -393,7 +499,7 @@ pub fn load_groups(session: &mut Session, setup: &Setup, loads: &[f64]) -> Resul
         session.command(format!("alter cload0 = {}", number(heaviest)));
         let mut slowest: f64 = 0.0;
         for edge in [Edge::Rise, Edge::Fall] {
-            let transient = Transient { setup, arc, input_edge: edge, step, settle: SEARCH_SETTLE * setup.max_transition, scale: 1.0 };
+            let transient = Transient { setup, arc, input_edge: edge, step, settle: SEARCH_SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing };
             slowest = slowest.max(transient.run(session, slew, 1)?[0].slew);
         }
         groups.push(Group { first: index * GROUP_SIZE, loads: chunk.to_vec(), step, settle: SETTLE * slowest + SETTLE_MARGIN });
@@ -410,11 +516,20 @@ pub fn table_rows(
     slews: &[f64],
     group: &Group,
     scale: f64,
+    ending: Ending,
 ) -> Result<Vec<Vec<Point>>> {
+    let Some(lightest) = group.loads.first() else {
+        fail!("{}: a load group without loads", setup.cell.name);
+    };
+    if let Some(pair) = group.loads.windows(2).find(|pair| !(pair[1] > pair[0])) {
+        fail!("{}: loads {:e} and {:e} F do not rise within their group, so the last copy is not the heaviest", setup.cell.name, pair[0], pair[1]);
+    }
+
+    // one deck for both edges, so that a worker keeps its circuit from one edge to the other
     let body = setup.timing_body(arc, side, &group.loads)?;
-    let purpose = format!("{} {} input, side {}, loads from {:.3e} F", arc.input, input_edge.name(), when(side), group.loads[0]);
+    let purpose = format!("{} input, side {}, loads from {:.3e} F", arc.input, when(side), lightest);
     session.load(setup.deck(&purpose, &body)?);
-    let transient = Transient { setup, arc, input_edge, step: group.step, settle: group.settle, scale };
+    let transient = Transient { setup, arc, input_edge, step: group.step, settle: group.settle, scale, ending };
     slews.iter().map(|slew| transient.run(session, *slew, group.loads.len())).collect()
 }
 
@@ -432,10 +547,10 @@ pub fn input_capacitance(session: &mut Session, setup: &Setup, pin: &'static str
     let mut values = [0.0; 2];
     for (slot, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
         let stop = START + setup.thresholds.full_swing(slew, edge) + setup.max_transition;
-        session.command(setup.ramp_command(pin, slew, edge));
-        session.command(format!("tran {0} {1} 0 {0}", number(1e-12), number(stop)));
+        let run = Run::new(CAPACITANCE_STEP, stop)?;
+        session.command(setup.ramp_command(pin, slew, edge)?);
         let current = format!("i(v{})", node(pin));
-        let vectors = session.take(&["time", &current])?;
+        let vectors = run.take(session, &["time", &current])?;
         let time = vectors.get("time")?;
         let drawn: Vec<f64> = vectors.get(&current)?.iter().map(|amps| -amps).collect();
         values[slot] = measure::capacitance(time, &drawn, time[0], time[time.len() - 1], setup.vdd)?;
@@ -554,11 +669,13 @@ pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellM
         .expect("one result")?;
 
     let mut tasks: Vec<(String, Task)> = Vec::new();
+
+    // jobs of one deck follow each other, so that a worker can keep the circuit loaded
     for (arc_index, arc) in setup.cell.arcs.iter().enumerate() {
         for (side_index, side) in arc.sides.iter().enumerate() {
-            for edge in [Edge::Rise, Edge::Fall] {
-                for (chunk_index, chunk) in setup.slews.chunks(SLEWS_A_SESSION).enumerate() {
-                    for group in &groups {
+            for group in &groups {
+                for edge in [Edge::Rise, Edge::Fall] {
+                    for (chunk_index, chunk) in setup.slews.chunks(SLEWS_A_SESSION).enumerate() {
                         let label = format!(
                             "{name} {} {} side {side_index} slews {chunk_index} loads {}",
                             arc.input,
@@ -569,7 +686,7 @@ pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellM
                             label,
                             Box::new(move |session: &mut Session| {
                                 let began = std::time::Instant::now();
-                                let rows = table_rows(session, setup, arc, side, edge, chunk, group, step_scale)?;
+                                let rows = table_rows(session, setup, arc, side, edge, chunk, group, step_scale, Ending::LastCrossing)?;
                                 let seconds = began.elapsed().as_secs_f64();
                                 Ok(Part::Rows(Placed { arc: arc_index, side: side_index, edge, first_slew: chunk_index * SLEWS_A_SESSION, first_load: group.first, rows, seconds }))
                             }),
@@ -729,11 +846,151 @@ pub fn slowest_entries(per_side: &[Tables]) -> Result<Tables> {
 mod tests {
     use super::*;
 
+    fn off_grid(time: f64, step: f64) -> bool {
+        let steps = time / step;
+        (steps - steps.round()).abs() > 0.01
+    }
+
+    fn thresholds(lower: f64, upper: f64) -> Thresholds {
+        Thresholds {
+            input_rise: 50.0,
+            input_fall: 50.0,
+            output_rise: 50.0,
+            output_fall: 50.0,
+            lower_rise: lower,
+            lower_fall: lower,
+            upper_rise: upper,
+            upper_fall: upper,
+        }
+    }
+
+    fn inverter(thresholds: Thresholds, slews: Vec<f64>) -> Setup {
+        Setup {
+            cell: crate::cell::catalogue::find("sky130_fd_sc_hd__inv_4").unwrap(),
+            corner: "tt_svt_b00".to_string(),
+            preamble: String::new(),
+            devices: None,
+            netlist: PathBuf::from("inv_4.spice"),
+            ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+            vdd: 1.8,
+            temp: 25.0,
+            thresholds,
+            max_transition: 1.5e-9,
+            slews,
+        }
+    }
+
     #[test]
     fn ramps_start_off_the_fixed_print_grids() {
-        for step in [PROBE_STEP, 1e-12, LARGEST_STEP] {
-            let steps = START / step;
-            assert!((steps - steps.round()).abs() > 0.01, "{START:e} s on the {step:e} s grid");
+        for step in [PROBE_STEP, CAPACITANCE_STEP, LARGEST_STEP] {
+            assert!(off_grid(START, step), "{START:e} s on the {step:e} s grid");
+        }
+        assert!(!off_grid(20e-12, PROBE_STEP));
+    }
+
+    // the steps that depend on the fastest output slew are continuous and cannot be listed
+    #[test]
+    fn ramp_corners_of_every_index_slew_lie_off_the_listed_steps() {
+        let kit = crate::kit::Kit::open("sky130A").unwrap();
+        let header = crate::kit::header::read_header(&kit.tt_liberty()).unwrap();
+        let unit = header.time_unit_seconds().unwrap();
+        let slews: Vec<f64> = geometric_index(&header.driver_waveform_slews).unwrap().iter().map(|slew| slew * unit).collect();
+        assert_eq!(slews.len(), 15);
+        let setup = inverter(Thresholds::from_header(&header), slews.clone());
+        for slew in slews {
+            let table = [LARGEST_STEP, slew * STEP_FRACTION].into_iter().flat_map(|step| [step, 0.5 * step]);
+            let steps: Vec<f64> = [PROBE_STEP, CAPACITANCE_STEP].into_iter().chain(table).collect();
+            for edge in [Edge::Rise, Edge::Fall] {
+                let (start, end) = setup.ramp(slew, edge).unwrap();
+                for step in &steps {
+                    for corner in [start, end] {
+                        assert!(off_grid(corner, *step), "slew {slew:e} s: corner {corner:e} s on the {step:e} s grid");
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn ramp_corners_are_written_as_the_source_reads_them() {
+        let setup = inverter(thresholds(20.0, 80.0), vec![]);
+        let (start, end) = setup.ramp(0.1e-9, Edge::Fall).unwrap();
+        assert_eq!((start, end), (2.03e-11, 1.869667e-10));
+        assert_eq!(
+            setup.ramp_command("A", 0.1e-9, Edge::Fall).unwrap(),
+            "alter @va[pwl] = [ 0 1.8 2.030000e-11 1.8 1.869667e-10 0 1 0 ]"
+        );
+    }
+
+    #[test]
+    fn count_limit_is_a_multiple_of_the_expected_points() {
+        assert_eq!(count_limit(600e-12, 0.2e-12).unwrap(), 4 * 3000 + 100);
+        assert_eq!(count_limit(1.0004e-9, 1e-12).unwrap(), 4 * 1000 + 100);
+        assert_eq!(count_limit(1.0006e-9, 1e-12).unwrap(), 4 * 1001 + 100);
+        for (stop, step) in [(0.0, 1e-12), (1e-9, 0.0), (-1e-9, 1e-12), (f64::NAN, 1e-12), (1e-9, f64::INFINITY)] {
+            assert!(count_limit(stop, step).is_err(), "{stop:e} {step:e}");
+        }
+    }
+
+    #[test]
+    fn stop_commands_of_both_edges() {
+        assert_eq!(
+            stop_command(2.52e-9, "v(y4)", Edge::Fall, 0.36),
+            "stop when time > 2.520000e-9 when v(y4) < 3.600000e-1"
+        );
+        assert_eq!(
+            stop_command(1.869667e-10, "v(y0)", Edge::Rise, 1.44),
+            "stop when time > 1.869667e-10 when v(y0) > 1.440000e0"
+        );
+    }
+
+    #[test]
+    fn run_sets_its_limit_and_condition_before_the_tran() {
+        let mut run = Run::new(1e-12, 1e-9).unwrap();
+        assert_eq!(run.commands(), ["stop after 4100", "tran 1.000000e-12 1.000000e-9 0 1.000000e-12"]);
+        run.condition = Some("stop when time > 1e-10 when v(y0) < 0.36".to_string());
+        assert_eq!(
+            run.commands(),
+            ["stop after 4100", "stop when time > 1e-10 when v(y0) < 0.36", "tran 1.000000e-12 1.000000e-9 0 1.000000e-12"]
+        );
+        assert!(Run::new(0.0, 1e-9).is_err());
+    }
+
+    #[test]
+    fn run_fails_at_its_count_limit() {
+        let run = Run { step: 1.0, stop: 100.0, limit: 5, condition: None };
+        assert!(run.check(&[0.0, 1.0, 2.0, 3.0]).is_ok());
+        let error = run.check(&[0.0, 1.0, 2.0, 3.0, 4.0]).unwrap_err();
+        assert_eq!(error.0, "the run reached its count limit of 5 points at 4e0 s");
+        assert!(run.check(&[]).is_err());
+    }
+
+    #[test]
+    fn run_fails_at_its_stop_time_unless_it_has_no_condition() {
+        let mut run = Run { step: 1.0, stop: 100.0, limit: 500, condition: None };
+        assert!(run.check(&[0.0, 50.0, 100.0]).is_ok());
+        run.condition = Some("stop when time > 10 when v(y0) < 0.36".to_string());
+        assert!(run.check(&[0.0, 50.0, 99.4]).is_ok());
+        let error = run.check(&[0.0, 50.0, 99.6]).unwrap_err();
+        assert!(error.0.contains("stop time of 1e2 s without meeting its condition (stop when time > 10 when v(y0) < 0.36)"), "{error}");
+        assert!(run.check(&[0.0, 50.0, 100.0]).is_err());
+    }
+
+    #[test]
+    fn condition_watches_the_heaviest_copy_at_its_last_threshold() {
+        let setup = inverter(thresholds(10.0, 90.0), vec![]);
+        let arc = &setup.cell.arcs[0];
+        for (input_edge, level) in [(Edge::Rise, "< 1.800000e-1"), (Edge::Fall, "> 1.620000e0")] {
+            let transient = Transient { setup: &setup, arc, input_edge, step: 1e-12, settle: 1e-9, scale: 1.0, ending: Ending::LastCrossing };
+            let run = transient.plan(50e-12, 5).unwrap();
+            let (_, end) = setup.ramp(50e-12, input_edge).unwrap();
+            assert_eq!(run.condition.unwrap(), format!("stop when time > {} when v(y4) {level}", number(end)));
+            assert_eq!(run.stop, START + 50e-12 / 0.8 + 1e-9);
+            assert_eq!(run.step, 1e-12);
+            assert!(transient.plan(50e-12, 0).is_err());
+
+            let full = Transient { ending: Ending::StopTime, ..transient };
+            assert_eq!(full.plan(50e-12, 5).unwrap().condition, None);
         }
     }
 
