@@ -287,7 +287,7 @@ impl Bench<'_> {
             (Edge::Fall, ramp.fall_start, ramp.stop()),
         ];
         text.push_str(".control\n");
-        text.push_str(&ramp.tran());
+        text.push_str(&ramp.tran()?);
         let mut printed = Vec::new();
         for role in ROLES {
             for index in 0..LOADS.len() {
@@ -838,7 +838,10 @@ mod tests {
         assert_eq!(text.matches("\nva a 0 pwl(").count(), 1, "{text}");
         assert!(text.contains("\nxproduct_1 a vgnd vgnd vpwr vpwr y_product_1 sky130_fd_sc_hd__inv_4\ncproduct_1 y_product_1 0 5e-15\n"), "{text}");
         assert!(text.contains("\nxrewrite_2 a vgnd vgnd vpwr vpwr y_rewrite_2 verify_sky130_fd_sc_hd__inv_4\ncrewrite_2 y_rewrite_2 0 5e-14\n"));
-        assert!(text.contains("\ntran 1e-12 1.4051"), "{text}");
+        assert!(
+            text.contains("\n.control\nstop after 56304\ntran 1e-12 1.4051"),
+            "{text}"
+        );
         let ramp = Ramp::new(2.5e-9, 2.5e-9, 4.5e-9).unwrap();
         assert!(text.contains(&format!(
             "\nmeas tran d_rewrite_0_rise trig v(a) val=0.9 td={0:e} fall=1 targ v(y_rewrite_0) val=0.9 td={0:e} rise=1\n\

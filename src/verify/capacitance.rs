@@ -238,7 +238,7 @@ pub fn body(
         printed.push(charge_name(Edge::Fall, copy));
     }
     text.push_str(".control\n");
-    text.push_str(&ramp.tran());
+    text.push_str(&ramp.tran()?);
     for copy in 0..sides.len() {
         text.push_str(&format!(
             "meas tran {} integ i(vin_{copy}) from=0 to={:e}\nmeas tran {} integ i(vin_{copy}) from={:e} to={:e}\n",
@@ -649,6 +649,51 @@ mod tests {
 
         let error = body(&cell, "D", &ports, "verify_cell", &sides, &ramp).unwrap_err();
         assert!(error.0.contains("no port D"), "{error}");
+    }
+
+    #[test]
+    fn count_limit_fails_the_deck() {
+        let cell = catalogue::find("sky130_fd_sc_hd__inv_4").unwrap();
+        let ports: Vec<String> = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+            .map(String::from)
+            .to_vec();
+        let sides = side_states(&cell, "A");
+        let ramp = Ramp::new(0.31e-9, 0.31e-9, 0.2e-9).unwrap();
+        let text = format!(
+            "* capacitance of a resistor and capacitor\n\
+             .subckt rc A VGND VNB VPB VPWR Y\nr1 A Y 1k\nc1 Y VGND 5f\n.ends rc\n{}",
+            body(&cell, "A", &ports, "rc", &sides, &ramp).unwrap()
+        );
+        let limit = text
+            .lines()
+            .find(|line| line.starts_with("stop after "))
+            .unwrap()
+            .to_string();
+        assert!(text.contains(&format!("\n{limit}\ntran ")), "{text}");
+
+        let folder = std::env::temp_dir().join(format!(
+            "fatgate-verify-capacitance-count-{}",
+            std::process::id()
+        ));
+        let deck = folder.join("rc.sp");
+        let names = ["q_rise_0", "q_fall_0"];
+        let output = ngspice::run(&deck, &text).unwrap();
+        let values = ngspice::values(&output, &names).unwrap();
+        let [rise, fall] = capacitances(&values, &sides, &deck).unwrap();
+        for (_, farads) in [rise, fall] {
+            assert!((farads - 5e-15).abs() < 0.05e-15, "{farads:e}");
+        }
+
+        let output = ngspice::run(&deck, &text.replace(&limit, "stop after 30")).unwrap();
+        let error = ngspice::values(&output, &names).unwrap_err();
+        assert_eq!(
+            error.0,
+            format!(
+                "{}: the transient reached its count limit of 30 points",
+                deck.display()
+            )
+        );
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

@@ -99,6 +99,24 @@ pub fn off_grid(earliest: f64, duration: f64, step: f64) -> Result<f64> {
     )
 }
 
+// a run that takes this many points has cut its step far below the print step
+pub const COUNT_MULTIPLE: usize = 4;
+pub const COUNT_MARGIN: usize = 100;
+
+pub fn count_limit(stop: f64, step: f64) -> Result<usize> {
+    if !(stop.is_finite() && step.is_finite() && stop > 0.0 && step > 0.0) {
+        fail!("no count limit for a run to {stop:e} s in steps of {step:e} s");
+    }
+    Ok(COUNT_MULTIPLE * (stop / step).round() as usize + COUNT_MARGIN)
+}
+
+pub fn tran(step: f64, stop: f64) -> Result<String> {
+    Ok(format!(
+        "stop after {}\ntran {step:e} {stop:e} 0 {step:e}\n",
+        count_limit(stop, step)?
+    ))
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Device<'a> {
     pub fitted: &'a str,
@@ -223,9 +241,8 @@ pub fn inverter_deck(
             nodes.join(" ")
         ));
     }
-    text.push_str(&format!(
-        ".control\ntran {MAX_STEP:e} {STOP:e} 0 {MAX_STEP:e}\n"
-    ));
+    text.push_str(".control\n");
+    text.push_str(&tran(MAX_STEP, STOP)?);
     for role in ["fitted", "real"] {
         text.push_str(&format!(
             "meas tran fall_{role} trig v(a) val={half} rise=1 targ v(y_{role}) val={half} fall=1\n\
@@ -388,6 +405,27 @@ mod tests {
     }
 
     #[test]
+    fn count_limit_is_a_multiple_of_the_expected_points() {
+        assert_eq!(count_limit(1.2e-9, 0.2e-12).unwrap(), 4 * 6000 + 100);
+        assert_eq!(count_limit(1.0004e-9, 1e-12).unwrap(), 4 * 1000 + 100);
+        assert_eq!(count_limit(1.0006e-9, 1e-12).unwrap(), 4 * 1001 + 100);
+        for (stop, step) in [
+            (0.0, 1e-12),
+            (1e-9, 0.0),
+            (-1e-9, 1e-12),
+            (f64::NAN, 1e-12),
+            (1e-9, f64::INFINITY),
+        ] {
+            assert!(count_limit(stop, step).is_err(), "{stop:e} {step:e}");
+        }
+        assert_eq!(
+            tran(1e-12, 1e-9).unwrap(),
+            "stop after 4100\ntran 1e-12 1e-9 0 1e-12\n"
+        );
+        assert!(tran(0.0, 1e-9).is_err());
+    }
+
+    #[test]
     fn mixed_channels_fail() {
         let error = device_deck(
             PREAMBLE,
@@ -410,7 +448,10 @@ mod tests {
         .unwrap();
         assert!(deck.contains("\nva a 0 pwl(0 0 5.009e-11 0 1.3864483333333333e-10 1.8 6.0009e-10 1.8 6.886448333333334e-10 0)\n"), "{deck}");
         assert!(deck.contains("\n.option klu reltol=1e-4 method=gear\n"));
-        assert!(deck.contains("\ntran 2e-13 1.2e-9 0 2e-13\n"));
+        assert!(
+            deck.contains("\n.control\nstop after 24100\ntran 2e-13 1.2e-9 0 2e-13\n"),
+            "{deck}"
+        );
         assert!(
             deck.contains("\nxfitted a vgnd vgnd vpwr vpwr y_fitted a\ncfitted y_fitted 0 5e-15\n"),
             "{deck}"

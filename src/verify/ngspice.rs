@@ -22,6 +22,19 @@ fn is_error_line(line: &str) -> bool {
         || lower.contains("simulation aborted")
 }
 
+// ngspice reports a run stopped by "stop after N" as "1 : condition met: stop  after N"
+fn count_limit(line: &str) -> Option<&str> {
+    let (_, condition) = line.split_once("condition met:")?;
+    match condition
+        .split_whitespace()
+        .collect::<Vec<&str>>()
+        .as_slice()
+    {
+        ["stop", "after", count] => Some(count),
+        _ => None,
+    }
+}
+
 fn quoted_lines<'a>(lines: impl Iterator<Item = &'a str>) -> String {
     lines
         .map(|line| format!("\n    {}", line.trim_end()))
@@ -87,6 +100,14 @@ pub fn run(deck: &Path, text: &str) -> Result<Output> {
 
 pub fn values(output: &Output, names: &[&str]) -> Result<Vec<f64>> {
     let deck = output.deck.display();
+    if let Some(count) = output
+        .stdout
+        .lines()
+        .chain(output.stderr.lines())
+        .find_map(count_limit)
+    {
+        fail!("{deck}: the transient reached its count limit of {count} points");
+    }
     let errors: Vec<&str> = output
         .stdout
         .lines()
@@ -222,6 +243,54 @@ mod tests {
                 "{error}"
             );
         }
+    }
+
+    #[test]
+    fn count_limit_names_its_count() {
+        let stdout = format!(
+            "{GOOD}1 : condition met: stop  after 50\ndoAnalyses: pause requested\ntran simulation interrupted\n"
+        );
+        let error = values(&output(&stdout, ""), &["ion_fitted"]).unwrap_err();
+        assert_eq!(
+            error.0,
+            "build/verify/case/devices.sp: the transient reached its count limit of 50 points"
+        );
+
+        // any other stop is still an interrupted run
+        let stdout = format!(
+            "{GOOD}1 : condition met: stop  when time > 1e-10\ntran simulation interrupted\n"
+        );
+        let error = values(&output(&stdout, ""), &["ion_fitted"]).unwrap_err();
+        assert!(error.0.contains("ngspice reported"), "{error}");
+        assert!(error.0.contains("tran simulation interrupted"), "{error}");
+    }
+
+    #[test]
+    fn count_limit_of_a_run_fails_the_deck() {
+        let folder =
+            std::env::temp_dir().join(format!("fatgate-verify-count-{}", std::process::id()));
+        let deck = folder.join("count.sp");
+        let text = |limit: usize| {
+            format!(
+                "* count\nv1 a 0 pwl(0 0 10.3p 0 60.3p 1.8)\nr1 a b 1k\nc1 b 0 5f\n\
+                 .control\nstop after {limit}\ntran 1e-12 200e-12 0 1e-12\n\
+                 meas tran late find v(b) at=190e-12\n.endc\n.end\n"
+            )
+        };
+        let output = run(&deck, &text(900)).unwrap();
+        let late = values(&output, &["late"]).unwrap()[0];
+        assert!((late - 1.8).abs() < 1e-3, "{late}");
+
+        let output = run(&deck, &text(20)).unwrap();
+        let error = values(&output, &["late"]).unwrap_err();
+        assert_eq!(
+            error.0,
+            format!(
+                "{}: the transient reached its count limit of 20 points",
+                deck.display()
+            )
+        );
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

@@ -211,8 +211,8 @@ impl Ramp {
         format!("pwl(0 0 {rise_start:e} 0 {rise_end:e} {VDD} {fall_start:e} {VDD} {fall_end:e} 0)")
     }
 
-    pub fn tran(&self) -> String {
-        format!("tran {0:e} {1:e} 0 {0:e}\n", self.step(), self.end())
+    pub fn tran(&self) -> Result<String> {
+        decks::tran(self.step(), self.end())
     }
 }
 
@@ -529,10 +529,10 @@ mod tests {
             "{}",
             slow.source()
         );
+        let tran = slow.tran().unwrap();
         assert!(
-            slow.tran().starts_with("tran 1e-12 1.4051"),
-            "{}",
-            slow.tran()
+            tran.starts_with("stop after 56304\ntran 1e-12 1.4051"),
+            "{tran}"
         );
     }
 
