@@ -19,7 +19,7 @@ use crate::kit::models::read_section;
 use crate::kit::netlist::{Netlist, length_um, read_subckt};
 use crate::liberty::{assemble, writer};
 use crate::report;
-use crate::spice::pool::{Pool, Session};
+use crate::spice::pool::{Pool, Session, Usage};
 
 pub const CONFIG: &str = "signoff/fatgate.toml";
 pub const SHIFTED_DEVICES: [&str; 5] = [
@@ -320,7 +320,7 @@ pub fn bias_study(pool: &Pool, context: &Context, bench: &[(String, Delays)]) ->
     let setups = corners.iter().map(|corner| setup(context, corner, &cell)).collect::<Result<Vec<Setup>>>()?;
     let tasks: Vec<_> = setups
         .iter()
-        .map(|setup| (format!("{BENCH_CELL}/{} bias capacitance", setup.corner), move |session: &mut Session| characterise::input_capacitance(session, setup, "A", &[])))
+        .map(|setup| (format!("bias study {BENCH_CELL} at {} capacitance", setup.corner), move |session: &mut Session| characterise::input_capacitance(session, setup, "A", &[])))
         .collect();
     let mut rows = Vec::new();
     for (corner, capacitance) in corners.iter().zip(pool.run(tasks)) {
@@ -394,11 +394,13 @@ pub struct Built {
     pub bias: Vec<BiasRow>,
     pub models: Vec<CellModel>,
     pub excluded: Vec<String>,
-    pub simulations: usize,
-    pub worker_seconds: f64,
+    pub usage: Usage,
+    pub finished: Vec<(String, Usage)>,
+    pub wall_seconds: f64,
 }
 
 pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result<Built> {
+    let began = std::time::Instant::now();
     let context = Context::open(root)?;
     let sample = sample(sample_name)?;
     let names: Vec<&str> = sample.cells.iter().map(|cell| cell.name).collect();
@@ -461,8 +463,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
         write(&context.library(&corner.name()), &writer::write(&library)?)?;
     }
     write(&context.build.join("excluded.txt"), &excluded.iter().map(|row| format!("{row}\n")).collect::<String>())?;
-    let usage = pool.usage();
-    Ok(Built { fits, ladder, bench, bias, models, excluded, simulations: usage.simulations, worker_seconds: usage.calls().as_secs_f64() })
+    Ok(Built { fits, ladder, bench, bias, models, excluded, usage: pool.usage(), finished: pool.finished(), wall_seconds: began.elapsed().as_secs_f64() })
 }
 
 #[cfg(test)]

@@ -20,6 +20,9 @@ enum Action {
         jobs: Option<usize>,
         #[arg(long)]
         no_cache: bool,
+        /// Write build/reports/throughput.md with the run's loads, solve time, worker time and wall time
+        #[arg(long)]
+        bench: bool,
     },
     /// Write the shifted-device model file alone
     Models,
@@ -70,8 +73,9 @@ fn corners(sample: &str) -> fatgate::Result<Vec<String>> {
 fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let outcome = match arguments.command {
-        Action::Build { sample, jobs: requested, no_cache } => {
-            fatgate::build::build(&PathBuf::from("."), &sample, jobs(requested), !no_cache).map(|built| {
+        Action::Build { sample, jobs: requested, no_cache, bench } => {
+            let jobs = jobs(requested);
+            fatgate::build::build(&PathBuf::from("."), &sample, jobs, !no_cache).and_then(|built| {
                 for row in &built.excluded {
                     println!("left out: {row}");
                 }
@@ -87,12 +91,31 @@ fn main() -> ExitCode {
                         model.limit.load * 1e15
                     );
                 }
+                let usage = &built.usage;
                 println!(
-                    "build: {} simulations run in {:.0} worker-seconds, {:.2} s each",
-                    built.simulations,
-                    built.worker_seconds,
-                    built.worker_seconds / built.simulations.max(1) as f64
+                    "build: {} simulations run, {} circuit loads and {} kept circuits, {:.0} s of solve time and {:.0} s of worker time in {:.0} s on {jobs} workers",
+                    usage.simulations,
+                    usage.loads,
+                    usage.kept,
+                    usage.command_time.as_secs_f64(),
+                    usage.session_time.as_secs_f64(),
+                    built.wall_seconds
                 );
+                if bench {
+                    let mut command = format!("fatgate build --sample {sample} --jobs {jobs}");
+                    if no_cache {
+                        command.push_str(" --no-cache");
+                    }
+                    command.push_str(" --bench");
+                    let root = PathBuf::from(".");
+                    let run = fatgate::report::run_line(&root, &command)?;
+                    let cores = std::thread::available_parallelism().map(usize::from).unwrap_or(1);
+                    let figures = fatgate::report::Throughput { usage, finished: &built.finished, models: &built.models, wall_seconds: built.wall_seconds, jobs, cores };
+                    let path = root.join("build").join("reports").join("throughput.md");
+                    fatgate::build::write(&path, &fatgate::report::throughput(&run, &figures)?)?;
+                    println!("build: {} written", path.display());
+                }
+                Ok(())
             })
         }
         Action::Models => fatgate::build::models(&PathBuf::from(".")),

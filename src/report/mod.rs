@@ -4,12 +4,13 @@ use std::process::Command;
 
 use crate::build::BiasRow;
 use crate::cell::bench::{Delays, edge_error, fit_name};
-use crate::cell::characterise::Capacitance;
+use crate::cell::characterise::{Capacitance, CellModel};
 use crate::device::pair::{PairFit, percent};
 use crate::device::rungs::Survey;
 use crate::error::{Result, error};
 use crate::fail;
 use crate::flavour::ladder::{BIASES, CHANNELS, Channel, Flavour, LADDER, Ladder};
+use crate::spice::pool::Usage;
 
 fn command_line(program: &str, arguments: &[&str], root: &Path) -> Result<String> {
     let output = Command::new(program)
@@ -396,4 +397,124 @@ pub fn bench_csv(bench: &[(String, Delays)]) -> String {
         writeln!(text, "{name},{:e},{:e},{:e}", delays.rise, delays.fall, delays.mean()).expect("string");
     }
     text
+}
+
+pub struct Throughput<'a> {
+    pub usage: &'a Usage,
+    pub finished: &'a [(String, Usage)],
+    pub models: &'a [CellModel],
+    pub wall_seconds: f64,
+    pub jobs: usize,
+    pub cores: usize,
+}
+
+// tasks of one cell and corner carry its name as their first word
+pub fn cell_usage(finished: &[(String, Usage)], cell: &str, corner: &str) -> Usage {
+    let prefix = format!("{cell}/{corner} ");
+    let mut sum = Usage::default();
+    for (name, usage) in finished {
+        if name.starts_with(&prefix) {
+            sum.add(usage);
+        }
+    }
+    sum
+}
+
+pub fn throughput(run: &str, figures: &Throughput) -> Result<String> {
+    let usage = figures.usage;
+    let solve = usage.command_time.as_secs_f64();
+    if !(solve > 0.0) {
+        fail!("no solve time was measured, so the benchmark has no ratio");
+    }
+    let mut text = String::new();
+    writeln!(text, "# Build throughput\n").expect("string");
+    writeln!(text, "{run}\n").expect("string");
+    writeln!(
+        text,
+        "Solve time is the time spent in ngspice commands (transients, operating points and sweeps), load time the time spent loading circuits and their models, \
+         and worker time the time from a session's checkout of a worker to its return. \
+         A kept circuit is a load that a worker skipped because it already held the same deck. \
+         The ratio is the wall time times the worker processes, divided by the summed solve time.\n"
+    )
+    .expect("string");
+    writeln!(text, "| figure | value |").expect("string");
+    writeln!(text, "|---|---|").expect("string");
+    let table_transients: usize = figures.models.iter().map(|model| model.transients).sum();
+    for (figure, value) in [
+        ("worker processes (`--jobs`)", figures.jobs.to_string()),
+        ("cores the machine reports", figures.cores.to_string()),
+        ("simulations run", usage.simulations.to_string()),
+        ("simulations from the cache", usage.cached.to_string()),
+        ("table transients", table_transients.to_string()),
+        ("circuit loads", usage.loads.to_string()),
+        ("kept circuits", usage.kept.to_string()),
+        ("summed solve time (s)", format!("{solve:.1}")),
+        ("summed load time (s)", format!("{:.1}", usage.load_time.as_secs_f64())),
+        ("summed worker time (s)", format!("{:.1}", usage.session_time.as_secs_f64())),
+        ("wall time (s)", format!("{:.1}", figures.wall_seconds)),
+        ("wall time x workers / solve time", format!("{:.2}", figures.wall_seconds * figures.jobs as f64 / solve)),
+    ] {
+        writeln!(text, "| {figure} | {value} |").expect("string");
+    }
+    writeln!(text, "\n| cell | corner | table transients | circuit loads | kept circuits | solve time (s) | worker time (s) |").expect("string");
+    writeln!(text, "|---|---|---|---|---|---|---|").expect("string");
+    let mut cells = Usage::default();
+    for model in figures.models {
+        let sum = cell_usage(figures.finished, model.cell.name, &model.corner);
+        cells.add(&sum);
+        writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {:.1} | {:.1} |",
+            model.cell.name,
+            model.corner,
+            model.transients,
+            sum.loads,
+            sum.kept,
+            sum.command_time.as_secs_f64(),
+            sum.session_time.as_secs_f64()
+        )
+        .expect("string");
+    }
+    writeln!(
+        text,
+        "\nThe fits, the ladder, its survey, the bench and the bias study took {:.1} s of the {:.1} s of worker time.",
+        usage.session_time.as_secs_f64() - cells.session_time.as_secs_f64(),
+        usage.session_time.as_secs_f64()
+    )
+    .expect("string");
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::time::Duration;
+
+    fn usage(seconds: u64) -> Usage {
+        Usage { loads: 1, session_time: Duration::from_secs(seconds), command_time: Duration::from_secs(seconds), ..Usage::default() }
+    }
+
+    #[test]
+    fn cell_usage_sums_its_own_tasks() {
+        let finished = vec![
+            ("sky130_fd_sc_hd__inv_4/tt_svt_b00 load index".to_string(), usage(3)),
+            ("sky130_fd_sc_hd__inv_4/tt_svt_b00 A rise side 0 slews 0 loads 0".to_string(), usage(5)),
+            ("sky130_fd_sc_hd__inv_4/tt_svt_b10 load index".to_string(), usage(7)),
+            ("bias study sky130_fd_sc_hd__inv_4 at tt_svt_b00 capacitance".to_string(), usage(11)),
+        ];
+        let sum = cell_usage(&finished, "sky130_fd_sc_hd__inv_4", "tt_svt_b00");
+        assert_eq!(sum.session_time, Duration::from_secs(8));
+        assert_eq!(sum.loads, 2);
+        assert_eq!(cell_usage(&finished, "sky130_fd_sc_hd__inv_4", "tt_svt_b1").loads, 0);
+    }
+
+    #[test]
+    fn throughput_needs_a_solve_time() {
+        let figures = Throughput { usage: &Usage::default(), finished: &[], models: &[], wall_seconds: 10.0, jobs: 2, cores: 2 };
+        assert!(throughput("Made by a test.", &figures).unwrap_err().0.contains("no solve time"));
+        let measured = usage(40);
+        let figures = Throughput { usage: &measured, finished: &[], models: &[], wall_seconds: 30.0, jobs: 2, cores: 2 };
+        let text = throughput("Made by a test.", &figures).unwrap();
+        assert!(text.contains("| wall time x workers / solve time | 1.50 |"), "{text}");
+    }
 }
