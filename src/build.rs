@@ -243,17 +243,15 @@ pub fn cell_widths(context: &Context, cells: &[CellSpec]) -> Result<Vec<(Channel
     Ok(widths)
 }
 
+// all seven rungs of a channel share one deck, so the models load once a channel
 pub fn survey(pool: &Pool, context: &Context, ladder: &Ladder, widths: &[(Channel, Vec<f64>)]) -> Result<Vec<Survey>> {
-    let tasks: Vec<_> = ladder
-        .rungs
+    let tasks: Vec<_> = CHANNELS
         .iter()
-        .map(|rung| {
+        .map(|channel| {
             let (preamble, devices, conditions) = (context.preamble.clone(), context.devices.clone(), context.conditions);
-            let list = widths.iter().find(|(channel, _)| *channel == rung.channel).map(|(_, list)| list.clone()).unwrap_or_default();
-            let rung = rung.clone();
-            (format!("survey {} {}", rung.flavour.name(), rung.channel.name()), move |session: &mut Session| {
-                rungs::survey(session, std::slice::from_ref(&rung), &list, &BIASES, &preamble, &devices, conditions)
-            })
+            let list = widths.iter().find(|(of, _)| of == channel).map(|(_, list)| list.clone()).unwrap_or_default();
+            let rungs: Vec<Rung> = ladder.rungs.iter().filter(|rung| rung.channel == *channel).cloned().collect();
+            (format!("survey {} channel", channel.name()), move |session: &mut Session| rungs::survey(session, &rungs, &list, &BIASES, &preamble, &devices, conditions))
         })
         .collect();
     let mut rows = Vec::new();

@@ -649,7 +649,7 @@ struct Placed {
 }
 
 enum Part {
-    Rows(Placed),
+    Rows(Vec<Placed>),
     Capacitance(&'static str, Capacitance),
     Leakage(Vec<LeakageState>),
 }
@@ -670,29 +670,27 @@ pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellM
 
     let mut tasks: Vec<(String, Task)> = Vec::new();
 
-    // jobs of one deck follow each other, so that a worker can keep the circuit loaded
+    // one job runs every edge and slew of one deck, so that its worker loads the circuit once
+    // and keeps it between the sessions of five slews
     for (arc_index, arc) in setup.cell.arcs.iter().enumerate() {
         for (side_index, side) in arc.sides.iter().enumerate() {
             for group in &groups {
-                for edge in [Edge::Rise, Edge::Fall] {
-                    for (chunk_index, chunk) in setup.slews.chunks(SLEWS_A_SESSION).enumerate() {
-                        let label = format!(
-                            "{name} {} {} side {side_index} slews {chunk_index} loads {}",
-                            arc.input,
-                            edge.name(),
-                            group.first
-                        );
-                        tasks.push((
-                            label,
-                            Box::new(move |session: &mut Session| {
+                let label = format!("{name} {} side {side_index} loads {}", arc.input, group.first);
+                tasks.push((
+                    label,
+                    Box::new(move |session: &mut Session| {
+                        let mut placed = Vec::new();
+                        for edge in [Edge::Rise, Edge::Fall] {
+                            for (chunk_index, chunk) in setup.slews.chunks(SLEWS_A_SESSION).enumerate() {
                                 let began = std::time::Instant::now();
                                 let rows = table_rows(session, setup, arc, side, edge, chunk, group, step_scale, Ending::LastCrossing)?;
                                 let seconds = began.elapsed().as_secs_f64();
-                                Ok(Part::Rows(Placed { arc: arc_index, side: side_index, edge, first_slew: chunk_index * SLEWS_A_SESSION, first_load: group.first, rows, seconds }))
-                            }),
-                        ));
-                    }
-                }
+                                placed.push(Placed { arc: arc_index, side: side_index, edge, first_slew: chunk_index * SLEWS_A_SESSION, first_load: group.first, rows, seconds });
+                            }
+                        }
+                        Ok(Part::Rows(placed))
+                    }),
+                ));
             }
         }
     }
@@ -731,8 +729,11 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, groups: Vec<Group>
         for side_index in 0..arc.sides.len() {
             let mut tables: [Vec<Vec<Option<Point>>>; 2] =
                 std::array::from_fn(|_| vec![vec![None; loads.len()]; setup.slews.len()]);
-            for part in &parts {
-                let Part::Rows(placed) = part else { continue };
+            let placed_rows = parts.iter().flat_map(|part| match part {
+                Part::Rows(list) => list.as_slice(),
+                _ => &[],
+            });
+            for placed in placed_rows {
                 if placed.arc != arc_index || placed.side != side_index {
                     continue;
                 }
@@ -788,9 +789,11 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, groups: Vec<Group>
     let mut transients = 0;
     let mut table_seconds = 0.0;
     for part in &parts {
-        if let Part::Rows(placed) = part {
-            transients += placed.rows.len();
-            table_seconds += placed.seconds;
+        if let Part::Rows(list) = part {
+            for placed in list {
+                transients += placed.rows.len();
+                table_seconds += placed.seconds;
+            }
         }
     }
 
