@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows "Design review of the fatgate architecture", its sections Findings (R1 to R13), Found while writing the plan (P1 to P4) and Review of the two-parameter fit and the foundry rungs (P5 to P8, F1 to F5), and four cases of a second review (S1 to S4). F1, F3 and F4 belong to the throughput work and are not in this table yet. For each it gives the failing case, the severity the review gave, the fix and what covers it. Findings that the reviews did not rate are marked "not rated". A test is named by its file and function, and a run by its command. "not built yet" means that the covering test does not exist, and the part then stands in ``signoff/pending`` under the key given. Figures in the case column are the reviews' own, and figures from this project's runs name the run that made them.
+This table follows "Design review of the fatgate architecture", its sections Findings (R1 to R13), Found while writing the plan (P1 to P4) and Review of the two-parameter fit and the foundry rungs (P5 to P8, F1 to F5), and four cases of a second review (S1 to S4). For each it gives the failing case, the severity the review gave, the fix and what covers it. Findings that the reviews did not rate are marked "not rated". A test is named by its file and function, and a run by its command. "not built yet" means that the covering test does not exist, and the part then stands in ``signoff/pending`` under the key given. Figures in the case column are the reviews' own, and figures from this project's runs name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -117,11 +117,26 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - not rated
      - Every ramp corner is placed off the print grid: the bench and the characteriser start their ramps at 20.3 ps, and verify moves each ramp start to at least a fifth of a step from the grid.
      - ``src/cell/bench.rs`` ``ramp_corners_fall_off_the_print_grid``, ``src/cell/characterise.rs`` ``ramps_start_off_the_fixed_print_grids``, ``src/verify/decks.rs`` ``ramp_start_moves_off_the_grid`` and ``src/verify/variant.rs`` ``ramp_spans_the_slew_off_the_grid``. The characteriser's table steps follow measured slews, so the end of its ramps is not tested against their grid.
+   * - F1
+     - A kept circuit keeps every earlier job's stop condition, so a falling job after a rising one on the same circuit stops at its first time point.
+     - high
+     - Before every run the session clears the stop conditions (``delete all``) and ``status`` must list none, and a failed job discards its circuit.
+     - ``tests/kept.rs`` ``rise_then_fall_on_a_kept_circuit_equals_fresh_loads``, ``fall_then_rise_on_a_kept_circuit_equals_fresh_loads``, ``without_the_clear_the_second_edge_stops_at_once``, ``missing_vector_on_a_kept_circuit_leaves_a_fresh_load`` and ``bad_command_on_a_kept_circuit_leaves_a_fresh_load``, and ``src/spice/worker.rs`` unit tests of the status check.
    * - F2
      - The fitted step holds only at its own geometry. At 10% bias the one-step ``pfet_01v8`` against ``pfet_01v8_hvt`` gives Ion -10.4%, Ioff -19.6% and an inv_4 rise 8.1% late, and rungs built as multiples of the step were unevenly spaced in threshold.
      - high
      - No library uses a fitted device. The ladder's rungs are set on threshold targets at the bench geometry, and the shift stays fixed under bias. The fit is judged at the geometry of the specification, and its drift under bias is reported.
      - ``reports/fits.md``, section "The proof's fit under bias", and ``reports/ladder.md``. In ``fatgate build --sample ci`` at commit 7319f78, the p-channel two-parameter fit at 10% bias gives Ion -10.4%, Ioff -19.6%, abs(Vth) +99.4 mV and an inv_4 rise +8.7% (+4.32 ps) against ``pfet_01v8_hvt``. These figures are reported and not judged.
+   * - F3
+     - With a 1.5 ns slew a light copy's output reaches its last threshold before the input's 50% point, so a stop at the output's crossing alone ends the run before the input crossing that the delay needs.
+     - high
+     - The stop waits for the end of the input ramp as well as the heaviest copy's last crossing, and the input's crossing times are taken from the ramp's corners.
+     - ``tests/stop.rs`` ``negative_delay_at_a_fast_corner_survives_the_stop``, which gives delays of -112.4 to -88.7 ps at the five lightest loads, equal with and without the stop, and ``src/cell/measure.rs`` unit tests of the ramp crossing.
+   * - F4
+     - The corner budget did not follow from the figures, and at the measured whole-build ratio of 1.98 the CI run would take 51 to 58 minutes.
+     - medium
+     - The corner budget is 20 core-minutes until eight cells are measured, and ``fatgate build --bench`` reports the whole-build ratio.
+     - ``reports/throughput.md`` and ``.ci/run``'s printed time. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit e01bee7, inv_4 took 37.0 s of worker time a corner and the ratio of wall time times workers to solve time was 1.20. The row ``project:budget:corner_time`` carries the estimate for eight cells.
    * - F5
      - With the LVT rung on foundry devices, a reversed ``dvt`` sign where netlists are written leaves the fitted-step proof passing while every synthetic rung moves the wrong way.
      - medium

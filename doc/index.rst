@@ -261,9 +261,44 @@ Normal operation
      - ``build/lib/CORNER.lib`` less each cell that a failed arcs item names, and its row in ``build/excluded.txt``
      - ``src/exclude.rs``
 
-A failed extraction, fit, ladder solve, survey or bench stops the build. The fits and both channels of the ladder share one job queue. ``fatgate fits`` runs the stages up to the fits and ladder alone. A cell whose characterisation fails at a corner is left out of that corner's library, its row ``fatgate:liberty:CELL/CORNER/present`` goes to ``build/excluded.txt``, and the build goes on. For each cell and corner the build prints the number of table transients, their worker time, the time step of each load group and the heaviest load, and at the end the number of simulations run.
+A failed extraction, fit, ladder solve, survey or bench stops the build. The fits and both channels of the ladder share one job queue. The variant netlists of all corners are then written, and the survey, the bench with the bias study and the characterisation of every cell at every corner run side by side on the pool's workers. ``fatgate fits`` runs the stages up to the fits and ladder alone. A cell whose characterisation fails at a corner is left out of that corner's library, its row ``fatgate:liberty:CELL/CORNER/present`` goes to ``build/excluded.txt``, and the build goes on. For each cell and corner the build prints the number of table transients, their worker time, the time step of each load group and the heaviest load, and at the end the number of simulations run.
 
 After the build, ``.ci/run`` runs signoff's arcs check on the candidate libraries and ``fatgate exclude``, which leaves out each cell that the check failed and lists it in ``build/excluded.txt`` with signoff's message. ``fatgate verify all``, ``fatgate pending --sample ci`` and the whole ``signoff run signoff/fatgate.toml`` then judge the final libraries. A cell left out comes back by itself at the next build that passes it.
+
+Throughput
+----------
+
+``fatgate build --bench`` writes ``build/reports/throughput.md``, committed as ``reports/throughput.md``: the run's simulations, table transients, circuit loads and kept circuits, the summed solve, load and worker time, the wall time, the workers and cores, the worker time and loads of each cell and corner, and the wall time times the workers divided by the summed solve time. It is a benchmark and gates nothing. The figures below are from ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores (taskset), before the stop, the kept circuits and the shared queue (commit 027931c, where the build printed 852 simulations in 412 worker-seconds) and after them (``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit e01bee7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - simulations run
+     - 852
+     - 672
+   * - circuit loads
+     - not counted
+     - 31, and 30 kept circuits
+   * - summed worker time (s)
+     - 412
+     - 198.7
+   * - wall time (s)
+     - 286.7
+     - 101.0
+   * - worker time of inv_4's table transients a corner (s)
+     - 64.0 and 83.4
+     - 27.6 and 28.3
+   * - worker time of inv_4 a corner (s)
+     - not counted
+     - 37.0 and 37.0
+   * - wall time x workers / solve time
+     - not counted
+     - 1.20
+
+With ``--jobs 8`` on eight cores (``fatgate build --sample ci --no-cache --jobs 8 --bench`` at commit e01bee7) the same build took 59.5 s of wall time, and the ratio of wall time times workers to solve time was 2.87, because the CI sample holds fewer tasks than workers during the fits, the ladder and the bench. The stop alone saves 26.7% of the solve time of one inv_4 table at ``tt_svt_b00``, less than the 45% that the plan gives, because the runs of the lightest group must still wait for the end of slow input ramps (``tests/stop.rs``, printed by ``stop_at_the_last_crossing_leaves_the_inv_4_table``). In that test 353 of the 450 entries are bit-identical with and without the stop, and the others move by at most 1.6e-12 ps, because the stop's time sets a breakpoint in ngspice.
 
 Decks
 -----
@@ -310,6 +345,12 @@ libngspice holds global state and cannot be loaded twice in one process, so the 
    * - ``load DECK``
      - parent to worker
      - free any earlier circuit and load this one
+   * - ``reuse DECK``
+     - parent to worker
+     - keep the circuit the worker holds, which must be this deck, after ``destroy all`` and the clear below
+   * - ``clear``
+     - parent to worker
+     - ``delete all``, then ``status``, which must list no stop condition
    * - ``command TEXT``
      - parent to worker
      - run one ngspice command
@@ -331,17 +372,20 @@ A job is a session that loads one circuit once and then alters it for each point
      - circuit loaded once
      - per point
    * - fit
-     - the reference and the target device
-     - ``alter`` of the instance ``delvto`` to the kit's value plus ``dvt``, ``alter`` of the gate source, ``op``
+     - the reference's ``fatgate_`` copy and the target, each as an on device and three off devices
+     - ``alterparam`` of ``dvt``, ``mu`` and the length and ``reset`` for each new trial, then ``op`` at both gmin values
+   * - ladder and survey
+     - every rung of one channel
+     - ``alterparam`` of the shift, width or length and ``reset``, then a ``.dc`` sweep of the gate
    * - bench
-     - twelve inv_4 variants at 5 fF
+     - every inv_4 variant at 5 fF
      - ``alter`` of the input ``pwl``, ``tran``
    * - load search
      - one copy of the cell at 0.5 fF
      - ``alter`` of the load and of the input ``pwl``, ``tran``
    * - table rows
-     - one copy of the cell for each of the 15 loads
-     - ``alter`` of the input ``pwl`` for each of five slews, ``tran``
+     - one copy of the cell for each of the five loads of a group
+     - ``alter`` of the input ``pwl`` for both edges and all 15 slews, ``tran``
    * - capacitance
      - one unloaded copy, for one side state
      - ``alter`` of the input ``pwl`` for each edge, ``tran``
@@ -349,7 +393,18 @@ A job is a session that loads one circuit once and then alters it for each point
      - one copy for each input vector
      - ``op`` at gmin 1e-15, then at 1e-16
 
-A result is stored in ``build/cache/KEY.vec``, written aside and renamed. The key is a SHA-256 over the cache format number, the ngspice version line, the path and digest of each file the deck includes (with the files those include, up to eight deep), the deck text and every command of the session up to that result. A hit returns the stored vectors without a worker. A later miss in the same session loads the deck and replays its commands. A failed run is never stored, ``--no-cache`` neither reads nor writes the cache, and ``fatgate verify`` never reads it.
+A worker keeps its circuit between sessions whose deck text is the same, and the session then sends ``reuse`` instead of ``load``. A kept circuit serves a session only when every value that earlier sessions changed by ``alter`` or ``option`` is set again before the session's first solve, and any other command (``alterparam``, ``reset``, ``set`` or one not recognised) ends the keeping. Decks with ``.save`` or ``.control`` lines are never kept. A failed session takes its worker and circuit with it, so the next one loads afresh. When a session needs a worker, it takes an idle one that holds its deck, else the one idle longest. The table job of one load group runs both edges and all 15 slews in sessions of five slews, so its worker loads the circuit once and keeps it for the other five sessions.
+
+The pool never runs more than ``--jobs`` sessions at once. Each task takes a slot from one first-come queue before it starts, so the build runs the survey, the bench, the bias study and the characterisation of every cell and corner side by side, and their tasks share the workers like one job queue. A task that calls the pool again fails rather than wait for its own slot.
+
+A result is stored in ``build/cache/KEY.vec``, written aside and renamed. The key is a SHA-256 over the cache format number (2), the ngspice version line, the deck text and every command of the session up to that result. Each ``.include`` and ``.lib`` line enters the key as the digest of its file and the files that file includes, up to eight deep, and not as its path, and the project's root folder in deck text and commands is replaced by a fixed token. A copied tree therefore finds its cache, and a session on a kept circuit has the same key as on a fresh load. A hit returns the stored vectors without a worker. A later miss in the same session loads the deck and replays its commands. A failed run is never stored, ``--no-cache`` neither reads nor writes the cache, and ``fatgate verify`` never reads it.
+
+Stops and limits
+~~~~~~~~~~~~~~~~
+
+Every table transient, load-search run and group probe stops at its last crossing. Before each ``tran`` the session clears the stop conditions and sets ``stop after N`` and ``stop when time > END when v(OUT) < LEVEL`` (``>`` for a rising output), where END is the end of the input ramp as written to its source, OUT the heaviest copy of the group and LEVEL its last slew threshold. Every copy sees the same input and the heaviest crosses last. The stop waits for the end of the ramp, because at fast corners a light copy's output moves before the input's 50% point ("Design review of the fatgate architecture", F3), and the input's crossing times are taken from the ramp's corners, not from the input waveform. ngspice keeps every stop condition with the circuit until ``delete all``, so a rising run's condition would stop the next falling run at its first point (F1); the clear runs ``delete all`` and ``status`` before every run and fails if a condition is still listed.
+
+The ``tran`` stop time is still the settling time of the run. A run whose last time point reaches it never met its stop condition, and its job fails with its name, never with a partial table. Every transient of the workers and of verify's decks carries ``stop after N``, with N four times the run's stop time divided by its maximum step, plus 100. A run that reaches N fails with its job's or deck's name and "reached its count limit". Operating points and ``.dc`` sweeps have fixed counts and carry no limit. No limit is set in seconds.
 
 Measurements
 ------------
@@ -523,9 +578,30 @@ Integration tests
    * - ``tests/engine.rs``
      - ``operating_point_in_memory``
      - a divider's operating point through one worker
+   * - ``tests/engine.rs``
+     - ``usage_counts_runs_loads_kept_circuits_and_the_cache``, ``concurrent_runs_share_one_bound``, ``run_inside_a_task_fails_instead_of_waiting``
+     - the pool's counters, at most ``--jobs`` sessions and workers for two concurrent runs, and a run from inside a task failing instead of waiting
+   * - ``tests/engine.rs``
+     - ``key_on_a_kept_circuit_equals_the_key_on_a_fresh_load``, ``copied_tree_finds_its_cache``
+     - the cache key does not depend on a kept circuit, and a tree copied to another folder finds its entries
    * - ``tests/failures.rs``
-     - ``unknown_model_fails_with_ngspice_lines``, ``missing_vector_fails``, ``controlled_exit_fails_the_job_and_a_new_worker_serves_the_next``
-     - failed jobs carry ngspice's lines, are not cached, and leave the pool fit for the next job
+     - ``unknown_model_fails_with_ngspice_lines``, ``missing_vector_fails``, ``controlled_exit_fails_the_job_and_a_new_worker_serves_the_next``, ``worker_reuses_only_the_deck_it_holds``
+     - failed jobs carry ngspice's lines, are not cached, and leave the pool fit for the next job, and a worker refuses to reuse a deck it does not hold
+   * - ``tests/kept.rs``
+     - ``rise_then_fall_on_a_kept_circuit_equals_fresh_loads``, ``fall_then_rise_on_a_kept_circuit_equals_fresh_loads``, ``gated_stops_on_a_kept_circuit_equal_fresh_loads``, ``without_the_clear_the_second_edge_stops_at_once``
+     - opposite edges with their own stop conditions on one kept circuit, in both orders, equal fresh loads, and without the clear the second run stops at its first point (F1)
+   * - ``tests/kept.rs``
+     - ``missing_vector_on_a_kept_circuit_leaves_a_fresh_load``, ``bad_command_on_a_kept_circuit_leaves_a_fresh_load``, ``changed_values_are_set_again_or_the_circuit_is_loaded_afresh``, ``a_session_prefers_the_worker_that_keeps_its_deck``
+     - a failed job is followed by a fresh load whose result equals a fresh run, a value left changed by an earlier job forces a fresh load, and sessions go to the worker that holds their deck
+   * - ``tests/stop.rs``
+     - ``stop_at_the_last_crossing_leaves_the_inv_4_table``
+     - one 15 by 15 inv_4 table at ``tt_svt_b00`` with the stop and with the full stop time agrees within 1e-6 ps on every delay and slew
+   * - ``tests/stop.rs``
+     - ``negative_delay_at_a_fast_corner_survives_the_stop``
+     - inv_4 with ``nfet_01v8_lvt`` and ``pfet_01v8`` at a 1.5 ns slew and the five lightest loads gives negative delays, equal with and without the stop (F3)
+   * - ``tests/stop.rs``
+     - ``stop_condition_never_met_fails_the_job``, ``count_limit_fails_the_job``, ``bench_runs_under_its_count_limit``
+     - a run that never meets its stop condition and a run that reaches its count limit each fail with the job's name, and the bench runs under its limit
    * - ``tests/fits.rs``
      - ``both_pairs_fit``
      - the proof's fit meets Ion and Ioff of both pairs within 0.1%, the n-channel study fit lands near -0.10 V within 5% on both currents, the p-channel study fit near -0.30 V misses on both, its Ion-only shift near -0.228 V more than doubles Ioff, and the p-channel drain and source off-currents at 0.1 V of the target and the fitted device agree within 2% with a run of the ngspice binary
@@ -662,6 +738,15 @@ Limits
    * - input capacitance against oxide, overlap and wiring
      - 25% on the total, 20% on the growth from 0 to 10% bias
      - the capacitance measurement, in ``tests/hand.rs``
+   * - count limit of a transient
+     - four times its stop time divided by its maximum step, plus 100 points
+     - a run that does not end, in the workers and in verify's decks
+   * - stop at the last crossing
+     - after the end of the input ramp, once the heaviest copy crosses its last slew threshold, and before the run's stop time
+     - the length of every table, load-search and probe transient
+   * - sessions at once
+     - ``--jobs``
+     - the workers of the pool, for every concurrent run
    * - cache include depth
      - 8
      - a loop of includes

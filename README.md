@@ -25,7 +25,7 @@ The second command builds the CI sample, which is every catalogued cell at the c
 
 | command | what it does |
 |---|---|
-| `fatgate build [--sample ci] [--jobs N] [--no-cache]` | Extracts missing cells, writes the shifted device file, fits both pairs, solves the ladder, surveys every rung, runs the inv_4 bench, and characterises every cell of the sample at each of its corners into one Liberty a corner. `--jobs` sets the number of worker processes (default the cores the machine reports), and `--no-cache` runs every simulation afresh. |
+| `fatgate build [--sample ci] [--jobs N] [--no-cache] [--bench]` | Extracts missing cells, writes the shifted device file, fits both pairs, solves the ladder, surveys every rung, runs the inv_4 bench, and characterises every cell of the sample at each of its corners into one Liberty a corner. `--jobs` sets the number of worker processes (default the cores the machine reports), `--no-cache` runs every simulation afresh, and `--bench` writes the throughput report. |
 | `fatgate fits [--jobs N] [--no-cache]` | Writes the shifted device file, both fits and the ladder alone. |
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
 | `fatgate netlists [--sample ci]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
@@ -51,6 +51,7 @@ Everything under `build/` is written by the commands above and is never committe
 | `excluded.txt` | One `fatgate:liberty:CELL/CORNER/present` row for each cell left out of a library |
 | `candidate.txt` | signoff's verbose output of the arcs check on the candidate library, written by `.ci/run` |
 | `reports/fits.md` | Both fits of both pairs with their currents, thresholds, inverter edges, off-currents and drift under bias, with the run that made them |
+| `reports/throughput.md` | With `--bench`: simulations, circuit loads, kept circuits, solve, load, worker and wall time, and each cell and corner's share, with the run that made them |
 | `reports/ladder.md` | Every rung's device, shift, target and reached threshold, its threshold, Ioff and Ion at every bias and cell width, and inv_4's delays, with the run that made them |
 | `reports/bias.md` | inv_4's input capacitance and delays at SVT and LVT for every bias, with the run that made them |
 | `cache/` | Stored simulation results, one file a key |
@@ -82,7 +83,7 @@ nalgebra is not used yet and is not a dependency.
 
 ## Committed samples
 
-`liberty/tt_svt_b00.lib` and `liberty/tt_hsvt_b10.lib` are the two CI libraries as `fatgate build --sample ci` writes them, and signoff's `[[rebuilt]]` holds each to the CI rebuild. `reports/fits.md`, `reports/ladder.md` and `reports/bias.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it.
+`liberty/tt_svt_b00.lib` and `liberty/tt_hsvt_b10.lib` are the two CI libraries as `fatgate build --sample ci` writes them, and signoff's `[[rebuilt]]` holds each to the CI rebuild. `reports/fits.md`, `reports/ladder.md`, `reports/bias.md` and `reports/throughput.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it.
 
 ## Pending list
 
