@@ -9,6 +9,7 @@ use crate::device::pair::{Conditions, PairFit, fit_pair, fitted_pairs, percent, 
 use crate::device::rungs::{self, Survey};
 use crate::error::{Result, error};
 use crate::fail;
+use crate::files;
 use crate::flavour::devices::write_shifted_devices;
 use crate::flavour::ladder::{BIASES, CHANNELS, Channel, Corner, Flavour, Ladder, Rung, matrix};
 use crate::flavour::netlist::variant;
@@ -113,10 +114,7 @@ impl Context {
 }
 
 pub fn write(path: &Path, text: &str) -> Result<()> {
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder)?;
-    }
-    std::fs::write(path, text).map_err(|cause| error(format!("cannot write {}: {cause}", path.display())))
+    files::write_whole(path, text)
 }
 
 enum Device {

@@ -3,6 +3,7 @@ use std::path::Path;
 
 use crate::error::{Result, error};
 use crate::fail;
+use crate::files::write_whole;
 use crate::pending::{self, Row};
 
 pub const CHECKS: [&str; 1] = ["arcs"];
@@ -109,12 +110,12 @@ pub fn apply(root: &Path, output_path: &Path, corners: &[&str]) -> Result<Vec<Ro
         let library_path = root.join("build").join("lib").join(format!("{corner}.lib"));
         let text = std::fs::read_to_string(&library_path).map_err(|cause| error(format!("{}: {cause}", library_path.display())))?;
         let kept = remove_cell(&text, &library_path.display().to_string(), &cell)?;
-        std::fs::write(&library_path, kept)?;
+        write_whole(&library_path, &kept)?;
         let line = format!("fatgate:liberty:{cell}/{corner}/present  signoff arcs on the candidate library: {message}\n");
         excluded.push_str(&line);
         rows.extend(pending::parse(&line, "excluded")?);
     }
-    std::fs::write(&excluded_path, excluded)?;
+    write_whole(&excluded_path, &excluded)?;
     Ok(rows)
 }
 

@@ -2,6 +2,7 @@ pub mod error;
 
 pub mod build;
 pub mod exclude;
+pub mod files;
 
 pub mod cell;
 pub mod device;

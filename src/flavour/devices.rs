@@ -1,7 +1,8 @@
 use std::path::Path;
 
-use crate::error::{Error, Result};
+use crate::error::Result;
 use crate::fail;
+use crate::files::write_whole;
 use crate::kit::models::{Section, Subckt, find_subckt};
 
 pub const PREFIX: &str = "fatgate_";
@@ -192,21 +193,7 @@ pub fn shifted_devices(section: &Section, devices: &[&str]) -> Result<String> {
 }
 
 pub fn write_shifted_devices(section: &Section, devices: &[&str], path: &Path) -> Result<()> {
-    let text = shifted_devices(section, devices)?;
-    let failed =
-        |error: std::io::Error| Error(format!("{}: cannot write: {error}", path.display()));
-    if let Some(folder) = path
-        .parent()
-        .filter(|folder| !folder.as_os_str().is_empty())
-    {
-        std::fs::create_dir_all(folder).map_err(failed)?;
-    }
-
-    // written aside and renamed, so that a reader never sees half a file
-    let partial = path.with_extension("spice.partial");
-    std::fs::write(&partial, text).map_err(failed)?;
-    std::fs::rename(&partial, path).map_err(failed)?;
-    Ok(())
+    write_whole(path, &shifted_devices(section, devices)?)
 }
 
 #[cfg(test)]
@@ -315,7 +302,11 @@ mod tests {
             std::fs::read_to_string(&path).unwrap(),
             shifted_devices(&section, &DEVICES[..1]).unwrap()
         );
-        assert!(!path.with_extension("spice.partial").exists());
+        let names: Vec<_> = std::fs::read_dir(folder.join("models"))
+            .unwrap()
+            .map(|entry| entry.unwrap().file_name())
+            .collect();
+        assert_eq!(names, ["fatgate_devices.spice"]);
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

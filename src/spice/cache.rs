@@ -5,6 +5,7 @@ use std::sync::Mutex;
 use sha2::{Digest, Sha256};
 
 use crate::error::{Result, error};
+use crate::files::write_whole;
 use crate::spice::worker::Vectors;
 
 pub const FORMAT: u32 = 2;
@@ -135,11 +136,7 @@ impl Cache {
 
     pub fn put(&self, key: &str, vectors: &Vectors) -> Result<()> {
         let Some(folder) = &self.folder else { return Ok(()) };
-        std::fs::create_dir_all(folder)?;
-        let temporary = folder.join(format!("{key}.{}.tmp", std::process::id()));
-        std::fs::write(&temporary, vectors.encode())?;
-        std::fs::rename(&temporary, folder.join(format!("{key}.vec")))?;
-        Ok(())
+        write_whole(&folder.join(format!("{key}.vec")), &vectors.encode())
     }
 }
 

@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
 use crate::fail;
+use crate::files::write_whole;
 use crate::kit::Kit;
 use crate::kit::models::{Section, find_subckt, read_section};
 use crate::verify::decks::product_name;
@@ -145,14 +146,7 @@ pub fn prepare(root: &Path) -> Result<Models> {
     let kit = Kit::open("sky130A")?;
     let section = read_section(&kit.combined_lib(), "tt")?;
     let path = root.join(FILE);
-    let failed =
-        |error: std::io::Error| Error(format!("{}: cannot write: {error}", path.display()));
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder).map_err(failed)?;
-    }
-    let partial = path.with_extension(format!("spice.{}", std::process::id()));
-    std::fs::write(&partial, text(&section)?).map_err(failed)?;
-    std::fs::rename(&partial, &path).map_err(failed)?;
+    write_whole(&path, &text(&section)?)?;
     let devices = path
         .canonicalize()
         .map_err(|error| Error(format!("{}: cannot find: {error}", path.display())))?;

@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use crate::cell::measure::gmin_agree;
 use crate::error::{Error, Result};
 use crate::fail;
+use crate::files::write_whole;
 use crate::verify::decks::{self, Device, base_name, product_name};
 use crate::verify::devices;
 use crate::verify::netlist::{self, Swap};
@@ -545,11 +546,7 @@ pub fn run(root: &Path) -> Result<()> {
         }
     };
     print!("{}", table(&rows(&outcomes)));
-    let path = root.join(FOLDER).join("fits.csv");
-    let failed =
-        |error: std::io::Error| Error(format!("{}: cannot write: {error}", path.display()));
-    std::fs::create_dir_all(root.join(FOLDER)).map_err(failed)?;
-    std::fs::write(&path, csv(&outcomes)).map_err(failed)?;
+    write_whole(&root.join(FOLDER).join("fits.csv"), &csv(&outcomes))?;
 
     let (lines, problems) = verdicts(&outcomes);
     for line in lines {

@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
 use crate::fail;
+use crate::files::write_whole;
 use crate::verify::decks::{self, Channel, VDD, product_name};
 use crate::verify::devices::{self, Models};
 use crate::verify::fits::aligned;
@@ -669,11 +670,7 @@ pub fn run(root: &Path) -> Result<()> {
         }
     };
     print!("{}", table(&readings));
-    let path = root.join(FOLDER).join("ladder.csv");
-    let failed =
-        |error: std::io::Error| Error(format!("{}: cannot write: {error}", path.display()));
-    std::fs::create_dir_all(root.join(FOLDER)).map_err(failed)?;
-    std::fs::write(&path, csv(&readings)).map_err(failed)?;
+    write_whole(&root.join(FOLDER).join("ladder.csv"), &csv(&readings))?;
     verdict("ladder", &reasons(&readings))
 }
 

@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
 use crate::fail;
+use crate::files::write_whole;
 use crate::kit::Kit;
 use crate::kit::header::{Header, read_header};
 use crate::verify::decks::{self, GMIN, TEMP, VDD, off_grid};
@@ -118,12 +119,7 @@ pub fn read(path: &Path) -> Result<String> {
 }
 
 pub fn write(path: &Path, text: &str) -> Result<()> {
-    let failed =
-        |error: std::io::Error| Error(format!("{}: cannot write: {error}", path.display()));
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder).map_err(failed)?;
-    }
-    std::fs::write(path, text).map_err(failed)
+    write_whole(path, text)
 }
 
 pub fn absolute(path: &Path) -> Result<PathBuf> {
