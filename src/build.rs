@@ -438,6 +438,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
 
     let mut models = Vec::new();
     let mut excluded = Vec::new();
+    let commit = writer::Commit::of(&context.root);
     let mut outcomes = pairs.iter().zip(outcomes);
     for corner in &sample.corners {
         let mut cells = Vec::new();
@@ -455,7 +456,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
                 }
             }
         }
-        let library = writer::Library { name: writer::library_name(&corner.name())?, header: context.header.clone(), cells };
+        let library = writer::Library { name: writer::library_name(&corner.name())?, header: context.header.clone(), commit: commit.clone(), cells };
         write(&context.library(&corner.name()), &writer::write(&library)?)?;
     }
     write(&context.build.join("excluded.txt"), &excluded.iter().map(|row| format!("{row}\n")).collect::<String>())?;

@@ -1,3 +1,7 @@
+use std::fmt;
+use std::path::Path;
+use std::process::Command;
+
 use sha2::{Digest, Sha256};
 
 use crate::error::Result;
@@ -8,7 +12,44 @@ use crate::kit::header::Header;
 pub struct Library {
     pub name: String,
     pub header: Header,
+    pub commit: Commit,
     pub cells: Vec<Cell>,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum Commit {
+    Known { hash: String, changed: bool },
+    Unknown,
+}
+
+impl Commit {
+    // a missing git or repository gives an unknown commit and never stops the build
+    pub fn of(root: &Path) -> Commit {
+        let ask = |arguments: &[&str]| -> Option<String> {
+            let output = Command::new("git").args(arguments).current_dir(root).output().ok()?;
+            output.status.success().then(|| String::from_utf8_lossy(&output.stdout).trim().to_string())
+        };
+        Commit::from_git(ask(&["rev-parse", "--short=12", "HEAD"]), ask(&["status", "--porcelain", "--untracked-files=no"]))
+    }
+
+    pub fn from_git(hash: Option<String>, status: Option<String>) -> Commit {
+        match (hash, status) {
+            (Some(hash), Some(status)) if hash.len() >= 12 && hash.bytes().all(|byte| byte.is_ascii_hexdigit()) => {
+                Commit::Known { hash, changed: !status.is_empty() }
+            }
+            _ => Commit::Unknown,
+        }
+    }
+}
+
+impl fmt::Display for Commit {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            Commit::Known { hash, changed: false } => write!(f, "commit {hash}"),
+            Commit::Known { hash, changed: true } => write!(f, "commit {hash} with uncommitted changes"),
+            Commit::Unknown => f.write_str("commit unknown"),
+        }
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -122,16 +163,50 @@ pub fn library_name(corner: &str) -> Result<String> {
     Ok(format!("fatgate_hd_tt_025C_1v80_{}_b{}", flavour, digits))
 }
 
-// shortest text that reads back to the same f64
+pub const SIGNIFICANT_DIGITS: usize = 7;
+pub const PLAIN_WIDTH: usize = 12;
+
+// seven significant digits as in the kit's own files, with an exponent only where the plain
+// decimal, without its sign, would be longer than twelve characters, so that every value
+// from 1e-4 up is written plain
 pub fn format_number(value: f64) -> String {
-    let magnitude = value.abs();
-    if value == 0.0 {
-        "0".to_string()
-    } else if (1e-4..1e7).contains(&magnitude) {
-        format!("{}", value)
-    } else {
-        format!("{:e}", value)
+    if !value.is_finite() {
+        return format!("{value}");
     }
+    if value == 0.0 {
+        return "0".to_string();
+    }
+    let scientific = format!("{:.*e}", SIGNIFICANT_DIGITS - 1, value.abs());
+    let (mantissa, exponent) = scientific.split_once('e').expect("an exponent");
+    let exponent: i32 = exponent.parse().expect("a whole exponent");
+    let digits = mantissa.replace('.', "");
+    let digits = digits.trim_end_matches('0');
+    let sign = if value < 0.0 { "-" } else { "" };
+
+    let plain = plain_decimal(digits, exponent);
+    if plain.len() <= PLAIN_WIDTH {
+        return format!("{sign}{plain}");
+    }
+    let (first, rest) = digits.split_at(1);
+    let point = if rest.is_empty() { "" } else { "." };
+    format!("{sign}{first}{point}{rest}e{exponent}")
+}
+
+fn plain_decimal(digits: &str, exponent: i32) -> String {
+    if exponent < 0 {
+        return format!("0.{}{digits}", "0".repeat((-exponent - 1) as usize));
+    }
+    let whole = exponent as usize + 1;
+    if digits.len() <= whole {
+        format!("{digits}{}", "0".repeat(whole - digits.len()))
+    } else {
+        format!("{}.{}", &digits[..whole], &digits[whole..])
+    }
+}
+
+// the value as a reader of the written text gets it
+pub fn rounded(value: f64) -> f64 {
+    format_number(value).parse().expect("a written number reads back")
 }
 
 fn finite(value: f64, what: impl FnOnce() -> String) -> Result<String> {
@@ -200,7 +275,11 @@ impl Output {
     }
 
     fn index(&mut self, key: &str, values: &[f64]) {
-        self.line(&format!("{} (\"{}\");", key, list(values)));
+        self.listed(key, &list(values));
+    }
+
+    fn listed(&mut self, key: &str, text: &str) {
+        self.line(&format!("{} (\"{}\");", key, text));
     }
 
     fn values(&mut self, rows: &[Vec<f64>]) {
@@ -218,10 +297,17 @@ impl Output {
     }
 }
 
+// indices that are written alike share a template
 struct Template {
-    slews: Vec<f64>,
-    loads: Vec<f64>,
+    slews: String,
+    loads: String,
     name: String,
+}
+
+impl Template {
+    fn serves(&self, timing: &Timing) -> bool {
+        self.slews == list(&timing.slews) && self.loads == list(&timing.loads)
+    }
 }
 
 fn template_name(slews: &[f64], loads: &[f64]) -> String {
@@ -233,14 +319,14 @@ fn template_name(slews: &[f64], loads: &[f64]) -> String {
 fn templates(library: &Library) -> Result<Vec<Template>> {
     let mut templates: Vec<Template> = Vec::new();
     for timing in library.cells.iter().flat_map(|cell| &cell.pins).flat_map(|pin| &pin.timing) {
-        if templates.iter().any(|known| known.slews == timing.slews && known.loads == timing.loads) {
+        if templates.iter().any(|known| known.serves(timing)) {
             continue;
         }
         let name = template_name(&timing.slews, &timing.loads);
         if templates.iter().any(|known| known.name == name) {
             fail!("two different indices share the template name {}", name);
         }
-        templates.push(Template { slews: timing.slews.clone(), loads: timing.loads.clone(), name });
+        templates.push(Template { slews: list(&timing.slews), loads: list(&timing.loads), name });
     }
     Ok(templates)
 }
@@ -270,6 +356,7 @@ fn write_header(output: &mut Output, header: &Header) -> Result<()> {
     let (scale, unit) = &header.capacitive_load_unit;
     let scale = finite(*scale, || "capacitive_load_unit".to_string())?;
     output.line(&format!("capacitive_load_unit ({}, {});", scale, quote(unit, "capacitive_load_unit")?));
+    output.text("revision", &revision())?;
 
     output.number("input_threshold_pct_rise", header.input_threshold_pct_rise)?;
     output.number("input_threshold_pct_fall", header.input_threshold_pct_fall)?;
@@ -353,6 +440,11 @@ fn check_index(values: &[f64], what: &str) -> Result<()> {
     }
     if values.windows(2).any(|pair| pair[1] <= pair[0]) {
         fail!("{} do not increase", what);
+    }
+    for (number, pair) in values.windows(2).enumerate() {
+        if rounded(pair[1]) <= rounded(pair[0]) {
+            fail!("{} points {} and {} are both written as {}", what, number + 1, number + 2, format_number(pair[0]));
+        }
     }
     Ok(())
 }
@@ -449,8 +541,7 @@ fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin, templates: &[Template]
         if !related.is_some_and(|other| other.direction == Direction::Input) {
             fail!("{} names no input pin of the cell", arc);
         }
-        let Some(template) = templates.iter().find(|known| known.slews == timing.slews && known.loads == timing.loads)
-        else {
+        let Some(template) = templates.iter().find(|known| known.serves(timing)) else {
             fail!("{} has no template", arc);
         };
         write_timing(output, timing, &template.name, &arc)?;
@@ -482,7 +573,8 @@ fn write_cell(output: &mut Output, cell: &Cell, header: &Header, templates: &[Te
             fail!("cell {} pg_pin {} names voltage {}, which the voltage map lacks", cell.name, pg_pin.name, pg_pin.voltage_name);
         }
     }
-    let mean = cell.leakage.iter().map(|state| state.value).sum::<f64>() / cell.leakage.len() as f64;
+    // the mean of the states as written, so that a reader of the file finds the same mean
+    let mean = cell.leakage.iter().map(|state| rounded(state.value)).sum::<f64>() / cell.leakage.len() as f64;
 
     output.open("cell", Some(&cell.name))?;
     output.number("area", cell.area)?;
@@ -511,14 +603,23 @@ fn write_cell(output: &mut Output, cell: &Cell, header: &Header, templates: &[Te
     Ok(())
 }
 
-pub const GENERATED: &str = "/* generated by fatgate build from its own ngspice runs */\n";
+pub const VERSION: &str = env!("CARGO_PKG_VERSION");
+
+// the commit stays out of the revision, which signoff compares with the committed sample
+pub fn revision() -> String {
+    format!("fatgate {VERSION}")
+}
+
+pub fn comment(commit: &Commit) -> String {
+    format!("/* generated by fatgate {VERSION} ({commit}) from its own ngspice runs */\n")
+}
 
 pub fn write(library: &Library) -> Result<String> {
     let header = &library.header;
     check_units(header)?;
     let templates = templates(library)?;
 
-    let mut output = Output { text: String::from(GENERATED), depth: 0 };
+    let mut output = Output { text: comment(&library.commit), depth: 0 };
     output.open("library", Some(&library.name))?;
     write_header(&mut output, header)?;
     write_driver_waveform(&mut output, header)?;
@@ -526,8 +627,8 @@ pub fn write(library: &Library) -> Result<String> {
         output.open("lu_table_template", Some(&template.name))?;
         output.simple("variable_1", "input_net_transition");
         output.simple("variable_2", "total_output_net_capacitance");
-        output.index("index_1", &template.slews);
-        output.index("index_2", &template.loads);
+        output.listed("index_1", &template.slews);
+        output.listed("index_2", &template.loads);
         output.close();
     }
     for cell in &library.cells {
@@ -587,7 +688,7 @@ mod tests {
         }
     }
 
-    // made-up values, all different, with digits that only an exact writer keeps
+    // made-up values, all different, with more digits than the writer keeps
     fn grid(base: f64, step: f64) -> Vec<Vec<f64>> {
         (0..3)
             .map(|slew| (0..3).map(|load| base * (1.0 + step * (slew as f64 + 1.0) * (load as f64 * 2.7 + 1.3)) / 3.0).collect())
@@ -618,6 +719,7 @@ mod tests {
         Library {
             name: "fatgate_hd_tt_025C_1v80_svt_b00".to_string(),
             header: header(),
+            commit: Commit::Known { hash: "0123456789ab".to_string(), changed: false },
             cells: vec![Cell {
                 name: "fatgate_test_inv".to_string(),
                 area: 3.7537,
@@ -665,8 +767,12 @@ mod tests {
         parse(text, "written.lib").unwrap()
     }
 
+    fn rounded_rows(rows: &[Vec<f64>]) -> Vec<Vec<f64>> {
+        rows.iter().map(|row| row.iter().map(|&value| rounded(value)).collect()).collect()
+    }
+
     #[test]
-    fn tables_read_back_exactly() {
+    fn tables_read_back_at_seven_digits() {
         let library = library();
         let text = write(&library).unwrap();
         let read = read_back(&text);
@@ -689,7 +795,8 @@ mod tests {
             let parsed = table(group).unwrap();
             assert_eq!(parsed.index_1, expected.slews, "{}", name);
             assert_eq!(parsed.index_2, expected.loads, "{}", name);
-            assert_eq!(&parsed.values, values, "{}", name);
+            assert_eq!(parsed.values, rounded_rows(values), "{}", name);
+            assert!(parsed.values != *values, "{}", name);
             let template = group.name.as_deref().unwrap();
             assert!(template.starts_with("delay_3x3_"), "{}", template);
             let template = read.find("lu_table_template", Some(template)).unwrap();
@@ -711,7 +818,7 @@ mod tests {
         let read = read_back(&write(&library).unwrap());
         let cell = read.find("cell", Some("fatgate_test_inv")).unwrap();
         assert_eq!(cell.number("area").unwrap(), 3.7537);
-        assert_eq!(cell.number("cell_leakage_power").unwrap(), (0.0031234 + 2.3e-5) / 2.0);
+        assert_eq!(cell.number("cell_leakage_power").unwrap(), 0.0015732);
         let states: Vec<(&str, f64)> = cell
             .find_all("leakage_power")
             .map(|group| (group.text("when").unwrap(), group.number("value").unwrap()))
@@ -720,9 +827,9 @@ mod tests {
 
         let input = cell.find("pin", Some("A")).unwrap();
         assert_eq!(input.text("direction").unwrap(), "input");
-        assert_eq!(input.number("capacitance").unwrap(), 0.0023456789);
-        assert_eq!(input.number("rise_capacitance").unwrap(), 0.0023456789);
-        assert_eq!(input.number("fall_capacitance").unwrap(), 0.0021987654);
+        assert_eq!(input.number("capacitance").unwrap(), 0.002345679);
+        assert_eq!(input.number("rise_capacitance").unwrap(), 0.002345679);
+        assert_eq!(input.number("fall_capacitance").unwrap(), 0.002198765);
         assert_eq!(input.text("related_power_pin").unwrap(), "VPWR");
         assert_eq!(input.text("related_ground_pin").unwrap(), "VGND");
         let output = cell.find("pin", Some("Y")).unwrap();
@@ -730,6 +837,19 @@ mod tests {
         let nwell = cell.find("pg_pin", Some("VPB")).unwrap();
         assert_eq!(nwell.text("pg_type").unwrap(), "nwell");
         assert_eq!(nwell.text("physical_connection").unwrap(), "device_layer");
+    }
+
+    #[test]
+    fn capacitance_is_the_greater_edge() {
+        for (rise, fall) in [(0.0023456789, 0.0021987654), (0.0021987654, 0.0023456789)] {
+            let mut library = library();
+            library.cells[0].pins[0].capacitance = Some(Capacitance { rise, fall });
+            let read = read_back(&write(&library).unwrap());
+            let input = read.find("cell", None).unwrap().find("pin", Some("A")).unwrap();
+            assert_eq!(input.number("capacitance").unwrap(), 0.002345679, "{rise} {fall}");
+            assert_eq!(input.number("rise_capacitance").unwrap(), rounded(rise));
+            assert_eq!(input.number("fall_capacitance").unwrap(), rounded(fall));
+        }
     }
 
     #[test]
@@ -745,10 +865,9 @@ mod tests {
         assert_eq!(ramp.index_1, vec![0.02, 0.2, 1.2]);
         for (slew, row) in ramp.index_1.iter().zip(&ramp.values) {
             let full = slew / 0.6;
-            assert!((row[0]).abs() < 1e-15);
-            assert!((row[1] - full * 0.5).abs() < 1e-15, "{:?}", row);
-            assert!((row[2] - full).abs() < 1e-15, "{:?}", row);
+            assert_eq!(*row, [0.0, rounded(full * 0.5), rounded(full)]);
         }
+        assert_eq!(ramp.values[0], [0.0, 0.01666667, 0.03333333]);
     }
 
     #[test]
@@ -778,10 +897,137 @@ mod tests {
     }
 
     #[test]
-    fn numbers_round_trip() {
-        for value in [1.8, 0.1 + 0.2, 1e-9, 2.3e-17, 123456789.123, -0.0123456789012345, 1e-4, 9.99999e6] {
-            assert_eq!(format_number(value).parse::<f64>().unwrap(), value, "{}", format_number(value));
+    fn numbers_have_seven_significant_digits() {
+        let cases: [(f64, &str); 33] = [
+            (0.02, "0.02"),
+            (1.8, "1.8"),
+            (0.125, "0.125"),
+            (25.75, "25.75"),
+            (3.7537, "3.7537"),
+            (123.456, "123.456"),
+            (0.015182424048879678, "0.01518242"),
+            (1.23456751, "1.234568"),
+            (1.23456749, "1.234567"),
+            (0.1 + 0.2, "0.3"),
+            (25.0, "25"),
+            (1500.0, "1500"),
+            (123456789.123, "123456800"),
+            (0.0002575736499088599, "0.0002575736"),
+            (2.3e-5, "0.000023"),
+            (1e-9, "0.000000001"),
+            (1.2345678e-6, "1.234568e-6"),
+            (1.2e-6, "0.0000012"),
+            (0.00001234567, "1.234567e-5"),
+            (1.1e-11, "1.1e-11"),
+            (1e-11, "1e-11"),
+            (123456789012.0, "123456800000"),
+            (1234567890123.0, "1.234568e12"),
+            (-0.0123456789, "-0.01234568"),
+            (-0.0001234567, "-0.0001234567"),
+            (-0.00001234567, "-1.234567e-5"),
+            (-2.5, "-2.5"),
+            (0.0, "0"),
+            (-0.0, "0"),
+            (9.9999999, "10"),
+            (9.9999994, "9.999999"),
+            (0.099999996, "0.1"),
+            (-999999.96, "-1000000"),
+        ];
+        for (value, text) in cases {
+            assert_eq!(format_number(value), text, "{value:e}");
+            assert_eq!(rounded(value), text.parse::<f64>().unwrap(), "{value:e}");
         }
+        assert_eq!(format_number(9.99999999e-6), "0.00001");
+        assert_eq!(format_number(f64::NAN), "NaN");
+    }
+
+    #[test]
+    fn written_numbers_carry_no_more_digits() {
+        let text = write(&library()).unwrap();
+        for word in text.split(|character: char| !(character.is_ascii_alphanumeric() || "_-+.".contains(character))) {
+            if !word.starts_with(|character: char| character.is_ascii_digit() || character == '-') || word.parse::<f64>().is_err() {
+                continue;
+            }
+            let digits = word.split('e').next().unwrap().trim_start_matches(['-', '0', '.']).replace('.', "");
+            assert!(digits.trim_end_matches('0').len() <= SIGNIFICANT_DIGITS, "{word}");
+        }
+        assert!(text.contains("\"0.02940867, 0.06902667, 0.1086447\", \\"), "{text}");
+    }
+
+    #[test]
+    fn first_comment_names_version_and_commit() {
+        let mut library = library();
+        let text = write(&library).unwrap();
+        let first = text.lines().next().unwrap();
+        assert_eq!(first, format!("/* generated by fatgate {VERSION} (commit 0123456789ab) from its own ngspice runs */"));
+        let read = read_back(&text);
+        assert_eq!(read.text("revision").unwrap(), format!("fatgate {VERSION}"));
+        assert_eq!(read.text("revision").unwrap(), "fatgate 0.1.0");
+
+        library.commit = Commit::Known { hash: "0123456789ab".to_string(), changed: true };
+        let text = write(&library).unwrap();
+        assert!(text.starts_with(&format!("/* generated by fatgate {VERSION} (commit 0123456789ab with uncommitted changes) from")), "{text}");
+        assert_eq!(read_back(&text).text("revision").unwrap(), "fatgate 0.1.0");
+        library.commit = Commit::Unknown;
+        let text = write(&library).unwrap();
+        assert!(text.starts_with(&format!("/* generated by fatgate {VERSION} (commit unknown) from")), "{text}");
+    }
+
+    #[test]
+    fn commit_from_git_answers() {
+        let hash = || Some("0123456789ab".to_string());
+        assert_eq!(Commit::from_git(hash(), Some(String::new())), Commit::Known { hash: "0123456789ab".to_string(), changed: false });
+        assert_eq!(Commit::from_git(hash(), Some("M src/build.rs".to_string())), Commit::Known { hash: "0123456789ab".to_string(), changed: true });
+        assert_eq!(Commit::from_git(None, Some(String::new())), Commit::Unknown);
+        assert_eq!(Commit::from_git(hash(), None), Commit::Unknown);
+        assert_eq!(Commit::from_git(Some("0123456789a".to_string()), Some(String::new())), Commit::Unknown);
+        assert_eq!(Commit::from_git(Some("fatal: not a git repository".to_string()), Some(String::new())), Commit::Unknown);
+        assert_eq!(Commit::of(Path::new("/nonexistent/fatgate")), Commit::Unknown);
+        let outside = std::env::temp_dir().join(format!("fatgate-commit-{}", std::process::id()));
+        std::fs::create_dir_all(&outside).unwrap();
+        assert_eq!(Commit::of(&outside), Commit::Unknown);
+        std::fs::remove_dir_all(&outside).unwrap();
+    }
+
+    // each state rounds down by almost half a unit, which moves the mean of the unrounded
+    // states a whole unit above the mean of the written ones
+    #[test]
+    fn leakage_mean_is_of_the_written_states() {
+        let mut library = library();
+        library.cells[0].leakage = ["!A&!B", "!A&B", "A&!B", "A&B"]
+            .iter()
+            .zip([2.00000049, 2.00000049, 2.00000049, 2.00000149])
+            .map(|(when, value)| Leakage { when: when.to_string(), value })
+            .collect();
+        let text = write(&library).unwrap();
+        assert!(text.contains("cell_leakage_power : 2;"), "{text}");
+        assert_eq!(format_number((2.00000049 * 3.0 + 2.00000149) / 4.0), "2.000001");
+        let cell = read_back(&text);
+        let cell = cell.find("cell", None).unwrap();
+        let states: Vec<f64> = cell.find_all("leakage_power").map(|group| group.number("value").unwrap()).collect();
+        assert_eq!(states, [2.0, 2.0, 2.0, 2.000001]);
+    }
+
+    #[test]
+    fn indices_that_round_alike_fail() {
+        let mut library = library();
+        library.cells[0].pins[1].timing[0].loads = vec![0.0041, 0.0041000001, 0.033];
+        let error = write(&library).unwrap_err();
+        assert!(error.0.contains("loads points 1 and 2 are both written as 0.0041"), "{}", error);
+        let mut library = self::library();
+        library.cells[0].pins[1].timing[0].loads = vec![0.0041, 0.004100001, 0.033];
+        assert!(write(&library).is_ok());
+    }
+
+    #[test]
+    fn indices_written_alike_share_a_template() {
+        let mut library = library();
+        let mut second = library.cells[0].clone();
+        second.name = "fatgate_test_inv_2".to_string();
+        second.pins[1].timing[0].loads[2] = 0.033000000001;
+        library.cells.push(second);
+        let read = read_back(&write(&library).unwrap());
+        assert_eq!(read.find_all("lu_table_template").count(), 2);
     }
 
     #[test]

@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::liberty::reader::{Group, parse, table};
+use crate::liberty::writer::{format_number, rounded};
 
 pub const FOLDER: &str = "build/lib";
 pub const TABLES: [&str; 4] = [
@@ -11,7 +12,6 @@ pub const TABLES: [&str; 4] = [
     "rise_transition",
     "fall_transition",
 ];
-pub const LEAKAGE_TOLERANCE: f64 = 1e-9;
 
 fn direction(pin: &Group) -> Result<&str> {
     pin.text("direction")
@@ -87,11 +87,17 @@ fn check_cell(cell: &Group, problems: &mut Vec<String>) {
             }
         }
     }
+
+    // the states are read as written, so their mean rounded as the writer rounds must be
+    // the written figure itself
     match cell.number("cell_leakage_power") {
         Ok(total) => {
             let mean = sum / expected as f64;
-            if (mean - total).abs() > LEAKAGE_TOLERANCE * mean.abs().max(total.abs()) {
-                problems.push(format!("{place}: cell_leakage_power {total} is not the mean {mean} of its {expected} states"));
+            if rounded(mean) != total {
+                problems.push(format!(
+                    "{place}: cell_leakage_power {total} is not the mean {} of its {expected} states",
+                    format_number(mean)
+                ));
             }
         }
         Err(error) => problems.push(error.0),
@@ -220,28 +226,63 @@ mod tests {
     }
 
     #[test]
-    fn leakage_mean_within_a_part_in_a_billion() {
+    fn leakage_mean_rounded_to_seven_digits() {
         let leakage = states([1.0, 2.0, 3.0, 6.0]);
-        assert!(
+        let problems = |total: f64| {
             check_library(
-                &library(&leakage, 3.0 * (1.0 + 0.9e-9), "capacitance : 0.0024;"),
-                "case.lib"
-            )
-            .unwrap()
-            .is_empty()
-        );
-        for total in [3.0 * (1.0 + 1.1e-9), 3.0 * (1.0 - 1.1e-9)] {
-            let problems = check_library(
                 &library(&leakage, total, "capacitance : 0.0024;"),
                 "case.lib",
             )
-            .unwrap();
-            assert_eq!(problems.len(), 1);
+            .unwrap()
+        };
+        assert!(problems(3.0).is_empty());
+        for total in [3.000001, 2.999999, 3.0000001] {
+            let found = problems(total);
+            assert_eq!(found.len(), 1, "{total}");
             assert!(
-                problems[0].contains("is not the mean 3 of its 4 states"),
-                "{problems:?}"
+                found[0].contains(&format!(
+                    "cell_leakage_power {total} is not the mean 3 of its 4 states"
+                )),
+                "{found:?}"
             );
         }
+    }
+
+    // the states' mean of 2.00000025 is written as 2, so the unrounded mean fails as well
+    #[test]
+    fn leakage_mean_bounded_by_the_rounding() {
+        let leakage = states([2.0, 2.0, 2.0, 2.000001]);
+        let problems = |total: f64| {
+            check_library(
+                &library(&leakage, total, "capacitance : 0.0024;"),
+                "case.lib",
+            )
+            .unwrap()
+        };
+        assert!(problems(2.0).is_empty());
+        for total in [2.00000025, 2.000001, 1.999999] {
+            let found = problems(total);
+            assert_eq!(found.len(), 1, "{total}");
+            assert!(
+                found[0].contains("is not the mean 2 of its 4 states"),
+                "{found:?}"
+            );
+        }
+
+        let leakage = states([0.001234567, 0.001234568, 0.001234568, 0.001234568]);
+        let problems = |total: f64| {
+            check_library(
+                &library(&leakage, total, "capacitance : 0.0024;"),
+                "case.lib",
+            )
+            .unwrap()
+        };
+        assert!(problems(0.001234568).is_empty());
+        let found = problems(0.001234567);
+        assert!(
+            found[0].contains("is not the mean 0.001234568 of its 4 states"),
+            "{found:?}"
+        );
     }
 
     #[test]
