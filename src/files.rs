@@ -31,15 +31,12 @@ pub fn write_whole(path: &Path, text: &str) -> Result<()> {
     write_aside(path, &partial_path(path)?, text)
 }
 
-// the temporary file is made afresh and never opened over what another writer left
+// a temporary file that a dead process of the same id left under this name is written over,
+// because ids repeat from one container to the next
 fn write_aside(path: &Path, partial: &Path, text: &str) -> Result<()> {
     let failed =
         |error: std::io::Error| Error(format!("{}: cannot write: {error}", path.display()));
-    let mut file = std::fs::OpenOptions::new()
-        .write(true)
-        .create_new(true)
-        .open(partial)
-        .map_err(failed)?;
+    let mut file = std::fs::File::create(partial).map_err(failed)?;
     let written = file.write_all(text.as_bytes()).and_then(|()| file.flush());
     drop(file);
     if let Err(error) = written.and_then(|()| std::fs::rename(partial, path)) {
@@ -96,6 +93,23 @@ mod tests {
         );
         assert_eq!(std::fs::read_to_string(&path).unwrap(), "old\n");
         assert!(partial.is_dir());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn stale_temporary_file_is_written_over() {
+        let folder = folder("stale");
+        let path = folder.join("bench.csv");
+        write_whole(&path, "old\n").unwrap();
+        let partial = folder.join("bench.csv.stale.partial");
+        std::fs::write(
+            &partial,
+            "half of a file that a dead process left, longer than the new one",
+        )
+        .unwrap();
+        write_aside(&path, &partial, "new\n").unwrap();
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "new\n");
+        assert_eq!(names(&folder), ["bench.csv"]);
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
