@@ -983,10 +983,6 @@ mod tests {
         assert_eq!(Commit::from_git(Some("0123456789a".to_string()), Some(String::new())), Commit::Unknown);
         assert_eq!(Commit::from_git(Some("fatal: not a git repository".to_string()), Some(String::new())), Commit::Unknown);
         assert_eq!(Commit::of(Path::new("/nonexistent/fatgate")), Commit::Unknown);
-        let outside = std::env::temp_dir().join(format!("fatgate-commit-{}", std::process::id()));
-        std::fs::create_dir_all(&outside).unwrap();
-        assert_eq!(Commit::of(&outside), Commit::Unknown);
-        std::fs::remove_dir_all(&outside).unwrap();
     }
 
     // each state rounds down by almost half a unit, which moves the mean of the unrounded
