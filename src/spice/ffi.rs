@@ -1,4 +1,4 @@
-use std::ffi::{CStr, CString, c_char, c_int, c_short, c_void};
+use std::ffi::{CStr, CString, OsString, c_char, c_int, c_short, c_void};
 use std::path::Path;
 use std::sync::Mutex;
 use std::sync::atomic::{AtomicBool, AtomicI32, Ordering};
@@ -17,6 +17,8 @@ struct VectorInfo {
     complex: *mut c_void,
     length: c_int,
 }
+
+pub const LIBRARY_VARIABLE: &str = "FATGATE_NGSPICE";
 
 type SendChar = extern "C" fn(*mut c_char, c_int, *mut c_void) -> c_int;
 type SendStat = extern "C" fn(*mut c_char, c_int, *mut c_void) -> c_int;
@@ -76,7 +78,11 @@ pub struct Reply {
 
 impl Ngspice {
     pub fn open(path: Option<&Path>) -> Result<Ngspice> {
-        let library = match path.map(|path| path.as_os_str().to_owned()).or_else(|| std::env::var_os("FATGATE_NGSPICE")) {
+        let named = match path {
+            Some(path) => Some(path.as_os_str().to_owned()),
+            None => configured_library()?,
+        };
+        let library = match named {
             Some(name) => unsafe { Library::new(&name) }
                 .map_err(|cause| error(format!("cannot load libngspice from {}: {cause}", name.to_string_lossy())))?,
             None => load_installed()?,
@@ -185,6 +191,23 @@ impl Ngspice {
     }
 }
 
+// a value without a slash is a library name for the loader's own search
+pub fn library_setting(value: Option<OsString>) -> Result<Option<OsString>> {
+    let Some(value) = value else { return Ok(None) };
+    if value.is_empty() {
+        fail!("{LIBRARY_VARIABLE} is set but empty; unset it or name libngspice.so.0");
+    }
+    let path = Path::new(&value);
+    if value.to_string_lossy().contains('/') && !path.exists() {
+        fail!("{LIBRARY_VARIABLE} names {}, which does not exist; unset it or name libngspice.so.0", path.display());
+    }
+    Ok(Some(value))
+}
+
+pub fn configured_library() -> Result<Option<OsString>> {
+    library_setting(std::env::var_os(LIBRARY_VARIABLE))
+}
+
 // the loader cache may not list /usr/local/lib, so the folder beside the ngspice binary is tried next
 fn load_installed() -> Result<Library> {
     let mut tried = vec![];
@@ -236,6 +259,27 @@ mod tests {
         assert!(!is_error("stderr Warning: Pd = 0 is less than W."));
         assert!(!is_error("stdout Note: No compatibility mode selected!"));
         assert!(!is_error("stdout Doing analysis at TEMP = 25.000000"));
+    }
+
+    #[test]
+    fn empty_library_setting_fails() {
+        let cause = library_setting(Some(OsString::new())).unwrap_err();
+        assert_eq!(cause.0, "FATGATE_NGSPICE is set but empty; unset it or name libngspice.so.0");
+    }
+
+    #[test]
+    fn missing_library_path_fails() {
+        let missing = std::env::temp_dir().join("fatgate-no-such-folder").join("libngspice.so.0");
+        let cause = library_setting(Some(missing.clone().into_os_string())).unwrap_err();
+        assert!(cause.0.starts_with(&format!("FATGATE_NGSPICE names {}, which does not exist", missing.display())), "{cause}");
+    }
+
+    #[test]
+    fn library_settings_that_pass() {
+        assert_eq!(library_setting(None).unwrap(), None);
+        assert_eq!(library_setting(Some("libngspice.so.0".into())).unwrap(), Some(OsString::from("libngspice.so.0")));
+        let present = std::env::temp_dir();
+        assert_eq!(library_setting(Some(present.clone().into_os_string())).unwrap(), Some(present.into_os_string()));
     }
 
     #[test]
