@@ -422,7 +422,11 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
             .iter()
             .map(|(corner, cell)| {
                 let (context, pool) = (&context, &pool);
-                scope.spawn(move || setup(context, corner, cell).and_then(|setup| characterise::characterise(pool, &setup, 1.0)))
+                scope.spawn(move || {
+                    let model = setup(context, corner, cell).and_then(|setup| characterise::characterise(pool, &setup, 1.0));
+                    pool.note_group(&format!("{}/{}", cell.name, corner.name()), model.is_err());
+                    model
+                })
             })
             .collect();
         let outcomes: Vec<Result<CellModel>> = cells.into_iter().map(|handle| handle.join().expect("characterisation thread")).collect();

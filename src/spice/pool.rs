@@ -1,6 +1,6 @@
 use std::cell::Cell;
 use std::collections::BTreeSet;
-use std::io::{BufRead, BufReader, Write};
+use std::io::{BufRead, BufReader, IsTerminal, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -260,6 +260,127 @@ impl Drop for Slot<'_> {
     }
 }
 
+// plain progress lines come every this many finished jobs, so that a long run prints few of them
+pub const PROGRESS_EVERY: usize = 25;
+
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Tally {
+    pub queued: usize,
+    pub done: usize,
+    shown: usize,
+    open: bool,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Event<'a> {
+    Queued(usize),
+    Finished,
+    Note(&'a str),
+    End,
+}
+
+impl Tally {
+    fn count(&self) -> String {
+        format!("jobs: {} of {}", self.done, self.queued)
+    }
+
+    // the text an event writes, empty where nothing is due. A terminal keeps one line that
+    // carriage returns rewrite, and other output gets plain lines at the stated rate.
+    pub fn step(&mut self, terminal: bool, event: Event) -> String {
+        match event {
+            Event::Queued(count) => self.queued += count,
+            Event::Finished => self.done += 1,
+            Event::Note(_) | Event::End => {}
+        }
+        if terminal {
+            let mut text = String::new();
+            match event {
+                Event::Queued(0) => {}
+                Event::Queued(_) | Event::Finished => {
+                    text = format!("\r{}", self.count());
+                    self.open = true;
+                }
+                Event::Note(line) if self.open => text = format!("\r\x1b[K{line}\n{}", self.count()),
+                Event::Note(line) => text = format!("{line}\n"),
+                Event::End => {}
+            }
+
+            // the line ends when the queue drains, so that later output starts on a line of its own
+            if self.open && (event == Event::End || self.done == self.queued) {
+                text.push('\n');
+                self.open = false;
+            }
+            return text;
+        }
+        match event {
+            Event::Queued(_) => String::new(),
+            Event::Finished if self.done % PROGRESS_EVERY == 0 => {
+                self.shown = self.done;
+                format!("{}\n", self.count())
+            }
+            Event::Finished => String::new(),
+            Event::Note(line) => format!("{line}\n"),
+            Event::End if self.done != self.shown => {
+                self.shown = self.done;
+                format!("{}\n", self.count())
+            }
+            Event::End => String::new(),
+        }
+    }
+}
+
+enum Sink {
+    Stderr,
+    Writer(Box<dyn Write + Send>),
+}
+
+pub struct Progress {
+    terminal: bool,
+    state: Mutex<(Tally, Sink)>,
+}
+
+impl Progress {
+    // stderr goes through eprint, so that a test's harness captures it
+    pub fn stderr() -> Progress {
+        Progress { terminal: std::io::stderr().is_terminal(), state: Mutex::new((Tally::default(), Sink::Stderr)) }
+    }
+
+    pub fn writer(sink: Box<dyn Write + Send>, terminal: bool) -> Progress {
+        Progress { terminal, state: Mutex::new((Tally::default(), Sink::Writer(sink))) }
+    }
+
+    pub fn event(&self, event: Event) {
+        let mut state = self.state.lock().unwrap_or_else(|poison| poison.into_inner());
+        let text = state.0.step(self.terminal, event);
+        if text.is_empty() {
+            return;
+        }
+
+        // a lost progress line must not fail the run
+        match &mut state.1 {
+            Sink::Stderr => eprint!("{text}"),
+            Sink::Writer(sink) => {
+                let _ = sink.write_all(text.as_bytes()).and_then(|_| sink.flush());
+            }
+        }
+    }
+
+    pub fn tally(&self) -> Tally {
+        self.state.lock().unwrap_or_else(|poison| poison.into_inner()).0
+    }
+}
+
+pub fn group_line(group: &str, usage: &Usage, failed: bool, since_start: Duration) -> String {
+    format!(
+        "{group}: {}{} simulations and {} from the cache in {:.1} s of worker time, {:.0} s into the run",
+        if failed { "failed after " } else { "" },
+        usage.simulations,
+        usage.cached,
+        usage.session_time.as_secs_f64(),
+        since_start.as_secs_f64()
+    )
+}
+
 thread_local! {
     // the pool whose slot this thread holds for a task of run
     static TASK_OF: Cell<usize> = const { Cell::new(0) };
@@ -274,6 +395,8 @@ pub struct Pool {
     spawned: AtomicUsize,
     usage: Mutex<Usage>,
     finished: Mutex<Vec<(String, Usage)>>,
+    progress: Progress,
+    began: Instant,
     pub version: String,
     pub cache: Cache,
 }
@@ -300,6 +423,7 @@ impl Pool {
         if jobs == 0 {
             fail!("--jobs must be at least 1");
         }
+        crate::spice::ffi::configured_library()?;
         let build = std::path::absolute(build)?;
         let run = build.join("run");
         let folder = if cache { Some(build.join("cache")) } else { None };
@@ -312,6 +436,8 @@ impl Pool {
             spawned: AtomicUsize::new(0),
             usage: Mutex::new(Usage::default()),
             finished: Mutex::new(Vec::new()),
+            progress: Progress::stderr(),
+            began: Instant::now(),
             version: String::new(),
             cache: Cache::new(folder, build.parent()),
         };
@@ -323,6 +449,37 @@ impl Pool {
 
     pub fn jobs(&self) -> usize {
         self.jobs
+    }
+
+    pub fn with_progress(mut self, progress: Progress) -> Pool {
+        self.progress = progress;
+        self
+    }
+
+    pub fn tally(&self) -> Tally {
+        self.progress.tally()
+    }
+
+    // a line of its own between the progress lines
+    pub fn note(&self, line: &str) {
+        self.progress.event(Event::Note(line));
+    }
+
+    // the summed usage of every finished task whose name is the group's name and more words
+    pub fn group_usage(&self, group: &str) -> Usage {
+        let prefix = format!("{group} ");
+        let mut sum = Usage::default();
+        for (name, usage) in self.finished.lock().expect("finished tasks").iter() {
+            if name.starts_with(&prefix) {
+                sum.add(usage);
+            }
+        }
+        sum
+    }
+
+    // one line for a group of tasks that has finished, such as every task of one cell and corner
+    pub fn note_group(&self, group: &str, failed: bool) {
+        self.note(&group_line(group, &self.group_usage(group), failed, self.began.elapsed()));
     }
 
     // the name and usage of every task that run has finished, for the benchmark's sums by cell and corner
@@ -392,6 +549,7 @@ impl Pool {
                 .collect();
         }
         let count = tasks.len();
+        self.progress.event(Event::Queued(count));
         let queue: Mutex<Vec<(usize, String, F)>> =
             Mutex::new(tasks.into_iter().enumerate().map(|(index, (name, task))| (index, name, task)).rev().collect());
         let results: Mutex<Vec<Option<Result<T>>>> = Mutex::new((0..count).map(|_| None).collect());
@@ -407,6 +565,7 @@ impl Pool {
                         let outcome = task(&mut session).map_err(|cause| error(format!("job {name}: {cause}")));
                         session.close();
                         self.finished.lock().expect("finished tasks").push((name, session.usage()));
+                        self.progress.event(Event::Finished);
                         drop(session);
                         TASK_OF.with(|task_of| task_of.set(0));
                         drop(slot);
@@ -416,6 +575,12 @@ impl Pool {
             }
         });
         results.into_inner().expect("results").into_iter().map(|result| result.expect("every task ran")).collect()
+    }
+}
+
+impl Drop for Pool {
+    fn drop(&mut self) {
+        self.progress.event(Event::End);
     }
 }
 
@@ -695,6 +860,101 @@ mod tests {
             }
         );
         assert_eq!(one.calls(), 6 * second);
+    }
+
+    fn steps(tally: &mut Tally, terminal: bool, events: &[Event]) -> Vec<String> {
+        events.iter().map(|event| tally.step(terminal, *event)).collect()
+    }
+
+    #[test]
+    fn plain_progress_comes_every_25_jobs_and_at_the_end() {
+        let mut tally = Tally::default();
+        assert_eq!(tally.step(false, Event::Queued(60)), "");
+        let texts = steps(&mut tally, false, &[Event::Finished; 60]);
+        for (index, text) in texts.iter().enumerate() {
+            let done = index + 1;
+            match done {
+                25 => assert_eq!(text, "jobs: 25 of 60\n"),
+                50 => assert_eq!(text, "jobs: 50 of 60\n"),
+                _ => assert_eq!(text, "", "after {done} jobs"),
+            }
+        }
+        assert_eq!(tally.step(false, Event::End), "jobs: 60 of 60\n");
+        assert_eq!(tally.step(false, Event::End), "");
+    }
+
+    #[test]
+    fn plain_progress_counts_every_queue() {
+        let mut tally = Tally::default();
+        let mut texts = steps(&mut tally, false, &[Event::Queued(20), Event::Queued(30)]);
+        texts.extend(steps(&mut tally, false, &[Event::Finished; 24]));
+        assert!(texts.iter().all(String::is_empty), "{texts:?}");
+        assert_eq!(tally.step(false, Event::Finished), "jobs: 25 of 50\n");
+        assert_eq!(tally.step(false, Event::Finished), "");
+        assert_eq!(tally.step(false, Event::Note("inv/tt: 3 simulations")), "inv/tt: 3 simulations\n");
+        assert_eq!(tally.step(false, Event::End), "jobs: 26 of 50\n");
+    }
+
+    #[test]
+    fn plain_progress_ending_on_a_shown_count_adds_nothing() {
+        let mut tally = Tally::default();
+        tally.step(false, Event::Queued(50));
+        let texts = steps(&mut tally, false, &[Event::Finished; 50]);
+        assert_eq!(texts.iter().filter(|text| !text.is_empty()).count(), 2);
+        assert_eq!(tally.step(false, Event::End), "");
+        assert_eq!(Tally::default().step(false, Event::End), "");
+    }
+
+    #[test]
+    fn terminal_progress_rewrites_one_line() {
+        let mut tally = Tally::default();
+        assert_eq!(tally.step(true, Event::Queued(3)), "\rjobs: 0 of 3");
+        assert_eq!(tally.step(true, Event::Finished), "\rjobs: 1 of 3");
+        assert_eq!(tally.step(true, Event::Note("inv/tt: done")), "\r\x1b[Kinv/tt: done\njobs: 1 of 3");
+        assert_eq!(tally.step(true, Event::Finished), "\rjobs: 2 of 3");
+        assert_eq!(tally.step(true, Event::Finished), "\rjobs: 3 of 3\n");
+        assert_eq!(tally.step(true, Event::Note("left out")), "left out\n");
+        assert_eq!(tally.step(true, Event::End), "");
+        assert_eq!(tally.step(true, Event::Queued(2)), "\rjobs: 3 of 5");
+        assert_eq!(tally.step(true, Event::Finished), "\rjobs: 4 of 5");
+        assert_eq!(tally.step(true, Event::End), "\n");
+        assert_eq!(tally.step(true, Event::Queued(0)), "");
+    }
+
+    #[test]
+    fn progress_writes_to_its_sink() {
+        struct Shared(std::sync::Arc<Mutex<Vec<u8>>>);
+        impl Write for Shared {
+            fn write(&mut self, bytes: &[u8]) -> std::io::Result<usize> {
+                self.0.lock().unwrap().extend_from_slice(bytes);
+                Ok(bytes.len())
+            }
+            fn flush(&mut self) -> std::io::Result<()> {
+                Ok(())
+            }
+        }
+        let buffer = std::sync::Arc::new(Mutex::new(Vec::new()));
+        let progress = Progress::writer(Box::new(Shared(buffer.clone())), false);
+        progress.event(Event::Queued(30));
+        for _ in 0..30 {
+            progress.event(Event::Finished);
+        }
+        progress.event(Event::End);
+        assert_eq!(String::from_utf8(buffer.lock().unwrap().clone()).unwrap(), "jobs: 25 of 30\njobs: 30 of 30\n");
+        assert_eq!(progress.tally().done, 30);
+    }
+
+    #[test]
+    fn group_lines() {
+        let usage = Usage { simulations: 412, cached: 3, session_time: Duration::from_millis(38_240), ..Usage::default() };
+        assert_eq!(
+            group_line("inv/tt_svt_b00", &usage, false, Duration::from_secs(95)),
+            "inv/tt_svt_b00: 412 simulations and 3 from the cache in 38.2 s of worker time, 95 s into the run"
+        );
+        assert_eq!(
+            group_line("inv/tt_svt_b00", &usage, true, Duration::from_secs(95)),
+            "inv/tt_svt_b00: failed after 412 simulations and 3 from the cache in 38.2 s of worker time, 95 s into the run"
+        );
     }
 
     #[test]
