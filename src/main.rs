@@ -1,10 +1,11 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use clap::builder::PossibleValuesParser;
 use clap::{Parser, Subcommand};
 
 #[derive(Parser)]
-#[command(name = "fatgate", about = "threshold-flavour and gate-length-bias characteriser for sky130")]
+#[command(name = "fatgate", version, about = "threshold-flavour and gate-length-bias characteriser for sky130")]
 struct Arguments {
     #[command(subcommand)]
     command: Action,
@@ -14,10 +15,13 @@ struct Arguments {
 enum Action {
     /// Fit the flavours and write the device file, netlists and Liberty of a sample
     Build {
-        #[arg(long, default_value = "ci")]
+        /// The cells and corners to build: ci is every catalogued cell at tt_svt_b00 and tt_hsvt_b10
+        #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
-        #[arg(long)]
+        /// Worker processes, each running one ngspice simulation at a time [default: the cores the machine reports]
+        #[arg(long, value_name = "N", value_parser = count)]
         jobs: Option<usize>,
+        /// Run every simulation afresh, neither reading nor writing build/cache
         #[arg(long)]
         no_cache: bool,
         /// Write build/reports/throughput.md with the run's loads, solve time, worker time and wall time
@@ -28,38 +32,60 @@ enum Action {
     Models,
     /// Write the shifted-device model file, both fits and the flavour ladder, without the bench or any cell
     Fits {
-        #[arg(long)]
+        /// Worker processes, each running one ngspice simulation at a time [default: the cores the machine reports]
+        #[arg(long, value_name = "N", value_parser = count)]
         jobs: Option<usize>,
+        /// Run every simulation afresh, neither reading nor writing build/cache
         #[arg(long)]
         no_cache: bool,
     },
     /// Write the variant netlists of every corner from the ladder that build wrote
     Netlists {
-        #[arg(long, default_value = "ci")]
+        /// The cells whose netlists are written: ci is every catalogued cell
+        #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
     },
     /// Run the project's own checks on what build wrote: fits, ladder, liberty, bias, capacitance, or all
     Verify {
-        #[arg(default_value = "all")]
+        /// The check to run
+        #[arg(default_value = "all", value_parser = checks())]
         what: String,
     },
     /// Leave out of the written libraries each cell that signoff's arcs check failed on the candidate library
     Exclude {
-        #[arg(long, default_value = "ci")]
+        /// The sample whose corners' libraries are read: ci is tt_svt_b00 and tt_hsvt_b10
+        #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
-        #[arg(long)]
+        /// signoff's verbose output of the arcs check on the candidate library (build/candidate.txt in .ci/run)
+        #[arg(long, value_name = "FILE")]
         from: PathBuf,
     },
     /// Compare signoff/pending with what the build left out
     Pending {
-        #[arg(long, default_value = "ci")]
+        /// The sample whose corners are compared: ci is tt_svt_b00 and tt_hsvt_b10
+        #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
     },
+    /// One libngspice server, started by the build's worker pool and fed over a pipe
     #[command(hide = true)]
     Worker {
-        #[arg(long)]
+        /// The worker's run folder, where ngspice runs and its log is written
+        #[arg(long, value_name = "DIR")]
         folder: PathBuf,
     },
+}
+
+const SAMPLES: [&str; 1] = ["ci"];
+
+fn checks() -> PossibleValuesParser {
+    PossibleValuesParser::new(fatgate::verify::CHECKS.into_iter().chain(["all"]))
+}
+
+fn count(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(value) if value >= 1 => Ok(value),
+        _ => Err(format!("{text} is not a count of at least 1")),
+    }
 }
 
 fn jobs(requested: Option<usize>) -> usize {
@@ -70,9 +96,65 @@ fn corners(sample: &str) -> fatgate::Result<Vec<String>> {
     Ok(fatgate::build::sample(sample)?.corners.iter().map(|corner| corner.name()).collect())
 }
 
+const ROOT_FILES: [&str; 2] = [fatgate::build::CONFIG, "Cargo.toml"];
+
+// every path the commands read and write is relative to the project's root
+fn check_root(folder: &Path) -> fatgate::Result<()> {
+    let missing: Vec<&str> = ROOT_FILES.iter().copied().filter(|file| !folder.join(file).is_file()).collect();
+    if missing.is_empty() {
+        return Ok(());
+    }
+    Err(fatgate::Error(format!(
+        "{} is not the project's root: it holds no {}; run fatgate from the folder of a fatgate clone",
+        folder.display(),
+        missing.join(" and no ")
+    )))
+}
+
+fn written(sample: &str, bench: bool) -> fatgate::Result<String> {
+    let sample = fatgate::build::sample(sample)?;
+    let mut files: Vec<String> = ["fits.csv", "ladder.csv", "bench.csv", "bench/sky130_fd_sc_hd__inv_4.spice", "models/fatgate_devices.spice"]
+        .iter()
+        .map(|file| format!("build/{file}"))
+        .collect();
+    files.push(format!("{} netlists under build/netlists/", sample.cells.len() * fatgate::flavour::ladder::matrix().len()));
+    files.extend(sample.corners.iter().map(|corner| format!("build/lib/{}.lib", corner.name())));
+    files.push("build/excluded.txt".to_string());
+    let mut reports = vec!["fits", "ladder", "bias"];
+    if bench {
+        reports.push("throughput");
+    }
+    files.extend(reports.iter().map(|report| format!("build/reports/{report}.md")));
+    Ok(format!("build: wrote {}", files.join(", ")))
+}
+
 fn main() -> ExitCode {
     let arguments = Arguments::parse();
-    let outcome = match arguments.command {
+    let outcome = start(&arguments.command).and_then(|()| act(arguments.command));
+    match outcome {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(cause) => {
+            eprintln!("fatgate: {cause}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+// both checks come before anything is written
+fn start(command: &Action) -> fatgate::Result<()> {
+    if matches!(command, Action::Worker { .. }) {
+        return Ok(());
+    }
+    let folder = std::env::current_dir().map_err(|cause| fatgate::Error(format!("cannot read the current folder: {cause}")))?;
+    check_root(&folder)?;
+    if matches!(command, Action::Build { .. } | Action::Fits { .. }) {
+        fatgate::spice::ffi::configured_library()?;
+    }
+    Ok(())
+}
+
+fn act(command: Action) -> fatgate::Result<()> {
+    match command {
         Action::Build { sample, jobs: requested, no_cache, bench } => {
             let jobs = jobs(requested);
             fatgate::build::build(&PathBuf::from("."), &sample, jobs, !no_cache).and_then(|built| {
@@ -113,8 +195,8 @@ fn main() -> ExitCode {
                     let figures = fatgate::report::Throughput { usage, finished: &built.finished, models: &built.models, wall_seconds: built.wall_seconds, jobs, cores };
                     let path = root.join("build").join("reports").join("throughput.md");
                     fatgate::build::write(&path, &fatgate::report::throughput(&run, &figures)?)?;
-                    println!("build: {} written", path.display());
                 }
+                println!("{}", written(&sample, bench)?);
                 Ok(())
             })
         }
@@ -162,12 +244,97 @@ fn main() -> ExitCode {
             fatgate::pending::check(&PathBuf::from("."), &names)
         }),
         Action::Worker { folder } => fatgate::spice::worker::serve(&folder),
-    };
-    match outcome {
-        Ok(()) => ExitCode::SUCCESS,
-        Err(cause) => {
-            eprintln!("fatgate: {cause}");
-            ExitCode::FAILURE
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use clap::CommandFactory;
+
+    use super::*;
+
+    #[test]
+    fn every_option_has_help() {
+        let command = Arguments::command();
+        command.clone().debug_assert();
+        let mut options = 0;
+        for subcommand in command.get_subcommands() {
+            for argument in subcommand.get_arguments() {
+                options += 1;
+                let help = argument.get_help().map(|help| help.to_string()).unwrap_or_default();
+                assert!(!help.trim().is_empty(), "{} {} has no help", subcommand.get_name(), argument.get_id());
+            }
         }
+        assert_eq!(options, 12);
+    }
+
+    #[test]
+    fn every_listed_sample_builds() {
+        for sample in SAMPLES {
+            assert!(fatgate::build::sample(sample).is_ok(), "{sample}");
+        }
+        assert!(fatgate::build::sample("all").is_err());
+    }
+
+    #[test]
+    fn counts() {
+        assert_eq!(count("1"), Ok(1));
+        assert_eq!(count("12"), Ok(12));
+        assert!(count("0").is_err());
+        assert!(count("-1").is_err());
+        assert!(count("four").is_err());
+        assert!(count("").is_err());
+    }
+
+    fn folder(name: &str, files: &[&str]) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("fatgate-main-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        for file in files {
+            let path = folder.join(file);
+            std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+            std::fs::write(path, "").unwrap();
+        }
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    #[test]
+    fn root_holds_both_files() {
+        let both = folder("both", &["signoff/fatgate.toml", "Cargo.toml"]);
+        assert!(check_root(&both).is_ok());
+
+        let manifest = folder("manifest", &["Cargo.toml"]);
+        let cause = check_root(&manifest).unwrap_err();
+        assert_eq!(
+            cause.0,
+            format!("{} is not the project's root: it holds no signoff/fatgate.toml; run fatgate from the folder of a fatgate clone", manifest.display())
+        );
+
+        let config = folder("config", &["signoff/fatgate.toml"]);
+        assert!(check_root(&config).unwrap_err().0.contains(": it holds no Cargo.toml;"));
+
+        let empty = folder("empty", &[]);
+        assert!(check_root(&empty).unwrap_err().0.contains(": it holds no signoff/fatgate.toml and no Cargo.toml;"));
+
+        let folder_named = folder("folder", &["Cargo.toml", "signoff/fatgate.toml/x"]);
+        assert!(check_root(&folder_named).unwrap_err().0.contains(": it holds no signoff/fatgate.toml;"));
+
+        for made in [both, manifest, config, empty, folder_named] {
+            std::fs::remove_dir_all(made).unwrap();
+        }
+    }
+
+    #[test]
+    fn written_names_every_file() {
+        let line = written("ci", false).unwrap();
+        assert!(line.starts_with("build: wrote build/fits.csv, build/ladder.csv, build/bench.csv,"), "{line}");
+        for part in ["build/models/fatgate_devices.spice", "build/lib/tt_svt_b00.lib", "build/lib/tt_hsvt_b10.lib", "build/excluded.txt", "build/reports/bias.md"] {
+            assert!(line.contains(part), "{part}: {line}");
+        }
+        let netlists = fatgate::build::sample("ci").unwrap().cells.len() * 35;
+        assert!(line.contains(&format!(" {netlists} netlists under build/netlists/")), "{line}");
+        assert!(!line.contains("throughput"));
+        assert!(written("ci", true).unwrap().ends_with(", build/reports/throughput.md"));
+        assert!(written("all", false).is_err());
     }
 }

@@ -20,7 +20,7 @@ pub struct Row {
 }
 
 pub fn parse(text: &str, origin: &str) -> Result<Vec<Row>> {
-    let mut rows = Vec::new();
+    let mut rows: Vec<Row> = Vec::new();
     for (number, line) in text.lines().enumerate() {
         let trimmed = line.trim();
         if trimmed.is_empty() || trimmed.starts_with('#') {
@@ -34,6 +34,9 @@ pub fn parse(text: &str, origin: &str) -> Result<Vec<Row>> {
         let parts: Vec<&str> = key.split(':').collect();
         if parts.len() < 2 || parts.len() > 3 || parts.iter().any(|part| part.is_empty()) {
             fail!("{origin}:{}: key '{key}' is not NAME:CHECK or NAME:CHECK:ITEM", number + 1);
+        }
+        if let Some(first) = rows.iter().find(|row| row.key == key) {
+            fail!("{origin}:{}: row {key} repeats line {}", number + 1, first.line);
         }
         rows.push(Row { key: key.to_string(), reason: reason.to_string(), line: number + 1 });
     }
@@ -140,6 +143,15 @@ mod tests {
         assert!(parse("fatgate  no check\n", "p").is_err());
         assert!(parse("fatgate::x reason\n", "p").is_err());
         assert!(parse("a:b:c:d reason\n", "p").is_err());
+    }
+
+    #[test]
+    fn repeated_rows_fail_with_both_lines() {
+        let text = "fatgate:liberty:inv/tt_svt_b00/present  failed\n# note\nproject:unbuilt:tables  not built yet\nfatgate:liberty:inv/tt_svt_b00/present  failed again\n";
+        let cause = parse(text, "signoff/pending").unwrap_err();
+        assert_eq!(cause.0, "signoff/pending:4: row fatgate:liberty:inv/tt_svt_b00/present repeats line 1");
+        assert_eq!(rows("project:unbuilt:tables  a\nproject:unbuilt:Tables  b\n").len(), 2);
+        assert_eq!(rows("project:unbuilt:tables  a\nproject:unbuilt:table  b\n").len(), 2);
     }
 
     #[test]
