@@ -4,14 +4,44 @@ fatgate builds threshold-voltage flavours of sky130 devices and `sky130_fd_sc_hd
 
 ## Set-up
 
-From the project's root, with `PDK_ROOT` set to the folder that holds `sky130A`:
+fatgate is built with cargo and runs from the project's root, the folder of a clone that holds `Cargo.toml` and `signoff/fatgate.toml`. Every command reads and writes its paths relative to that folder, and run from any other folder it stops before writing anything. The set-up below works in a shell whose HOME is empty, on a machine where rustup was installed for root. From the project's root:
 
 ```
-cargo install --path .
-fatgate build --sample ci
+export RUSTUP_HOME=/root/.rustup
+export CARGO_HOME="$HOME/.cargo"
+export PATH="$CARGO_HOME/bin:/root/.cargo/bin:$PATH"
+export PDK_ROOT=/opt/pdk
+cargo install --locked --path .
+fatgate build --sample ci --jobs 4
 ```
 
-The second command builds the CI sample, which is every catalogued cell at the corners `tt_svt_b00` and `tt_hsvt_b10`.
+| variable | purpose |
+|---|---|
+| `RUSTUP_HOME` | The folder that holds rustup's toolchains. Without it rustup looks in `$HOME/.rustup`, and cargo finds no toolchain under an empty HOME. |
+| `CARGO_HOME` | cargo's own folder, which holds the downloaded crates and, in `bin`, the programs that `cargo install` writes |
+| `PATH` | `$CARGO_HOME/bin` for `fatgate`, and `/root/.cargo/bin` for the `cargo` and `rustc` that rustup installed |
+| `PDK_ROOT` | The folder that holds `sky130A` |
+| `FATGATE_NGSPICE` | The path of `libngspice.so.0`, where the loader and the `lib` folder beside the `ngspice` binary do not find it. Set but empty, or naming a path that does not exist, it is an error. |
+
+`cargo install --locked` builds with the versions in `Cargo.lock` and writes `fatgate` to `$CARGO_HOME/bin`. It is run again after every change of the sources. The build then characterises the CI sample, which is every catalogued cell at the corners `tt_svt_b00` and `tt_hsvt_b10`. `--jobs 4` holds it to four worker processes, where the default starts one for each core the machine reports.
+
+The build reads these folders of the kit.
+
+| folder under `$PDK_ROOT` | read by | for |
+|---|---|---|
+| `sky130A/libs.tech/combined` | fatgate, ngspice | The device models of `sky130.lib.spice` and the files it includes |
+| `sky130A/libs.ref/sky130_fd_sc_hd/spice` | fatgate, `signoff extract` | The cell netlists |
+| `sky130A/libs.ref/sky130_fd_sc_hd/lib` | fatgate | The tt Liberty, for the header and operating conditions |
+| `sky130A/libs.ref/sky130_fd_sc_hd/lef` | fatgate | The cell areas |
+| `sky130A/libs.ref/sky130_fd_sc_hd/gds` | `signoff extract` | The cell layouts |
+| `sky130A/libs.tech/magic` | `signoff extract` | The extraction rules |
+| `sky130_fd_sc_hdll/cdl`, `sky130_fd_sc_hdll/gds` | `signoff extract` | signoff's netlists and layouts of the kit's cells |
+
+The build runs `signoff extract` for each cell that `build/extracted` lacks. `signoff extract` reads `sky130_fd_sc_hdll` beside `sky130A` even for hd cells, and against a kit copy without it the extraction of `sky130_fd_sc_hd__inv_4` failed with `there is no file $PDK_ROOT/sky130_fd_sc_hdll/cdl/*.cdl`. `signoff run` reads further views of the kit.
+
+## Progress and results
+
+Progress goes to stderr and results to stdout. The worker pool counts the jobs queued and finished across the whole run. On a terminal, `jobs: DONE of QUEUED` is rewritten on one line, and elsewhere it is printed as a line of its own every 25 finished jobs and once at the end. `build` prints a line for each cell and corner as it finishes, with its simulations, its simulations from the cache, its worker time and the time since the pool started. Its last line on stdout names every file it wrote.
 
 ## Test
 
@@ -31,8 +61,11 @@ The second command builds the CI sample, which is every catalogued cell at the c
 | `fatgate netlists [--sample ci]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
 | `fatgate verify [fits\|ladder\|liberty\|bias\|capacitance\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, and `all` (the default) runs the five. |
 | `fatgate exclude [--sample ci] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. |
-| `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate, a fitted step or a fitted pair. |
+| `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate, a fitted step or a fitted pair, and on a key that either file holds twice, with both line numbers. |
 | `fatgate worker --folder DIR` | Hidden. One libngspice server, started by the build's worker pool and fed over a pipe. |
+| `fatgate --version`, `fatgate help [COMMAND]` | Print the version, or the commands and each command's options with what they do and the values they accept. |
+
+Every command except `worker` stops before writing anything when the current folder holds no `signoff/fatgate.toml` or no `Cargo.toml`. `build` and `fits` stop at once when `FATGATE_NGSPICE` is set but empty or names a path that does not exist. An unknown sample, an unknown check or a `--jobs` below 1 is refused with the values that are accepted.
 
 ## Outputs
 
