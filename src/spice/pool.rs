@@ -285,7 +285,7 @@ impl Tally {
     }
 
     // the text an event writes, empty where nothing is due. A terminal keeps one line that
-    // carriage returns rewrite, and other output gets plain lines at the stated rate.
+    // carriage returns rewrite, and other output gets a line every PROGRESS_EVERY jobs and at the end.
     pub fn step(&mut self, terminal: bool, event: Event) -> String {
         match event {
             Event::Queued(count) => self.queued += count,
@@ -340,7 +340,6 @@ pub struct Progress {
 }
 
 impl Progress {
-    // stderr goes through eprint, so that a test's harness captures it
     pub fn stderr() -> Progress {
         Progress { terminal: std::io::stderr().is_terminal(), state: Mutex::new((Tally::default(), Sink::Stderr)) }
     }
@@ -356,13 +355,15 @@ impl Progress {
             return;
         }
 
-        // a lost progress line must not fail the run
-        match &mut state.1 {
-            Sink::Stderr => eprint!("{text}"),
-            Sink::Writer(sink) => {
-                let _ = sink.write_all(text.as_bytes()).and_then(|_| sink.flush());
+        // write errors are dropped rather than panicking as eprint does, because a closed
+        // pipe on stderr must not stop a build. Test harnesses do not capture these lines.
+        let _ = match &mut state.1 {
+            Sink::Stderr => {
+                let mut stderr = std::io::stderr().lock();
+                stderr.write_all(text.as_bytes()).and_then(|_| stderr.flush())
             }
-        }
+            Sink::Writer(sink) => sink.write_all(text.as_bytes()).and_then(|_| sink.flush()),
+        };
     }
 
     pub fn tally(&self) -> Tally {
@@ -942,6 +943,26 @@ mod tests {
         progress.event(Event::End);
         assert_eq!(String::from_utf8(buffer.lock().unwrap().clone()).unwrap(), "jobs: 25 of 30\njobs: 30 of 30\n");
         assert_eq!(progress.tally().done, 30);
+    }
+
+    #[test]
+    fn a_broken_sink_does_not_stop_the_count() {
+        struct Broken;
+        impl Write for Broken {
+            fn write(&mut self, _: &[u8]) -> std::io::Result<usize> {
+                Err(std::io::Error::from(std::io::ErrorKind::BrokenPipe))
+            }
+            fn flush(&mut self) -> std::io::Result<()> {
+                Err(std::io::Error::from(std::io::ErrorKind::BrokenPipe))
+            }
+        }
+        let progress = Progress::writer(Box::new(Broken), false);
+        progress.event(Event::Queued(26));
+        for _ in 0..26 {
+            progress.event(Event::Finished);
+        }
+        progress.event(Event::End);
+        assert_eq!((progress.tally().done, progress.tally().queued), (26, 26));
     }
 
     #[test]
