@@ -253,9 +253,8 @@ impl Shared {
     }
 }
 
-fn pool(name: &str, sink: &Shared, terminal: bool) -> Pool {
-    let build = folder(name, &[]);
-    Pool::new(PathBuf::from(env!("CARGO_BIN_EXE_fatgate")), &build, 2, false).unwrap().with_progress(Progress::writer(Box::new(sink.clone()), terminal))
+fn pool(build: &Path, sink: &Shared, terminal: bool) -> Pool {
+    Pool::new(PathBuf::from(env!("CARGO_BIN_EXE_fatgate")), build, 2, false).unwrap().with_progress(Progress::writer(Box::new(sink.clone()), terminal))
 }
 
 fn tasks(count: usize) -> Vec<(String, impl FnOnce(&mut Session) -> fatgate::Result<usize> + Send)> {
@@ -264,8 +263,9 @@ fn tasks(count: usize) -> Vec<(String, impl FnOnce(&mut Session) -> fatgate::Res
 
 #[test]
 fn a_pool_run_gives_plain_lines_every_25_jobs() {
+    let build = folder("progress-plain", &[]);
     let sink = Shared::default();
-    let pool = pool("progress-plain", &sink, false);
+    let pool = pool(&build, &sink, false);
     let results: Vec<usize> = pool.run(tasks(60)).into_iter().map(Result::unwrap).collect();
     assert_eq!(results, (0..60).collect::<Vec<_>>());
     assert_eq!(sink.text(), "jobs: 25 of 60\njobs: 50 of 60\n");
@@ -274,14 +274,16 @@ fn a_pool_run_gives_plain_lines_every_25_jobs() {
     assert_eq!(sink.text(), "jobs: 25 of 60\njobs: 50 of 60\ninv/tt_svt_b00: 3 simulations\njobs: 60 of 60\n");
 
     let short = Shared::default();
-    drop(self::pool("progress-short", &short, false).run(tasks(24)));
+    drop(self::pool(&build, &short, false).run(tasks(24)));
     assert_eq!(short.text(), "jobs: 24 of 24\n");
+    std::fs::remove_dir_all(build).unwrap();
 }
 
 #[test]
 fn concurrent_pool_runs_share_one_count() {
+    let build = folder("progress-shared", &[]);
     let sink = Shared::default();
-    let pool = pool("progress-shared", &sink, false);
+    let pool = pool(&build, &sink, false);
     std::thread::scope(|scope| {
         let first = scope.spawn(|| pool.run(tasks(40)));
         let second = scope.spawn(|| pool.run(tasks(35)));
@@ -298,14 +300,17 @@ fn concurrent_pool_runs_share_one_count() {
         assert!(line.starts_with(&format!("jobs: {done} of ")), "{text}");
     }
     assert_eq!(lines[2], "jobs: 75 of 75");
+    std::fs::remove_dir_all(build).unwrap();
 }
 
 #[test]
 fn a_pool_on_a_terminal_rewrites_one_line() {
+    let build = folder("progress-terminal", &[]);
     let sink = Shared::default();
-    let pool = pool("progress-terminal", &sink, true);
+    let pool = pool(&build, &sink, true);
     drop(pool.run(tasks(3)));
     assert_eq!(sink.text(), "\rjobs: 0 of 3\rjobs: 1 of 3\rjobs: 2 of 3\rjobs: 3 of 3\n");
     drop(pool);
     assert_eq!(sink.text().matches('\n').count(), 1);
+    std::fs::remove_dir_all(build).unwrap();
 }
