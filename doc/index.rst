@@ -261,6 +261,10 @@ Normal operation
      - ``build/lib/CORNER.lib`` less each cell that a failed arcs item names, and its row in ``build/excluded.txt``
      - ``src/exclude.rs``
 
+Every command but ``worker`` runs from the project's root, the folder that holds ``signoff/fatgate.toml`` and ``Cargo.toml``, and stops before writing anything when started elsewhere, naming the folder it looked in. A ``FATGATE_NGSPICE`` that is set but empty, or that names a missing path, stops it too. Every file that the build, ``fatgate exclude`` and ``fatgate verify`` write as a result (Liberty, netlists, fits, ladder, reports, the excluded list, cache entries, the device file and verify's result tables) is written to a temporary name in its folder and renamed into place, so a run stopped part way leaves each file whole or absent. verify's decks and their logs are written plainly.
+
+The build prints its progress to standard error: a line for each finished cell and corner with its simulations, its worker time and the time into the run, and ``jobs: DONE of QUEUED`` over every task of the run, rewritten in place on a terminal and as a plain line every 25 finished tasks and at the end otherwise. Its last line on standard output names every file it wrote.
+
 A failed extraction, fit, ladder solve, survey or bench stops the build. The fits and both channels of the ladder share one job queue. The variant netlists of all corners are then written, and the survey, the bench with the bias study and the characterisation of every cell at every corner run side by side on the pool's workers. ``fatgate fits`` runs the stages up to the fits and ladder alone. A cell whose characterisation fails at a corner is left out of that corner's library, its row ``fatgate:liberty:CELL/CORNER/present`` goes to ``build/excluded.txt``, and the build goes on. For each cell and corner the build prints the number of table transients, their worker time, the time step of each load group and the heaviest load, and at the end the number of simulations run.
 
 After the build, ``.ci/run`` runs signoff's arcs check on the candidate libraries and ``fatgate exclude``, which leaves out each cell that the check failed and lists it in ``build/excluded.txt`` with signoff's message. ``fatgate verify all``, ``fatgate pending --sample ci`` and the whole ``signoff run signoff/fatgate.toml`` then judge the final libraries. A cell left out comes back by itself at the next build that passes it.
@@ -464,6 +468,8 @@ Contents
 
 The header is written from the units, thresholds, operating conditions, nominal values, voltage map and default maximum transition of ``sky130_fd_sc_hd__tt_025C_1v80.lib``. Tables are in ns and pF and leakage in nW, and a kit header with other units is refused. No table, index or attribute of a kit cell is read or copied.
 
+Every number is written with 7 significant digits, as in the kit's own files, in plain decimals up to 12 characters and with an exponent beyond. An index whose points round alike is refused, and ``cell_leakage_power`` is the mean of the states as written. The first line is a comment that names the fatgate version and the commit of the tree that built the library, with "with uncommitted changes" where the tree differs from it, and ``revision`` names the version alone, for example ``revision : "fatgate 0.1.0";``. The commit stays out of ``revision`` because signoff's ``[[rebuilt]]`` compares that attribute of the committed sample with the rebuilt library, and a sample committed after its build always names an earlier commit. Comments are not compared.
+
 .. list-table::
    :header-rows: 1
 
@@ -508,7 +514,7 @@ Every check of ``fatgate verify`` first writes its own copy of the shifted devic
 
 ``fatgate verify capacitance`` reads every input pin of every cell in ``build/lib/*.lib`` and runs the independently rewritten netlist of that corner through the ngspice binary. The input is driven by a full-swing ramp at the middle slew of the table index with the output unloaded, and the charge drawn over each swing, divided by VDD, is taken at every side state of the other inputs. The largest over side states must lie within 5% of ``rise_capacitance`` and ``fall_capacitance``. The last line is ``verify capacitance: PASS`` or ``verify capacitance: FAIL``. It shares the characteriser's method but not its netlist writer or engine. ``tests/hand.rs`` holds the same capacitance to a hand calculation at bias 0 and 10%.
 
-``fatgate verify all`` runs the fits, the ladder, the read-back of every ``build/lib/*.lib``, the bias check and the capacitance check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must be their mean within one part in a billion.
+``fatgate verify all`` runs the fits, the ladder, the read-back of every ``build/lib/*.lib``, the bias check and the capacitance check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must equal their mean rounded to 7 significant digits.
 
 ``fatgate pending --sample ci`` reads ``signoff/pending`` and ``build/excluded.txt``. It fails when a row names an accuracy gate (the checks ``verify``, ``arcs``, ``reference``, ``goals``, ``rebuilt`` and ``faults``), when a row names a fitted step or pair (the checks ``equivalence``, ``fits`` and ``ladder``, the devices ``nfet_01v8_lvt`` and ``pfet_01v8_hvt``, or the word ``fitted``), when a cell was left out of a built corner without a row, and when a row of a built corner names a cell that the build wrote.
 
@@ -751,7 +757,7 @@ Limits
      - 8
      - a loop of includes
    * - ``cell_leakage_power`` read back
-     - one part in a billion of the mean
+     - equal to the mean of the written states, rounded to 7 significant digits
      - the Liberty writer
    * - kit median error at ``tt_svt_b00``
      - 10%

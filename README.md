@@ -69,7 +69,7 @@ Every command except `worker` stops before writing anything when the current fol
 
 ## Outputs
 
-Everything under `build/` is written by the commands above and is never committed.
+Everything under `build/` is written by the commands above and is never committed. Each result file is written to a temporary name in its folder and renamed into place, so a run that is stopped leaves it whole or absent. Each Liberty's first comment names the fatgate version and the commit it was built from, and its `revision` names the version.
 
 | path | contents |
 |---|---|
