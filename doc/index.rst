@@ -543,7 +543,7 @@ Sign-off
    * - ``[[fault]]``
      - ``reversed_dvt_sign``, ``reversed_dvt_sign_ladder`` and ``p_only_bias``, below
 
-In ``.ci/run`` at commit 027931c, run from a clean clone with an empty HOME on 2 cores, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 14 of 14 items, logic 2 of 2, reference 1 of 1, arcs 24 of 24, rebuilt 2 of 2 and faults 3 of 3, and the ``tt_svt_b00`` kit median error was 2.9776%. It compared capacitance and leakage only roughly and left a tighter bound on both to the project. The whole ``.ci/run`` took 910 s on those 2 cores, 265 s of it in the three faults.
+In ``.ci/run`` at commit 53e00f3, run from a clean clone with an empty HOME on 2 cores, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 14 of 14 items, logic 2 of 2, reference 1 of 1, arcs 24 of 24, rebuilt 2 of 2 and faults 3 of 3, and the ``tt_svt_b00`` kit median error was 2.9776%. It compared capacitance and leakage only roughly and left a tighter bound on both to the project. The whole ``.ci/run`` took 720 s on those 2 cores, 273 s of it in the three faults. At commit 027931c, before the stop, the kept circuits and the shared queue, the same run took 910 s.
 
 Faults
 ~~~~~~
@@ -568,7 +568,7 @@ Faults
      - ``fatgate netlists``
      - ``verify bias: FAIL (delay``, from ``fatgate verify bias``
 
-Under ``reversed_dvt_sign`` the fits solve to the mirrored shifts (+98.6 mV for the n-channel pair, +343.4 mV for the p-channel pair), and ``verify fits`` misses both pairs: the n-channel pair by Ion -22.4%, Ioff -98.7% and a fall +55.6% (+11.29 ps), the p-channel pair by Ion +121.4% and a rise -54.7%. Under the same patch ``verify ladder`` misses every synthetic rung, the worst HHVT on the p channel by -723.6 mV, and finds 10 of the 14 reported thresholds beyond 1 mV of its own run. Under ``p_only_bias`` four delay points of the 54 fail, each with a 1.5 ns slew: inv_4 at ``tt_hhvt_b10`` falls 18.2% (+10.25 ps) late at 0.5 fF and 6.4% (+8.19 ps) at 5 fF, and at ``tt_hsvt_b10`` the fall moves by -15.3% (+7.70 ps) at 0.5 fF and +48.3% (+6.54 ps) at 5 fF. The length comparison fails on every n-channel device of both biased corners. These figures are from ``signoff run signoff/fatgate.toml`` at commit 92ba3f8, and the same run in ``.ci/run`` at commit 027931c printed the same verdict lines. The leakage-complement fault is not built yet and stands in ``signoff/pending``.
+Under ``reversed_dvt_sign`` the fits solve to the mirrored shifts (+98.6 mV for the n-channel pair, +343.4 mV for the p-channel pair), and ``verify fits`` misses both pairs: the n-channel pair by Ion -22.4%, Ioff -98.7% and a fall +55.6% (+11.29 ps), the p-channel pair by Ion +121.4% and a rise -54.7%. Under the same patch ``verify ladder`` misses every synthetic rung, the worst HHVT on the p channel by -723.6 mV, and finds 10 of the 14 reported thresholds beyond 1 mV of its own run. Under ``p_only_bias`` four delay points of the 54 fail, each with a 1.5 ns slew: inv_4 at ``tt_hhvt_b10`` falls 18.2% (+10.25 ps) late at 0.5 fF and 6.4% (+8.19 ps) at 5 fF, and at ``tt_hsvt_b10`` the fall moves by -15.3% (+7.70 ps) at 0.5 fF and +48.3% (+6.54 ps) at 5 fF. The length comparison fails on every n-channel device of both biased corners. These figures are from ``signoff run signoff/fatgate.toml`` at commit 92ba3f8, and the same runs in ``.ci/run`` at commits 027931c and 53e00f3 printed the same verdict lines. The leakage-complement fault is not built yet and stands in ``signoff/pending``.
 
 Integration tests
 ~~~~~~~~~~~~~~~~~
