@@ -590,6 +590,9 @@ Integration tests
    * - ``tests/engine.rs``
      - ``key_on_a_kept_circuit_equals_the_key_on_a_fresh_load``, ``copied_tree_finds_its_cache``
      - the cache key does not depend on a kept circuit, and a tree copied to another folder finds its entries
+   * - ``tests/cli.rs``
+     - ``every_command_outside_the_root_stops_before_writing``, ``a_run_from_the_source_folder_writes_no_build_folder``, ``an_empty_library_variable_fails_before_writing``, ``a_missing_library_path_fails_before_writing``, ``version_prints_the_package_version``, ``help_has_a_line_for_every_option``, ``a_repeated_pending_row_fails_with_both_lines``, ``a_pool_run_gives_plain_lines_every_25_jobs``
+     - the root and input checks stop every command before it writes anything, the version and every option's help are printed, a repeated pending row fails with both lines, and progress without a terminal comes as plain lines every 25 jobs and at the end
    * - ``tests/failures.rs``
      - ``unknown_model_fails_with_ngspice_lines``, ``missing_vector_fails``, ``controlled_exit_fails_the_job_and_a_new_worker_serves_the_next``, ``worker_reuses_only_the_deck_it_holds``
      - failed jobs carry ngspice's lines, are not cached, and leave the pool fit for the next job, and a worker refuses to reuse a deck it does not hold
@@ -753,6 +756,12 @@ Limits
    * - sessions at once
      - ``--jobs``
      - the workers of the pool, for every concurrent run
+   * - plain progress lines
+     - one every 25 finished jobs, and one at the end
+     - the build's log without a terminal
+   * - Liberty numbers
+     - 7 significant digits, plain decimals up to 12 characters
+     - every number that the writer prints
    * - cache include depth
      - 8
      - a loop of includes
