@@ -141,7 +141,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - With the LVT rung on foundry devices, a reversed ``dvt`` sign where netlists are written leaves the fitted-step proof passing while every synthetic rung moves the wrong way.
      - medium
      - The fault reverses the sign where the device copies apply ``dvt``. The product's fits and ladder are solved through those copies, so their values carry the reversal into ``build/fits.csv`` and ``build/ladder.csv``, and verify's own copy of the devices then misses.
-     - The ``[[fault]]`` entries ``reversed_dvt_sign`` (``verify fits: FAIL``) and ``reversed_dvt_sign_ladder`` (``verify ladder: FAIL``) of ``signoff/fatgate.toml``, run by ``signoff run``. ``tests/verify.rs`` ``fits_pass_with_the_solved_steps_and_fail_with_the_mirrored_n_step`` and ``ladder_passes_with_the_solved_shifts_and_fail_with_every_sign_reversed``.
+     - The ``[[fault]]`` entries ``reversed_dvt_sign`` (``verify fits: FAIL``) and ``reversed_dvt_sign_ladder`` (``verify ladder: FAIL``) of ``signoff/fatgate.toml``, run by ``signoff run``. ``tests/verify.rs`` ``fits_pass_with_the_solved_steps_and_fail_with_the_mirrored_n_step`` and ``ladder_passes_with_the_solved_shifts_and_fails_with_every_sign_reversed``.
    * - S1
      - A leakage check with a 5 pA floor passes a zero or a doubled value for states that leak a few picoamperes or less, such as nand2_1 with both inputs high and most off states of nand3_2.
      - not rated
