@@ -6,28 +6,13 @@ use fatgate::cell::characterise::{Ending, Point, STEP_FRACTION, geometric_index,
 use fatgate::cell::measure::{Edge, crossing};
 use fatgate::spice::pool::Session;
 
-use common::{INV_4, VDD, deck, fixture, folder, inverter, pool, preamble, setup};
+use common::{VDD, bench_deck, fixture, folder, pool, setup};
 
 const SLEW: f64 = 53.1329e-12;
 
 fn ramp(start: f64) -> String {
     let full = SLEW / 0.6;
     format!("alter @va[pwl] = [ 0 0 {start:e} 0 {:e} {VDD} 1 {VDD} ]", start + full)
-}
-
-fn bench_deck() -> String {
-    let mut instance = String::from("x1");
-    for port in inverter().ports {
-        instance.push(' ');
-        instance.push_str(&port.to_ascii_lowercase());
-    }
-    let body = format!(
-        ".include \"{}\"\n.option klu reltol=1e-4 method=gear\n\
-         vvpwr vpwr 0 {VDD}\nvvpb vpb 0 {VDD}\nvvgnd vgnd 0 0\nvvnb vnb 0 0\n\
-         va a 0 pwl(0 0 1 0)\n{instance} {INV_4}\ncload y 0 5f\n",
-        fixture().display()
-    );
-    deck("inv_4 at 5 fF, input ramp moved by alter", &preamble(), &body)
 }
 
 fn output_fall(session: &mut Session) -> (f64, f64) {

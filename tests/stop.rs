@@ -10,7 +10,7 @@ use fatgate::cell::characterise::{
 use fatgate::cell::measure::{Edge, crossing};
 use fatgate::spice::pool::{Pool, Session};
 
-use common::{INV_4, VDD, deck, devices, fixture, folder, inverter, pool, preamble, setup};
+use common::{VDD, bench_deck, devices, fixture, folder, inverter, pool, preamble, setup};
 
 const SAME: f64 = 1e-18;
 
@@ -167,21 +167,6 @@ fn negative_delay_at_a_fast_corner_survives_the_stop() {
 
 const SLEW: f64 = 53.1329e-12;
 const START: f64 = 20.3e-12;
-
-fn bench_deck() -> String {
-    let mut instance = String::from("x1");
-    for port in inverter().ports {
-        instance.push(' ');
-        instance.push_str(&port.to_ascii_lowercase());
-    }
-    let body = format!(
-        ".include \"{}\"\n.option klu reltol=1e-4 method=gear\n\
-         vvpwr vpwr 0 {VDD}\nvvpb vpb 0 {VDD}\nvvgnd vgnd 0 0\nvvnb vnb 0 0\n\
-         va a 0 pwl(0 0 1 0)\n{instance} {INV_4}\ncload y 0 5f\n",
-        fixture().display()
-    );
-    deck("inv_4 at 5 fF, input ramp moved by alter", &preamble(), &body)
-}
 
 fn ramp(session: &mut Session, input: Edge) -> f64 {
     let end = START + SLEW / 0.6;

@@ -94,3 +94,19 @@ pub fn devices(folder: &Path) -> PathBuf {
     fatgate::flavour::devices::write_shifted_devices(&section(), &COPIED, &path).unwrap();
     path
 }
+
+// the extracted inv_4 at 5 fF with its input ramp left to an alter
+pub fn bench_deck() -> String {
+    let mut instance = String::from("x1");
+    for port in inverter().ports {
+        instance.push(' ');
+        instance.push_str(&port.to_ascii_lowercase());
+    }
+    let body = format!(
+        ".include \"{}\"\n.option klu reltol=1e-4 method=gear\n\
+         vvpwr vpwr 0 {VDD}\nvvpb vpb 0 {VDD}\nvvgnd vgnd 0 0\nvvnb vnb 0 0\n\
+         va a 0 pwl(0 0 1 0)\n{instance} {INV_4}\ncload y 0 5f\n",
+        fixture().display()
+    );
+    deck("inv_4 at 5 fF, input ramp moved by alter", &preamble(), &body)
+}
