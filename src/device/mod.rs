@@ -1,4 +1,5 @@
 pub mod fit;
 pub mod pair;
 pub mod rungs;
+pub mod table;
 pub mod threshold;

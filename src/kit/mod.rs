@@ -1,3 +1,4 @@
+pub mod bins;
 pub mod header;
 pub mod lef;
 pub mod models;
