@@ -2,11 +2,14 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use rayon::prelude::*;
+
 use crate::cell::bench::{self, Delays};
 use crate::cell::catalogue::{self, CellSpec};
 use crate::cell::characterise::{self, Capacitance, CellModel, Setup, Thresholds};
 use crate::device::pair::{Conditions, PairFit, fit_pair, fitted_pairs, percent, threshold_change_mv};
 use crate::device::rungs::{self, Survey};
+use crate::device::sweep::{self, Swept};
 use crate::error::{Result, error};
 use crate::fail;
 use crate::files;
@@ -14,6 +17,7 @@ use crate::flavour::devices::write_shifted_devices;
 use crate::flavour::ladder::{BIASES, CHANNELS, Channel, Corner, Flavour, Ladder, Rung, matrix};
 use crate::flavour::netlist::variant;
 use crate::kit::Kit;
+use crate::kit::bins;
 use crate::kit::header::{Header, read_header};
 use crate::kit::lef::macro_size;
 use crate::kit::models::read_section;
@@ -353,6 +357,81 @@ pub fn setup(context: &Context, corner: &Corner, cell: &CellSpec) -> Result<Setu
     })
 }
 
+pub fn devices_folder(context: &Context) -> PathBuf {
+    context.build.join("devices")
+}
+
+// one task a supply and bias, each loading its supply's circuit once
+pub fn device_tables(pool: &Pool, context: &Context, sample_name: &str) -> Result<Vec<Swept>> {
+    let groups = sweep::plan(sample_name, context.conditions.vdd)?;
+    let section = read_section(&context.kit.combined_lib(), "tt")?;
+    let mut devices: Vec<&str> = Vec::new();
+    for size in groups.iter().flat_map(|group| &group.sizes) {
+        if !devices.contains(&size.device.as_str()) {
+            devices.push(&size.device);
+        }
+    }
+    let binned = devices.iter().map(|device| bins::read(section.model_files(), device)).collect::<Result<Vec<_>>>()?;
+
+    let mut tasks = Vec::new();
+    for group in &groups {
+        let deck = sweep::deck(group, &context.preamble, context.conditions.temp)?;
+        for bias_pct in BIASES {
+            let (deck, binned) = (deck.clone(), &binned);
+            tasks.push((format!("devices at {} V b{bias_pct:02}", group.vdd), move |session: &mut Session| sweep::sweep(session, deck, group, binned, bias_pct)));
+        }
+    }
+    let mut swept = Vec::new();
+    for outcome in pool.run(tasks) {
+        swept.extend(outcome?);
+    }
+    let order = |row: &Swept| (row.size.device.clone(), (row.size.width_um * 1e3).round() as i64, (row.size.length_um * 1e3).round() as i64, row.bias_pct);
+    swept.sort_by_key(order);
+    Ok(swept)
+}
+
+// tables of an earlier sample are removed first, so that the folder holds this run's alone
+pub fn write_device_tables(context: &Context, swept: &[Swept]) -> Result<()> {
+    let folder = devices_folder(context);
+    if folder.is_dir() {
+        for entry in std::fs::read_dir(&folder)? {
+            let path = entry?.path();
+            if path.extension().is_some_and(|extension| extension == "csv") {
+                std::fs::remove_file(&path).map_err(|cause| error(format!("{}: cannot remove: {cause}", path.display())))?;
+            }
+        }
+    }
+    swept
+        .par_iter()
+        .map(|row| write(&folder.join(sweep::table_name(&row.size, row.bias_pct)?), &row.table.csv()))
+        .collect::<Result<Vec<()>>>()?;
+    write(&folder.join("figures.csv"), &sweep::figures_csv(swept)?)?;
+    write(&folder.join("bins.csv"), &sweep::bins_csv(swept))
+}
+
+pub fn device_report(context: &Context, command: &str, swept: &[Swept]) -> Result<()> {
+    let run = report::run_line(&context.root, command)?;
+    let playback = report::devices::playback(&devices_folder(context), &context.build.join("verify").join("devices.csv"), swept)?;
+    write(&context.build.join("reports").join("devices.md"), &report::devices::report(&run, swept, playback.as_ref())?)
+}
+
+pub struct DeviceRun {
+    pub swept: Vec<Swept>,
+    pub usage: Usage,
+    pub wall_seconds: f64,
+}
+
+pub fn devices_alone(root: &Path, sample_name: &str, jobs: usize, cache: bool, command: &str) -> Result<DeviceRun> {
+    let began = std::time::Instant::now();
+    let context = Context::open(root)?;
+    let pool = Pool::new(std::env::current_exe()?, &context.build, jobs, cache)?;
+    let swept = device_tables(&pool, &context, sample_name)?;
+    let wall_seconds = began.elapsed().as_secs_f64();
+    write_device_tables(&context, &swept)?;
+    device_report(&context, command, &swept)?;
+    Ok(DeviceRun { swept, usage: pool.usage(), wall_seconds })
+}
+
 pub fn models(root: &Path) -> Result<()> {
     let context = Context::open(root)?;
     let section = read_section(&context.kit.combined_lib(), "tt")?;
@@ -389,6 +468,7 @@ pub struct Built {
     pub bench: Vec<(String, Delays)>,
     pub bias: Vec<BiasRow>,
     pub models: Vec<CellModel>,
+    pub tables: Vec<Swept>,
     pub excluded: Vec<String>,
     pub usage: Usage,
     pub finished: Vec<(String, Usage)>,
@@ -409,8 +489,9 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
 
     // the survey, the bench and every cell and corner share the pool's queue
     let pairs: Vec<(Corner, CellSpec)> = sample.corners.iter().flat_map(|corner| sample.cells.iter().map(move |cell| (*corner, cell.clone()))).collect();
-    let (survey, studies, outcomes) = std::thread::scope(|scope| {
+    let (survey, studies, outcomes, tables) = std::thread::scope(|scope| {
         let survey = scope.spawn(|| survey(&pool, &context, &ladder, &widths));
+        let tables = scope.spawn(|| device_tables(&pool, &context, sample_name));
         let studies = scope.spawn(|| -> Result<(Vec<(String, Delays)>, Vec<BiasRow>)> {
             let bench = bench(&pool, &context, &ladder, &fits)?;
             let bias = bias_study(&pool, &context, &bench)?;
@@ -428,8 +509,10 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
             })
             .collect();
         let outcomes: Vec<Result<CellModel>> = cells.into_iter().map(|handle| handle.join().expect("characterisation thread")).collect();
-        (survey.join().expect("survey thread"), studies.join().expect("bench thread"), outcomes)
+        (survey.join().expect("survey thread"), studies.join().expect("bench thread"), outcomes, tables.join().expect("device thread"))
     });
+    let tables = tables?;
+    write_device_tables(&context, &tables)?;
     let survey = survey?;
     let (bench, bias) = studies?;
     write(&context.build.join("bench.csv"), &report::bench_csv(&bench))?;
@@ -439,6 +522,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
     write(&reports.join("fits.md"), &report::fits(&run, &fits, &bench)?)?;
     write(&reports.join("ladder.md"), &report::ladder(&run, &ladder, &bisections, &survey, &bench)?)?;
     write(&reports.join("bias.md"), &report::bias(&run, &bias)?)?;
+    device_report(&context, &format!("fatgate build --sample {sample_name}"), &tables)?;
 
     let mut models = Vec::new();
     let mut excluded = Vec::new();
@@ -464,7 +548,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
         write(&context.library(&corner.name()), &writer::write(&library)?)?;
     }
     write(&context.build.join("excluded.txt"), &excluded.iter().map(|row| format!("{row}\n")).collect::<String>())?;
-    Ok(Built { fits, ladder, bench, bias, models, excluded, usage: pool.usage(), finished: pool.finished(), wall_seconds: began.elapsed().as_secs_f64() })
+    Ok(Built { fits, ladder, bench, bias, models, tables, excluded, usage: pool.usage(), finished: pool.finished(), wall_seconds: began.elapsed().as_secs_f64() })
 }
 
 #[cfg(test)]

@@ -39,6 +39,27 @@ enum Action {
         #[arg(long)]
         no_cache: bool,
     },
+    /// Sweep the kit's devices into Id tables with their Ion, Ioff, Vth and model bins under build/devices
+    Devices {
+        /// The widths to sweep: ci is W = 1 um, full adds the cell widths of the 1.8 V n-channel devices
+        #[arg(long, default_value = "ci", value_parser = DEVICE_SAMPLES)]
+        sample: String,
+        /// Worker processes, each running one ngspice simulation at a time [default: the cores the machine reports]
+        #[arg(long, value_name = "N", value_parser = count)]
+        jobs: Option<usize>,
+        /// Run every simulation afresh, neither reading nor writing build/cache
+        #[arg(long)]
+        no_cache: bool,
+    },
+    /// Time the full device sweep afresh and write build/reports/device_throughput.md
+    Bench {
+        /// The part of the flow to time
+        #[arg(value_parser = ["devices"])]
+        what: String,
+        /// Worker processes, each running one ngspice simulation at a time [default: the cores the machine reports]
+        #[arg(long, value_name = "N", value_parser = count)]
+        jobs: Option<usize>,
+    },
     /// Write the variant netlists of every corner from the ladder that build wrote
     Netlists {
         /// The cells whose netlists are written: ci is every catalogued cell
@@ -76,6 +97,7 @@ enum Action {
 }
 
 const SAMPLES: [&str; 1] = ["ci"];
+const DEVICE_SAMPLES: [&str; 2] = fatgate::device::sweep::SAMPLES;
 
 fn checks() -> PossibleValuesParser {
     PossibleValuesParser::new(fatgate::verify::CHECKS.into_iter().chain(["all"]))
@@ -111,16 +133,19 @@ fn check_root(folder: &Path) -> fatgate::Result<()> {
     )))
 }
 
-fn written(sample: &str, bench: bool) -> fatgate::Result<String> {
-    let sample = fatgate::build::sample(sample)?;
+fn written(sample_name: &str, bench: bool) -> fatgate::Result<String> {
+    let sample = fatgate::build::sample(sample_name)?;
     let mut files: Vec<String> = ["fits.csv", "ladder.csv", "bench.csv", "bench/sky130_fd_sc_hd__inv_4.spice", "models/fatgate_devices.spice"]
         .iter()
         .map(|file| format!("build/{file}"))
         .collect();
     files.push(format!("{} netlists under build/netlists/", sample.cells.len() * fatgate::flavour::ladder::matrix().len()));
     files.extend(sample.corners.iter().map(|corner| format!("build/lib/{}.lib", corner.name())));
+    files.push("build/devices/figures.csv".to_string());
+    files.push("build/devices/bins.csv".to_string());
+    files.push(format!("{} tables under build/devices/", fatgate::device::sweep::table_count(sample_name)?));
     files.push("build/excluded.txt".to_string());
-    let mut reports = vec!["fits", "ladder", "bias"];
+    let mut reports = vec!["fits", "ladder", "bias", "devices"];
     if bench {
         reports.push("throughput");
     }
@@ -147,7 +172,7 @@ fn start(command: &Action) -> fatgate::Result<()> {
     }
     let folder = std::env::current_dir().map_err(|cause| fatgate::Error(format!("cannot read the current folder: {cause}")))?;
     check_root(&folder)?;
-    if matches!(command, Action::Build { .. } | Action::Fits { .. }) {
+    if matches!(command, Action::Build { .. } | Action::Fits { .. } | Action::Devices { .. } | Action::Bench { .. }) {
         fatgate::spice::ffi::configured_library()?;
     }
     Ok(())
@@ -173,6 +198,11 @@ fn act(command: Action) -> fatgate::Result<()> {
                         model.limit.load * 1e15
                     );
                 }
+                println!(
+                    "build: {} device tables, {} of them in another bin than their drawn length, every bin read back",
+                    built.tables.len(),
+                    built.tables.iter().filter(|row| row.crossing()).count()
+                );
                 let usage = &built.usage;
                 println!(
                     "build: {} simulations run, {} circuit loads and {} kept circuits, {:.0} s of solve time and {:.0} s of worker time in {:.0} s on {jobs} workers",
@@ -226,6 +256,40 @@ fn act(command: Action) -> fatgate::Result<()> {
             }
             println!("fits: build/models/fatgate_devices.spice, build/fits.csv and build/ladder.csv written");
         }),
+        Action::Devices { sample, jobs: requested, no_cache } => {
+            let jobs = jobs(requested);
+            let mut command = format!("fatgate devices --sample {sample} --jobs {jobs}");
+            if no_cache {
+                command.push_str(" --no-cache");
+            }
+            fatgate::build::devices_alone(&PathBuf::from("."), &sample, jobs, !no_cache, &command).map(|run| {
+                let points: usize = run.swept.iter().map(|row| row.table.points * row.table.points).sum();
+                let crossings = run.swept.iter().filter(|row| row.crossing()).count();
+                println!(
+                    "devices: {} tables of {points} points in {:.0} s on {jobs} workers, {crossings} bin crossings, every bin read back",
+                    run.swept.len(),
+                    run.wall_seconds
+                );
+                println!("devices: wrote build/devices/figures.csv, build/devices/bins.csv, {} tables under build/devices/ and build/reports/devices.md", run.swept.len());
+            })
+        }
+        Action::Bench { what, jobs: requested } => {
+            let jobs = jobs(requested);
+            let command = format!("fatgate bench {what} --jobs {jobs}");
+            let root = PathBuf::from(".");
+            fatgate::build::devices_alone(&root, "full", jobs, false, &command).and_then(|run| {
+                let cores = std::thread::available_parallelism().map(usize::from).unwrap_or(1);
+                let bench = fatgate::report::devices::Bench { swept: &run.swept, usage: &run.usage, wall_seconds: run.wall_seconds, jobs, cores };
+                let text = fatgate::report::devices::throughput(&fatgate::report::run_line(&root, &command)?, &bench)?;
+                fatgate::build::write(&root.join("build").join("reports").join("device_throughput.md"), &text)?;
+                for line in text.lines().filter(|line| line.starts_with("| ") && !line.starts_with("| figure")) {
+                    let cells: Vec<&str> = line.trim_matches('|').split('|').map(str::trim).collect();
+                    println!("bench devices: {}: {}", cells[0], cells[1]);
+                }
+                println!("bench devices: wrote build/reports/device_throughput.md");
+                Ok(())
+            })
+        }
         Action::Netlists { sample } => fatgate::build::write_netlists(&PathBuf::from("."), &sample).map(|written| {
             println!("netlists: {written} variant netlists written to build/netlists");
         }),
@@ -265,7 +329,7 @@ mod tests {
                 assert!(!help.trim().is_empty(), "{} {} has no help", subcommand.get_name(), argument.get_id());
             }
         }
-        assert_eq!(options, 12);
+        assert_eq!(options, 17);
     }
 
     #[test]

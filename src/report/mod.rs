@@ -1,3 +1,5 @@
+pub mod devices;
+
 use std::fmt::Write as _;
 use std::path::Path;
 use std::process::Command;
@@ -477,7 +479,7 @@ pub fn throughput(run: &str, figures: &Throughput) -> Result<String> {
     }
     writeln!(
         text,
-        "\nThe fits, the ladder, its survey, the bench and the bias study took {:.1} s of the {:.1} s of worker time.",
+        "\nThe fits, the ladder, its survey, the bench, the bias study and the device tables took {:.1} s of the {:.1} s of worker time.",
         usage.session_time.as_secs_f64() - cells.session_time.as_secs_f64(),
         usage.session_time.as_secs_f64()
     )

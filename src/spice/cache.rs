@@ -138,6 +138,16 @@ impl Cache {
         let Some(folder) = &self.folder else { return Ok(()) };
         write_whole(&folder.join(format!("{key}.vec")), &vectors.encode())
     }
+
+    pub fn get_text(&self, key: &str) -> Option<String> {
+        let folder = self.folder.as_ref()?;
+        std::fs::read_to_string(folder.join(format!("{key}.txt"))).ok()
+    }
+
+    pub fn put_text(&self, key: &str, text: &str) -> Result<()> {
+        let Some(folder) = &self.folder else { return Ok(()) };
+        write_whole(&folder.join(format!("{key}.txt")), text)
+    }
 }
 
 #[cfg(test)]

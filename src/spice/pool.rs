@@ -123,7 +123,7 @@ fn effect(command: &str) -> Effect {
     if command == CLEAR {
         return Effect::Cleared;
     }
-    if command.starts_with(TAKE) {
+    if command.starts_with(TAKE) || command.starts_with(PRINT) {
         return Effect::Reads;
     }
     let text = command.trim();
@@ -417,6 +417,7 @@ pub struct Session<'a> {
 }
 
 const TAKE: &str = "\u{1}take ";
+const PRINT: &str = "\u{3}print ";
 const CLEAR: &str = "\u{2}clear";
 
 impl Pool {
@@ -629,10 +630,7 @@ impl Session<'_> {
             fail!("job {} takes vectors before loading a circuit", self.name);
         };
         let marker = format!("{TAKE}{}", names.join(" "));
-        let mut history = self.commands.clone();
-        history.push(marker.clone());
-        let key = self.pool.cache.key(&self.pool.version, &deck, &history)?;
-        self.keys.push(key.clone());
+        let key = self.key_after(&deck, &marker)?;
         if let Some(vectors) = self.pool.cache.get(&key)
             && names.iter().all(|name| vectors.0.contains_key(*name))
         {
@@ -641,7 +639,8 @@ impl Session<'_> {
             return Ok(vectors);
         }
 
-        let outcome = self.simulate(&deck, names);
+        let request = Request::Take(names.iter().map(|name| name.to_string()).collect());
+        let outcome = self.simulate(&deck, &request).and_then(|text| Vectors::decode(&text));
         self.count(|usage| usage.simulations += 1);
         match outcome {
             Ok(vectors) => {
@@ -655,6 +654,40 @@ impl Session<'_> {
                 Err(cause)
             }
         }
+    }
+
+    // the text that a command prints, such as a showmod, kept in the cache like vectors
+    pub fn print(&mut self, command: &str) -> Result<String> {
+        let Some(deck) = self.deck.clone() else {
+            fail!("job {} prints before loading a circuit", self.name);
+        };
+        let marker = format!("{PRINT}{command}");
+        let key = self.key_after(&deck, &marker)?;
+        if let Some(text) = self.pool.cache.get_text(&key) {
+            self.commands.push(marker);
+            return Ok(text);
+        }
+
+        match self.simulate(&deck, &Request::Command(command.to_string())) {
+            Ok(text) => {
+                self.pool.cache.put_text(&key, &text)?;
+                self.commands.push(marker);
+                self.sent = Some(self.commands.len());
+                Ok(text)
+            }
+            Err(cause) => {
+                self.discard();
+                Err(cause)
+            }
+        }
+    }
+
+    fn key_after(&mut self, deck: &str, marker: &str) -> Result<String> {
+        let mut history = self.commands.clone();
+        history.push(marker.to_string());
+        let key = self.pool.cache.key(&self.pool.version, deck, &history)?;
+        self.keys.push(key.clone());
+        Ok(key)
     }
 
     fn checkout(&mut self, deck: &str) -> Result<()> {
@@ -701,7 +734,7 @@ impl Session<'_> {
         Ok(())
     }
 
-    fn simulate(&mut self, deck: &str, names: &[&str]) -> Result<Vectors> {
+    fn simulate(&mut self, deck: &str, last: &Request) -> Result<String> {
         if self.worker.is_none() {
             self.checkout(deck)?;
         }
@@ -717,19 +750,19 @@ impl Session<'_> {
             let command = self.commands[index].clone();
             let request = if command == CLEAR {
                 Request::Clear
+            } else if let Some(replayed) = command.strip_prefix(TAKE) {
+                Request::Take(replayed.split(' ').map(str::to_string).collect())
+            } else if let Some(printed) = command.strip_prefix(PRINT) {
+                Request::Command(printed.to_string())
             } else {
-                match command.strip_prefix(TAKE) {
-                    Some(replayed) => Request::Take(replayed.split(' ').map(str::to_string).collect()),
-                    None => Request::Command(command.clone()),
-                }
+                Request::Command(command.clone())
             };
             self.call(&request)?;
             if let Some(circuit) = self.worker.as_mut().and_then(|worker| worker.circuit.as_mut()) {
                 circuit.record(&command);
             }
         }
-        let text = self.call(&Request::Take(names.iter().map(|name| name.to_string()).collect()))?;
-        Vectors::decode(&text)
+        self.call(last)
     }
 
     // a failed job takes its worker and circuit with it, so the next job loads afresh
@@ -782,6 +815,7 @@ mod tests {
         assert_eq!(effect("stop when v(out) > 1.44"), Effect::Cleared);
         assert_eq!(effect(CLEAR), Effect::Cleared);
         assert_eq!(effect(&format!("{TAKE}v(out)")), Effect::Reads);
+        assert_eq!(effect(&format!("{PRINT}showmod m.x1.mn : lmin")), Effect::Reads);
         assert_eq!(effect("alter r1"), Effect::Unknown);
         assert_eq!(effect("alterparam rtop=2k"), Effect::Unknown);
         assert_eq!(effect("reset"), Effect::Unknown);
