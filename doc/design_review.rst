@@ -46,7 +46,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - ``reset`` at every point costs 0.07 to 0.72 s, so sweeps and cell tables spend most of their time re-parsing.
      - high
      - Device sweeps use nested ``.dc``, cell points use ``alter`` on the sources, and ``reset`` runs once per variant.
-     - ``tests/step.rs`` ``pwl_alter_takes_effect_without_reset``. ``fatgate build`` prints the worker time per table transient. Device sweeps with nested ``.dc``: not built yet (``project:unbuilt:device_tables``).
+     - ``tests/step.rs`` ``pwl_alter_takes_effect_without_reset``. ``fatgate build`` prints the worker time per table transient. The device sweep loads one circuit a supply and bias job, sets the bias by one ``alterparam`` and ``reset``, and takes each table from one nested ``.dc`` (``src/device/sweep.rs``, ``tests/devices.rs`` ``biased_sweep_crosses_the_bin_edge_like_a_fresh_load``). ``fatgate bench devices --jobs 2`` at commit 1253e7f swept all 165 tables, 7 709 565 points, in 35.8 s on two cores with 10 circuit loads, 215 072 points a second and 92.7% of the wall time inside ngspice (``reports/device_throughput.md``).
    * - R8
      - A 10 ps step cap puts slews of nand2_1 and inv_4 more than 2 ps off at light loads.
      - high
@@ -86,7 +86,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - ``alter`` of a device's ``l`` across a model bin edge stops with "no model available" and leaves the old current in place.
      - not rated
      - Length is changed only by ``alterparam`` of a netlist parameter followed by ``reset``, which selects the new bin.
-     - ``tests/routes.rs`` ``length_crosses_a_bin_edge_by_parameter_and_reset``. The same test shows that under the kit's ``scale=1u`` any ``alter`` of ``l`` stops with "no model available", inside a bin too, and the engine fails such a job.
+     - ``tests/routes.rs`` ``length_crosses_a_bin_edge_by_parameter_and_reset``. The same test shows that under the kit's ``scale=1u`` any ``alter`` of ``l`` stops with "no model available", inside a bin too, and the engine fails such a job. The device sweep changes length only by ``alterparam`` and ``reset``, reads back each copy's bin with ``showmod`` and fails on a bin other than the one the model file gives (``src/device/sweep.rs`` ``read_back_must_name_the_same_bin``, ``src/kit/bins.rs`` ``kit_bins_at_the_edges``). ``tests/devices.rs`` ``biased_sweep_crosses_the_bin_edge_like_a_fresh_load`` sweeps ``nfet_01v8`` and ``pfet_01v8`` at 1/0.17 um with an 8% bias into bin 39 and finds every table point within 1e-6 of a fresh load at 0.1836 um.
    * - P3
      - ngspice ignores an unknown parameter on a subcircuit call without a message, so ``dvt`` or ``delvto`` on a kit device call does nothing.
      - not rated

@@ -196,6 +196,68 @@ The build writes the variant netlist of every catalogued cell at all 35 corners,
      - 40.60
      - 21.83
 
+Device tables
+~~~~~~~~~~~~~
+
+``fatgate devices`` sweeps the kit's devices, under their kit names, into two-dimensional Id tables ("fatgate architecture", section Measurements, Devices). A table holds one device at one width, drawn length and bias over Vgs and Vds from 0 to VDD in 10 mV steps with VDD included, at Vbs = 0 and 25 C. The ``ci`` sample, which ``fatgate build`` and CI sweep, holds W = 1 um alone. The ``full`` sample adds the cell widths of the 1.8 V n-channel devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - VDD (V)
+     - drawn L (um)
+     - W (um), ``ci``
+     - W (um), ``full``
+   * - ``nfet_01v8``, ``nfet_01v8_lvt``
+     - 1.8
+     - 0.15, 0.17, 0.50
+     - 1
+     - 0.42, 0.65, 1
+   * - ``pfet_01v8``, ``pfet_01v8_hvt``
+     - 1.8
+     - 0.15, 0.17, 0.50
+     - 1
+     - 1
+   * - ``pfet_01v8_lvt``
+     - 1.8
+     - 0.35, 0.47, 1.00
+     - 1
+     - 1
+   * - ``nfet_g5v0d10v5``, ``pfet_g5v0d10v5``
+     - 3.3
+     - 0.50, 0.55, 1.00
+     - 1
+     - 1
+
+Each size is swept at biases of 0, 4, 6, 8 and 10%, so the ``ci`` sample has 105 tables and the ``full`` sample 165. The devices of one supply share one circuit, written from ``decks/sweep.sp``, in which each copy's length is ``{L*(1+bias)}`` and each copy's drain current passes a zero-volt source of its own. A p-channel copy keeps its source and body at ground and sees the gate and drain voltages negated by two controlled sources, so that one nested ``.dc`` gives every copy of the supply its table. One job runs for each supply and bias. It loads the circuit, sets the bias by ``alterparam`` and ``reset`` ("Design review of the fatgate architecture", P2 and R7), reads back each copy's model bin with ``showmod``, runs ``dc vgs 0 VDD 0.01 vds 0 VDD 0.01`` and takes every copy's current from memory. The sweep's own voltages must lie on the grid within 1 nV, with Vgs running fastest. An operating point at Vgs = 0 and abs(Vds) = VDD then gives BSIM4's own ``vth`` of each copy, and a second one at gmin 1e-16 gives the off-current that the gmin rule compares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - Ion
+     - abs(Id) at abs(Vgs) = abs(Vds) = VDD
+   * - Ioff
+     - abs(Id) at the drain terminal at Vgs = 0 and abs(Vds) = VDD, at gmin 1e-15. It must agree with the run at 1e-16 within 1% or 0.05 pA, whichever is larger (R3).
+   * - abs(Vth)
+     - The constant-current threshold at abs(Id) = 100 nA x W / L with the biased L, taken from the table's Vgs column at abs(Vds) = VDD, log-linear between points, by the ladder's code in ``src/device/threshold.rs``
+   * - BSIM4 vth
+     - abs of the instance's ``vth`` at Vgs = 0 and abs(Vds) = VDD, a second figure beside the constant-current one
+   * - bin
+     - The model bin at W and the biased length, from the combined model file, and the bin at the drawn length
+
+A figure that cannot be taken fails its job and stops the run. The tables go to ``build/devices/DEVICE_wW_lL_bBB.csv`` with the columns ``vgs_v``, ``vds_v`` and ``id_a``, Vds as the outer loop. A p-channel table's voltages are negative, and ``id_a`` is the current into the drain terminal, so it is negative for a p-channel device too. The figures go to ``build/devices/figures.csv``, the bins to ``build/devices/bins.csv``, and the report to ``build/reports/devices.md``. The tables are not committed.
+
+``src/device/table.rs`` reads a table back and interpolates it. ln(abs(Id)) is interpolated along Vgs and Id linearly along Vds, because a 0.2 V gate step missed direct runs by over 100% near threshold (R5). Between two currents of opposite sign, or where one is zero, as in the column Vds = 0, Id is interpolated linearly along Vgs. A point outside the table fails. A table must be square, on the 10 mV grid, in order and of one sign, or it fails with its file and line.
+
+The bins come from the device's subcircuit in the combined model file (``src/kit/bins.rs``): the model that its transistor names and every ``.model`` of that name with its ``lmin``, ``lmax``, ``wmin`` and ``wmax``. ngspice takes a size as inside a bin when it lies within 1 nm of either limit or between them, and of several bins it takes the last one in the file, which in this kit has the shorter and narrower range. ``tests/devices.rs`` ``ngspice_takes_bins_as_the_rule_gives`` reads back ten sizes of ``nfet_01v8`` within a nanometre of bin limits and finds the rule's bin for each. Under ``ngbehavior=hsa``, which the workers set, this holds for sizes written as expressions. A size written as a number takes min <= size < max instead, so ``w=1 l=0.18`` lands in bin 31 where ``w={1} l={0.18}`` lands in bin 40 (``edge_bins_depend_on_how_sizes_are_written``). The two bins of an edge give currents within 1e-8 of each other there, so the choice moves no figure, and the sweep deck writes both sizes as expressions so that the rule holds. The bin read back from each instance must equal the bin that the rule gives, or the job fails.
+
+In ``fatgate devices --sample full --jobs 8`` at commit 1253e7f, 64 of the 165 tables lie in another bin than their drawn length. The drawn lengths just below an edge cross at the biases that reach past it by more than 1 nm: 0.17 um at 8 and 10% (0.17 x 1.06 = 0.1802 um stays in its bin), 0.47 um at 8 and 10%, and 0.55 um at 10%. The drawn lengths that lie on an edge, 0.50 um of the 1.8 V devices and 1.00 um of ``pfet_01v8_lvt`` and the thick-oxide pair, sit in the shorter bin and cross at every bias, although the current at the edge itself is the same in either bin. A crossing can reverse the trend of a figure. ``pfet_01v8_hvt`` at 1/0.50 um leaks 28.1% more at 10% bias than at 0%, and ``nfet_01v8`` at 0.42/0.17 um gains Ion and Ioff from 6 to 8% bias, where the biased length enters bin 47.
+
+``fatgate bench devices`` runs the ``full`` sample afresh, without the cache, and writes ``build/reports/device_throughput.md``, committed as ``reports/device_throughput.md``. It is a benchmark and gates nothing. ``fatgate bench devices --jobs 2`` under two cores (taskset) at commit 1253e7f swept the 165 tables, 7 709 565 points, in 35.8 s with 10 circuit loads. That is 215 072 points a second, with 92.7% of the wall time inside ngspice (2.6 s of loads and 63.8 s of commands over two workers) and 1.6 s spent sending the vectors back.
+
 Normal operation
 ----------------
 
@@ -236,6 +298,10 @@ Normal operation
      - ``decks/cell.sp``, the bench, inv_4 at SVT and LVT for every bias
      - ``build/reports/bias.md``
      - ``src/build.rs``, ``src/report/``
+   * - device tables
+     - ``decks/sweep.sp``, the kit's device models and bins
+     - ``build/devices/``, ``build/reports/devices.md``
+     - ``src/device/sweep.rs``, ``src/kit/bins.rs``, ``src/report/devices.rs``
    * - variant netlists
      - the extracted netlist, each corner's rung and bias
      - ``build/netlists/CORNER/CELL.spice`` for all 35 corners
@@ -265,7 +331,7 @@ Every command but ``worker`` runs from the project's root, the folder that holds
 
 The build prints its progress to standard error: a line for each finished cell and corner with its simulations, its worker time and the time into the run, and ``jobs: DONE of QUEUED`` over every task of the run, rewritten in place on a terminal and as a plain line every 25 finished tasks and at the end otherwise. Its last line on standard output names every file it wrote.
 
-A failed extraction, fit, ladder solve, survey or bench stops the build. The fits and both channels of the ladder share one job queue. The variant netlists of all corners are then written, and the survey, the bench with the bias study and the characterisation of every cell at every corner run side by side on the pool's workers. ``fatgate fits`` runs the stages up to the fits and ladder alone. A cell whose characterisation fails at a corner is left out of that corner's library, its row ``fatgate:liberty:CELL/CORNER/present`` goes to ``build/excluded.txt``, and the build goes on. For each cell and corner the build prints the number of table transients, their worker time, the time step of each load group and the heaviest load, and at the end the number of simulations run.
+A failed extraction, fit, ladder solve, survey or bench stops the build. The fits and both channels of the ladder share one job queue. The variant netlists of all corners are then written, and the survey, the bench with the bias study, the device tables and the characterisation of every cell at every corner run side by side on the pool's workers. A failed device job stops the build. ``fatgate fits`` runs the stages up to the fits and ladder alone. A cell whose characterisation fails at a corner is left out of that corner's library, its row ``fatgate:liberty:CELL/CORNER/present`` goes to ``build/excluded.txt``, and the build goes on. For each cell and corner the build prints the number of table transients, their worker time, the time step of each load group and the heaviest load, and at the end the number of simulations run.
 
 After the build, ``.ci/run`` runs signoff's arcs check on the candidate libraries and ``fatgate exclude``, which leaves out each cell that the check failed and lists it in ``build/excluded.txt`` with signoff's message. ``fatgate verify all``, ``fatgate pending --sample ci`` and the whole ``signoff run signoff/fatgate.toml`` then judge the final libraries. A cell left out comes back by itself at the next build that passes it.
 

@@ -85,3 +85,71 @@ fn table_plays_back_the_review_points() {
         assert!(error.abs() < 0.05, "{error}");
     }
 }
+
+// sizes within a nanometre of a bin's limits, written as the sweep writes them, where ngspice's
+// choice and the model file's rule must agree
+#[test]
+fn ngspice_takes_bins_as_the_rule_gives() {
+    let sizes = [(0.1809, 1.0), (0.1811, 1.0), (0.1491, 1.0), (0.18, 1.0), (0.5, 1.0), (2.0009, 1.0), (2.0011, 1.0), (0.15, 1.0009), (0.15, 1.0011), (0.5, 0.42)];
+    let binned = bins::read(section().model_files(), N).unwrap();
+    let mut body = String::from("vd d 0 1.8\nvg g 0 1.8\n");
+    for (index, (length, width)) in sizes.iter().enumerate() {
+        body.push_str(&format!("x{index} d g 0 0 {N} w={{{width}}} l={{{length}}}\n"));
+    }
+    let text = deck("nfet_01v8 at bin limits", &preamble(), &body);
+    let build = folder("devices-bins");
+    let pool = pool(&build, 1);
+    let count = sizes.len();
+    let found = pool
+        .run(vec![("bins".to_string(), move |session: &mut Session| {
+            session.load(text);
+            (0..count)
+                .map(|index| {
+                    let name = format!("m.x{index}.m{N}");
+                    bins::read_back(&session.print(&format!("showmod {name} : lmin"))?, &name)
+                })
+                .collect::<fatgate::Result<Vec<_>>>()
+        })])
+        .pop()
+        .unwrap()
+        .unwrap();
+    let chosen: Vec<u32> = found.iter().map(|(_, index)| *index).collect();
+    let rule: Vec<u32> = sizes.iter().map(|(length, width)| binned.choose(*length, *width).unwrap().index).collect();
+    assert_eq!(chosen, rule);
+    assert_eq!(chosen, [40, 39, 40, 40, 38, 36, 35, 40, 32, 46]);
+}
+
+// under ngbehavior=hsa a size written as a number takes min <= size < max, and one written as an
+// expression takes the rule of src/kit/bins.rs. At an edge both bins give currents within 1e-8 of each other.
+#[test]
+fn edge_bins_depend_on_how_sizes_are_written() {
+    let body = format!(
+        "vd d 0 1.8\nvg g 0 1.8\nvs d d_0 0\nx0 d_0 g 0 0 {N} w=1 l=0.18\nvt d d_1 0\nx1 d_1 g 0 0 {N} w={{1}} l={{0.18}}\n\
+         vu d d_2 0\nx2 d_2 g 0 0 {N} w=0.9 l=0.5\nvw d d_3 0\nx3 d_3 g 0 0 {N} w={{0.9}} l={{0.5}}\n"
+    );
+    let text = deck("nfet_01v8 on bin edges", &preamble(), &body);
+    let build = folder("devices-edges");
+    let pool = pool(&build, 1);
+    let (chosen, currents) = pool
+        .run(vec![("edges".to_string(), move |session: &mut Session| {
+            session.load(text);
+            let chosen = (0..4)
+                .map(|index| {
+                    let name = format!("m.x{index}.m{N}");
+                    Ok(bins::read_back(&session.print(&format!("showmod {name} : lmin"))?, &name)?.1)
+                })
+                .collect::<fatgate::Result<Vec<u32>>>()?;
+            session.command("op");
+            let names = ["i(vs)", "i(vt)", "i(vu)", "i(vw)"];
+            let vectors = session.take(&names)?;
+            Ok((chosen, names.iter().map(|name| vectors.scalar(name)).collect::<fatgate::Result<Vec<f64>>>()?))
+        })])
+        .pop()
+        .unwrap()
+        .unwrap();
+    assert_eq!(chosen, [31, 40, 37, 38]);
+    let binned = bins::read(section().model_files(), N).unwrap();
+    assert_eq!([binned.choose(0.18, 1.0).unwrap().index, binned.choose(0.5, 0.9).unwrap().index], [40, 38]);
+    assert!(relative(currents[0], currents[1]) < 1e-8, "{currents:?}");
+    assert!(relative(currents[2], currents[3]) < 1e-8, "{currents:?}");
+}

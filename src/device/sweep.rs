@@ -88,6 +88,8 @@ fn instance(index: usize, device: &str) -> String {
     format!("m.x{index}.m{}", device.to_ascii_lowercase())
 }
 
+// both sizes are written as expressions, because under ngbehavior=hsa ngspice bins a literal
+// size by another rule than an expression (tests/devices.rs, edge_bins_depend_on_how_sizes_are_written)
 pub fn deck(group: &Group, preamble: &str, temp: f64) -> Result<String> {
     if group.sizes.is_empty() {
         fail!("a sweep at {} V has no devices", group.vdd);
@@ -97,7 +99,7 @@ pub fn deck(group: &Group, preamble: &str, temp: f64) -> Result<String> {
         let side = if is_p_channel(&size.device)? { "_p" } else { "" };
         short_name(&size.device)?;
         writeln!(body, "vsense_{index} drain{side} d_{index} 0").expect("string");
-        writeln!(body, "x{index} d_{index} gate{side} 0 0 {} w={} l={{{}*(1+bias)}}", size.device, size.width_um, size.length_um).expect("string");
+        writeln!(body, "x{index} d_{index} gate{side} 0 0 {} w={{{}}} l={{{}*(1+bias)}}", size.device, size.width_um, size.length_um).expect("string");
     }
     deck::fill(
         TEMPLATE,
@@ -327,8 +329,8 @@ pub mod tests {
     fn deck_biases_every_length_and_negates_the_p_side() {
         let group = Group { vdd: 1.8, sizes: vec![Size { device: "sky130_fd_pr__nfet_01v8".into(), width_um: 0.42, length_um: 0.17 }, Size { device: "sky130_fd_pr__pfet_01v8".into(), width_um: 1.0, length_um: 0.5 }] };
         let text = deck(&group, ".include \"/kit/models.spice\"\n", 25.0).unwrap();
-        assert!(text.contains("\nvsense_0 drain d_0 0\nx0 d_0 gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l={0.17*(1+bias)}\n"), "{text}");
-        assert!(text.contains("\nvsense_1 drain_p d_1 0\nx1 d_1 gate_p 0 0 sky130_fd_pr__pfet_01v8 w=1 l={0.5*(1+bias)}\n"), "{text}");
+        assert!(text.contains("\nvsense_0 drain d_0 0\nx0 d_0 gate 0 0 sky130_fd_pr__nfet_01v8 w={0.42} l={0.17*(1+bias)}\n"), "{text}");
+        assert!(text.contains("\nvsense_1 drain_p d_1 0\nx1 d_1 gate_p 0 0 sky130_fd_pr__pfet_01v8 w={1} l={0.5*(1+bias)}\n"), "{text}");
         assert!(text.contains("\negate_p gate_p 0 gate 0 -1\nedrain_p drain_p 0 drain 0 -1\n"), "{text}");
         assert!(text.contains("\n.param bias=0\n") && text.contains("\n.option gmin=1e-15\n"), "{text}");
         assert_eq!(instance(1, "sky130_fd_pr__pfet_01v8"), "m.x1.msky130_fd_pr__pfet_01v8");

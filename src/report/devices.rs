@@ -92,7 +92,7 @@ pub fn report(run: &str, swept: &[Swept], playback: Option<&Playback>) -> Result
     writeln!(
         text,
         "ngspice takes a size within 1 nm of a bin's limit as inside that bin, and of several bins that hold a size it takes the last one in the model file, which in this kit is the one with the shorter and narrower range. \
-         A drawn length that lies on a bin edge therefore sits in the shorter bin and crosses into the next at any bias. \
+         A drawn length that lies on a bin edge therefore sits in the shorter bin and crosses into the next at any bias, although the two bins give the same current at the edge itself. \
          A biased length less than 1 nm past an edge stays in the drawn bin.\n"
     )
     .expect("string");

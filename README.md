@@ -1,6 +1,6 @@
 # fatgate
 
-fatgate builds threshold-voltage flavours of sky130 devices and `sky130_fd_sc_hd` cells from its own ngspice runs, following the study "Impact of Gate-Length Biasing on Threshold-Voltage Selection" (sections 3 and 4.1). A device is shifted by a parameter `dvt` added to the BSIM4 `delvto` expression of a copy of the kit's device subcircuit, and scaled in mobility by a second parameter `mu` on that copy's `mulu0`. Two pairs are fitted as the proof of the method, `nfet_01v8` to `nfet_01v8_lvt` and `pfet_01v8` to `pfet_01v8_hvt`. The study's fit moves `dvt` alone, and the proof's fit solves `dvt` and `mu` together. The seven flavours LLVT to HHVT form a ladder on threshold targets. SVT is the shipped cell and LVT is `nfet_01v8_lvt` with `pfet_01v8`. Every other rung shifts the nearest foundry device by `dvt` alone until its constant-current threshold meets a target spaced by half of the foundry step. A gate-length bias of 4, 6, 8 or 10% lengthens every transistor of a cell. One `fatgate` command drives libngspice in worker processes, measures and fits in Rust, and writes the shifted device file, the fits, the ladder, the variant netlists, Liberty libraries and reports. `signoff` judges every written library, and `fatgate verify` judges what signoff does not. The reference manual is `doc/index.rst`, and `doc/design_review.rst` maps each finding of the design review to the test that covers it.
+fatgate builds threshold-voltage flavours of sky130 devices and `sky130_fd_sc_hd` cells from its own ngspice runs, following the study "Impact of Gate-Length Biasing on Threshold-Voltage Selection" (sections 3 and 4.1). A device is shifted by a parameter `dvt` added to the BSIM4 `delvto` expression of a copy of the kit's device subcircuit, and scaled in mobility by a second parameter `mu` on that copy's `mulu0`. Two pairs are fitted as the proof of the method, `nfet_01v8` to `nfet_01v8_lvt` and `pfet_01v8` to `pfet_01v8_hvt`. The study's fit moves `dvt` alone, and the proof's fit solves `dvt` and `mu` together. The seven flavours LLVT to HHVT form a ladder on threshold targets. SVT is the shipped cell and LVT is `nfet_01v8_lvt` with `pfet_01v8`. Every other rung shifts the nearest foundry device by `dvt` alone until its constant-current threshold meets a target spaced by half of the foundry step. A gate-length bias of 4, 6, 8 or 10% lengthens every transistor of a cell. One `fatgate` command drives libngspice in worker processes, measures and fits in Rust, and writes the shifted device file, the fits, the ladder, two-dimensional Id tables of the kit's devices with their model bins, the variant netlists, Liberty libraries and reports. `signoff` judges every written library, and `fatgate verify` judges what signoff does not. The reference manual is `doc/index.rst`, and `doc/design_review.rst` maps each finding of the design review to the test that covers it.
 
 ## Set-up
 
@@ -55,17 +55,19 @@ Progress goes to stderr and results to stdout. The worker pool counts the jobs q
 
 | command | what it does |
 |---|---|
-| `fatgate build [--sample ci] [--jobs N] [--no-cache] [--bench]` | Extracts missing cells, writes the shifted device file, fits both pairs, solves the ladder, surveys every rung, runs the inv_4 bench, and characterises every cell of the sample at each of its corners into one Liberty a corner. `--jobs` sets the number of worker processes (default the cores the machine reports), `--no-cache` runs every simulation afresh, and `--bench` writes the throughput report. |
+| `fatgate build [--sample ci] [--jobs N] [--no-cache] [--bench]` | Extracts missing cells, writes the shifted device file, fits both pairs, solves the ladder, surveys every rung, runs the inv_4 bench, sweeps the device tables of the sample, and characterises every cell of the sample at each of its corners into one Liberty a corner. `--jobs` sets the number of worker processes (default the cores the machine reports), `--no-cache` runs every simulation afresh, and `--bench` writes the throughput report. |
 | `fatgate fits [--jobs N] [--no-cache]` | Writes the shifted device file, both fits and the ladder alone. |
+| `fatgate devices [--sample ci\|full] [--jobs N] [--no-cache]` | Sweeps the seven kit devices at every drawn length and bias into Id tables, with their Ion, Ioff, Vth and model bins, and writes the device report. `ci` (the default) sweeps W = 1 um, and `full` adds the cell widths 0.42 and 0.65 um of the 1.8 V n-channel devices. |
+| `fatgate bench devices [--jobs N]` | Runs the full device sweep afresh, without the cache, and writes its throughput report. |
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
 | `fatgate netlists [--sample ci]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
-| `fatgate verify [fits\|ladder\|liberty\|bias\|capacitance\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, and `all` (the default) runs the five. |
+| `fatgate verify [fits\|ladder\|liberty\|bias\|capacitance\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, and `all` (the default) runs the six. |
 | `fatgate exclude [--sample ci] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. |
 | `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate, a fitted step or a fitted pair, and on a key that either file holds twice, with both line numbers. |
 | `fatgate worker --folder DIR` | Hidden. One libngspice server, started by the build's worker pool and fed over a pipe. |
 | `fatgate --version`, `fatgate help [COMMAND]` | Print the version, or the commands and each command's options with what they do and the values they accept. |
 
-Every command except `worker` stops before writing anything when the current folder holds no `signoff/fatgate.toml` or no `Cargo.toml`. `build` and `fits` stop at once when `FATGATE_NGSPICE` is set but empty or names a path that does not exist. An unknown sample, an unknown check or a `--jobs` below 1 is refused with the values that are accepted.
+Every command except `worker` stops before writing anything when the current folder holds no `signoff/fatgate.toml` or no `Cargo.toml`. `build`, `fits`, `devices` and `bench` stop at once when `FATGATE_NGSPICE` is set but empty or names a path that does not exist. An unknown sample, an unknown check or a `--jobs` below 1 is refused with the values that are accepted.
 
 ## Outputs
 
@@ -80,6 +82,9 @@ Everything under `build/` is written by the commands above and is never committe
 | `fits.csv` | Both pairs, each with the two-parameter fit (`dvt_v`, `mu`), its currents and errors, the one-parameter fit and the Ion-only shift |
 | `ladder.csv` | Every rung of both channels, with its device, `dvt`, target and reached threshold |
 | `bench.csv` | Rise, fall and mean delay of each inv_4 variant |
+| `devices/DEVICE_wW_lL_bBB.csv` | One Id table of a kit device (`DEVICE` without `sky130_fd_pr__`) at width W, drawn length L and bias BB, with the columns `vgs_v`, `vds_v` and `id_a`. Vds is the outer and Vgs the inner loop, both from 0 to VDD in 10 mV steps. A p-channel table's voltages are negative, and `id_a` is the current into the drain terminal. |
+| `devices/figures.csv` | For every table: Ion, Ioff at gmin 1e-15 and 1e-16, the constant-current abs(Vth) and BSIM4's own `vth` |
+| `devices/bins.csv` | For every table: the model bin at the biased length with its limits, the bin at the drawn length, the crossing flag and the bin that ngspice reported |
 | `bench/sky130_fd_sc_hd__inv_4.spice` | The bench's variant subcircuits |
 | `excluded.txt` | One `fatgate:liberty:CELL/CORNER/present` row for each cell left out of a library |
 | `candidate.txt` | signoff's verbose output of the arcs check on the candidate library, written by `.ci/run` |
@@ -87,6 +92,8 @@ Everything under `build/` is written by the commands above and is never committe
 | `reports/throughput.md` | With `--bench`: simulations, circuit loads, kept circuits, solve, load, worker and wall time, and each cell and corner's share, with the run that made them |
 | `reports/ladder.md` | Every rung's device, shift, target and reached threshold, its threshold, Ioff and Ion at every bias and cell width, and inv_4's delays, with the run that made them |
 | `reports/bias.md` | inv_4's input capacitance and delays at SVT and LVT for every bias, with the run that made them |
+| `reports/devices.md` | Ion, Ioff, abs(Vth), BSIM4 vth and the bin of every table, the bin crossings, and the playback of `fatgate verify devices` where it covered the same tables, with the run that made them |
+| `reports/device_throughput.md` | From `fatgate bench devices`: tables, points, loads, load, command and transfer time, wall time, points a second and the share of wall time inside ngspice, with the jobs and cores of the run |
 | `cache/` | Stored simulation results, one file a key |
 | `run/worker-K/` | The run folder and log of worker K |
 | `verify/` | Decks, outputs and result CSVs of `fatgate verify` |
@@ -108,7 +115,7 @@ Everything under `build/` is written by the commands above and is never committe
 |---|---|
 | clap | The command line |
 | nom | The readers of the combined model file, cell netlists, the Liberty header, the LEF and the written Liberty |
-| rayon | Measurement of the copies of a cell transient in parallel, inside the parent process |
+| rayon | Measurement of the copies of a cell transient in parallel, and the writing of the device tables, inside the parent process |
 | libloading | Opening libngspice and its four entry points |
 | sha2 | The cache key and the names of Liberty table templates |
 
@@ -116,7 +123,7 @@ nalgebra is not used yet and is not a dependency.
 
 ## Committed samples
 
-`liberty/tt_svt_b00.lib` and `liberty/tt_hsvt_b10.lib` are the two CI libraries as `fatgate build --sample ci` writes them, and signoff's `[[rebuilt]]` holds each to the CI rebuild. `reports/fits.md`, `reports/ladder.md`, `reports/bias.md` and `reports/throughput.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it.
+`liberty/tt_svt_b00.lib` and `liberty/tt_hsvt_b10.lib` are the two CI libraries as `fatgate build --sample ci` writes them, and signoff's `[[rebuilt]]` holds each to the CI rebuild. `reports/fits.md`, `reports/ladder.md`, `reports/bias.md`, `reports/devices.md`, `reports/throughput.md` and `reports/device_throughput.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it.
 
 ## Pending list
 
