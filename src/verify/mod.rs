@@ -7,6 +7,7 @@ pub mod ladder;
 pub mod liberty;
 pub mod netlist;
 pub mod ngspice;
+pub mod tables;
 pub mod variant;
 
 use std::path::Path;
@@ -14,12 +15,13 @@ use std::path::Path;
 use crate::error::Result;
 use crate::fail;
 
-pub const CHECKS: [&str; 5] = ["fits", "ladder", "liberty", "bias", "capacitance"];
+pub const CHECKS: [&str; 6] = ["fits", "ladder", "devices", "liberty", "bias", "capacitance"];
 
 fn check(root: &Path, what: &str) -> Result<()> {
     match what {
         "fits" => fits::run(root),
         "ladder" => ladder::run(root),
+        "devices" => tables::run(root),
         "liberty" => liberty::run(root),
         "bias" => bias::run(root),
         "capacitance" => capacitance::run(root),
@@ -115,12 +117,15 @@ mod tests {
 
     #[test]
     fn all_runs_every_check_in_order() {
-        assert_eq!(CHECKS, ["fits", "ladder", "liberty", "bias", "capacitance"]);
+        assert_eq!(
+            CHECKS,
+            ["fits", "ladder", "devices", "liberty", "bias", "capacitance"]
+        );
         let error = run(std::path::Path::new("/nonexistent"), "pairs").unwrap_err();
         assert!(
             error
                 .0
-                .starts_with("verify pairs: unknown check, one of fits, ladder, liberty"),
+                .starts_with("verify pairs: unknown check, one of fits, ladder, devices, liberty"),
             "{error}"
         );
     }
