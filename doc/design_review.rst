@@ -26,7 +26,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - Between gmin 1e-15 and 1e-16, correct femtoampere leakage of nand3_2 and inv_4 and the Ioff of ``nfet_01v8`` at the HHVT shift differ by more than 1%, so a 1% rule rejects them.
      - high
      - The two runs must agree within 1% or 0.05 pA, whichever is larger, and signoff's ``[spice]`` sets the same gmin.
-     - ``src/cell/measure.rs`` ``gmin_limbs`` and ``src/verify/fits.rs`` ``gmin_pair_rule``, each with pairs just inside and just outside both limbs. ``options = "gmin=1e-15"`` in ``signoff/fatgate.toml``. The nand3_2 off states at ``tt_svt_b00``: not built yet (``project:unbuilt:cell_sky130_fd_sc_hd__nand3_2``).
+     - ``src/cell/measure.rs`` ``gmin_limbs`` and ``src/verify/fits.rs`` ``gmin_pair_rule``, each with pairs just inside and just outside both limbs. The device sweep holds the Ioff of every table to the same rule with a second operating point at gmin 1e-16 (``src/device/sweep.rs``). ``options = "gmin=1e-15"`` in ``signoff/fatgate.toml``. The nand3_2 off states at ``tt_svt_b00``: not built yet (``project:unbuilt:cell_sky130_fd_sc_hd__nand3_2``).
    * - R4
      - Three xor2_1 stages timed in OpenSTA with one non_unate arc per input come out 31% slower than with the arcs split by ``when`` on B.
      - high

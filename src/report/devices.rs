@@ -1,10 +1,13 @@
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use crate::device::sweep::{Swept, short_name};
-use crate::error::Result;
+use crate::device::sweep::{Swept, short_name, table_name};
+use crate::error::{Result, error};
 use crate::fail;
+use crate::spice::cache::digest;
 use crate::spice::pool::Usage;
+use crate::verify::tables::CSV_HEADER;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Playback {
@@ -25,10 +28,64 @@ fn bias_list(biases: &[u32]) -> String {
     }
 }
 
-// the playback of verify devices, where it covered exactly these tables as they are now
+// the result file of verify devices, summed up where it covered exactly these tables as they are now
 pub fn playback(folder: &Path, path: &Path, swept: &[Swept]) -> Result<Option<Playback>> {
-    let _ = (folder, path, swept);
-    Ok(None)
+    let text = match std::fs::read_to_string(path) {
+        Ok(text) => text,
+        Err(cause) if cause.kind() == std::io::ErrorKind::NotFound => return Ok(None),
+        Err(cause) => fail!("{}: cannot read: {cause}", path.display()),
+    };
+    let mut digests: BTreeMap<String, String> = BTreeMap::new();
+    for row in swept {
+        let name = table_name(&row.size, row.bias_pct)?;
+        let bytes = std::fs::read(folder.join(&name)).map_err(|cause| error(format!("{}: cannot read: {cause}", folder.join(&name).display())))?;
+        digests.insert(name, digest(&bytes));
+    }
+    summary(&text, &path.display().to_string(), &digests)
+}
+
+pub fn summary(text: &str, origin: &str, digests: &BTreeMap<String, String>) -> Result<Option<Playback>> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, header)) if header.trim() == CSV_HEADER.trim_end() => {}
+        _ => fail!("{origin}:1: the header of verify devices' results was expected"),
+    }
+    let mut covered: BTreeMap<&str, &str> = BTreeMap::new();
+    let mut playback = Playback { points: 0, tables: 0, worst_pct: 0.0, worst_place: String::new(), figures_compared: 0, misses: Vec::new() };
+    let mut worst: Option<f64> = None;
+    for (index, line) in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        let [_, _, _, _, table, sha256, name, vgs, vds, _, _, error_pct, _, verdict] = fields[..] else {
+            fail!("{origin}:{}: {} fields, 14 expected", index + 1, fields.len());
+        };
+        if covered.insert(table, sha256).is_some_and(|earlier| earlier != sha256) {
+            fail!("{origin}:{}: table {table} is named with two digests", index + 1);
+        }
+        if verdict == "miss" {
+            playback.misses.push(format!("{name} of {table}"));
+        } else if verdict != "pass" {
+            fail!("{origin}:{}: verdict \"{verdict}\"", index + 1);
+        }
+        if vgs.is_empty() {
+            playback.figures_compared += 1;
+            continue;
+        }
+        playback.points += 1;
+        let Ok(error) = error_pct.parse::<f64>() else {
+            continue;
+        };
+        if worst.is_none_or(|known| error.abs() > known.abs()) {
+            worst = Some(error);
+            playback.worst_place = format!("{table}, point {name} (Vgs {vgs} V, Vds {vds} V)");
+        }
+    }
+    let same = covered.len() == digests.len() && digests.iter().all(|(table, sha256)| covered.get(table.as_str()) == Some(&sha256.as_str()));
+    let Some(worst) = worst.filter(|_| same) else {
+        return Ok(None);
+    };
+    playback.tables = covered.len();
+    playback.worst_pct = worst;
+    Ok(Some(playback))
 }
 
 pub fn report(run: &str, swept: &[Swept], playback: Option<&Playback>) -> Result<String> {
@@ -230,6 +287,57 @@ mod tests {
         assert!(text.contains("compared 18 interpolated currents at fixed off-grid points of these 3 tables"), "{text}");
         assert!(text.contains("The worst error was -0.412% at nfet_01v8_w1.00_l0.17_b08.csv near threshold"), "{text}");
         assert!(report("Made by a test.", &[], None).is_err());
+    }
+
+    fn results(rows: &[&str]) -> String {
+        let mut text = CSV_HEADER.to_string();
+        for row in rows {
+            text.push_str(row);
+            text.push('\n');
+        }
+        text
+    }
+
+    const MIDDLE: &str = "sky130_fd_pr__nfet_01v8,1,0.17,8,a.csv,aa,middle,1.2037,0.9062,1e-4,1e-4,-0.0100,,pass";
+    const LAST: &str = "sky130_fd_pr__nfet_01v8,1,0.17,8,a.csv,aa,last,1.7937,1.7962,4e-4,4e-4,0.0300,,pass";
+    const OTHER: &str = "sky130_fd_pr__pfet_01v8,1,0.15,0,b.csv,bb,threshold,-0.5937,-0.9062,-5e-7,-5e-7,-0.0200,,pass";
+    const FIGURE: &str = "sky130_fd_pr__pfet_01v8,1,0.15,0,b.csv,bb,vth,,,0.5,0.5,,0.0100,pass";
+
+    fn digests(pairs: &[(&str, &str)]) -> BTreeMap<String, String> {
+        pairs.iter().map(|(table, sha256)| (table.to_string(), sha256.to_string())).collect()
+    }
+
+    #[test]
+    fn playback_summary_takes_the_worst_in_both_orders() {
+        let both = digests(&[("a.csv", "aa"), ("b.csv", "bb")]);
+        for rows in [[MIDDLE, LAST, OTHER, FIGURE], [FIGURE, OTHER, LAST, MIDDLE]] {
+            let found = summary(&results(&rows), "devices.csv", &both).unwrap().unwrap();
+            assert_eq!((found.points, found.tables, found.figures_compared), (3, 2, 1));
+            assert_eq!(found.worst_pct, 0.03);
+            assert_eq!(found.worst_place, "a.csv, point last (Vgs 1.7937 V, Vds 1.7962 V)");
+            assert!(found.misses.is_empty());
+        }
+        let missed = summary(&results(&[MIDDLE, &OTHER.replace(",pass", ",miss")]), "devices.csv", &both).unwrap().unwrap();
+        assert_eq!(missed.misses, ["threshold of b.csv"]);
+    }
+
+    #[test]
+    fn playback_of_other_tables_is_not_summed() {
+        let rows = results(&[MIDDLE, OTHER]);
+        assert!(summary(&rows, "devices.csv", &digests(&[("a.csv", "aa"), ("b.csv", "changed")])).unwrap().is_none());
+        assert!(summary(&rows, "devices.csv", &digests(&[("a.csv", "aa")])).unwrap().is_none());
+        assert!(summary(&rows, "devices.csv", &digests(&[("a.csv", "aa"), ("b.csv", "bb"), ("c.csv", "cc")])).unwrap().is_none());
+        assert!(summary(&results(&[FIGURE]), "devices.csv", &digests(&[("b.csv", "bb")])).unwrap().is_none());
+    }
+
+    #[test]
+    fn garbled_playback_results_fail() {
+        let both = digests(&[("a.csv", "aa"), ("b.csv", "bb")]);
+        assert!(summary("device,table\n", "devices.csv", &both).unwrap_err().0.contains("header"));
+        assert!(summary("", "devices.csv", &both).is_err());
+        assert!(summary(&results(&["a,b,c"]), "devices.csv", &both).unwrap_err().0.contains("3 fields, 14 expected"));
+        assert!(summary(&results(&[&MIDDLE.replace(",pass", ",maybe")]), "devices.csv", &both).unwrap_err().0.contains("verdict"));
+        assert!(summary(&results(&[MIDDLE, &LAST.replace(",aa,", ",ab,")]), "devices.csv", &both).unwrap_err().0.contains("two digests"));
     }
 
     #[test]
