@@ -36,7 +36,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - Device tables with 0.2 V gate steps put ``nfet_01v8`` near threshold more than five times off a direct run, and an Id-Vgs table with two drain values is 30% off.
      - high
      - One two-dimensional table at 10 mV in both axes with VDD included, interpolated in ``ln(abs(Id))`` along Vgs.
-     - Not built yet (``project:unbuilt:device_tables``).
+     - ``fatgate verify devices`` in ``.ci/run``, which plays back six off-grid points of every table against the ngspice binary within 5%, and the ``transposed_table`` ``[[fault]]`` entry. ``src/device/table.rs`` ``off_the_grid_in_both_axes``, ``in_the_last_interval_of_each_axis`` and ``points_outside_fail``, ``src/verify/tables.rs`` ``playback_just_past_its_bound_fails`` and ``worst_playback_in_both_orders``, ``tests/devices.rs`` ``table_plays_back_the_review_points`` and ``tests/tables.rs`` ``own_runs_agree_with_a_swept_table_and_catch_it_transposed``. In that test, at the review's point (1/0.15 um, Vgs 0.5 V, Vds 0.905 V), the table gives 35.288 nA against 35.288 nA direct, and at Vgs 1.205 V it lies 0.009% low. After ``fatgate build --sample ci`` at commit 2615724 the worst of 630 playback points was -0.078% (``nfet_01v8_w1.00_l0.17_b06.csv``, Vgs 0.5937 V, Vds 1.7962 V).
    * - R6
      - The eight cells have 34 (arc, side state) pairs, not 19, so a corner costs far more than first budgeted.
      - high
@@ -46,7 +46,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - ``reset`` at every point costs 0.07 to 0.72 s, so sweeps and cell tables spend most of their time re-parsing.
      - high
      - Device sweeps use nested ``.dc``, cell points use ``alter`` on the sources, and ``reset`` runs once per variant.
-     - ``tests/step.rs`` ``pwl_alter_takes_effect_without_reset``. ``fatgate build`` prints the worker time per table transient. The device sweep loads one circuit a supply and bias job, sets the bias by one ``alterparam`` and ``reset``, and takes each table from one nested ``.dc`` (``src/device/sweep.rs``, ``tests/devices.rs`` ``biased_sweep_crosses_the_bin_edge_like_a_fresh_load``). ``fatgate bench devices --jobs 2`` at commit 1253e7f swept all 165 tables, 7 709 565 points, in 35.8 s on two cores with 10 circuit loads, 215 072 points a second and 92.7% of the wall time inside ngspice (``reports/device_throughput.md``).
+     - ``tests/step.rs`` ``pwl_alter_takes_effect_without_reset``. ``fatgate build`` prints the worker time per table transient. The device sweep loads one circuit a supply and bias job, sets the bias by one ``alterparam`` and ``reset``, and takes each table from one nested ``.dc`` (``src/device/sweep.rs``, ``tests/devices.rs`` ``biased_sweep_crosses_the_bin_edge_like_a_fresh_load``). ``fatgate bench devices --jobs 2`` at commit 2615724 swept all 165 tables, 7 709 565 points, in 30.1 s on two cores with 10 circuit loads, 256 509 points a second and 93.8% of the wall time inside ngspice (``reports/device_throughput.md``).
    * - R8
      - A 10 ps step cap puts slews of nand2_1 and inv_4 more than 2 ps off at light loads.
      - high

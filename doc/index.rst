@@ -256,7 +256,9 @@ The bins come from the device's subcircuit in the combined model file (``src/kit
 
 In ``fatgate devices --sample full --jobs 8`` at commit 1253e7f, 64 of the 165 tables lie in another bin than their drawn length. The drawn lengths just below an edge cross at the biases that reach past it by more than 1 nm: 0.17 um at 8 and 10% (0.17 x 1.06 = 0.1802 um stays in its bin), 0.47 um at 8 and 10%, and 0.55 um at 10%. The drawn lengths that lie on an edge, 0.50 um of the 1.8 V devices and 1.00 um of ``pfet_01v8_lvt`` and the thick-oxide pair, sit in the shorter bin and cross at every bias, although the current at the edge itself is the same in either bin. A crossing can reverse the trend of a figure. ``pfet_01v8_hvt`` at 1/0.50 um leaks 28.1% more at 10% bias than at 0%, and ``nfet_01v8`` at 0.42/0.17 um gains Ion and Ioff from 6 to 8% bias, where the biased length enters bin 47.
 
-``fatgate bench devices`` runs the ``full`` sample afresh, without the cache, and writes ``build/reports/device_throughput.md``, committed as ``reports/device_throughput.md``. It is a benchmark and gates nothing. ``fatgate bench devices --jobs 2`` under two cores (taskset) at commit 1253e7f swept the 165 tables, 7 709 565 points, in 35.8 s with 10 circuit loads. That is 215 072 points a second, with 92.7% of the wall time inside ngspice (2.6 s of loads and 63.8 s of commands over two workers) and 1.6 s spent sending the vectors back.
+``fatgate bench devices`` runs the ``full`` sample afresh, without the cache, and writes ``build/reports/device_throughput.md``, committed as ``reports/device_throughput.md``. It is a benchmark and gates nothing. ``fatgate bench devices --jobs 2`` under two cores (taskset) at commit 2615724 swept the 165 tables, 7 709 565 points, in 30.1 s with 10 circuit loads. That is 256 509 points a second, with 93.8% of the wall time inside ngspice (2.3 s of loads and 54.1 s of commands over two workers) and 1.4 s spent sending the vectors back.
+
+The device report, ``build/reports/devices.md``, committed as ``reports/devices.md`` from ``fatgate devices --sample full`` at commit 2615724, gives every table's figures and bin, the crossings, and the playback of ``fatgate verify devices`` (Own checks). It sums the playback up only where ``build/verify/devices.csv`` covers exactly the tables of the run, each with the SHA-256 of its file as it is, and otherwise says that the playback has not been run on them. So the committed report comes from ``fatgate devices``, ``fatgate verify devices`` and ``fatgate devices`` again, the second sweep reading the cache.
 
 Normal operation
 ----------------
@@ -560,7 +562,7 @@ Verification
 Own checks
 ~~~~~~~~~~
 
-Every check of ``fatgate verify`` first writes its own copy of the shifted devices to ``build/verify/devices.spice``. ``src/verify/devices.rs`` makes the same three edits as the product's writer by code of its own, and every verify deck includes that copy and never ``build/models/fatgate_devices.spice``. Each deck runs through the ngspice binary (``ngspice -b``) in a folder whose ``.spiceinit`` sets ``num_threads=1``, because the binary otherwise runs its models on several threads. Two ``fatgate verify bias`` decks of ``tt_svt_b00`` run side by side on two cores at commit d7b4820 took 35.95 s each without it and 5.57 s with it. Each deck's ``.out`` and ``.err`` are kept beside it.
+Every check of ``fatgate verify`` that runs a shifted device first writes its own copy of the shifted devices to ``build/verify/devices.spice``. ``src/verify/devices.rs`` makes the same three edits as the product's writer by code of its own, and every verify deck includes that copy and never ``build/models/fatgate_devices.spice``. Each deck runs through the ngspice binary (``ngspice -b``) in a folder whose ``.spiceinit`` sets ``num_threads=1``, because the binary otherwise runs its models on several threads. Two ``fatgate verify bias`` decks of ``tt_svt_b00`` run side by side on two cores at commit d7b4820 took 35.95 s each without it and 5.57 s with it. Each deck's ``.out`` and ``.err`` are kept beside it.
 
 ``fatgate verify fits`` reads the two-parameter fit (``dvt_v`` and ``mu``) of each pair from ``build/fits.csv`` and writes two decks under ``build/verify/TARGET/``. The device deck sets the fitted ``fatgate_`` device with its ``dvt`` and ``mu`` against the foundry target, for Ion and for Ioff at both gmin values. The inverter deck sets the extracted inv_4 with the fitted device in place of whichever of the pair's devices it holds, against the same cell with the target device, at 5 fF and a 53.1 ps ramp. For the p-channel pair that counterpart is the shipped cell itself. Ion and Ioff must agree within 5%, and each edge within 5% or 2 ps. Both pairs are accuracy gates, and a miss fails the check. The results go to ``build/verify/fits.csv``, and the last line is ``verify fits: PASS`` or ``verify fits: FAIL``. The study's one-parameter fit is not judged.
 
@@ -580,7 +582,55 @@ Every check of ``fatgate verify`` first writes its own copy of the shifted devic
 
 ``fatgate verify capacitance`` reads every input pin of every cell in ``build/lib/*.lib`` and runs the independently rewritten netlist of that corner through the ngspice binary. The input is driven by a full-swing ramp at the middle slew of the table index with the output unloaded, and the charge drawn over each swing, divided by VDD, is taken at every side state of the other inputs. The largest over side states must lie within 5% of ``rise_capacitance`` and ``fall_capacitance``. The last line is ``verify capacitance: PASS`` or ``verify capacitance: FAIL``. It shares the characteriser's method but not its netlist writer or engine. ``tests/hand.rs`` holds the same capacitance to a hand calculation at bias 0 and 10%.
 
-``fatgate verify all`` runs the fits, the ladder, the read-back of every ``build/lib/*.lib``, the bias check and the capacitance check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must equal their mean rounded to 7 significant digits.
+``fatgate verify devices`` plays the device tables back (R5) and holds their figures and bins to runs of its own. It reads ``build/devices/figures.csv`` and ``build/devices/bins.csv`` with readers of its own, which fail on a missing, repeated or garbled row, a row of one file without its row in the other, and a sample other than ``ci`` or ``full``. It reads each table through the product's ``src/device/table.rs``, because the interpolation is what it plays back. For each supply and bias it writes two decks of its own under ``build/verify/devices/``, with the kit devices under their kit names and each length written as the number W and drawn L x (1 + bias), and runs them through the ngspice binary. The figures deck sweeps every copy's gate from 0 to VDD in 1 mV steps at abs(Vds) = VDD for the constant-current threshold, takes Ion and Ioff by operating points at gmin 1e-15 and Ioff again at 1e-16, prints BSIM4's ``vth``, and reads each copy's bin and limits with ``showmod``. The playback deck holds one copy for each of six points of every table, each off the 10 mV grid at 0.37 of an interval on Vgs and 0.62 on Vds, and takes their currents by one operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - Vgs
+     - Vds
+   * - ``middle``
+     - near 2/3 VDD
+     - near VDD/2
+   * - ``threshold``
+     - within 10 mV of its own Vth
+     - near VDD/2
+   * - ``threshold_last_drain``
+     - within 10 mV of its own Vth
+     - in the last interval
+   * - ``last``
+     - in the last interval
+     - in the last interval
+   * - ``subthreshold``
+     - near its own Vth less 0.2 V
+     - near VDD/2
+   * - ``low_drain``
+     - in the last interval
+     - in the third interval
+
+.. list-table::
+   :header-rows: 1
+
+   * - compared
+     - with
+     - limit
+   * - the table's current at each point
+     - the binary's operating point
+     - 5%
+   * - Ion, Ioff and Ioff at gmin 1e-16
+     - its own operating points
+     - 1%
+   * - abs(Vth) and BSIM4 vth
+     - its own sweep and print
+     - 1 mV
+   * - bin, its limits, the drawn bin, the read-back and the crossing flag
+     - its own ``showmod``, at the bias and at bias 0
+     - equal
+
+A point that the table refuses, a table that cannot be read and a run that fails each fail the check. The results go to ``build/verify/devices.csv``, one row a comparison with the table's SHA-256, and the last line is ``verify devices: PASS`` or ``verify devices: FAIL``, with the playback's worst point first among the reasons. After ``fatgate build --sample ci`` at commit 2615724 it passed on the 105 CI tables in 2.2 s on eight cores: the worst playback error was -0.078%, at ``nfet_01v8_w1.00_l0.17_b06.csv``, point ``threshold_last_drain`` (Vgs 0.5937 V, Vds 1.7962 V). On the 165 tables of ``fatgate devices --sample full`` at the same commit the worst was -0.079%, at the same point of the 0.42 um table (``reports/devices.md``).
+
+``fatgate verify all`` runs the fits, the ladder, the device tables, the read-back of every ``build/lib/*.lib``, the bias check and the capacitance check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must equal their mean rounded to 7 significant digits.
 
 ``fatgate pending --sample ci`` reads ``signoff/pending`` and ``build/excluded.txt``. It fails when a row names an accuracy gate (the checks ``verify``, ``arcs``, ``reference``, ``goals``, ``rebuilt`` and ``faults``), when a row names a fitted step or pair (the checks ``equivalence``, ``fits`` and ``ladder``, the devices ``nfet_01v8_lvt`` and ``pfet_01v8_hvt``, or the word ``fitted``), when a cell was left out of a built corner without a row, and when a row of a built corner names a cell that the build wrote.
 
@@ -633,6 +683,10 @@ Faults
      - the variant writer lengthens p-channel devices only
      - ``fatgate netlists``
      - ``verify bias: FAIL (delay``, from ``fatgate verify bias``
+   * - ``transposed_table``
+     - the table writer puts the current swept at (Vds, Vgs) in the row of (Vgs, Vds), while the figures and bins in memory stay right
+     - ``fatgate devices --sample ci``
+     - ``verify devices: FAIL (playback``, from ``fatgate verify devices``
 
 Under ``reversed_dvt_sign`` the fits solve to the mirrored shifts (+98.6 mV for the n-channel pair, +343.4 mV for the p-channel pair), and ``verify fits`` misses both pairs: the n-channel pair by Ion -22.4%, Ioff -98.7% and a fall +55.6% (+11.29 ps), the p-channel pair by Ion +121.4% and a rise -54.7%. Under the same patch ``verify ladder`` misses every synthetic rung, the worst HHVT on the p channel by -723.6 mV, and finds 10 of the 14 reported thresholds beyond 1 mV of its own run. Under ``p_only_bias`` four delay points of the 54 fail, each with a 1.5 ns slew: inv_4 at ``tt_hhvt_b10`` falls 18.2% (+10.25 ps) late at 0.5 fF and 6.4% (+8.19 ps) at 5 fF, and at ``tt_hsvt_b10`` the fall moves by -15.3% (+7.70 ps) at 0.5 fF and +48.3% (+6.54 ps) at 5 fF. The length comparison fails on every n-channel device of both biased corners. These figures are from ``signoff run signoff/fatgate.toml`` at commit 92ba3f8, and the same runs in ``.ci/run`` at commits 027931c and 53e00f3 printed the same verdict lines. The leakage-complement fault is not built yet and stands in ``signoff/pending``.
 
@@ -698,6 +752,18 @@ Integration tests
    * - ``tests/routes.rs``
      - ``lib_route_equals_direct_includes``
      - the ``.lib`` route and the direct includes give the same Ion within one part in a million
+   * - ``tests/devices.rs``
+     - ``biased_sweep_crosses_the_bin_edge_like_a_fresh_load``
+     - the sweep of ``nfet_01v8`` and ``pfet_01v8`` at 1/0.17 um with an 8% bias reads back bin 39, flags the crossing and equals a fresh load at 0.1836 um within 1e-6 at every point (P2)
+   * - ``tests/devices.rs``
+     - ``table_plays_back_the_review_points``
+     - the ``nfet_01v8`` 1/0.15 um table at the review's points (Vgs 0.5 V and 1.205 V at Vds 0.905 V) and near threshold in the last Vds interval lies within 5% of an operating point (R5)
+   * - ``tests/devices.rs``
+     - ``ngspice_takes_bins_as_the_rule_gives``, ``edge_bins_depend_on_how_sizes_are_written``
+     - ten sizes within a nanometre of bin limits, written as expressions, land in the bins of ``src/kit/bins.rs``, and under ``ngbehavior=hsa`` a size written as a number takes another bin at an edge with the same current
+   * - ``tests/tables.rs``
+     - ``own_runs_agree_with_a_swept_table_and_catch_it_transposed``
+     - verify's own runs agree with a table that the product swept, and the same table written with its axes exchanged fails the playback
    * - ``tests/step.rs``
      - ``pwl_alter_takes_effect_without_reset``
      - moving the input ramp by ``alter`` moves the output by the same 100 ps without ``reset``

@@ -61,7 +61,7 @@ Progress goes to stderr and results to stdout. The worker pool counts the jobs q
 | `fatgate bench devices [--jobs N]` | Runs the full device sweep afresh, without the cache, and writes its throughput report. |
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
 | `fatgate netlists [--sample ci]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
-| `fatgate verify [fits\|ladder\|liberty\|bias\|capacitance\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, and `all` (the default) runs the six. |
+| `fatgate verify [fits\|ladder\|devices\|liberty\|bias\|capacitance\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and, where a shifted device runs, its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, and `all` (the default) runs the six. |
 | `fatgate exclude [--sample ci] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. |
 | `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate, a fitted step or a fitted pair, and on a key that either file holds twice, with both line numbers. |
 | `fatgate worker --folder DIR` | Hidden. One libngspice server, started by the build's worker pool and fed over a pipe. |
@@ -117,7 +117,7 @@ Everything under `build/` is written by the commands above and is never committe
 | nom | The readers of the combined model file, cell netlists, the Liberty header, the LEF and the written Liberty |
 | rayon | Measurement of the copies of a cell transient in parallel, and the writing of the device tables, inside the parent process |
 | libloading | Opening libngspice and its four entry points |
-| sha2 | The cache key and the names of Liberty table templates |
+| sha2 | The cache key, the names of Liberty table templates and the digests of the device tables that `fatgate verify devices` played back |
 
 nalgebra is not used yet and is not a dependency.
 

@@ -1,6 +1,6 @@
 # Device sweep throughput
 
-Made by `fatgate bench devices --jobs 2` at commit 1253e7f832e0 on 2026-12-20 07:27 UTC.
+Made by `fatgate bench devices --jobs 2` at commit 26157248b553 on 2026-12-20 07:44 UTC.
 
 The benchmark runs the full device sample afresh, without the cache. Time inside ngspice is the summed time of the circuit loads and of the commands (sweeps, operating points and `showmod`), as the parent measures each call. Transfer time is the summed time of sending the vectors back from the workers. The share is the time inside ngspice over the wall time times the worker processes.
 
@@ -11,9 +11,9 @@ The benchmark runs the full device sample afresh, without the cache. Time inside
 | tables | 165 |
 | table points | 7709565 |
 | circuit loads | 10 |
-| summed load time (s) | 2.6 |
-| summed command time (s) | 63.8 |
-| summed transfer time (s) | 1.6 |
-| wall time of the sweep (s) | 35.8 |
-| points a second | 215072 |
-| share of wall time inside ngspice | 92.7% |
+| summed load time (s) | 2.3 |
+| summed command time (s) | 54.1 |
+| summed transfer time (s) | 1.4 |
+| wall time of the sweep (s) | 30.1 |
+| points a second | 256509 |
+| share of wall time inside ngspice | 93.8% |
