@@ -688,7 +688,7 @@ Faults
      - ``fatgate devices --sample ci``
      - ``verify devices: FAIL (playback``, from ``fatgate verify devices``
 
-Under ``reversed_dvt_sign`` the fits solve to the mirrored shifts (+98.6 mV for the n-channel pair, +343.4 mV for the p-channel pair), and ``verify fits`` misses both pairs: the n-channel pair by Ion -22.4%, Ioff -98.7% and a fall +55.6% (+11.29 ps), the p-channel pair by Ion +121.4% and a rise -54.7%. Under the same patch ``verify ladder`` misses every synthetic rung, the worst HHVT on the p channel by -723.6 mV, and finds 10 of the 14 reported thresholds beyond 1 mV of its own run. Under ``p_only_bias`` four delay points of the 54 fail, each with a 1.5 ns slew: inv_4 at ``tt_hhvt_b10`` falls 18.2% (+10.25 ps) late at 0.5 fF and 6.4% (+8.19 ps) at 5 fF, and at ``tt_hsvt_b10`` the fall moves by -15.3% (+7.70 ps) at 0.5 fF and +48.3% (+6.54 ps) at 5 fF. The length comparison fails on every n-channel device of both biased corners. These figures are from ``signoff run signoff/fatgate.toml`` at commit 92ba3f8, and the same runs in ``.ci/run`` at commits 027931c and 53e00f3 printed the same verdict lines. The leakage-complement fault is not built yet and stands in ``signoff/pending``.
+Under ``reversed_dvt_sign`` the fits solve to the mirrored shifts (+98.6 mV for the n-channel pair, +343.4 mV for the p-channel pair), and ``verify fits`` misses both pairs: the n-channel pair by Ion -22.4%, Ioff -98.7% and a fall +55.6% (+11.29 ps), the p-channel pair by Ion +121.4% and a rise -54.7%. Under the same patch ``verify ladder`` misses every synthetic rung, the worst HHVT on the p channel by -723.6 mV, and finds 10 of the 14 reported thresholds beyond 1 mV of its own run. Under ``p_only_bias`` four delay points of the 54 fail, each with a 1.5 ns slew: inv_4 at ``tt_hhvt_b10`` falls 18.2% (+10.25 ps) late at 0.5 fF and 6.4% (+8.19 ps) at 5 fF, and at ``tt_hsvt_b10`` the fall moves by -15.3% (+7.70 ps) at 0.5 fF and +48.3% (+6.54 ps) at 5 fF. The length comparison fails on every n-channel device of both biased corners. These figures are from ``signoff run signoff/fatgate.toml`` at commit 92ba3f8, and the same runs in ``.ci/run`` at commits 027931c and 53e00f3 printed the same verdict lines. Under ``transposed_table``, in ``.ci/run`` at commit 7ebe6f6, 521 of the 630 playback points missed, the worst at the ``subthreshold`` point of ``nfet_01v8_lvt_w1.00_l0.50_b00.csv`` (Vgs 0.2637 V, Vds 0.9062 V), where the table gave 29.4 uA against 0.863 nA direct. The leakage-complement fault is not built yet and stands in ``signoff/pending``.
 
 Integration tests
 ~~~~~~~~~~~~~~~~~
