@@ -188,14 +188,15 @@ fn act(command: Action) -> fatgate::Result<()> {
                 }
                 for model in &built.models {
                     println!(
-                        "build: {} at {}: {} table transients in {:.1} s of worker time, {:.2} s each, steps {} ps, loads to {:.1} fF",
+                        "build: {} at {}: {} table transients in {:.1} s of worker time, {:.2} s each, steps {} ps, loads to {:.1} fF set by {}",
                         model.cell.name,
                         model.corner,
                         model.transients,
                         model.table_seconds,
                         model.table_seconds / model.transients.max(1) as f64,
                         model.groups.iter().map(|group| format!("{:.2}", group.step * 1e12)).collect::<Vec<_>>().join(", "),
-                        model.limit.load * 1e15
+                        model.limit.load * 1e15,
+                        model.limited_by
                     );
                 }
                 println!(

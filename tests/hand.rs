@@ -259,7 +259,7 @@ fn nand2_1_with_both_inputs_high_leaks_under_the_old_floor() {
     let name = "sky130_fd_sc_hd__nand2_1";
     let spice = common::kit().cell_spice();
     let mut setup = setup(&spice);
-    setup.cell = fatgate::cell::catalogue::CellSpec { name, inputs: vec!["A", "B"], output: "Y", function: "!(A&B)", arcs: Vec::new() };
+    setup.cell = fatgate::cell::catalogue::find(name).unwrap();
     setup.ports = read_subckt(&spice, name).unwrap().ports;
 
     let states = pool

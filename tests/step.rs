@@ -65,7 +65,7 @@ fn halving_the_step_moves_no_table_entry() {
     let loads = geometric_index(&geometric_points(0.5e-15, 0.5e-12, 8).unwrap()).unwrap();
     assert_eq!((setup.slews.len(), loads.len()), (15, 15));
     let groups = pool
-        .run(vec![("load groups".to_string(), |session: &mut Session| load_groups(session, &setup, &loads))])
+        .run(vec![("load groups".to_string(), |session: &mut Session| load_groups(session, &setup, arc, side, &loads))])
         .pop()
         .unwrap()
         .unwrap();

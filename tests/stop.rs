@@ -22,7 +22,7 @@ fn loads() -> Vec<f64> {
 
 fn groups(pool: &Pool, setup: &Setup, loads: &[f64]) -> Vec<Group> {
     let groups = pool
-        .run(vec![("load groups".to_string(), |session: &mut Session| load_groups(session, setup, loads))])
+        .run(vec![("load groups".to_string(), |session: &mut Session| load_groups(session, setup, &setup.cell.arcs[0], &setup.cell.arcs[0].sides[0], loads))])
         .pop()
         .unwrap()
         .unwrap();

@@ -3,6 +3,7 @@ use std::path::PathBuf;
 use rayon::prelude::*;
 
 use crate::cell::catalogue::{Arc, CellSpec, POWER, Unate, when};
+use crate::cell::logic::{self, TruthTable};
 use crate::cell::measure::{self, Edge, Source, gmin_agree};
 use crate::error::{Result, error};
 use crate::fail;
@@ -404,9 +405,8 @@ pub struct LoadLimit {
     pub fastest_slew: f64,
 }
 
-pub fn load_limit(session: &mut Session, setup: &Setup) -> Result<LoadLimit> {
-    let arc = &setup.cell.arcs[0];
-    let side = &arc.sides[0];
+// the load at which one arc and side state reaches the maximum transition at the smallest slew
+pub fn load_limit(session: &mut Session, setup: &Setup, arc: &Arc, side: &[(&str, bool)]) -> Result<LoadLimit> {
     let body = setup.timing_body(arc, side, &[LIGHTEST_LOAD])?;
     session.load(setup.deck("load index search", &body)?);
     let slew = setup.slews[0];
@@ -442,7 +442,7 @@ pub fn load_limit(session: &mut Session, setup: &Setup) -> Result<LoadLimit> {
         high *= 2.0;
     }
     if !found {
-        fail!("{}: output slew stays under {} s up to {high:e} F", setup.cell.name, setup.max_transition);
+        fail!("{} {} side {}: output slew stays under {} s up to {high:e} F", setup.cell.name, arc.input, when(side), setup.max_transition);
     }
     for _ in 0..SEARCH_BISECTIONS {
         if high / low <= SEARCH_RATIO {
@@ -455,7 +455,24 @@ pub fn load_limit(session: &mut Session, setup: &Setup) -> Result<LoadLimit> {
             low = middle;
         }
     }
-    fail!("{}: load search did not converge", setup.cell.name)
+    fail!("{} {} side {}: load search did not converge", setup.cell.name, arc.input, when(side))
+}
+
+// the slowest pair reaches the maximum transition at the smallest load, and the fastest
+// edge of any pair sets the finest step
+pub fn tightest(limits: &[(String, LoadLimit)]) -> Result<(String, LoadLimit)> {
+    let Some((first_name, first)) = limits.first() else {
+        fail!("no load limit to choose from");
+    };
+    let mut chosen = (first_name.clone(), *first);
+    for (name, limit) in &limits[1..] {
+        if limit.load < chosen.1.load {
+            chosen.0 = name.clone();
+            chosen.1.load = limit.load;
+        }
+    }
+    chosen.1.fastest_slew = limits.iter().map(|(_, limit)| limit.fastest_slew).fold(f64::INFINITY, f64::min);
+    Ok(chosen)
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -475,9 +492,7 @@ pub struct Group {
 
 // each group of loads gets a deck of its own, so that the step the lightest load needs
 // and the settling time the heaviest load needs are never paid together
-pub fn load_groups(session: &mut Session, setup: &Setup, loads: &[f64]) -> Result<Vec<Group>> {
-    let arc = &setup.cell.arcs[0];
-    let side = &arc.sides[0];
+pub fn load_groups(session: &mut Session, setup: &Setup, arc: &Arc, side: &[(&str, bool)], loads: &[f64]) -> Result<Vec<Group>> {
     let body = setup.timing_body(arc, side, &[LIGHTEST_LOAD])?;
     session.load(setup.deck("step and settling probe", &body)?);
     let slew = setup.slews[0];
@@ -505,6 +520,24 @@ pub fn load_groups(session: &mut Session, setup: &Setup, loads: &[f64]) -> Resul
         groups.push(Group { first: index * GROUP_SIZE, loads: chunk.to_vec(), step, settle: SETTLE * slowest + SETTLE_MARGIN });
     }
     Ok(groups)
+}
+
+// every pair's groups share their loads, so each group takes the finest step and the longest settling of any pair
+pub fn merged_groups(per_pair: &[Vec<Group>]) -> Result<Vec<Group>> {
+    let Some(first) = per_pair.first() else {
+        fail!("no load groups to merge");
+    };
+    let mut merged = first.clone();
+    for groups in &per_pair[1..] {
+        if groups.len() != merged.len() || groups.iter().zip(&merged).any(|(group, known)| group.first != known.first || group.loads != known.loads) {
+            fail!("load groups of two side states hold different loads");
+        }
+        for (known, group) in merged.iter_mut().zip(groups) {
+            known.step = known.step.min(group.step);
+            known.settle = known.settle.max(group.settle);
+        }
+    }
+    Ok(merged)
 }
 
 pub fn table_rows(
@@ -564,7 +597,8 @@ pub struct LeakageState {
     pub power: f64,
 }
 
-pub fn leakage(session: &mut Session, setup: &Setup) -> Result<Vec<LeakageState>> {
+// one copy of the cell per input vector, each with rails and inputs of its own
+fn vector_deck(setup: &Setup) -> Result<(String, Vec<Vec<(String, f64)>>)> {
     let vectors = setup.cell.vectors();
     let mut body = String::new();
     let mut sources: Vec<Vec<(String, f64)>> = Vec::new();
@@ -582,7 +616,28 @@ pub fn leakage(session: &mut Session, setup: &Setup) -> Result<Vec<LeakageState>
         body.push('\n');
         sources.push(list);
     }
-    session.load(setup.deck("leakage of every input vector", &body)?);
+    Ok((setup.deck("every input vector", &body)?, sources))
+}
+
+pub fn truth_table(session: &mut Session, setup: &Setup) -> Result<TruthTable> {
+    let (deck, _) = vector_deck(setup)?;
+    session.load(deck);
+    session.command("op");
+    let vectors = setup.cell.vectors();
+    let names: Vec<String> = (0..vectors.len()).map(|index| format!("v({}_{index})", node(setup.cell.output))).collect();
+    let values = session.take(&names.iter().map(String::as_str).collect::<Vec<_>>())?;
+    let outputs = names
+        .iter()
+        .zip(&vectors)
+        .map(|(name, vector)| logic::level(values.scalar(name)?, setup.vdd, &format!("{} at {}", setup.cell.name, when(vector))))
+        .collect::<Result<Vec<bool>>>()?;
+    TruthTable::new(setup.cell.inputs.clone(), outputs).map_err(|cause| error(format!("{}: {cause}", setup.cell.name)))
+}
+
+pub fn leakage(session: &mut Session, setup: &Setup) -> Result<Vec<LeakageState>> {
+    let vectors = setup.cell.vectors();
+    let (deck, sources) = vector_deck(setup)?;
+    session.load(deck);
 
     let names: Vec<String> = sources.iter().flatten().map(|(source, _)| format!("i({source})")).collect();
     let refs: Vec<&str> = names.iter().map(String::as_str).collect();
@@ -630,6 +685,7 @@ pub struct CellModel {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
     pub limit: LoadLimit,
+    pub limited_by: String,
     pub groups: Vec<Group>,
     pub arcs: Vec<ArcModel>,
     pub capacitance: Vec<(&'static str, Capacitance)>,
@@ -656,17 +712,35 @@ enum Part {
 
 type Task<'a> = Box<dyn FnOnce(&mut Session) -> Result<Part> + Send + 'a>;
 
+fn pairs(cell: &CellSpec) -> Vec<(&Arc, &Vec<(&'static str, bool)>)> {
+    cell.arcs.iter().flat_map(|arc| arc.sides.iter().map(move |side| (arc, side))).collect()
+}
+
 pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellModel> {
     let name = format!("{}/{}", setup.cell.name, setup.corner);
-    let limit = pool
-        .run(vec![(format!("{name} load index"), |session: &mut Session| load_limit(session, setup))])
-        .pop()
-        .expect("one result")?;
+
+    // logic from the cell's own operating points
+    let truth = pool.run(vec![(format!("{name} logic"), |session: &mut Session| truth_table(session, setup))]).pop().expect("one result")?;
+    let resolved = Setup { cell: logic::resolve(&setup.cell, &truth)?, ..setup.clone() };
+    let setup = &resolved;
+
+    // load index and groups over every arc and side state
+    let tasks: Vec<_> = pairs(&setup.cell)
+        .into_iter()
+        .map(|(arc, side)| (format!("{name} load index {} side {}", arc.input, when(side)), move |session: &mut Session| load_limit(session, setup, arc, side)))
+        .collect();
+    let labels: Vec<String> = pairs(&setup.cell).iter().map(|(arc, side)| if side.is_empty() { arc.input.to_string() } else { format!("{} side {}", arc.input, when(side)) }).collect();
+    let limits = pool.run(tasks).into_iter().zip(labels).map(|(limit, label)| Ok((label, limit?))).collect::<Result<Vec<_>>>()?;
+    let (limited_by, limit) = tightest(&limits)?;
     let loads = geometric_index(&geometric_points(LIGHTEST_LOAD, limit.load, 8)?)?;
-    let groups = pool
-        .run(vec![(format!("{name} load groups"), |session: &mut Session| load_groups(session, setup, &loads))])
-        .pop()
-        .expect("one result")?;
+    let tasks: Vec<_> = pairs(&setup.cell)
+        .into_iter()
+        .map(|(arc, side)| {
+            let loads = &loads;
+            (format!("{name} load groups {} side {}", arc.input, when(side)), move |session: &mut Session| load_groups(session, setup, arc, side, loads))
+        })
+        .collect();
+    let groups = merged_groups(&pool.run(tasks).into_iter().collect::<Result<Vec<_>>>()?)?;
 
     let mut tasks: Vec<(String, Task)> = Vec::new();
 
@@ -712,7 +786,9 @@ pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellM
     for result in pool.run(tasks) {
         parts.push(result?);
     }
-    assemble(setup, limit, loads, groups.clone(), parts)
+    let mut model = assemble(setup, limit, loads, groups.clone(), parts)?;
+    model.limited_by = limited_by;
+    Ok(model)
 }
 
 fn side_states(setup: &Setup, pin: &str) -> Vec<Vec<(&'static str, bool)>> {
@@ -811,6 +887,7 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, groups: Vec<Group>
         slews: setup.slews.clone(),
         loads,
         limit,
+        limited_by: String::new(),
         groups,
         arcs,
         capacitance,
@@ -869,7 +946,7 @@ mod tests {
 
     fn inverter(thresholds: Thresholds, slews: Vec<f64>) -> Setup {
         Setup {
-            cell: crate::cell::catalogue::find("sky130_fd_sc_hd__inv_4").unwrap(),
+            cell: logic::resolve(&crate::cell::catalogue::find("sky130_fd_sc_hd__inv_4").unwrap(), &TruthTable::new(vec!["A"], vec![true, false]).unwrap()).unwrap(),
             corner: "tt_svt_b00".to_string(),
             preamble: String::new(),
             devices: None,
@@ -1031,6 +1108,47 @@ mod tests {
             assert_eq!(fall[0], vec![point(2.0), point(6.0)]);
         }
         assert!(slowest_entries(&[]).is_err());
+    }
+
+    #[test]
+    fn slowest_side_state_with_a_tie() {
+        let first = (vec![vec![point(3.0)]], vec![vec![Point { delay: 2.0, slew: 7.0 }]]);
+        let second = (vec![vec![Point { delay: 3.0, slew: 9.0 }]], vec![vec![point(2.0)]]);
+        for sides in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
+            let (rise, fall) = slowest_entries(&sides).unwrap();
+            assert_eq!(rise[0][0].delay, 3.0);
+            assert_eq!(fall[0][0].delay, 2.0);
+        }
+    }
+
+    fn limit(load: f64, fastest_slew: f64) -> LoadLimit {
+        LoadLimit { load, fastest_slew }
+    }
+
+    #[test]
+    fn tightest_limit_in_both_orders() {
+        let heavy = ("A side B".to_string(), limit(400e-15, 8e-12));
+        let light = ("B side A".to_string(), limit(300e-15, 9e-12));
+        for limits in [vec![heavy.clone(), light.clone()], vec![light.clone(), heavy.clone()]] {
+            let (name, chosen) = tightest(&limits).unwrap();
+            assert_eq!(name, "B side A");
+            assert_eq!(chosen, limit(300e-15, 8e-12));
+        }
+        let tie = [("first".to_string(), limit(300e-15, 9e-12)), ("second".to_string(), limit(300e-15, 9e-12))];
+        assert_eq!(tightest(&tie).unwrap().0, "first");
+        assert!(tightest(&[]).is_err());
+    }
+
+    #[test]
+    fn merged_groups_take_the_finest_step_and_the_longest_settling() {
+        let group = |step: f64, settle: f64| Group { first: 0, loads: vec![1e-15, 2e-15], step, settle };
+        for (first, second) in [(group(2e-12, 5e-10), group(1e-12, 6e-10)), (group(1e-12, 6e-10), group(2e-12, 5e-10))] {
+            let merged = merged_groups(&[vec![first], vec![second]]).unwrap();
+            assert_eq!((merged[0].step, merged[0].settle), (1e-12, 6e-10));
+        }
+        let other = Group { loads: vec![1e-15, 3e-15], ..group(1e-12, 6e-10) };
+        assert!(merged_groups(&[vec![group(1e-12, 6e-10)], vec![other]]).is_err());
+        assert!(merged_groups(&[]).is_err());
     }
 
     #[test]

@@ -1,4 +1,5 @@
 pub mod bench;
 pub mod catalogue;
 pub mod characterise;
+pub mod logic;
 pub mod measure;

@@ -42,6 +42,7 @@ pub fn cell(model: &CellModel, area: f64) -> Result<Cell> {
             related_power_pin: "VPWR".into(),
             related_ground_pin: "VGND".into(),
             max_transition: None,
+            max_capacitance: None,
             timing: Vec::new(),
         });
     }
@@ -74,6 +75,7 @@ pub fn cell(model: &CellModel, area: f64) -> Result<Cell> {
         related_power_pin: "VPWR".into(),
         related_ground_pin: "VGND".into(),
         max_transition: None,
+        max_capacitance: Some(model.limit.load / PICOFARAD),
         timing,
     });
 

@@ -97,6 +97,7 @@ pub struct Pin {
     pub related_power_pin: String,
     pub related_ground_pin: String,
     pub max_transition: Option<f64>,
+    pub max_capacitance: Option<f64>,
     pub timing: Vec<Timing>,
 }
 
@@ -531,6 +532,12 @@ fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin, templates: &[Template]
         }
         output.number("max_transition", max_transition)?;
     }
+    if let Some(max_capacitance) = pin.max_capacitance {
+        if pin.direction != Direction::Output || !(max_capacitance.is_finite() && max_capacitance > 0.0) {
+            fail!("{} max_capacitance is {} pF", place, max_capacitance);
+        }
+        output.number("max_capacitance", max_capacitance)?;
+    }
     if let Some(function) = &pin.function {
         output.text("function", function)?;
     }
@@ -738,6 +745,7 @@ mod tests {
                         related_power_pin: "VPWR".to_string(),
                         related_ground_pin: "VGND".to_string(),
                         max_transition: Some(1.5),
+                        max_capacitance: None,
                         timing: Vec::new(),
                     },
                     Pin {
@@ -748,6 +756,7 @@ mod tests {
                         related_power_pin: "VPWR".to_string(),
                         related_ground_pin: "VGND".to_string(),
                         max_transition: None,
+                        max_capacitance: Some(0.5690123),
                         timing: vec![timing],
                     },
                 ],
@@ -850,6 +859,21 @@ mod tests {
             assert_eq!(input.number("rise_capacitance").unwrap(), rounded(rise));
             assert_eq!(input.number("fall_capacitance").unwrap(), rounded(fall));
         }
+    }
+
+    #[test]
+    fn max_capacitance_stands_on_the_output_alone() {
+        let read = read_back(&write(&library()).unwrap());
+        let cell = read.find("cell", None).unwrap();
+        assert_eq!(cell.find("pin", Some("Y")).unwrap().number("max_capacitance").unwrap(), 0.5690123);
+        assert!(cell.find("pin", Some("A")).unwrap().attribute("max_capacitance").is_none());
+
+        let mut on_input = library();
+        on_input.cells[0].pins[0].max_capacitance = Some(0.1);
+        assert!(write(&on_input).unwrap_err().0.contains("pin A max_capacitance is 0.1 pF"));
+        let mut negative = library();
+        negative.cells[0].pins[1].max_capacitance = Some(-0.1);
+        assert!(write(&negative).unwrap_err().0.contains("pin Y max_capacitance is -0.1 pF"));
     }
 
     #[test]

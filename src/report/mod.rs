@@ -1,4 +1,5 @@
 pub mod devices;
+pub mod leakage;
 
 use std::fmt::Write as _;
 use std::path::Path;

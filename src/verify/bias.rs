@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use crate::cell::catalogue::{self, Arc, CellSpec, Unate, when};
+use crate::cell::logic::{self, TruthTable};
 use crate::error::Result;
 use crate::fail;
 use crate::verify::decks::VDD;
@@ -456,6 +457,46 @@ impl Outcome {
     }
 }
 
+// one copy of the rewritten cell per input vector, whose outputs give the truth table from which the arcs follow
+pub fn logic_body(cell: &CellSpec, subcircuit: &Subcircuit) -> Result<String> {
+    let mut text = format!("vpwr vpwr 0 {VDD}\nvgnd vgnd 0 0\n");
+    let mut printed = Vec::new();
+    for (index, vector) in cell.vectors().iter().enumerate() {
+        let mut nodes = Vec::new();
+        for port in subcircuit.ports {
+            if let Some(rail) = rail(port) {
+                nodes.push(rail.to_string());
+            } else if let Some((pin, level)) = vector.iter().find(|(pin, _)| pin.eq_ignore_ascii_case(port)) {
+                let name = format!("{}_{index}", pin.to_ascii_lowercase());
+                text.push_str(&format!("v{name} {name} 0 {}\n", if *level { VDD } else { 0.0 }));
+                nodes.push(name);
+            } else if cell.output.eq_ignore_ascii_case(port) {
+                nodes.push(format!("y_{index}"));
+            } else {
+                fail!("{}: port {port} is neither a rail, an input nor the output", cell.name);
+            }
+        }
+        text.push_str(&format!("x_{index} {} {}\n", nodes.join(" "), subcircuit.name));
+        printed.push(format!("v(y_{index})"));
+    }
+    text.push_str(&format!(".control\nop\nprint {}\n.endc\n.end\n", printed.join(" ")));
+    Ok(text)
+}
+
+pub fn resolved(setting: &Setting, folder: &Path, cell: &CellSpec, corner: &str, rewrite: &Subcircuit, path: &Path) -> Result<CellSpec> {
+    let deck = folder.join(corner).join(format!("{}_logic.sp", cell.name));
+    let text = setting.head(&format!("verify bias: logic of {} at {corner}", cell.name), &[path]) + &logic_body(cell, rewrite)?;
+    let vectors = cell.vectors();
+    let names: Vec<String> = (0..vectors.len()).map(|index| format!("v(y_{index})")).collect();
+    let values = ngspice::values(&ngspice::run(&deck, &text)?, &names.iter().map(String::as_str).collect::<Vec<_>>())?;
+    let outputs = values
+        .iter()
+        .zip(&vectors)
+        .map(|(volts, vector)| logic::level(*volts, VDD, &format!("{} at {corner}, {}", cell.name, when(vector))))
+        .collect::<Result<Vec<bool>>>()?;
+    logic::resolve(cell, &TruthTable::new(cell.inputs.clone(), outputs)?)
+}
+
 pub fn target(
     setting: &Setting,
     folder: &Path,
@@ -498,9 +539,12 @@ pub fn target(
         Err(error) => outcome.mismatches.lengths.push(error.0),
     }
 
-    // one deck per arc, side state and slew
+    // one deck per arc, side state and slew, with the arcs of the rewrite's own truth table
     let product_path = variant::absolute(&product_path)?;
     let rewrite_path = variant::absolute(&rewrite_path)?;
+    let own = Subcircuit { name: &rewrite_name, ports: &rewrite_ports };
+    let resolved = resolved(setting, folder, cell, corner, &own, &rewrite_path)?;
+    let cell = &resolved;
     let mut runs = Vec::new();
     for arc in &cell.arcs {
         for side in &arc.sides {
@@ -797,7 +841,20 @@ mod tests {
     }
 
     fn inverter() -> CellSpec {
-        catalogue::find("sky130_fd_sc_hd__inv_4").unwrap()
+        let truth = TruthTable::new(vec!["A"], vec![true, false]).unwrap();
+        logic::resolve(&catalogue::find("sky130_fd_sc_hd__inv_4").unwrap(), &truth).unwrap()
+    }
+
+    #[test]
+    fn logic_deck_holds_every_vector_at_its_rails() {
+        let cell = catalogue::find("sky130_fd_sc_hd__nand2_1").unwrap();
+        let ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
+        let body = logic_body(&cell, &Subcircuit { name: "verify_nand2", ports: &ports }).unwrap();
+        assert!(body.contains("\nva_2 a_2 0 1.8\nvb_2 b_2 0 0\nx_2 a_2 b_2 vgnd vgnd vpwr vpwr y_2 verify_nand2\n"), "{body}");
+        assert!(body.contains("\nva_0 a_0 0 0\nvb_0 b_0 0 0\n"), "{body}");
+        assert!(body.ends_with("print v(y_0) v(y_1) v(y_2) v(y_3)\n.endc\n.end\n"), "{body}");
+        let stray = ["A", "C", "VGND", "VPWR", "Y"].map(String::from).to_vec();
+        assert!(logic_body(&cell, &Subcircuit { name: "x", ports: &stray }).is_err());
     }
 
     fn ports() -> Vec<String> {

@@ -151,7 +151,8 @@ mod tests {
             rungs: Vec::new(),
             time_unit,
         };
-        let cell = catalogue::find("sky130_fd_sc_hd__inv_4").unwrap();
+        let truth = crate::cell::logic::TruthTable::new(vec!["A"], vec![true, false]).unwrap();
+        let cell = crate::cell::logic::resolve(&catalogue::find("sky130_fd_sc_hd__inv_4").unwrap(), &truth).unwrap();
         let mut slews = SLEWS.to_vec();
         slews.push(capacitance::middle_slew(&setting).unwrap());
         let index = capacitance::slew_index(&setting.header.driver_waveform_slews).unwrap();

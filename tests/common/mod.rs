@@ -3,6 +3,7 @@
 use std::path::{Path, PathBuf};
 
 use fatgate::cell::catalogue;
+use fatgate::cell::logic::{self, TruthTable};
 use fatgate::cell::characterise::{Setup, Thresholds, geometric_index};
 use fatgate::kit::Kit;
 use fatgate::kit::models::{Section, read_section};
@@ -58,7 +59,7 @@ pub fn relative(value: f64, reference: f64) -> f64 {
 
 pub fn setup(netlist: &Path) -> Setup {
     Setup {
-        cell: catalogue::find(INV_4).unwrap(),
+        cell: logic::resolve(&catalogue::find(INV_4).unwrap(), &TruthTable::new(vec!["A"], vec![true, false]).unwrap()).unwrap(),
         corner: "tt_svt_b00".into(),
         preamble: preamble(),
         devices: None,
