@@ -1,3 +1,5 @@
 pub mod assemble;
+pub mod header;
+pub mod kit;
 pub mod reader;
 pub mod writer;
