@@ -5,8 +5,8 @@ use std::process::Command;
 use rayon::prelude::*;
 
 use crate::cell::bench::{self, Delays};
-use crate::cell::catalogue::{self, CellSpec};
-use crate::cell::characterise::{self, Capacitance, CellModel, Setup, Thresholds};
+use crate::cell::catalogue::{self, CellSpec, parse_when, when};
+use crate::cell::characterise::{self, Capacitance, CellModel, LeakageState, Setup, Thresholds};
 use crate::device::pair::{Conditions, PairFit, fit_pair, fitted_pairs, percent, threshold_change_mv};
 use crate::device::rungs::{self, Survey};
 use crate::device::sweep::{self, Swept};
@@ -22,8 +22,10 @@ use crate::kit::header::{Header, read_header};
 use crate::kit::lef::macro_size;
 use crate::kit::models::read_section;
 use crate::kit::netlist::{Netlist, length_um, read_subckt};
+use crate::liberty::kit::kit_leakage;
 use crate::liberty::{assemble, writer};
 use crate::report;
+use crate::report::leakage::KitState;
 use crate::spice::pool::{Pool, Session, Usage};
 
 pub const CONFIG: &str = "signoff/fatgate.toml";
@@ -432,6 +434,54 @@ pub fn devices_alone(root: &Path, sample_name: &str, jobs: usize, cache: bool, c
     Ok(DeviceRun { swept, usage: pool.usage(), wall_seconds })
 }
 
+// the specification's comparison of leakage on plain netlists: the kit's own cell netlist and
+// devices at the unbiased standard flavour, against the kit Liberty's value of the same vector
+pub const PLAIN_CORNER: &str = "tt_svt_b00";
+
+pub fn plain_setup(context: &Context, cell: &CellSpec) -> Result<Setup> {
+    let spice = context.kit.cell_spice();
+    let unit = context.header.time_unit_seconds()?;
+    Ok(Setup {
+        cell: cell.clone(),
+        corner: format!("{PLAIN_CORNER} on the kit's plain netlist"),
+        preamble: context.preamble.clone(),
+        devices: None,
+        netlist: spice.clone(),
+        ports: read_subckt(&spice, cell.name)?.ports,
+        vdd: context.conditions.vdd,
+        temp: context.conditions.temp,
+        thresholds: Thresholds::from_header(&context.header),
+        max_transition: context.header.default_max_transition * unit,
+        slews: Vec::new(),
+    })
+}
+
+pub fn matched_states(cell: &CellSpec, ours: &[LeakageState], kit: &[(String, f64)]) -> Result<Vec<KitState>> {
+    if ours.len() != kit.len() {
+        fail!("{}: {} states were run where the kit gives {}", cell.name, ours.len(), kit.len());
+    }
+    let mut matched = Vec::new();
+    for state in ours {
+        let found: Vec<&(String, f64)> = kit.iter().filter(|(text, _)| parse_when(text, &cell.inputs).is_ok_and(|vector| vector == state.vector)).collect();
+        let [(_, value)] = found[..] else {
+            fail!("{}: the kit gives {} leakage states for {}", cell.name, found.len(), when(&state.vector));
+        };
+        matched.push(KitState { cell: cell.name.to_string(), when: when(&state.vector), kit: *value, ours: state.power });
+    }
+    Ok(matched)
+}
+
+pub fn kit_leakage_study(pool: &Pool, context: &Context, cells: &[CellSpec]) -> Result<Vec<KitState>> {
+    let setups = cells.iter().map(|cell| plain_setup(context, cell)).collect::<Result<Vec<Setup>>>()?;
+    let tasks: Vec<_> = setups.iter().map(|setup| (format!("kit leakage {}", setup.cell.name), move |session: &mut Session| characterise::leakage(session, setup))).collect();
+    let mut states = Vec::new();
+    for (cell, outcome) in cells.iter().zip(pool.run(tasks)) {
+        let kit = kit_leakage(&context.kit.tt_liberty(), cell.name)?;
+        states.extend(matched_states(cell, &outcome?, &kit)?);
+    }
+    Ok(states)
+}
+
 pub fn models(root: &Path) -> Result<()> {
     let context = Context::open(root)?;
     let section = read_section(&context.kit.combined_lib(), "tt")?;
@@ -489,8 +539,9 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
 
     // the survey, the bench and every cell and corner share the pool's queue
     let pairs: Vec<(Corner, CellSpec)> = sample.corners.iter().flat_map(|corner| sample.cells.iter().map(move |cell| (*corner, cell.clone()))).collect();
-    let (survey, studies, outcomes, tables) = std::thread::scope(|scope| {
+    let (survey, studies, outcomes, tables, plain) = std::thread::scope(|scope| {
         let survey = scope.spawn(|| survey(&pool, &context, &ladder, &widths));
+        let plain = scope.spawn(|| kit_leakage_study(&pool, &context, &sample.cells));
         let tables = scope.spawn(|| device_tables(&pool, &context, sample_name));
         let studies = scope.spawn(|| -> Result<(Vec<(String, Delays)>, Vec<BiasRow>)> {
             let bench = bench(&pool, &context, &ladder, &fits)?;
@@ -509,8 +560,9 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
             })
             .collect();
         let outcomes: Vec<Result<CellModel>> = cells.into_iter().map(|handle| handle.join().expect("characterisation thread")).collect();
-        (survey.join().expect("survey thread"), studies.join().expect("bench thread"), outcomes, tables.join().expect("device thread"))
+        (survey.join().expect("survey thread"), studies.join().expect("bench thread"), outcomes, tables.join().expect("device thread"), plain.join().expect("kit leakage thread"))
     });
+    let plain = plain?;
     let tables = tables?;
     write_device_tables(&context, &tables)?;
     let survey = survey?;
@@ -524,7 +576,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
     write(&reports.join("bias.md"), &report::bias(&run, &bias)?)?;
     device_report(&context, &format!("fatgate build --sample {sample_name}"), &tables)?;
 
-    let mut models = Vec::new();
+    let mut models: Vec<CellModel> = Vec::new();
     let mut excluded = Vec::new();
     let commit = writer::Commit::of(&context.root);
     let mut outcomes = pairs.iter().zip(outcomes);
@@ -548,6 +600,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
         write(&context.library(&corner.name()), &writer::write(&library)?)?;
     }
     write(&context.build.join("excluded.txt"), &excluded.iter().map(|row| format!("{row}\n")).collect::<String>())?;
+    write(&reports.join("leakage.md"), &report::leakage::report(&run, &plain, &models)?)?;
     Ok(Built { fits, ladder, bench, bias, models, tables, excluded, usage: pool.usage(), finished: pool.finished(), wall_seconds: began.elapsed().as_secs_f64() })
 }
 
@@ -555,6 +608,26 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
 mod tests {
     use super::*;
     use crate::kit::netlist::parse_subckt;
+
+    fn state(vector: &[(&'static str, bool)], power: f64) -> LeakageState {
+        LeakageState { vector: vector.to_vec(), power }
+    }
+
+    #[test]
+    fn kit_states_are_matched_by_vector() {
+        let cell = catalogue::find("sky130_fd_sc_hd__nand2_1").unwrap();
+        let ours = [state(&[("A", false), ("B", true)], 2e-13), state(&[("A", true), ("B", true)], 8e-12)];
+        let kit = [("B&A".to_string(), 7.9e-12), ("!A&B".to_string(), 2.8e-13)];
+        let matched = matched_states(&cell, &ours, &kit).unwrap();
+        assert_eq!(matched[0], KitState { cell: cell.name.into(), when: "!A&B".into(), kit: 2.8e-13, ours: 2e-13 });
+        assert_eq!(matched[1].kit, 7.9e-12);
+
+        let repeated = [("A&B".to_string(), 7.9e-12), ("B&A".to_string(), 2.8e-13)];
+        assert!(matched_states(&cell, &ours, &repeated).unwrap_err().0.contains("gives 0 leakage states for !A&B"));
+        assert!(matched_states(&cell, &ours, &kit[..1]).unwrap_err().0.contains("2 states were run where the kit gives 1"));
+        let garbled = [("A&B".to_string(), 7.9e-12), ("!A&C".to_string(), 2.8e-13)];
+        assert!(matched_states(&cell, &ours, &garbled).is_err());
+    }
 
     #[test]
     fn bench_geometry_needs_one_size_a_channel() {

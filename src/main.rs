@@ -145,7 +145,7 @@ fn written(sample_name: &str, bench: bool) -> fatgate::Result<String> {
     files.push("build/devices/bins.csv".to_string());
     files.push(format!("{} tables under build/devices/", fatgate::device::sweep::table_count(sample_name)?));
     files.push("build/excluded.txt".to_string());
-    let mut reports = vec!["fits", "ladder", "bias", "devices"];
+    let mut reports = vec!["fits", "ladder", "bias", "devices", "leakage"];
     if bench {
         reports.push("throughput");
     }
