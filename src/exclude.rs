@@ -4,6 +4,7 @@ use std::path::Path;
 use crate::error::{Result, error};
 use crate::fail;
 use crate::files::write_whole;
+use crate::liberty::reader::{Group, parse};
 use crate::pending::{self, Row};
 
 pub const CHECKS: [&str; 1] = ["arcs"];
@@ -60,38 +61,24 @@ pub fn misses(output: &str, origin: &str, corners: &[&str]) -> Result<Vec<Miss>>
     Ok(misses)
 }
 
+// the cell's group is found by the Liberty reader, and its lines are removed whole, so the
+// opening and the closing brace must each stand on a line without another group's text
 pub fn remove_cell(library: &str, origin: &str, cell: &str) -> Result<String> {
-    let opening = format!("cell (\"{cell}\")");
-    let Some(start) = library.find(&opening) else {
-        fail!("{origin}: no cell {cell} to leave out");
+    let parsed = parse(library, origin)?;
+    let found: Vec<&Group> = parsed.find_all("cell").filter(|group| group.arguments == [cell]).collect();
+    let group = match found[..] {
+        [one] => one,
+        [] => fail!("{origin}: no cell {cell} to leave out"),
+        [first, second, ..] => fail!("{origin}:{}: cell {cell} is written twice (first at line {})", second.line, first.line),
     };
-    if library[start + opening.len()..].contains(&opening) {
-        fail!("{origin}: cell {cell} is written twice");
+    let lines: Vec<&str> = library.split_inclusive('\n').collect();
+    let (first, last) = (group.line, group.closing);
+    let opening = lines.get(first - 1).map_or("", |line| line.trim());
+    let closing = lines.get(last - 1).map_or("", |line| line.trim());
+    if !(opening.starts_with("cell") && opening.ends_with('{') && closing == "}") {
+        fail!("{origin}:{first}: cell {cell} does not stand on lines of its own, from \"{opening}\" to \"{closing}\" at line {last}");
     }
-    let line_start = library[..start].rfind('\n').map_or(0, |at| at + 1);
-    let mut depth = 0usize;
-    let mut end = None;
-    for (offset, character) in library[start..].char_indices() {
-        match character {
-            '{' => depth += 1,
-            '}' => {
-                if depth == 0 {
-                    fail!("{origin}: cell {cell} closes before it opens");
-                }
-                depth -= 1;
-                if depth == 0 {
-                    end = Some(start + offset + 1);
-                    break;
-                }
-            }
-            _ => {}
-        }
-    }
-    let Some(end) = end else {
-        fail!("{origin}: cell {cell} is not closed");
-    };
-    let line_end = library[end..].find('\n').map_or(library.len(), |at| end + at + 1);
-    Ok(format!("{}{}", &library[..line_start], &library[line_end..]))
+    Ok(lines[..first - 1].iter().chain(&lines[last..]).copied().collect())
 }
 
 pub fn apply(root: &Path, output_path: &Path, corners: &[&str]) -> Result<Vec<Row>> {
@@ -180,7 +167,20 @@ mod tests {
 
     #[test]
     fn absent_or_unclosed_cell_fails() {
-        assert!(remove_cell(LIBRARY, "l.lib", "c").is_err());
-        assert!(remove_cell("library (\"l\") {\n    cell (\"a\") {\n", "l.lib", "a").is_err());
+        assert!(remove_cell(LIBRARY, "l.lib", "c").unwrap_err().0.contains("no cell c to leave out"));
+        assert!(remove_cell("library (\"l\") {\n    cell (\"a\") {\n", "l.lib", "a").unwrap_err().0.contains("file ends inside group"));
+    }
+
+    #[test]
+    fn braces_and_names_in_comments_and_strings_do_not_cut_the_cell() {
+        let text = LIBRARY.replacen("area : 1;", "area : 1; /* cell (\"b\") { */\n        comment : \"}\";", 1);
+        let kept = remove_cell(&text, "l.lib", "a").unwrap();
+        let library = crate::liberty::reader::parse(&kept, "kept").unwrap();
+        assert!(library.find("cell", Some("a")).is_none());
+        assert!(library.find("cell", Some("b")).is_some());
+        let shared = LIBRARY.replacen("    }\n    cell (\"b\")", "    } cell (\"b\")", 1);
+        assert!(remove_cell(&shared, "l.lib", "a").unwrap_err().0.contains("does not stand on lines of its own"));
+        let twice = LIBRARY.replacen("cell (\"b\")", "cell (\"a\")", 1);
+        assert!(remove_cell(&twice, "l.lib", "a").unwrap_err().0.contains("cell a is written twice"));
     }
 }

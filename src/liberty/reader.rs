@@ -30,6 +30,8 @@ pub struct Group {
     pub attributes: Vec<Attribute>,
     pub groups: Vec<Group>,
     pub line: usize,
+    // the line of the closing brace, which is the opening line for a group not yet closed
+    pub closing: usize,
     pub origin: Arc<str>,
 }
 
@@ -555,11 +557,13 @@ impl<'a> Reader<'a> {
             attributes: Vec::new(),
             groups: Vec::new(),
             line: opening,
+            closing: opening,
             origin: self.origin.clone(),
         };
         loop {
             rest = self.blank(rest)?;
             if let Some(after) = rest.strip_prefix('}') {
+                group.closing = self.line(rest);
                 let after = self.blank(after)?;
                 let after = after.strip_prefix(';').unwrap_or(after);
                 return Ok((after, Statement::Group(group, End::Closed)));
