@@ -5,6 +5,7 @@ pub mod devices;
 pub mod fits;
 pub mod ladder;
 pub mod liberty;
+pub mod mapping;
 pub mod netlist;
 pub mod ngspice;
 pub mod tables;
@@ -15,7 +16,15 @@ use std::path::Path;
 use crate::error::Result;
 use crate::fail;
 
-pub const CHECKS: [&str; 6] = ["fits", "ladder", "devices", "liberty", "bias", "capacitance"];
+pub const CHECKS: [&str; 7] = [
+    "fits",
+    "ladder",
+    "devices",
+    "liberty",
+    "bias",
+    "capacitance",
+    "mapping",
+];
 
 fn check(root: &Path, what: &str) -> Result<()> {
     match what {
@@ -25,6 +34,7 @@ fn check(root: &Path, what: &str) -> Result<()> {
         "liberty" => liberty::run(root),
         "bias" => bias::run(root),
         "capacitance" => capacitance::run(root),
+        "mapping" => mapping::run(root),
         _ => fail!(
             "verify {what}: unknown check, one of {} or all was expected",
             CHECKS.join(", ")
@@ -119,7 +129,15 @@ mod tests {
     fn all_runs_every_check_in_order() {
         assert_eq!(
             CHECKS,
-            ["fits", "ladder", "devices", "liberty", "bias", "capacitance"]
+            [
+                "fits",
+                "ladder",
+                "devices",
+                "liberty",
+                "bias",
+                "capacitance",
+                "mapping"
+            ]
         );
         let error = run(std::path::Path::new("/nonexistent"), "pairs").unwrap_err();
         assert!(
