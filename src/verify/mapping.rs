@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::fs::File;
 use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
-use std::time::{Duration, Instant};
+use std::time::Instant;
 
 use crate::error::{Error, Result};
 use crate::fail;
@@ -25,7 +25,6 @@ pub const LOG: &str = "yosys.log";
 pub const STDOUT: &str = "yosys.out";
 pub const STDERR: &str = "yosys.err";
 pub const NETLIST: &str = "small.v";
-pub const TIME_LIMIT: Duration = Duration::from_secs(120);
 
 // ABC's scorr step prints this for every design without flip-flops, so this one line alone
 // is let through
@@ -672,27 +671,18 @@ fn start(folder: &Path) -> Result<ExitStatus> {
             ))
         })
     };
-    let mut child = Command::new(BINARY)
+    // yosys keeps its converted library in TMPDIR, keyed by the library's path, so each run
+    // gets the corner's own emptied folder and never a conversion of an earlier run
+    let status = Command::new(BINARY)
         .args(["-q", "-l", LOG, "-s", SCRIPT])
         .current_dir(folder)
+        .env("TMPDIR", absolute(folder)?)
         .stdin(Stdio::null())
         .stdout(output(STDOUT)?)
         .stderr(output(STDERR)?)
-        .spawn()
-        .map_err(|error| Error(format!("cannot start {BINARY}: {error}")))?;
-    let begun = Instant::now();
-    loop {
-        match child.try_wait() {
-            Ok(Some(status)) => return Ok(status),
-            Ok(None) if begun.elapsed() > TIME_LIMIT => {
-                let _ = child.kill();
-                let _ = child.wait();
-                fail!("{BINARY} did not finish within {} s", TIME_LIMIT.as_secs());
-            }
-            Ok(None) => std::thread::sleep(Duration::from_millis(20)),
-            Err(error) => fail!("cannot wait for {BINARY}: {error}"),
-        }
-    }
+        .status()
+        .map_err(|error| Error(format!("cannot run {BINARY}: {error}")))?;
+    Ok(status)
 }
 
 fn library_name(library: &Path) -> String {
