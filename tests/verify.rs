@@ -11,7 +11,8 @@ use fatgate::verify::ladder::{self, FLAVOURS, Probe};
 use fatgate::verify::netlist;
 use fatgate::verify::ngspice;
 use fatgate::verify::variant::{Edge, Setting, Variant};
-use fatgate::verify::{capacitance, fits};
+use fatgate::liberty::writer::{format_number, rounded};
+use fatgate::verify::{capacitance, fits, leakage};
 
 use common::{INV_4, fixture, folder};
 
@@ -660,5 +661,70 @@ fn written_capacitance_is_held_to_a_direct_run() {
     let error = capacitance::library_points(&setting, &folder, "tt_svt_b00", &ramp, &mut problems)
         .unwrap_err();
     assert!(error.0.contains("tt_svt_b00.lib"), "{error}");
+    std::fs::remove_dir_all(root).unwrap();
+}
+
+fn inverter_library(states: [(&str, f64); 2]) -> String {
+    let groups: String = states
+        .iter()
+        .map(|(when, value)| {
+            format!(
+                "    leakage_power () {{\n      when : \"{when}\";\n      value : {};\n    }}\n",
+                format_number(*value)
+            )
+        })
+        .collect();
+    let mean = (rounded(states[0].1) + rounded(states[1].1)) / 2.0;
+    format!(
+        "library (\"case\") {{\n  leakage_power_unit : \"1nW\";\n  cell (\"{INV_4}\") {{\n    \
+         cell_leakage_power : {};\n{groups}    \
+         pin (\"A\") {{\n      direction : input;\n    }}\n    \
+         pin (\"Y\") {{\n      direction : output;\n    }}\n  }}\n}}\n",
+        format_number(mean)
+    )
+}
+
+fn leakage_states(text: &str, direct: &[[f64; 2]]) -> Vec<leakage::State> {
+    let written = leakage::read_library(text, "tt_svt_b00.lib")
+        .unwrap()
+        .pop()
+        .unwrap()
+        .unwrap();
+    assert!(written.problems.is_empty(), "{:?}", written.problems);
+    let (states, problems) = leakage::compare("tt_svt_b00", &written, direct);
+    assert!(problems.is_empty(), "{problems:?}");
+    states
+}
+
+#[test]
+fn written_leakage_is_held_to_a_direct_run() {
+    let root = root("verify-leakage");
+    let setting = Setting::open(&root).unwrap();
+    let folder = root.join(leakage::FOLDER);
+    let placeholder = inverter_library([("!A", 1.0), ("A", 1.0)]);
+    let written = leakage::read_library(&placeholder, "tt_svt_b00.lib")
+        .unwrap()
+        .pop()
+        .unwrap()
+        .unwrap();
+    let direct = leakage::direct(&setting, &folder, "tt_svt_b00", &written).unwrap();
+    assert_eq!(direct.len(), 2);
+    let [low, high] = [direct[0][0] / 1e-9, direct[1][0] / 1e-9];
+
+    // the direct values as written pass, exchanged they fail, and a doubled state fails alone
+    let states = leakage_states(&inverter_library([("!A", low), ("A", high)]), &direct);
+    assert!(
+        states.iter().all(|state| state.passes() && state.gmin_agrees()),
+        "{states:?}"
+    );
+    let states = leakage_states(&inverter_library([("!A", high), ("A", low)]), &direct);
+    assert!(states.iter().all(|state| !state.passes()), "{states:?}");
+    let states = leakage_states(&inverter_library([("!A", low), ("A", 2.0 * high)]), &direct);
+    assert!(states[0].passes() && !states[1].passes(), "{states:?}");
+
+    // a missing netlist fails the run
+    std::fs::remove_file(root.join(format!("build/extracted/{INV_4}.spice"))).unwrap();
+    let error = leakage::direct(&setting, &folder, "tt_svt_b00", &written).unwrap_err();
+    assert!(error.0.contains("cannot read"), "{error}");
     std::fs::remove_dir_all(root).unwrap();
 }

@@ -4,6 +4,7 @@ pub mod decks;
 pub mod devices;
 pub mod fits;
 pub mod ladder;
+pub mod leakage;
 pub mod liberty;
 pub mod mapping;
 pub mod netlist;
@@ -16,7 +17,7 @@ use std::path::Path;
 use crate::error::Result;
 use crate::fail;
 
-pub const CHECKS: [&str; 7] = [
+pub const CHECKS: [&str; 8] = [
     "fits",
     "ladder",
     "devices",
@@ -24,6 +25,7 @@ pub const CHECKS: [&str; 7] = [
     "bias",
     "capacitance",
     "mapping",
+    "leakage",
 ];
 
 fn check(root: &Path, what: &str) -> Result<()> {
@@ -35,6 +37,7 @@ fn check(root: &Path, what: &str) -> Result<()> {
         "bias" => bias::run(root),
         "capacitance" => capacitance::run(root),
         "mapping" => mapping::run(root),
+        "leakage" => leakage::run(root),
         _ => fail!(
             "verify {what}: unknown check, one of {} or all was expected",
             CHECKS.join(", ")
@@ -136,7 +139,8 @@ mod tests {
                 "liberty",
                 "bias",
                 "capacitance",
-                "mapping"
+                "mapping",
+                "leakage"
             ]
         );
         let error = run(std::path::Path::new("/nonexistent"), "pairs").unwrap_err();
