@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
 use fatgate::cell::catalogue;
+use fatgate::liberty::writer::{format_number, rounded};
 use fatgate::verify::bias::{self, Outcome};
 use fatgate::verify::decks::{self, Channel, Device};
 use fatgate::verify::devices::{self, DEVICES, Models};
@@ -11,7 +12,6 @@ use fatgate::verify::ladder::{self, FLAVOURS, Probe};
 use fatgate::verify::netlist;
 use fatgate::verify::ngspice;
 use fatgate::verify::variant::{Edge, Setting, Variant};
-use fatgate::liberty::writer::{format_number, rounded};
 use fatgate::verify::{capacitance, fits, leakage};
 
 use common::{INV_4, fixture, folder};
@@ -714,13 +714,42 @@ fn written_leakage_is_held_to_a_direct_run() {
     // the direct values as written pass, exchanged they fail, and a doubled state fails alone
     let states = leakage_states(&inverter_library([("!A", low), ("A", high)]), &direct);
     assert!(
-        states.iter().all(|state| state.passes() && state.gmin_agrees()),
+        states
+            .iter()
+            .all(|state| state.passes() && state.gmin_agrees()),
         "{states:?}"
     );
     let states = leakage_states(&inverter_library([("!A", high), ("A", low)]), &direct);
     assert!(states.iter().all(|state| !state.passes()), "{states:?}");
     let states = leakage_states(&inverter_library([("!A", low), ("A", 2.0 * high)]), &direct);
     assert!(states[0].passes() && !states[1].passes(), "{states:?}");
+
+    // the whole check, with one library of the two CI corners missing
+    let error = leakage::measure(&root).unwrap_err();
+    assert!(error.0.contains("build/lib: cannot list"), "{error}");
+    write(
+        &root,
+        "build/lib/tt_svt_b00.lib",
+        &inverter_library([("!A", low), ("A", high)]),
+    );
+    let outcome = leakage::measure(&root).unwrap();
+    assert_eq!(outcome.states.len(), 2);
+    assert!(outcome.states.iter().all(leakage::State::passes));
+    assert_eq!(outcome.problems.len(), 1, "{:?}", outcome.problems);
+    assert!(
+        outcome.problems[0].ends_with("build/lib: no library of tt_hsvt_b10"),
+        "{:?}",
+        outcome.problems
+    );
+    let csv = std::fs::read_to_string(root.join(leakage::RESULT)).unwrap();
+    assert_eq!(csv.lines().count(), 3, "{csv}");
+    assert!(
+        csv.lines()
+            .nth(2)
+            .unwrap()
+            .starts_with(&format!("tt_svt_b00,{INV_4},A,")),
+        "{csv}"
+    );
 
     // a missing netlist fails the run
     std::fs::remove_file(root.join(format!("build/extracted/{INV_4}.spice"))).unwrap();

@@ -27,7 +27,7 @@ pub const ABSOLUTE_AMPS: f64 = 0.05e-12;
 // the writer rounds every number to this many significant digits
 pub const WRITTEN_DIGITS: i32 = 7;
 
-// more inputs than this would make a deck of thousands of copies
+// a deck holds one copy of the cell per vector
 pub const MOST_INPUTS: usize = 8;
 
 pub fn allowed(relative: f64, reference: f64) -> f64 {
@@ -303,7 +303,9 @@ pub fn written(cell: &Group, unit: f64) -> Result<Written> {
             let mean = sum / count as f64;
             if !within_rounding(total, mean) {
                 problems.push(format!(
-                    "{place}: cell_leakage_power {total} is not the mean {mean} of its {count} states"
+                    "{place}: cell_leakage_power {total} is not the mean {:.*e} of its {count} states",
+                    WRITTEN_DIGITS as usize,
+                    mean
                 ));
             }
         }
@@ -1014,7 +1016,7 @@ mod tests {
         let found = problems(&groups_of(&GOOD), "0.003001");
         assert_eq!(found.len(), 1, "{found:?}");
         assert!(
-            found[0].contains("cell_leakage_power 0.003001 is not the mean 0.003 of its 4 states"),
+            found[0].contains("cell_leakage_power 0.003001 is not the mean 3.0000000e-3 of its 4 states"),
             "{found:?}"
         );
         let found = problems(&groups_of(&GOOD), "");
