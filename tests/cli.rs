@@ -186,7 +186,7 @@ fn help_says_what_each_option_does() {
     assert!(line("--bench").starts_with("Write build/reports/throughput.md"), "{build}");
     let exclude = help("exclude");
     assert!(exclude.contains("--from <FILE>      signoff's verbose output of the arcs check on the candidate library"), "{exclude}");
-    assert!(help("verify").contains("[possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, all]"));
+    assert!(help("verify").contains("[possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, all]"));
     assert!(help("pending").contains("[possible values: ci]"));
 }
 
@@ -197,7 +197,7 @@ fn bad_arguments_fail_with_the_accepted_values() {
         (&["build", "--sample", "all"][..], "invalid value 'all' for '--sample <SAMPLE>'\n  [possible values: ci]"),
         (&["build", "--jobs", "0"], "invalid value '0' for '--jobs <N>': 0 is not a count of at least 1"),
         (&["fits", "--jobs", "two"], "invalid value 'two' for '--jobs <N>': two is not a count of at least 1"),
-        (&["verify", "everything"], "invalid value 'everything' for '[WHAT]'\n  [possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, all]"),
+        (&["verify", "everything"], "invalid value 'everything' for '[WHAT]'\n  [possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, all]"),
         (&["exclude"], "the following required arguments were not provided:\n  --from <FILE>"),
     ] {
         let output = fatgate(&project, arguments).output().unwrap();
