@@ -53,6 +53,62 @@ fn leakage_with_a_high_matches_four_p_channel_off_currents() {
     std::fs::remove_dir_all(build).unwrap();
 }
 
+// with A and B high the output is held low and both parallel p-channel devices stand off
+#[test]
+fn leakage_with_a_and_b_high_matches_two_p_channel_off_currents() {
+    let build = folder("hand-nand2-leakage");
+    let pool = pool(&build, 2);
+    let name = "sky130_fd_sc_hd__nand2_1";
+    let netlist_path = Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/fixtures/{name}.extracted.spice"));
+    let netlist = read_subckt(&netlist_path, name).unwrap();
+    let mut setup = setup(&netlist_path);
+    setup.cell = fatgate::cell::catalogue::find(name).unwrap();
+    setup.ports = netlist.ports.clone();
+
+    // one width and length for both p-channel devices
+    let pulls: Vec<(f64, f64)> = netlist
+        .devices()
+        .filter(|device| device.model.contains("pfet"))
+        .map(|device| (length_um(device.param("w").unwrap()).unwrap(), length_um(device.param("l").unwrap()).unwrap()))
+        .collect();
+    assert_eq!(pulls.len(), 2, "{name} has {} p-channel devices", pulls.len());
+    assert_eq!(pulls[0], pulls[1], "{name} p-channel devices differ: {pulls:?}");
+    let (width, length) = pulls[0];
+    let direct = deck(
+        "pfet_01v8_hvt off-current",
+        &preamble(),
+        &format!("xp d g s s sky130_fd_pr__pfet_01v8_hvt w={width} l={length}\nvd d 0 0\nvg g 0 1.8\nvs s 0 1.8\n"),
+    );
+
+    let off_current = pool
+        .run(vec![("pfet_01v8_hvt off".to_string(), move |session: &mut Session| {
+            session.load(direct);
+            session.command("op");
+            session.take(&["i(vd)"])?.scalar("i(vd)")
+        })])
+        .pop()
+        .unwrap()
+        .unwrap();
+    let states = pool
+        .run(vec![("nand2_1 leakage".to_string(), |session: &mut Session| leakage(session, &setup))])
+        .pop()
+        .unwrap()
+        .unwrap();
+
+    assert!(off_current > 0.0, "pfet_01v8_hvt drain current {off_current:e} A has the wrong sense");
+    let hand = 2.0 * off_current * VDD;
+    let state = states.iter().find(|state| state.vector == [("A", true), ("B", true)]).expect("state A&B");
+    let power = state.power;
+    println!("pfet_01v8_hvt at W {width} um, L {length} um: Ioff {off_current:.4e} A, hand figure 2 x Ioff x 1.8 V = {hand:.4e} W");
+    println!("product leakage with A and B high {power:.4e} W ({:+.2}% from the hand figure)", 100.0 * (power / hand - 1.0));
+    assert_eq!(states.len(), 4);
+    assert!(relative(power, hand) < 0.10, "A and B high leak {power:e} W against {hand:e} W from two device off-currents");
+
+    // the bound tells one device from two and from four
+    assert!(relative(power, hand / 2.0) > 0.10 && relative(power, 2.0 * hand) > 0.10);
+    std::fs::remove_dir_all(build).unwrap();
+}
+
 struct Card {
     name: String,
     values: Vec<(String, String)>,

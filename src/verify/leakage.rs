@@ -97,8 +97,15 @@ pub fn worst<'a>(states: impl IntoIterator<Item = &'a State>) -> Option<&'a Stat
     found
 }
 
+// five significant digits
 pub fn picowatts(watts: f64) -> String {
-    format!("{:.4}", watts * 1e12)
+    let picowatts = watts * 1e12;
+    let decimals = if picowatts.is_finite() && picowatts != 0.0 {
+        (4 - picowatts.abs().log10().floor() as i32).max(0) as usize
+    } else {
+        0
+    };
+    format!("{picowatts:.decimals$}")
 }
 
 pub fn when_text(inputs: &[String], levels: &[bool]) -> String {
@@ -603,7 +610,7 @@ pub fn csv(states: &[State]) -> String {
     );
     for state in states {
         text.push_str(&format!(
-            "{},{},{},{:.6e},{:.6e},{:.6e},{:.3},{:.5},{}\n",
+            "{},{},{},{:.6e},{:.6e},{:.6e},{:.3},{:.3e},{}\n",
             state.corner,
             state.cell,
             state.when,
@@ -660,7 +667,7 @@ pub fn summary(states: &[State]) -> String {
                 picowatts(worst.written),
                 picowatts(worst.direct),
                 format!("{:+.2}", worst.error_pct()),
-                format!("{:+.4}", worst.error_amps() * 1e12),
+                format!("{:+.2e}", worst.error_amps() * 1e12),
                 if passed { "pass" } else { "fail" }.to_string(),
             ])
         })
@@ -870,6 +877,14 @@ mod tests {
     }
 
     #[test]
+    fn power_in_five_digits() {
+        assert_eq!(picowatts(10.84013e-12), "10.840");
+        assert_eq!(picowatts(0.0102345e-12), "0.010235");
+        assert_eq!(picowatts(123456.0e-12), "123456");
+        assert_eq!(picowatts(0.0), "0");
+    }
+
+    #[test]
     fn mean_within_the_written_rounding() {
         assert!(within_rounding(3.0, 3.00000025));
         assert!(!within_rounding(3.000001, 3.00000025));
@@ -1006,6 +1021,15 @@ mod tests {
             );
         }
 
+        let twice =
+            groups_of(&GOOD).replacen("when : \"A&B\";", "when : \"A&B\"; when : \"A&!B\";", 1);
+        let found = problems(&twice, "0.003");
+        assert!(found[0].contains("when given again"), "{found:?}");
+        assert!(
+            found[1].contains("no leakage_power group when A&B"),
+            "{found:?}"
+        );
+
         let garbled = groups_of(&[GOOD[0], GOOD[1], GOOD[2], ("A&B", "6pW")]);
         let found = problems(&garbled, "0.003");
         assert!(
@@ -1016,7 +1040,9 @@ mod tests {
         let found = problems(&groups_of(&GOOD), "0.003001");
         assert_eq!(found.len(), 1, "{found:?}");
         assert!(
-            found[0].contains("cell_leakage_power 0.003001 is not the mean 3.0000000e-3 of its 4 states"),
+            found[0].contains(
+                "cell_leakage_power 0.003001 is not the mean 3.0000000e-3 of its 4 states"
+            ),
             "{found:?}"
         );
         let found = problems(&groups_of(&GOOD), "");
@@ -1298,7 +1324,7 @@ mod tests {
         assert_eq!(
             reasons(&outcome),
             vec![
-                "leakage at tt_svt_b00 sky130_fd_sc_hd__inv_4: 2 of 2 states beyond 5% or 0.05 pA, worst when !A written 10.8401 pW against 0.8296 pW direct (+1206.6%)",
+                "leakage at tt_svt_b00 sky130_fd_sc_hd__inv_4: 2 of 2 states beyond 5% or 0.05 pA, worst when !A written 10.840 pW against 0.82965 pW direct (+1206.6%)",
                 "gmin at tt_svt_b00 sky130_fd_sc_hd__nand2_1 when !A&B: 4.5000 pW at 1e-15 and 4.0000 pW at 1e-16 differ by more than 1% or 0.05 pA",
                 "case.lib:3: cell (x): no leakage_power group when A",
             ]
