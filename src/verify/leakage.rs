@@ -108,6 +108,16 @@ pub fn picowatts(watts: f64) -> String {
     format!("{picowatts:.decimals$}")
 }
 
+// signed, plain down to a hundredth of a picoamp
+pub fn picoamps(amps: f64) -> String {
+    let picoamps = amps * 1e12;
+    if picoamps.abs() >= 0.01 || picoamps == 0.0 {
+        format!("{picoamps:+.4}")
+    } else {
+        format!("{picoamps:+.2e}")
+    }
+}
+
 pub fn when_text(inputs: &[String], levels: &[bool]) -> String {
     inputs
         .iter()
@@ -667,7 +677,7 @@ pub fn summary(states: &[State]) -> String {
                 picowatts(worst.written),
                 picowatts(worst.direct),
                 format!("{:+.2}", worst.error_pct()),
-                format!("{:+.2e}", worst.error_amps() * 1e12),
+                picoamps(worst.error_amps()),
                 if passed { "pass" } else { "fail" }.to_string(),
             ])
         })
@@ -882,6 +892,8 @@ mod tests {
         assert_eq!(picowatts(0.0102345e-12), "0.010235");
         assert_eq!(picowatts(123456.0e-12), "123456");
         assert_eq!(picowatts(0.0), "0");
+        assert_eq!(picoamps(3.3344e-12), "+3.3344");
+        assert_eq!(picoamps(-3.06e-17), "-3.06e-5");
     }
 
     #[test]
