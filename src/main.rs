@@ -66,7 +66,7 @@ enum Action {
         #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
     },
-    /// Run the project's own checks on what build wrote: fits, ladder, liberty, bias, capacitance, or all
+    /// Run the project's own checks on what build wrote: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, or all
     Verify {
         /// The check to run
         #[arg(default_value = "all", value_parser = checks())]
