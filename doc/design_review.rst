@@ -26,7 +26,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - Between gmin 1e-15 and 1e-16, correct femtoampere leakage of nand3_2 and inv_4 and the Ioff of ``nfet_01v8`` at the HHVT shift differ by more than 1%, so a 1% rule rejects them.
      - high
      - The two runs must agree within 1% or 0.05 pA, whichever is larger, and signoff's ``[spice]`` sets the same gmin.
-     - ``src/cell/measure.rs`` ``gmin_limbs`` and ``src/verify/fits.rs`` ``gmin_pair_rule``, each with pairs just inside and just outside both limbs. The device sweep holds the Ioff of every table to the same rule with a second operating point at gmin 1e-16 (``src/device/sweep.rs``). ``options = "gmin=1e-15"`` in ``signoff/fatgate.toml``. The nand3_2 off states at ``tt_svt_b00``: not built yet (``project:unbuilt:cell_sky130_fd_sc_hd__nand3_2``).
+     - ``src/cell/measure.rs`` ``gmin_limbs`` and ``src/verify/fits.rs`` ``gmin_pair_rule``, each with pairs just inside and just outside both limbs. The device sweep holds the Ioff of every table to the same rule with a second operating point at gmin 1e-16 (``src/device/sweep.rs``). ``options = "gmin=1e-15"`` in ``signoff/fatgate.toml``. nand3_2 is characterised at both CI corners, and its eight leakage states pass the rule in the build and again in ``fatgate verify leakage``, whose ``gmin_runs_agree_within_one_percent_or_a_twentieth_of_a_picoamp`` and ``a_twentieth_of_a_picoamp_at_a_femtoamp_state`` test both limbs.
    * - R4
      - Three xor2_1 stages timed in OpenSTA with one non_unate arc per input come out 31% slower than with the arcs split by ``when`` on B.
      - high
@@ -41,7 +41,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - The eight cells have 34 (arc, side state) pairs, not 19, so a corner costs far more than first budgeted.
      - high
      - The budget counts pairs, and the CI sample is two corners.
-     - ``.ci/run`` prints its wall time and cores on every run. ``fatgate build`` prints, for each cell and corner, its table transients and their worker time. A table point of 15 loads costs 1.9 s of worker time, three load groups at 0.62 to 0.63 s a transient (``fatgate build --sample ci --no-cache`` at commit 7319f78 on 8 cores), above the 0.5 to 1.7 s planned, so a corner of eight cells would take about 32 core-minutes. That figure stands in ``signoff/pending`` as ``project:budget:corner_time``, and the seven cells are not built yet.
+     - ``.ci/run`` prints its wall time and cores on every run. ``fatgate build`` prints, for each cell and corner, its table transients and their worker time. A table point of 15 loads costs 1.9 s of worker time, three load groups at 0.62 to 0.63 s a transient (``fatgate build --sample ci --no-cache`` at commit 7319f78 on 8 cores), above the 0.5 to 1.7 s planned, so a corner of eight cells would take about 32 core-minutes. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores at commit 99044cd the five cells of the CI sample, 12 pairs, took 296 and 299 s of worker time a corner, about 25 s a pair, so a corner of 34 pairs would take about 14 core-minutes. That estimate stands in ``signoff/pending`` as ``project:budget:corner_time``, and mux2i_1, xor2_1 and a2bb2o_1 are not built yet.
    * - R7
      - ``reset`` at every point costs 0.07 to 0.72 s, so sweeps and cell tables spend most of their time re-parsing.
      - high
@@ -81,7 +81,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - Yosys (ABC) cannot map onto a library of the six specified cells, because it finds no buffer and no two-input NAND, AND, OR or NOR.
      - not rated
      - The library carries buf_1 and nand2_1.
-     - Not built yet (``project:unbuilt:mapping``, ``project:unbuilt:cell_sky130_fd_sc_hd__buf_1``, ``project:unbuilt:cell_sky130_fd_sc_hd__nand2_1``).
+     - ``fatgate verify mapping`` in ``.ci/run``, which maps ``synth/small.v`` onto every written library and fails on any Yosys warning or error, a cell outside the library or an unmapped gate. ``tests/mapping.rs`` ``an_inverter_alone_cannot_be_mapped`` shows the failure with ABC's line, and ``small_maps_onto_an_inverter_a_buffer_and_a_nand`` the mapping.
    * - P2
      - ``alter`` of a device's ``l`` across a model bin edge stops with "no model available" and leaves the old current in place.
      - not rated
@@ -146,7 +146,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - A leakage check with a 5 pA floor passes a zero or a doubled value for states that leak a few picoamperes or less, such as nand2_1 with both inputs high and most off states of nand3_2.
      - not rated
      - The leakage bound is 5% or 0.05 pA, whichever is larger.
-     - The leakage check: not built yet (``project:unbuilt:leakage_check``). ``tests/hand.rs`` ``nand2_1_with_both_inputs_high_leaks_under_the_old_floor`` shows the case (3.03 pA with both inputs high in that test), and ``leakage_with_a_high_matches_four_p_channel_off_currents`` holds inv_4's leakage with A high within 10% of four times the off-current of one ``pfet_01v8_hvt``, at 1.8 V.
+     - ``fatgate verify leakage`` in ``.ci/run``, with the bound of 5% or 0.05 pA on every written state, ``src/verify/leakage.rs`` ``five_percent_at_a_large_state`` and ``a_twentieth_of_a_picoamp_at_a_femtoamp_state``, ``tests/verify.rs`` ``written_leakage_is_held_to_a_direct_run``, and the ``leakage_complement`` ``[[fault]]`` entry. ``tests/hand.rs`` ``leakage_with_a_and_b_high_matches_two_p_channel_off_currents`` holds nand2_1's state with both inputs high within 10% of two p-channel off-currents. ``tests/hand.rs`` ``nand2_1_with_both_inputs_high_leaks_under_the_old_floor`` shows the case (3.03 pA with both inputs high in that test), and ``leakage_with_a_high_matches_four_p_channel_off_currents`` holds inv_4's leakage with A high within 10% of four times the off-current of one ``pfet_01v8_hvt``, at 1.8 V.
    * - S2
      - A ring's supply current is compared only with itself, so an error of a factor of 2 passes.
      - not rated
@@ -161,4 +161,4 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - A cell that misses signoff's arcs check after the build has written the library cannot be left out, because ``build/excluded.txt`` is decided before signoff runs and ``signoff/pending`` must hold exactly the rows it names.
      - not rated
      - ``.ci/run`` runs ``signoff run signoff/fatgate.toml --only arcs -v`` on the candidate library that the build wrote, and ``fatgate exclude`` removes each cell that a failed arcs item names, adds its row with signoff's message to ``build/excluded.txt``, and leaves the rest. ``fatgate verify all``, ``fatgate pending`` and the whole ``signoff run`` then judge the final library. A cell that passes again comes back by itself at the next build.
-     - ``src/exclude.rs`` ``reads_arcs_misses_only``, ``missing_section_or_garbled_item_fails``, ``removes_one_whole_cell`` and ``absent_or_unclosed_cell_fails``, and ``src/pending.rs`` ``exclusions_must_match_both_ways``. The step runs in ``.ci/run``. No cell has missed in it yet, so the removal has run only in the unit tests.
+     - ``src/exclude.rs`` ``reads_arcs_misses_only``, ``missing_section_or_garbled_item_fails``, ``removes_one_whole_cell``, ``absent_or_unclosed_cell_fails`` and ``braces_and_names_in_comments_and_strings_do_not_cut_the_cell``, the last because the cell is now found by the Liberty reader, and ``src/pending.rs`` ``exclusions_must_match_both_ways``. The step runs in ``.ci/run``. No cell has missed in it yet, so the removal has run only in the unit tests.

@@ -370,6 +370,8 @@ Throughput
      - not counted
      - 1.20
 
+With the five cells and the device tables of the CI sample, ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores at commit 99044cd ran 3733 simulations, 2160 of them table transients, with 232 circuit loads and 360 kept circuits. It took 344.7 s of wall time and 681.8 s of worker time, of which 224.8 s were solves and 452.9 s circuit loads, so loads now cost twice the solves and the ratio of wall time times workers to solve time rose to 3.07. Each cell loads its circuit once for every arc and side state in the load search, the group probes, the tables and the capacitance, and a load with the kit's models and the device file took about 2 s on those cores. The cells took 296 s of worker time at ``tt_svt_b00`` and 299 s at ``tt_hsvt_b10``, o21ai_1 alone 144 s at each (``reports/throughput.md``).
+
 With ``--jobs 8`` on eight cores (``fatgate build --sample ci --no-cache --jobs 8 --bench`` at commit e01bee7) the same build took 59.5 s of wall time, and the ratio of wall time times workers to solve time was 2.87, because the CI sample holds fewer tasks than workers during the fits, the ladder and the bench. The stop alone saves 26.7% of the solve time of one inv_4 table at ``tt_svt_b00``, less than the 45% that the plan gives, because the runs of the lightest group must still wait for the end of slow input ramps (``tests/stop.rs``, printed by ``stop_at_the_last_crossing_leaves_the_inv_4_table``). In that test 353 of the 450 entries are bit-identical with and without the stop, and the others move by at most 1.6e-12 ps, because the stop's time sets a breakpoint in ngspice.
 
 Decks
@@ -513,28 +515,127 @@ Conditions are the nominal voltage and temperature of the tt Liberty header, 1.8
    * - leakage
      - Power summed over all sources of one copy (the four rails and every input), ``-sum(V*I)``, at gmin 1e-15 and 1e-16. The two must agree within 1% or 0.05 pA after division by VDD. A total of zero or less fails.
      - ``src/cell/characterise.rs``
+   * - logic
+     - One copy of the cell for each input vector, each input at its rail and the output unloaded, one operating point. An output within a tenth of the supply of a rail is that level, and any other voltage fails the cell.
+     - ``src/cell/characterise.rs``, ``src/cell/logic.rs``
+   * - function
+     - From the truth table, the smaller of the sum of products of the high vectors and the negated sum of products of the low vectors, each the cover with the fewest products and literals among all subsets of prime implicants, counted in literals and then in negations
+     - ``src/cell/logic.rs``
+   * - arcs
+     - For each input, every side state of the other inputs in which that input moves the output, with the sense it moves it in. An input whose sense depends on a side state fails, because arcs split by side state are not built yet.
+     - ``src/cell/logic.rs``
    * - unate arc
-     - Each table entry takes the slowest side state.
+     - Each table entry takes the slowest side state. A tie keeps the first.
      - ``src/cell/characterise.rs``
+
+Cells
+~~~~~
+
+The catalogue (``src/cell/catalogue.rs``) names each cell of the library with its signal pins as the kit's netlist names them. The build derives each cell's function and arcs from its own truth table at each corner, by the logic, function and arcs rows above, so no function is read from a kit Liberty. signoff's logic check then compares the written function with the cell's transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - inputs
+     - output
+     - function as written
+     - arcs and side states
+   * - ``sky130_fd_sc_hd__inv_4``
+     - A
+     - Y
+     - ``!A``
+     - 1
+   * - ``sky130_fd_sc_hd__buf_1``
+     - A
+     - X
+     - ``A``
+     - 1
+   * - ``sky130_fd_sc_hd__nand2_1``
+     - A, B
+     - Y
+     - ``!(A&B)``
+     - 2
+   * - ``sky130_fd_sc_hd__nand3_2``
+     - A, B, C
+     - Y
+     - ``!(A&B&C)``
+     - 3
+   * - ``sky130_fd_sc_hd__o21ai_1``
+     - A1, A2, B1
+     - Y
+     - ``(!A1&!A2)|!B1``
+     - 5, B1 under three side states
+
+The five cells make 12 of the plan's 34 pairs of arc and side state. The functions and counts are those that ``fatgate build --sample ci`` wrote at both CI corners at commit 99044cd. mux2i_1, xor2_1 and a2bb2o_1 are not built yet and stand in ``signoff/pending``.
+
+The leakage report, ``build/reports/leakage.md``, committed as ``reports/leakage.md``, runs every input vector of every catalogued cell on the kit's plain netlist with the kit's devices at ``tt_svt_b00`` conditions, by the same leakage job, and sets each state against the kit Liberty's ``leakage_power`` value of the same ``when``. The ``when`` is read as a vector, so the order of its literals does not matter. The specification compares these as a median and gives no bound, so the report gives each state's error, the median of abs(error) for each cell and over the library, and judges nothing. It also gives the state that leaks most of each cell at each written corner. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 99044cd the median of abs(error) over the 24 states was 38.9%, and by cell 44.0% (inv_4), 136.3% (buf_1), 25.4% (nand2_1), 54.5% (nand3_2) and 28.2% (o21ai_1). The largest error was o21ai_1 with all inputs high, 5.348 pW against the kit's 1.067 pW (+401.4%), where the kit's own state with A1 low and A2 high gives 2.840 pW and fatgate 5.350 pW. The kit gives buf_1 the same 1.181 pW in both states.
 
 The inv_4 bench drives 5 fF from a 53.1 ps ramp (20 to 80%), a point of the header's slew index, with a 0.2 ps step. It runs every rung of the ladder, each fitted step alone, the real-device counterparts and the biased SVT and LVT cells, and reports the rising and the falling delay apart, because their mean can agree while one edge misses ("Design review of the fatgate architecture", R2).
 
 Liberty
 -------
 
+Reader
+~~~~~~
+
+One reader, ``src/liberty/reader.rs``, reads every Liberty the project reads. The kit's tt Liberty gives the header (``src/liberty/header.rs``) and, for the leakage report, each kit cell's ``leakage_power`` values (``src/liberty/kit.rs``). The written libraries are read back by ``fatgate verify`` and the writer's tests. Its errors name the file and line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - extent
+     - reads
+     - used for
+   * - ``Header``
+     - the ``library`` group up to its first ``cell``
+     - the kit header
+   * - ``Whole``
+     - every group
+     - the kit's leakage values and the written libraries
+
 Indices
 ~~~~~~~
 
 The slew index is the eight points of the header's driver-waveform index (0.01 to 1.5 ns) with the geometric midpoint of each interval, 15 points in all.
 
-The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew on the cell's first arc and side state, with the slower of the two output edges. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In ``fatgate build --sample ci`` at commit 7319f78, the heaviest inv_4 load written to ``build/lib/CORNER.lib`` is 569.0 fF at ``tt_svt_b00`` and 424.7 fF at ``tt_hsvt_b10``.
+The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew for every arc and side state, each in a job of its own with the slower of its two output edges, and the smallest of them is taken, because the slowest pair reaches the bound first. It is written as the output pin's ``max_capacitance``. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 99044cd, the heaviest loads written to ``build/lib/CORNER.lib`` are these.
 
-The 15 loads are split into three groups of five, and each group is characterised in a deck of its own, so that the fine step of the lightest loads and the long settling of the heaviest are never paid together. Before the tables, one probe deck measures for each group the fastest output slew, at its lightest load and the smallest slew with a 0.2 ps step, and the slowest, at its heaviest load. The group's maximum time step is a fifth of its fastest output slew and at most 5 ps, and within a run it is also no more than a fifth of the input slew. Its settling time after the input ramp is three times its slowest output slew plus 100 ps. A 10 ps cap put slews more than 2 ps off at light loads ("Design review of the fatgate architecture", R8), and at heavy loads a fifth of the output slew alone moved entries by 0.9 ps when halved, which is why the step is also held to 5 ps and to the input slew. ``tests/step.rs`` ``halving_the_step_moves_no_table_entry`` halves every step of one whole table and requires no entry to move by more than 0.5 ps.
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ``tt_svt_b00`` (fF)
+     - ``tt_hsvt_b10`` (fF)
+     - set by
+   * - inv_4
+     - 569.0
+     - 424.7
+     - A
+   * - buf_1
+     - 112.1
+     - 83.2
+     - A
+   * - nand2_1
+     - 140.7
+     - 105.0
+     - B with A high
+   * - nand3_2
+     - 278.4
+     - 206.7
+     - C with A and B high
+   * - o21ai_1
+     - 69.2
+     - 49.2
+     - A1 with A2 low and B1 high
+
+
+The 15 loads are split into three groups of five, and each group is characterised in a deck of its own, so that the fine step of the lightest loads and the long settling of the heaviest are never paid together. Before the tables, one probe deck for each arc and side state measures for each group the fastest output slew, at its lightest load and the smallest slew with a 0.2 ps step, and the slowest, at its heaviest load. Every pair's tables use the group's finest step and longest settling over all pairs. The group's maximum time step is a fifth of its fastest output slew and at most 5 ps, and within a run it is also no more than a fifth of the input slew. Its settling time after the input ramp is three times its slowest output slew plus 100 ps. A 10 ps cap put slews more than 2 ps off at light loads ("Design review of the fatgate architecture", R8), and at heavy loads a fifth of the output slew alone moved entries by 0.9 ps when halved, which is why the step is also held to 5 ps and to the input slew. ``tests/step.rs`` ``halving_the_step_moves_no_table_entry`` halves every step of one whole table and requires no entry to move by more than 0.5 ps.
 
 Contents
 ~~~~~~~~
 
-The header is written from the units, thresholds, operating conditions, nominal values, voltage map and default maximum transition of ``sky130_fd_sc_hd__tt_025C_1v80.lib``. Tables are in ns and pF and leakage in nW, and a kit header with other units is refused. No table, index or attribute of a kit cell is read or copied.
+The header is written from the units, thresholds, operating conditions, nominal values, voltage map and default maximum transition of ``sky130_fd_sc_hd__tt_025C_1v80.lib``. Tables are in ns and pF and leakage in nW, and a kit header with other units is refused. No table, index or attribute of a kit cell is copied. The kit's ``leakage_power`` values are read only for the comparison of the leakage report.
 
 Every number is written with 7 significant digits, as in the kit's own files, in plain decimals up to 12 characters and with an exponent beyond. An index whose points round alike is refused, and ``cell_leakage_power`` is the mean of the states as written. The first line is a comment that names the fatgate version and the commit of the tree that built the library, with "with uncommitted changes" where the tree differs from it, and ``revision`` names the version alone, for example ``revision : "fatgate 0.1.0";``. The commit stays out of ``revision`` because signoff's ``[[rebuilt]]`` compares that attribute of the committed sample with the rebuilt library, and a sample committed after its build always names an earlier commit. Comments are not compared.
 
@@ -552,9 +653,9 @@ Every number is written with 7 significant digits, as in the kit's own files, in
    * - input pin
      - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``capacitance`` (the larger edge), ``rise_capacitance``, ``fall_capacitance``
    * - output pin
-     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``function``, and one ``timing`` for each arc with ``related_pin``, ``timing_sense``, ``timing_type`` combinational, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, and ``when`` on an arc split by side state
+     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``max_capacitance`` (the heaviest load of the index), ``function``, and one ``timing`` for each arc with ``related_pin``, ``timing_sense``, ``timing_type`` combinational, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, and ``when`` on an arc split by side state
 
-Internal power, output pin capacitance, ``max_capacitance`` and ``max_transition`` on pins are not written. The catalogue holds only combinational cells, so no constraint is written either.
+Internal power, output pin capacitance and ``max_transition`` on pins are not written. The catalogue holds only combinational cells, so no constraint is written either.
 
 Verification
 ------------
@@ -630,7 +731,35 @@ Every check of ``fatgate verify`` that runs a shifted device first writes its ow
 
 A point that the table refuses, a table that cannot be read and a run that fails each fail the check. The results go to ``build/verify/devices.csv``, one row a comparison with the table's SHA-256, and the last line is ``verify devices: PASS`` or ``verify devices: FAIL``, with the playback's worst point first among the reasons. After ``fatgate build --sample ci`` at commit 2615724 it passed on the 105 CI tables in 2.2 s on eight cores: the worst playback error was -0.078%, at ``nfet_01v8_w1.00_l0.17_b06.csv``, point ``threshold_last_drain`` (Vgs 0.5937 V, Vds 1.7962 V). On the 165 tables of ``fatgate devices --sample full`` at the same commit the worst was -0.079%, at the same point of the 0.42 um table (``reports/devices.md``).
 
-``fatgate verify all`` runs the fits, the ladder, the device tables, the read-back of every ``build/lib/*.lib``, the bias check and the capacitance check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must equal their mean rounded to 7 significant digits.
+``fatgate verify mapping`` maps the design ``synth/small.v`` onto every ``build/lib/*.lib`` in name order with Yosys ("Design review of the fatgate architecture", P1). The design is one combinational module of about 35 gates, named ``\small`` because ``small`` is a keyword of Verilog-2005. The script ``synth/map.ys`` reads the design, runs ``synth -top small -flatten``, ``abc -liberty``, ``opt_clean`` and ``stat -liberty``, and writes the mapped netlist with ``write_verilog -noattr``. The filled script, the log, Yosys's stdout and stderr and the netlist are kept in ``build/verify/mapping/CORNER/``, which is emptied before each run. Yosys keeps a converted copy of the library in ``TMPDIR`` under a name taken from the library's path, so the check points ``TMPDIR`` at that folder and no run reads another's conversion. For each library the check prints the cells used with their counts and areas and the chip area as Yosys prints it, and writes them to ``build/verify/mapping.csv``. The last line is ``verify mapping: PASS`` or ``verify mapping: FAIL``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - found in
+   * - a warning or error line, except ABC's "The network is combinational" notice, which every design without flip-flops gets
+     - the log
+   * - a line printed outside the log, where ABC writes "Library with only 1 cell classes cannot be used"
+     - Yosys's stdout and stderr
+   * - a non-zero exit
+     - the run
+   * - a missing log, statistics or netlist
+     - the corner's folder
+   * - a missing chip area, a cell without area, or counts that do not add up
+     - ``stat -liberty``
+   * - a cell that the library does not define, an internal ``$`` cell, or logic left in an ``assign``
+     - the netlist
+   * - cell counts that differ from the statistics
+     - the netlist and ``stat``
+   * - no library, no design, or a library that cannot be read
+     - ``build/lib``, ``synth``
+
+A library without a buffer and a two-input NAND, AND, OR or NOR cannot be mapped, and ABC then stops with "Current library is not available".
+
+``fatgate verify leakage`` reads every cell of every ``build/lib/*.lib`` with its pins and each ``leakage_power`` group, scaled by ``leakage_power_unit``. Both CI corners' libraries must be there. For each cell and corner it rewrites the extracted netlist by its own rule and writes one deck with one copy of the cell for each input vector under ``build/verify/leakage/CORNER/CELL/``. Each copy has a source of its own on every input, at 0 or VDD as the vector gives, with VPWR and VPB at VDD and VGND and VNB at 0, and its output is left open. The ngspice binary takes one operating point at gmin 1e-15 and another at 1e-16, and a state's power is the sum of V x I delivered by the sources of its copy. The two runs must agree within 1% of the larger or 0.05 pA (power divided by VDD), whichever is larger, and each written value must lie within 5% or 0.05 pA of the run at 1e-15 (R3). Every vector must have exactly one group, whose ``when`` names every input once in the writer's form and order, and ``cell_leakage_power`` must equal the mean of the written states within half a unit of their seventh significant digit. A missing unit, a missing or repeated vector, a pin the cell lacks, a non-positive value and a failed run each fail the check. The states go to ``build/verify/leakage.csv``, and a table gives each cell's worst state per corner, the one whose error is the largest share of its bound, a tie keeping the first. The last line is ``verify leakage: PASS`` or ``verify leakage: FAIL``, with the leakage misses first among the reasons.
+
+``fatgate verify all`` runs the fits, the ladder, the device tables, the read-back of every ``build/lib/*.lib``, the bias check, the capacitance check, the mapping check and the leakage check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must equal their mean rounded to 7 significant digits.
 
 ``fatgate pending --sample ci`` reads ``signoff/pending`` and ``build/excluded.txt``. It fails when a row names an accuracy gate (the checks ``verify``, ``arcs``, ``reference``, ``goals``, ``rebuilt`` and ``faults``), when a row names a fitted step or pair (the checks ``equivalence``, ``fits`` and ``ladder``, the devices ``nfet_01v8_lvt`` and ``pfet_01v8_hvt``, or the word ``fitted``), when a cell was left out of a built corner without a row, and when a row of a built corner names a cell that the build wrote.
 
@@ -649,7 +778,7 @@ Sign-off
    * - ``[[corner]]``
      - ``tt_svt_b00`` and ``tt_hsvt_b10``, each with its ``lib``. ``tt_hsvt_b10`` sets ``unlike_kit`` with its devices, shifts and bias, so it is not compared with the kit's tables.
    * - ``[library]``
-     - ``cells`` (inv_4) and one ``netlist = "build/netlists/{corner}/{cell}.spice"``, because signoff refuses a netlist in a corner
+     - ``cells`` (inv_4, buf_1, nand2_1, nand3_2 and o21ai_1) and one ``netlist = "build/netlists/{corner}/{cell}.spice"``, because signoff refuses a netlist in a corner
    * - ``[spice]``
      - includes ``build/models/fatgate_devices.spice`` and sets ``gmin=1e-15``
    * - ``[[goal]]``
@@ -657,7 +786,7 @@ Sign-off
    * - ``[[rebuilt]]``
      - ``liberty/tt_svt_b00.lib`` and ``liberty/tt_hsvt_b10.lib`` against the libraries just built
    * - ``[[fault]]``
-     - ``reversed_dvt_sign``, ``reversed_dvt_sign_ladder`` and ``p_only_bias``, below
+     - ``reversed_dvt_sign``, ``reversed_dvt_sign_ladder``, ``p_only_bias``, ``transposed_table`` and ``leakage_complement``, below
 
 In ``.ci/run`` at commit 53e00f3, run from a clean clone with an empty HOME on 2 cores, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 14 of 14 items, logic 2 of 2, reference 1 of 1, arcs 24 of 24, rebuilt 2 of 2 and faults 3 of 3, and the ``tt_svt_b00`` kit median error was 2.9776%. It compared capacitance and leakage only roughly and left a tighter bound on both to the project. The whole ``.ci/run`` took 720 s on those 2 cores, 273 s of it in the three faults. At commit 027931c, before the stop, the kept circuits and the shared queue, the same run took 910 s.
 
@@ -687,8 +816,12 @@ Faults
      - the table writer puts the current swept at (Vds, Vgs) in the row of (Vgs, Vds), while the figures and bins in memory stay right
      - ``fatgate devices --sample ci``
      - ``verify devices: FAIL (playback``, from ``fatgate verify devices``
+   * - ``leakage_complement``
+     - the Liberty assembly writes each leakage state under the complement of its ``when``, while the states in memory, their count and the mean stay right, so ``verify liberty`` still passes
+     - ``fatgate build --sample ci``, which reads every simulation from the copied cache
+     - ``verify leakage: FAIL (leakage at``, from ``fatgate verify leakage``
 
-Under ``reversed_dvt_sign`` the fits solve to the mirrored shifts (+98.6 mV for the n-channel pair, +343.4 mV for the p-channel pair), and ``verify fits`` misses both pairs: the n-channel pair by Ion -22.4%, Ioff -98.7% and a fall +55.6% (+11.29 ps), the p-channel pair by Ion +121.4% and a rise -54.7%. Under the same patch ``verify ladder`` misses every synthetic rung, the worst HHVT on the p channel by -723.6 mV, and finds 10 of the 14 reported thresholds beyond 1 mV of its own run. Under ``p_only_bias`` four delay points of the 54 fail, each with a 1.5 ns slew: inv_4 at ``tt_hhvt_b10`` falls 18.2% (+10.25 ps) late at 0.5 fF and 6.4% (+8.19 ps) at 5 fF, and at ``tt_hsvt_b10`` the fall moves by -15.3% (+7.70 ps) at 0.5 fF and +48.3% (+6.54 ps) at 5 fF. The length comparison fails on every n-channel device of both biased corners. These figures are from ``signoff run signoff/fatgate.toml`` at commit 92ba3f8, and the same runs in ``.ci/run`` at commits 027931c and 53e00f3 printed the same verdict lines. Under ``transposed_table``, in ``.ci/run`` at commit 7ebe6f6, 521 of the 630 playback points missed, the worst at the ``subthreshold`` point of ``nfet_01v8_lvt_w1.00_l0.50_b00.csv`` (Vgs 0.2637 V, Vds 0.9062 V), where the table gave 29.4 uA against 0.863 nA direct. The leakage-complement fault is not built yet and stands in ``signoff/pending``.
+Under ``reversed_dvt_sign`` the fits solve to the mirrored shifts (+98.6 mV for the n-channel pair, +343.4 mV for the p-channel pair), and ``verify fits`` misses both pairs: the n-channel pair by Ion -22.4%, Ioff -98.7% and a fall +55.6% (+11.29 ps), the p-channel pair by Ion +121.4% and a rise -54.7%. Under the same patch ``verify ladder`` misses every synthetic rung, the worst HHVT on the p channel by -723.6 mV, and finds 10 of the 14 reported thresholds beyond 1 mV of its own run. Under ``p_only_bias`` four delay points of the 54 fail, each with a 1.5 ns slew: inv_4 at ``tt_hhvt_b10`` falls 18.2% (+10.25 ps) late at 0.5 fF and 6.4% (+8.19 ps) at 5 fF, and at ``tt_hsvt_b10`` the fall moves by -15.3% (+7.70 ps) at 0.5 fF and +48.3% (+6.54 ps) at 5 fF. The length comparison fails on every n-channel device of both biased corners. These figures are from ``signoff run signoff/fatgate.toml`` at commit 92ba3f8, and the same runs in ``.ci/run`` at commits 027931c and 53e00f3 printed the same verdict lines. Under ``transposed_table``, in ``.ci/run`` at commit 7ebe6f6, 521 of the 630 playback points missed, the worst at the ``subthreshold`` point of ``nfet_01v8_lvt_w1.00_l0.50_b00.csv`` (Vgs 0.2637 V, Vds 0.9062 V), where the table gave 29.4 uA against 0.863 nA direct.
 
 Integration tests
 ~~~~~~~~~~~~~~~~~
@@ -764,6 +897,9 @@ Integration tests
    * - ``tests/tables.rs``
      - ``own_runs_agree_with_a_swept_table_and_catch_it_transposed``
      - verify's own runs agree with a table that the product swept, and the same table written with its axes exchanged fails the playback
+   * - ``tests/mapping.rs``
+     - ``small_maps_onto_an_inverter_a_buffer_and_a_nand``, ``an_inverter_alone_cannot_be_mapped``, ``check_maps_every_library_in_order``
+     - the design maps onto a test library of an inverter, a buffer and a NAND with the chip area equal to the library's areas times the counts, fails on an inverter alone with ABC's line, and a stale netlist of an earlier run is not judged. The tests need Yosys on PATH.
    * - ``tests/step.rs``
      - ``pwl_alter_takes_effect_without_reset``
      - moving the input ramp by ``alter`` moves the output by the same 100 ps without ``reset``
@@ -791,6 +927,12 @@ Integration tests
    * - ``tests/verify.rs``
      - ``written_capacitance_is_held_to_a_direct_run``
      - a written capacitance 9% off fails the capacitance check, and a missing attribute or a garbled library fails it too
+   * - ``tests/verify.rs``
+     - ``written_leakage_is_held_to_a_direct_run``
+     - direct values pass the leakage check, exchanged or doubled states fail it, and a missing library, corner or netlist fails it too
+   * - ``tests/hand.rs``
+     - ``leakage_with_a_and_b_high_matches_two_p_channel_off_currents``
+     - nand2_1's leakage with A and B high, from the product, lies within 10% of twice the off-current of one of its p-channel devices at the extracted W and L, and the bound tells one device from two and from four
    * - ``tests/hand.rs``
      - ``nand2_1_with_both_inputs_high_leaks_under_the_old_floor``
      - nand2_1 with both inputs high leaks less than 5 pA and more than twenty times 0.05 pA, the case that set the leakage check's floor
@@ -903,9 +1045,9 @@ Limits
    * - kit median error at ``tt_svt_b00``
      - 10%
      - the ``[[goal]]`` of signoff
-   * - leakage against the independently built netlist (not built yet)
+   * - leakage against the independently built netlist
      - 5% or 0.05 pA, whichever is larger
-     - every leakage state, in the planned leakage check
+     - every leakage state, in ``fatgate verify leakage``
    * - ring mean supply current against an ngspice-binary run (not built yet)
      - 5%
      - the ring's current, in the planned oscillator checks
