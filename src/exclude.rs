@@ -162,7 +162,9 @@ mod tests {
         let library = crate::liberty::reader::parse(&kept, "kept").unwrap();
         assert!(library.find("cell", Some("sky130_fd_sc_hd__inv_4")).is_none());
         assert!(library.find("lu_table_template", None).is_some());
-        assert!(kept.len() < text.len() / 2);
+        let before = crate::liberty::reader::parse(&text, path).unwrap().find_all("cell").count();
+        assert_eq!(library.find_all("cell").count(), before - 1);
+        assert!(kept.len() < text.len());
     }
 
     #[test]
