@@ -220,3 +220,56 @@ fn copied_tree_finds_its_cache() {
     drop(pool);
     std::fs::remove_dir_all(base).unwrap();
 }
+
+// every task loads a divider of its own, so each is a fresh load in one worker at a time
+#[test]
+fn a_worker_retires_after_its_loads() {
+    let (pool, build) = pool("retire", 1);
+    let count = 2 * fatgate::spice::pool::LOADS_A_WORKER + 1;
+    let tasks: Vec<_> = (0..count)
+        .map(|index| {
+            (format!("divider {index}"), move |session: &mut Session| {
+                session.load(format!("* divider {index}\nv1 in 0 1.8\nr1 in out 1k\nr2 out 0 {}k\n.end\n", index + 1));
+                session.command("op");
+                session.take(&["v(out)"])?.scalar("v(out)")
+            })
+        })
+        .collect();
+    for (index, volts) in pool.run(tasks).into_iter().enumerate() {
+        let wanted = 1.8 * (index + 1) as f64 / (index + 2) as f64;
+        assert!((volts.unwrap() - wanted).abs() < 1e-9);
+    }
+    let usage = pool.usage();
+    assert_eq!((usage.loads, usage.workers), (count, 3), "{usage:?}");
+    drop(pool);
+    std::fs::remove_dir_all(build).unwrap();
+}
+
+// the kit's models loaded again and again in one process, which is why workers retire
+#[test]
+fn loads_grow_slower_within_one_worker() {
+    let (pool, build) = pool("growth", 1);
+    let preamble = fatgate::kit::models::read_section(&fatgate::kit::Kit::open("sky130A").unwrap().combined_lib(), "tt").unwrap().preamble();
+    let count = 3 * fatgate::spice::pool::LOADS_A_WORKER;
+    let seconds = pool
+        .run(vec![("loads".to_string(), move |session: &mut Session| {
+            let mut seconds = Vec::new();
+            for index in 0..count {
+                session.load(format!("* load {index}\n{preamble}vg g 0 1.8\nvd d 0 1.8\nx1 d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.end\n"));
+                let before = session.usage().load_time;
+                session.command("op");
+                session.take(&["i(vd)"])?;
+                seconds.push((session.usage().load_time - before).as_secs_f64());
+            }
+            Ok(seconds)
+        })])
+        .pop()
+        .unwrap()
+        .unwrap();
+    let first: f64 = seconds[..5].iter().sum::<f64>() / 5.0;
+    let last: f64 = seconds[count - 5..].iter().sum::<f64>() / 5.0;
+    println!("mean load of loads 1 to 5: {first:.3} s, of loads {} to {count}: {last:.3} s", count - 4);
+    assert!(last > 1.5 * first, "{first} {last}");
+    drop(pool);
+    std::fs::remove_dir_all(build).unwrap();
+}

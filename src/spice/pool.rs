@@ -18,6 +18,7 @@ struct Worker {
     output: BufReader<ChildStdout>,
     folder: PathBuf,
     circuit: Option<Circuit>,
+    loads: usize,
 }
 
 impl Worker {
@@ -40,7 +41,7 @@ impl Worker {
             .map_err(|cause| error(format!("cannot start worker {}: {cause}", executable.display())))?;
         let input = child.stdin.take().ok_or_else(|| error("worker has no stdin"))?;
         let output = BufReader::new(child.stdout.take().ok_or_else(|| error("worker has no stdout"))?);
-        let mut worker = Worker { child, input, output, folder: folder.to_path_buf(), circuit: None };
+        let mut worker = Worker { child, input, output, folder: folder.to_path_buf(), circuit: None, loads: 0 };
         let line = worker.read_line()?;
         let Some(version) = line.strip_prefix("ready ") else {
             fail!("worker in {} did not start: {line}", folder.display());
@@ -416,6 +417,10 @@ pub struct Session<'a> {
     usage: Usage,
 }
 
+// a libngspice process loads each circuit more slowly than the last, fourfold by the 48th load
+// of the kit's models (tests/engine.rs), so a worker retires after this many loads
+pub const LOADS_A_WORKER: usize = 16;
+
 const TAKE: &str = "\u{1}take ";
 const PRINT: &str = "\u{3}print ";
 const CLEAR: &str = "\u{2}clear";
@@ -730,6 +735,7 @@ impl Session<'_> {
             self.call(&Request::Load(deck.to_string()))?;
             self.worker.as_mut().expect("a checked out worker").circuit = Some(Circuit::fresh(deck));
             self.count(|usage| usage.loads += 1);
+            self.worker.as_mut().expect("a checked out worker").loads += 1;
         }
         Ok(())
     }
@@ -781,7 +787,9 @@ impl Session<'_> {
     }
 
     pub fn close(&mut self) {
-        if let Some(worker) = self.worker.take() {
+        if let Some(worker) = self.worker.take()
+            && worker.loads < LOADS_A_WORKER
+        {
             self.pool.idle.lock().expect("idle workers").push(worker);
         }
         self.sent = None;

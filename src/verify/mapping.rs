@@ -671,12 +671,10 @@ fn start(folder: &Path) -> Result<ExitStatus> {
             ))
         })
     };
-    // yosys keeps its converted library in TMPDIR, keyed by the library's path, so each run
-    // gets the corner's own emptied folder and never a conversion of an earlier run
+    // TMPDIR stays as it is: pointed at a deep folder, ABC hung waiting on its pipe
     let status = Command::new(BINARY)
         .args(["-q", "-l", LOG, "-s", SCRIPT])
         .current_dir(folder)
-        .env("TMPDIR", absolute(folder)?)
         .stdin(Stdio::null())
         .stdout(output(STDOUT)?)
         .stderr(output(STDERR)?)
