@@ -41,7 +41,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - The eight cells have 34 (arc, side state) pairs, not 19, so a corner costs far more than first budgeted.
      - high
      - The budget counts pairs, and the CI sample is two corners.
-     - ``.ci/run`` prints its wall time and cores on every run. ``fatgate build`` prints, for each cell and corner, its table transients and their worker time. A table point of 15 loads costs 1.9 s of worker time, three load groups at 0.62 to 0.63 s a transient (``fatgate build --sample ci --no-cache`` at commit 7319f78 on 8 cores), above the 0.5 to 1.7 s planned, so a corner of eight cells would take about 32 core-minutes. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores at commit 99044cd the five cells of the CI sample, 12 pairs, took 296 and 299 s of worker time a corner, about 25 s a pair, so a corner of 34 pairs would take about 14 core-minutes. That estimate stands in ``signoff/pending`` as ``project:budget:corner_time``, and mux2i_1, xor2_1 and a2bb2o_1 are not built yet.
+     - ``.ci/run`` prints its wall time and cores on every run. ``fatgate build`` prints, for each cell and corner, its table transients and their worker time. A table point of 15 loads costs 1.9 s of worker time, three load groups at 0.62 to 0.63 s a transient (``fatgate build --sample ci --no-cache`` at commit 7319f78 on 8 cores), above the 0.5 to 1.7 s planned, so a corner of eight cells would take about 32 core-minutes. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores at commit 99044cd the five cells of the CI sample, 12 pairs, took 296 and 299 s of worker time a corner, most of it in circuit loads that grew slower within each worker. With workers retired after 16 loads, the same build at commit 3e074f2 took 121 and 113 s a corner, about 10 s a pair, so a corner of 34 pairs would take about 6 core-minutes. That estimate stands in ``signoff/pending`` as ``project:budget:corner_time``, and mux2i_1, xor2_1 and a2bb2o_1 are not built yet.
    * - R7
      - ``reset`` at every point costs 0.07 to 0.72 s, so sweeps and cell tables spend most of their time re-parsing.
      - high

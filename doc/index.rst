@@ -370,7 +370,7 @@ Throughput
      - not counted
      - 1.20
 
-With the five cells and the device tables of the CI sample, ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores at commit 99044cd ran 3733 simulations, 2160 of them table transients, with 232 circuit loads and 360 kept circuits. It took 344.7 s of wall time and 681.8 s of worker time, of which 224.8 s were solves and 452.9 s circuit loads, so loads now cost twice the solves and the ratio of wall time times workers to solve time rose to 3.07. Each cell loads its circuit once for every arc and side state in the load search, the group probes, the tables and the capacitance, and a load with the kit's models and the device file took about 2 s on those cores. The cells took 296 s of worker time at ``tt_svt_b00`` and 299 s at ``tt_hsvt_b10``, o21ai_1 alone 144 s at each (``reports/throughput.md``).
+With the five cells and the device tables of the CI sample, ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores at commit 99044cd ran 3733 simulations, 2160 of them table transients, with 232 circuit loads and 360 kept circuits. It took 344.7 s of wall time and 681.8 s of worker time, of which 224.8 s were solves and 452.9 s circuit loads. A libngspice process loads each circuit more slowly than the last: in ``tests/engine.rs`` ``loads_grow_slower_within_one_worker`` the kit's models with one device loaded in 0.150 s on average over the first five loads of one worker and in 0.574 s over loads 44 to 48. A worker therefore retires after 16 loads at the end of the session that made them, and the pool starts a fresh one in a run folder of its own (``a_worker_retires_after_its_loads``). With that, the same build at commit 3e074f2 took 166.0 s of wall time and 327.3 s of worker time, of which 252.3 s were solves and 70.1 s loads, and the ratio of wall time times workers to solve time fell from 3.07 to 1.32. A helper's compilation shared those cores during that run. The cells took 120.7 s of worker time at ``tt_svt_b00`` and 113.2 s at ``tt_hsvt_b10``, nand3_2 and o21ai_1 about 40 s each (``reports/throughput.md``). Both runs wrote the same libraries.
 
 With ``--jobs 8`` on eight cores (``fatgate build --sample ci --no-cache --jobs 8 --bench`` at commit e01bee7) the same build took 59.5 s of wall time, and the ratio of wall time times workers to solve time was 2.87, because the CI sample holds fewer tasks than workers during the fits, the ladder and the bench. The stop alone saves 26.7% of the solve time of one inv_4 table at ``tt_svt_b00``, less than the 45% that the plan gives, because the runs of the lightest group must still wait for the end of slow input ramps (``tests/stop.rs``, printed by ``stop_at_the_last_crossing_leaves_the_inv_4_table``). In that test 353 of the 450 entries are bit-identical with and without the stop, and the others move by at most 1.6e-12 ps, because the stop's time sets a breakpoint in ngspice.
 
