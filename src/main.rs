@@ -87,6 +87,8 @@ enum Action {
         #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
     },
+    /// Draw the errors of every cell and corner against the kit and against signoff's direct runs, from build/signoff/fatgate
+    Histograms,
     /// One libngspice server, started by the build's worker pool and fed over a pipe
     #[command(hide = true)]
     Worker {
@@ -308,6 +310,7 @@ fn act(command: Action) -> fatgate::Result<()> {
             let names: Vec<&str> = corners.iter().map(String::as_str).collect();
             fatgate::pending::check(&PathBuf::from("."), &names)
         }),
+        Action::Histograms => fatgate::report::histograms::run(&PathBuf::from(".")),
         Action::Worker { folder } => fatgate::spice::worker::serve(&folder),
     }
 }

@@ -40,7 +40,7 @@ fn entries(folder: &Path) -> Vec<String> {
     names
 }
 
-const COMMANDS: [&[&str]; 7] = [&["build"], &["models"], &["fits"], &["netlists"], &["verify"], &["exclude", "--from", "candidate.txt"], &["pending"]];
+const COMMANDS: [&[&str]; 8] = [&["build"], &["models"], &["fits"], &["netlists"], &["verify"], &["exclude", "--from", "candidate.txt"], &["pending"], &["histograms"]];
 
 #[test]
 fn every_command_outside_the_root_stops_before_writing() {
@@ -164,6 +164,7 @@ fn help_has_a_line_for_every_option() {
         ("verify", vec!["-h"]),
         ("exclude", vec!["--sample", "--from", "-h"]),
         ("pending", vec!["--sample", "-h"]),
+        ("histograms", vec!["-h"]),
         ("worker", vec!["--folder", "-h"]),
     ] {
         let text = help(command);
@@ -230,6 +231,55 @@ fn a_repeated_pending_row_fails_with_both_lines() {
     let (stdout, stderr) = texts(&output);
     assert!(output.status.success(), "{stderr}");
     assert_eq!(stdout, "pending: 2 rows, none names an accuracy gate; 0 left out, all listed\n");
+    std::fs::remove_dir_all(project).unwrap();
+}
+
+fn git(folder: &Path, arguments: &[&str]) {
+    let status = Command::new("git").current_dir(folder).args(["-c", "user.name=fatgate tests", "-c", "user.email=tests@fatgate.invalid"]).args(arguments).status().unwrap();
+    assert!(status.success(), "git {arguments:?}");
+}
+
+fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &to.join(entry.file_name()));
+        } else {
+            std::fs::copy(entry.path(), to.join(entry.file_name())).unwrap();
+        }
+    }
+}
+
+#[test]
+fn histograms_of_the_signoff_sample() {
+    let project = root("histograms");
+    let fixture = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/histograms");
+    copy_folder(&fixture, &project.join("build/signoff/fatgate"));
+    git(&project, &["init", "-q"]);
+    git(&project, &["commit", "-q", "--allow-empty", "-m", "sample"]);
+
+    let output = fatgate(&project, &["histograms"]).output().unwrap();
+    let (stdout, stderr) = texts(&output);
+    assert!(output.status.success(), "{stderr}");
+    assert!(stdout.contains("histograms: sky130_fd_sc_hd__inv_4 at tt_svt_b00 against the kit: 28 entries, median "), "{stdout}");
+    assert!(stdout.contains("histograms: tt_hsvt_b10 is not compared with the kit, since signoff leaves it out (unlike_kit)\n"), "{stdout}");
+    assert!(stdout.lines().last().unwrap().starts_with("histograms: wrote build/reports/histograms.md and 6 pictures under build/reports/histograms/ in "), "{stdout}");
+    assert_eq!(entries(&project.join("build/reports/histograms")).len(), 6);
+    let report = std::fs::read_to_string(project.join("build/reports/histograms.md")).unwrap();
+    assert!(report.starts_with("# Error histograms\n\nMade by `fatgate histograms` at commit "), "{report}");
+    std::fs::remove_dir_all(project).unwrap();
+}
+
+#[test]
+fn histograms_without_signoff_output_fail_before_writing() {
+    let project = root("histograms-missing");
+    let output = fatgate(&project, &["histograms"]).output().unwrap();
+    let (stdout, stderr) = texts(&output);
+    assert!(!output.status.success());
+    assert!(stderr.starts_with("fatgate: ./build/signoff/fatgate/report.json: cannot read: "), "{stderr}");
+    assert_eq!(stdout, "");
+    assert_eq!(entries(&project), ["Cargo.toml", "signoff"]);
     std::fs::remove_dir_all(project).unwrap();
 }
 

@@ -1,4 +1,6 @@
 pub mod devices;
+pub mod histograms;
+pub mod json;
 pub mod leakage;
 
 use std::fmt::Write as _;
