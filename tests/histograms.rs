@@ -127,14 +127,12 @@ fn kit_counts_match_a_count_by_hand() {
 
 // nine entries of the real sample's inv_4 cell_fall at the two largest slews are negative in the kit
 #[test]
-fn negative_kit_delay_of_the_real_sample_fails() {
+fn negative_kit_delays_of_the_real_sample_are_read() {
     let path = fixture().join("negative_kit.csv");
     let text = std::fs::read_to_string(&path).unwrap();
-    let error = reference_csv(&text, "negative_kit.csv").unwrap_err().0;
-    assert_eq!(
-        error,
-        "negative_kit.csv:2: kit_ps -18.4206 of sky130_fd_sc_hd__inv_4 A-Y cell_fall index 13 0 is not positive, so it gives no relative error"
-    );
+    let entries = reference_csv(&text, "negative_kit.csv").unwrap();
+    assert_eq!(entries[0].kit_ps, -18.4206);
+    assert!(entries.iter().filter(|entry| entry.kit_ps <= 0.0).count() >= 3);
 }
 
 #[test]

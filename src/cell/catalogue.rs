@@ -66,12 +66,15 @@ pub fn when(vector: &[(&str, bool)]) -> String {
 }
 
 // the cells of the library with their signal pins, as the kit's netlists name them
-const CELLS: [(&str, &[&str], &str); 5] = [
+const CELLS: [(&str, &[&str], &str); 8] = [
     ("sky130_fd_sc_hd__inv_4", &["A"], "Y"),
     ("sky130_fd_sc_hd__buf_1", &["A"], "X"),
     ("sky130_fd_sc_hd__nand2_1", &["A", "B"], "Y"),
     ("sky130_fd_sc_hd__nand3_2", &["A", "B", "C"], "Y"),
     ("sky130_fd_sc_hd__o21ai_1", &["A1", "A2", "B1"], "Y"),
+    ("sky130_fd_sc_hd__xor2_1", &["A", "B"], "X"),
+    ("sky130_fd_sc_hd__mux2i_1", &["A0", "A1", "S"], "Y"),
+    ("sky130_fd_sc_hd__a2bb2o_1", &["A1_N", "A2_N", "B1", "B2"], "X"),
 ];
 
 pub fn catalogue() -> Vec<CellSpec> {
@@ -104,7 +107,7 @@ mod tests {
         assert_eq!(when(&[("A", true), ("B", false)]), "A&!B");
         assert!(find("nokit_inv_1").is_err());
         assert!(cell.function.is_empty() && cell.arcs.is_empty());
-        assert_eq!(catalogue().len(), 5);
+        assert_eq!(catalogue().len(), 8);
     }
 
     #[test]

@@ -512,14 +512,21 @@ pub fn load_groups(session: &mut Session, setup: &Setup, arc: &Arc, side: &[(&st
         let step = (fastest * STEP_FRACTION).min(LARGEST_STEP);
 
         session.command(format!("alter cload0 = {}", number(heaviest)));
-        let mut slowest: f64 = 0.0;
+        // a cell of two stages, such as a2bb2o_1, crosses long after its input, so the delay
+        // counts in the settling as well as the output slew
+        let mut slowest = Point { delay: 0.0, slew: 0.0 };
         for edge in [Edge::Rise, Edge::Fall] {
             let transient = Transient { setup, arc, input_edge: edge, step, settle: SEARCH_SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing };
-            slowest = slowest.max(transient.run(session, slew, 1)?[0].slew);
+            let point = transient.run(session, slew, 1)?[0];
+            slowest = Point { delay: slowest.delay.max(point.delay), slew: slowest.slew.max(point.slew) };
         }
-        groups.push(Group { first: index * GROUP_SIZE, loads: chunk.to_vec(), step, settle: SETTLE * slowest + SETTLE_MARGIN });
+        groups.push(Group { first: index * GROUP_SIZE, loads: chunk.to_vec(), step, settle: settling(slowest) });
     }
     Ok(groups)
+}
+
+pub fn settling(slowest: Point) -> f64 {
+    SETTLE * slowest.slew + slowest.delay.max(0.0) + SETTLE_MARGIN
 }
 
 // every pair's groups share their loads, so each group takes the finest step and the longest settling of any pair
@@ -1137,6 +1144,12 @@ mod tests {
         let tie = [("first".to_string(), limit(300e-15, 9e-12)), ("second".to_string(), limit(300e-15, 9e-12))];
         assert_eq!(tightest(&tie).unwrap().0, "first");
         assert!(tightest(&[]).is_err());
+    }
+
+    #[test]
+    fn settling_covers_the_delay_and_three_slews() {
+        assert!((settling(Point { delay: 200e-12, slew: 50e-12 }) - 450e-12).abs() < 1e-18);
+        assert!((settling(Point { delay: -30e-12, slew: 50e-12 }) - 250e-12).abs() < 1e-18);
     }
 
     #[test]

@@ -153,7 +153,9 @@ fn literal_count(text: &str, pin: &str) -> usize {
     text.split(|character: char| !(character.is_ascii_alphanumeric() || character == '_')).filter(|word| *word == pin).count()
 }
 
-// each input with the side states in which it moves the output, and the sense it moves it in
+// each input with the side states in which it moves the output, and the sense it moves it in.
+// An input whose sense depends on a side input gets one arc per side state, each with its own
+// sense, because one non_unate arc makes OpenSTA take the slower sense at every stage.
 pub fn arcs(truth: &TruthTable) -> Result<Vec<Arc>> {
     let count = truth.count();
     let mut arcs = Vec::new();
@@ -173,10 +175,11 @@ pub fn arcs(truth: &TruthTable) -> Result<Vec<Arc>> {
         let Some(first) = senses.first() else {
             fail!("input {pin} moves the output in no side state");
         };
-        if senses.iter().any(|sense| sense != first) {
-            fail!("the sense of input {pin} depends on its side inputs, and arcs split by side state are not built yet");
+        if senses.iter().all(|sense| sense == first) {
+            arcs.push(Arc { input: pin, unate: *first, sides, split: false });
+        } else {
+            arcs.extend(sides.into_iter().zip(senses).map(|(side, unate)| Arc { input: pin, unate, sides: vec![side], split: true }));
         }
-        arcs.push(Arc { input: pin, unate: *first, sides, split: false });
     }
     Ok(arcs)
 }
@@ -289,6 +292,19 @@ mod tests {
     }
 
     #[test]
+    fn arcs_of_a2bb2o() {
+        let cell = table(&["A1_N", "A2_N", "B1", "B2"], |v| (!v[0] && !v[1]) || (v[2] && v[3]));
+        let arcs = arcs(&cell).unwrap();
+        assert_eq!(arcs.iter().map(|arc| (arc.input, arc.unate, arc.sides.len(), arc.split)).collect::<Vec<_>>(), [
+            ("A1_N", Unate::Negative, 3, false),
+            ("A2_N", Unate::Negative, 3, false),
+            ("B1", Unate::Positive, 3, false),
+            ("B2", Unate::Positive, 3, false),
+        ]);
+        assert_eq!(function(&cell), "(!A1_N&!A2_N)|(B1&B2)");
+    }
+
+    #[test]
     fn arcs_of_the_single_input_cells() {
         let inverter = arcs(&table(&["A"], |v| !v[0])).unwrap();
         assert_eq!(inverter, vec![Arc { input: "A", unate: Unate::Negative, sides: vec![vec![]], split: false }]);
@@ -299,9 +315,29 @@ mod tests {
     }
 
     #[test]
+    fn senses_that_depend_on_a_side_input_split_the_arc() {
+        let xor = arcs(&table(&["A", "B"], |v| v[0] ^ v[1])).unwrap();
+        assert_eq!(
+            xor,
+            vec![
+                Arc { input: "A", unate: Unate::Positive, sides: vec![vec![("B", false)]], split: true },
+                Arc { input: "A", unate: Unate::Negative, sides: vec![vec![("B", true)]], split: true },
+                Arc { input: "B", unate: Unate::Positive, sides: vec![vec![("A", false)]], split: true },
+                Arc { input: "B", unate: Unate::Negative, sides: vec![vec![("A", true)]], split: true },
+            ]
+        );
+
+        // mux2i_1: Y = !(S ? A1 : A0), where only S changes its sense with the data inputs
+        let mux = arcs(&table(&["A0", "A1", "S"], |v| !(if v[2] { v[1] } else { v[0] }))).unwrap();
+        assert_eq!(mux.len(), 4);
+        assert_eq!(mux[0], Arc { input: "A0", unate: Unate::Negative, sides: vec![vec![("A1", false), ("S", false)], vec![("A1", true), ("S", false)]], split: false });
+        assert_eq!(mux[2], Arc { input: "S", unate: Unate::Negative, sides: vec![vec![("A0", false), ("A1", true)]], split: true });
+        assert_eq!(mux[3], Arc { input: "S", unate: Unate::Positive, sides: vec![vec![("A0", true), ("A1", false)]], split: true });
+        assert_eq!(mux.iter().map(|arc| arc.sides.len()).sum::<usize>(), 6);
+    }
+
+    #[test]
     fn tables_that_make_no_arcs_fail() {
-        let xor = arcs(&table(&["A", "B"], |v| v[0] ^ v[1])).unwrap_err();
-        assert!(xor.0.contains("the sense of input A depends on its side inputs"), "{xor}");
         let unused = arcs(&table(&["A", "B"], |v| !v[0])).unwrap_err();
         assert!(unused.0.contains("input B moves the output in no side state"), "{unused}");
         assert!(TruthTable::new(vec!["A"], vec![true, true]).unwrap_err().0.contains("stays high"));

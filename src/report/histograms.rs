@@ -108,11 +108,6 @@ pub fn reference_csv(text: &str, origin: &str) -> Result<Vec<KitEntry>> {
         }
         let own_ps = finite(own, "own_ps", origin, number)?;
         let kit_ps = finite(kit, "kit_ps", origin, number)?;
-        if kit_ps <= 0.0 {
-            fail!(
-                "{origin}:{number}: kit_ps {kit} of {cell} {arc} {table} index {index} is not positive, so it gives no relative error"
-            );
-        }
         entries.push(KitEntry {
             cell: cell.to_string(),
             arc: arc.to_string(),
@@ -558,6 +553,8 @@ impl Histogram {
 pub struct Gathered {
     pub histograms: Vec<Histogram>,
     pub not_compared: Vec<(String, String)>,
+    // kit entries of zero or negative delay, which give no relative error
+    pub unrated: Vec<(String, KitEntry)>,
 }
 
 fn read(path: &Path) -> Result<String> {
@@ -640,11 +637,13 @@ pub fn gather(signoff: &Path) -> Result<Gathered> {
         );
     }
     let mut histograms = Vec::new();
+    let mut unrated = Vec::new();
     for (cell, corner) in &cells {
         if let Some(rows) = entries.get(corner) {
+            unrated.extend(rows.iter().filter(|entry| entry.cell == *cell && entry.kit_ps <= 0.0).map(|entry| (corner.clone(), entry.clone())));
             let samples: Vec<Sample> = rows
                 .iter()
-                .filter(|entry| entry.cell == *cell)
+                .filter(|entry| entry.cell == *cell && entry.kit_ps > 0.0)
                 .map(|entry| Sample {
                     error_pct: entry.error_pct(),
                     label: entry.label(),
@@ -678,6 +677,7 @@ pub fn gather(signoff: &Path) -> Result<Gathered> {
     Ok(Gathered {
         histograms,
         not_compared: skipped,
+        unrated,
     })
 }
 
@@ -939,6 +939,20 @@ pub fn markdown(run: &str, gathered: &Gathered) -> String {
         rows(&mut text, &kit, "entries", "worst entry");
         writeln!(text).expect("string");
     }
+    if !gathered.unrated.is_empty() {
+        writeln!(
+            text,
+            "These {} entries have a kit delay of zero or less, so they give no relative error and stand outside the pictures and their figures.\n",
+            gathered.unrated.len()
+        )
+        .expect("string");
+        writeln!(text, "| cell | corner | entry | fatgate (ps) | kit (ps) |").expect("string");
+        writeln!(text, "|---|---|---|---|---|").expect("string");
+        for (corner, entry) in &gathered.unrated {
+            writeln!(text, "| {} | {corner} | {} | {} | {} |", entry.cell, entry.label(), entry.own_ps, entry.kit_ps).expect("string");
+        }
+        writeln!(text).expect("string");
+    }
     for (corner, reason) in &gathered.not_compared {
         writeln!(
             text,
@@ -1135,24 +1149,12 @@ mod tests {
     }
 
     #[test]
-    fn kit_value_must_be_finite_and_positive() {
+    fn kit_value_must_be_finite() {
         for (kit, says) in [
             ("NaN", "kit_ps \"NaN\" is not a finite number"),
             ("inf", "kit_ps \"inf\" is not a finite number"),
             ("-inf", "kit_ps \"-inf\" is not a finite number"),
             ("1e999", "kit_ps \"1e999\" is not a finite number"),
-            (
-                "0",
-                "kit_ps 0 of inv A-Y cell_fall index 0 1 is not positive",
-            ),
-            (
-                "-0.0",
-                "kit_ps -0.0 of inv A-Y cell_fall index 0 1 is not positive",
-            ),
-            (
-                "-18.4206",
-                "kit_ps -18.4206 of inv A-Y cell_fall index 0 1 is not positive",
-            ),
         ] {
             let error = failure_of_row(&format!(
                 "inv,A-Y,combinational,cell_fall,0 1,-17.9805,{kit}"
@@ -1635,9 +1637,11 @@ mod tests {
 
     #[test]
     fn report_names_every_histogram_and_the_corner_left_out() {
+        let unrated = KitEntry { cell: "inv".into(), arc: "A-Y".into(), table: "cell_fall".into(), index: "13 0".into(), own_ps: -17.9805, kit_ps: -18.4206 };
         let gathered = Gathered {
             histograms: vec![inverter(Comparison::Kit), inverter(Comparison::Direct)],
             not_compared: vec![("tt_b10".to_string(), "a 10% bias".to_string())],
+            unrated: vec![("tt".to_string(), unrated)],
         };
         let text = markdown("Made by a test.", &gathered);
         assert!(text.starts_with("# Error histograms\n\nMade by a test.\n\n"));
@@ -1648,6 +1652,8 @@ mod tests {
             "{text}"
         );
         assert!(text.contains("\"a 10% bias\""), "{text}");
+        assert!(text.contains("These 1 entries have a kit delay of zero or less"), "{text}");
+        assert!(text.contains("| inv | tt | A-Y cell_fall index 13 0 | -17.9805 | -18.4206 |"), "{text}");
         let kit = text.find("## Against the kit").unwrap();
         let direct = text.find("## Against signoff's direct runs").unwrap();
         assert!(kit < text.find("_kit.svg").unwrap() && text.find("_kit.svg").unwrap() < direct);

@@ -49,7 +49,7 @@ Progress goes to stderr and results to stdout. The worker pool counts the jobs q
 .ci/run
 ```
 
-`.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked` and the sample build. It then runs signoff's arcs check on the candidate library (`signoff run signoff/fatgate.toml --only arcs -v`), leaves out each cell that failed it with `fatgate exclude`, and runs `fatgate verify all`, `fatgate pending --sample ci` and the whole `signoff run signoff/fatgate.toml` on the final library. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing. It looks for `libngspice.so.0` beside the `ngspice` binary and in the system's library folders, without the loader cache, and passes its path on in `FATGATE_NGSPICE`.
+`.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked` and the sample build. It then runs signoff's arcs check on the candidate library (`signoff run signoff/fatgate.toml --only arcs -v`), leaves out each cell that failed it with `fatgate exclude`, and runs `fatgate verify all`, `fatgate pending --sample ci` and the whole `signoff run signoff/fatgate.toml` on the final library, and `fatgate histograms` on signoff's results. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing. It looks for `libngspice.so.0` beside the `ngspice` binary and in the system's library folders, without the loader cache, and passes its path on in `FATGATE_NGSPICE`.
 
 ## Commands
 
@@ -62,6 +62,7 @@ Progress goes to stderr and results to stdout. The worker pool counts the jobs q
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
 | `fatgate netlists [--sample ci]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
 | `fatgate verify [fits\|ladder\|devices\|liberty\|bias\|capacitance\|mapping\|leakage\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and, where a shifted device runs, its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, `mapping` maps `synth/small.v` with Yosys onto every written library, `leakage` holds every written leakage state to direct runs of the independently rewritten netlist at two gmin values, and `all` (the default) runs the eight. |
+| `fatgate histograms` | Reads signoff's `models/reference.CORNER.csv` and `report.json` under `build/signoff/fatgate/` and writes, for every cell and corner, a histogram of the error of each delay and slew entry against the kit and one against signoff's direct runs, with the report that gives their counts, medians and worst errors. |
 | `fatgate exclude [--sample ci] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. |
 | `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate, a fitted step or a fitted pair, and on a key that either file holds twice, with both line numbers. |
 | `fatgate worker --folder DIR` | Hidden. One libngspice server, started by the build's worker pool and fed over a pipe. |
@@ -92,6 +93,7 @@ Everything under `build/` is written by the commands above and is never committe
 | `reports/throughput.md` | With `--bench`: simulations, circuit loads, kept circuits, solve, load, worker and wall time, and each cell and corner's share, with the run that made them |
 | `reports/ladder.md` | Every rung's device, shift, target and reached threshold, its threshold, Ioff and Ion at every bias and cell width, and inv_4's delays, with the run that made them |
 | `reports/bias.md` | inv_4's input capacitance and delays at SVT and LVT for every bias, with the run that made them |
+| `reports/histograms.md`, `reports/histograms/CELL_CORNER_kit.svg`, `reports/histograms/CELL_CORNER_direct.svg` | From `fatgate histograms`: the error histograms of every cell and corner as SVG pictures, and the report with each one's count, median and worst error and the kit entries of zero or negative delay that give no relative error |
 | `reports/leakage.md` | Every state of every catalogued cell on the kit's plain netlist against the kit Liberty's value, the medians, and each cell's largest state at each written corner, with the run that made them |
 | `reports/devices.md` | Ion, Ioff, abs(Vth), BSIM4 vth and the bin of every table, the bin crossings, and the playback of `fatgate verify devices` where it covered the same tables, with the run that made them |
 | `reports/device_throughput.md` | From `fatgate bench devices`: tables, points, loads, load, command and transfer time, wall time, points a second and the share of wall time inside ngspice, with the jobs and cores of the run |
@@ -120,11 +122,11 @@ Everything under `build/` is written by the commands above and is never committe
 | libloading | Opening libngspice and its four entry points |
 | sha2 | The cache key, the names of Liberty table templates and the digests of the device tables that `fatgate verify devices` played back |
 
-nalgebra is not used yet and is not a dependency.
+nalgebra is not used yet and is not a dependency. No plotting crate is used, because a histogram is a few rectangles and labels that the project writes as SVG text itself, and no JSON crate, because `fatgate histograms` reads only a few fields of signoff's `report.json` with a small reader of its own (`src/report/json.rs`).
 
 ## Committed samples
 
-`liberty/tt_svt_b00.lib` and `liberty/tt_hsvt_b10.lib` are the two CI libraries as `fatgate build --sample ci` writes them, and signoff's `[[rebuilt]]` holds each to the CI rebuild. `reports/fits.md`, `reports/ladder.md`, `reports/bias.md`, `reports/devices.md`, `reports/throughput.md` and `reports/device_throughput.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it.
+`liberty/tt_svt_b00.lib` and `liberty/tt_hsvt_b10.lib` are the two CI libraries as `fatgate build --sample ci` writes them, and signoff's `[[rebuilt]]` holds each to the CI rebuild. `reports/fits.md`, `reports/ladder.md`, `reports/bias.md`, `reports/devices.md`, `reports/leakage.md`, `reports/histograms.md`, `reports/throughput.md` and `reports/device_throughput.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it. The pictures under `reports/histograms/` come from the same run as `reports/histograms.md`.
 
 ## Pending list
 
