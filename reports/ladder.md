@@ -1,6 +1,6 @@
 # Flavour ladder
 
-Made by `fatgate build --sample ci` at commit 99044cd7450c on 2026-12-20 08:50 UTC.
+Made by `fatgate build --sample ci` at commit 483a6d3e7965 on 2026-12-20 09:34 UTC.
 
 SVT is the shipped cell (nfet_01v8 with pfet_01v8_hvt) and LVT is nfet_01v8_lvt with pfet_01v8, each called by its kit name. V_S and V_L are the constant-current thresholds (abs(Id) = 100 nA x W/L at abs(Vds) = 1.8 V) of a channel's SVT and LVT devices at the geometry of inv_4's devices, and D = V_S - V_L. Each synthetic rung is the nearest foundry device with VTH0 shifted by `dvt` alone, solved by bisection until its threshold lies within 0.1 mV of its target, as in the study's section 4.1 and Table 2. The shift stays fixed under bias.
 
@@ -37,6 +37,50 @@ The p channel at W/L 1/0.15 um has V_S = 769.5 mV, V_L = 520.0 mV and D = 249.5 
 | HSVT | 55.11 | 29.54 | 42.33 |
 | HVT | 66.87 | 32.01 | 49.44 |
 | HHVT | 84.99 | 34.50 | 59.74 |
+
+## n channel at W = 0.42 um
+
+Drawn length 0.15 um, lengthened by the bias in each column. The second table gives each rung's interval to the rung below it in threshold.
+
+| abs(Vth) (mV) | 0% | 4% | 6% | 8% | 10% |
+|---|---|---|---|---|---|
+| LLVT | 484.9 | 474.5 | 471.1 | 468.7 | 467.0 |
+| LVT | 528.0 | 517.8 | 514.6 | 512.3 | 510.7 |
+| SLVT | 563.8 | 559.2 | 557.4 | 556.0 | 554.8 |
+| SVT | 607.5 | 602.8 | 600.9 | 599.4 | 598.1 |
+| HSVT | 651.1 | 646.3 | 644.3 | 642.7 | 641.5 |
+| HVT | 694.8 | 689.8 | 687.9 | 686.2 | 684.9 |
+| HHVT | 738.6 | 733.5 | 731.5 | 729.8 | 728.3 |
+
+| interval (mV) | 0% | 4% | 6% | 8% | 10% |
+|---|---|---|---|---|---|
+| LLVT to LVT | 43.1 | 43.4 | 43.5 | 43.6 | 43.7 |
+| LVT to SLVT | 35.8 | 41.4 | 42.8 | 43.6 | 44.1 |
+| SLVT to SVT | 43.7 | 43.5 | 43.5 | 43.4 | 43.4 |
+| SVT to HSVT | 43.6 | 43.5 | 43.4 | 43.4 | 43.3 |
+| HSVT to HVT | 43.7 | 43.6 | 43.5 | 43.5 | 43.4 |
+| HVT to HHVT | 43.8 | 43.7 | 43.6 | 43.5 | 43.5 |
+
+| Ioff (pA) | 0% | 4% | 6% | 8% | 10% |
+|---|---|---|---|---|---|
+| LLVT | 2.4440 | 2.4251 | 2.3316 | 2.2060 | 2.0623 |
+| LVT | 0.8416 | 0.8128 | 0.7719 | 0.7218 | 0.6673 |
+| SLVT | 0.1101 | 0.0751 | 0.0626 | 0.0527 | 0.0447 |
+| SVT | 0.0420 | 0.0304 | 0.0264 | 0.0233 | 0.0209 |
+| HSVT | 0.0211 | 0.0173 | 0.0160 | 0.0151 | 0.0143 |
+| HVT | 0.0147 | 0.0134 | 0.0130 | 0.0127 | 0.0125 |
+| HHVT | 0.0127 | 0.0123 | 0.0121 | 0.0121 | 0.0120 |
+
+| Ion (uA) | 0% | 4% | 6% | 8% | 10% |
+|---|---|---|---|---|---|
+| LLVT | 226.58 | 222.28 | 219.87 | 217.38 | 214.83 |
+| LVT | 216.04 | 211.76 | 209.37 | 206.89 | 204.37 |
+| SLVT | 196.40 | 191.72 | 189.43 | 187.19 | 184.98 |
+| SVT | 185.37 | 180.93 | 178.76 | 176.63 | 174.54 |
+| HSVT | 174.49 | 170.29 | 168.24 | 166.23 | 164.25 |
+| HVT | 163.74 | 159.77 | 157.84 | 155.95 | 154.09 |
+| HHVT | 153.12 | 149.40 | 147.58 | 145.80 | 144.06 |
+
 
 ## n channel at W = 0.52 um
 
@@ -124,6 +168,50 @@ Drawn length 0.15 um, lengthened by the bias in each column. The second table gi
 | HSVT | 279.59 | 274.40 | 272.05 | 269.81 | 267.65 |
 | HVT | 263.18 | 258.15 | 255.87 | 253.71 | 251.63 |
 | HHVT | 246.94 | 242.07 | 239.88 | 237.79 | 235.79 |
+
+
+## p channel at W = 0.42 um
+
+Drawn length 0.15 um, lengthened by the bias in each column. The second table gives each rung's interval to the rung below it in threshold.
+
+| abs(Vth) (mV) | 0% | 4% | 6% | 8% | 10% |
+|---|---|---|---|---|---|
+| LLVT | 498.7 | 510.4 | 516.0 | 521.5 | 526.8 |
+| LVT | 624.6 | 636.6 | 642.4 | 647.9 | 653.4 |
+| SLVT | 657.4 | 664.5 | 667.7 | 670.7 | 673.4 |
+| SVT | 782.5 | 789.8 | 793.1 | 796.1 | 798.9 |
+| HSVT | 907.1 | 914.6 | 918.0 | 921.1 | 924.1 |
+| HVT | 1031.0 | 1038.8 | 1042.3 | 1045.5 | 1048.6 |
+| HHVT | 1154.7 | 1162.8 | 1166.4 | 1169.8 | 1173.0 |
+
+| interval (mV) | 0% | 4% | 6% | 8% | 10% |
+|---|---|---|---|---|---|
+| LLVT to LVT | 125.9 | 126.2 | 126.3 | 126.5 | 126.6 |
+| LVT to SLVT | 32.8 | 27.9 | 25.3 | 22.7 | 20.0 |
+| SLVT to SVT | 125.1 | 125.3 | 125.4 | 125.4 | 125.5 |
+| SVT to HSVT | 124.6 | 124.8 | 124.9 | 125.1 | 125.1 |
+| HSVT to HVT | 123.8 | 124.1 | 124.3 | 124.4 | 124.5 |
+| HVT to HHVT | 123.7 | 124.0 | 124.2 | 124.3 | 124.4 |
+
+| Ioff (pA) | 0% | 4% | 6% | 8% | 10% |
+|---|---|---|---|---|---|
+| LLVT | 197.2017 | 140.6582 | 119.2507 | 101.3663 | 86.3974 |
+| LVT | 12.6346 | 9.0824 | 7.8543 | 6.8939 | 6.1468 |
+| SLVT | 2.3764 | 2.2465 | 2.1876 | 2.1321 | 2.0794 |
+| SVT | 2.2628 | 2.1602 | 2.1116 | 2.0645 | 2.0189 |
+| HSVT | 2.2605 | 2.1585 | 2.1100 | 2.0631 | 2.0177 |
+| HVT | 2.2604 | 2.1584 | 2.1100 | 2.0631 | 2.0177 |
+| HHVT | 2.2604 | 2.1584 | 2.1100 | 2.0631 | 2.0177 |
+
+| Ion (uA) | 0% | 4% | 6% | 8% | 10% |
+|---|---|---|---|---|---|
+| LLVT | 91.37 | 88.04 | 86.45 | 84.90 | 83.39 |
+| LVT | 75.90 | 72.89 | 71.45 | 70.05 | 68.70 |
+| SLVT | 68.23 | 68.41 | 68.31 | 68.12 | 67.87 |
+| SVT | 55.44 | 55.19 | 54.94 | 54.63 | 54.28 |
+| HSVT | 43.10 | 42.55 | 42.19 | 41.81 | 41.42 |
+| HVT | 31.91 | 31.20 | 30.81 | 30.41 | 30.02 |
+| HHVT | 22.30 | 21.56 | 21.19 | 20.83 | 20.48 |
 
 
 ## p channel at W = 0.7 um
