@@ -89,7 +89,7 @@ fn signoff_sample_gives_both_comparisons() {
     assert!(fall.error_pct.abs() < 5.0, "{fall:?}");
 }
 
-// the second route splits the lines by hand and counts each bin between its edges
+// the second route splits the lines with plain string code and counts each bin between its edges
 #[test]
 fn kit_counts_match_a_count_by_hand() {
     let gathered = gather(&fixture()).unwrap();

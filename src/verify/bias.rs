@@ -10,7 +10,7 @@ use crate::verify::decks::VDD;
 use crate::verify::fits::{Bound, EDGE_BOUND, EDGE_FLOOR};
 use crate::verify::netlist::{self, Transistor};
 use crate::verify::ngspice;
-use crate::verify::variant::{self, CORNERS, Edge, Ramp, Setting, Thresholds, Variant, rail};
+use crate::verify::variant::{self, CORNERS, Edge, Ramp, Setting, Thresholds, rail};
 use crate::verify::verdict;
 
 pub const FOLDER: &str = "build/verify/bias";
@@ -505,22 +505,8 @@ pub fn target(
     outcome: &mut Outcome,
 ) -> Result<()> {
     // independent netlist
-    let variant = Variant::of(corner, &setting.rungs)?;
-    let extracted_path = setting.extracted(cell.name);
-    let extracted = variant::read(&extracted_path)?;
-    let extracted_origin = extracted_path.display().to_string();
-    let rewrite_name = format!("verify_{}", cell.name);
-    let rewrite = variant.netlist(&extracted, &extracted_origin, cell.name, &rewrite_name)?;
-    let rewrite_path = folder.join(corner).join(format!("{}.spice", cell.name));
-    variant::write(
-        &rewrite_path,
-        &format!(
-            "* {} at {corner}, rewritten by verify\n{rewrite}",
-            cell.name
-        ),
-    )?;
-    let rewrite_ports =
-        netlist::ports(&rewrite, &rewrite_path.display().to_string(), &rewrite_name)?;
+    let rewrite = variant::rewrite(setting, corner, cell.name, &folder.join(corner).join(format!("{}.spice", cell.name)))?;
+    let (rewrite_name, rewrite_ports) = (&rewrite.name, &rewrite.ports);
 
     // product netlist
     let product_path = setting.product(corner, cell.name);
@@ -531,7 +517,7 @@ pub fn target(
     // a length mismatch is recorded and the delays are still run
     match netlist::transistors(&product, &product_origin) {
         Ok(found) => {
-            let expected = netlist::transistors(&rewrite, &rewrite_path.display().to_string())?;
+            let expected = netlist::transistors(&rewrite.text, &rewrite.path.display().to_string())?;
             let mismatches = compare(&found, &expected, &product_origin);
             outcome.mismatches.lengths.extend(mismatches.lengths);
             outcome.mismatches.shifts.extend(mismatches.shifts);
@@ -541,8 +527,8 @@ pub fn target(
 
     // one deck per arc, side state and slew, with the arcs of the rewrite's own truth table
     let product_path = variant::absolute(&product_path)?;
-    let rewrite_path = variant::absolute(&rewrite_path)?;
-    let own = Subcircuit { name: &rewrite_name, ports: &rewrite_ports };
+    let rewrite_path = &rewrite.path;
+    let own = Subcircuit { name: rewrite_name, ports: rewrite_ports };
     let resolved = resolved(setting, folder, cell, corner, &own, &rewrite_path)?;
     let cell = &resolved;
     let mut runs = Vec::new();

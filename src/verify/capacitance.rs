@@ -7,9 +7,8 @@ use crate::liberty::reader::{Group, Value, parse};
 use crate::verify::bias::first_line;
 use crate::verify::decks::VDD;
 use crate::verify::fits::Bound;
-use crate::verify::netlist;
 use crate::verify::ngspice;
-use crate::verify::variant::{self, CORNERS, Edge, Ramp, Setting, Variant, rail};
+use crate::verify::variant::{self, CORNERS, Edge, Ramp, Setting, rail};
 use crate::verify::verdict;
 
 pub const FOLDER: &str = "build/verify/capacitance";
@@ -303,23 +302,8 @@ fn cell_points(
     let spec =
         catalogue::find(name).map_err(|error| Error(format!("{}: {error}", cell.place())))?;
     // independent netlist
-    let variant = Variant::of(corner, &setting.rungs)?;
-    let extracted_path = setting.extracted(name);
-    let extracted = variant::read(&extracted_path)?;
-    let rewrite_name = format!("verify_{name}");
-    let rewrite = variant.netlist(
-        &extracted,
-        &extracted_path.display().to_string(),
-        name,
-        &rewrite_name,
-    )?;
-    let rewrite_path = folder.join(corner).join(format!("{name}.spice"));
-    variant::write(
-        &rewrite_path,
-        &format!("* {name} at {corner}, rewritten by verify\n{rewrite}"),
-    )?;
-    let ports = netlist::ports(&rewrite, &rewrite_path.display().to_string(), &rewrite_name)?;
-    let rewrite_path = variant::absolute(&rewrite_path)?;
+    let rewrite = variant::rewrite(setting, corner, name, &folder.join(corner).join(format!("{name}.spice")))?;
+    let (ports, rewrite_name, rewrite_path) = (rewrite.ports, rewrite.name, rewrite.path);
 
     // input pins
     let mut pins = Vec::new();

@@ -10,9 +10,8 @@ use crate::verify::bias::first_line;
 use crate::verify::decks::{GMIN, GMIN_LOW, VDD};
 use crate::verify::fits::aligned;
 use crate::verify::liberty::{self, libraries};
-use crate::verify::netlist;
 use crate::verify::ngspice;
-use crate::verify::variant::{self, CORNERS, Setting, Variant};
+use crate::verify::variant::{self, CORNERS, Setting};
 use crate::verify::verdict;
 
 pub const FOLDER: &str = "build/verify/leakage";
@@ -465,30 +464,15 @@ pub fn direct(
     let folder = folder.join(corner).join(name);
 
     // independent netlist
-    let variant = Variant::of(corner, &setting.rungs)?;
-    let extracted_path = setting.extracted(name);
-    let extracted = variant::read(&extracted_path)?;
-    let rewrite_name = format!("verify_{name}");
-    let rewrite = variant.netlist(
-        &extracted,
-        &extracted_path.display().to_string(),
-        name,
-        &rewrite_name,
-    )?;
-    let rewrite_path = folder.join(format!("{name}.spice"));
-    variant::write(
-        &rewrite_path,
-        &format!("* {name} at {corner}, rewritten by verify\n{rewrite}"),
-    )?;
-    let ports = netlist::ports(&rewrite, &rewrite_path.display().to_string(), &rewrite_name)?;
-    let rewrite_path = variant::absolute(&rewrite_path)?;
+    let rewrite = variant::rewrite(setting, corner, name, &folder.join(format!("{name}.spice")))?;
+    let (ports, rewrite_name, rewrite_path) = (&rewrite.ports, &rewrite.name, &rewrite.path);
 
     let mut runs = Vec::new();
     for gmin in [GMIN, GMIN_LOW] {
-        let (body, sources) = body(written, &ports, &rewrite_name, gmin)?;
+        let (body, sources) = body(written, ports, rewrite_name, gmin)?;
         let title = format!("verify leakage: {name} at {corner}, gmin {gmin:e}");
         let deck = folder.join(format!("{}.sp", gmin_label(gmin)));
-        let text = setting.head(&title, &[&rewrite_path]) + &body;
+        let text = setting.head(&title, &[rewrite_path]) + &body;
         let names: Vec<String> = sources
             .iter()
             .flatten()

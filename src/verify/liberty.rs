@@ -135,7 +135,7 @@ pub fn libraries(root: &Path) -> Result<Vec<PathBuf>> {
         }
     }
     if paths.is_empty() {
-        fail!("{}: no Liberty to read back", folder.display());
+        fail!("{}: holds no Liberty", folder.display());
     }
     paths.sort();
     Ok(paths)

@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 use std::fs::File;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::{Command, ExitStatus, Stdio};
 use std::time::Instant;
 
@@ -10,6 +10,7 @@ use crate::files::write_whole;
 use crate::liberty::reader::parse;
 use crate::spice::deck::fill;
 use crate::verify::fits::aligned;
+use crate::verify::liberty::libraries;
 use crate::verify::verdict;
 
 pub const BINARY: &str = "yosys";
@@ -17,7 +18,7 @@ pub const TEMPLATE: &str = include_str!("../../synth/map.ys");
 pub const TEMPLATE_ORIGIN: &str = "synth/map.ys";
 pub const DESIGN: &str = "synth/small.v";
 pub const TOP: &str = "small";
-pub const LIBRARIES: &str = "build/lib";
+pub const LIBRARIES: &str = crate::verify::liberty::FOLDER;
 pub const FOLDER: &str = "build/verify/mapping";
 pub const CSV: &str = "build/verify/mapping.csv";
 pub const SCRIPT: &str = "map.ys";
@@ -525,26 +526,6 @@ pub fn library_cells(text: &str, origin: &str) -> Result<Vec<String>> {
         fail!("{origin}: no cell");
     }
     Ok(cells)
-}
-
-pub fn libraries(root: &Path) -> Result<Vec<PathBuf>> {
-    let folder = root.join(LIBRARIES);
-    let entries = std::fs::read_dir(&folder)
-        .map_err(|error| Error(format!("{}: cannot list: {error}", folder.display())))?;
-    let mut paths = Vec::new();
-    for entry in entries {
-        let path = entry
-            .map_err(|error| Error(format!("{}: cannot list: {error}", folder.display())))?
-            .path();
-        if path.extension().is_some_and(|extension| extension == "lib") {
-            paths.push(path);
-        }
-    }
-    if paths.is_empty() {
-        fail!("{}: no Liberty to map onto", folder.display());
-    }
-    paths.sort();
-    Ok(paths)
 }
 
 // verdict of one library from the files of its run
@@ -1209,7 +1190,7 @@ mod tests {
         std::fs::create_dir_all(root.join(LIBRARIES)).unwrap();
         let error = libraries(&root).unwrap_err();
         assert!(
-            error.0.ends_with("build/lib: no Liberty to map onto"),
+            error.0.ends_with("build/lib: holds no Liberty"),
             "{error}"
         );
         assert!(
@@ -1227,7 +1208,7 @@ mod tests {
         std::fs::create_dir_all(root.join("synth")).unwrap();
         std::fs::write(root.join(DESIGN), "module \\small ();\nendmodule\n").unwrap();
         let error = run(&root).unwrap_err();
-        assert!(error.0.ends_with("no Liberty to map onto"), "{error}");
+        assert!(error.0.ends_with("holds no Liberty"), "{error}");
         std::fs::remove_dir_all(&root).unwrap();
     }
 

@@ -113,6 +113,26 @@ impl Variant {
     }
 }
 
+pub struct Rewrite {
+    pub name: String,
+    pub text: String,
+    pub path: PathBuf,
+    pub ports: Vec<String>,
+}
+
+// the cell's extracted netlist rewritten by verify's own rule for the corner and written to path,
+// whose absolute form the rewrite keeps for decks that include it
+pub fn rewrite(setting: &Setting, corner: &str, cell: &str, path: &Path) -> Result<Rewrite> {
+    let variant = Variant::of(corner, &setting.rungs)?;
+    let extracted_path = setting.extracted(cell);
+    let extracted = read(&extracted_path)?;
+    let name = format!("verify_{cell}");
+    let text = variant.netlist(&extracted, &extracted_path.display().to_string(), cell, &name)?;
+    write(path, &format!("* {cell} at {corner}, rewritten by verify\n{text}"))?;
+    let ports = netlist::ports(&text, &path.display().to_string(), &name)?;
+    Ok(Rewrite { name, text, path: absolute(path)?, ports })
+}
+
 pub fn read(path: &Path) -> Result<String> {
     std::fs::read_to_string(path)
         .map_err(|error| Error(format!("{}: cannot read: {error}", path.display())))
