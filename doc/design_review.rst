@@ -31,7 +31,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - Three xor2_1 stages timed in OpenSTA with one non_unate arc per input come out 31% slower than with the arcs split by ``when`` on B.
      - high
      - Every arc whose sense depends on a side input (xor2_1 A and B, mux2i_1 S) is written once per side state with its ``when``, and the chain ties side inputs to constants.
-     - ``src/liberty/writer.rs`` ``when_is_written_where_given`` covers the writing of ``when``. The xor2_1 and mux2i_1 chains against their rings: not built yet (``project:unbuilt:rings`` and the rows of both cells).
+     - ``src/cell/logic.rs`` ``senses_that_depend_on_a_side_input_split_the_arc`` gives xor2_1 one arc per side state with complementary senses and mux2i_1 a split S beside unsplit A0 and A1, and ``src/liberty/writer.rs`` ``when_is_written_where_given`` covers the writing of ``when``. signoff's arcs check holds each split arc of xor2_1 and mux2i_1 to its own side state at both CI corners in ``.ci/run``. The xor2_1 and mux2i_1 chains against their rings: not built yet (``project:unbuilt:rings``).
    * - R5
      - Device tables with 0.2 V gate steps put ``nfet_01v8`` near threshold more than five times off a direct run, and an Id-Vgs table with two drain values is 30% off.
      - high
@@ -41,7 +41,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - The eight cells have 34 (arc, side state) pairs, not 19, so a corner costs far more than first budgeted.
      - high
      - The budget counts pairs, and the CI sample is two corners.
-     - ``.ci/run`` prints its wall time and cores on every run. ``fatgate build`` prints, for each cell and corner, its table transients and their worker time. A table point of 15 loads costs 1.9 s of worker time, three load groups at 0.62 to 0.63 s a transient (``fatgate build --sample ci --no-cache`` at commit 7319f78 on 8 cores), above the 0.5 to 1.7 s planned, so a corner of eight cells would take about 32 core-minutes. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores at commit 99044cd the five cells of the CI sample, 12 pairs, took 296 and 299 s of worker time a corner, most of it in circuit loads that grew slower within each worker. With workers retired after 16 loads, the same build at commit 3e074f2 took 121 and 113 s a corner, about 10 s a pair, so a corner of 34 pairs would take about 6 core-minutes. That estimate stands in ``signoff/pending`` as ``project:budget:corner_time``, and mux2i_1, xor2_1 and a2bb2o_1 are not built yet.
+     - ``.ci/run`` prints its wall time and cores on every run. ``fatgate build`` prints, for each cell and corner, its table transients and their worker time. A table point of 15 loads costs 1.9 s of worker time, three load groups at 0.62 to 0.63 s a transient (``fatgate build --sample ci --no-cache`` at commit 7319f78 on 8 cores), above the 0.5 to 1.7 s planned, so a corner of eight cells would take about 32 core-minutes. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores at commit 99044cd the five cells of the CI sample, 12 pairs, took 296 and 299 s of worker time a corner, most of it in circuit loads that grew slower within each worker. With workers retired after 16 loads, the same build at commit 3e074f2 took 121 and 113 s a corner, about 10 s a pair. With all eight cells and 34 pairs, the same build at commit 56e041c took 446 s of worker time at ``tt_svt_b00`` and 441 s at ``tt_hsvt_b10``, about 7.4 core-minutes a corner against the planned 20, so the row ``project:budget:corner_time`` is removed. That estimate stands in ``signoff/pending`` as ``project:budget:corner_time``, and mux2i_1, xor2_1 and a2bb2o_1 are not built yet.
    * - R7
      - ``reset`` at every point costs 0.07 to 0.72 s, so sweeps and cell tables spend most of their time re-parsing.
      - high
@@ -136,7 +136,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - The corner budget did not follow from the figures, and at the measured whole-build ratio of 1.98 the CI run would take 51 to 58 minutes.
      - medium
      - The corner budget is 20 core-minutes until eight cells are measured, and ``fatgate build --bench`` reports the whole-build ratio.
-     - ``reports/throughput.md`` and ``.ci/run``'s printed time. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit e01bee7, inv_4 took 37.0 s of worker time a corner and the ratio of wall time times workers to solve time was 1.20. The row ``project:budget:corner_time`` carries the estimate for eight cells.
+     - ``reports/throughput.md`` and ``.ci/run``'s printed time. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit e01bee7, inv_4 took 37.0 s of worker time a corner and the ratio of wall time times workers to solve time was 1.20. With all eight cells, the same build at commit 56e041c took 446 s of worker time a corner, about 7.4 core-minutes, and a ratio of 1.27, so the budget holds and the row ``project:budget:corner_time`` is removed (R6).
    * - F5
      - With the LVT rung on foundry devices, a reversed ``dvt`` sign where netlists are written leaves the fitted-step proof passing while every synthetic rung moves the wrong way.
      - medium

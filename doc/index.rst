@@ -370,7 +370,7 @@ Throughput
      - not counted
      - 1.20
 
-With the five cells and the device tables of the CI sample, ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores at commit 99044cd ran 3733 simulations, 2160 of them table transients, with 232 circuit loads and 360 kept circuits. It took 344.7 s of wall time and 681.8 s of worker time, of which 224.8 s were solves and 452.9 s circuit loads. A libngspice process loads each circuit more slowly than the last: in ``tests/engine.rs`` ``loads_grow_slower_within_one_worker`` the kit's models with one device loaded in 0.150 s on average over the first five loads of one worker and in 0.574 s over loads 44 to 48. A worker therefore retires after 16 loads at the end of the session that made them, and the pool starts a fresh one in a run folder of its own (``a_worker_retires_after_its_loads``). With that, the same build at commit 3e074f2 took 166.0 s of wall time and 327.3 s of worker time, of which 252.3 s were solves and 70.1 s loads, and the ratio of wall time times workers to solve time fell from 3.07 to 1.32. A helper's compilation shared those cores during that run. The cells took 120.7 s of worker time at ``tt_svt_b00`` and 113.2 s at ``tt_hsvt_b10``, nand3_2 and o21ai_1 about 40 s each (``reports/throughput.md``). Both runs wrote the same libraries.
+With the five cells and the device tables of the CI sample, ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores at commit 99044cd ran 3733 simulations, 2160 of them table transients, with 232 circuit loads and 360 kept circuits. It took 344.7 s of wall time and 681.8 s of worker time, of which 224.8 s were solves and 452.9 s circuit loads. A libngspice process loads each circuit more slowly than the last: in ``tests/engine.rs`` ``loads_grow_slower_within_one_worker`` the kit's models with one device loaded in 0.150 s on average over the first five loads of one worker and in 0.574 s over loads 44 to 48. A worker therefore retires after 16 loads at the end of the session that made them, and the pool starts a fresh one in a run folder of its own (``a_worker_retires_after_its_loads``). With that, the same build at commit 3e074f2 took 166.0 s of wall time and 327.3 s of worker time, of which 252.3 s were solves and 70.1 s loads, and the ratio of wall time times workers to solve time fell from 3.07 to 1.32. A helper's compilation shared those cores during that run. The cells took 120.7 s of worker time at ``tt_svt_b00`` and 113.2 s at ``tt_hsvt_b10``, nand3_2 and o21ai_1 about 40 s each (``reports/throughput.md``). Both runs wrote the same libraries. With all eight cells, the same build at commit 56e041c ran 9615 simulations with 563 circuit loads and 1020 kept circuits in 498.3 s of wall time and 989.2 s of worker time, 782.4 s of it solves and 196.0 s loads, a ratio of 1.27. The cells took 446.0 s of worker time at ``tt_svt_b00`` and 440.7 s at ``tt_hsvt_b10``, about 7.4 core-minutes a corner against the plan's 20, a2bb2o_1 alone 207 and 211 s.
 
 With ``--jobs 8`` on eight cores (``fatgate build --sample ci --no-cache --jobs 8 --bench`` at commit e01bee7) the same build took 59.5 s of wall time, and the ratio of wall time times workers to solve time was 2.87, because the CI sample holds fewer tasks than workers during the fits, the ladder and the bench. The stop alone saves 26.7% of the solve time of one inv_4 table at ``tt_svt_b00``, less than the 45% that the plan gives, because the runs of the lightest group must still wait for the end of slow input ramps (``tests/stop.rs``, printed by ``stop_at_the_last_crossing_leaves_the_inv_4_table``). In that test 353 of the 450 entries are bit-identical with and without the stop, and the others move by at most 1.6e-12 ps, because the stop's time sets a breakpoint in ngspice.
 
@@ -522,10 +522,10 @@ Conditions are the nominal voltage and temperature of the tt Liberty header, 1.8
      - From the truth table, the smaller of the sum of products of the high vectors and the negated sum of products of the low vectors, each the cover with the fewest products and literals among all subsets of prime implicants, counted in literals and then in negations
      - ``src/cell/logic.rs``
    * - arcs
-     - For each input, every side state of the other inputs in which that input moves the output, with the sense it moves it in. An input whose sense depends on a side state fails, because arcs split by side state are not built yet.
+     - For each input, every side state of the other inputs in which that input moves the output, with the sense it moves it in. An input whose sense depends on a side state gets one arc for each side state, written with its ``when`` and its own sense, never one ``non_unate`` arc ("Design review of the fatgate architecture", R4).
      - ``src/cell/logic.rs``
    * - unate arc
-     - Each table entry takes the slowest side state. A tie keeps the first.
+     - Each table entry takes the side state with the slowest delay, and the entry's slew is that side state's. A tie keeps the first.
      - ``src/cell/characterise.rs``
 
 Cells
@@ -566,10 +566,25 @@ The catalogue (``src/cell/catalogue.rs``) names each cell of the library with it
      - Y
      - ``(!A1&!A2)|!B1``
      - 5, B1 under three side states
+   * - ``sky130_fd_sc_hd__xor2_1``
+     - A, B
+     - X
+     - ``(A&!B)|(!A&B)``
+     - 4, each input split by the other into a positive and a negative arc
+   * - ``sky130_fd_sc_hd__mux2i_1``
+     - A0, A1, S
+     - Y
+     - ``!((A0&!S)|(A1&S))``
+     - 6, A0 and A1 under two side states each, S split into a negative arc when A1 is high and a positive one when A0 is high
+   * - ``sky130_fd_sc_hd__a2bb2o_1``
+     - A1_N, A2_N, B1, B2
+     - X
+     - ``(!A1_N&!A2_N)|(B1&B2)``
+     - 12, three side states for each input
 
-The five cells make 12 of the plan's 34 pairs of arc and side state. The functions and counts are those that ``fatgate build --sample ci`` wrote at both CI corners at commit 99044cd. mux2i_1, xor2_1 and a2bb2o_1 are not built yet and stand in ``signoff/pending``.
+The eight cells make the plan's 34 pairs of arc and side state. The functions and counts are those that ``fatgate build --sample ci`` wrote at both CI corners at commit 99044cd for the first five and at commit 483a6d3 for all eight. a2bb2o_1 crosses at its output long after its inputs move, because its inputs pass two stages, so the settling time of a load group counts the probe's slowest delay as well as three times its slowest output slew. Without the delay, the lightest group of a2bb2o_1 stopped at 303 ps before its heaviest copy crossed.
 
-The leakage report, ``build/reports/leakage.md``, committed as ``reports/leakage.md``, runs every input vector of every catalogued cell on the kit's plain netlist with the kit's devices at ``tt_svt_b00`` conditions, by the same leakage job, and sets each state against the kit Liberty's ``leakage_power`` value of the same ``when``. The ``when`` is read as a vector, so the order of its literals does not matter. The specification compares these as a median and gives no bound, so the report gives each state's error, the median of abs(error) for each cell and over the library, and judges nothing. It also gives the state that leaks most of each cell at each written corner. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 99044cd the median of abs(error) over the 24 states was 38.9%, and by cell 44.0% (inv_4), 136.3% (buf_1), 25.4% (nand2_1), 54.5% (nand3_2) and 28.2% (o21ai_1). The largest error was o21ai_1 with all inputs high, 5.348 pW against the kit's 1.067 pW (+401.4%), where the kit's own state with A1 low and A2 high gives 2.840 pW and fatgate 5.350 pW. The kit gives buf_1 the same 1.181 pW in both states.
+The leakage report, ``build/reports/leakage.md``, committed as ``reports/leakage.md``, runs every input vector of every catalogued cell on the kit's plain netlist with the kit's devices at ``tt_svt_b00`` conditions, by the same leakage job, and sets each state against the kit Liberty's ``leakage_power`` value of the same ``when``. The ``when`` is read as a vector, so the order of its literals does not matter. The specification compares these as a median and gives no bound, so the report gives each state's error, the median of abs(error) for each cell and over the library, and judges nothing. It also gives the state that leaks most of each cell at each written corner. In ``fatgate build --sample ci`` at commit 483a6d3, with all eight cells, the median of abs(error) over the 52 states was 44.0%, with 39.2% for xor2_1, 35.2% for mux2i_1 and 57.7% for a2bb2o_1. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 99044cd the median of abs(error) over the 24 states of the first five cells was 38.9%, and by cell 44.0% (inv_4), 136.3% (buf_1), 25.4% (nand2_1), 54.5% (nand3_2) and 28.2% (o21ai_1). The largest error was o21ai_1 with all inputs high, 5.348 pW against the kit's 1.067 pW (+401.4%), where the kit's own state with A1 low and A2 high gives 2.840 pW and fatgate 5.350 pW. The kit gives buf_1 the same 1.181 pW in both states.
 
 The inv_4 bench drives 5 fF from a 53.1 ps ramp (20 to 80%), a point of the header's slew index, with a 0.2 ps step. It runs every rung of the ladder, each fitted step alone, the real-device counterparts and the biased SVT and LVT cells, and reports the rising and the falling delay apart, because their mean can agree while one edge misses ("Design review of the fatgate architecture", R2).
 
@@ -599,7 +614,7 @@ Indices
 
 The slew index is the eight points of the header's driver-waveform index (0.01 to 1.5 ns) with the geometric midpoint of each interval, 15 points in all.
 
-The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew for every arc and side state, each in a job of its own with the slower of its two output edges, and the smallest of them is taken, because the slowest pair reaches the bound first. It is written as the output pin's ``max_capacitance``. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 99044cd, the heaviest loads written to ``build/lib/CORNER.lib`` are these.
+The load index runs from 0.5 fF to the load at which the output slew reaches the header's default maximum transition (1.5 ns). That load is searched at the smallest slew for every arc and side state, each in a job of its own with the slower of its two output edges, and the smallest of them is taken, because the slowest pair reaches the bound first. It is written as the output pin's ``max_capacitance``. The search doubles the load from 8 fF until the slew passes the bound, then bisects in the logarithm until the bracket is within 1%, and takes its geometric middle. Eight geometric points from 0.5 fF to that load and the midpoint of each interval make 15 loads. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 99044cd for the first five cells and at commit 56e041c for the other three, the heaviest loads written to ``build/lib/CORNER.lib`` are these.
 
 .. list-table::
    :header-rows: 1
@@ -628,9 +643,21 @@ The load index runs from 0.5 fF to the load at which the output slew reaches the
      - 69.2
      - 49.2
      - A1 with A2 low and B1 high
+   * - xor2_1
+     - 68.9
+     - 49.0
+     - A with B high
+   * - mux2i_1
+     - 67.4
+     - 47.9
+     - A1 with A0 low and S high
+   * - a2bb2o_1
+     - 141.5
+     - 105.6
+     - A1_N with the others low at ``tt_svt_b00``, B1 with A2_N and B2 high at ``tt_hsvt_b10``
 
 
-The 15 loads are split into three groups of five, and each group is characterised in a deck of its own, so that the fine step of the lightest loads and the long settling of the heaviest are never paid together. Before the tables, one probe deck for each arc and side state measures for each group the fastest output slew, at its lightest load and the smallest slew with a 0.2 ps step, and the slowest, at its heaviest load. Every pair's tables use the group's finest step and longest settling over all pairs. The group's maximum time step is a fifth of its fastest output slew and at most 5 ps, and within a run it is also no more than a fifth of the input slew. Its settling time after the input ramp is three times its slowest output slew plus 100 ps. A 10 ps cap put slews more than 2 ps off at light loads ("Design review of the fatgate architecture", R8), and at heavy loads a fifth of the output slew alone moved entries by 0.9 ps when halved, which is why the step is also held to 5 ps and to the input slew. ``tests/step.rs`` ``halving_the_step_moves_no_table_entry`` halves every step of one whole table and requires no entry to move by more than 0.5 ps.
+The 15 loads are split into three groups of five, and each group is characterised in a deck of its own, so that the fine step of the lightest loads and the long settling of the heaviest are never paid together. Before the tables, one probe deck for each arc and side state measures for each group the fastest output slew, at its lightest load and the smallest slew with a 0.2 ps step, and the slowest, at its heaviest load. Every pair's tables use the group's finest step and longest settling over all pairs. The group's maximum time step is a fifth of its fastest output slew and at most 5 ps, and within a run it is also no more than a fifth of the input slew. Its settling time after the input ramp is three times its slowest output slew, plus its slowest delay where that is positive, plus 100 ps. A 10 ps cap put slews more than 2 ps off at light loads ("Design review of the fatgate architecture", R8), and at heavy loads a fifth of the output slew alone moved entries by 0.9 ps when halved, which is why the step is also held to 5 ps and to the input slew. ``tests/step.rs`` ``halving_the_step_moves_no_table_entry`` halves every step of one whole table and requires no entry to move by more than 0.5 ps.
 
 Contents
 ~~~~~~~~
@@ -788,7 +815,31 @@ Sign-off
    * - ``[[fault]]``
      - ``reversed_dvt_sign``, ``reversed_dvt_sign_ladder``, ``p_only_bias``, ``transposed_table`` and ``leakage_complement``, below
 
-In ``.ci/run`` at commit 53e00f3, run from a clean clone with an empty HOME on 2 cores, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 14 of 14 items, logic 2 of 2, reference 1 of 1, arcs 24 of 24, rebuilt 2 of 2 and faults 3 of 3, and the ``tt_svt_b00`` kit median error was 2.9776%. It compared capacitance and leakage only roughly and left a tighter bound on both to the project. The whole ``.ci/run`` took 720 s on those 2 cores, 273 s of it in the three faults. At commit 027931c, before the stop, the kept circuits and the shared queue, the same run took 910 s.
+In ``.ci/run`` at commit 56e041c, run from a clean clone with an empty HOME on 2 cores, with all eight cells, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 56 of 56 items, logic 16 of 16, arcs 446 of 446, reference 1 of 1, rebuilt 2 of 2 and faults 5 of 5, and the ``tt_svt_b00`` kit median error was 7.452%. The whole ``.ci/run`` took 2042 s on those 2 cores, 870 s of it in the five faults. At commit 76d1355, with five cells, the same run took 1024 s, 469 s of it in the faults, and the kit median error was 6.462%.
+
+In ``.ci/run`` at commit 53e00f3, with inv_4 alone, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 14 of 14 items, logic 2 of 2, reference 1 of 1, arcs 24 of 24, rebuilt 2 of 2 and faults 3 of 3, and the ``tt_svt_b00`` kit median error was 2.9776%. It compared capacitance and leakage only roughly and left a tighter bound on both to the project. The whole ``.ci/run`` took 720 s on those 2 cores, 273 s of it in the three faults. At commit 027931c, before the stop, the kept circuits and the shared queue, the same run took 910 s.
+
+Histograms
+~~~~~~~~~~
+
+``fatgate histograms``, which ``.ci/run`` runs after ``signoff run``, reads signoff's results under ``build/signoff/fatgate/`` and writes, for every cell and corner, one histogram of the error of each delay and slew entry against the kit and one against signoff's direct runs, as SVG pictures in ``build/reports/histograms/``, with ``build/reports/histograms.md``. The pictures are written as SVG text by ``src/report/histograms.rs``, and ``report.json`` is read by a small reader of its own (``src/report/json.rs``), so no plotting or JSON crate is needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - comparison
+     - read from
+     - error
+   * - against the kit
+     - ``models/reference.CORNER.csv``, every ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` entry beside the kit's entry of the same cell, arc, table and index
+     - ``own_ps / kit_ps - 1``
+   * - against signoff's direct runs
+     - the delay and slew items of the arcs check in ``report.json``, ``table_ps`` and ``ngspice_ps``
+     - ``table_ps / max(ngspice_ps) - 1``, the largest because the table stands for the slowest side state that the arc's ``when`` allows
+
+A corner that signoff does not compare with the kit, because its configuration sets ``unlike_kit``, has no kit histogram, and the report gives signoff's reason. A kit entry of zero or negative delay gives no relative error, so it stands outside the pictures and their figures and is listed in the report with both values. The bins of a picture all have one width, the widest of 1, 2 and 5 times a power of ten percent that still gives at least 10 bins and never less than 0.01%. A value on a bin edge is counted in the bin above, so the largest value lies in the last bin. The report gives for each picture the count, the median of the signed errors, the median of abs(error) and the worst error with its entry. A missing or garbled input, a corner that signoff names without its reference file, and a cell and corner without entries stop the command before anything is written.
+
+In ``.ci/run`` at commit 56e041c, committed as ``reports/histograms.md`` and ``reports/histograms/``, the median of abs(error) against the kit at ``tt_svt_b00`` ran from 2.91% (inv_4) to 10.79% (a2bb2o_1), and the worst entry was o21ai_1's A2 fall delay at the largest slew and smallest load, +39.63%. Nine entries of inv_4's falling delay at the two largest slews have a negative kit delay and are listed apart. Against signoff's direct runs the median of abs(error) was at most 0.72% for every cell and corner. The worst was a slew of mux2i_1, -30.22% for A0 falling at ``tt_hsvt_b10`` and -20.55% for A1 rising at ``tt_svt_b00``, where the table carries the slew of the side state with the slowest delay and another side state gives a slower output edge. signoff's arcs check accepts such a slew, because it lies within the range of the side states.
 
 Faults
 ~~~~~~
@@ -900,6 +951,9 @@ Integration tests
    * - ``tests/mapping.rs``
      - ``small_maps_onto_an_inverter_a_buffer_and_a_nand``, ``an_inverter_alone_cannot_be_mapped``, ``check_maps_every_library_in_order``
      - the design maps onto a test library of an inverter, a buffer and a NAND with the chip area equal to the library's areas times the counts, fails on an inverter alone with ABC's line, and a stale netlist of an earlier run is not judged. The tests need Yosys on PATH.
+   * - ``tests/histograms.rs``
+     - ``signoff_sample_gives_both_comparisons``, ``kit_counts_match_a_count_by_hand``, ``negative_kit_delays_of_the_real_sample_are_read``, ``files_are_written_and_old_pictures_removed`` and the failure cases
+     - a trimmed sample of signoff's results gives both comparisons, one histogram's counts equal a second count that the test makes from the CSV's lines with plain string splitting, the real sample's negative kit delays are read, and missing or stray inputs fail
    * - ``tests/step.rs``
      - ``pwl_alter_takes_effect_without_reset``
      - moving the input ramp by ``alter`` moves the output by the same 100 ps without ``reset``
