@@ -842,14 +842,7 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, groups: Vec<Group>
             };
             per_side.push((rise, fall));
         }
-        if arc.split {
-            for (side, (rise, fall)) in arc.sides.iter().zip(per_side) {
-                arcs.push(ArcModel { arc: arc.clone(), when: Some(when(side)), rise, fall });
-            }
-        } else {
-            let (rise, fall) = slowest_entries(&per_side)?;
-            arcs.push(ArcModel { arc: arc.clone(), when: None, rise, fall });
-        }
+        arcs.extend(arc_models(arc, per_side)?);
     }
 
     let mut capacitance = Vec::new();
@@ -906,22 +899,44 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, groups: Vec<Group>
 
 type Tables = (Vec<Vec<Point>>, Vec<Vec<Point>>);
 
-pub fn slowest_entries(per_side: &[Tables]) -> Result<Tables> {
-    let Some(first) = per_side.first() else {
-        fail!("no side state to pick the slowest from");
+// a split arc has one arc per side state and no default, since its sense follows the side
+// inputs. A unate arc with several side states gets a conditional arc per state, which
+// OpenSTA takes wherever the side inputs are constant, and a default arc with their envelope.
+pub fn arc_models(arc: &Arc, per_side: Vec<Tables>) -> Result<Vec<ArcModel>> {
+    if per_side.len() != arc.sides.len() {
+        fail!("arc {} has {} side states and {} tables", arc.input, arc.sides.len(), per_side.len());
+    }
+    let conditional = |per_side: Vec<Tables>| {
+        arc.sides.iter().zip(per_side).map(|(side, (rise, fall))| ArcModel { arc: arc.clone(), when: Some(when(side)), rise, fall }).collect::<Vec<_>>()
     };
+    if arc.split {
+        return Ok(conditional(per_side));
+    }
+    let (rise, fall) = envelope(&per_side)?;
+    let mut models = vec![ArcModel { arc: arc.clone(), when: None, rise, fall }];
+    if per_side.len() > 1 {
+        models.extend(conditional(per_side));
+    }
+    Ok(models)
+}
+
+// entry by entry, the slowest delay and the largest slew, each of its own side state
+pub fn envelope(per_side: &[Tables]) -> Result<Tables> {
+    let Some(first) = per_side.first() else {
+        fail!("no side state to take the envelope of");
+    };
+    let shape = |tables: &Tables| [&tables.0, &tables.1].map(|table| table.iter().map(Vec::len).collect::<Vec<_>>());
+    if per_side.iter().any(|tables| shape(tables) != shape(first)) {
+        fail!("side states hold tables of different sizes");
+    }
     let pick = |select: fn(&Tables) -> &Vec<Vec<Point>>| -> Result<Vec<Vec<Point>>> {
         let mut table = select(first).clone();
         for (row, row_points) in table.iter_mut().enumerate() {
             for (column, point) in row_points.iter_mut().enumerate() {
-                let candidates: Vec<(Point, f64)> = per_side
-                    .iter()
-                    .map(|tables| {
-                        let point = select(tables)[row][column];
-                        (point, point.delay)
-                    })
-                    .collect();
-                *point = measure::slowest(&candidates)?.0;
+                let candidates: Vec<Point> = per_side.iter().map(|tables| select(tables)[row][column]).collect();
+                let delay = measure::slowest(&candidates.iter().map(|point| ((), point.delay)).collect::<Vec<_>>())?.1;
+                let slew = measure::slowest(&candidates.iter().map(|point| ((), point.slew)).collect::<Vec<_>>())?.1;
+                *point = Point { delay, slew };
             }
         }
         Ok(table)
@@ -1105,27 +1120,57 @@ mod tests {
         Point { delay, slew: delay * 2.0 }
     }
 
+    // one state is slower in delay and the other wider in slew, at the same entry
     #[test]
-    fn slowest_side_state_in_both_orders() {
-        let fast = (vec![vec![point(1.0), point(5.0)]], vec![vec![point(2.0), point(2.0)]]);
-        let slow = (vec![vec![point(3.0), point(4.0)]], vec![vec![point(1.0), point(6.0)]]);
-        for sides in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
-            let (rise, fall) = slowest_entries(&sides).unwrap();
-            assert_eq!(rise[0], vec![point(3.0), point(5.0)]);
-            assert_eq!(fall[0], vec![point(2.0), point(6.0)]);
+    fn envelope_takes_delay_and_slew_from_different_states_in_both_orders() {
+        let slower = (vec![vec![Point { delay: 3.0, slew: 4.0 }, point(1.0)]], vec![vec![point(2.0), Point { delay: 1.0, slew: 9.0 }]]);
+        let wider = (vec![vec![Point { delay: 2.0, slew: 7.0 }, point(5.0)]], vec![vec![point(1.0), Point { delay: 4.0, slew: 3.0 }]]);
+        for sides in [vec![slower.clone(), wider.clone()], vec![wider.clone(), slower.clone()]] {
+            let (rise, fall) = envelope(&sides).unwrap();
+            assert_eq!(rise[0], vec![Point { delay: 3.0, slew: 7.0 }, point(5.0)]);
+            assert_eq!(fall[0], vec![point(2.0), Point { delay: 4.0, slew: 9.0 }]);
         }
-        assert!(slowest_entries(&[]).is_err());
     }
 
     #[test]
-    fn slowest_side_state_with_a_tie() {
-        let first = (vec![vec![point(3.0)]], vec![vec![Point { delay: 2.0, slew: 7.0 }]]);
-        let second = (vec![vec![Point { delay: 3.0, slew: 9.0 }]], vec![vec![point(2.0)]]);
-        for sides in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
-            let (rise, fall) = slowest_entries(&sides).unwrap();
-            assert_eq!(rise[0][0].delay, 3.0);
-            assert_eq!(fall[0][0].delay, 2.0);
-        }
+    fn envelope_refuses_no_states_unequal_tables_and_nan() {
+        assert!(envelope(&[]).is_err());
+        let one = (vec![vec![point(1.0)]], vec![vec![point(1.0)]]);
+        let two = (vec![vec![point(1.0), point(2.0)]], vec![vec![point(1.0), point(2.0)]]);
+        assert!(envelope(&[one.clone(), two.clone()]).is_err());
+        assert!(envelope(&[two, one.clone()]).is_err());
+        let broken = (vec![vec![Point { delay: f64::NAN, slew: 1.0 }]], vec![vec![point(1.0)]]);
+        assert!(envelope(&[one, broken]).is_err());
+    }
+
+    fn unate(sides: Vec<Vec<(&'static str, bool)>>, split: bool) -> Arc {
+        Arc { input: "A0", unate: Unate::Negative, sides, split }
+    }
+
+    #[test]
+    fn unate_arc_of_two_states_gets_a_default_envelope_and_two_conditional_arcs() {
+        let arc = unate(vec![vec![("A1", false), ("S", false)], vec![("A1", true), ("S", false)]], false);
+        let low = (vec![vec![Point { delay: 3.0, slew: 4.0 }]], vec![vec![point(2.0)]]);
+        let high = (vec![vec![Point { delay: 2.0, slew: 7.0 }]], vec![vec![point(1.0)]]);
+        let models = arc_models(&arc, vec![low.clone(), high.clone()]).unwrap();
+        let whens: Vec<Option<&str>> = models.iter().map(|model| model.when.as_deref()).collect();
+        assert_eq!(whens, [None, Some("!A1&!S"), Some("A1&!S")]);
+        assert_eq!(models[0].rise[0][0], Point { delay: 3.0, slew: 7.0 });
+        assert_eq!((models[1].rise.clone(), models[1].fall.clone()), low);
+        assert_eq!((models[2].rise.clone(), models[2].fall.clone()), high);
+        assert!(arc_models(&arc, vec![low]).is_err());
+    }
+
+    #[test]
+    fn split_arc_and_single_state_arc_get_no_default_besides() {
+        let table = (vec![vec![point(1.0)]], vec![vec![point(2.0)]]);
+        let split = unate(vec![vec![("B", false)], vec![("B", true)]], true);
+        let whens: Vec<Option<String>> = arc_models(&split, vec![table.clone(), table.clone()]).unwrap().into_iter().map(|model| model.when).collect();
+        assert_eq!(whens, [Some("!B".to_string()), Some("B".to_string())]);
+        let single = unate(vec![vec![("B", true)]], false);
+        let models = arc_models(&single, vec![table]).unwrap();
+        assert_eq!(models.len(), 1);
+        assert_eq!(models[0].when, None);
     }
 
     fn limit(load: f64, fastest_slew: f64) -> LoadLimit {

@@ -4,7 +4,7 @@ use std::process::Command;
 
 use sha2::{Digest, Sha256};
 
-use crate::error::Result;
+use crate::error::{Result, error};
 use crate::fail;
 use crate::kit::header::Header;
 
@@ -486,6 +486,7 @@ fn write_timing(output: &mut Output, timing: &Timing, template: &str, place: &st
     output.simple("timing_type", "combinational");
     if let Some(when) = &timing.when {
         output.text("when", when)?;
+        output.text("sdf_cond", &sdf_condition(when).map_err(|cause| error(format!("{place}: {cause}")))?)?;
     }
     for (name, rows, _) in tables {
         output.open(name, Some(template))?;
@@ -496,6 +497,22 @@ fn write_timing(output: &mut Output, timing: &Timing, template: &str, place: &st
     }
     output.close();
     Ok(())
+}
+
+// a when of single literals joined by & becomes the SDF condition A1 == 1'b1 && S == 1'b0
+pub fn sdf_condition(when: &str) -> Result<String> {
+    let mut terms = Vec::new();
+    for literal in when.split('&').map(str::trim) {
+        let (name, level) = match literal.strip_prefix('!') {
+            Some(name) => (name.trim(), '0'),
+            None => (literal, '1'),
+        };
+        if name.is_empty() || !name.chars().all(|character| character.is_ascii_alphanumeric() || character == '_') {
+            fail!("when \"{when}\" is not a conjunction of pins, so it has no SDF condition");
+        }
+        terms.push(format!("{name} == 1'b{level}"));
+    }
+    Ok(terms.join(" && "))
 }
 
 fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin, templates: &[Template]) -> Result<()> {
@@ -902,7 +919,20 @@ mod tests {
         let read = read_back(&write(&library).unwrap());
         let timing = read.find("cell", None).unwrap().find("pin", Some("Y")).unwrap().find("timing", None).unwrap();
         assert_eq!(timing.text("when").unwrap(), "!B");
+        assert_eq!(timing.text("sdf_cond").unwrap(), "B == 1'b0");
         assert_eq!(timing.text("timing_sense").unwrap(), "positive_unate");
+    }
+
+    #[test]
+    fn sdf_condition_of_a_conjunction() {
+        assert_eq!(sdf_condition("A1&!S").unwrap(), "A1 == 1'b1 && S == 1'b0");
+        assert_eq!(sdf_condition("!A2_N&B1&!B2").unwrap(), "A2_N == 1'b0 && B1 == 1'b1 && B2 == 1'b0");
+        for garbled in ["", "A|B", "A&", "!(A)", "A & !"] {
+            assert!(sdf_condition(garbled).is_err(), "{garbled:?}");
+        }
+        let mut library = library();
+        library.cells[0].pins[1].timing[0].when = Some("A|B".to_string());
+        assert!(write(&library).unwrap_err().0.contains("timing from A: when \"A|B\" is not a conjunction"));
     }
 
     #[test]

@@ -15,6 +15,7 @@ use crate::device::rungs::Survey;
 use crate::error::{Result, error};
 use crate::fail;
 use crate::flavour::ladder::{BIASES, CHANNELS, Channel, Flavour, LADDER, Ladder};
+use crate::liberty::writer::Commit;
 use crate::spice::pool::Usage;
 
 fn command_line(program: &str, arguments: &[&str], root: &Path) -> Result<String> {
@@ -29,12 +30,11 @@ fn command_line(program: &str, arguments: &[&str], root: &Path) -> Result<String
     Ok(String::from_utf8_lossy(&output.stdout).trim().to_string())
 }
 
+// a tree without git history still builds, and its run line says that the commit is unknown
 pub fn run_line(root: &Path, command: &str) -> Result<String> {
-    let commit = command_line("git", &["rev-parse", "--short=12", "HEAD"], root)?;
-    let changes = command_line("git", &["status", "--porcelain", "--untracked-files=no"], root)?;
+    let commit = Commit::of(root);
     let date = command_line("date", &["-u", "+%Y-%m-%d %H:%M UTC"], root)?;
-    let state = if changes.is_empty() { String::new() } else { " with uncommitted changes".to_string() };
-    Ok(format!("Made by `{command}` at commit {commit}{state} on {date}."))
+    Ok(format!("Made by `{command}` at {commit} on {date}."))
 }
 
 fn picoseconds(seconds: f64) -> String {
@@ -497,6 +497,16 @@ mod tests {
 
     fn usage(seconds: u64) -> Usage {
         Usage { loads: 1, session_time: Duration::from_secs(seconds), command_time: Duration::from_secs(seconds), ..Usage::default() }
+    }
+
+    #[test]
+    fn run_line_outside_git_history_says_the_commit_is_unknown() {
+        let folder = std::env::temp_dir().join(format!("fatgate-run-line-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let line = run_line(&folder, "fatgate build --sample ci").unwrap();
+        std::fs::remove_dir_all(&folder).unwrap();
+        assert!(line.starts_with("Made by `fatgate build --sample ci` at commit unknown on "), "{line}");
+        assert!(line.ends_with(" UTC."), "{line}");
     }
 
     #[test]
