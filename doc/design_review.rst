@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows "Design review of the fatgate architecture", its sections Findings (R1 to R13), Found while writing the plan (P1 to P4) and Review of the two-parameter fit and the foundry rungs (P5 to P8, F1 to F5), and four cases of a second review (S1 to S4). For each it gives the failing case, the severity the review gave, the fix and what covers it. Findings that the reviews did not rate are marked "not rated". A test is named by its file and function, and a run by its command. "not built yet" means that the covering test does not exist, and the part then stands in ``signoff/pending`` under the key given. Figures in the case column are the reviews' own, and figures from this project's runs name the run that made them.
+This table follows "Design review of the fatgate architecture", its sections Findings (R1 to R13), Found while writing the plan (P1 to P4) Review of the two-parameter fit and the foundry rungs (P5 to P8, F1 to F5) and Review of the matrix, internal power and later work (M1 to M6), and four cases of a second review (S1 to S4). For each it gives the failing case, the severity the review gave, the fix and what covers it. Findings that the reviews did not rate are marked "not rated". A test is named by its file and function, and a run by its command. "not built yet" means that the covering test does not exist, and the part then stands in ``signoff/pending`` under the key given. Figures in the case column are the reviews' own, and figures from this project's runs name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,33 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - not rated
      - ``.ci/run`` runs ``signoff run signoff/fatgate.toml --only arcs -v`` on the candidate library that the build wrote, and ``fatgate exclude`` removes each cell that a failed arcs item names, adds its row with signoff's message to ``build/excluded.txt``, and leaves the rest. ``fatgate verify all``, ``fatgate pending`` and the whole ``signoff run`` then judge the final library. A cell that passes again comes back by itself at the next build.
      - ``src/exclude.rs`` ``reads_arcs_misses_only``, ``missing_section_or_garbled_item_fails``, ``removes_one_whole_cell``, ``absent_or_unclosed_cell_fails`` and ``braces_and_names_in_comments_and_strings_do_not_cut_the_cell``, the last because the cell is now found by the Liberty reader, and ``src/pending.rs`` ``exclusions_must_match_both_ways``. The step runs in ``.ci/run``. No cell has missed in it yet, so the removal has run only in the unit tests.
+   * - M1
+     - A unate arc carried the slew of its slowest-delay side state, and another state of mux2i_1's A0 fall gave an output edge 26% slower at ``tt_svt_b00`` and 30.2% slower at ``tt_hsvt_b10``.
+     - high
+     - A unate arc with several sensitising side states has a default arc that carries, entry by entry, the slowest delay and the largest slew over its states, beside one conditional arc for each state.
+     - ``src/cell/characterise.rs`` ``envelope_takes_delay_and_slew_from_different_states_in_both_orders``, ``envelope_refuses_no_states_unequal_tables_and_nan`` and ``unate_arc_of_two_states_gets_a_default_envelope_and_two_conditional_arcs``. ``reports/histograms.md`` against signoff's direct runs: mux2i_1's worst slew was -30.22% (``tt_hsvt_b10``) and -20.55% (``tt_svt_b00``) in ``.ci/run`` at commit 56e041c, and +1.04% and +1.60% with the libraries of ``fatgate build --sample ci`` at commit 3d89d24 under ``signoff run signoff/fatgate.toml --only lock,liberty,logic,arcs,reference,rebuilt``.
+   * - M2
+     - The kit's leakage values do not scale with width or show a stack effect, and a2bb2o_1's state A1_N&!A2_N&!B1&!B2 had source currents 8.3 pA out of balance against 1.7 pA of leakage.
+     - medium
+     - None to the libraries. The leakage report gives a consistency table from the project's own runs, and every leakage operating point fails when its source currents do not balance within 1% of the largest or 0.01 pA.
+     - Built by the issue "Repairs, part 2".
+   * - M3
+     - Energy taken from a transient stopped at the heaviest copy's last slew threshold came out -176.6 fJ for inv_4 at 300 fF against +21.7 fJ settled.
+     - high
+     - Energy comes only from runs in which every copy has settled within 0.1% of its rail, and delay-only runs keep the early stop.
+     - Not built yet (``project:unbuilt:internal_power``), to be built by the issue "Release 0.3, part 2".
+   * - M4
+     - OpenSTA's ``report_power`` stops without a clock when given ``-activity``, counts ``-density`` per library time unit, and leaves out the net on the input port.
+     - high
+     - A clock of the predicted period with activity 2 on every net, the open end loaded like the ring, and one stage checked against a hand sum.
+     - Not built yet (``project:unbuilt:internal_power``), to be built by the issue "Release 0.3, part 2".
+   * - M5
+     - Release 0.3 had no CI budget, and the planted faults took 999 s of a 2222 s CI run on 2 cores because each rebuilt the whole sample.
+     - high
+     - Each fault builds with the narrowest command that writes what its check reads, and CI runs two rings a corner and the oscillator fit on one ring with a short grid.
+     - Built by the issue "Repairs, part 2" for the faults and by the release 0.3 issues for the rings and the fit. ``.ci/run`` prints its wall time on every run.
+   * - M6
+     - A timed path through an a2bb2o_1 stage whose side input sat in a faster state came out 11% slow in OpenSTA, because the single arc held the slowest state.
+     - high
+     - State-dependent arcs, one conditional arc for each sensitising side state beside the default arc of M1, which OpenSTA takes wherever the side inputs are constant.
+     - ``tests/sta.rs`` ``tied_side_input_takes_its_conditional_arc_each_way``, ``src/liberty/writer.rs`` ``when_is_written_where_given`` and ``sdf_condition_of_a_conjunction``, and signoff's arcs check at both CI corners, which passed 750 of 750 items with the libraries of ``fatgate build --sample ci`` at commit 3d89d24. signoff compares every conditional arc with the kit's single arc, and the ``tt_svt_b00`` kit median error rose from 7.452% (``.ci/run`` at commit 56e041c) to 8.685% in the same run, under the bound of 10%. The chain of a2bb2o_1 against its ring: not built yet (``project:unbuilt:rings``).

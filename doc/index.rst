@@ -525,7 +525,7 @@ Conditions are the nominal voltage and temperature of the tt Liberty header, 1.8
      - For each input, every side state of the other inputs in which that input moves the output, with the sense it moves it in. An input whose sense depends on a side state gets one arc for each side state, written with its ``when`` and its own sense, never one ``non_unate`` arc ("Design review of the fatgate architecture", R4).
      - ``src/cell/logic.rs``
    * - unate arc
-     - Each table entry takes the side state with the slowest delay, and the entry's slew is that side state's. A tie keeps the first.
+     - An arc with one sensitising side state is written once, without ``when``. An arc with several is written as one conditional arc for each side state, with its ``when`` and ``sdf_cond``, and one default arc without ``when`` that carries, entry by entry, the slowest delay and the largest output slew over the states. The two may come from different states ("Design review of the fatgate architecture", M1 and M6).
      - ``src/cell/characterise.rs``
 
 Cells
@@ -583,6 +583,8 @@ The catalogue (``src/cell/catalogue.rs``) names each cell of the library with it
      - 12, three side states for each input
 
 The eight cells make the plan's 34 pairs of arc and side state. The functions and counts are those that ``fatgate build --sample ci`` wrote at both CI corners at commit 99044cd for the first five and at commit 483a6d3 for all eight. a2bb2o_1 crosses at its output long after its inputs move, because its inputs pass two stages, so the settling time of a load group counts the probe's slowest delay as well as three times its slowest output slew. Without the delay, the lightest group of a2bb2o_1 stopped at 303 ps before its heaviest copy crossed.
+
+OpenSTA 3.1.0 takes a conditional arc wherever the side inputs of the cell are constant, as in a tied ring stage, and the default arc elsewhere. ``tests/sta.rs`` ``tied_side_input_takes_its_conditional_arc_each_way`` times mux2i_1 from A0 with S tied low and A1 tied each way in both committed samples, and each edge's delay must equal the conditional table of the tied state at 53.1 ps and 5 fF within 2e-6 ns. Where side inputs switch, the default arc's envelope is pessimistic for the faster states. signoff's reference check compares every arc, conditional ones included, with the kit's single arc. With the libraries of ``fatgate build --sample ci`` at commit 3d89d24, ``signoff run signoff/fatgate.toml --only lock,liberty,logic,arcs,reference,rebuilt`` passed 750 of 750 arcs items and gave a ``tt_svt_b00`` kit median error of 8.685%, against 7.452% with one arc per input in ``.ci/run`` at commit 56e041c. The bound is 10%.
 
 The leakage report, ``build/reports/leakage.md``, committed as ``reports/leakage.md``, runs every input vector of every catalogued cell on the kit's plain netlist with the kit's devices at ``tt_svt_b00`` conditions, by the same leakage job, and sets each state against the kit Liberty's ``leakage_power`` value of the same ``when``. The ``when`` is read as a vector, so the order of its literals does not matter. The specification compares these as a median and gives no bound, so the report gives each state's error, the median of abs(error) for each cell and over the library, and judges nothing. It also gives the state that leaks most of each cell at each written corner. In ``fatgate build --sample ci`` at commit 483a6d3, with all eight cells, the median of abs(error) over the 52 states was 44.0%, with 39.2% for xor2_1, 35.2% for mux2i_1 and 57.7% for a2bb2o_1. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 99044cd the median of abs(error) over the 24 states of the first five cells was 38.9%, and by cell 44.0% (inv_4), 136.3% (buf_1), 25.4% (nand2_1), 54.5% (nand3_2) and 28.2% (o21ai_1). The largest error was o21ai_1 with all inputs high, 5.348 pW against the kit's 1.067 pW (+401.4%), where the kit's own state with A1 low and A2 high gives 2.840 pW and fatgate 5.350 pW. The kit gives buf_1 the same 1.181 pW in both states.
 
@@ -680,7 +682,7 @@ Every number is written with 7 significant digits, as in the kit's own files, in
    * - input pin
      - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``capacitance`` (the larger edge), ``rise_capacitance``, ``fall_capacitance``
    * - output pin
-     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``max_capacitance`` (the heaviest load of the index), ``function``, and one ``timing`` for each arc with ``related_pin``, ``timing_sense``, ``timing_type`` combinational, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, and ``when`` on an arc split by side state
+     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``max_capacitance`` (the heaviest load of the index), ``function``, and one ``timing`` for each arc with ``related_pin``, ``timing_sense``, ``timing_type`` combinational, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, and ``when`` with ``sdf_cond`` on a conditional arc
 
 Internal power, output pin capacitance and ``max_transition`` on pins are not written. The catalogue holds only combinational cells, so no constraint is written either.
 
