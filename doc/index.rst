@@ -822,7 +822,7 @@ In ``.ci/run`` at commit 53e00f3, with inv_4 alone, ``signoff run signoff/fatgat
 Histograms
 ~~~~~~~~~~
 
-``fatgate histograms``, which ``.ci/run`` runs after ``signoff run``, reads signoff's results under ``build/signoff/fatgate/`` and writes, for every cell and corner, one histogram of the error of each delay and slew entry against the kit and one against signoff's direct runs, as SVG pictures in ``build/reports/histograms/``, with ``build/reports/histograms.md``. The pictures are written as SVG text by ``src/report/histograms.rs``, and ``report.json`` is read by a small reader of its own (``src/report/json.rs``), so no plotting or JSON crate is needed.
+``fatgate histograms``, which ``.ci/run`` runs after ``signoff run``, reads signoff's results under ``build/signoff/fatgate/`` and writes, for every cell and corner, one histogram of the error of each delay and slew entry against the kit and one against signoff's direct runs, as SVG pictures in ``build/reports/histograms/``, with ``build/reports/histograms.md``. The pictures are written as SVG text by ``src/report/histograms.rs``, so no plotting crate is needed. ``report.json`` is read with the serde_json crate, which gives the line and column of a fault in a garbled or truncated file.
 
 .. list-table::
    :header-rows: 1

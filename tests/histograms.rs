@@ -251,3 +251,57 @@ fn missing_report_fails() {
     assert!(error.contains("report.json: cannot read: "), "{error}");
     std::fs::remove_dir_all(signoff).unwrap();
 }
+
+// a copy of the fixture whose report.json is replaced by a case
+fn with_report(case: &str) -> PathBuf {
+    let signoff = copy(case);
+    let path = Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/histograms")
+        .join(format!("{case}.json"));
+    std::fs::copy(path, signoff.join(REPORT)).unwrap();
+    signoff
+}
+
+// the file stops inside the name of the first item at tt_hsvt_b10
+#[test]
+fn truncated_report_fails() {
+    let signoff = with_report("truncated");
+    let error = gather(&signoff).unwrap_err().0;
+    assert_eq!(
+        error,
+        format!(
+            "{}: EOF while parsing a string at line 217 column 51",
+            signoff.join(REPORT).display()
+        )
+    );
+    std::fs::remove_dir_all(signoff).unwrap();
+}
+
+// the comma after "gate": true of the first delay item is left out
+#[test]
+fn garbled_report_fails() {
+    let signoff = with_report("garbled");
+    let error = gather(&signoff).unwrap_err().0;
+    assert_eq!(
+        error,
+        format!(
+            "{}: expected `,` or `}}` at line 47 column 6",
+            signoff.join(REPORT).display()
+        )
+    );
+    std::fs::remove_dir_all(signoff).unwrap();
+}
+
+#[test]
+fn report_without_direct_values_fails() {
+    let signoff = with_report("no_ngspice");
+    let error = gather(&signoff).unwrap_err().0;
+    assert_eq!(
+        error,
+        format!(
+            "{}: checks.arcs.items[4] {INV_4}/{CORNER}/delay/A-Y/fall: table_ps without ngspice_ps",
+            signoff.join(REPORT).display()
+        )
+    );
+    std::fs::remove_dir_all(signoff).unwrap();
+}

@@ -3,10 +3,11 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
+use serde_json::Value;
+
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::files::write_whole;
-use crate::report::json::{self, Value};
 use crate::report::leakage::median;
 use crate::report::run_line;
 
@@ -164,10 +165,21 @@ impl Signoff {
     }
 }
 
-fn number(value: &Value, what: &str) -> Result<f64> {
+fn shape(value: &Value) -> &'static str {
     match value {
-        Value::Number(number) => Ok(*number),
-        other => fail!("{what} is {}, where a number was expected", other.kind()),
+        Value::Null => "null",
+        Value::Bool(_) => "a boolean",
+        Value::Number(_) => "a number",
+        Value::String(_) => "a string",
+        Value::Array(_) => "a list",
+        Value::Object(_) => "an object",
+    }
+}
+
+fn number(value: &Value, what: &str) -> Result<f64> {
+    match value.as_f64() {
+        Some(number) => Ok(number),
+        None => fail!("{what} is {}, where a number was expected", shape(value)),
     }
 }
 
@@ -178,10 +190,10 @@ fn direct_item(
 ) -> Result<(String, String, Option<DirectItem>)> {
     let at = format!("{origin}: checks.arcs.items[{position}]");
     let name = match item.get("name") {
-        Some(Value::Text(name)) => name,
+        Some(Value::String(name)) => name,
         Some(other) => fail!(
             "{at}: the name is {}, where a string was expected",
-            other.kind()
+            shape(other)
         ),
         None => fail!("{at}: no name"),
     };
@@ -212,10 +224,10 @@ fn direct_item(
     };
     let table_ps = number(table, &format!("{at}: table_ps"))?;
     let values = match item.get("ngspice_ps") {
-        Some(Value::List(values)) => values,
+        Some(Value::Array(values)) => values,
         Some(other) => fail!(
             "{at}: ngspice_ps is {}, where a list was expected",
-            other.kind()
+            shape(other)
         ),
         None => fail!("{at}: table_ps without ngspice_ps"),
     };
@@ -247,18 +259,18 @@ fn direct_item(
 fn not_compared(reference: &Value, origin: &str) -> Result<BTreeMap<String, String>> {
     let mut corners = BTreeMap::new();
     let notes = match reference.get("notes") {
-        Some(Value::List(notes)) => notes,
+        Some(Value::Array(notes)) => notes,
         None => return Ok(corners),
         Some(other) => fail!(
             "{origin}: checks.reference.notes is {}, where a list was expected",
-            other.kind()
+            shape(other)
         ),
     };
     for note in notes {
-        let Value::Text(note) = note else {
+        let Value::String(note) = note else {
             fail!(
                 "{origin}: a note of checks.reference is {}, where a string was expected",
-                note.kind()
+                shape(note)
             );
         };
         if let Some((corner, reason)) = note
@@ -272,7 +284,8 @@ fn not_compared(reference: &Value, origin: &str) -> Result<BTreeMap<String, Stri
 }
 
 pub fn report_json(text: &str, origin: &str) -> Result<Signoff> {
-    let root = json::parse(text, origin)?;
+    let root: Value =
+        serde_json::from_str(text).map_err(|error| Error(format!("{origin}: {error}")))?;
     let Some(checks) = root.get("checks") else {
         fail!("{origin}: no checks");
     };
@@ -280,10 +293,10 @@ pub fn report_json(text: &str, origin: &str) -> Result<Signoff> {
         fail!("{origin}: no checks.arcs, so signoff's arcs check did not run");
     };
     let items = match arcs.get("items") {
-        Some(Value::List(items)) => items,
+        Some(Value::Array(items)) => items,
         Some(other) => fail!(
             "{origin}: checks.arcs.items is {}, where a list was expected",
-            other.kind()
+            shape(other)
         ),
         None => fail!("{origin}: checks.arcs holds no items"),
     };
@@ -1219,6 +1232,27 @@ mod tests {
     }
 
     #[test]
+    fn figures_are_read_to_the_nearest_double() {
+        let found = report_json(
+            &report(&delay(
+                "inv/tt/delay/A-Y/fall",
+                113.45079750000001,
+                "[470.28970000000004, 89.17529200039543]",
+            )),
+            "report.json",
+        )
+        .unwrap();
+        assert_eq!(
+            found.items[0].table_ps.to_bits(),
+            "113.45079750000001".parse::<f64>().unwrap().to_bits()
+        );
+        assert_eq!(
+            found.items[0].ngspice_ps,
+            [470.28970000000004, 89.17529200039543]
+        );
+    }
+
+    #[test]
     fn largest_direct_value_in_both_orders() {
         for ngspice in [
             "[90.90774238227625, 128.9462032342038]",
@@ -1261,7 +1295,7 @@ mod tests {
             ),
             (
                 "{\"checks\": {\"arcs\": {\"items\": [",
-                "report.json:1: a value expected, the end found",
+                "report.json: EOF while parsing a list at line 1 column 31",
             ),
         ] {
             assert_eq!(

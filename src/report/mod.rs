@@ -1,6 +1,5 @@
 pub mod devices;
 pub mod histograms;
-pub mod json;
 pub mod leakage;
 
 use std::fmt::Write as _;

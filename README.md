@@ -121,8 +121,9 @@ Everything under `build/` is written by the commands above and is never committe
 | rayon | Measurement of the copies of a cell transient in parallel, and the writing of the device tables, inside the parent process |
 | libloading | Opening libngspice and its four entry points |
 | sha2 | The cache key, the names of Liberty table templates and the digests of the device tables that `fatgate verify devices` played back |
+| serde_json | Reading signoff's `report.json` in `fatgate histograms`, because a maintained JSON reader handles the escapes, numbers and nesting that a small reader of the project's own would have to be tested for. Its `float_roundtrip` feature reads each figure to the nearest double. |
 
-nalgebra is not used yet and is not a dependency. No plotting crate is used, because a histogram is a few rectangles and labels that the project writes as SVG text itself, and no JSON crate, because `fatgate histograms` reads only a few fields of signoff's `report.json` with a small reader of its own (`src/report/json.rs`).
+nalgebra is not used yet and is not a dependency. No plotting crate is used, because a histogram is a few rectangles and labels that the project writes as SVG text itself.
 
 ## Committed samples
 
