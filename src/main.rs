@@ -71,6 +71,12 @@ enum Action {
         /// The check to run
         #[arg(default_value = "all", value_parser = checks())]
         what: String,
+        /// Narrow bias or leakage to this catalogued cell, given once for each cell [default: every cell]
+        #[arg(long = "cell", value_name = "CELL")]
+        cells: Vec<String>,
+        /// Narrow bias or leakage to this corner, given once for each corner [default: every corner of the check]
+        #[arg(long = "corner", value_name = "CORNER")]
+        corners: Vec<String>,
     },
     /// Leave out of the written libraries each cell that signoff's arcs check failed on the candidate library
     Exclude {
@@ -296,7 +302,9 @@ fn act(command: Action) -> fatgate::Result<()> {
         Action::Netlists { sample } => fatgate::build::write_netlists(&PathBuf::from("."), &sample).map(|written| {
             println!("netlists: {written} variant netlists written to build/netlists");
         }),
-        Action::Verify { what } => fatgate::verify::run(&PathBuf::from("."), &what),
+        Action::Verify { what, cells, corners } => {
+            fatgate::verify::Scope::new(cells, corners).and_then(|scope| fatgate::verify::run(&PathBuf::from("."), &what, &scope))
+        }
         Action::Exclude { sample, from } => corners(&sample).and_then(|corners| {
             let names: Vec<&str> = corners.iter().map(String::as_str).collect();
             let rows = fatgate::exclude::apply(&PathBuf::from("."), &from, &names)?;
@@ -333,7 +341,7 @@ mod tests {
                 assert!(!help.trim().is_empty(), "{} {} has no help", subcommand.get_name(), argument.get_id());
             }
         }
-        assert_eq!(options, 17);
+        assert_eq!(options, 19);
     }
 
     #[test]

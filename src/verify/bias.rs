@@ -11,7 +11,7 @@ use crate::verify::fits::{Bound, EDGE_BOUND, EDGE_FLOOR};
 use crate::verify::netlist::{self, Transistor};
 use crate::verify::ngspice;
 use crate::verify::variant::{self, CORNERS, Edge, Ramp, Setting, Thresholds, rail};
-use crate::verify::verdict;
+use crate::verify::{Scope, verdict};
 
 pub const FOLDER: &str = "build/verify/bias";
 pub const EXTRA: [(&str, &str); 1] = [("sky130_fd_sc_hd__inv_4", "tt_hhvt_b10")];
@@ -603,11 +603,15 @@ pub fn target(
     Ok(())
 }
 
-pub fn measure(root: &Path) -> Result<Outcome> {
+pub fn measure(root: &Path, scope: &Scope) -> Result<Outcome> {
+    let chosen: Vec<(CellSpec, String)> = targets()?.into_iter().filter(|(cell, corner)| scope.holds(cell.name, corner)).collect();
+    if chosen.is_empty() {
+        fail!("no cell and corner of verify bias lies in {}", scope.describe());
+    }
     let setting = Setting::open(root)?;
     let folder: PathBuf = root.join(FOLDER);
     let mut outcome = Outcome::default();
-    for (cell, corner) in targets()? {
+    for (cell, corner) in chosen {
         if let Err(error) = target(&setting, &folder, &cell, &corner, &mut outcome) {
             println!("{error}");
             outcome
@@ -620,8 +624,8 @@ pub fn measure(root: &Path) -> Result<Outcome> {
     Ok(outcome)
 }
 
-pub fn run(root: &Path) -> Result<()> {
-    let outcome = match measure(root) {
+pub fn run(root: &Path, scope: &Scope) -> Result<()> {
+    let outcome = match measure(root, scope) {
         Ok(outcome) => outcome,
         Err(error) => {
             println!("verify bias: FAIL ({error})");

@@ -14,8 +14,10 @@ pub mod variant;
 
 use std::path::Path;
 
+use crate::cell::catalogue;
 use crate::error::Result;
 use crate::fail;
+use crate::flavour::ladder::Corner;
 
 pub const CHECKS: [&str; 8] = [
     "fits",
@@ -28,13 +30,55 @@ pub const CHECKS: [&str; 8] = [
     "leakage",
 ];
 
-fn check(root: &Path, what: &str) -> Result<()> {
+// the checks that a run may narrow to some cells and corners
+pub const SCOPED: [&str; 2] = ["bias", "leakage"];
+
+// a narrowed run serves a planted fault, and the whole check still runs on the clean build
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Scope {
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+}
+
+impl Scope {
+    pub fn new(cells: Vec<String>, corners: Vec<String>) -> Result<Scope> {
+        for cell in &cells {
+            catalogue::find(cell)?;
+        }
+        for corner in &corners {
+            Corner::parse(corner)?;
+        }
+        Ok(Scope { cells, corners })
+    }
+
+    pub fn is_whole(&self) -> bool {
+        self.cells.is_empty() && self.corners.is_empty()
+    }
+
+    pub fn holds(&self, cell: &str, corner: &str) -> bool {
+        (self.cells.is_empty() || self.cells.iter().any(|name| name == cell))
+            && (self.corners.is_empty() || self.corners.iter().any(|name| name == corner))
+    }
+
+    pub fn describe(&self) -> String {
+        let list = |names: &[String], every: &str| if names.is_empty() { every.to_string() } else { names.join(", ") };
+        format!("{} at {}", list(&self.cells, "every cell"), list(&self.corners, "every corner"))
+    }
+}
+
+fn check(root: &Path, what: &str, scope: &Scope) -> Result<()> {
+    if !scope.is_whole() && !SCOPED.contains(&what) {
+        fail!("verify {what} runs whole; only {} take --cell and --corner", SCOPED.join(" and "));
+    }
+    if !scope.is_whole() {
+        println!("verify {what}: narrowed to {}", scope.describe());
+    }
     match what {
         "fits" => fits::run(root),
         "ladder" => ladder::run(root),
         "devices" => tables::run(root),
         "liberty" => liberty::run(root),
-        "bias" => bias::run(root),
+        "bias" => bias::run(root, scope),
         "capacitance" => capacitance::run(root),
         "mapping" => mapping::run(root),
         "leakage" => leakage::run(root),
@@ -57,13 +101,16 @@ pub fn verdict(check: &str, reasons: &[String]) -> Result<()> {
 }
 
 // every check runs even when an earlier one fails
-pub fn run(root: &Path, what: &str) -> Result<()> {
+pub fn run(root: &Path, what: &str, scope: &Scope) -> Result<()> {
     if what != "all" {
-        return check(root, what);
+        return check(root, what, scope);
+    }
+    if !scope.is_whole() {
+        fail!("verify all runs whole; only {} take --cell and --corner", SCOPED.join(" and "));
     }
     let failed: Vec<String> = CHECKS
         .iter()
-        .filter_map(|what| check(root, what).err())
+        .filter_map(|what| check(root, what, scope).err())
         .map(|error| error.0)
         .collect();
     if failed.is_empty() {
@@ -80,6 +127,40 @@ mod tests {
     use std::path::PathBuf;
 
     use super::*;
+
+    #[test]
+    fn scope_holds_its_cells_at_its_corners() {
+        let whole = Scope::default();
+        assert!(whole.is_whole() && whole.holds("sky130_fd_sc_hd__inv_4", "tt_svt_b00"));
+        let narrow = Scope::new(vec!["sky130_fd_sc_hd__inv_4".into()], vec!["tt_hhvt_b10".into()]).unwrap();
+        assert!(narrow.holds("sky130_fd_sc_hd__inv_4", "tt_hhvt_b10"));
+        assert!(!narrow.holds("sky130_fd_sc_hd__inv_4", "tt_svt_b00"));
+        assert!(!narrow.holds("sky130_fd_sc_hd__nand2_1", "tt_hhvt_b10"));
+        assert_eq!(narrow.describe(), "sky130_fd_sc_hd__inv_4 at tt_hhvt_b10");
+        let cells = Scope::new(vec!["sky130_fd_sc_hd__inv_4".into()], vec![]).unwrap();
+        assert!(cells.holds("sky130_fd_sc_hd__inv_4", "tt_lvt_b04"));
+        assert_eq!(cells.describe(), "sky130_fd_sc_hd__inv_4 at every corner");
+    }
+
+    #[test]
+    fn scope_refuses_unknown_names_and_unscoped_checks() {
+        assert!(Scope::new(vec!["nokit__inv_4".into()], vec![]).is_err());
+        assert!(Scope::new(vec![], vec!["tt_svt_b03".into()]).is_err());
+        assert!(Scope::new(vec![], vec!["ss_svt_b00".into()]).is_err());
+        let narrow = Scope::new(vec![], vec!["tt_svt_b00".into()]).unwrap();
+        let root = PathBuf::from("/nonexistent/fatgate");
+        for what in ["fits", "ladder", "devices", "liberty", "capacitance", "mapping", "all"] {
+            let error = run(&root, what, &narrow).unwrap_err();
+            assert!(error.0.contains("runs whole; only bias and leakage take --cell and --corner"), "{what}: {error}");
+        }
+    }
+
+    #[test]
+    fn bias_refuses_a_scope_that_holds_none_of_its_targets() {
+        let scope = Scope::new(vec!["sky130_fd_sc_hd__nand2_1".into()], vec!["tt_hhvt_b10".into()]).unwrap();
+        let error = bias::measure(&PathBuf::from("/nonexistent/fatgate"), &scope).unwrap_err();
+        assert_eq!(error.0, "no cell and corner of verify bias lies in sky130_fd_sc_hd__nand2_1 at tt_hhvt_b10");
+    }
     use crate::cell::catalogue;
     use crate::kit::Kit;
     use crate::kit::header::read_header;
@@ -143,7 +224,7 @@ mod tests {
                 "leakage"
             ]
         );
-        let error = run(std::path::Path::new("/nonexistent"), "pairs").unwrap_err();
+        let error = run(std::path::Path::new("/nonexistent"), "pairs", &Scope::default()).unwrap_err();
         assert!(
             error
                 .0
