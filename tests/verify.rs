@@ -725,14 +725,14 @@ fn written_leakage_is_held_to_a_direct_run() {
     assert!(states[0].passes() && !states[1].passes(), "{states:?}");
 
     // the whole check, with one library of the two CI corners missing
-    let error = leakage::measure(&root).unwrap_err();
+    let error = leakage::measure(&root, &fatgate::verify::Scope::default()).unwrap_err();
     assert!(error.0.contains("build/lib: cannot list"), "{error}");
     write(
         &root,
         "build/lib/tt_svt_b00.lib",
         &inverter_library([("!A", low), ("A", high)]),
     );
-    let outcome = leakage::measure(&root).unwrap();
+    let outcome = leakage::measure(&root, &fatgate::verify::Scope::default()).unwrap();
     assert_eq!(outcome.states.len(), 2);
     assert!(outcome.states.iter().all(leakage::State::passes));
     assert_eq!(outcome.problems.len(), 1, "{:?}", outcome.problems);

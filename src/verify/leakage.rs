@@ -12,7 +12,7 @@ use crate::verify::fits::aligned;
 use crate::verify::liberty::{self, libraries};
 use crate::verify::ngspice;
 use crate::verify::variant::{self, CORNERS, Setting};
-use crate::verify::verdict;
+use crate::verify::{Scope, verdict};
 
 pub const FOLDER: &str = "build/verify/leakage";
 pub const RESULT: &str = "build/verify/leakage.csv";
@@ -534,12 +534,16 @@ pub struct Outcome {
     pub problems: Vec<String>,
 }
 
-pub fn measure(root: &Path) -> Result<Outcome> {
+pub fn measure(root: &Path, scope: &Scope) -> Result<Outcome> {
     let setting = Setting::open(root)?;
     let folder: PathBuf = root.join(FOLDER);
-    let paths = libraries(root)?;
+    let paths: Vec<PathBuf> = libraries(root)?
+        .into_iter()
+        .filter(|path| path.file_stem().and_then(|stem| stem.to_str()).is_some_and(|corner| scope.corners.is_empty() || scope.corners.iter().any(|name| name == corner)))
+        .collect();
     let mut outcome = Outcome::default();
-    for corner in CORNERS {
+    let wanted: Vec<&str> = if scope.corners.is_empty() { CORNERS.to_vec() } else { scope.corners.iter().map(String::as_str).collect() };
+    for corner in wanted {
         if !paths
             .iter()
             .any(|path| path.file_stem().is_some_and(|stem| stem == corner))
@@ -565,6 +569,7 @@ pub fn measure(root: &Path) -> Result<Outcome> {
             Ok(found) => {
                 for written in found {
                     match written {
+                        Ok(written) if !scope.holds(&written.cell, corner) => {}
                         Ok(written) => {
                             outcome.problems.extend(written.problems.iter().cloned());
                             cells.push((corner.to_string(), written));
@@ -574,6 +579,15 @@ pub fn measure(root: &Path) -> Result<Outcome> {
                 }
             }
             Err(error) => outcome.problems.push(error.0),
+        }
+    }
+
+    for cell in &scope.cells {
+        for path in &paths {
+            let corner = path.file_stem().and_then(|stem| stem.to_str()).unwrap_or_default();
+            if !cells.iter().any(|(found, written)| found == corner && &written.cell == cell) {
+                outcome.problems.push(format!("{}: no cell {cell}", path.display()));
+            }
         }
     }
 
@@ -727,8 +741,8 @@ pub fn reasons(outcome: &Outcome) -> Vec<String> {
     reasons
 }
 
-pub fn run(root: &Path) -> Result<()> {
-    let outcome = match measure(root) {
+pub fn run(root: &Path, scope: &Scope) -> Result<()> {
+    let outcome = match measure(root, scope) {
         Ok(outcome) => outcome,
         Err(error) => {
             println!("verify leakage: FAIL ({error})");

@@ -81,7 +81,7 @@ fn check(root: &Path, what: &str, scope: &Scope) -> Result<()> {
         "bias" => bias::run(root, scope),
         "capacitance" => capacitance::run(root),
         "mapping" => mapping::run(root),
-        "leakage" => leakage::run(root),
+        "leakage" => leakage::run(root, scope),
         _ => fail!(
             "verify {what}: unknown check, one of {} or all was expected",
             CHECKS.join(", ")
