@@ -864,7 +864,7 @@ Faults
    * - ``p_only_bias``
      - the variant writer lengthens p-channel devices only
      - ``fatgate netlists``
-     - ``verify bias: FAIL (delay``, from ``fatgate verify bias``
+     - ``verify bias: FAIL (delay``, from ``fatgate verify bias --cell sky130_fd_sc_hd__inv_4 --corner tt_hhvt_b10``
    * - ``transposed_table``
      - the table writer puts the current swept at (Vds, Vgs) in the row of (Vgs, Vds), while the figures and bins in memory stay right
      - ``fatgate devices --sample ci``
@@ -872,7 +872,9 @@ Faults
    * - ``leakage_complement``
      - the Liberty assembly writes each leakage state under the complement of its ``when``, while the states in memory, their count and the mean stay right, so ``verify liberty`` still passes
      - ``fatgate build --sample ci``, which reads every simulation from the copied cache
-     - ``verify leakage: FAIL (leakage at``, from ``fatgate verify leakage``
+     - ``verify leakage: FAIL (leakage at``, from ``fatgate verify leakage --cell sky130_fd_sc_hd__inv_4``
+
+Each fault builds with the narrowest command that writes what its check reads and checks with the narrowest run of the same check that covers what its patch changes ("Design review of the fatgate architecture", M5). ``p_only_bias`` runs the bias check on inv_4 at ``tt_hhvt_b10`` alone, the corner whose 1.5 ns and 0.5 fF point the patch moves most, and ``leakage_complement`` runs the leakage check on inv_4 at both CI corners. The whole checks still run on the clean build in ``fatgate verify all``. In a copy of the tree at commit 89e665e with the patch applied, on two cores that other runs shared, ``fatgate verify bias --cell sky130_fd_sc_hd__inv_4 --corner tt_hhvt_b10`` failed in 7.7 s with the netlists written, at 18 points of which the worst was the fall at 1.5 ns and 0.5 fF, +18.19% (+10.25 ps). In a copy at commit ccb8bae, ``fatgate build --sample ci`` read every simulation from the copied cache in 14.8 s under ``leakage_complement``, and ``fatgate verify leakage --cell sky130_fd_sc_hd__inv_4`` then failed in 2.3 s with both of inv_4's states beyond the bound at each corner.
 
 Under ``reversed_dvt_sign`` the fits solve to the mirrored shifts (+98.6 mV for the n-channel pair, +343.4 mV for the p-channel pair), and ``verify fits`` misses both pairs: the n-channel pair by Ion -22.4%, Ioff -98.7% and a fall +55.6% (+11.29 ps), the p-channel pair by Ion +121.4% and a rise -54.7%. Under the same patch ``verify ladder`` misses every synthetic rung, the worst HHVT on the p channel by -723.6 mV, and finds 10 of the 14 reported thresholds beyond 1 mV of its own run. Under ``p_only_bias`` four delay points of the 54 fail, each with a 1.5 ns slew: inv_4 at ``tt_hhvt_b10`` falls 18.2% (+10.25 ps) late at 0.5 fF and 6.4% (+8.19 ps) at 5 fF, and at ``tt_hsvt_b10`` the fall moves by -15.3% (+7.70 ps) at 0.5 fF and +48.3% (+6.54 ps) at 5 fF. The length comparison fails on every n-channel device of both biased corners. These figures are from ``signoff run signoff/fatgate.toml`` at commit 92ba3f8, and the same runs in ``.ci/run`` at commits 027931c and 53e00f3 printed the same verdict lines. Under ``transposed_table``, in ``.ci/run`` at commit 7ebe6f6, 521 of the 630 playback points missed, the worst at the ``subthreshold`` point of ``nfet_01v8_lvt_w1.00_l0.50_b00.csv`` (Vgs 0.2637 V, Vds 0.9062 V), where the table gave 29.4 uA against 0.863 nA direct.
 
