@@ -397,6 +397,9 @@ Deck templates live in ``decks/`` as plain SPICE. A placeholder is a name in bra
    * - ``decks/cell.sp``
      - load search, tables, capacitance, leakage
      - ``cell``, ``corner``, ``purpose``, ``preamble``, ``devices``, ``netlist``, ``temp``, ``body``
+   * - ``decks/ring.sp``
+     - the transistor-level rings of ``fatgate rings``
+     - ``cell``, ``stages``, ``corner``, ``tie``, ``preamble``, ``devices``, ``netlist``, ``temp``, ``body``
 
 The preamble is the ``tt`` section's ``.param`` lines and an ``.include`` of each of its model files, read from ``sky130.lib.spice``. It is used in place of the ``.lib`` route, which is slower to load and gives the same currents ("Design review of the fatgate architecture", P4). Every template sets ``.option gmin=1e-15``, and ``decks/bench.sp`` and ``decks/cell.sp`` add ``klu reltol=1e-4 method=gear``. A threshold is read from a ``.dc`` sweep of the gate in 1 mV steps from -0.9 to 1.8 V of abs(Vgs) at abs(Vds) = 1.8 V, as the first rise of abs(Id) through 100 nA x W/L, interpolated in ``ln(abs(Id))``. The sweep starts below zero so that a rung shifted to the end of the bracket still crosses. Ramps of the bench and the characteriser start at 20.3 ps, off the print grid, because a ramp corner on the grid aborted a probe's transient ("Design review of the fatgate architecture", P8). The decks of ``fatgate verify`` are written by ``src/verify/decks.rs`` and not from these templates.
 
@@ -686,6 +689,90 @@ Every number is written with 7 significant digits, as in the kit's own files, in
 
 Internal power, output pin capacitance and ``max_transition`` on pins are not written. The catalogue holds only combinational cells, so no constraint is written either.
 
+Rings
+-----
+
+``fatgate rings`` measures ring oscillators at transistor level and predicts their period from the written libraries with OpenSTA ("fatgate architecture", section Oscillators). It reads ``build/lib/CORNER.lib``, ``build/netlists/CORNER/CELL.spice`` and ``build/models/fatgate_devices.spice`` of every corner of its sample, so ``fatgate build`` runs first. The ``ci`` sample runs the rings of inv_4 and mux2i_1 at ``tt_svt_b00`` and ``tt_hsvt_b10``, and any other sample that ``build::sample`` knows runs every cell with a ring at every corner it holds.
+
+Rings and chains
+~~~~~~~~~~~~~~~~
+
+A ring is an odd number of stages of one cell at one corner, 11 unless ``--stages`` says otherwise. Stage K drives net nK+1 from net nK, the last stage drives n0, and every net carries a wire of 1 fF to ground. The side inputs are tied to sources of their own, so that the supply current is the cells' alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - driven input
+     - side inputs
+   * - inv_4
+     - A
+     - none
+   * - nand2_1
+     - A
+     - B high
+   * - nand3_2
+     - A
+     - B and C high
+   * - o21ai_1
+     - A1
+     - A2 low, B1 high
+   * - xor2_1
+     - A
+     - B high
+   * - mux2i_1
+     - A0
+     - A1 and S low
+   * - a2bb2o_1
+     - A1_N
+     - A2_N, B1 and B2 low
+
+buf_1 inverts under no tie and gets no ring (R9). Before anything runs, ``src/osc/ring.rs`` reads the output pin's ``function`` from each corner's library and evaluates it with the ties, the driven input low and high. A tie under which the output stays put, or follows the driven input, is refused with the function and the tie, and so is an even count or one under 3, because such a ring settles and never oscillates. The function reader takes Liberty's ``!``, ``'``, ``^``, ``&``, ``*``, a space, ``|``, ``+``, parentheses and the constants 0 and 1. A cell left out of a corner's library cannot be timed, and its ring is listed as missed.
+
+The chain is the same stages opened at n0: ``build/rings/CELL.v`` holds the module ``chain`` with input ``a``, output ``y`` and the side inputs as ``1'b0`` and ``1'b1``, and ``build/rings/CELL.spef`` gives every one of its nets 1 fF at the driver. A resistance of zero joins each net's driver to its load, because OpenSTA leaves a net whose pins no resistor joins partly unannotated and drops its capacitance.
+
+Transistor-level run
+~~~~~~~~~~~~~~~~~~~~
+
+The deck ``decks/ring.sp`` includes the corner's variant netlist and the shifted device file, as the characterisation does. The ring starts from ``.ic`` levels that alternate from 0 V at n0, so that the last stage's input and output are both low and the ring moves at once. No source has a ramp, so no corner falls on the print grid (P8). Each run is one job of the build's worker pool and goes through its cache.
+
+A probe of 2 ns with a 2 ps step, doubled up to 64 ns, runs until n0 has risen twice. A rise counts where n0 has been below the lower slew threshold (20%), crosses the output threshold (50%) and then reaches the upper one (80%), so that numerical noise of a ring stuck near the middle gives no rise. A ring that has not risen twice by 64 ns fails with "no oscillation" and the range of n0. The probe's last period and its fastest 20 to 80% edge set the run: its step is the edge over 20, at most 2 ps, and its stop time is the first rise plus 15 periods. A run that ends with fewer than 14 rises is run once more to the length that its own rises give. Every run carries ``stop after N`` with N four times its stop time over its step, plus 100.
+
+The first three periods at n0 are discarded. The frequency is ten over the time from the 4th to the 14th rise, and the mean supply current is the charge delivered by the VPWR and VPB sources over that window, divided by it. The ring fails when its ten periods spread by more than 1% of their mean, when any net does not pass both slew thresholds within the window, or when the supplies deliver no current, each with the figures of its waveform.
+
+OpenSTA
+~~~~~~~
+
+``sta/chain.tcl`` runs in ``sta -no_init -exit`` behind a file ``build/rings/CORNER/CELL.tcl`` that sets its variables and sources it. OpenSTA's output goes to ``build/rings/CORNER/CELL.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variable
+     - holds
+   * - ``liberty``, ``verilog``, ``spef``
+     - the corner's library, the chain and its wires; a file that cannot be read stops the script
+   * - ``rise_load``, ``fall_load``
+     - the driven pin's ``rise_capacitance`` and ``fall_capacitance`` in fF, set on ``y``, whose wire is in the SPEF
+   * - ``start_slew``
+     - the first input slew, 50 ps
+   * - ``passes``
+     - the most passes of the slew iteration, 50
+
+The script sets the command units to ps and fF and prints ``report_parasitic_annotation``. Each pass sets the rising and the falling input slew at ``a`` to the rising and the falling output slew at ``y``, because in the ring the first stage's input is the last stage's output. Once neither moves by 0.1 ps, it reports the path from a rising and from a falling start with ``report_checks -unconstrained -digits 6``. ``src/osc/chain.rs`` fails the chain on a line that holds "warning" or "error", on an annotation other than "Found 0 unannotated drivers." and "Found 0 partially unannotated drivers.", on a script that did not converge, and on a path that does not pass every stage in order with alternating edges or whose stage delays do not sum to its arrival. The two arrivals sum to the predicted period, which must lie within 10% of the ring's period, the specification's bound for whole timed paths.
+
+The side inputs are constants, so OpenSTA times each stage with the conditional arc of its tied state (M6, R4). For each output edge, ``src/osc/hand.rs`` looks up every arc of the driven input at each stage's slew and load as OpenSTA reports them, and names the arcs whose table gives OpenSTA's delay within 0.01 ps at every stage. A delay that no arc gives fails the chain. Where the tied state is the slowest, its table and the default arc's envelope agree and both are named. OpenSTA 3.1.0 still carries into a pin the largest output slew of all the arcs, the envelope of the default arc included, so a stage whose tied state has a faster edge than another state passes a slower slew to the next stage than its own table gives.
+
+Hand checks
+~~~~~~~~~~~
+
+Two hand checks run on every ``fatgate rings``. The period check takes mux2i_1's ring at ``tt_svt_b00``, reads the ``!A1&!S`` tables of the tied state from the library and repeats a rising and a falling stage, each loaded by the next stage's pin at its edge and the wire, until both slews move by under 0.1 fs. The sum of the two delays times the stages must lie within 10% of the ring's period. The current check takes inv_4's ring at ``tt_svt_b00``. Its least current is f x C x VDD plus the leakage, with f the ring's frequency, C every net's wire and next pin at the mean of its rise and fall capacitance, and the leakage of the two states of a stage from the library, half the time each. The ring must draw from 1 to under 2 times its least current: the cell's own drain and internal capacitance and its crossing current come on top, and a doubled or halved current leaves the range. A hand check that cannot run, because its ring missed or did not run, fails the command.
+
+Results
+~~~~~~~
+
+``build/rings.csv`` holds a row for each ring that ran, and ``build/reports/rings.md``, committed as ``reports/rings.md``, gives frequency, current, ring period, STA period, error, spread and the arc OpenSTA took for each ring that passed, each figure also against the same cell at ``tt_svt_b00``, then the rings that missed and both hand checks. A ring that misses is left out of the table, listed below it and written to ``build/rings_missed.txt`` as ``fatgate:rings:CELL/CORNER`` with its measured error, and the command fails.
+
 Verification
 ------------
 
@@ -788,7 +875,9 @@ A library without a buffer and a two-input NAND, AND, OR or NOR cannot be mapped
 
 ``fatgate verify leakage`` reads every cell of every ``build/lib/*.lib`` with its pins and each ``leakage_power`` group, scaled by ``leakage_power_unit``. Both CI corners' libraries must be there. For each cell and corner it rewrites the extracted netlist by its own rule and writes one deck with one copy of the cell for each input vector under ``build/verify/leakage/CORNER/CELL/``. Each copy has a source of its own on every input, at 0 or VDD as the vector gives, with VPWR and VPB at VDD and VGND and VNB at 0, and its output is left open. The ngspice binary takes one operating point at gmin 1e-15 and another at 1e-16, and a state's power is the sum of V x I delivered by the sources of its copy. The two runs must agree within 1% of the larger or 0.05 pA (power divided by VDD), whichever is larger, and each written value must lie within 5% or 0.05 pA of the run at 1e-15 (R3). Every vector must have exactly one group, whose ``when`` names every input once in the writer's form and order, and ``cell_leakage_power`` must equal the mean of the written states within half a unit of their seventh significant digit. A missing unit, a missing or repeated vector, a pin the cell lacks, a non-positive value and a failed run each fail the check. The states go to ``build/verify/leakage.csv``, and a table gives each cell's worst state per corner, the one whose error is the largest share of its bound, a tie keeping the first. The last line is ``verify leakage: PASS`` or ``verify leakage: FAIL``, with the leakage misses first among the reasons.
 
-``fatgate verify all`` runs the fits, the ladder, the device tables, the read-back of every ``build/lib/*.lib``, the bias check, the capacitance check, the mapping check and the leakage check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must equal their mean rounded to 7 significant digits.
+``fatgate verify rings`` reads ``build/rings.csv``, which ``fatgate rings`` writes, with a reader of its own that fails on a missing column, a repeated ring, a stage count that is even or under 3, and a frequency or current that is not a positive number. The rings of inv_4 and mux2i_1 at both CI corners must be there. For each ring it rewrites the cell's extracted netlist by its own rule, as ``verify bias`` does, and writes a ring of its own under ``build/verify/rings/CORNER/`` from its own list of ties, with nets ``s0`` onward, a 1 fF capacitor on each, the same alternating start and its own sources, and runs it through the ngspice binary with a 2 ps step for 17 of the product's periods. ``meas`` takes the first 14 rises of ``s0`` through 0.9 V and the mean currents of the VPWR and VPB sources from the 4th rise to the 14th. Each ring's mean supply current in ``build/rings.csv`` must lie within 5% of verify's. The frequency and the spread of verify's ten periods are reported and not judged. The rings go to ``build/verify/rings.csv``, and the last line is ``verify rings: PASS`` or ``verify rings: FAIL``.
+
+``fatgate verify all`` runs the fits, the ladder, the device tables, the read-back of every ``build/lib/*.lib``, the bias check, the capacitance check, the mapping check, the leakage check and the ring check, each even when an earlier one fails. The ring check needs ``fatgate rings`` to have run. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must equal their mean rounded to 7 significant digits.
 
 ``fatgate pending --sample ci`` reads ``signoff/pending`` and ``build/excluded.txt``. It fails when a row names an accuracy gate (the checks ``verify``, ``arcs``, ``reference``, ``goals``, ``rebuilt`` and ``faults``), when a row names a fitted step or pair (the checks ``equivalence``, ``fits`` and ``ladder``, the devices ``nfet_01v8_lvt`` and ``pfet_01v8_hvt``, or the word ``fitted``), when a cell was left out of a built corner without a row, and when a row of a built corner names a cell that the build wrote.
 
@@ -991,6 +1080,18 @@ Integration tests
    * - ``tests/hand.rs``
      - ``leakage_with_a_and_b_high_matches_two_p_channel_off_currents``
      - nand2_1's leakage with A and B high, from the product, lies within 10% of twice the off-current of one of its p-channel devices at the extracted W and L, and the bound tells one device from two and from four
+   * - ``tests/rings.rs``
+     - ``a_ring_of_three_inverters_oscillates_steadily``, ``a_ring_that_latches_fails_with_its_waveform``
+     - a ring of three extracted inv_4 stages through one worker runs at 150 to 300 ps with its ten periods within 1%, and a ring of two, built past the parity check, fails with "no oscillation" and the range of n0
+   * - ``tests/rings.rs``
+     - ``every_tie_passes_the_parity_check_of_both_samples``
+     - every tie inverts its cell by the functions of ``liberty/tt_svt_b00.lib`` and ``liberty/tt_hsvt_b10.lib``, and an even count and xor2_1 with B low are refused
+   * - ``tests/rings.rs``
+     - ``every_chain_is_timed_with_its_tied_arc``, ``a_missing_or_garbled_spef_fails_the_chain``
+     - OpenSTA reads the chain of every tie on both committed libraries with no warning, the tied state's arc gives its delay at every stage on both edges, every stage's load holds the wire, and a missing SPEF, a garbled one and one with a net that no resistor joins each fail. The tests need OpenSTA on PATH.
+   * - ``tests/cli.rs``
+     - ``rings_refuse_an_even_count_and_a_missing_library_before_running``
+     - ``fatgate rings`` without libraries names the missing file, and with the committed libraries and ``--stages 10`` refuses inv_4's ring before any worker starts, writing nothing
    * - ``tests/hand.rs``
      - ``nand2_1_with_both_inputs_high_leaks_under_the_old_floor``
      - nand2_1 with both inputs high leaks less than 5 pA and more than twenty times 0.05 pA, the case that set the leakage check's floor
@@ -1106,6 +1207,33 @@ Limits
    * - leakage against the independently built netlist
      - 5% or 0.05 pA, whichever is larger
      - every leakage state, in ``fatgate verify leakage``
-   * - ring mean supply current against an ngspice-binary run (not built yet)
+   * - ring mean supply current against an ngspice-binary run of verify's own ring
      - 5%
-     - the ring's current, in the planned oscillator checks
+     - the ring's current, in ``fatgate verify rings``
+   * - predicted ring period against the transistor-level ring
+     - 10%
+     - the OpenSTA chain and the libraries' tables, in ``fatgate rings``
+   * - spread of a ring's ten periods after the first three
+     - 1% of their mean
+     - a ring that has not settled, in ``fatgate rings``
+   * - stages of a ring
+     - odd, at least 3, 11 by default
+     - the parity check, before anything runs
+   * - ring probe
+     - 2 ns doubled up to 64 ns, two rises of n0
+     - a ring that does not oscillate
+   * - ring time step
+     - a twentieth of the probe's fastest edge, at most 2 ps
+     - the ring's period and current
+   * - chain slew iteration
+     - both input slews within 0.1 ps of the output's, at most 50 passes
+     - the predicted period
+   * - arc named as OpenSTA's
+     - its table within 0.01 ps of OpenSTA's delay at every stage of the edge
+     - the arc column of the ring report
+   * - hand sum of mux2i_1's period against its ring
+     - 10%
+     - the chain's tables, in ``fatgate rings``
+   * - inv_4's ring current over its least current
+     - 1 to under 2
+     - the ring's current, in ``fatgate rings``

@@ -9,6 +9,7 @@ pub mod device;
 pub mod flavour;
 pub mod kit;
 pub mod liberty;
+pub mod osc;
 pub mod pending;
 pub mod report;
 pub mod spice;

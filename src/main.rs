@@ -66,7 +66,22 @@ enum Action {
         #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
     },
-    /// Run the project's own checks on what build wrote: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, or all
+    /// Run every ring of a sample at transistor level and time its chain in OpenSTA, from the libraries that build wrote
+    Rings {
+        /// The rings and corners to run: ci is inv_4 and mux2i_1 at tt_svt_b00 and tt_hsvt_b10
+        #[arg(long, default_value = "ci", value_parser = SAMPLES)]
+        sample: String,
+        /// Stages of each ring, an odd count of at least 3
+        #[arg(long, value_name = "N", default_value_t = fatgate::osc::ring::STAGES, value_parser = count)]
+        stages: usize,
+        /// Worker processes, each running one ngspice simulation at a time [default: the cores the machine reports]
+        #[arg(long, value_name = "N", value_parser = count)]
+        jobs: Option<usize>,
+        /// Run every simulation afresh, neither reading nor writing build/cache
+        #[arg(long)]
+        no_cache: bool,
+    },
+    /// Run the project's own checks on what build wrote: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, rings, or all
     Verify {
         /// The check to run
         #[arg(default_value = "all", value_parser = checks())]
@@ -180,7 +195,7 @@ fn start(command: &Action) -> fatgate::Result<()> {
     }
     let folder = std::env::current_dir().map_err(|cause| fatgate::Error(format!("cannot read the current folder: {cause}")))?;
     check_root(&folder)?;
-    if matches!(command, Action::Build { .. } | Action::Fits { .. } | Action::Devices { .. } | Action::Bench { .. }) {
+    if matches!(command, Action::Build { .. } | Action::Fits { .. } | Action::Devices { .. } | Action::Bench { .. } | Action::Rings { .. }) {
         fatgate::spice::ffi::configured_library()?;
     }
     Ok(())
@@ -302,6 +317,48 @@ fn act(command: Action) -> fatgate::Result<()> {
         Action::Netlists { sample } => fatgate::build::write_netlists(&PathBuf::from("."), &sample).map(|written| {
             println!("netlists: {written} variant netlists written to build/netlists");
         }),
+        Action::Rings { sample, stages, jobs: requested, no_cache } => {
+            let jobs = jobs(requested);
+            let mut command = format!("fatgate rings --sample {sample} --stages {stages} --jobs {jobs}");
+            if no_cache {
+                command.push_str(" --no-cache");
+            }
+            let outcome = fatgate::osc::rings(&PathBuf::from("."), &sample, stages, jobs, !no_cache, &command)?;
+            for row in &outcome.rows {
+                println!(
+                    "rings: {} at {}: {:.4} GHz, {:.2} uA, ring period {:.4} ns, STA period {:.4} ns ({:+.2}%), {}",
+                    row.cell(),
+                    row.corner,
+                    row.figures.frequency * 1e-9,
+                    row.figures.current * 1e6,
+                    row.figures.period() * 1e9,
+                    row.timed.period() * 1e9,
+                    row.error() * 100.0,
+                    fatgate::osc::report::arc_text(row)
+                );
+            }
+            let usage = &outcome.usage;
+            println!(
+                "rings: {} rings, {} simulations run and {} from the cache, {:.0} s of worker time in {:.0} s on {jobs} workers",
+                outcome.rows.len() + outcome.missed.iter().filter(|missed| !outcome.rows.iter().any(|row| row.cell() == missed.cell && row.corner == missed.corner)).count(),
+                usage.simulations,
+                usage.cached,
+                usage.session_time.as_secs_f64(),
+                outcome.wall_seconds
+            );
+            println!("rings: wrote build/rings.csv, build/rings_missed.txt, build/reports/rings.md, and the chains and OpenSTA logs under build/rings/");
+            let failures = outcome.failures();
+            if failures.is_empty() {
+                println!("rings: PASS");
+                Ok(())
+            } else {
+                for failure in &failures {
+                    println!("missed: {failure}");
+                }
+                println!("rings: FAIL");
+                Err(fatgate::Error(format!("rings failed: {}", failures.join("; "))))
+            }
+        }
         Action::Verify { what, cells, corners } => {
             fatgate::verify::Scope::new(cells, corners).and_then(|scope| fatgate::verify::run(&PathBuf::from("."), &what, &scope))
         }
@@ -341,7 +398,7 @@ mod tests {
                 assert!(!help.trim().is_empty(), "{} {} has no help", subcommand.get_name(), argument.get_id());
             }
         }
-        assert_eq!(options, 19);
+        assert_eq!(options, 23);
     }
 
     #[test]

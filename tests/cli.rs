@@ -40,7 +40,7 @@ fn entries(folder: &Path) -> Vec<String> {
     names
 }
 
-const COMMANDS: [&[&str]; 8] = [&["build"], &["models"], &["fits"], &["netlists"], &["verify"], &["exclude", "--from", "candidate.txt"], &["pending"], &["histograms"]];
+const COMMANDS: [&[&str]; 9] = [&["build"], &["models"], &["fits"], &["netlists"], &["rings"], &["verify"], &["exclude", "--from", "candidate.txt"], &["pending"], &["histograms"]];
 
 #[test]
 fn every_command_outside_the_root_stops_before_writing() {
@@ -95,10 +95,34 @@ fn a_root_needs_both_files() {
     std::fs::remove_dir_all(whole).unwrap();
 }
 
+// the parity check stops a ring that would latch before any worker starts
+#[test]
+fn rings_refuse_an_even_count_and_a_missing_library_before_running() {
+    let project = root("rings-parity");
+    let kit = std::env::var("PDK_ROOT").unwrap();
+    let output = fatgate(&project, &["rings", "--stages", "10", "--jobs", "1"]).env("PDK_ROOT", &kit).output().unwrap();
+    let (stdout, stderr) = texts(&output);
+    assert!(!output.status.success());
+    assert_eq!(stderr, format!("fatgate: {}: no library; run fatgate build --sample ci first\n", project.canonicalize().unwrap().join("build/lib/tt_svt_b00.lib").display()));
+    assert_eq!(stdout, "");
+
+    for corner in ["tt_svt_b00", "tt_hsvt_b10"] {
+        let sample = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty").join(format!("{corner}.lib"));
+        std::fs::create_dir_all(project.join("build/lib")).unwrap();
+        std::fs::copy(sample, project.join("build/lib").join(format!("{corner}.lib"))).unwrap();
+    }
+    let output = fatgate(&project, &["rings", "--stages", "10", "--jobs", "1"]).env("PDK_ROOT", &kit).output().unwrap();
+    let (_, stderr) = texts(&output);
+    assert!(!output.status.success());
+    assert_eq!(stderr, "fatgate: sky130_fd_sc_hd__inv_4: a ring of 10 inverting stages would latch; the stage count must be odd\n");
+    assert_eq!(entries(&project.join("build")), ["lib"]);
+    std::fs::remove_dir_all(project).unwrap();
+}
+
 #[test]
 fn an_empty_library_variable_fails_before_writing() {
     let project = root("empty-variable");
-    for command in ["build", "fits"] {
+    for command in ["build", "fits", "rings"] {
         let output = fatgate(&project, &[command, "--jobs", "1"]).env("FATGATE_NGSPICE", "").output().unwrap();
         let (stdout, stderr) = texts(&output);
         assert!(!output.status.success(), "{command}");
@@ -113,7 +137,7 @@ fn an_empty_library_variable_fails_before_writing() {
 fn a_missing_library_path_fails_before_writing() {
     let project = root("missing-library");
     let missing = project.join("no-such-folder").join("libngspice.so.0");
-    for command in ["build", "fits"] {
+    for command in ["build", "fits", "rings"] {
         let output = fatgate(&project, &[command]).env("FATGATE_NGSPICE", &missing).output().unwrap();
         let (_, stderr) = texts(&output);
         assert!(!output.status.success(), "{command}");
@@ -161,7 +185,8 @@ fn help_has_a_line_for_every_option() {
         ("models", vec!["-h"]),
         ("fits", vec!["--jobs", "--no-cache", "-h"]),
         ("netlists", vec!["--sample", "-h"]),
-        ("verify", vec!["-h"]),
+        ("rings", vec!["--sample", "--stages", "--jobs", "--no-cache", "-h"]),
+        ("verify", vec!["--cell", "--corner", "-h"]),
         ("exclude", vec!["--sample", "--from", "-h"]),
         ("pending", vec!["--sample", "-h"]),
         ("histograms", vec!["-h"]),
@@ -187,7 +212,7 @@ fn help_says_what_each_option_does() {
     assert!(line("--bench").starts_with("Write build/reports/throughput.md"), "{build}");
     let exclude = help("exclude");
     assert!(exclude.contains("--from <FILE>      signoff's verbose output of the arcs check on the candidate library"), "{exclude}");
-    assert!(help("verify").contains("[possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, all]"));
+    assert!(help("verify").contains("[possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, rings, all]"));
     assert!(help("pending").contains("[possible values: ci]"));
 }
 
@@ -198,8 +223,9 @@ fn bad_arguments_fail_with_the_accepted_values() {
         (&["build", "--sample", "all"][..], "invalid value 'all' for '--sample <SAMPLE>'\n  [possible values: ci]"),
         (&["build", "--jobs", "0"], "invalid value '0' for '--jobs <N>': 0 is not a count of at least 1"),
         (&["fits", "--jobs", "two"], "invalid value 'two' for '--jobs <N>': two is not a count of at least 1"),
-        (&["verify", "everything"], "invalid value 'everything' for '[WHAT]'\n  [possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, all]"),
+        (&["verify", "everything"], "invalid value 'everything' for '[WHAT]'\n  [possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, rings, all]"),
         (&["exclude"], "the following required arguments were not provided:\n  --from <FILE>"),
+        (&["rings", "--stages", "0"], "invalid value '0' for '--stages <N>': 0 is not a count of at least 1"),
     ] {
         let output = fatgate(&project, arguments).output().unwrap();
         let (_, stderr) = texts(&output);

@@ -9,6 +9,7 @@ pub mod liberty;
 pub mod mapping;
 pub mod netlist;
 pub mod ngspice;
+pub mod rings;
 pub mod tables;
 pub mod variant;
 
@@ -19,7 +20,7 @@ use crate::error::Result;
 use crate::fail;
 use crate::flavour::ladder::Corner;
 
-pub const CHECKS: [&str; 8] = [
+pub const CHECKS: [&str; 9] = [
     "fits",
     "ladder",
     "devices",
@@ -28,6 +29,7 @@ pub const CHECKS: [&str; 8] = [
     "capacitance",
     "mapping",
     "leakage",
+    "rings",
 ];
 
 // the checks that a run may narrow to some cells and corners
@@ -82,6 +84,7 @@ fn check(root: &Path, what: &str, scope: &Scope) -> Result<()> {
         "capacitance" => capacitance::run(root),
         "mapping" => mapping::run(root),
         "leakage" => leakage::run(root, scope),
+        "rings" => rings::run(root),
         _ => fail!(
             "verify {what}: unknown check, one of {} or all was expected",
             CHECKS.join(", ")
@@ -149,7 +152,7 @@ mod tests {
         assert!(Scope::new(vec![], vec!["ss_svt_b00".into()]).is_err());
         let narrow = Scope::new(vec![], vec!["tt_svt_b00".into()]).unwrap();
         let root = PathBuf::from("/nonexistent/fatgate");
-        for what in ["fits", "ladder", "devices", "liberty", "capacitance", "mapping", "all"] {
+        for what in ["fits", "ladder", "devices", "liberty", "capacitance", "mapping", "rings", "all"] {
             let error = run(&root, what, &narrow).unwrap_err();
             assert!(error.0.contains("runs whole; only bias and leakage take --cell and --corner"), "{what}: {error}");
         }
@@ -221,7 +224,8 @@ mod tests {
                 "bias",
                 "capacitance",
                 "mapping",
-                "leakage"
+                "leakage",
+                "rings"
             ]
         );
         let error = run(std::path::Path::new("/nonexistent"), "pairs", &Scope::default()).unwrap_err();

@@ -1,0 +1,477 @@
+pub mod chain;
+pub mod hand;
+pub mod report;
+pub mod ring;
+pub mod run;
+
+use std::path::{Path, PathBuf};
+
+use crate::build::{self, Context, Sample};
+use crate::cell::measure::Edge;
+use crate::error::{Result, error};
+use crate::fail;
+use crate::kit::header::read_header;
+use crate::kit::netlist::read_subckt;
+use crate::liberty::reader::{Extent, Group, read};
+use crate::osc::chain::{Inputs, Timed};
+use crate::osc::hand::{HandPeriod, Units};
+use crate::osc::ring::{NO_RING, Stage, Tie, WIRE};
+use crate::osc::run::{Figures, Levels};
+use crate::spice::deck;
+use crate::spice::pool::{Pool, Session, Usage};
+
+pub const TEMPLATE: &str = include_str!("../../decks/ring.sp");
+pub const FOLDER: &str = "rings";
+pub const RESULT: &str = "rings.csv";
+pub const MISSED: &str = "rings_missed.txt";
+pub const REPORT: &str = "rings.md";
+
+// the specification's bound for whole timed paths
+pub const PERIOD_BOUND: f64 = 0.10;
+
+pub const CI_RINGS: [&str; 2] = ["sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__mux2i_1"];
+
+// the hand sum takes a ring timed by conditional tables, and the least current a ring of a
+// cell without internal nodes
+pub const HAND_PERIOD: (&str, &str) = ("sky130_fd_sc_hd__mux2i_1", "tt_svt_b00");
+pub const HAND_CURRENT: (&str, &str) = ("sky130_fd_sc_hd__inv_4", "tt_svt_b00");
+
+// the ci sample rings two cells, and every other sample every cell that has a ring
+pub fn ring_cells(sample_name: &str, sample: &Sample) -> Vec<&'static str> {
+    sample.cells.iter().map(|cell| cell.name).filter(|name| !NO_RING.contains(name) && (sample_name != "ci" || CI_RINGS.contains(name))).collect()
+}
+
+#[derive(Debug, Clone)]
+pub struct Row {
+    pub stage: Stage,
+    pub corner: String,
+    pub stages: usize,
+    pub figures: Figures,
+    pub timed: Timed,
+    pub arcs: Vec<(Edge, Vec<String>)>,
+    pub tied_arc: String,
+    pub seconds: f64,
+}
+
+impl Row {
+    pub fn cell(&self) -> &'static str {
+        self.stage.tie.cell
+    }
+
+    pub fn error(&self) -> f64 {
+        self.timed.period() / self.figures.period() - 1.0
+    }
+
+    pub fn passes(&self) -> bool {
+        self.error().abs() <= PERIOD_BOUND
+    }
+
+    pub fn key(&self) -> String {
+        missed_key(self.cell(), &self.corner)
+    }
+}
+
+pub fn missed_key(cell: &str, corner: &str) -> String {
+    format!("fatgate:rings:{cell}/{corner}")
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Missed {
+    pub cell: String,
+    pub corner: String,
+    pub reason: String,
+}
+
+impl Missed {
+    pub fn line(&self) -> String {
+        format!("{}  {}", missed_key(&self.cell, &self.corner), self.reason)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct PeriodCheck {
+    pub cell: String,
+    pub corner: String,
+    pub hand: HandPeriod,
+    pub ring: f64,
+    pub sta: f64,
+    pub arc: String,
+}
+
+impl PeriodCheck {
+    pub fn passes(&self) -> bool {
+        hand::period_passes(self.hand.period, self.ring)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct CurrentCheck {
+    pub cell: String,
+    pub corner: String,
+    pub frequency: f64,
+    pub switched: f64,
+    pub leakage: (f64, f64),
+    pub least: f64,
+    pub measured: f64,
+    pub vdd: f64,
+}
+
+impl CurrentCheck {
+    pub fn ratio(&self) -> f64 {
+        self.measured / self.least
+    }
+
+    pub fn passes(&self) -> bool {
+        hand::current_passes(self.ratio())
+    }
+}
+
+pub struct Outcome {
+    pub rows: Vec<Row>,
+    pub missed: Vec<Missed>,
+    pub period_check: Result<PeriodCheck>,
+    pub current_check: Result<CurrentCheck>,
+    pub usage: Usage,
+    pub wall_seconds: f64,
+}
+
+impl Outcome {
+    // every ring that missed, and each hand check that failed or could not run
+    pub fn failures(&self) -> Vec<String> {
+        let mut failures: Vec<String> = self.missed.iter().map(Missed::line).collect();
+        match &self.period_check {
+            Ok(check) if !check.passes() => failures.push(format!(
+                "hand check of {} at {}: the hand sum {:.4} ns lies {:+.2}% from the ring's {:.4} ns, outside {}%",
+                check.cell,
+                check.corner,
+                check.hand.period * 1e9,
+                (check.hand.period / check.ring - 1.0) * 100.0,
+                check.ring * 1e9,
+                hand::PERIOD_BOUND * 100.0
+            )),
+            Ok(_) => {}
+            Err(cause) => failures.push(format!("hand check of the period did not run: {cause}")),
+        }
+        match &self.current_check {
+            Ok(check) if !check.passes() => failures.push(format!(
+                "hand check of {} at {}: the ring draws {:.3} times its least current, outside {} to {}",
+                check.cell,
+                check.corner,
+                check.ratio(),
+                hand::CURRENT_RATIO.0,
+                hand::CURRENT_RATIO.1
+            )),
+            Ok(_) => {}
+            Err(cause) => failures.push(format!("hand check of the current did not run: {cause}")),
+        }
+        failures
+    }
+}
+
+struct Corner {
+    name: String,
+    path: PathBuf,
+    library: Group,
+    units: Units,
+    leakage_watts: f64,
+}
+
+fn open_corner(context: &Context, name: &str, sample_name: &str) -> Result<Corner> {
+    let path = context.library(name);
+    if !path.is_file() {
+        fail!("{}: no library; run fatgate build --sample {sample_name} first", path.display());
+    }
+    let header = read_header(&path)?;
+    let units = Units { time: header.time_unit_seconds()?, capacitance: header.capacitance_unit_farads()? };
+    Ok(Corner { name: name.to_string(), library: read(&path, Extent::Whole)?, path, units, leakage_watts: header.leakage_power_unit_watts()? })
+}
+
+fn cell_group<'a>(corner: &'a Corner, cell: &str) -> Result<&'a Group> {
+    corner.library.find("cell", Some(cell)).ok_or_else(|| error(format!("{}: no cell {cell}", corner.path.display())))
+}
+
+pub fn levels(context: &Context) -> Levels {
+    let (header, vdd) = (&context.header, context.conditions.vdd);
+    Levels {
+        low: vdd * header.slew_lower_threshold_pct_rise / 100.0,
+        middle: vdd * header.output_threshold_pct_rise / 100.0,
+        high: vdd * header.slew_upper_threshold_pct_rise / 100.0,
+    }
+}
+
+pub fn ring_deck(context: &Context, corner: &str, stage: &Stage, stages: usize) -> Result<String> {
+    let tie = &stage.tie;
+    let netlist = context.netlist(corner, tie.cell);
+    if !netlist.is_file() {
+        fail!("{}: the variant netlist is not written", netlist.display());
+    }
+    let ports = read_subckt(&netlist, tie.cell)?.ports;
+    let body = ring::body(tie, &ports, &stage.output, stages, context.conditions.vdd)?;
+    deck::fill(
+        TEMPLATE,
+        "decks/ring.sp",
+        &[
+            ("cell", tie.cell.to_string()),
+            ("stages", stages.to_string()),
+            ("corner", corner.to_string()),
+            ("tie", tie.describe()),
+            ("preamble", context.preamble.trim_end().to_string()),
+            ("devices", context.devices.display().to_string()),
+            ("netlist", netlist.display().to_string()),
+            ("temp", context.conditions.temp.to_string()),
+            ("body", body.trim_end().to_string()),
+        ],
+    )
+}
+
+pub fn chain_files(context: &Context, stage: &Stage, stages: usize) -> Result<(PathBuf, PathBuf)> {
+    let folder = context.build.join(FOLDER);
+    let verilog = folder.join(format!("{}.v", stage.tie.cell));
+    let spef = folder.join(format!("{}.spef", stage.tie.cell));
+    build::write(&verilog, &ring::verilog(&stage.tie, &stage.output, stages))?;
+    build::write(&spef, &ring::spef(&stage.tie, &stage.output, stages))?;
+    Ok((verilog, spef))
+}
+
+struct Timing {
+    timed: Timed,
+    arcs: Vec<(Edge, Vec<String>)>,
+    tied_arc: String,
+}
+
+fn timing(context: &Context, corner: &Corner, stage: &Stage, stages: usize, files: &(PathBuf, PathBuf)) -> Result<Timing> {
+    let cell = stage.tie.cell;
+    let inputs = Inputs {
+        liberty: corner.path.clone(),
+        verilog: files.0.clone(),
+        spef: files.1.clone(),
+        rise_load_ff: stage.rise_capacitance * corner.units.capacitance * 1e15,
+        fall_load_ff: stage.fall_capacitance * corner.units.capacitance * 1e15,
+    };
+    let wrapper = context.build.join(FOLDER).join(&corner.name).join(format!("{cell}.tcl"));
+    let timed = chain::time(&wrapper, &inputs, &context.root.join(chain::SCRIPT), stages, &stage.output)?;
+    let group = cell_group(corner, cell)?;
+    let arcs = hand::arcs(group, stage.tie.driven)?;
+    let tied_arc = hand::tied(&arcs, &stage.tie)?.name.clone();
+    let used = hand::used(&arcs, &timed, corner.units)?;
+    Ok(Timing { timed, arcs: used, tied_arc })
+}
+
+// the hand sum runs on the tied state's own tables at the stage's own slew and load
+fn period_check(rows: &[Row], corners: &[Corner]) -> Result<PeriodCheck> {
+    let (cell, corner) = HAND_PERIOD;
+    let Some(row) = rows.iter().find(|row| row.cell() == cell && row.corner == corner) else {
+        fail!("no ring of {cell} at {corner} ran");
+    };
+    let Some(found) = corners.iter().find(|found| found.name == corner) else {
+        fail!("no library of {corner} was read");
+    };
+    let group = cell_group(found, cell)?;
+    let arcs = hand::arcs(group, row.stage.tie.driven)?;
+    let arc = hand::tied(&arcs, &row.stage.tie)?;
+    let farads = found.units.capacitance;
+    let pin = (row.stage.rise_capacitance * farads, row.stage.fall_capacitance * farads);
+    let hand = hand::period(arc.group, row.stages, pin, found.units, chain::START_SLEW_PS * 1e-12)?;
+    Ok(PeriodCheck { cell: cell.to_string(), corner: corner.to_string(), hand, ring: row.figures.period(), sta: row.timed.period(), arc: arc.name.clone() })
+}
+
+fn current_check(rows: &[Row], corners: &[Corner], vdd: f64) -> Result<CurrentCheck> {
+    let (cell, corner) = HAND_CURRENT;
+    let Some(row) = rows.iter().find(|row| row.cell() == cell && row.corner == corner) else {
+        fail!("no ring of {cell} at {corner} ran");
+    };
+    let Some(found) = corners.iter().find(|found| found.name == corner) else {
+        fail!("no library of {corner} was read");
+    };
+    let group = cell_group(found, cell)?;
+    let tie = &row.stage.tie;
+    let leakage = (hand::leakage(group, tie, false, found.leakage_watts)?, hand::leakage(group, tie, true, found.leakage_watts)?);
+    let farads = found.units.capacitance;
+    let pin = (row.stage.rise_capacitance * farads, row.stage.fall_capacitance * farads);
+    let frequency = row.figures.frequency;
+    Ok(CurrentCheck {
+        cell: cell.to_string(),
+        corner: corner.to_string(),
+        frequency,
+        switched: row.stages as f64 * (WIRE + (pin.0 + pin.1) / 2.0),
+        leakage,
+        least: hand::least_current(frequency, row.stages, pin, vdd, leakage),
+        measured: row.figures.current,
+        vdd,
+    })
+}
+
+pub fn rings(root: &Path, sample_name: &str, stages: usize, jobs: usize, cache: bool, command: &str) -> Result<Outcome> {
+    let began = std::time::Instant::now();
+    let context = Context::open(root)?;
+    let sample = build::sample(sample_name)?;
+    let cells = ring_cells(sample_name, &sample);
+    let corners = sample.corners.iter().map(|corner| open_corner(&context, &corner.name(), sample_name)).collect::<Result<Vec<Corner>>>()?;
+
+    // every ring's parity is checked before anything runs
+    let mut missed = Vec::new();
+    let mut planned: Vec<(usize, Stage)> = Vec::new();
+    for (index, corner) in corners.iter().enumerate() {
+        for cell in &cells {
+            let tie: Tie = ring::tie(cell)?;
+            if corner.library.find("cell", Some(cell)).is_none() {
+                missed.push(Missed { cell: cell.to_string(), corner: corner.name.clone(), reason: format!("left out of {}, so its ring cannot be timed", corner.path.display()) });
+                continue;
+            }
+            planned.push((index, ring::stage(&corner.library, &tie, stages)?));
+        }
+    }
+
+    // rings of cells with more inputs run longest, so they take the workers first
+    planned.sort_by_key(|(_, stage)| std::cmp::Reverse(stage.tie.side.len()));
+
+    // the chains, then OpenSTA on each, then the rings side by side on the pool
+    let mut chains: Vec<(&str, (PathBuf, PathBuf))> = Vec::new();
+    for (_, stage) in &planned {
+        if !chains.iter().any(|(cell, _)| *cell == stage.tie.cell) {
+            chains.push((stage.tie.cell, chain_files(&context, stage, stages)?));
+        }
+    }
+    let mut timings = Vec::new();
+    for (index, stage) in &planned {
+        let files = &chains.iter().find(|(cell, _)| *cell == stage.tie.cell).expect("a chain for every cell").1;
+        timings.push(timing(&context, &corners[*index], stage, stages, files));
+    }
+    let decks = planned.iter().map(|(index, stage)| ring_deck(&context, &corners[*index].name, stage, stages)).collect::<Result<Vec<String>>>()?;
+
+    let pool = Pool::new(std::env::current_exe()?, &context.build, jobs, cache)?;
+    let (levels, vdd) = (levels(&context), context.conditions.vdd);
+    let names: Vec<String> = planned.iter().map(|(index, stage)| format!("ring {} at {}", stage.tie.cell, corners[*index].name)).collect();
+    let tasks: Vec<_> = names.iter().zip(decks).map(|(name, deck)| (name.clone(), move |session: &mut Session| run::oscillate(session, deck, stages, levels, vdd))).collect();
+    let results = pool.run(tasks);
+    let finished = pool.finished();
+
+    let mut rows = Vec::new();
+    for ((((index, stage), timing), figures), name) in planned.into_iter().zip(timings).zip(results).zip(&names) {
+        let corner = corners[index].name.clone();
+        let miss = |reason: String| Missed { cell: stage.tie.cell.to_string(), corner: corner.clone(), reason };
+        let figures = match figures {
+            Ok(figures) => figures,
+            Err(cause) => {
+                missed.push(miss(format!("the ring failed: {cause}")));
+                continue;
+            }
+        };
+        let seconds = finished.iter().filter(|(task, _)| task == name).map(|(_, usage)| usage.session_time.as_secs_f64()).sum();
+        let timing = match timing {
+            Ok(timing) => timing,
+            Err(cause) => {
+                missed.push(miss(format!("the chain was not timed ({cause}); the ring runs at {:.4} GHz and {:.2} uA", figures.frequency * 1e-9, figures.current * 1e6)));
+                continue;
+            }
+        };
+        let row = Row { stage, corner: corners[index].name.clone(), stages, figures, timed: timing.timed, arcs: timing.arcs, tied_arc: timing.tied_arc, seconds };
+        if !row.passes() {
+            missed.push(miss(format!(
+                "STA period {:.4} ns against the ring's {:.4} ns, {:+.2}%, outside {}%",
+                row.timed.period() * 1e9,
+                row.figures.period() * 1e9,
+                row.error() * 100.0,
+                PERIOD_BOUND * 100.0
+            )));
+        }
+        rows.push(row);
+    }
+
+    // the report keeps the sample's order of corners and cells
+    rows.sort_by_key(|row: &Row| (corners.iter().position(|corner| corner.name == row.corner), cells.iter().position(|cell| *cell == row.cell())));
+
+    let period_check = period_check(&rows, &corners);
+    let current_check = current_check(&rows, &corners, vdd);
+    let mut outcome = Outcome { rows, missed, period_check, current_check, usage: pool.usage(), wall_seconds: began.elapsed().as_secs_f64() };
+    drop(pool);
+
+    let run = crate::report::run_line(&context.root, command)?;
+    build::write(&context.build.join(RESULT), &report::csv(&outcome.rows))?;
+    build::write(&context.build.join(MISSED), &outcome.missed.iter().map(|missed| format!("{}\n", missed.line())).collect::<String>())?;
+    build::write(&context.build.join("reports").join(REPORT), &report::report(&run, &outcome)?)?;
+    outcome.wall_seconds = began.elapsed().as_secs_f64();
+    Ok(outcome)
+}
+
+#[cfg(test)]
+pub mod tests {
+    use super::*;
+    use crate::osc::chain::{Hop, TimedPath};
+
+    fn path(start: Edge, arrival_ps: f64) -> TimedPath {
+        let hop = Hop { instance: 0, input_slew: 50.0, output: if start == Edge::Rise { Edge::Fall } else { Edge::Rise }, delay: arrival_ps, output_slew: 50.0, load: 3.4 };
+        TimedPath { start, hops: vec![hop], arrival: arrival_ps }
+    }
+
+    // a ring of 1 ns whose chain sums to the given period
+    pub fn row(cell: &str, corner: &str, sta_ns: f64) -> Row {
+        let tie = ring::tie(cell).unwrap();
+        let stage = Stage { tie, output: "Y".to_string(), function: String::new(), rise_capacitance: 0.0024, fall_capacitance: 0.0023 };
+        let figures = Figures { edges: Vec::new(), periods: vec![1e-9; 10], frequency: 1e9, current: 60e-6, spread: 0.0, step: 2e-12, stop: 20e-9 };
+        let timed = Timed { rising: path(Edge::Rise, sta_ns * 500.0), falling: path(Edge::Fall, sta_ns * 500.0), passes: 2 };
+        let arcs = vec![(Edge::Rise, vec!["!A1&!S".to_string()]), (Edge::Fall, vec!["default".to_string(), "!A1&!S".to_string()])];
+        Row { stage, corner: corner.to_string(), stages: 11, figures, timed, arcs, tied_arc: "!A1&!S".to_string(), seconds: 1.0 }
+    }
+
+    #[test]
+    fn a_period_just_past_ten_percent_misses_either_way() {
+        for (sta_ns, passes) in [(1.0999, true), (1.1001, false), (0.9001, true), (0.8999, false)] {
+            assert_eq!(row("sky130_fd_sc_hd__mux2i_1", "tt_svt_b00", sta_ns).passes(), passes, "{sta_ns}");
+        }
+    }
+
+    fn check(ring: f64, hand: f64) -> PeriodCheck {
+        let hand = HandPeriod { period: hand, rise_delay: 0.0, fall_delay: 0.0, rise_slew: 0.0, fall_slew: 0.0, passes: 1 };
+        PeriodCheck { cell: "c".into(), corner: "k".into(), hand, ring, sta: ring, arc: "!A1&!S".into() }
+    }
+
+    fn current(measured: f64) -> CurrentCheck {
+        CurrentCheck { cell: "c".into(), corner: "k".into(), frequency: 1e9, switched: 1e-13, leakage: (1e-12, 1e-12), least: 1e-4, measured, vdd: 1.8 }
+    }
+
+    fn outcome(period: Result<PeriodCheck>, current: Result<CurrentCheck>) -> Outcome {
+        Outcome { rows: Vec::new(), missed: Vec::new(), period_check: period, current_check: current, usage: Usage::default(), wall_seconds: 0.0 }
+    }
+
+    #[test]
+    fn failed_or_missing_hand_checks_fail_the_run() {
+        assert!(outcome(Ok(check(1.0, 1.05)), Ok(current(1.5e-4))).failures().is_empty());
+        let failures = outcome(Ok(check(1.0, 2.0)), Ok(current(3e-4))).failures();
+        assert_eq!(failures.len(), 2);
+        assert!(failures[0].contains("+100.00% from the ring's"), "{failures:?}");
+        assert!(failures[1].contains("3.000 times its least current"), "{failures:?}");
+        let failures = outcome(Err(error("no ring of x at y ran")), Ok(current(0.5e-4))).failures();
+        assert_eq!(failures[0], "hand check of the period did not run: no ring of x at y ran");
+        assert!(failures[1].contains("0.500 times"));
+    }
+
+    #[test]
+    fn hand_checks_need_their_rings() {
+        let rows = vec![row("sky130_fd_sc_hd__inv_4", "tt_hsvt_b10", 1.0)];
+        assert!(period_check(&rows, &[]).unwrap_err().0.contains("no ring of sky130_fd_sc_hd__mux2i_1 at tt_svt_b00 ran"));
+        assert!(current_check(&rows, &[], 1.8).unwrap_err().0.contains("no ring of sky130_fd_sc_hd__inv_4 at tt_svt_b00 ran"));
+        let rows = vec![row("sky130_fd_sc_hd__inv_4", "tt_svt_b00", 1.0)];
+        assert!(current_check(&rows, &[], 1.8).unwrap_err().0.contains("no library of tt_svt_b00"));
+    }
+
+    #[test]
+    fn the_ci_sample_rings_two_cells() {
+        let sample = build::sample("ci").unwrap();
+        assert_eq!(ring_cells("ci", &sample), CI_RINGS);
+        let every = ring_cells("full", &sample);
+        assert_eq!(every.len(), 7);
+        assert!(!every.contains(&"sky130_fd_sc_hd__buf_1"));
+        for cell in every {
+            ring::tie(cell).unwrap();
+        }
+    }
+
+    #[test]
+    fn missed_rows_are_pending_keys() {
+        let missed = Missed { cell: "sky130_fd_sc_hd__mux2i_1".into(), corner: "tt_svt_b00".into(), reason: "STA period 2.5 ns".into() };
+        assert_eq!(missed.line(), "fatgate:rings:sky130_fd_sc_hd__mux2i_1/tt_svt_b00  STA period 2.5 ns");
+        let rows = crate::pending::parse(&missed.line(), "missed").unwrap();
+        assert_eq!(rows[0].key, "fatgate:rings:sky130_fd_sc_hd__mux2i_1/tt_svt_b00");
+    }
+}

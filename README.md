@@ -61,7 +61,8 @@ Progress goes to stderr and results to stdout. The worker pool counts the jobs q
 | `fatgate bench devices [--jobs N]` | Runs the full device sweep afresh, without the cache, and writes its throughput report. |
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
 | `fatgate netlists [--sample ci]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
-| `fatgate verify [fits\|ladder\|devices\|liberty\|bias\|capacitance\|mapping\|leakage\|all] [--cell CELL] [--corner CORNER]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and, where a shifted device runs, its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, `mapping` maps `synth/small.v` with Yosys onto every written library, `leakage` holds every written leakage state to direct runs of the independently rewritten netlist at two gmin values, and `all` (the default) runs the eight. `--cell` and `--corner`, each given once for every name, narrow `bias` and `leakage` to those cells and corners for the planted faults, and the other checks refuse them. |
+| `fatgate rings [--sample ci] [--stages N] [--jobs N] [--no-cache]` | Runs the rings of the sample at transistor level through the worker pool, on the variant netlists and the shifted device file as characterised, and times each ring's chain with OpenSTA (`sta/chain.tcl`) on the library that `build` wrote. `ci` (the default) runs the rings of inv_4 and mux2i_1 at `tt_svt_b00` and `tt_hsvt_b10`, and any other sample every cell but buf_1 at every corner of the sample. `--stages` sets the stages of each ring (default 11), and an even count or one under 3 is refused before anything runs. The command fails when a ring does not oscillate steadily, when its predicted period misses the ring's by more than 10%, or when a hand check fails. |
+| `fatgate verify [fits\|ladder\|devices\|liberty\|bias\|capacitance\|mapping\|leakage\|rings\|all] [--cell CELL] [--corner CORNER]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and, where a shifted device runs, its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, `mapping` maps `synth/small.v` with Yosys onto every written library, `leakage` holds every written leakage state to direct runs of the independently rewritten netlist at two gmin values, `rings` holds each ring's mean supply current in `build/rings.csv` within 5% of an ngspice-binary run of a ring that verify builds by its own rule, and `all` (the default) runs the nine. `--cell` and `--corner`, each given once for every name, narrow `bias` and `leakage` to those cells and corners for the planted faults, and the other checks refuse them. |
 | `fatgate histograms` | Reads signoff's `models/reference.CORNER.csv` and `report.json` under `build/signoff/fatgate/` and writes, for every cell and corner, a histogram of the error of each delay and slew entry against the kit and one against signoff's direct runs, with the report that gives their counts, medians and worst errors. |
 | `fatgate exclude [--sample ci] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. |
 | `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate, a fitted step or a fitted pair, and on a key that either file holds twice, with both line numbers. |
@@ -88,6 +89,11 @@ Everything under `build/` is written by the commands above and is never committe
 | `devices/bins.csv` | For every table: the model bin at the biased length with its limits, the bin at the drawn length, the crossing flag and the bin that ngspice reported |
 | `bench/sky130_fd_sc_hd__inv_4.spice` | The bench's variant subcircuits |
 | `excluded.txt` | One `fatgate:liberty:CELL/CORNER/present` row for each cell left out of a library |
+| `rings.csv` | From `fatgate rings`: each ring's cell, corner, stages and tie, its frequency, mean supply current, period, spread of periods and time step, OpenSTA's delays for a rising and a falling start and their sum, the error against the ring, the arc of the tied state and the arcs whose tables give OpenSTA's delays, its worker time, and its verdict |
+| `rings_missed.txt` | One `fatgate:rings:CELL/CORNER` row, with its measured error or failure, for each ring that missed |
+| `rings/CELL.v`, `rings/CELL.spef` | The chain of each ring cell as Verilog, and its wires as SPEF |
+| `rings/CORNER/CELL.tcl`, `rings/CORNER/CELL.txt` | The variables that `sta/chain.tcl` reads, and OpenSTA's output |
+| `reports/rings.md` | Frequency, current, ring period, STA period and its error, spread and the arc OpenSTA took for each ring that passed, the rings that missed, and both hand checks, with the run that made them |
 | `candidate.txt` | signoff's verbose output of the arcs check on the candidate library, written by `.ci/run` |
 | `reports/fits.md` | Both fits of both pairs with their currents, thresholds, inverter edges, off-currents and drift under bias, with the run that made them |
 | `reports/throughput.md` | With `--bench`: simulations, circuit loads, kept circuits, solve, load, worker and wall time, and each cell and corner's share, with the run that made them |
@@ -108,7 +114,7 @@ Everything under `build/` is written by the commands above and is never committe
 |---|---|
 | ngspice 45 | `libngspice.so.0` for the build's workers, from `FATGATE_NGSPICE`, else the loader's search, else the `lib` folder beside the `ngspice` binary, and the `ngspice` binary for `fatgate verify` |
 | sky130A | The kit under `PDK_ROOT`, read for the combined models, the hd cell netlists, the tt Liberty header and the LEF |
-| OpenSTA and Yosys | Read each written Liberty during `signoff run` |
+| OpenSTA and Yosys | Read each written Liberty during `signoff run`. `fatgate rings` runs OpenSTA's `sta` from PATH, and `fatgate verify mapping` runs `yosys`. |
 | `signoff` | The project's sign-off. It extracts the cells and judges every written library. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. |
 | `patch`, `git` | Used by signoff's fault runs and by the report's run line |
 
@@ -127,7 +133,13 @@ nalgebra is not used yet and is not a dependency. No plotting crate is used, bec
 
 ## Committed samples
 
-`liberty/tt_svt_b00.lib` and `liberty/tt_hsvt_b10.lib` are the two CI libraries as `fatgate build --sample ci` writes them, and signoff's `[[rebuilt]]` holds each to the CI rebuild. `reports/fits.md`, `reports/ladder.md`, `reports/bias.md`, `reports/devices.md`, `reports/leakage.md`, `reports/histograms.md`, `reports/throughput.md` and `reports/device_throughput.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it. The pictures under `reports/histograms/` come from the same run as `reports/histograms.md`.
+`liberty/tt_svt_b00.lib` and `liberty/tt_hsvt_b10.lib` are the two CI libraries as `fatgate build --sample ci` writes them, and signoff's `[[rebuilt]]` holds each to the CI rebuild. `reports/fits.md`, `reports/ladder.md`, `reports/bias.md`, `reports/devices.md`, `reports/leakage.md`, `reports/histograms.md`, `reports/throughput.md`, `reports/device_throughput.md` and `reports/rings.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it. The pictures under `reports/histograms/` come from the same run as `reports/histograms.md`.
+
+## Rings
+
+A ring is an odd number of stages of one cell at one corner, 11 by default, each stage driving the next stage's input and a wire of 1 fF. The side inputs are tied so that the cell inverts: nand2_1 with B high, nand3_2 with B and C high, o21ai_1 with A2 low and B1 high, xor2_1 with B high, mux2i_1 with A1 and S low, and a2bb2o_1 driven at A1_N with A2_N, B1 and B2 low. buf_1 gets no ring. Before anything runs, each ring's parity is checked from the output function in the library, so that an even count or a tie under which the cell does not invert is refused.
+
+The transistor-level ring starts from nets that alternate from 0 V at n0, runs past the 14th rise of n0, and gives the frequency and the mean current of the VPWR and VPB supplies over the ten periods after the first three. The chain is the same stages opened at n0, written as Verilog with the side inputs as constants and with the same wires as SPEF. OpenSTA times it for a rising and a falling start, with each input slew set to the chain's own output slew until neither moves by 0.1 ps, and the sum of the two delays is the predicted period. It must lie within 10% of the ring's, and `fatgate verify rings` holds each ring's current within 5% of a run of the ngspice binary on a ring that it builds by its own rule. `reports/rings.md` is a copy of `build/reports/rings.md`, and its second line names the run that made it.
 
 ## Pending list
 
