@@ -24,6 +24,7 @@ use crate::kit::models::read_section;
 use crate::kit::netlist::{Netlist, length_um, read_subckt};
 use crate::liberty::kit::kit_leakage;
 use crate::liberty::{assemble, writer};
+use crate::pending;
 use crate::report;
 use crate::report::leakage::KitState;
 use crate::spice::pool::{Pool, Session, Usage};
@@ -37,9 +38,13 @@ pub const SHIFTED_DEVICES: [&str; 5] = [
     "sky130_fd_pr__pfet_01v8_lvt",
 ];
 
+pub const SAMPLES: [&str; 2] = ["ci", "full"];
+
+// project is the name of the signoff configuration that judges the sample, and so of its pending rows
 pub struct Sample {
     pub corners: Vec<Corner>,
     pub cells: Vec<CellSpec>,
+    pub project: &'static str,
 }
 
 pub fn sample(name: &str) -> Result<Sample> {
@@ -47,8 +52,10 @@ pub fn sample(name: &str) -> Result<Sample> {
         "ci" => Ok(Sample {
             corners: vec![Corner::parse("tt_svt_b00")?, Corner::parse("tt_hsvt_b10")?],
             cells: catalogue::catalogue(),
+            project: pending::PROJECT,
         }),
-        other => fail!("unknown sample '{other}'; the built sample is ci"),
+        "full" => Ok(Sample { corners: matrix(), cells: catalogue::catalogue(), project: pending::MATRIX }),
+        other => fail!("unknown sample '{other}'; the built samples are {}", SAMPLES.join(" and ")),
     }
 }
 
@@ -591,7 +598,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
                 }
                 Err(cause) => {
                     let first = cause.0.lines().next().unwrap_or("").to_string();
-                    excluded.push(format!("fatgate:liberty:{}/{}/present  characterisation failed: {first}", cell.name, corner.name()));
+                    excluded.push(format!("{}:liberty:{}/{}/present  characterisation failed: {first}", sample.project, cell.name, corner.name()));
                     eprintln!("fatgate: {} at {} left out\n{cause}", cell.name, corner.name());
                 }
             }

@@ -81,7 +81,7 @@ pub fn remove_cell(library: &str, origin: &str, cell: &str) -> Result<String> {
     Ok(lines[..first - 1].iter().chain(&lines[last..]).copied().collect())
 }
 
-pub fn apply(root: &Path, output_path: &Path, corners: &[&str]) -> Result<Vec<Row>> {
+pub fn apply(root: &Path, output_path: &Path, project: &str, corners: &[&str]) -> Result<Vec<Row>> {
     let output = std::fs::read_to_string(output_path).map_err(|cause| error(format!("{}: {cause}", output_path.display())))?;
     let found = misses(&output, &output_path.display().to_string(), corners)?;
 
@@ -98,7 +98,7 @@ pub fn apply(root: &Path, output_path: &Path, corners: &[&str]) -> Result<Vec<Ro
         let text = std::fs::read_to_string(&library_path).map_err(|cause| error(format!("{}: {cause}", library_path.display())))?;
         let kept = remove_cell(&text, &library_path.display().to_string(), &cell)?;
         write_whole(&library_path, &kept)?;
-        let line = format!("fatgate:liberty:{cell}/{corner}/present  signoff arcs on the candidate library: {message}\n");
+        let line = format!("{project}:liberty:{cell}/{corner}/present  signoff arcs on the candidate library: {message}\n");
         excluded.push_str(&line);
         rows.extend(pending::parse(&line, "excluded")?);
     }

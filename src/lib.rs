@@ -3,6 +3,7 @@ pub mod error;
 pub mod build;
 pub mod exclude;
 pub mod files;
+pub mod matrix;
 
 pub mod cell;
 pub mod device;

@@ -15,7 +15,7 @@ struct Arguments {
 enum Action {
     /// Fit the flavours and write the device file, netlists and Liberty of a sample
     Build {
-        /// The cells and corners to build: ci is every catalogued cell at tt_svt_b00 and tt_hsvt_b10
+        /// The cells and corners to build: ci is every catalogued cell at tt_svt_b00 and tt_hsvt_b10, full is every catalogued cell at the 35 corners of the matrix with the full device sweep
         #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
         /// Worker processes, each running one ngspice simulation at a time [default: the cores the machine reports]
@@ -62,7 +62,7 @@ enum Action {
     },
     /// Write the variant netlists of every corner from the ladder that build wrote
     Netlists {
-        /// The cells whose netlists are written: ci is every catalogued cell
+        /// The cells whose netlists are written: ci and full are both every catalogued cell
         #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
     },
@@ -74,7 +74,7 @@ enum Action {
     },
     /// Leave out of the written libraries each cell that signoff's arcs check failed on the candidate library
     Exclude {
-        /// The sample whose corners' libraries are read: ci is tt_svt_b00 and tt_hsvt_b10
+        /// The sample whose corners' libraries are read: ci is tt_svt_b00 and tt_hsvt_b10, full is the 35 corners of the matrix, whose rows are matrix:liberty:CELL/CORNER/present
         #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
         /// signoff's verbose output of the arcs check on the candidate library (build/candidate.txt in .ci/run)
@@ -83,12 +83,17 @@ enum Action {
     },
     /// Compare signoff/pending with what the build left out
     Pending {
-        /// The sample whose corners are compared: ci is tt_svt_b00 and tt_hsvt_b10
+        /// The sample whose corners are compared: ci is tt_svt_b00 and tt_hsvt_b10 with the rows fatgate:liberty:CELL/CORNER/present, full is the 35 corners of the matrix with the rows matrix:liberty:CELL/CORNER/present
         #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
     },
     /// Draw the errors of every cell and corner against the kit and against signoff's direct runs, from build/signoff/fatgate
     Histograms,
+    /// Write the signoff configuration or the report of the 35-corner matrix
+    Matrix {
+        #[command(subcommand)]
+        what: MatrixAction,
+    },
     /// One libngspice server, started by the build's worker pool and fed over a pipe
     #[command(hide = true)]
     Worker {
@@ -98,7 +103,15 @@ enum Action {
     },
 }
 
-const SAMPLES: [&str; 1] = ["ci"];
+#[derive(Subcommand)]
+enum MatrixAction {
+    /// Write signoff/matrix.toml from build/ladder.csv and the [library] and [spice] tables of signoff/fatgate.toml
+    Config,
+    /// Write build/reports/matrix.md and one picture a cell under build/reports/matrix/ from the libraries of all 35 corners under build/lib
+    Report,
+}
+
+const SAMPLES: [&str; 2] = fatgate::build::SAMPLES;
 const DEVICE_SAMPLES: [&str; 2] = fatgate::device::sweep::SAMPLES;
 
 fn checks() -> PossibleValuesParser {
@@ -116,8 +129,9 @@ fn jobs(requested: Option<usize>) -> usize {
     requested.unwrap_or_else(|| std::thread::available_parallelism().map(usize::from).unwrap_or(1))
 }
 
-fn corners(sample: &str) -> fatgate::Result<Vec<String>> {
-    Ok(fatgate::build::sample(sample)?.corners.iter().map(|corner| corner.name()).collect())
+fn corners(sample: &str) -> fatgate::Result<(&'static str, Vec<String>)> {
+    let sample = fatgate::build::sample(sample)?;
+    Ok((sample.project, sample.corners.iter().map(|corner| corner.name()).collect()))
 }
 
 const ROOT_FILES: [&str; 2] = [fatgate::build::CONFIG, "Cargo.toml"];
@@ -297,20 +311,32 @@ fn act(command: Action) -> fatgate::Result<()> {
             println!("netlists: {written} variant netlists written to build/netlists");
         }),
         Action::Verify { what } => fatgate::verify::run(&PathBuf::from("."), &what),
-        Action::Exclude { sample, from } => corners(&sample).and_then(|corners| {
+        Action::Exclude { sample, from } => corners(&sample).and_then(|(project, corners)| {
             let names: Vec<&str> = corners.iter().map(String::as_str).collect();
-            let rows = fatgate::exclude::apply(&PathBuf::from("."), &from, &names)?;
+            let rows = fatgate::exclude::apply(&PathBuf::from("."), &from, project, &names)?;
             println!("exclude: {} cells left out after signoff's arcs check", rows.len());
             for row in rows {
                 println!("left out: {} {}", row.key, row.reason);
             }
             Ok(())
         }),
-        Action::Pending { sample } => corners(&sample).and_then(|corners| {
+        Action::Pending { sample } => corners(&sample).and_then(|(project, corners)| {
             let names: Vec<&str> = corners.iter().map(String::as_str).collect();
-            fatgate::pending::check(&PathBuf::from("."), &names)
+            fatgate::pending::check(&PathBuf::from("."), project, &names)
         }),
         Action::Histograms => fatgate::report::histograms::run(&PathBuf::from(".")),
+        Action::Matrix { what: MatrixAction::Config } => fatgate::matrix::write_config(&PathBuf::from(".")).map(|text| {
+            println!(
+                "matrix config: wrote {} with {} corners, {} of them unlike the kit",
+                fatgate::matrix::CONFIG,
+                text.matches("[[corner]]").count(),
+                text.matches("\nunlike_kit = ").count()
+            );
+        }),
+        Action::Matrix { what: MatrixAction::Report } => fatgate::build::sample("full").and_then(|sample| {
+            let cells: Vec<&str> = sample.cells.iter().map(|cell| cell.name).collect();
+            fatgate::report::matrix::run(&PathBuf::from("."), &cells)
+        }),
         Action::Worker { folder } => fatgate::spice::worker::serve(&folder),
     }
 }

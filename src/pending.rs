@@ -5,6 +5,7 @@ use crate::error::{Result, error};
 use crate::fail;
 
 pub const PROJECT: &str = "fatgate";
+pub const MATRIX: &str = "matrix";
 pub const GATES: [&str; 6] = ["verify", "arcs", "reference", "goals", "rebuilt", "faults"];
 
 // the fitted steps and the ladder are accuracy gates of their own
@@ -76,7 +77,8 @@ pub fn fitted_reason(key: &str) -> Option<String> {
         .then(|| format!("the word {FITTED_WORD}"))
 }
 
-pub fn judge(pending: &[Row], excluded: &[Row], corners: &[&str]) -> Vec<String> {
+// only the rows of the sample's project are compared, so the CI run and the matrix run each pass by the other's rows
+pub fn judge(pending: &[Row], excluded: &[Row], project: &str, corners: &[&str]) -> Vec<String> {
     let mut faults = Vec::new();
 
     for row in pending {
@@ -91,7 +93,7 @@ pub fn judge(pending: &[Row], excluded: &[Row], corners: &[&str]) -> Vec<String>
     }
 
     let built = |key: &str| -> bool {
-        key.strip_prefix(&format!("{PROJECT}:liberty:"))
+        key.strip_prefix(&format!("{project}:liberty:"))
             .and_then(|item| item.strip_suffix("/present"))
             .and_then(|item| item.rsplit_once('/'))
             .is_some_and(|(_, corner)| corners.contains(&corner))
@@ -107,12 +109,12 @@ pub fn judge(pending: &[Row], excluded: &[Row], corners: &[&str]) -> Vec<String>
     faults
 }
 
-pub fn check(root: &Path, corners: &[&str]) -> Result<()> {
+pub fn check(root: &Path, project: &str, corners: &[&str]) -> Result<()> {
     let pending = read(&root.join("signoff").join("pending"))?;
     let excluded = read(&root.join("build").join("excluded.txt")).or_else(|cause| {
         if root.join("build").join("excluded.txt").is_file() { Err(cause) } else { fail!("build/excluded.txt is missing: run fatgate build first") }
     })?;
-    let faults = judge(&pending, &excluded, corners);
+    let faults = judge(&pending, &excluded, project, corners);
     if faults.is_empty() {
         println!("pending: {} rows, none names an accuracy gate; {} left out, all listed", pending.len(), excluded.len());
         Ok(())
@@ -157,7 +159,7 @@ mod tests {
     #[test]
     fn gate_rows_fail() {
         for key in ["fatgate:verify:fits", "fatgate:arcs:x", "fatgate:reference:tt_svt_b00", "fatgate:goals"] {
-            let faults = judge(&rows(&format!("{key} because\n")), &[], &["tt_svt_b00"]);
+            let faults = judge(&rows(&format!("{key} because\n")), &[], PROJECT, &["tt_svt_b00"]);
             assert_eq!(faults.len(), 1, "{key}");
         }
     }
@@ -176,7 +178,7 @@ mod tests {
             ("project:unbuilt:fitted_p_step", "by the word fitted"),
             ("project:Fitted:x", "by the word fitted"),
         ] {
-            let faults = judge(&rows(&format!("{key}  Ion -11.3%\n")), &[], &["tt_svt_b00"]);
+            let faults = judge(&rows(&format!("{key}  Ion -11.3%\n")), &[], PROJECT, &["tt_svt_b00"]);
             assert_eq!(faults.len(), 1, "{key}: {faults:?}");
             assert!(faults[0].starts_with(&format!("line 1: {key} names a fitted step or pair {reason}")), "{faults:?}");
         }
@@ -193,7 +195,7 @@ mod tests {
             "project:unbuilt:refitted",
             "project:budget:corner_time",
         ] {
-            let faults = judge(&rows(&format!("{key}  not built yet, fitted\n")), &[], &["tt_svt_b00"]);
+            let faults = judge(&rows(&format!("{key}  not built yet, fitted\n")), &[], PROJECT, &["tt_svt_b00"]);
             assert!(faults.is_empty(), "{key}: {faults:?}");
         }
     }
@@ -203,10 +205,24 @@ mod tests {
         let corners = ["tt_svt_b00", "tt_lvt_b00"];
         let left_out = rows("fatgate:liberty:inv/tt_lvt_b00/present  failed\n");
         let listed = rows("fatgate:liberty:inv/tt_lvt_b00/present  failed\n");
-        assert!(judge(&listed, &left_out, &corners).is_empty());
-        assert_eq!(judge(&[], &left_out, &corners).len(), 1);
-        assert_eq!(judge(&listed, &[], &corners).len(), 1);
+        assert!(judge(&listed, &left_out, PROJECT, &corners).is_empty());
+        assert_eq!(judge(&[], &left_out, PROJECT, &corners).len(), 1);
+        assert_eq!(judge(&listed, &[], PROJECT, &corners).len(), 1);
         let other_corner = rows("fatgate:liberty:inv/tt_hvt_b10/present  not built yet\n");
-        assert!(judge(&other_corner, &[], &corners).is_empty());
+        assert!(judge(&other_corner, &[], PROJECT, &corners).is_empty());
+    }
+
+    #[test]
+    fn matrix_rows_are_judged_by_the_matrix_sample_alone() {
+        let corners = ["tt_svt_b00", "tt_lvt_b00"];
+        let matrix_row = rows("matrix:liberty:inv/tt_lvt_b00/present  signoff arcs: +6.2%\n");
+        let fatgate_row = rows("fatgate:liberty:inv/tt_lvt_b00/present  signoff arcs: +6.2%\n");
+        assert!(judge(&matrix_row, &matrix_row, MATRIX, &corners).is_empty());
+        assert!(judge(&matrix_row, &[], PROJECT, &corners).is_empty());
+        let faults = judge(&matrix_row, &[], MATRIX, &corners);
+        assert_eq!(faults, ["matrix:liberty:inv/tt_lvt_b00/present is on the pending list but the build wrote it, so the row must be removed"]);
+        let faults = judge(&fatgate_row, &matrix_row, MATRIX, &corners);
+        assert_eq!(faults, ["matrix:liberty:inv/tt_lvt_b00/present was left out of the library but is not on the pending list"]);
+        assert!(judge(&fatgate_row, &fatgate_row, PROJECT, &corners).is_empty());
     }
 }

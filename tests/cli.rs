@@ -40,7 +40,18 @@ fn entries(folder: &Path) -> Vec<String> {
     names
 }
 
-const COMMANDS: [&[&str]; 8] = [&["build"], &["models"], &["fits"], &["netlists"], &["verify"], &["exclude", "--from", "candidate.txt"], &["pending"], &["histograms"]];
+const COMMANDS: [&[&str]; 10] = [
+    &["build"],
+    &["models"],
+    &["fits"],
+    &["netlists"],
+    &["verify"],
+    &["exclude", "--from", "candidate.txt"],
+    &["pending"],
+    &["histograms"],
+    &["matrix", "config"],
+    &["matrix", "report"],
+];
 
 #[test]
 fn every_command_outside_the_root_stops_before_writing() {
@@ -165,6 +176,7 @@ fn help_has_a_line_for_every_option() {
         ("exclude", vec!["--sample", "--from", "-h"]),
         ("pending", vec!["--sample", "-h"]),
         ("histograms", vec!["-h"]),
+        ("matrix", vec!["-h"]),
         ("worker", vec!["--folder", "-h"]),
     ] {
         let text = help(command);
@@ -181,21 +193,25 @@ fn help_has_a_line_for_every_option() {
 fn help_says_what_each_option_does() {
     let build = help("build");
     let line = |flag: &str| option_lines(&build).into_iter().find(|(flags, _)| flags.starts_with(flag)).map(|(_, help)| help).unwrap();
-    assert!(line("--sample").ends_with("[default: ci] [possible values: ci]"), "{build}");
+    assert!(line("--sample").ends_with("[default: ci] [possible values: ci, full]"), "{build}");
     assert!(line("--jobs").starts_with("Worker processes, each running one ngspice simulation at a time"), "{build}");
     assert!(line("--no-cache").starts_with("Run every simulation afresh"), "{build}");
     assert!(line("--bench").starts_with("Write build/reports/throughput.md"), "{build}");
     let exclude = help("exclude");
     assert!(exclude.contains("--from <FILE>      signoff's verbose output of the arcs check on the candidate library"), "{exclude}");
     assert!(help("verify").contains("[possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, all]"));
-    assert!(help("pending").contains("[possible values: ci]"));
+    for command in ["netlists", "exclude", "pending"] {
+        assert!(help(command).contains("[default: ci] [possible values: ci, full]"), "{command}");
+    }
 }
 
 #[test]
 fn bad_arguments_fail_with_the_accepted_values() {
     let project = root("arguments");
     for (arguments, says) in [
-        (&["build", "--sample", "all"][..], "invalid value 'all' for '--sample <SAMPLE>'\n  [possible values: ci]"),
+        (&["build", "--sample", "all"][..], "invalid value 'all' for '--sample <SAMPLE>'\n  [possible values: ci, full]"),
+        (&["pending", "--sample", "matrix"], "invalid value 'matrix' for '--sample <SAMPLE>'\n  [possible values: ci, full]"),
+        (&["matrix"], "Usage: fatgate matrix <COMMAND>"),
         (&["build", "--jobs", "0"], "invalid value '0' for '--jobs <N>': 0 is not a count of at least 1"),
         (&["fits", "--jobs", "two"], "invalid value 'two' for '--jobs <N>': two is not a count of at least 1"),
         (&["verify", "everything"], "invalid value 'everything' for '[WHAT]'\n  [possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, all]"),

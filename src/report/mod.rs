@@ -2,6 +2,7 @@ pub mod devices;
 pub mod histograms;
 pub mod json;
 pub mod leakage;
+pub mod matrix;
 
 use std::fmt::Write as _;
 use std::path::Path;
