@@ -337,6 +337,56 @@ A failed extraction, fit, ladder solve, survey or bench stops the build. The fit
 
 After the build, ``.ci/run`` runs signoff's arcs check on the candidate libraries and ``fatgate exclude``, which leaves out each cell that the check failed and lists it in ``build/excluded.txt`` with signoff's message. ``fatgate verify all``, ``fatgate pending --sample ci`` and the whole ``signoff run signoff/fatgate.toml`` then judge the final libraries. A cell left out comes back by itself at the next build that passes it.
 
+Release build
+-------------
+
+Release 0.2 asks for a library at every rung of the ladder and every bias. The release build characterises every catalogued cell at the 35 corners of the matrix, the seven rungs at biases of 0, 4, 6, 8 and 10%, and judges the 35 libraries with ``signoff/matrix.toml`` ("fatgate architecture", section The matrix). CI does not run it. Its commands run from the project's root in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - does
+   * - ``fatgate build --sample full``
+     - characterises every cell at every corner of the matrix in one job queue, with the progress lines of the CI sample, and sweeps the device tables of the full device sample
+   * - ``signoff run signoff/matrix.toml --only arcs -v > build/candidate.txt``
+     - signoff's arcs check on the candidate libraries
+   * - ``fatgate exclude --sample full --from build/candidate.txt``
+     - leaves out each cell that the arcs check failed, with a row ``matrix:liberty:CELL/CORNER/present`` in ``build/excluded.txt``
+   * - ``signoff run signoff/matrix.toml``
+     - the whole sign-off of the final libraries
+   * - ``fatgate pending --sample full``
+     - holds the ``matrix:liberty:`` rows of ``signoff/pending`` to ``build/excluded.txt`` for the 35 corners
+   * - ``fatgate matrix report``
+     - writes the matrix report
+
+A cell that misses at a matrix corner is left out of that corner's library and stands in ``signoff/pending`` as ``matrix:liberty:CELL/CORNER/present`` with its measured error. signoff takes these rows as the configuration ``matrix``'s own, and ``fatgate pending --sample ci`` compares only the ``fatgate:liberty:`` rows, so neither run is disturbed by the other's rows. The 35 libraries are build results and are not committed.
+
+``signoff/matrix.toml`` is committed, and ``fatgate matrix config`` writes it. It includes the locked ``signoff/matrix.limits.toml``, which holds the kind, the kit and the goal on the ``tt_svt_b00`` kit median error. It lists the 35 corners, each with the supply and temperature of the CI configuration's corners and its ``lib``, and the ``[library]`` and ``[spice]`` tables copied from ``signoff/fatgate.toml``. It holds no ``[[rebuilt]]`` and no ``[[fault]]``. Every corner but ``tt_svt_b00`` sets ``unlike_kit``, and the reason names the corner's devices, the ``dvt`` of each synthetic device from ``build/ladder.csv`` and the bias, in the words of the CI configuration's ``tt_hsvt_b10``. The file's first comment names the command and the files it was written from. It is written again after ``fatgate fits`` whenever the ladder or those two tables change.
+
+Matrix report
+~~~~~~~~~~~~~
+
+``fatgate matrix report`` reads the libraries of all 35 corners with the project's Liberty reader and writes ``build/reports/matrix.md`` and one SVG picture a cell under ``build/reports/matrix/``, written as text by ``src/report/matrix.rs``. It gives, for each cell and corner, these figures, each also relative to the same cell at ``tt_svt_b00``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - taken as
+   * - mean delay
+     - the mean of ``cell_rise`` and ``cell_fall`` over the cell's arcs at the bench's ramp of 53.1 ps (0.0531329 ns) and 5 fF, each interpolated bilinearly by the reader's ``Table::at``
+   * - mean leakage, worst leakage
+     - the mean and the largest of the cell's ``leakage_power`` states, the worst with its ``when``
+   * - largest input capacitance
+     - the largest ``capacitance`` of the cell's input pins, with the pin
+
+The arcs are every timing group without ``when``, and every group with ``when`` whose related pin has no group without ``when``. A unate arc with several side states is written as a default arc without ``when`` followed by a conditional arc for each side state, and those repeat the default arc, while a split arc has conditional arcs alone. A table must lie on the axes ``input_net_transition`` and ``total_output_net_capacitance`` of its template.
+
+For each step one rung up the ladder at a fixed bias, and each step one bias up at a fixed rung, the report gives the mean leakage saved divided by the mean delay added, in pW/ps. A step whose mean delay grows by less than 0.01 ps, the last digit that the report prints, gives no ratio, and its entry gives the delay change and the leakage saved instead. The picture of a cell plots its mean leakage, on a logarithmic scale, against its mean delay for the 35 corners, with the seven rungs joined at each bias. The report names the run that made it, and it says for each cell whether ``tt_hhvt_b10`` is the slowest and lowest-leakage corner, naming each corner that is slower or leaks less.
+
+A missing library, a library whose name is not its corner's, a garbled table, a missing leakage state or a leakage state that is not positive stops the command before anything is written. A cell absent from a library is reported as left out only where ``build/excluded.txt`` holds its ``matrix:liberty:`` row, with that row's reason, and otherwise stops the command. ``tests/matrix.rs`` recomputes one row by hand from the small library ``tests/cases/matrix/small.lib``, whose slew and load lie between table points on both axes.
+
 Throughput
 ----------
 

@@ -24,7 +24,7 @@ pub fn table(text: &str, header: &str, origin: &str) -> Result<String> {
         [first, second, ..] => fail!("{origin}:{}: {header} given again (first at line {})", second + 1, first + 1),
     };
     let end = lines[start + 1..].iter().position(|line| line.trim_start().starts_with('[')).map_or(lines.len(), |offset| start + 1 + offset);
-    let body: Vec<&str> = lines[start..end].iter().copied().collect();
+    let body: Vec<&str> = lines[start..end].to_vec();
     let kept = body.len() - body.iter().rev().take_while(|line| line.trim().is_empty()).count();
     if kept < 2 {
         fail!("{origin}:{}: {header} holds no key", start + 1);
@@ -104,7 +104,11 @@ pub fn unlike_kit(ladder: &Ladder, corner: &Corner) -> Result<Option<String>> {
     if corner.name() == REFERENCE {
         return Ok(None);
     }
-    let bias = if corner.bias_pct == 0 { "without gate-length bias".to_string() } else { format!("with a {}% gate-length bias", corner.bias_pct) };
+    let bias = match corner.bias_pct {
+        0 => "without gate-length bias".to_string(),
+        8 => "with an 8% gate-length bias".to_string(),
+        other => format!("with a {other}% gate-length bias"),
+    };
     let (n, p) = (ladder.rung(corner.flavour, Channel::N), ladder.rung(corner.flavour, Channel::P));
     let rung = corner.flavour.name().to_ascii_uppercase();
     let reason = match corner.flavour {
@@ -214,6 +218,7 @@ mod tests {
         );
         let hhvt = unlike_kit(&ladder, &Corner::parse("tt_hhvt_b08").unwrap()).unwrap().unwrap();
         assert!(hhvt.contains("fatgate_nfet_01v8 with dvt +70.0 mV and every p-channel device fatgate_pfet_01v8_hvt with dvt -70.0 mV"), "{hhvt}");
+        assert!(hhvt.starts_with("HHVT rung of the flavour ladder with an 8% gate-length bias: "), "{hhvt}");
         assert!(hhvt.contains("one and a half foundry steps above the shipped device's") && hhvt.ends_with("1.08 times its drawn length"), "{hhvt}");
     }
 

@@ -134,6 +134,7 @@ fn whole_matrix_gives_every_row_step_and_picture() {
     assert_eq!(written.len(), 2);
     let report = std::fs::read_to_string(root.join(MARKDOWN)).unwrap();
     assert!(report.starts_with("# Matrix of flavours and biases\n\nMade by `fatgate matrix report` at a test.\n"), "{report}");
+    assert!(report.contains("at the bench's straight ramp of 53.1 ps (20 to 80%, 0.0531329 ns) and a load of 5 fF."), "{report}");
     assert_eq!(report.lines().filter(|line| line.starts_with("| tt_")).count(), 35, "{report}");
     assert!(report.contains("| tt_svt_b00 | 3 | 54.55 | +0.0 | 7.725 | +0.0 | 14.80 | +0.0 | !A&S | 3.400 | +0.0 | S |"), "{report}");
     assert!(report.contains("| tt_hsvt_b00 | 3 | 54.55 | +0.0 | 7.600 | -1.6 | 14.30 | -3.4 | !A&S | 3.400 | +0.0 | S |"), "{report}");

@@ -368,7 +368,7 @@ pub fn markdown(run: &str, matrices: &[CellMatrix]) -> String {
     writeln!(text, "{run}\n").expect("string");
     writeln!(
         text,
-        "The figures are read from the 35 libraries `build/lib/CORNER.lib` with the project's Liberty reader, at the bench's straight ramp of {:.1} ps (20 to 80%, {} in the libraries' time unit) and a load of {} fF. \
+        "The figures are read from the 35 libraries `build/lib/CORNER.lib` with the project's Liberty reader, at the bench's straight ramp of {:.1} ps (20 to 80%, {:.7} ns) and a load of {} fF. \
          The mean delay is the mean of `cell_rise` and `cell_fall` over a cell's arcs, each interpolated bilinearly between the four table points around that slew and load. \
          The arcs are every timing group without `when`, and every group with `when` whose related pin has no group without `when`, \
          because a unate arc with several side states is written as a default arc followed by conditional arcs that repeat it. \

@@ -51,20 +51,39 @@ Progress goes to stderr and results to stdout. The worker pool counts the jobs q
 
 `.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked` and the sample build. It then runs signoff's arcs check on the candidate library (`signoff run signoff/fatgate.toml --only arcs -v`), leaves out each cell that failed it with `fatgate exclude`, and runs `fatgate verify all`, `fatgate pending --sample ci` and the whole `signoff run signoff/fatgate.toml` on the final library, and `fatgate histograms` on signoff's results. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing. It looks for `libngspice.so.0` beside the `ngspice` binary and in the system's library folders, without the loader cache, and passes its path on in `FATGATE_NGSPICE`.
 
+## Release build
+
+The release build characterises every catalogued cell at the 35 corners of the matrix, the seven rungs of the ladder at gate-length biases of 0, 4, 6, 8 and 10%, and judges the 35 libraries with `signoff/matrix.toml`. CI does not run it. From the project's root, after the set-up above, it is these commands in this order.
+
+```
+fatgate build --sample full
+signoff run signoff/matrix.toml --only arcs -v > build/candidate.txt
+fatgate exclude --sample full --from build/candidate.txt
+signoff run signoff/matrix.toml
+fatgate pending --sample full
+fatgate matrix report
+```
+
+`fatgate build --sample full` puts every cell and corner of the matrix into one job queue, with the same progress lines as the CI sample, and sweeps the device tables of the full device sample as `fatgate devices --sample full` does. signoff's arcs check then runs on the candidate libraries, `fatgate exclude` leaves out each cell that it failed, and the whole `signoff run signoff/matrix.toml` judges the final libraries. A cell that misses at a matrix corner is left out of that corner's library and stands in `signoff/pending` as `matrix:liberty:CELL/CORNER/present` with its measured error. `fatgate pending --sample full` holds those rows to `build/excluded.txt`, while CI's `fatgate pending --sample ci` compares only the `fatgate:liberty:` rows. `fatgate matrix report` writes the matrix report from the 35 libraries.
+
+`signoff/matrix.toml` is committed. `fatgate matrix config` writes it from `build/ladder.csv` and from the `[library]` and `[spice]` tables of `signoff/fatgate.toml`, and its first comment says so. It includes the locked `signoff/matrix.limits.toml`, and every corner but `tt_svt_b00` gives an `unlike_kit` reason that names its devices, their `dvt` and its bias. It is written again after a change of the ladder or of those tables, with the ladder from `fatgate fits`.
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `fatgate build [--sample ci] [--jobs N] [--no-cache] [--bench]` | Extracts missing cells, writes the shifted device file, fits both pairs, solves the ladder, surveys every rung, runs the inv_4 bench, sweeps the device tables of the sample, and characterises every cell of the sample at each of its corners into one Liberty a corner. `--jobs` sets the number of worker processes (default the cores the machine reports), `--no-cache` runs every simulation afresh, and `--bench` writes the throughput report. |
+| `fatgate build [--sample ci\|full] [--jobs N] [--no-cache] [--bench]` | Extracts missing cells, writes the shifted device file, fits both pairs, solves the ladder, surveys every rung, runs the inv_4 bench, sweeps the device tables of the sample, and characterises every cell of the sample at each of its corners into one Liberty a corner. `ci` (the default) builds `tt_svt_b00` and `tt_hsvt_b10` with the device tables at W = 1 um, and `full` builds the 35 corners of the matrix with the device tables of the full device sample. `--jobs` sets the number of worker processes (default the cores the machine reports), `--no-cache` runs every simulation afresh, and `--bench` writes the throughput report. |
 | `fatgate fits [--jobs N] [--no-cache]` | Writes the shifted device file, both fits and the ladder alone. |
 | `fatgate devices [--sample ci\|full] [--jobs N] [--no-cache]` | Sweeps the seven kit devices at every drawn length and bias into Id tables, with their Ion, Ioff, Vth and model bins, and writes the device report. `ci` (the default) sweeps W = 1 um, and `full` adds the cell widths 0.42 and 0.65 um of the 1.8 V n-channel devices. |
 | `fatgate bench devices [--jobs N]` | Runs the full device sweep afresh, without the cache, and writes its throughput report. |
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
-| `fatgate netlists [--sample ci]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
+| `fatgate netlists [--sample ci\|full]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
 | `fatgate verify [fits\|ladder\|devices\|liberty\|bias\|capacitance\|mapping\|leakage\|all]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and, where a shifted device runs, its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, `mapping` maps `synth/small.v` with Yosys onto every written library, `leakage` holds every written leakage state to direct runs of the independently rewritten netlist at two gmin values, and `all` (the default) runs the eight. |
 | `fatgate histograms` | Reads signoff's `models/reference.CORNER.csv` and `report.json` under `build/signoff/fatgate/` and writes, for every cell and corner, a histogram of the error of each delay and slew entry against the kit and one against signoff's direct runs, with the report that gives their counts, medians and worst errors. |
-| `fatgate exclude [--sample ci] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. |
-| `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate, a fitted step or a fitted pair, and on a key that either file holds twice, with both line numbers. |
+| `fatgate exclude [--sample ci\|full] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. The rows are `fatgate:liberty:CELL/CORNER/present` for `ci` and `matrix:liberty:CELL/CORNER/present` for `full`. |
+| `fatgate pending [--sample ci\|full]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners and rows (`fatgate:liberty:` for `ci`, `matrix:liberty:` for `full`), and fails on a row that names an accuracy gate, a fitted step or a fitted pair, and on a key that either file holds twice, with both line numbers. |
+| `fatgate matrix config` | Writes `signoff/matrix.toml` from `build/ladder.csv` and the `[library]` and `[spice]` tables of `signoff/fatgate.toml`. |
+| `fatgate matrix report` | Reads the libraries of all 35 corners under `build/lib/` and writes the matrix report and one picture a cell. A missing library, a library named for another corner, or a cell absent from a library without its row in `build/excluded.txt` stops it before anything is written. |
 | `fatgate worker --folder DIR` | Hidden. One libngspice server, started by the build's worker pool and fed over a pipe. |
 | `fatgate --version`, `fatgate help [COMMAND]` | Print the version, or the commands and each command's options with what they do and the values they accept. |
 
@@ -87,7 +106,7 @@ Everything under `build/` is written by the commands above and is never committe
 | `devices/figures.csv` | For every table: Ion, Ioff at gmin 1e-15 and 1e-16, the constant-current abs(Vth) and BSIM4's own `vth` |
 | `devices/bins.csv` | For every table: the model bin at the biased length with its limits, the bin at the drawn length, the crossing flag and the bin that ngspice reported |
 | `bench/sky130_fd_sc_hd__inv_4.spice` | The bench's variant subcircuits |
-| `excluded.txt` | One `fatgate:liberty:CELL/CORNER/present` row for each cell left out of a library |
+| `excluded.txt` | One `fatgate:liberty:CELL/CORNER/present` row for each cell left out of a library, or `matrix:liberty:CELL/CORNER/present` in the full sample |
 | `candidate.txt` | signoff's verbose output of the arcs check on the candidate library, written by `.ci/run` |
 | `reports/fits.md` | Both fits of both pairs with their currents, thresholds, inverter edges, off-currents and drift under bias, with the run that made them |
 | `reports/throughput.md` | With `--bench`: simulations, circuit loads, kept circuits, solve, load, worker and wall time, and each cell and corner's share, with the run that made them |
@@ -95,6 +114,7 @@ Everything under `build/` is written by the commands above and is never committe
 | `reports/bias.md` | inv_4's input capacitance and delays at SVT and LVT for every bias, with the run that made them |
 | `reports/histograms.md`, `reports/histograms/CELL_CORNER_kit.svg`, `reports/histograms/CELL_CORNER_direct.svg` | From `fatgate histograms`: the error histograms of every cell and corner as SVG pictures, and the report with each one's count, median and worst error and the kit entries of zero or negative delay that give no relative error |
 | `reports/leakage.md` | Every state of every catalogued cell on the kit's plain netlist against the kit Liberty's value, the medians, and each cell's largest state at each written corner, with the run that made them |
+| `reports/matrix.md`, `reports/matrix/CELL.svg` | From `fatgate matrix report`: for each cell and corner the mean delay at 53.1 ps and 5 fF, the mean and worst leakage state and the largest input capacitance, each also relative to `tt_svt_b00`, the leakage saved per picosecond of delay added by each step up the ladder and each bias step, and for each cell a picture of mean leakage against mean delay with the rungs joined at each bias, with the run that made them |
 | `reports/devices.md` | Ion, Ioff, abs(Vth), BSIM4 vth and the bin of every table, the bin crossings, and the playback of `fatgate verify devices` where it covered the same tables, with the run that made them |
 | `reports/device_throughput.md` | From `fatgate bench devices`: tables, points, loads, load, command and transfer time, wall time, points a second and the share of wall time inside ngspice, with the jobs and cores of the run |
 | `cache/` | Stored simulation results, one file a key |
