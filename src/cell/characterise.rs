@@ -648,6 +648,11 @@ pub fn leakage(session: &mut Session, setup: &Setup) -> Result<Vec<LeakageState>
 
     let names: Vec<String> = sources.iter().flatten().map(|(source, _)| format!("i({source})")).collect();
     let refs: Vec<&str> = names.iter().map(String::as_str).collect();
+
+    // these points are solved with Sparse 1.3, because KLU left node a_35_297 of the kit's plain
+    // xor2_1 at !A&B at 18 pV where its solution is 2.1 nV, and the sources then missed balance
+    // by the 1.5 pA of GIDL current that an off device drives into that node
+    session.command("option sparse");
     session.command("op");
     let coarse = session.take(&refs)?;
     session.command("option gmin=1e-16");
@@ -655,22 +660,24 @@ pub fn leakage(session: &mut Session, setup: &Setup) -> Result<Vec<LeakageState>
     let fine = session.take(&refs)?;
     session.command("option gmin=1e-15");
 
-    let power = |result: &Vectors, list: &[(String, f64)]| -> Result<f64> {
+    let power = |result: &Vectors, list: &[(String, f64)], state: &str| -> Result<f64> {
         let sources = list
             .iter()
             .map(|(source, volts)| Ok(Source { name: source.clone(), volts: *volts, amps: result.scalar(&format!("i({source})"))? }))
             .collect::<Result<Vec<Source>>>()?;
+        measure::balance(state, &sources)?;
         measure::leakage_power(&sources)
     };
     let mut states = Vec::new();
     for (vector, list) in vectors.into_iter().zip(&sources) {
-        let first = power(&coarse, list)?;
-        let second = power(&fine, list)?;
+        let state = format!("{} leakage at {}", setup.cell.name, when(&vector));
+        let first = power(&coarse, list, &format!("{state}, gmin 1e-15"))?;
+        let second = power(&fine, list, &format!("{state}, gmin 1e-16"))?;
         if !gmin_agree(first / setup.vdd, second / setup.vdd) {
-            fail!("{} leakage at {}: {first:e} W at gmin 1e-15 and {second:e} W at 1e-16 disagree", setup.cell.name, when(&vector));
+            fail!("{state}: {first:e} W at gmin 1e-15 and {second:e} W at 1e-16 disagree");
         }
         if !(first > 0.0) {
-            fail!("{} leakage at {} is {first:e} W", setup.cell.name, when(&vector));
+            fail!("{state} is {first:e} W");
         }
         states.push(LeakageState { vector, power: first });
     }

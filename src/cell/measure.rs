@@ -257,6 +257,36 @@ fn names(sources: &[Source]) -> String {
     sources.iter().map(|source| source.name.as_str()).collect::<Vec<_>>().join(", ")
 }
 
+pub const BALANCE_RELATIVE: f64 = 0.01;
+pub const BALANCE_ABSOLUTE: f64 = 0.01e-12;
+
+// the sources of one operating point are its only paths to ground, so their currents sum to zero
+pub fn balance(state: &str, sources: &[Source]) -> Result<()> {
+    let Some(first) = sources.first() else {
+        fail!("{state}: no sources to balance");
+    };
+    let mut sum = 0.0;
+    let mut largest = first;
+    for source in sources {
+        if !source.volts.is_finite() || !source.amps.is_finite() {
+            fail!("{state}: source {} reads {} V and {} A", source.name, source.volts, source.amps);
+        }
+        sum += source.amps;
+        if source.amps.abs() > largest.amps.abs() {
+            largest = source;
+        }
+    }
+    let bound = (BALANCE_RELATIVE * largest.amps.abs()).max(BALANCE_ABSOLUTE);
+    if sum.abs() > bound {
+        fail!(
+            "{state}: source currents sum to {sum:.4e} A against a largest of {:.4e} A in {}, beyond {bound:.4e} A",
+            largest.amps,
+            largest.name
+        );
+    }
+    Ok(())
+}
+
 pub const GMIN_RELATIVE: f64 = 0.01;
 pub const GMIN_ABSOLUTE: f64 = 0.05e-12;
 
@@ -525,6 +555,57 @@ mod tests {
         assert!(leakage_power(&[]).is_err());
         assert!(leakage_power(&[source("vpwr", 1.8, f64::NAN)]).is_err());
         assert!(leakage_power(&[source("vpwr", 1.8, 1e-12)]).is_err());
+    }
+
+    #[test]
+    fn balanced_sources_pass() {
+        let sources = [source("vvpwr_0", 1.8, -1.5e-12), source("vvpb_0", 1.8, -0.5e-12), source("vvgnd_0", 0.0, 2e-12), source("va_0", 0.0, 0.0)];
+        assert!(balance("inv_4 at A", &sources).is_ok());
+    }
+
+    #[test]
+    fn unbalanced_sources_fail_with_the_state_sum_and_largest() {
+        let sources = [source("vvpb_1", 1.8, -1.511e-12), source("vvpwr_1", 1.8, -0.25e-12), source("vvgnd_1", 0.0, 0.2115e-12), source("vvnb_1", 0.0, 0.0467e-12)];
+        let error = balance("xor2_1 at !A&B", &sources).unwrap_err();
+        assert!(error.0.starts_with("xor2_1 at !A&B: source currents sum to -1.5028e-12 A against a largest of -1.5110e-12 A in vvpb_1"), "{error}");
+    }
+
+    #[test]
+    fn balance_relative_limb() {
+        // 1% of 10 pA is 0.1 pA
+        let inside = [source("vvpwr", 1.8, -10e-12), source("vvgnd", 0.0, 9.901e-12)];
+        let outside = [source("vvpwr", 1.8, -10e-12), source("vvgnd", 0.0, 9.899e-12)];
+        assert!(balance("inside", &inside).is_ok());
+        assert!(balance("outside", &outside).is_err());
+        let positive = [source("vvgnd", 0.0, 10e-12), source("vvpwr", 1.8, -9.899e-12)];
+        assert!(balance("outside", &positive).is_err());
+    }
+
+    #[test]
+    fn balance_absolute_limb() {
+        // 1% of 0.5 pA is 0.005 pA, under the 0.01 pA floor
+        let inside = [source("vvpwr", 1.8, -0.5e-12), source("vvgnd", 0.0, 0.4901e-12)];
+        let outside = [source("vvpwr", 1.8, -0.5e-12), source("vvgnd", 0.0, 0.4899e-12)];
+        assert!(balance("inside", &inside).is_ok());
+        assert!(balance("outside", &outside).is_err());
+    }
+
+    #[test]
+    fn balance_names_the_largest_in_both_orders() {
+        let small = source("vvpwr", 1.8, -1e-12);
+        let large = source("vvpb", 1.8, -4e-12);
+        for sources in [[small.clone(), large.clone()], [large.clone(), small.clone()]] {
+            let error = balance("state", &sources).unwrap_err();
+            assert!(error.0.contains("largest of -4.0000e-12 A in vvpb"), "{error}");
+        }
+    }
+
+    #[test]
+    fn balance_refuses_garbled_sources() {
+        assert!(balance("state", &[]).is_err());
+        assert!(balance("state", &[source("vvpwr", 1.8, f64::NAN), source("vvgnd", 0.0, 1e-12)]).is_err());
+        assert!(balance("state", &[source("vvpwr", 1.8, -1e-12), source("vvgnd", 0.0, f64::INFINITY)]).is_err());
+        assert!(balance("state", &[source("vvpwr", f64::NAN, 0.0), source("vvgnd", 0.0, 0.0)]).is_err());
     }
 
     #[test]

@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 
 use rayon::prelude::*;
 
+use crate::cell::measure;
 use crate::error::Result;
 use crate::fail;
 use crate::files::write_whole;
@@ -419,15 +420,23 @@ pub fn body(
         .flatten()
         .map(|source| format!("i({})", source.name))
         .collect();
+
+    // leakage points are solved with Sparse 1.3, because KLU, which the head selects for every
+    // deck, left the kit's plain xor2_1 when !A&B out of balance by 1.5 pA
     text.push_str(&format!(
-        ".control\noption gmin={gmin:e}\nop\nprint {}\n.endc\n.end\n",
+        ".control\noption sparse\noption gmin={gmin:e}\nop\nprint {}\n.endc\n.end\n",
         currents.join(" ")
     ));
     Ok((text, sources))
 }
 
 // a source's current is positive into its upper terminal, so the power it delivers is -V I
-pub fn powers(values: &[f64], sources: &[Vec<Source>], deck: &Path) -> Result<Vec<f64>> {
+pub fn powers(
+    values: &[f64],
+    sources: &[Vec<Source>],
+    inputs: &[String],
+    deck: &Path,
+) -> Result<Vec<f64>> {
     let expected: usize = sources.iter().map(Vec::len).sum();
     if values.len() != expected {
         fail!(
@@ -438,13 +447,23 @@ pub fn powers(values: &[f64], sources: &[Vec<Source>], deck: &Path) -> Result<Ve
     }
     let mut values = values.iter();
     let mut powers = Vec::new();
-    for list in sources {
-        let power: f64 = list
+    for (copy, list) in sources.iter().enumerate() {
+        let read: Vec<measure::Source> = list
             .iter()
             .zip(values.by_ref())
-            .map(|(source, amps)| -source.volts * amps)
-            .sum();
-        powers.push(power);
+            .map(|(source, amps)| measure::Source {
+                name: source.name.clone(),
+                volts: source.volts,
+                amps: *amps,
+            })
+            .collect();
+        let state = format!(
+            "{} when {}",
+            deck.display(),
+            when_text(inputs, &levels(inputs.len(), copy))
+        );
+        measure::balance(&state, &read)?;
+        powers.push(read.iter().map(|source| -source.volts * source.amps).sum());
     }
     Ok(powers)
 }
@@ -481,7 +500,7 @@ pub fn direct(
         let refs: Vec<&str> = names.iter().map(String::as_str).collect();
         let output = ngspice::run(&deck, &text)?;
         let values = ngspice::values(&output, &refs)?;
-        runs.push(powers(&values, &sources, &deck)?);
+        runs.push(powers(&values, &sources, &written.inputs, &deck)?);
     }
     Ok(runs[0]
         .iter()
@@ -1166,7 +1185,7 @@ mod tests {
                 assert!(deck.contains(&format!(" y_{copy} verify_cell\n")), "{deck}");
             }
             assert!(
-                deck.contains("\n.control\noption gmin=1e-16\nop\nprint i(va"),
+                deck.contains("\n.control\noption sparse\noption gmin=1e-16\nop\nprint i(va"),
                 "{deck}"
             );
             let printed = deck
@@ -1222,11 +1241,62 @@ mod tests {
             }],
         ];
         let deck = Path::new("leakage.sp");
-        let found = powers(&[-1e-12, 9e-13, -1e-13, -2e-12], &sources, deck).unwrap();
+        let inputs = pins(&["A"]);
+        let found = powers(&[-1e-12, 1.1e-12, -1e-13, 0.0], &sources, &inputs, deck).unwrap();
         assert!((found[0] - 1.98e-12).abs() < 1e-24, "{found:?}");
-        assert!((found[1] - 3.6e-12).abs() < 1e-24, "{found:?}");
-        let error = powers(&[-1e-12], &sources, deck).unwrap_err();
+        assert_eq!(found[1], 0.0);
+        let error = powers(&[-1e-12], &sources, &inputs, deck).unwrap_err();
         assert_eq!(error.0, "leakage.sp: 1 currents read, 4 expected");
+    }
+
+    #[test]
+    fn unbalanced_copy_fails_with_its_state() {
+        let sources = vec![
+            vec![
+                Source {
+                    name: "vvpwr_0".to_string(),
+                    volts: VDD,
+                },
+                Source {
+                    name: "vvgnd_0".to_string(),
+                    volts: 0.0,
+                },
+            ],
+            vec![
+                Source {
+                    name: "vvpwr_1".to_string(),
+                    volts: VDD,
+                },
+                Source {
+                    name: "vvgnd_1".to_string(),
+                    volts: 0.0,
+                },
+            ],
+        ];
+        let deck = Path::new("leakage.sp");
+        let inputs = pins(&["A"]);
+        assert!(powers(&[-2e-12, 2e-12, -1.5e-12, 1.5e-12], &sources, &inputs, deck).is_ok());
+        let error =
+            powers(&[-2e-12, 2e-12, -1.5e-12, 0.2e-12], &sources, &inputs, deck).unwrap_err();
+        assert!(
+            error
+                .0
+                .starts_with("leakage.sp when A: source currents sum to -1.3000e-12 A"),
+            "{error}"
+        );
+        let error = powers(
+            &[-2e-12, f64::NAN, -1.5e-12, 1.5e-12],
+            &sources,
+            &inputs,
+            deck,
+        )
+        .unwrap_err();
+        assert!(
+            error
+                .0
+                .starts_with("leakage.sp when !A: source vvgnd_0 reads"),
+            "{error}"
+        );
     }
 
     fn resistor_cell(name: &str) -> String {
@@ -1254,7 +1324,7 @@ mod tests {
         let text = format!("* resistors\n{}{body}", resistor_cell("cell"));
         let output = ngspice::run(&deck, &text).unwrap();
         let values = ngspice::values(&output, &refs).unwrap();
-        let found = powers(&values, &sources, &deck).unwrap();
+        let found = powers(&values, &sources, &cell.inputs, &deck).unwrap();
         let one = VDD * VDD / 1e9;
         for (found, expected) in found.iter().zip([one, one, 2.0 * one, 2.0 * one]) {
             assert!(
