@@ -448,7 +448,7 @@ Deck templates live in ``decks/`` as plain SPICE. A placeholder is a name in bra
      - load search, tables, capacitance, leakage
      - ``cell``, ``corner``, ``purpose``, ``preamble``, ``devices``, ``netlist``, ``temp``, ``body``
 
-The preamble is the ``tt`` section's ``.param`` lines and an ``.include`` of each of its model files, read from ``sky130.lib.spice``. It is used in place of the ``.lib`` route, which is slower to load and gives the same currents ("Design review of the fatgate architecture", P4). Every template sets ``.option gmin=1e-15``, and ``decks/bench.sp`` and ``decks/cell.sp`` add ``klu reltol=1e-4 method=gear``. A threshold is read from a ``.dc`` sweep of the gate in 1 mV steps from -0.9 to 1.8 V of abs(Vgs) at abs(Vds) = 1.8 V, as the first rise of abs(Id) through 100 nA x W/L, interpolated in ``ln(abs(Id))``. The sweep starts below zero so that a rung shifted to the end of the bracket still crosses. Ramps of the bench and the characteriser start at 20.3 ps, off the print grid, because a ramp corner on the grid aborted a probe's transient ("Design review of the fatgate architecture", P8). The decks of ``fatgate verify`` are written by ``src/verify/decks.rs`` and not from these templates.
+The preamble is the ``tt`` section's ``.param`` lines and an ``.include`` of each of its model files, read from ``sky130.lib.spice``. It is used in place of the ``.lib`` route, which is slower to load and gives the same currents ("Design review of the fatgate architecture", P4). Every template sets ``.option gmin=1e-15``, and ``decks/bench.sp`` and ``decks/cell.sp`` add ``klu reltol=1e-4 method=gear``. The leakage operating points switch to ngspice's Sparse 1.3 solver by ``option sparse`` before their first ``op``, because KLU left some of them out of balance (Leakage). A threshold is read from a ``.dc`` sweep of the gate in 1 mV steps from -0.9 to 1.8 V of abs(Vgs) at abs(Vds) = 1.8 V, as the first rise of abs(Id) through 100 nA x W/L, interpolated in ``ln(abs(Id))``. The sweep starts below zero so that a rung shifted to the end of the bracket still crosses. Ramps of the bench and the characteriser start at 20.3 ps, off the print grid, because a ramp corner on the grid aborted a probe's transient ("Design review of the fatgate architecture", P8). The decks of ``fatgate verify`` are written by ``src/verify/decks.rs`` and not from these templates.
 
 Engine
 ------
@@ -563,7 +563,7 @@ Conditions are the nominal voltage and temperature of the tt Liberty header, 1.8
      - Charge drawn from the input source over the whole transient, divided by VDD, for a rising and a falling input at the middle slew of the index, output unloaded. The largest over all side states is kept for each edge.
      - ``src/cell/characterise.rs``
    * - leakage
-     - Power summed over all sources of one copy (the four rails and every input), ``-sum(V*I)``, at gmin 1e-15 and 1e-16. The two must agree within 1% or 0.05 pA after division by VDD. A total of zero or less fails.
+     - Power summed over all sources of one copy (the four rails and every input), ``-sum(V*I)``, at gmin 1e-15 and 1e-16, solved with Sparse 1.3. The two must agree within 1% or 0.05 pA after division by VDD. A total of zero or less fails, and so does a copy whose source currents do not sum to zero within 1% of the largest or 0.01 pA, whichever is larger.
      - ``src/cell/characterise.rs``
    * - logic
      - One copy of the cell for each input vector, each input at its rail and the output unloaded, one operating point. An output within a tenth of the supply of a rail is that level, and any other voltage fails the cell.
@@ -635,6 +635,8 @@ The catalogue (``src/cell/catalogue.rs``) names each cell of the library with it
 The eight cells make the plan's 34 pairs of arc and side state. The functions and counts are those that ``fatgate build --sample ci`` wrote at both CI corners at commit 99044cd for the first five and at commit 483a6d3 for all eight. a2bb2o_1 crosses at its output long after its inputs move, because its inputs pass two stages, so the settling time of a load group counts the probe's slowest delay as well as three times its slowest output slew. Without the delay, the lightest group of a2bb2o_1 stopped at 303 ps before its heaviest copy crossed.
 
 OpenSTA 3.1.0 takes a conditional arc wherever the side inputs of the cell are constant, as in a tied ring stage, and the default arc elsewhere. ``tests/sta.rs`` ``tied_side_input_takes_its_conditional_arc_each_way`` times mux2i_1 from A0 with S tied low and A1 tied each way in both committed samples, and each edge's delay must equal the conditional table of the tied state at 53.1 ps and 5 fF within 2e-6 ns. Where side inputs switch, the default arc's envelope is pessimistic for the faster states. signoff's reference check compares every arc, conditional ones included, with the kit's single arc. With the libraries of ``fatgate build --sample ci`` at commit 3d89d24, ``signoff run signoff/fatgate.toml --only lock,liberty,logic,arcs,reference,rebuilt`` passed 750 of 750 arcs items and gave a ``tt_svt_b00`` kit median error of 8.685%, against 7.452% with one arc per input in ``.ci/run`` at commit 56e041c. The bound is 10%.
+
+Every leakage operating point checks that its source currents balance ("Design review of the fatgate architecture", M2). With ``klu`` as the decks set it, ngspice left some states out of balance, while the leakage power barely moved, because the error sat in the currents of the 0 V sources. In ngspice-binary runs of the kit's plain xor2_1 at ``!A&B`` with the product's preamble and options, the source currents summed to -1.5028 pA at gmin 1e-15 against a largest current of 1.5110 pA, and to 0.0000 pA with ``klu`` removed alone. Changing ``abstol``, ``vntol``, ``reltol`` or ``bypass`` left every current unchanged to 12 digits, and with the output held at 1.8 V no node floats. An off p-channel device drives 1.499 pA of gate-induced drain leakage into an internal node, which KLU held at 1.79e-11 V so that the on n-channel device below it carried only 0.0128 pA to VGND, where Sparse 1.3 held it at 2.12e-9 V and the device carried 1.515 pA. The same runs through the worker, under ``ngbehavior=hsa``, gave -8.07 pA at gmin 1e-16, and a2bb2o_1's state A1_N&!A2_N&!B1&!B2 gave -0.108 pA against 1.621 pA. The states' leakage moved from 3.1698 to 3.1696 pW (xor2_1) and from 3.0482 to 3.0479 pW (a2bb2o_1). Over the plain netlists and the variant netlists of all eight cells at the 35 corners, as ``fatgate build --sample ci`` at commit 3d89d24 wrote them, 1872 states in all, 97 states failed the balance under KLU at gmin 1e-15 and none under Sparse 1.3, and the power of no state moved by more than 0.60 fW. These runs were made by scripts outside the repository. Why KLU settles there was not found, and a two-device circuit with the same leakage path balanced under it. ``tests/balance.rs`` runs both states of the kit's plain netlists through one worker and holds them to the balance, and ``src/cell/measure.rs`` tests the rule just inside and outside each limb.
 
 The leakage report, ``build/reports/leakage.md``, committed as ``reports/leakage.md``, runs every input vector of every catalogued cell on the kit's plain netlist with the kit's devices at ``tt_svt_b00`` conditions, by the same leakage job, and sets each state against the kit Liberty's ``leakage_power`` value of the same ``when``. The ``when`` is read as a vector, so the order of its literals does not matter. The specification compares these as a median and gives no bound, so the report gives each state's error, the median of abs(error) for each cell and over the library, and judges nothing. It also gives the state that leaks most of each cell at each written corner. In ``fatgate build --sample ci`` at commit 483a6d3, with all eight cells, the median of abs(error) over the 52 states was 44.0%, with 39.2% for xor2_1, 35.2% for mux2i_1 and 57.7% for a2bb2o_1. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 99044cd the median of abs(error) over the 24 states of the first five cells was 38.9%, and by cell 44.0% (inv_4), 136.3% (buf_1), 25.4% (nand2_1), 54.5% (nand3_2) and 28.2% (o21ai_1). The largest error was o21ai_1 with all inputs high, 5.348 pW against the kit's 1.067 pW (+401.4%), where the kit's own state with A1 low and A2 high gives 2.840 pW and fatgate 5.350 pW. The kit gives buf_1 the same 1.181 pW in both states.
 
@@ -836,7 +838,7 @@ A point that the table refuses, a table that cannot be read and a run that fails
 
 A library without a buffer and a two-input NAND, AND, OR or NOR cannot be mapped, and ABC then stops with "Current library is not available".
 
-``fatgate verify leakage`` reads every cell of every ``build/lib/*.lib`` with its pins and each ``leakage_power`` group, scaled by ``leakage_power_unit``. Both CI corners' libraries must be there. For each cell and corner it rewrites the extracted netlist by its own rule and writes one deck with one copy of the cell for each input vector under ``build/verify/leakage/CORNER/CELL/``. Each copy has a source of its own on every input, at 0 or VDD as the vector gives, with VPWR and VPB at VDD and VGND and VNB at 0, and its output is left open. The ngspice binary takes one operating point at gmin 1e-15 and another at 1e-16, and a state's power is the sum of V x I delivered by the sources of its copy. The two runs must agree within 1% of the larger or 0.05 pA (power divided by VDD), whichever is larger, and each written value must lie within 5% or 0.05 pA of the run at 1e-15 (R3). Every vector must have exactly one group, whose ``when`` names every input once in the writer's form and order, and ``cell_leakage_power`` must equal the mean of the written states within half a unit of their seventh significant digit. A missing unit, a missing or repeated vector, a pin the cell lacks, a non-positive value and a failed run each fail the check. The states go to ``build/verify/leakage.csv``, and a table gives each cell's worst state per corner, the one whose error is the largest share of its bound, a tie keeping the first. The last line is ``verify leakage: PASS`` or ``verify leakage: FAIL``, with the leakage misses first among the reasons.
+``fatgate verify leakage`` reads every cell of every ``build/lib/*.lib`` with its pins and each ``leakage_power`` group, scaled by ``leakage_power_unit``. Both CI corners' libraries must be there. For each cell and corner it rewrites the extracted netlist by its own rule and writes one deck with one copy of the cell for each input vector under ``build/verify/leakage/CORNER/CELL/``. Each copy has a source of its own on every input, at 0 or VDD as the vector gives, with VPWR and VPB at VDD and VGND and VNB at 0, and its output is left open. The ngspice binary takes one operating point at gmin 1e-15 and another at 1e-16, and a state's power is the sum of V x I delivered by the sources of its copy. Its decks also set ``option sparse`` before each ``op``, and a copy whose source currents do not sum to zero within 1% of the largest or 0.01 pA fails its cell and corner. The two runs must agree within 1% of the larger or 0.05 pA (power divided by VDD), whichever is larger, and each written value must lie within 5% or 0.05 pA of the run at 1e-15 (R3). Every vector must have exactly one group, whose ``when`` names every input once in the writer's form and order, and ``cell_leakage_power`` must equal the mean of the written states within half a unit of their seventh significant digit. A missing unit, a missing or repeated vector, a pin the cell lacks, a non-positive value and a failed run each fail the check. The states go to ``build/verify/leakage.csv``, and a table gives each cell's worst state per corner, the one whose error is the largest share of its bound, a tie keeping the first. The last line is ``verify leakage: PASS`` or ``verify leakage: FAIL``, with the leakage misses first among the reasons.
 
 ``fatgate verify all`` runs the fits, the ladder, the device tables, the read-back of every ``build/lib/*.lib``, the bias check, the capacitance check, the mapping check and the leakage check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must equal their mean rounded to 7 significant digits.
 
