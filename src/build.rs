@@ -539,9 +539,10 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
 
     // the survey, the bench and every cell and corner share the pool's queue
     let pairs: Vec<(Corner, CellSpec)> = sample.corners.iter().flat_map(|corner| sample.cells.iter().map(move |cell| (*corner, cell.clone()))).collect();
-    let (survey, studies, outcomes, tables, plain) = std::thread::scope(|scope| {
+    let (survey, studies, outcomes, tables, plain, consistency) = std::thread::scope(|scope| {
         let survey = scope.spawn(|| survey(&pool, &context, &ladder, &widths));
         let plain = scope.spawn(|| kit_leakage_study(&pool, &context, &sample.cells));
+        let consistency = scope.spawn(|| report::consistency::study(&pool, &context));
         let tables = scope.spawn(|| device_tables(&pool, &context, sample_name));
         let studies = scope.spawn(|| -> Result<(Vec<(String, Delays)>, Vec<BiasRow>)> {
             let bench = bench(&pool, &context, &ladder, &fits)?;
@@ -560,9 +561,17 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
             })
             .collect();
         let outcomes: Vec<Result<CellModel>> = cells.into_iter().map(|handle| handle.join().expect("characterisation thread")).collect();
-        (survey.join().expect("survey thread"), studies.join().expect("bench thread"), outcomes, tables.join().expect("device thread"), plain.join().expect("kit leakage thread"))
+        (
+            survey.join().expect("survey thread"),
+            studies.join().expect("bench thread"),
+            outcomes,
+            tables.join().expect("device thread"),
+            plain.join().expect("kit leakage thread"),
+            consistency.join().expect("kit consistency thread"),
+        )
     });
     let plain = plain?;
+    let consistency = consistency?;
     let tables = tables?;
     write_device_tables(&context, &tables)?;
     let survey = survey?;
@@ -600,7 +609,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
         write(&context.library(&corner.name()), &writer::write(&library)?)?;
     }
     write(&context.build.join("excluded.txt"), &excluded.iter().map(|row| format!("{row}\n")).collect::<String>())?;
-    write(&reports.join("leakage.md"), &report::leakage::report(&run, &plain, &models)?)?;
+    write(&reports.join("leakage.md"), &report::leakage::report(&run, &plain, &models, &consistency)?)?;
     Ok(Built { fits, ladder, bench, bias, models, tables, excluded, usage: pool.usage(), finished: pool.finished(), wall_seconds: began.elapsed().as_secs_f64() })
 }
 

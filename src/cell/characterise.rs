@@ -605,7 +605,7 @@ pub struct LeakageState {
 }
 
 // one copy of the cell per input vector, each with rails and inputs of its own
-fn vector_deck(setup: &Setup) -> Result<(String, Vec<Vec<(String, f64)>>)> {
+pub fn vector_deck(setup: &Setup) -> Result<(String, Vec<Vec<(String, f64)>>)> {
     let vectors = setup.cell.vectors();
     let mut body = String::new();
     let mut sources: Vec<Vec<(String, f64)>> = Vec::new();

@@ -1,3 +1,4 @@
+pub mod consistency;
 pub mod devices;
 pub mod histograms;
 pub mod json;
