@@ -131,12 +131,19 @@ fn width(text: &mut String, rows: &[Row]) -> Result<()> {
         let (ours_per_least, ours_per_greatest) = pick(&|row| row.ours / row.off_width())?;
         let (kit_falls, steps) = falls(&group.iter().map(|row| (row.off_width(), row.kit[0])).collect::<Vec<_>>())?;
         let (ours_falls, _) = falls(&group.iter().map(|row| (row.off_width(), row.ours)).collect::<Vec<_>>())?;
+        let mut corners = Vec::new();
+        for (slot, library) in KIT_LIBRARIES.iter().enumerate().skip(1) {
+            let (least, greatest) = pick(&|row| row.kit[slot])?;
+            let (down, _) = falls(&group.iter().map(|row| (row.off_width(), row.kit[slot])).collect::<Vec<_>>())?;
+            corners.push(format!("the kit's {library} values span a factor of {:.2} and fall at {down} of {steps} steps", factor(least.1, greatest.1)?));
+        }
         writeln!(
             text,
             "\nWith `{state}` the off width runs from {:.2} um ({}) to {:.2} um ({}), a factor of {:.1}. \
              The kit's values run from {} pW ({}) to {} pW ({}), a factor of {:.2}, and fatgate's from {} pW ({}) to {} pW ({}), a factor of {:.2}. \
              Taken in order of off width, the kit's value falls at {kit_falls} of {steps} steps and fatgate's at {ours_falls}. \
-             Per um of off width the kit gives {} to {} pW/um and fatgate {} to {} pW/um.",
+             Per um of off width the kit gives {} to {} pW/um and fatgate {} to {} pW/um. \
+             In the same order {}.",
             narrow.1,
             name(narrow.0),
             wide.1,
@@ -155,7 +162,8 @@ fn width(text: &mut String, rows: &[Row]) -> Result<()> {
             picowatts(kit_per_least.1),
             picowatts(kit_per_greatest.1),
             picowatts(ours_per_least.1),
-            picowatts(ours_per_greatest.1)
+            picowatts(ours_per_greatest.1),
+            corners.join(", and ")
         )
         .expect("string");
     }
@@ -273,7 +281,7 @@ fn rails(text: &mut String, split: &Split) -> Result<()> {
     writeln!(text, "\n### Rails of one state\n").expect("string");
     writeln!(
         text,
-        "{} with `{}`, its copy in the leakage job's deck at the same operating point (gmin 1e-15, each current held to 1e-16 by the leakage rule). \
+        "{} with `{}`, its copy in the leakage job's deck at the same operating point (gmin 1e-15, each current held to a run at 1e-16 within 1% or 0.05 pA). \
          The current is that which leaves each source into the cell, and the power is the source's voltage times that current.\n",
         split.cell, split.when
     )
@@ -317,8 +325,10 @@ fn consistency(text: &mut String, study: &Consistency) -> Result<()> {
         text,
         "The median above sets fatgate's runs against the kit's values. The tables below set the kit's values against circuit arguments and against the project's own runs of the same plain netlists, \
          made in this build by the same leakage job (gmin 1e-15, held to a run at 1e-16) with the kit's devices at 25 C and 1.8 V. \
-         The cells are read from the kit's netlist, and the kit's values from its {} Liberty files. Nothing in this section is judged.\n",
-        listing(&KIT_LIBRARIES.map(String::from))
+         The cells are read from the kit's netlist, and the kit's values from its {} Liberty files. \
+         Where no file is named, the kit's value is that of {}. Nothing in this section is judged.\n",
+        listing(&KIT_LIBRARIES.map(String::from)),
+        KIT_LIBRARIES[0]
     )
     .expect("string");
     width(text, &study.inverters)?;
@@ -458,6 +468,7 @@ mod tests {
     #[test]
     fn width_rows_and_their_summary() {
         let text = written();
+        assert!(text.contains("from its tt_025C_1v80, ff_n40C_1v76 and ss_n40C_1v76 Liberty files. Where no file is named, the kit's value is that of tt_025C_1v80."), "{text}");
         assert!(text.contains("| nokit_inv_2 | A | 0.00 | 2.00 | 6.0000 | 2.0000 | 3.0000 | 1.0000 |"), "{text}");
         assert!(
             text.contains(
@@ -465,7 +476,8 @@ mod tests {
                  The kit's values run from 6.0000 pW (nokit_inv_2) to 12.0000 pW (nokit_inv_4), a factor of 2.00, \
                  and fatgate's from 1.0000 pW (nokit_inv_1) to 4.0000 pW (nokit_inv_4), a factor of 4.00. \
                  Taken in order of off width, the kit's value falls at 1 of 2 steps and fatgate's at 0. \
-                 Per um of off width the kit gives 3.0000 to 9.0000 pW/um and fatgate 1.0000 to 1.0000 pW/um."
+                 Per um of off width the kit gives 3.0000 to 9.0000 pW/um and fatgate 1.0000 to 1.0000 pW/um. In the same order the kit's ff_n40C_1v76 values span a factor of 1.60 and fall at 1 of 2 steps, \
+                 and the kit's ss_n40C_1v76 values span a factor of 1.45 and fall at 1 of 2 steps."
             ),
             "{text}"
         );
