@@ -27,8 +27,6 @@ pub const KIT_LIBRARIES: [&str; 3] = ["tt_025C_1v80", "ff_n40C_1v76", "ss_n40C_1
 pub const SPLIT_CELL: &str = "sky130_fd_sc_hd__inv_4";
 pub const SPLIT_STATE: &str = "A";
 
-pub const BALANCE_RELATIVE: f64 = 0.01;
-pub const BALANCE_ABSOLUTE: f64 = 0.01e-12;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Row {
@@ -163,20 +161,6 @@ pub fn rows(cell: &CellSpec, netlist: &Netlist, ours: &[LeakageState], kit: &[Ve
     Ok(rows)
 }
 
-// the sum of the currents, which fails beyond 1% of the largest or 0.01 pA
-pub fn check_balance(sources: &[Source], what: &str) -> Result<f64> {
-    if sources.is_empty() || sources.iter().any(|source| !source.amps.is_finite()) {
-        fail!("{what}: no balance of {sources:?}");
-    }
-    let sum: f64 = sources.iter().map(|source| source.amps).sum();
-    let largest = sources.iter().map(|source| source.amps.abs()).fold(0.0, f64::max);
-    let bound = (BALANCE_RELATIVE * largest).max(BALANCE_ABSOLUTE);
-    if sum.abs() > bound {
-        fail!("{what}: the source currents sum to {sum:e} A, beyond {bound:e} A");
-    }
-    Ok(sum)
-}
-
 // the same deck and operating points as the leakage job, with each source's current kept
 pub fn rail_currents(session: &mut Session, setup: &Setup, state: &str) -> Result<Vec<Source>> {
     let vector = parse_when(state, &setup.cell.inputs)?;
@@ -188,6 +172,7 @@ pub fn rail_currents(session: &mut Session, setup: &Setup, state: &str) -> Resul
     let names: Vec<String> = list.iter().map(|(source, _)| format!("i({source})")).collect();
     let refs: Vec<&str> = names.iter().map(String::as_str).collect();
     session.load(deck);
+    session.command("option sparse");
     session.command("op");
     let coarse = session.take(&refs)?;
     session.command("option gmin=1e-16");
@@ -206,7 +191,7 @@ pub fn rail_currents(session: &mut Session, setup: &Setup, state: &str) -> Resul
         let pin = source.strip_prefix('v').and_then(|rest| rest.strip_suffix(&suffix)).ok_or_else(|| error(format!("source {source} names no pin")))?;
         rails.push(Source { name: pin.to_ascii_uppercase(), volts: *volts, amps: first });
     }
-    check_balance(&rails, &format!("{} at {state}", setup.cell.name))?;
+    measure::balance(&format!("{} at {state}", setup.cell.name), &rails)?;
     Ok(rails)
 }
 
@@ -294,10 +279,6 @@ mod tests {
         parse_subckt(text, "test", "nokit_nand2").unwrap()
     }
 
-    fn source(name: &str, amps: f64) -> Source {
-        Source { name: name.into(), volts: 1.8, amps }
-    }
-
     #[test]
     fn pins_come_from_the_netlist() {
         let cell = kit_cell("nokit_nand2", &netlist(NAND)).unwrap();
@@ -374,19 +355,5 @@ mod tests {
         }
         assert_eq!(kit_library(&tt, "tt_025C_1v80"), tt);
         assert!(kit_leakage(&kit_library(&tt, "ff_n40C_1v76"), "nokit_inv_1").is_err());
-    }
-
-    #[test]
-    fn balance_just_inside_and_past_each_limit() {
-        let relative = [source("VPWR", -10e-12), source("VGND", 10.1010e-12)];
-        assert!((check_balance(&relative, "test").unwrap() - 0.101e-12).abs() < 1e-20);
-        let relative = [source("VGND", 10.1011e-12), source("VPWR", -10e-12)];
-        assert!(check_balance(&relative, "test").unwrap_err().0.contains("beyond"));
-        let absolute = [source("VPWR", -0.2e-12), source("VGND", 0.2099e-12)];
-        assert!(check_balance(&absolute, "test").is_ok());
-        let absolute = [source("VGND", 0.2101e-12), source("VPWR", -0.2e-12)];
-        assert!(check_balance(&absolute, "test").is_err());
-        assert!(check_balance(&[], "test").is_err());
-        assert!(check_balance(&[source("VPWR", f64::NAN)], "test").is_err());
     }
 }
