@@ -640,6 +640,8 @@ Every leakage operating point checks that its source currents balance ("Design r
 
 The leakage report, ``build/reports/leakage.md``, committed as ``reports/leakage.md``, runs every input vector of every catalogued cell on the kit's plain netlist with the kit's devices at ``tt_svt_b00`` conditions, by the same leakage job, and sets each state against the kit Liberty's ``leakage_power`` value of the same ``when``. The ``when`` is read as a vector, so the order of its literals does not matter. The specification compares these as a median and gives no bound, so the report gives each state's error, the median of abs(error) for each cell and over the library, and judges nothing. It also gives the state that leaks most of each cell at each written corner. In ``fatgate build --sample ci`` at commit 483a6d3, with all eight cells, the median of abs(error) over the 52 states was 44.0%, with 39.2% for xor2_1, 35.2% for mux2i_1 and 57.7% for a2bb2o_1. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 99044cd the median of abs(error) over the 24 states of the first five cells was 38.9%, and by cell 44.0% (inv_4), 136.3% (buf_1), 25.4% (nand2_1), 54.5% (nand3_2) and 28.2% (o21ai_1). The largest error was o21ai_1 with all inputs high, 5.348 pW against the kit's 1.067 pW (+401.4%), where the kit's own state with A1 low and A2 high gives 2.840 pW and fatgate 5.350 pW. The kit gives buf_1 the same 1.181 pW in both states.
 
+The median is read against a consistency table from the project's own runs of the kit's plain netlists, made in the same build by the same leakage job ("Design review of the fatgate architecture", M2, and ``src/report/consistency.rs``). It gives inv_1, inv_2, inv_4, inv_6, inv_8, inv_12 and inv_16 with A high and low beside the width of their off devices, nand2_1, nand2_2 and nand2_4 with both inputs low against one low, the kit's ff_n40C_1v76 and ss_n40C_1v76 values beside its tt values, and the currents of each rail of inv_4 with A high from an operating point of the same deck. A missing kit file or state fails the report. The table reports and judges nothing. In ``fatgate build --sample ci --jobs 2`` at commit a068714, with the report written at commit c965373 from the same simulations, the project's runs scale with the width of the off devices, at 2.728 pW per um with the p-channel devices off and 0.346 pW per um with the n-channel devices off over the 16-fold range, while the kit's tt values with A high change by a factor of 1.69 and fall at 4 of 6 steps. Both inputs low leak less than one low in all three nand2 cells in the project's runs and in one of three in the kit's values, where nand2_4 gives 16.81 pW with both low against 1.49 to 1.91 pW with one low. The kit's ff and ss values are equal in 19 of 26 states and differ by at most 3.154%, and neither equals tt. With A high, 99.7% of inv_4's leakage power is drawn from VPB and 0.3% from VPWR, and the current returns through VGND. The report gives that split and no cause for it.
+
 The inv_4 bench drives 5 fF from a 53.1 ps ramp (20 to 80%), a point of the header's slew index, with a 0.2 ps step. It runs every rung of the ladder, each fitted step alone, the real-device counterparts and the biased SVT and LVT cells, and reports the rising and the falling delay apart, because their mean can agree while one edge misses ("Design review of the fatgate architecture", R2).
 
 Liberty

@@ -113,7 +113,7 @@ Everything under `build/` is written by the commands above and is never committe
 | `reports/ladder.md` | Every rung's device, shift, target and reached threshold, its threshold, Ioff and Ion at every bias and cell width, and inv_4's delays, with the run that made them |
 | `reports/bias.md` | inv_4's input capacitance and delays at SVT and LVT for every bias, with the run that made them |
 | `reports/histograms.md`, `reports/histograms/CELL_CORNER_kit.svg`, `reports/histograms/CELL_CORNER_direct.svg` | From `fatgate histograms`: the error histograms of every cell and corner as SVG pictures, and the report with each one's count, median and worst error and the kit entries of zero or negative delay that give no relative error |
-| `reports/leakage.md` | Every state of every catalogued cell on the kit's plain netlist against the kit Liberty's value, the medians, and each cell's largest state at each written corner, with the run that made them |
+| `reports/leakage.md` | Every state of every catalogued cell on the kit's plain netlist against the kit Liberty's value, the medians, each cell's largest state at each written corner, and the consistency table of the kit's values (inv_1 to inv_16, nand2_1 to nand2_4, the kit's ff and ss values, the rail split of inv_4), with the run that made them |
 | `reports/matrix.md`, `reports/matrix/CELL.svg` | From `fatgate matrix report`: for each cell and corner the mean delay at 53.1 ps and 5 fF, the mean and worst leakage state and the largest input capacitance, each also relative to `tt_svt_b00`, the leakage saved per picosecond of delay added by each step up the ladder and each bias step, and for each cell a picture of mean leakage against mean delay with the rungs joined at each bias, with the run that made them |
 | `reports/devices.md` | Ion, Ioff, abs(Vth), BSIM4 vth and the bin of every table, the bin crossings, and the playback of `fatgate verify devices` where it covered the same tables, with the run that made them |
 | `reports/device_throughput.md` | From `fatgate bench devices`: tables, points, loads, load, command and transfer time, wall time, points a second and the share of wall time inside ngspice, with the jobs and cores of the run |
