@@ -171,7 +171,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - The kit's leakage values do not scale with width or show a stack effect, and a2bb2o_1's state A1_N&!A2_N&!B1&!B2 had source currents 8.3 pA out of balance against 1.7 pA of leakage.
      - medium
      - None to the libraries. The leakage report gives a consistency table from the project's own runs, and every leakage operating point fails when its source currents do not balance within 1% of the largest or 0.01 pA.
-     - Built by the issue "Repairs, part 2".
+     - ``src/cell/measure.rs`` unit tests of ``balance``, just inside and outside each limb and with garbled sources, ``tests/balance.rs``, which holds a2bb2o_1 and xor2_1 on the kit's plain netlists to the balance through one worker, and the same rule in ``fatgate verify leakage``. The imbalance came from the KLU solver, and the leakage operating points are now solved with Sparse 1.3 (Leakage in the manual). The consistency table of ``reports/leakage.md``, from ``fatgate build --sample ci --jobs 2`` at commit a068714: the project's runs scale with off width at 2.728 pW per um and the kit's tt values with A high do not, and both inputs low leak less than one low in all three nand2 cells in the project's runs and in one of three in the kit's values.
    * - M3
      - Energy taken from a transient stopped at the heaviest copy's last slew threshold came out -176.6 fJ for inv_4 at 300 fF against +21.7 fJ settled.
      - high
@@ -186,7 +186,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - Release 0.3 had no CI budget, and the planted faults took 999 s of a 2222 s CI run on 2 cores because each rebuilt the whole sample.
      - high
      - Each fault builds with the narrowest command that writes what its check reads, and CI runs two rings a corner and the oscillator fit on one ring with a short grid.
-     - Built by the issue "Repairs, part 2" for the faults and by the release 0.3 issues for the rings and the fit. ``.ci/run`` prints its wall time on every run.
+     - ``signoff/fatgate.toml``: ``p_only_bias`` checks with ``fatgate verify bias --cell sky130_fd_sc_hd__inv_4 --corner tt_hhvt_b10`` and ``leakage_complement`` with ``fatgate verify leakage --cell sky130_fd_sc_hd__inv_4``, and ``src/verify/mod.rs`` ``scope_refuses_unknown_names_and_unscoped_checks``. The rings and the fit are built by the release 0.3 issues. ``.ci/run`` prints its wall time on every run.
    * - M6
      - A timed path through an a2bb2o_1 stage whose side input sat in a faster state came out 11% slow in OpenSTA, because the single arc held the slowest state.
      - high
