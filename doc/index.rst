@@ -263,7 +263,7 @@ The device report, ``build/reports/devices.md``, committed as ``reports/devices.
 Normal operation
 ----------------
 
-``fatgate build --sample ci`` runs from the project's root with ``PDK_ROOT`` set. The CI sample is every cell of the catalogue (at present ``sky130_fd_sc_hd__inv_4``) at the corners ``tt_svt_b00`` and ``tt_hsvt_b10``. The second is a synthetic rung on both channels with the largest bias, so CI runs the shifted devices and the longer gates in a written library. A corner is named ``tt_FLAVOUR_bBIAS``. The build's stages run in this order.
+``fatgate build --sample ci`` runs from the project's root with ``PDK_ROOT`` set. The CI sample is every cell of the catalogue, the eight cells of the Cells section, at the corners ``tt_svt_b00`` and ``tt_hsvt_b10``. The second is a synthetic rung on both channels with the largest bias, so CI runs the shifted devices and the longer gates in a written library. A corner is named ``tt_FLAVOUR_bBIAS``. The build's stages run in this order.
 
 .. list-table::
    :header-rows: 1
@@ -856,16 +856,14 @@ Sign-off
 
    * - key
      - setting
-   * - ``kind``, ``kit``
-     - ``models``, ``sky130hd``
+   * - ``include``
+     - ``signoff/fatgate.limits.toml``, the specification's part: ``kind = "models"``, ``kit = "sky130hd"`` and the ``[[goal]]`` that holds ``kit_median_error_tt_svt_b00_extracted_pct`` at most 10. It equals the locked copy, which signoff's lock check compares on every run.
    * - ``[[corner]]``
      - ``tt_svt_b00`` and ``tt_hsvt_b10``, each with its ``lib``. ``tt_hsvt_b10`` sets ``unlike_kit`` with its devices, shifts and bias, so it is not compared with the kit's tables.
    * - ``[library]``
-     - ``cells`` (inv_4, buf_1, nand2_1, nand3_2 and o21ai_1) and one ``netlist = "build/netlists/{corner}/{cell}.spice"``, because signoff refuses a netlist in a corner
+     - ``cells`` (the eight catalogued cells) and one ``netlist = "build/netlists/{corner}/{cell}.spice"``, because signoff refuses a netlist in a corner
    * - ``[spice]``
      - includes ``build/models/fatgate_devices.spice`` and sets ``gmin=1e-15``
-   * - ``[[goal]]``
-     - ``kit_median_error_tt_svt_b00_extracted_pct`` at most 10
    * - ``[[rebuilt]]``
      - ``liberty/tt_svt_b00.lib`` and ``liberty/tt_hsvt_b10.lib`` against the libraries just built
    * - ``[[fault]]``
