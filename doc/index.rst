@@ -263,7 +263,7 @@ The device report, ``build/reports/devices.md``, committed as ``reports/devices.
 Normal operation
 ----------------
 
-``fatgate build --sample ci`` runs from the project's root with ``PDK_ROOT`` set. The CI sample is every cell of the catalogue (at present ``sky130_fd_sc_hd__inv_4``) at the corners ``tt_svt_b00`` and ``tt_hsvt_b10``. The second is a synthetic rung on both channels with the largest bias, so CI runs the shifted devices and the longer gates in a written library. A corner is named ``tt_FLAVOUR_bBIAS``. The build's stages run in this order.
+``fatgate build --sample ci`` runs from the project's root with ``PDK_ROOT`` set. The CI sample is every cell of the catalogue, the eight cells of the Cells section, at the corners ``tt_svt_b00`` and ``tt_hsvt_b10``. The second is a synthetic rung on both channels with the largest bias, so CI runs the shifted devices and the longer gates in a written library. A corner is named ``tt_FLAVOUR_bBIAS``. The build's stages run in this order.
 
 .. list-table::
    :header-rows: 1
@@ -337,6 +337,56 @@ A failed extraction, fit, ladder solve, survey or bench stops the build. The fit
 
 After the build, ``.ci/run`` runs signoff's arcs check on the candidate libraries and ``fatgate exclude``, which leaves out each cell that the check failed and lists it in ``build/excluded.txt`` with signoff's message. ``fatgate verify all``, ``fatgate pending --sample ci`` and the whole ``signoff run signoff/fatgate.toml`` then judge the final libraries. A cell left out comes back by itself at the next build that passes it.
 
+Release build
+-------------
+
+Release 0.2 asks for a library at every rung of the ladder and every bias. The release build characterises every catalogued cell at the 35 corners of the matrix, the seven rungs at biases of 0, 4, 6, 8 and 10%, and judges the 35 libraries with ``signoff/matrix.toml`` ("fatgate architecture", section The matrix). CI does not run it. Its commands run from the project's root in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - does
+   * - ``fatgate build --sample full``
+     - characterises every cell at every corner of the matrix in one job queue, with the progress lines of the CI sample, and sweeps the device tables of the full device sample
+   * - ``signoff run signoff/matrix.toml --only arcs -v > build/candidate.txt``
+     - signoff's arcs check on the candidate libraries
+   * - ``fatgate exclude --sample full --from build/candidate.txt``
+     - leaves out each cell that the arcs check failed, with a row ``matrix:liberty:CELL/CORNER/present`` in ``build/excluded.txt``
+   * - ``signoff run signoff/matrix.toml``
+     - the whole sign-off of the final libraries
+   * - ``fatgate pending --sample full``
+     - holds the ``matrix:liberty:`` rows of ``signoff/pending`` to ``build/excluded.txt`` for the 35 corners
+   * - ``fatgate matrix report``
+     - writes the matrix report
+
+A cell that misses at a matrix corner is left out of that corner's library and stands in ``signoff/pending`` as ``matrix:liberty:CELL/CORNER/present`` with its measured error. signoff takes these rows as the configuration ``matrix``'s own, and ``fatgate pending --sample ci`` compares only the ``fatgate:liberty:`` rows, so neither run is disturbed by the other's rows. The 35 libraries are build results and are not committed.
+
+``signoff/matrix.toml`` is committed, and ``fatgate matrix config`` writes it. It includes the locked ``signoff/matrix.limits.toml``, which holds the kind, the kit and the goal on the ``tt_svt_b00`` kit median error. It lists the 35 corners, each with the supply and temperature of the CI configuration's corners and its ``lib``, and the ``[library]`` and ``[spice]`` tables copied from ``signoff/fatgate.toml``. It holds no ``[[rebuilt]]`` and no ``[[fault]]``. Every corner but ``tt_svt_b00`` sets ``unlike_kit``, and the reason names the corner's devices, the ``dvt`` of each synthetic device from ``build/ladder.csv`` and the bias, in the words of the CI configuration's ``tt_hsvt_b10``. The file's first comment names the command and the files it was written from. It is written again after ``fatgate fits`` whenever the ladder or those two tables change.
+
+Matrix report
+~~~~~~~~~~~~~
+
+``fatgate matrix report`` reads the libraries of all 35 corners with the project's Liberty reader and writes ``build/reports/matrix.md`` and one SVG picture a cell under ``build/reports/matrix/``, written as text by ``src/report/matrix.rs``. It gives, for each cell and corner, these figures, each also relative to the same cell at ``tt_svt_b00``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - taken as
+   * - mean delay
+     - the mean of ``cell_rise`` and ``cell_fall`` over the cell's arcs at the bench's ramp of 53.1 ps (0.0531329 ns) and 5 fF, each interpolated bilinearly by the reader's ``Table::at``
+   * - mean leakage, worst leakage
+     - the mean and the largest of the cell's ``leakage_power`` states, the worst with its ``when``
+   * - largest input capacitance
+     - the largest ``capacitance`` of the cell's input pins, with the pin
+
+The arcs are every timing group without ``when``, and every group with ``when`` whose related pin has no group without ``when``. A unate arc with several side states is written as a default arc without ``when`` followed by a conditional arc for each side state, and those repeat the default arc, while a split arc has conditional arcs alone. A table must lie on the axes ``input_net_transition`` and ``total_output_net_capacitance`` of its template.
+
+For each step one rung up the ladder at a fixed bias, and each step one bias up at a fixed rung, the report gives the mean leakage saved divided by the mean delay added, in pW/ps. A step whose mean delay grows by less than 0.01 ps, the last digit that the report prints, gives no ratio, and its entry gives the delay change and the leakage saved instead. The picture of a cell plots its mean leakage, on a logarithmic scale, against its mean delay for the 35 corners, with the seven rungs joined at each bias. The report names the run that made it, and it says for each cell whether ``tt_hhvt_b10`` is the slowest and lowest-leakage corner, naming each corner that is slower or leaks less.
+
+A missing library, a library whose name is not its corner's, a garbled table, a missing leakage state or a leakage state that is not positive stops the command before anything is written. A cell absent from a library is reported as left out only where ``build/excluded.txt`` holds its ``matrix:liberty:`` row, with that row's reason, and otherwise stops the command. ``tests/matrix.rs`` recomputes one row by hand from the small library ``tests/cases/matrix/small.lib``, whose slew and load lie between table points on both axes.
+
 Throughput
 ----------
 
@@ -401,7 +451,7 @@ Deck templates live in ``decks/`` as plain SPICE. A placeholder is a name in bra
      - the transistor-level rings of ``fatgate rings``
      - ``cell``, ``stages``, ``corner``, ``tie``, ``preamble``, ``devices``, ``netlist``, ``temp``, ``body``
 
-The preamble is the ``tt`` section's ``.param`` lines and an ``.include`` of each of its model files, read from ``sky130.lib.spice``. It is used in place of the ``.lib`` route, which is slower to load and gives the same currents ("Design review of the fatgate architecture", P4). Every template sets ``.option gmin=1e-15``, and ``decks/bench.sp`` and ``decks/cell.sp`` add ``klu reltol=1e-4 method=gear``. A threshold is read from a ``.dc`` sweep of the gate in 1 mV steps from -0.9 to 1.8 V of abs(Vgs) at abs(Vds) = 1.8 V, as the first rise of abs(Id) through 100 nA x W/L, interpolated in ``ln(abs(Id))``. The sweep starts below zero so that a rung shifted to the end of the bracket still crosses. Ramps of the bench and the characteriser start at 20.3 ps, off the print grid, because a ramp corner on the grid aborted a probe's transient ("Design review of the fatgate architecture", P8). The decks of ``fatgate verify`` are written by ``src/verify/decks.rs`` and not from these templates.
+The preamble is the ``tt`` section's ``.param`` lines and an ``.include`` of each of its model files, read from ``sky130.lib.spice``. It is used in place of the ``.lib`` route, which is slower to load and gives the same currents ("Design review of the fatgate architecture", P4). Every template sets ``.option gmin=1e-15``, and ``decks/bench.sp`` and ``decks/cell.sp`` add ``klu reltol=1e-4 method=gear``. The leakage operating points switch to ngspice's Sparse 1.3 solver by ``option sparse`` before their first ``op``, because KLU left some of them out of balance (Leakage). A threshold is read from a ``.dc`` sweep of the gate in 1 mV steps from -0.9 to 1.8 V of abs(Vgs) at abs(Vds) = 1.8 V, as the first rise of abs(Id) through 100 nA x W/L, interpolated in ``ln(abs(Id))``. The sweep starts below zero so that a rung shifted to the end of the bracket still crosses. Ramps of the bench and the characteriser start at 20.3 ps, off the print grid, because a ramp corner on the grid aborted a probe's transient ("Design review of the fatgate architecture", P8). The decks of ``fatgate verify`` are written by ``src/verify/decks.rs`` and not from these templates.
 
 Engine
 ------
@@ -516,7 +566,7 @@ Conditions are the nominal voltage and temperature of the tt Liberty header, 1.8
      - Charge drawn from the input source over the whole transient, divided by VDD, for a rising and a falling input at the middle slew of the index, output unloaded. The largest over all side states is kept for each edge.
      - ``src/cell/characterise.rs``
    * - leakage
-     - Power summed over all sources of one copy (the four rails and every input), ``-sum(V*I)``, at gmin 1e-15 and 1e-16. The two must agree within 1% or 0.05 pA after division by VDD. A total of zero or less fails.
+     - Power summed over all sources of one copy (the four rails and every input), ``-sum(V*I)``, at gmin 1e-15 and 1e-16, solved with Sparse 1.3. The two must agree within 1% or 0.05 pA after division by VDD. A total of zero or less fails, and so does a copy whose source currents do not sum to zero within 1% of the largest or 0.01 pA, whichever is larger.
      - ``src/cell/characterise.rs``
    * - logic
      - One copy of the cell for each input vector, each input at its rail and the output unloaded, one operating point. An output within a tenth of the supply of a rail is that level, and any other voltage fails the cell.
@@ -589,7 +639,11 @@ The eight cells make the plan's 34 pairs of arc and side state. The functions an
 
 OpenSTA 3.1.0 takes a conditional arc wherever the side inputs of the cell are constant, as in a tied ring stage, and the default arc elsewhere. ``tests/sta.rs`` ``tied_side_input_takes_its_conditional_arc_each_way`` times mux2i_1 from A0 with S tied low and A1 tied each way in both committed samples, and each edge's delay must equal the conditional table of the tied state at 53.1 ps and 5 fF within 2e-6 ns. Where side inputs switch, the default arc's envelope is pessimistic for the faster states. signoff's reference check compares every arc, conditional ones included, with the kit's single arc. With the libraries of ``fatgate build --sample ci`` at commit 3d89d24, ``signoff run signoff/fatgate.toml --only lock,liberty,logic,arcs,reference,rebuilt`` passed 750 of 750 arcs items and gave a ``tt_svt_b00`` kit median error of 8.685%, against 7.452% with one arc per input in ``.ci/run`` at commit 56e041c. The bound is 10%.
 
+Every leakage operating point checks that its source currents balance ("Design review of the fatgate architecture", M2). With ``klu`` as the decks set it, ngspice left some states out of balance, while the leakage power barely moved, because the error sat in the currents of the 0 V sources. In ngspice-binary runs of the kit's plain xor2_1 at ``!A&B`` with the product's preamble and options, the source currents summed to -1.5028 pA at gmin 1e-15 against a largest current of 1.5110 pA, and to 0.0000 pA with ``klu`` removed alone. Changing ``abstol``, ``vntol``, ``reltol`` or ``bypass`` left every current unchanged to 12 digits, and with the output held at 1.8 V no node floats. An off p-channel device drives 1.499 pA of gate-induced drain leakage into an internal node, which KLU held at 1.79e-11 V so that the on n-channel device below it carried only 0.0128 pA to VGND, where Sparse 1.3 held it at 2.12e-9 V and the device carried 1.515 pA. The same runs through the worker, under ``ngbehavior=hsa``, gave -8.07 pA at gmin 1e-16, and a2bb2o_1's state A1_N&!A2_N&!B1&!B2 gave -0.108 pA against 1.621 pA. The states' leakage moved from 3.1698 to 3.1696 pW (xor2_1) and from 3.0482 to 3.0479 pW (a2bb2o_1). Over the plain netlists and the variant netlists of all eight cells at the 35 corners, as ``fatgate build --sample ci`` at commit 3d89d24 wrote them, 1872 states in all, 97 states failed the balance under KLU at gmin 1e-15 and none under Sparse 1.3, and the power of no state moved by more than 0.60 fW. These runs were made by scripts outside the repository. Why KLU settles there was not found, and a two-device circuit with the same leakage path balanced under it. ``tests/balance.rs`` runs both states of the kit's plain netlists through one worker and holds them to the balance, and ``src/cell/measure.rs`` tests the rule just inside and outside each limb.
+
 The leakage report, ``build/reports/leakage.md``, committed as ``reports/leakage.md``, runs every input vector of every catalogued cell on the kit's plain netlist with the kit's devices at ``tt_svt_b00`` conditions, by the same leakage job, and sets each state against the kit Liberty's ``leakage_power`` value of the same ``when``. The ``when`` is read as a vector, so the order of its literals does not matter. The specification compares these as a median and gives no bound, so the report gives each state's error, the median of abs(error) for each cell and over the library, and judges nothing. It also gives the state that leaks most of each cell at each written corner. In ``fatgate build --sample ci`` at commit 483a6d3, with all eight cells, the median of abs(error) over the 52 states was 44.0%, with 39.2% for xor2_1, 35.2% for mux2i_1 and 57.7% for a2bb2o_1. In ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 99044cd the median of abs(error) over the 24 states of the first five cells was 38.9%, and by cell 44.0% (inv_4), 136.3% (buf_1), 25.4% (nand2_1), 54.5% (nand3_2) and 28.2% (o21ai_1). The largest error was o21ai_1 with all inputs high, 5.348 pW against the kit's 1.067 pW (+401.4%), where the kit's own state with A1 low and A2 high gives 2.840 pW and fatgate 5.350 pW. The kit gives buf_1 the same 1.181 pW in both states.
+
+The median is read against a consistency table from the project's own runs of the kit's plain netlists, made in the same build by the same leakage job ("Design review of the fatgate architecture", M2, and ``src/report/consistency.rs``). It gives inv_1, inv_2, inv_4, inv_6, inv_8, inv_12 and inv_16 with A high and low beside the width of their off devices, nand2_1, nand2_2 and nand2_4 with both inputs low against one low, the kit's ff_n40C_1v76 and ss_n40C_1v76 values beside its tt values, and the currents of each rail of inv_4 with A high from an operating point of the same deck. A missing kit file or state fails the report. The table reports and judges nothing. In ``fatgate build --sample ci --jobs 2`` at commit a068714, with the report written at commit c965373 from the same simulations, the project's runs scale with the width of the off devices, at 2.728 pW per um with the p-channel devices off and 0.346 pW per um with the n-channel devices off over the 16-fold range, while the kit's tt values with A high change by a factor of 1.69 and fall at 4 of 6 steps. Both inputs low leak less than one low in all three nand2 cells in the project's runs and in one of three in the kit's values, where nand2_4 gives 16.81 pW with both low against 1.49 to 1.91 pW with one low. The kit's ff and ss values are equal in 19 of 26 states and differ by at most 3.154%, and neither equals tt. With A high, 99.7% of inv_4's leakage power is drawn from VPB and 0.3% from VPWR, and the current returns through VGND. The report gives that split and no cause for it.
 
 The inv_4 bench drives 5 fF from a 53.1 ps ramp (20 to 80%), a point of the header's slew index, with a 0.2 ps step. It runs every rung of the ladder, each fitted step alone, the real-device counterparts and the biased SVT and LVT cells, and reports the rising and the falling delay apart, because their mean can agree while one edge misses ("Design review of the fatgate architecture", R2).
 
@@ -692,7 +746,7 @@ Internal power, output pin capacitance and ``max_transition`` on pins are not wr
 Rings
 -----
 
-``fatgate rings`` measures ring oscillators at transistor level and predicts their period from the written libraries with OpenSTA ("fatgate architecture", section Oscillators). It reads ``build/lib/CORNER.lib``, ``build/netlists/CORNER/CELL.spice`` and ``build/models/fatgate_devices.spice`` of every corner of its sample, so ``fatgate build`` runs first. The ``ci`` sample runs the rings of inv_4 and mux2i_1 at ``tt_svt_b00`` and ``tt_hsvt_b10``, and any other sample that ``build::sample`` knows runs every cell with a ring at every corner it holds.
+``fatgate rings`` measures ring oscillators at transistor level and predicts their period from the written libraries with OpenSTA ("fatgate architecture", section Oscillators). It reads ``build/lib/CORNER.lib``, ``build/netlists/CORNER/CELL.spice`` and ``build/models/fatgate_devices.spice`` of every corner of its sample, so ``fatgate build`` runs first. The ``ci`` sample runs the rings of inv_4 and mux2i_1 at ``tt_svt_b00`` and ``tt_hsvt_b10``, and the ``full`` sample runs every cell with a ring at the 35 corners of the matrix, each with the corner's library of ``fatgate build --sample full``.
 
 Rings and chains
 ~~~~~~~~~~~~~~~~
@@ -771,7 +825,7 @@ Two hand checks run on every ``fatgate rings``. The period check takes mux2i_1's
 Results
 ~~~~~~~
 
-``build/rings.csv`` holds a row for each ring that ran, and ``build/reports/rings.md``, committed as ``reports/rings.md``, gives frequency, current, ring period, STA period, error, spread and the arc OpenSTA took for each ring that passed, each figure also against the same cell at ``tt_svt_b00``, then the rings that missed and both hand checks. A ring that misses is left out of the table, listed below it and written to ``build/rings_missed.txt`` as ``fatgate:rings:CELL/CORNER`` with its measured error, and the command fails.
+``build/rings.csv`` holds a row for each ring that ran, and ``build/reports/rings.md``, committed as ``reports/rings.md``, gives frequency, current, ring period, STA period, error, spread and the arc OpenSTA took for each ring that passed, each figure also against the same cell at ``tt_svt_b00``, then the rings that missed and both hand checks. A ring that misses is left out of the table, listed below it and written to ``build/rings_missed.txt`` as ``fatgate:rings:CELL/CORNER``, or ``matrix:rings:CELL/CORNER`` in the ``full`` sample, with its measured error, and the command fails.
 
 In ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` under two cores (taskset) at commit c37024c, which took 40 s, the predicted period lay +0.05% and +0.44% from inv_4's rings at ``tt_svt_b00`` and ``tt_hsvt_b10``, and +2.75% and +4.87% from mux2i_1's. OpenSTA took the ``!A1&!S`` arc of mux2i_1 at every stage, on the falling edge together with the default arc, whose delay table the tied state sets there. The hand sum of mux2i_1's ring at ``tt_svt_b00`` lay +0.45% from the ring and 2.23% under OpenSTA's period: the hand sum carries the tied state's own falling slew of 61.0 ps, where OpenSTA carries 73.4 ps, the largest of the arcs from A0. inv_4's ring at ``tt_svt_b00`` drew 1.568 times its least current. ``fatgate verify rings`` at the same commit, which took 31 s, held the four currents within 0.05% of its own rings.
 
@@ -875,7 +929,7 @@ A point that the table refuses, a table that cannot be read and a run that fails
 
 A library without a buffer and a two-input NAND, AND, OR or NOR cannot be mapped, and ABC then stops with "Current library is not available".
 
-``fatgate verify leakage`` reads every cell of every ``build/lib/*.lib`` with its pins and each ``leakage_power`` group, scaled by ``leakage_power_unit``. Both CI corners' libraries must be there. For each cell and corner it rewrites the extracted netlist by its own rule and writes one deck with one copy of the cell for each input vector under ``build/verify/leakage/CORNER/CELL/``. Each copy has a source of its own on every input, at 0 or VDD as the vector gives, with VPWR and VPB at VDD and VGND and VNB at 0, and its output is left open. The ngspice binary takes one operating point at gmin 1e-15 and another at 1e-16, and a state's power is the sum of V x I delivered by the sources of its copy. The two runs must agree within 1% of the larger or 0.05 pA (power divided by VDD), whichever is larger, and each written value must lie within 5% or 0.05 pA of the run at 1e-15 (R3). Every vector must have exactly one group, whose ``when`` names every input once in the writer's form and order, and ``cell_leakage_power`` must equal the mean of the written states within half a unit of their seventh significant digit. A missing unit, a missing or repeated vector, a pin the cell lacks, a non-positive value and a failed run each fail the check. The states go to ``build/verify/leakage.csv``, and a table gives each cell's worst state per corner, the one whose error is the largest share of its bound, a tie keeping the first. The last line is ``verify leakage: PASS`` or ``verify leakage: FAIL``, with the leakage misses first among the reasons.
+``fatgate verify leakage`` reads every cell of every ``build/lib/*.lib`` with its pins and each ``leakage_power`` group, scaled by ``leakage_power_unit``. Both CI corners' libraries must be there. For each cell and corner it rewrites the extracted netlist by its own rule and writes one deck with one copy of the cell for each input vector under ``build/verify/leakage/CORNER/CELL/``. Each copy has a source of its own on every input, at 0 or VDD as the vector gives, with VPWR and VPB at VDD and VGND and VNB at 0, and its output is left open. The ngspice binary takes one operating point at gmin 1e-15 and another at 1e-16, and a state's power is the sum of V x I delivered by the sources of its copy. Its decks also set ``option sparse`` before each ``op``, and a copy whose source currents do not sum to zero within 1% of the largest or 0.01 pA fails its cell and corner. The two runs must agree within 1% of the larger or 0.05 pA (power divided by VDD), whichever is larger, and each written value must lie within 5% or 0.05 pA of the run at 1e-15 (R3). Every vector must have exactly one group, whose ``when`` names every input once in the writer's form and order, and ``cell_leakage_power`` must equal the mean of the written states within half a unit of their seventh significant digit. A missing unit, a missing or repeated vector, a pin the cell lacks, a non-positive value and a failed run each fail the check. The states go to ``build/verify/leakage.csv``, and a table gives each cell's worst state per corner, the one whose error is the largest share of its bound, a tie keeping the first. The last line is ``verify leakage: PASS`` or ``verify leakage: FAIL``, with the leakage misses first among the reasons.
 
 ``fatgate verify rings`` reads ``build/rings.csv``, which ``fatgate rings`` writes, with a reader of its own that fails on a missing column, a repeated ring, a stage count that is even or under 3, and a frequency or current that is not a positive number. The rings of inv_4 and mux2i_1 at both CI corners must be there. For each ring it rewrites the cell's extracted netlist by its own rule, as ``verify bias`` does, and writes a ring of its own under ``build/verify/rings/CORNER/`` from its own list of ties, with nets ``s0`` onward, a 1 fF capacitor on each, the same alternating start and its own sources, and runs it through the ngspice binary with a 2 ps step for 17 of the product's periods. ``meas`` takes the first 14 rises of ``s0`` through 0.9 V and the mean currents of the VPWR and VPB sources from the 4th rise to the 14th. Each ring's mean supply current in ``build/rings.csv`` must lie within 5% of verify's. The frequency and the spread of verify's ten periods are reported and not judged. The rings go to ``build/verify/rings.csv``, and the last line is ``verify rings: PASS`` or ``verify rings: FAIL``.
 
@@ -893,16 +947,14 @@ Sign-off
 
    * - key
      - setting
-   * - ``kind``, ``kit``
-     - ``models``, ``sky130hd``
+   * - ``include``
+     - ``signoff/fatgate.limits.toml``, the specification's part: ``kind = "models"``, ``kit = "sky130hd"`` and the ``[[goal]]`` that holds ``kit_median_error_tt_svt_b00_extracted_pct`` at most 10. It equals the locked copy, which signoff's lock check compares on every run.
    * - ``[[corner]]``
      - ``tt_svt_b00`` and ``tt_hsvt_b10``, each with its ``lib``. ``tt_hsvt_b10`` sets ``unlike_kit`` with its devices, shifts and bias, so it is not compared with the kit's tables.
    * - ``[library]``
-     - ``cells`` (inv_4, buf_1, nand2_1, nand3_2 and o21ai_1) and one ``netlist = "build/netlists/{corner}/{cell}.spice"``, because signoff refuses a netlist in a corner
+     - ``cells`` (the eight catalogued cells) and one ``netlist = "build/netlists/{corner}/{cell}.spice"``, because signoff refuses a netlist in a corner
    * - ``[spice]``
      - includes ``build/models/fatgate_devices.spice`` and sets ``gmin=1e-15``
-   * - ``[[goal]]``
-     - ``kit_median_error_tt_svt_b00_extracted_pct`` at most 10
    * - ``[[rebuilt]]``
      - ``liberty/tt_svt_b00.lib`` and ``liberty/tt_hsvt_b10.lib`` against the libraries just built
    * - ``[[fault]]``

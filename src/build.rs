@@ -24,6 +24,7 @@ use crate::kit::models::read_section;
 use crate::kit::netlist::{Netlist, length_um, read_subckt};
 use crate::liberty::kit::kit_leakage;
 use crate::liberty::{assemble, writer};
+use crate::pending;
 use crate::report;
 use crate::report::leakage::KitState;
 use crate::spice::pool::{Pool, Session, Usage};
@@ -37,9 +38,13 @@ pub const SHIFTED_DEVICES: [&str; 5] = [
     "sky130_fd_pr__pfet_01v8_lvt",
 ];
 
+pub const SAMPLES: [&str; 2] = ["ci", "full"];
+
+// project is the name of the signoff configuration that judges the sample, and so of its pending rows
 pub struct Sample {
     pub corners: Vec<Corner>,
     pub cells: Vec<CellSpec>,
+    pub project: &'static str,
 }
 
 pub fn sample(name: &str) -> Result<Sample> {
@@ -47,8 +52,10 @@ pub fn sample(name: &str) -> Result<Sample> {
         "ci" => Ok(Sample {
             corners: vec![Corner::parse("tt_svt_b00")?, Corner::parse("tt_hsvt_b10")?],
             cells: catalogue::catalogue(),
+            project: pending::PROJECT,
         }),
-        other => fail!("unknown sample '{other}'; the built sample is ci"),
+        "full" => Ok(Sample { corners: matrix(), cells: catalogue::catalogue(), project: pending::MATRIX }),
+        other => fail!("unknown sample '{other}'; the built samples are {}", SAMPLES.join(" and ")),
     }
 }
 
@@ -539,9 +546,10 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
 
     // the survey, the bench and every cell and corner share the pool's queue
     let pairs: Vec<(Corner, CellSpec)> = sample.corners.iter().flat_map(|corner| sample.cells.iter().map(move |cell| (*corner, cell.clone()))).collect();
-    let (survey, studies, outcomes, tables, plain) = std::thread::scope(|scope| {
+    let (survey, studies, outcomes, tables, plain, consistency) = std::thread::scope(|scope| {
         let survey = scope.spawn(|| survey(&pool, &context, &ladder, &widths));
         let plain = scope.spawn(|| kit_leakage_study(&pool, &context, &sample.cells));
+        let consistency = scope.spawn(|| report::consistency::study(&pool, &context));
         let tables = scope.spawn(|| device_tables(&pool, &context, sample_name));
         let studies = scope.spawn(|| -> Result<(Vec<(String, Delays)>, Vec<BiasRow>)> {
             let bench = bench(&pool, &context, &ladder, &fits)?;
@@ -560,9 +568,17 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
             })
             .collect();
         let outcomes: Vec<Result<CellModel>> = cells.into_iter().map(|handle| handle.join().expect("characterisation thread")).collect();
-        (survey.join().expect("survey thread"), studies.join().expect("bench thread"), outcomes, tables.join().expect("device thread"), plain.join().expect("kit leakage thread"))
+        (
+            survey.join().expect("survey thread"),
+            studies.join().expect("bench thread"),
+            outcomes,
+            tables.join().expect("device thread"),
+            plain.join().expect("kit leakage thread"),
+            consistency.join().expect("kit consistency thread"),
+        )
     });
     let plain = plain?;
+    let consistency = consistency?;
     let tables = tables?;
     write_device_tables(&context, &tables)?;
     let survey = survey?;
@@ -591,7 +607,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
                 }
                 Err(cause) => {
                     let first = cause.0.lines().next().unwrap_or("").to_string();
-                    excluded.push(format!("fatgate:liberty:{}/{}/present  characterisation failed: {first}", cell.name, corner.name()));
+                    excluded.push(format!("{}:liberty:{}/{}/present  characterisation failed: {first}", sample.project, cell.name, corner.name()));
                     eprintln!("fatgate: {} at {} left out\n{cause}", cell.name, corner.name());
                 }
             }
@@ -600,7 +616,7 @@ pub fn build(root: &Path, sample_name: &str, jobs: usize, cache: bool) -> Result
         write(&context.library(&corner.name()), &writer::write(&library)?)?;
     }
     write(&context.build.join("excluded.txt"), &excluded.iter().map(|row| format!("{row}\n")).collect::<String>())?;
-    write(&reports.join("leakage.md"), &report::leakage::report(&run, &plain, &models)?)?;
+    write(&reports.join("leakage.md"), &report::leakage::report(&run, &plain, &models, &consistency)?)?;
     Ok(Built { fits, ladder, bench, bias, models, tables, excluded, usage: pool.usage(), finished: pool.finished(), wall_seconds: began.elapsed().as_secs_f64() })
 }
 

@@ -66,25 +66,24 @@ impl Row {
         self.error().abs() <= PERIOD_BOUND
     }
 
-    pub fn key(&self) -> String {
-        missed_key(self.cell(), &self.corner)
-    }
 }
 
-pub fn missed_key(cell: &str, corner: &str) -> String {
-    format!("fatgate:rings:{cell}/{corner}")
-}
-
+// the row is named for the signoff configuration that judges the sample, as the build's are
 #[derive(Debug, Clone, PartialEq)]
 pub struct Missed {
+    pub project: &'static str,
     pub cell: String,
     pub corner: String,
     pub reason: String,
 }
 
 impl Missed {
+    pub fn key(&self) -> String {
+        format!("{}:rings:{}/{}", self.project, self.cell, self.corner)
+    }
+
     pub fn line(&self) -> String {
-        format!("{}  {}", missed_key(&self.cell, &self.corner), self.reason)
+        format!("{}  {}", self.key(), self.reason)
     }
 }
 
@@ -315,7 +314,7 @@ pub fn rings(root: &Path, sample_name: &str, stages: usize, jobs: usize, cache: 
         for cell in &cells {
             let tie: Tie = ring::tie(cell)?;
             if corner.library.find("cell", Some(cell)).is_none() {
-                missed.push(Missed { cell: cell.to_string(), corner: corner.name.clone(), reason: format!("left out of {}, so its ring cannot be timed", corner.path.display()) });
+                missed.push(Missed { project: sample.project, cell: cell.to_string(), corner: corner.name.clone(), reason: format!("left out of {}, so its ring cannot be timed", corner.path.display()) });
                 continue;
             }
             planned.push((index, ring::stage(&corner.library, &tie, stages)?));
@@ -349,7 +348,7 @@ pub fn rings(root: &Path, sample_name: &str, stages: usize, jobs: usize, cache: 
     let mut rows = Vec::new();
     for ((((index, stage), timing), figures), name) in planned.into_iter().zip(timings).zip(results).zip(&names) {
         let corner = corners[index].name.clone();
-        let miss = |reason: String| Missed { cell: stage.tie.cell.to_string(), corner: corner.clone(), reason };
+        let miss = |reason: String| Missed { project: sample.project, cell: stage.tie.cell.to_string(), corner: corner.clone(), reason };
         let figures = match figures {
             Ok(figures) => figures,
             Err(cause) => {
@@ -456,10 +455,11 @@ pub mod tests {
     }
 
     #[test]
-    fn the_ci_sample_rings_two_cells() {
-        let sample = build::sample("ci").unwrap();
-        assert_eq!(ring_cells("ci", &sample), CI_RINGS);
-        let every = ring_cells("full", &sample);
+    fn the_ci_sample_rings_two_cells_and_full_every_cell_with_a_ring() {
+        assert_eq!(ring_cells("ci", &build::sample("ci").unwrap()), CI_RINGS);
+        let full = build::sample("full").unwrap();
+        assert_eq!(full.corners.len(), 35);
+        let every = ring_cells("full", &full);
         assert_eq!(every.len(), 7);
         assert!(!every.contains(&"sky130_fd_sc_hd__buf_1"));
         for cell in every {
@@ -468,10 +468,12 @@ pub mod tests {
     }
 
     #[test]
-    fn missed_rows_are_pending_keys() {
-        let missed = Missed { cell: "sky130_fd_sc_hd__mux2i_1".into(), corner: "tt_svt_b00".into(), reason: "STA period 2.5 ns".into() };
-        assert_eq!(missed.line(), "fatgate:rings:sky130_fd_sc_hd__mux2i_1/tt_svt_b00  STA period 2.5 ns");
-        let rows = crate::pending::parse(&missed.line(), "missed").unwrap();
-        assert_eq!(rows[0].key, "fatgate:rings:sky130_fd_sc_hd__mux2i_1/tt_svt_b00");
+    fn missed_rows_are_pending_keys_of_their_sample() {
+        for (name, key) in [("ci", "fatgate:rings:sky130_fd_sc_hd__mux2i_1/tt_svt_b00"), ("full", "matrix:rings:sky130_fd_sc_hd__mux2i_1/tt_svt_b00")] {
+            let missed = Missed { project: build::sample(name).unwrap().project, cell: "sky130_fd_sc_hd__mux2i_1".into(), corner: "tt_svt_b00".into(), reason: "STA period 2.5 ns".into() };
+            assert_eq!(missed.line(), format!("{key}  STA period 2.5 ns"));
+            let rows = crate::pending::parse(&missed.line(), "missed").unwrap();
+            assert_eq!(rows[0].key, key);
+        }
     }
 }

@@ -202,7 +202,7 @@ mod tests {
     fn a_missed_ring_is_left_out_of_the_table_and_listed() {
         let outcome = Outcome {
             rows: vec![row("sky130_fd_sc_hd__mux2i_1", "tt_svt_b00", 1.05), row("sky130_fd_sc_hd__mux2i_1", "tt_hsvt_b10", 1.2)],
-            missed: vec![Missed { cell: "sky130_fd_sc_hd__mux2i_1".into(), corner: "tt_hsvt_b10".into(), reason: "STA period 1.2 ns, +20%".into() }],
+            missed: vec![Missed { project: "fatgate", cell: "sky130_fd_sc_hd__mux2i_1".into(), corner: "tt_hsvt_b10".into(), reason: "STA period 1.2 ns, +20%".into() }],
             period_check: Err(error("no ring")),
             current_check: Err(error("no ring")),
             usage: Usage::default(),

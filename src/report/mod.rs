@@ -1,6 +1,8 @@
+pub mod consistency;
 pub mod devices;
 pub mod histograms;
 pub mod leakage;
+pub mod matrix;
 
 use std::fmt::Write as _;
 use std::path::Path;
