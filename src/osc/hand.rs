@@ -268,6 +268,9 @@ mod tests {
         let named = used(&found, &timed(600.0, 275.0), UNITS).unwrap();
         assert_eq!(named[0].1, vec!["default".to_string(), "A1&!S".to_string()]);
         assert!(used(&found, &timed(560.0, 275.0), UNITS).unwrap_err().0.contains("matches no arc"));
+        assert!(used(&found, &timed(550.009, 275.0), UNITS).is_ok());
+        assert!(used(&found, &timed(550.011, 275.0), UNITS).is_err());
+        assert!(used(&found, &timed(550.0, 274.989), UNITS).is_err());
 
         // equal tables match together
         let same = parsed(&cell(0.0));
