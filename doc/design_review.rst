@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows "Design review of the fatgate architecture", its sections Findings (R1 to R13), Found while writing the plan (P1 to P4) Review of the two-parameter fit and the foundry rungs (P5 to P8, F1 to F5) and Review of the matrix, internal power and later work (M1 to M6), and four cases of a second review (S1 to S4). For each it gives the failing case, the severity the review gave, the fix and what covers it. Findings that the reviews did not rate are marked "not rated". A test is named by its file and function, and a run by its command. "not built yet" means that the covering test does not exist, and the part then stands in ``signoff/pending`` under the key given. Figures in the case column are the reviews' own, and figures from this project's runs name the run that made them.
+This table follows "Design review of the fatgate architecture", its sections Findings (R1 to R13), Found while writing the plan (P1 to P4), Review of the two-parameter fit and the foundry rungs (P5 to P8, F1 to F5) and Review of the matrix, internal power and later work (M1 to M6), and four cases of a second review (S1 to S4). For each it gives the failing case, the severity the review gave, the fix and what covers it. Findings that the reviews did not rate are marked "not rated". A test is named by its file and function, and a run by its command. "not built yet" means that the covering test does not exist, and the part then stands in ``signoff/pending`` under the key given. Figures in the case column are the reviews' own, and figures from this project's runs name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - Three xor2_1 stages timed in OpenSTA with one non_unate arc per input come out 31% slower than with the arcs split by ``when`` on B.
      - high
      - Every arc whose sense depends on a side input (xor2_1 A and B, mux2i_1 S) is written once per side state with its ``when``, and the chain ties side inputs to constants.
-     - ``src/cell/logic.rs`` ``senses_that_depend_on_a_side_input_split_the_arc`` gives xor2_1 one arc per side state with complementary senses and mux2i_1 a split S beside unsplit A0 and A1, and ``src/liberty/writer.rs`` ``when_is_written_where_given`` covers the writing of ``when``. signoff's arcs check holds each split arc of xor2_1 and mux2i_1 to its own side state at both CI corners in ``.ci/run``. The xor2_1 and mux2i_1 chains against their rings: not built yet (``project:unbuilt:rings``).
+     - ``src/cell/logic.rs`` ``senses_that_depend_on_a_side_input_split_the_arc`` gives xor2_1 one arc per side state with complementary senses and mux2i_1 a split S beside unsplit A0 and A1, and ``src/liberty/writer.rs`` ``when_is_written_where_given`` covers the writing of ``when``. signoff's arcs check holds each split arc of xor2_1 and mux2i_1 to its own side state at both CI corners in ``.ci/run``. ``fatgate rings --sample ci`` in ``.ci/run`` times the mux2i_1 chain against its ring at both CI corners, within 2.75% and 4.87% in ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` at commit c37024c (``reports/rings.md``), and ``tests/rings.rs`` ``every_chain_is_timed_with_its_tied_arc`` times every chain with its tied arc. The xor2_1 ring is run by the full sample, which has not been run yet.
    * - R5
      - Device tables with 0.2 V gate steps put ``nfet_01v8`` near threshold more than five times off a direct run, and an Id-Vgs table with two drain values is 30% off.
      - high
@@ -56,7 +56,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - a2bb2o_1 with A2_N and B1 low inverts A1_N, so a ring of 11 stages and an inv_4 would latch.
      - medium
      - a2bb2o_1 rings are driven at A1_N with A2_N and B1 low, and buf_1 gets no ring.
-     - The parity check of every ring: not built yet (``project:unbuilt:rings``).
+     - ``src/osc/ring.rs`` ``an_even_ring_is_refused`` and ``a_tie_that_makes_a_stage_follow_its_input_is_refused``, and ``tests/rings.rs`` ``every_tie_passes_the_parity_check_of_both_samples``, which checks every ring's parity from the committed libraries' functions before anything is simulated.
    * - R10
      - A ``netlist`` inside a ``[[corner]]`` fails ``signoff validate`` as an unknown setting.
      - medium
@@ -151,7 +151,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - A ring's supply current is compared only with itself, so an error of a factor of 2 passes.
      - not rated
      - A row is added that holds one ring's mean supply current within 5% of an ngspice-binary run of an independently built netlist.
-     - Not built yet (``project:unbuilt:ring_current``).
+     - ``fatgate verify rings`` in ``.ci/run`` holds each CI ring's mean supply current within 5% of an ngspice-binary run of a ring that verify builds by its own rule (``src/verify/rings.rs``). At commit c37024c the product's currents differed from those runs by -0.002% to +0.042%.
    * - S3
      - The one-parameter p-channel fit cannot meet 5%, so ``signoff/pending`` always holds a row and no release can be tagged.
      - not rated
@@ -191,4 +191,4 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - A timed path through an a2bb2o_1 stage whose side input sat in a faster state came out 11% slow in OpenSTA, because the single arc held the slowest state.
      - high
      - State-dependent arcs, one conditional arc for each sensitising side state beside the default arc of M1, which OpenSTA takes wherever the side inputs are constant.
-     - ``tests/sta.rs`` ``tied_side_input_takes_its_conditional_arc_each_way``, ``src/liberty/writer.rs`` ``when_is_written_where_given`` and ``sdf_condition_of_a_conjunction``, and signoff's arcs check at both CI corners, which passed 750 of 750 items with the libraries of ``fatgate build --sample ci`` at commit 3d89d24. signoff compares every conditional arc with the kit's single arc, and the ``tt_svt_b00`` kit median error rose from 7.452% (``.ci/run`` at commit 56e041c) to 8.685% in the same run, under the bound of 10%. The chain of a2bb2o_1 against its ring: not built yet (``project:unbuilt:rings``).
+     - ``tests/sta.rs`` ``tied_side_input_takes_its_conditional_arc_each_way``, ``src/liberty/writer.rs`` ``when_is_written_where_given`` and ``sdf_condition_of_a_conjunction``, and signoff's arcs check at both CI corners, which passed 750 of 750 items with the libraries of ``fatgate build --sample ci`` at commit 3d89d24. signoff compares every conditional arc with the kit's single arc, and the ``tt_svt_b00`` kit median error rose from 7.452% (``.ci/run`` at commit 56e041c) to 8.685% in the same run, under the bound of 10%. The a2bb2o_1 chain against its ring runs in the full sample of ``fatgate rings``, which has not been run yet; the CI rings are inv_4 and mux2i_1.

@@ -49,7 +49,7 @@ Progress goes to stderr and results to stdout. The worker pool counts the jobs q
 .ci/run
 ```
 
-`.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked` and the sample build. It then runs signoff's arcs check on the candidate library (`signoff run signoff/fatgate.toml --only arcs -v`), leaves out each cell that failed it with `fatgate exclude`, and runs `fatgate verify all`, `fatgate pending --sample ci` and the whole `signoff run signoff/fatgate.toml` on the final library, and `fatgate histograms` on signoff's results. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing. It looks for `libngspice.so.0` beside the `ngspice` binary and in the system's library folders, without the loader cache, and passes its path on in `FATGATE_NGSPICE`.
+`.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked` and the sample build. It then runs signoff's arcs check on the candidate library (`signoff run signoff/fatgate.toml --only arcs -v`), leaves out each cell that failed it with `fatgate exclude`, runs the rings of inv_4 and mux2i_1 at both corners with `fatgate rings --sample ci`, and runs `fatgate verify all`, `fatgate pending --sample ci` and the whole `signoff run signoff/fatgate.toml` on the final library, and `fatgate histograms` on signoff's results. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing. It looks for `libngspice.so.0` beside the `ngspice` binary and in the system's library folders, without the loader cache, and passes its path on in `FATGATE_NGSPICE`.
 
 ## Release build
 
