@@ -81,6 +81,11 @@ enum Action {
         #[arg(long)]
         no_cache: bool,
     },
+    /// Write rings at known threshold shifts as a measurement CSV, or fit the threshold shift of each flavour to such a CSV
+    Osc {
+        #[command(subcommand)]
+        what: OscAction,
+    },
     /// Run the project's own checks on what build wrote: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, rings, or all
     Verify {
         /// The check to run
@@ -121,6 +126,39 @@ enum Action {
         /// The worker's run folder, where ngspice runs and its log is written
         #[arg(long, value_name = "DIR")]
         folder: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum OscAction {
+    /// Run rings at known shifts off the model grid and write them to build/osc/synth.csv, with the shifts in build/osc/synth_shifts.csv
+    Synth {
+        /// The rings to write: ci is inv_4 at tt_svt_b00 shifted by +17 mV at 25 C, full is inv_4 at every flavour and more at several biases, supplies and temperatures
+        #[arg(long, default_value = "ci", value_parser = fatgate::osc::shift::SAMPLES)]
+        sample: String,
+        /// Worker processes, each running one ngspice simulation at a time [default: the cores the machine reports]
+        #[arg(long, value_name = "N", value_parser = count)]
+        jobs: Option<usize>,
+        /// Run every simulation afresh, neither reading nor writing build/cache
+        #[arg(long)]
+        no_cache: bool,
+    },
+    /// Fit one threshold shift a flavour to the frequency and current of measured rings
+    Fit {
+        /// The measurement CSV, with the columns oscillator, cell, flavour, bias_pct, stages, vdd_v, temp_c, freq_hz and idd_a
+        file: PathBuf,
+        /// The shifts of the model's rings: ci is -40 to +40 mV in steps of 20, full is -60 to +60 mV in steps of 10
+        #[arg(long, default_value = "full", value_parser = fatgate::osc::fit::GRIDS)]
+        grid: String,
+        /// The shifts that synth applied (build/osc/synth_shifts.csv); each fitted shift must then lie within 1 mV of its flavour's
+        #[arg(long, value_name = "FILE")]
+        known: Option<PathBuf>,
+        /// Worker processes, each running one ngspice simulation at a time [default: the cores the machine reports]
+        #[arg(long, value_name = "N", value_parser = count)]
+        jobs: Option<usize>,
+        /// Run every simulation afresh, neither reading nor writing build/cache
+        #[arg(long)]
+        no_cache: bool,
     },
 }
 
@@ -209,7 +247,7 @@ fn start(command: &Action) -> fatgate::Result<()> {
     }
     let folder = std::env::current_dir().map_err(|cause| fatgate::Error(format!("cannot read the current folder: {cause}")))?;
     check_root(&folder)?;
-    if matches!(command, Action::Build { .. } | Action::Fits { .. } | Action::Devices { .. } | Action::Bench { .. } | Action::Rings { .. }) {
+    if matches!(command, Action::Build { .. } | Action::Fits { .. } | Action::Devices { .. } | Action::Bench { .. } | Action::Rings { .. } | Action::Osc { what: OscAction::Synth { .. } }) {
         fatgate::spice::ffi::configured_library()?;
     }
     Ok(())
@@ -373,6 +411,105 @@ fn act(command: Action) -> fatgate::Result<()> {
                 Err(fatgate::Error(format!("rings failed: {}", failures.join("; "))))
             }
         }
+        Action::Osc { what: OscAction::Synth { sample, jobs: requested, no_cache } } => {
+            let jobs = jobs(requested);
+            let made = fatgate::osc::shift::synth(&PathBuf::from("."), &sample, jobs, !no_cache)?;
+            for row in &made.rows {
+                let shift = fatgate::osc::shift::known_shift(&made.plan.shifts, row.flavour)?;
+                println!(
+                    "osc synth: {}: {} at {} shifted by {}, {} stages, {} V, {} C: {:.5} GHz, {:.3} uA",
+                    row.oscillator,
+                    row.cell,
+                    row.corner().name(),
+                    fatgate::osc::shift::shift_text(shift),
+                    row.stages,
+                    row.vdd,
+                    row.temp,
+                    row.frequency * 1e-9,
+                    row.current * 1e6
+                );
+            }
+            let mut temperatures: Vec<f64> = Vec::new();
+            for row in &made.rows {
+                if !temperatures.contains(&row.temp) {
+                    temperatures.push(row.temp);
+                }
+            }
+            println!("osc synth: temperatures {}", temperatures.iter().map(|temp| format!("{temp} C")).collect::<Vec<_>>().join(", "));
+            println!(
+                "osc synth: {} rings, {} simulations run and {} from the cache, {:.0} s of worker time in {:.0} s on {jobs} workers",
+                made.rows.len(),
+                made.usage.simulations,
+                made.usage.cached,
+                made.usage.session_time.as_secs_f64(),
+                made.wall_seconds
+            );
+            println!("osc synth: wrote build/osc/synth.csv and build/osc/synth_shifts.csv");
+            Ok(())
+        }
+        Action::Osc { what: OscAction::Fit { file, grid, known, jobs: requested, no_cache } } => {
+            let jobs = jobs(requested);
+            let mut command = format!("fatgate osc fit {} --grid {grid}", file.display());
+            if let Some(known) = &known {
+                command.push_str(&format!(" --known {}", known.display()));
+            }
+            command.push_str(&format!(" --jobs {jobs}"));
+            if no_cache {
+                command.push_str(" --no-cache");
+            }
+            let run = fatgate::osc::shift::fit(&PathBuf::from("."), &file, &grid, known.as_deref(), jobs, !no_cache, &command)?;
+            let fitted = &run.fitted;
+            for flavour in &fitted.flavours {
+                let names: Vec<&str> = flavour.rows.iter().map(|index| fitted.rows[*index].oscillator.as_str()).collect();
+                let Ok(solution) = &flavour.solution else { continue };
+                let mut line = format!("osc fit: {}: {}", flavour.flavour.name(), fatgate::osc::shift::shift_text(solution.shift));
+                if let Some(error) = solution.standard_error {
+                    line.push_str(&format!(" (standard error {error:.4} mV)"));
+                }
+                line.push_str(&format!(" from {}", names.join(", ")));
+                if let Some(Ok(check)) = &flavour.check {
+                    let (frequency, current) = check.errors();
+                    line.push_str(&format!(
+                        "; the direct run lies {:+.4}% in f and {:+.4}% in I from the model, against {:.3}% and {:.3}%",
+                        frequency * 100.0,
+                        current * 100.0,
+                        check.bound.0 * 100.0,
+                        check.bound.1 * 100.0
+                    ));
+                }
+                if let Some(known) = flavour.known {
+                    line.push_str(&format!("; known {}, known - fitted {:+.4} mV", fatgate::osc::shift::shift_text(known), known - solution.shift));
+                }
+                println!("{line}");
+                for (index, (frequency, current)) in flavour.rows.iter().zip(&solution.residuals) {
+                    println!("osc fit: {}: residual {:+.4}% in f and {:+.4}% in I", fitted.rows[*index].oscillator, frequency * 100.0, current * 100.0);
+                }
+            }
+            let temperatures: Vec<String> =
+                fitted.temperatures().into_iter().map(|temp| if fatgate::osc::measured::extrapolated(temp) { format!("{temp} C (extrapolated)") } else { format!("{temp} C") }).collect();
+            println!("osc fit: temperatures {}", temperatures.join(", "));
+            println!(
+                "osc fit: {} rings on the grid and {} direct, {} simulations run and {} from the cache, {:.0} s of worker time in {:.0} s on {jobs} workers",
+                fitted.models.len() * fitted.grid.len(),
+                fitted.flavours.iter().filter(|flavour| flavour.check.is_some()).count(),
+                run.usage.simulations,
+                run.usage.cached,
+                run.usage.session_time.as_secs_f64(),
+                run.wall_seconds
+            );
+            println!("osc fit: wrote build/osc/curves.csv, build/osc/fit.csv and build/reports/oscfit.md");
+            let failures = fitted.failures();
+            if failures.is_empty() {
+                println!("osc fit: PASS");
+                Ok(())
+            } else {
+                for failure in &failures {
+                    println!("failed: {failure}");
+                }
+                println!("osc fit: FAIL");
+                Err(fatgate::Error(format!("osc fit failed: {}", failures.join("; "))))
+            }
+        }
         Action::Verify { what, cells, corners } => {
             fatgate::verify::Scope::new(cells, corners).and_then(|scope| fatgate::verify::run(&PathBuf::from("."), &what, &scope))
         }
@@ -417,14 +554,15 @@ mod tests {
         let command = Arguments::command();
         command.clone().debug_assert();
         let mut options = 0;
-        for subcommand in command.get_subcommands() {
+        let nested = command.get_subcommands().flat_map(|subcommand| std::iter::once(subcommand).chain(subcommand.get_subcommands()));
+        for subcommand in nested {
             for argument in subcommand.get_arguments() {
                 options += 1;
                 let help = argument.get_help().map(|help| help.to_string()).unwrap_or_default();
                 assert!(!help.trim().is_empty(), "{} {} has no help", subcommand.get_name(), argument.get_id());
             }
         }
-        assert_eq!(options, 23);
+        assert_eq!(options, 31);
     }
 
     #[test]

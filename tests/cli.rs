@@ -40,7 +40,7 @@ fn entries(folder: &Path) -> Vec<String> {
     names
 }
 
-const COMMANDS: [&[&str]; 11] = [
+const COMMANDS: [&[&str]; 13] = [
     &["build"],
     &["models"],
     &["fits"],
@@ -52,6 +52,8 @@ const COMMANDS: [&[&str]; 11] = [
     &["histograms"],
     &["matrix", "config"],
     &["matrix", "report"],
+    &["osc", "synth"],
+    &["osc", "fit", "measured.csv"],
 ];
 
 #[test]
@@ -406,4 +408,40 @@ fn a_pool_on_a_terminal_rewrites_one_line() {
     drop(pool);
     assert_eq!(sink.text().matches('\n').count(), 1);
     std::fs::remove_dir_all(build).unwrap();
+}
+
+// the committed file is build/osc/synth.csv of fatgate osc synth --sample ci
+fn measured() -> String {
+    std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/osc/synth_ci.csv")).unwrap()
+}
+
+#[test]
+fn osc_fit_refuses_a_garbled_file_by_its_line_before_anything_runs() {
+    let good = measured();
+    let header = good.lines().next().unwrap().to_string();
+    let row = good.lines().nth(1).unwrap().to_string();
+    let cases = [
+        (header.replace(",idd_a", ""), "measured.csv:1: no column idd_a"),
+        (format!("{header}\n{row}\n{}", row.replace(",svt,", ",xvt,").replace("25C_1.8V", "25C_1.8V_x")), "measured.csv:3: unknown flavour \"xvt\"; the flavours are llvt, lvt, slvt, svt, hsvt, hvt, hhvt"),
+        (format!("{header}\n{row}\n{row}"), "measured.csv:3: oscillator inv_4_svt_b00_25C_1.8V is given again, after line 2"),
+        (format!("{header}\n{}", row.replace(",25,", ",warm,")), "measured.csv:2: temp_c is \"warm\", not a finite number"),
+        (String::new(), "measured.csv:1: the file is empty, where a header of oscillator,cell,flavour,bias_pct,stages,vdd_v,temp_c,freq_hz,idd_a was expected"),
+    ];
+    for (text, expected) in cases {
+        let project = folder("osc-garbled", &[(ROOT_FILES[0], ""), (ROOT_FILES[1], ""), ("measured.csv", &text)]);
+        let output = fatgate(&project, &["osc", "fit", "measured.csv", "--jobs", "1"]).output().unwrap();
+        let (stdout, stderr) = texts(&output);
+        assert!(!output.status.success(), "{expected}");
+        assert_eq!(stderr, format!("fatgate: {expected}\n"));
+        assert_eq!(stdout, "");
+        assert_eq!(entries(&project), ["Cargo.toml", "measured.csv", "signoff"], "{expected}");
+        std::fs::remove_dir_all(project).unwrap();
+    }
+
+    // a whole file passes to the library's check, which stops it before writing
+    let project = folder("osc-library", &[(ROOT_FILES[0], ""), (ROOT_FILES[1], ""), ("measured.csv", &good)]);
+    let output = fatgate(&project, &["osc", "fit", "measured.csv", "--grid", "ci"]).env("FATGATE_NGSPICE", "").output().unwrap();
+    assert_eq!(texts(&output).1, "fatgate: FATGATE_NGSPICE is set but empty; unset it or name libngspice.so.0\n");
+    assert_eq!(entries(&project), ["Cargo.toml", "measured.csv", "signoff"]);
+    std::fs::remove_dir_all(project).unwrap();
 }

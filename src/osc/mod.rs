@@ -1,8 +1,12 @@
 pub mod chain;
+pub mod fit;
 pub mod hand;
+pub mod measured;
+pub mod monotone;
 pub mod report;
 pub mod ring;
 pub mod run;
+pub mod shift;
 
 use std::path::{Path, PathBuf};
 
