@@ -359,6 +359,10 @@ Release 0.2 asks for a library at every rung of the ladder and every bias. The r
      - holds the ``matrix:liberty:`` rows of ``signoff/pending`` to ``build/excluded.txt`` for the 35 corners
    * - ``fatgate matrix report``
      - writes the matrix report
+   * - ``fatgate osc synth --sample full``
+     - writes thirteen rings at known shifts as a measurement file (see Threshold fit)
+   * - ``fatgate osc fit build/osc/synth.csv --grid full --known build/osc/synth_shifts.csv``
+     - fits one shift a flavour to that file on the full grid of shifts, from -60 to +60 mV in steps of 10 mV
 
 A cell that misses at a matrix corner is left out of that corner's library and stands in ``signoff/pending`` as ``matrix:liberty:CELL/CORNER/present`` with its measured error. signoff takes these rows as the configuration ``matrix``'s own, and ``fatgate pending --sample ci`` compares only the ``fatgate:liberty:`` rows, so neither run is disturbed by the other's rows. The 35 libraries are build results and are not committed.
 
@@ -828,6 +832,99 @@ Results
 ``build/rings.csv`` holds a row for each ring that ran, and ``build/reports/rings.md``, committed as ``reports/rings.md``, gives frequency, current, ring period, STA period, error, spread and the arc OpenSTA took for each ring that passed, each figure also against the same cell at ``tt_svt_b00``, then the rings that missed and both hand checks. A ring that misses is left out of the table, listed below it and written to ``build/rings_missed.txt`` as ``fatgate:rings:CELL/CORNER``, or ``matrix:rings:CELL/CORNER`` in the ``full`` sample, with its measured error, and the command fails.
 
 In ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` under two cores (taskset) at commit c37024c, which took 40 s, the predicted period lay +0.05% and +0.44% from inv_4's rings at ``tt_svt_b00`` and ``tt_hsvt_b10``, and +2.75% and +4.87% from mux2i_1's. OpenSTA took the ``!A1&!S`` arc of mux2i_1 at every stage, on the falling edge together with the default arc, whose delay table the tied state sets there. The hand sum of mux2i_1's ring at ``tt_svt_b00`` lay +0.45% from the ring and 2.23% under OpenSTA's period: the hand sum carries the tied state's own falling slew of 61.0 ps, where OpenSTA carries 73.4 ps, the largest of the arcs from A0. inv_4's ring at ``tt_svt_b00`` drew 1.568 times its least current. ``fatgate verify rings`` at the same commit, which took 31 s, held the four currents within 0.05% of its own rings.
+
+Threshold fit
+-------------
+
+``fatgate osc fit`` reads the frequency and mean supply current of measured rings and fits the threshold shift that each flavour's rings imply ("fatgate architecture", section Threshold fit from measurements). ``fatgate osc synth`` writes such a file from the project's own rings at known shifts, for the tests and for CI. Both read ``build/ladder.csv``, ``build/models/fatgate_devices.spice`` and ``build/extracted/CELL.spice``, so ``fatgate build`` or ``fatgate fits`` runs first, and a ring cell that has not been extracted is extracted as the build does. Neither reads a library.
+
+Measurement file
+~~~~~~~~~~~~~~~~
+
+The file is comma-separated, with a header that names each of these columns once, in any order. Blank lines are skipped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - holds
+   * - ``oscillator``
+     - the ring's name, once in the file
+   * - ``cell``
+     - the full name of a cell with a ring, such as ``sky130_fd_sc_hd__inv_4``
+   * - ``flavour``
+     - one of ``llvt``, ``lvt``, ``slvt``, ``svt``, ``hsvt``, ``hvt`` and ``hhvt``
+   * - ``bias_pct``
+     - 0, 4, 6, 8 or 10
+   * - ``stages``
+     - an odd count of at least 3
+   * - ``vdd_v``
+     - the supply in V, positive
+   * - ``temp_c``
+     - the temperature in C; one outside -40 to 125 C is fitted and marked as extrapolated
+   * - ``freq_hz``
+     - the ring's frequency in Hz, positive
+   * - ``idd_a``
+     - the mean current in A that VPWR and VPB deliver together, positive
+
+A missing, unknown or repeated column, a row with another count of fields, a field that is not a finite number, a bias, stage count, cell or flavour outside the lists, an oscillator named twice, a file without rows and an empty file each stop the command before anything runs, with the file and the line, for example ``measured.csv:1: no column idd_a`` or ``measured.csv:3: oscillator ro1 is given again, after line 2``. The tie of each cell is that of ``fatgate rings``.
+
+Shifted rings
+~~~~~~~~~~~~~
+
+A shift s, in mV, raises abs(Vth) of every transistor of the cell, n and p. Each device calls the ``fatgate_`` copy of its rung's device, with the rung's ``dvt`` plus s on the n channel and the rung's ``dvt`` minus s on the p channel. A foundry rung's kit device becomes its ``fatgate_`` copy with ``dvt`` equal to s or -s, and the corner's bias lengthens every device as in the variant netlists. The shift is thus a VTH0 shift, and on the p channel abs(Vth) moves by less than it (see Shifted devices). In the ladder of ``fatgate fits --jobs 2`` at commit 5fd9e56, a ``dvt`` of -135.1 mV raised the constant-current abs(Vth) of ``pfet_01v8_hvt`` by 124.8 mV, and one of +42.8 mV raised that of ``nfet_01v8`` by 43.2 mV.
+
+Each shifted netlist is written to ``build/osc/netlists/CORNER_SHIFTmV/CELL.spice``. The ring's deck is ``decks/ring.sp``, with the row's stages, VDD and temperature, and it is run and measured as in Transistor-level run, with the slew and output thresholds taken as percentages of the row's VDD. At zero shift the copy gives the kit device's ring: in the CI fit below, inv_4's ring at ``tt_svt_b00`` ran at 1.254982 GHz and 412.963 uA, where ``fatgate rings`` at commit c37024c gave 1.2550 GHz and 412.96 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - synth sample
+     - rings
+     - shifts (mV)
+   * - ``ci``
+     - inv_4 at ``tt_svt_b00``, 25 C, 1.8 V
+     - svt +17
+   * - ``full``
+     - inv_4 at every flavour with bias 0 and at ``tt_hsvt_b10``, mux2i_1 at ``tt_svt_b00`` and ``tt_hsvt_b10``, all at 25 C and 1.8 V, and inv_4 at ``tt_svt_b00`` at -40 C, at 125 C and at 1.62 V
+     - llvt -47, lvt +34, slvt -13, svt +17, hsvt -23, hvt +41, hhvt -8
+
+Every ring has 11 stages. The shifts are off both grids, of both signs, and inside the CI grid for the ``ci`` sample.
+
+Model and fit
+~~~~~~~~~~~~~
+
+Each distinct ring of the file, that is each cell, corner, stage count, VDD and temperature, runs at every shift of the grid. The ``full`` grid is -60 to +60 mV in steps of 10 mV, and the ``ci`` grid is -40, -20, 0, +20 and +40 mV. f and I must both fall from each shift to the next, since a ring slows as abs(Vth) rises, and a model that does not fails with both figures. This also catches a shift applied with the wrong sign on both channels.
+
+ln f and ln I are interpolated in the shift by a monotone cubic Hermite curve after Fritsch and Carlson (``src/osc/monotone.rs``). An inner point's slope is the mean of the secants on either side where they agree in sign, and zero where they do not. An end's slope is the three-point slope of its own interval and the next, zero where it turns against the end's secant, and at most three times that secant where the two secants differ in sign. The two slopes of an interval are then scaled onto the circle of radius 3, in units of the interval's secant, where they lie outside it. A shift outside the grid is refused and never extrapolated.
+
+One shift per flavour is fitted to all of the flavour's rows, whatever their cell, bias, supply or temperature, by least squares on ln f and ln I with equal weights. The fit starts from the grid shift with the least sum of squares and takes Gauss-Newton steps, each solved by nalgebra's singular value decomposition of the Jacobian and halved until the sum falls, and kept on the grid. It stops when a step moves the shift by under 1e-6 mV, and fails after 50 steps. A fit that ends at an end of the grid with the sum still falling outward is refused, because its shift lies outside the grid. The standard error is the square root of the sum of squares over the residuals less one, times the inverse of the Jacobian's normal matrix. A residual is the measured value over the model's at the fitted shift, less one.
+
+Checks
+~~~~~~
+
+The first row of each flavour is run again at its fitted shift, as a direct ring and not from the curves. Its f and I must each lie within the change that 1 mV of shift makes in the model at that shift, the slope of ln f or ln I times 1 mV. A fitted shift that was doubled or reversed misses this bound, and ``tests/oscfit.rs`` ``known_shifts_are_recovered_and_a_doubled_or_reversed_shift_misses_the_direct_run`` runs each ring at twice and at minus its fitted shift to show that both miss. With ``--known``, each flavour's fitted shift must lie within 1 mV of the shift that synth applied, and a flavour without a known shift, or a known shift without a row, fails. The command fails on any of these, on a refused fit and on a ring that fails, and prints ``osc fit: PASS`` only when every flavour passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - contents
+   * - ``build/osc/curves.csv``
+     - every distinct ring's frequency and current at every shift of the grid
+   * - ``build/osc/fit.csv``
+     - each row's flavour, fitted shift, measured and model frequency and current, and residuals
+   * - ``build/reports/oscfit.md``
+     - each flavour's shift, standard error, rows, rms residuals, direct run against the model with its bound and, with ``--known``, its error, then each row's residuals and the file's temperatures, each outside -40 to 125 C marked as extrapolated, with the run that made them
+
+``src/osc/monotone.rs`` tests the curve at off-grid points and in the last interval against hand calculations on points whose values all differ, rising and falling, with limited and unlimited slopes, and refuses points off the curve. ``src/osc/fit.rs`` recovers shifts off both grids from made-up curves, refuses shifts past either end, and refuses curves that do not fall. ``src/osc/measured.rs`` fails a missing column, a field that is not a number, an unknown cell or flavour, a repeated oscillator and an empty file, each naming the line, and ``tests/cli.rs`` ``osc_fit_refuses_a_garbled_file_by_its_line_before_anything_runs`` runs the command on such files. ``src/osc/shift.rs`` holds a known error and a direct run just past their bounds to fail either way. ``tests/oscfit.rs`` runs three-stage rings of the inv_4 fixture at ``tt_svt_b00`` shifted by +17 mV and at ``tt_lvt_b00`` shifted by -23 mV, fits both on the ``ci`` grid within 1 mV, and refuses a ring shifted by +47 mV on that grid.
+
+Results
+~~~~~~~
+
+In ``fatgate osc synth --sample ci --jobs 2 --no-cache`` and ``fatgate osc fit build/osc/synth.csv --grid ci --known build/osc/synth_shifts.csv --jobs 2 --no-cache`` at commit 513ddbd, under two cores (taskset) of a machine loaded by other runs, synth took 9 s and the fit 32 s, with 5 rings on the grid and 1 direct, 12 simulations and 50 s of worker time. The fit gave svt +17.0002 mV against the +17 mV applied, and the direct run lay under 0.00005% from the model in f and -0.0001% from it in I, against bounds of 0.174% and 0.190%. 1 mV of shift thus moves inv_4's ring at ``tt_svt_b00`` by about 0.17% in f and 0.19% in I, so a doubled or reversed shift of 17 mV moves it by about 3% or 6%.
+
+In ``fatgate osc synth --sample full --jobs 2 --no-cache`` and ``fatgate osc fit build/osc/synth.csv --grid full --known build/osc/synth_shifts.csv --jobs 2 --no-cache`` at the same commit and on the same two cores, synth ran its 13 rings in 88 s and the fit took 994 s, with 169 rings on the grid and 7 direct, 379 simulations and 1975 s of worker time. Every flavour's fitted shift lay within 0.0003 mV of the shift applied, every row's residual within 0.00005% in f and in I, and every direct run within 0.00005% of the model, against bounds from 0.106% (llvt, f) to 0.314% (hhvt, I). The release note, "Release 0.3", gives the shift of each flavour and the temperatures of the file.
 
 Verification
 ------------

@@ -470,7 +470,7 @@ fn act(command: Action) -> fatgate::Result<()> {
                 if let Some(Ok(check)) = &flavour.check {
                     let (frequency, current) = check.errors();
                     line.push_str(&format!(
-                        "; the direct run lies {:+.4}% in f and {:+.4}% in I from the model, against {:.3}% and {:.3}%",
+                        "; the direct run lies {:+.5}% in f and {:+.5}% in I from the model, against {:.3}% and {:.3}%",
                         frequency * 100.0,
                         current * 100.0,
                         check.bound.0 * 100.0,
@@ -482,7 +482,7 @@ fn act(command: Action) -> fatgate::Result<()> {
                 }
                 println!("{line}");
                 for (index, (frequency, current)) in flavour.rows.iter().zip(&solution.residuals) {
-                    println!("osc fit: {}: residual {:+.4}% in f and {:+.4}% in I", fitted.rows[*index].oscillator, frequency * 100.0, current * 100.0);
+                    println!("osc fit: {}: residual {:+.5}% in f and {:+.5}% in I", fitted.rows[*index].oscillator, frequency * 100.0, current * 100.0);
                 }
             }
             let temperatures: Vec<String> =

@@ -410,7 +410,7 @@ fn a_pool_on_a_terminal_rewrites_one_line() {
     std::fs::remove_dir_all(build).unwrap();
 }
 
-// the committed file is build/osc/synth.csv of fatgate osc synth --sample ci
+// the committed file is build/osc/synth.csv as fatgate osc synth --sample ci --jobs 2 --no-cache wrote it at commit 513ddbd
 fn measured() -> String {
     std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/osc/synth_ci.csv")).unwrap()
 }

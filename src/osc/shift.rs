@@ -514,7 +514,7 @@ pub fn result_csv(fitted: &Fitted) -> Result<String> {
             let (frequency, current) = fitted.curves(&Ring::of(row)).at(solution.shift)?;
             writeln!(
                 text,
-                "{},{},{:.4},{},{},{:.4},{},{},{:.4}",
+                "{},{},{:.4},{},{},{:.6},{},{},{:.6}",
                 row.oscillator,
                 flavour.flavour.name(),
                 solution.shift,
@@ -568,14 +568,14 @@ pub fn report(run_line: &str, file: &str, run: &FitRun) -> Result<String> {
                 let (direct_f, direct_i, bound) = match &flavour.check {
                     Some(Ok(check)) => {
                         let (frequency, current) = check.errors();
-                        (format!("{:+.4}", frequency * 100.0), format!("{:+.4}", current * 100.0), format!("{:.3}, {:.3}", check.bound.0 * 100.0, check.bound.1 * 100.0))
+                        (format!("{:+.5}", frequency * 100.0), format!("{:+.5}", current * 100.0), format!("{:.3}, {:.3}", check.bound.0 * 100.0, check.bound.1 * 100.0))
                     }
                     _ => ("did not run".to_string(), "did not run".to_string(), "-".to_string()),
                 };
                 let error = flavour.known.map(|shift| format!("{:+.4}", shift - solution.shift)).unwrap_or_else(|| "-".to_string());
                 writeln!(
                     text,
-                    "| {} | {:+.3} | {} | {} | {:.4} | {:.4} | {direct_f} | {direct_i} | {bound} | {known} | {error} |",
+                    "| {} | {:+.3} | {} | {} | {:.5} | {:.5} | {direct_f} | {direct_i} | {bound} | {known} | {error} |",
                     flavour.flavour.name(),
                     solution.shift,
                     solution.standard_error.map(|value| format!("{value:.4}")).unwrap_or_else(|| "-".to_string()),
@@ -598,7 +598,7 @@ pub fn report(run_line: &str, file: &str, run: &FitRun) -> Result<String> {
             let (shift, frequency, current) = match &flavour.solution {
                 Ok(solution) => {
                     let (frequency, current) = solution.residuals[position];
-                    (format!("{:+.3}", solution.shift), format!("{:+.4}", frequency * 100.0), format!("{:+.4}", current * 100.0))
+                    (format!("{:+.3}", solution.shift), format!("{:+.5}", frequency * 100.0), format!("{:+.5}", current * 100.0))
                 }
                 Err(_) => ("failed".to_string(), "-".to_string(), "-".to_string()),
             };

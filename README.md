@@ -49,7 +49,7 @@ Progress goes to stderr and results to stdout. The worker pool counts the jobs q
 .ci/run
 ```
 
-`.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked` and the sample build. It then runs signoff's arcs check on the candidate library (`signoff run signoff/fatgate.toml --only arcs -v`), leaves out each cell that failed it with `fatgate exclude`, runs the rings of inv_4 and mux2i_1 at both corners with `fatgate rings --sample ci`, and runs `fatgate verify all`, `fatgate pending --sample ci` and the whole `signoff run signoff/fatgate.toml` on the final library, and `fatgate histograms` on signoff's results. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing. It looks for `libngspice.so.0` beside the `ngspice` binary and in the system's library folders, without the loader cache, and passes its path on in `FATGATE_NGSPICE`.
+`.ci/run` builds with `cargo build --release --locked` and runs `cargo test --release --locked` and the sample build. It then runs signoff's arcs check on the candidate library (`signoff run signoff/fatgate.toml --only arcs -v`), leaves out each cell that failed it with `fatgate exclude`, runs the rings of inv_4 and mux2i_1 at both corners with `fatgate rings --sample ci`, writes inv_4's ring at `tt_svt_b00` shifted by +17 mV with `fatgate osc synth --sample ci` and fits it on the five-point grid with `fatgate osc fit build/osc/synth.csv --grid ci --known build/osc/synth_shifts.csv`, and runs `fatgate verify all`, `fatgate pending --sample ci` and the whole `signoff run signoff/fatgate.toml` on the final library, and `fatgate histograms` on signoff's results. It then prints its wall time, the number of cores and `signoff/pending`. It sets `RUSTUP_HOME=/root/.rustup` and a `CARGO_HOME` inside the clone, so it runs with an empty HOME. It installs `patch` and `git` through apt-get when they are missing, and it stops before building when another tool or the kit is missing. It looks for `libngspice.so.0` beside the `ngspice` binary and in the system's library folders, without the loader cache, and passes its path on in `FATGATE_NGSPICE`.
 
 ## Release build
 
@@ -64,9 +64,11 @@ fatgate pending --sample full
 fatgate matrix report
 fatgate rings --sample full
 fatgate verify rings
+fatgate osc synth --sample full
+fatgate osc fit build/osc/synth.csv --grid full --known build/osc/synth_shifts.csv
 ```
 
-`fatgate build --sample full` puts every cell and corner of the matrix into one job queue, with the same progress lines as the CI sample, and sweeps the device tables of the full device sample as `fatgate devices --sample full` does. signoff's arcs check then runs on the candidate libraries, `fatgate exclude` leaves out each cell that it failed, and the whole `signoff run signoff/matrix.toml` judges the final libraries. A cell that misses at a matrix corner is left out of that corner's library and stands in `signoff/pending` as `matrix:liberty:CELL/CORNER/present` with its measured error. `fatgate pending --sample full` holds those rows to `build/excluded.txt`, while CI's `fatgate pending --sample ci` compares only the `fatgate:liberty:` rows. `fatgate matrix report` writes the matrix report from the 35 libraries. `fatgate rings --sample full` then runs the ring of every cell but buf_1 at every corner on those libraries, and `fatgate verify rings` holds each ring's current to its own run; a ring that misses stands in `build/rings_missed.txt` as `matrix:rings:CELL/CORNER`.
+`fatgate build --sample full` puts every cell and corner of the matrix into one job queue, with the same progress lines as the CI sample, and sweeps the device tables of the full device sample as `fatgate devices --sample full` does. signoff's arcs check then runs on the candidate libraries, `fatgate exclude` leaves out each cell that it failed, and the whole `signoff run signoff/matrix.toml` judges the final libraries. A cell that misses at a matrix corner is left out of that corner's library and stands in `signoff/pending` as `matrix:liberty:CELL/CORNER/present` with its measured error. `fatgate pending --sample full` holds those rows to `build/excluded.txt`, while CI's `fatgate pending --sample ci` compares only the `fatgate:liberty:` rows. `fatgate matrix report` writes the matrix report from the 35 libraries. `fatgate rings --sample full` then runs the ring of every cell but buf_1 at every corner on those libraries, and `fatgate verify rings` holds each ring's current to its own run; a ring that misses stands in `build/rings_missed.txt` as `matrix:rings:CELL/CORNER`. `fatgate osc synth --sample full` writes thirteen rings at known shifts, and `fatgate osc fit` fits them on the full grid of shifts from -60 to +60 mV in steps of 10 mV.
 
 `signoff/matrix.toml` is committed. `fatgate matrix config` writes it from `build/ladder.csv` and from the `[library]` and `[spice]` tables of `signoff/fatgate.toml`, and its first comment says so. It includes the locked `signoff/matrix.limits.toml`, and every corner but `tt_svt_b00` gives an `unlike_kit` reason that names its devices, their `dvt` and its bias. It is written again after a change of the ladder or of those tables, with the ladder from `fatgate fits`.
 
@@ -81,6 +83,8 @@ fatgate verify rings
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
 | `fatgate netlists [--sample ci\|full]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
 | `fatgate rings [--sample ci\|full] [--stages N] [--jobs N] [--no-cache]` | Runs the rings of the sample at transistor level through the worker pool, on the variant netlists and the shifted device file as characterised, and times each ring's chain with OpenSTA (`sta/chain.tcl`) on the library that `build` wrote. `ci` (the default) runs the rings of inv_4 and mux2i_1 at `tt_svt_b00` and `tt_hsvt_b10`, and `full` every cell but buf_1 at the 35 corners of the matrix. `--stages` sets the stages of each ring (default 11), and an even count or one under 3 is refused before anything runs. The command fails when a ring does not oscillate steadily, when its predicted period misses the ring's by more than 10%, or when a hand check fails. |
+| `fatgate osc synth [--sample ci\|full] [--jobs N] [--no-cache]` | Runs rings at threshold shifts that are known and off the model grid, and writes them as a measurement file, `build/osc/synth.csv`, with the shift of each flavour in `build/osc/synth_shifts.csv`. `ci` (the default) is inv_4's ring at `tt_svt_b00` shifted by +17 mV at 25 C, and `full` adds inv_4 at every flavour, inv_4 at `tt_hsvt_b10`, mux2i_1 at `tt_svt_b00` and `tt_hsvt_b10`, and inv_4 at -40 and 125 C and at 1.62 V. |
+| `fatgate osc fit FILE [--grid ci\|full] [--known FILE] [--jobs N] [--no-cache]` | Reads a measurement file with the columns `oscillator, cell, flavour, bias_pct, stages, vdd_v, temp_c, freq_hz, idd_a`, runs each distinct ring at every shift of the grid, and fits one threshold shift a flavour by least squares on ln f and ln I. `full` (the default) is the grid from -60 to +60 mV in steps of 10 mV, and `ci` the five shifts from -40 to +40 mV. The first row of each flavour is run again at its fitted shift. `--known` names the shifts that synth applied, and each fitted shift must then lie within 1 mV of its own. The command fails on a garbled file, naming the line, on a shift past the grid, on a direct run that misses the model, and on a known shift that is missed. |
 | `fatgate verify [fits\|ladder\|devices\|liberty\|bias\|capacitance\|mapping\|leakage\|rings\|all] [--cell CELL] [--corner CORNER]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and, where a shifted device runs, its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, `mapping` maps `synth/small.v` with Yosys onto every written library, `leakage` holds every written leakage state to direct runs of the independently rewritten netlist at two gmin values, `rings` holds each ring's mean supply current in `build/rings.csv` within 5% of an ngspice-binary run of a ring that verify builds by its own rule, and `all` (the default) runs the nine. `--cell` and `--corner`, each given once for every name, narrow `bias` and `leakage` to those cells and corners for the planted faults, and the other checks refuse them. |
 | `fatgate histograms` | Reads signoff's `models/reference.CORNER.csv` and `report.json` under `build/signoff/fatgate/` and writes, for every cell and corner, a histogram of the error of each delay and slew entry against the kit and one against signoff's direct runs, with the report that gives their counts, medians and worst errors. |
 | `fatgate exclude [--sample ci\|full] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. The rows are `fatgate:liberty:CELL/CORNER/present` for `ci` and `matrix:liberty:CELL/CORNER/present` for `full`. |
@@ -90,7 +94,7 @@ fatgate verify rings
 | `fatgate worker --folder DIR` | Hidden. One libngspice server, started by the build's worker pool and fed over a pipe. |
 | `fatgate --version`, `fatgate help [COMMAND]` | Print the version, or the commands and each command's options with what they do and the values they accept. |
 
-Every command except `worker` stops before writing anything when the current folder holds no `signoff/fatgate.toml` or no `Cargo.toml`. `build`, `fits`, `devices` and `bench` stop at once when `FATGATE_NGSPICE` is set but empty or names a path that does not exist. An unknown sample, an unknown check or a `--jobs` below 1 is refused with the values that are accepted.
+Every command except `worker` stops before writing anything when the current folder holds no `signoff/fatgate.toml` or no `Cargo.toml`. `build`, `fits`, `devices`, `bench`, `rings` and `osc synth` stop at once when `FATGATE_NGSPICE` is set but empty or names a path that does not exist, and `osc fit` stops there after reading its files. An unknown sample, an unknown check or a `--jobs` below 1 is refused with the values that are accepted.
 
 ## Outputs
 
@@ -115,6 +119,11 @@ Everything under `build/` is written by the commands above and is never committe
 | `rings/CELL.v`, `rings/CELL.spef` | The chain of each ring cell as Verilog, and its wires as SPEF |
 | `rings/CORNER/CELL.tcl`, `rings/CORNER/CELL.txt` | The variables that `sta/chain.tcl` reads, and OpenSTA's output |
 | `reports/rings.md` | Frequency, current, ring period, STA period and its error, spread and the arc OpenSTA took for each ring that passed, the rings that missed, and both hand checks, with the run that made them |
+| `osc/synth.csv`, `osc/synth_shifts.csv` | From `fatgate osc synth`: the synthetic measurement file, and the shift that each flavour's rows were run at |
+| `osc/netlists/CORNER_SHIFTmV/CELL.spice` | The extracted netlist at the corner, with every device on its rung's `fatgate_` copy and the shift added to its `dvt` |
+| `osc/curves.csv` | From `fatgate osc fit`: the frequency and current of every distinct ring of the file at every shift of the grid |
+| `osc/fit.csv` | Each row's flavour, fitted shift, measured and model frequency and current, and its residuals in f and I |
+| `reports/oscfit.md` | Each flavour's shift, standard error, rows, residuals, direct run and, with `--known`, its error, each row's residuals, and the temperatures of the file, each one outside -40 to 125 C marked as extrapolated, with the run that made them |
 | `candidate.txt` | signoff's verbose output of the arcs check on the candidate library, written by `.ci/run` |
 | `reports/fits.md` | Both fits of both pairs with their currents, thresholds, inverter edges, off-currents and drift under bias, with the run that made them |
 | `reports/throughput.md` | With `--bench`: simulations, circuit loads, kept circuits, solve, load, worker and wall time, and each cell and corner's share, with the run that made them |
@@ -151,7 +160,9 @@ Everything under `build/` is written by the commands above and is never committe
 | sha2 | The cache key, the names of Liberty table templates and the digests of the device tables that `fatgate verify devices` played back |
 | serde_json | Reading signoff's `report.json` in `fatgate histograms`, because a maintained JSON reader handles the escapes, numbers and nesting that a small reader of the project's own would have to be tested for. Its `float_roundtrip` feature reads each figure to the nearest double. |
 
-nalgebra is not used yet and is not a dependency. No plotting crate is used, because a histogram is a few rectangles and labels that the project writes as SVG text itself.
+| nalgebra | The least-squares step of `fatgate osc fit`, solved by the singular value decomposition of the Jacobian, and the standard error of each fitted shift |
+
+No plotting crate is used, because a histogram is a few rectangles and labels that the project writes as SVG text itself.
 
 ## Committed samples
 
@@ -162,6 +173,10 @@ nalgebra is not used yet and is not a dependency. No plotting crate is used, bec
 A ring is an odd number of stages of one cell at one corner, 11 by default, each stage driving the next stage's input and a wire of 1 fF. The side inputs are tied so that the cell inverts: nand2_1 with B high, nand3_2 with B and C high, o21ai_1 with A2 low and B1 high, xor2_1 with B high, mux2i_1 with A1 and S low, and a2bb2o_1 driven at A1_N with A2_N, B1 and B2 low. buf_1 gets no ring. Before anything runs, each ring's parity is checked from the output function in the library, so that an even count or a tie under which the cell does not invert is refused.
 
 The transistor-level ring starts from nets that alternate from 0 V at n0, runs past the 14th rise of n0, and gives the frequency and the mean current of the VPWR and VPB supplies over the ten periods after the first three. The chain is the same stages opened at n0, written as Verilog with the side inputs as constants and with the same wires as SPEF. OpenSTA times it for a rising and a falling start, with each input slew set to the chain's own output slew until neither moves by 0.1 ps, and the sum of the two delays is the predicted period. It must lie within 10% of the ring's, and `fatgate verify rings` holds each ring's current within 5% of a run of the ngspice binary on a ring that it builds by its own rule. `reports/rings.md` is a copy of `build/reports/rings.md`, and its second line names the run that made it.
+
+## Threshold fit
+
+`fatgate osc fit` fits the threshold shift that a flavour's measured rings imply. A shift of s mV raises abs(Vth) of every transistor of the cell, n and p: each device calls the `fatgate_` copy of its rung's device with the rung's `dvt` plus s on the n channel and minus s on the p channel. On the p channel abs(Vth) moves by less than `dvt`. Each distinct ring of the file runs at every shift of the grid, ln f and ln I are interpolated in the shift by monotone cubic, and one shift per flavour is fitted to all of its rows. The first row of each flavour is run again at the fitted shift, and that run must lie within the change that 1 mV makes in the model. `fatgate osc synth` writes the project's own rings at known shifts as such a file, and CI fits it. The manual's section Threshold fit gives the design and the figures, and `doc/release-0.3.rst` is the release note.
 
 ## Pending list
 
