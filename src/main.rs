@@ -208,6 +208,11 @@ fn check_root(folder: &Path) -> fatgate::Result<()> {
     )))
 }
 
+// the release build's figures stand beside those of the CI sample
+fn throughput_report(sample_name: &str) -> &'static str {
+    if sample_name == "full" { "throughput_full" } else { "throughput" }
+}
+
 fn written(sample_name: &str, bench: bool) -> fatgate::Result<String> {
     let sample = fatgate::build::sample(sample_name)?;
     let mut files: Vec<String> = ["fits.csv", "ladder.csv", "bench.csv", "bench/sky130_fd_sc_hd__inv_4.spice", "models/fatgate_devices.spice"]
@@ -222,7 +227,7 @@ fn written(sample_name: &str, bench: bool) -> fatgate::Result<String> {
     files.push("build/excluded.txt".to_string());
     let mut reports = vec!["fits", "ladder", "bias", "devices", "leakage"];
     if bench {
-        reports.push("throughput");
+        reports.push(throughput_report(sample_name));
     }
     files.extend(reports.iter().map(|report| format!("build/reports/{report}.md")));
     Ok(format!("build: wrote {}", files.join(", ")))
@@ -299,7 +304,7 @@ fn act(command: Action) -> fatgate::Result<()> {
                     let run = fatgate::report::run_line(&root, &command)?;
                     let cores = std::thread::available_parallelism().map(usize::from).unwrap_or(1);
                     let figures = fatgate::report::Throughput { usage, finished: &built.finished, models: &built.models, wall_seconds: built.wall_seconds, jobs, cores };
-                    let path = root.join("build").join("reports").join("throughput.md");
+                    let path = root.join("build").join("reports").join(format!("{}.md", throughput_report(&sample)));
                     fatgate::build::write(&path, &fatgate::report::throughput(&run, &figures)?)?;
                 }
                 println!("{}", written(&sample, bench)?);
@@ -632,6 +637,7 @@ mod tests {
         assert!(line.contains(&format!(" {netlists} netlists under build/netlists/")), "{line}");
         assert!(!line.contains("throughput"));
         assert!(written("ci", true).unwrap().ends_with(", build/reports/throughput.md"));
+        assert!(written("full", true).unwrap().ends_with(", build/reports/throughput_full.md"));
         assert!(written("all", false).is_err());
     }
 }

@@ -127,6 +127,7 @@ Everything under `build/` is written by the commands above and is never committe
 | `candidate.txt` | signoff's verbose output of the arcs check on the candidate library, written by `.ci/run` |
 | `reports/fits.md` | Both fits of both pairs with their currents, thresholds, inverter edges, off-currents and drift under bias, with the run that made them |
 | `reports/throughput.md` | With `--bench`: simulations, circuit loads, kept circuits, solve, load, worker and wall time, and each cell and corner's share, with the run that made them |
+| `reports/throughput_full.md` | With `--sample full --bench`: the same figures for the release build of the 35 corners, with the run that made them |
 | `reports/ladder.md` | Every rung's device, shift, target and reached threshold, its threshold, Ioff and Ion at every bias and cell width, and inv_4's delays, with the run that made them |
 | `reports/bias.md` | inv_4's input capacitance and delays at SVT and LVT for every bias, with the run that made them |
 | `reports/histograms.md`, `reports/histograms/CELL_CORNER_kit.svg`, `reports/histograms/CELL_CORNER_direct.svg` | From `fatgate histograms`: the error histograms of every cell and corner as SVG pictures, and the report with each one's count, median and worst error and the kit entries of zero or negative delay that give no relative error |
