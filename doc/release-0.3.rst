@@ -26,7 +26,7 @@ Contents
      - not built on this branch. ``project:unbuilt:internal_power`` stands in the pending list.
    * - The threshold fit: one shift a flavour fitted to the frequency and current of measured rings, with synthetic rings at known shifts for CI and the release build
      - ``fatgate osc synth``, ``fatgate osc fit``
-     - built. Its row ``project:unbuilt:osc_fit`` leaves the pending list with it.
+     - built
 
 The manual's sections Rings and Threshold fit give the design, the bounds and the figures of each part.
 
@@ -110,25 +110,22 @@ In ``fatgate osc fit build/osc/synth.csv --grid full --known build/osc/synth_shi
 Pending list
 ------------
 
-At the commit of this note, ``signoff/pending`` holds four rows.
+At the commit of this note, ``signoff/pending`` holds these rows.
 
 .. list-table::
    :header-rows: 1
 
    * - row
-     - what is not built
+     - what is open
      - part of release 0.3
-   * - ``project:unbuilt:corners_matrix``
-     - the other flavours of the ladder as libraries, the 35 corners of ``signoff/matrix.toml``
-     - no, the matrix of release 0.2
-   * - ``project:unbuilt:osc_fit``
-     - ``fatgate osc fit`` and ``fatgate osc synth``, and this note
-     - yes, and it leaves with the threshold fit
-   * - ``project:unbuilt:later``
-     - the ss and ff corners, the 3.3 V devices in level-shifter benches and the flavour-assignment study
-     - no, later work
    * - ``project:unbuilt:internal_power``
      - internal power in every library, ``fatgate verify power``, the hand check of inv_4's rising energy and the ring current predicted by OpenSTA's ``report_power``
      - yes
+   * - ``project:unbuilt:later``
+     - the ss and ff corners, the 3.3 V devices in level-shifter benches and the flavour-assignment study
+     - no, later work
+   * - ``matrix:liberty:sky130_fd_sc_hd__inv_4/tt_lvt_b06/present``
+     - inv_4 left out of the matrix library of ``tt_lvt_b06``, because signoff's arcs check found its falling delay between grid points at a slew of 1244 ps and 25.03 fF 2.01 ps (5.9%) short of ngspice, past the bound of 5% or 2 ps
+     - no, the matrix of release 0.2
 
-Once the threshold fit is merged, three rows remain: ``project:unbuilt:corners_matrix``, ``project:unbuilt:later`` and ``project:unbuilt:internal_power``. No release is tagged while the list holds a row, so release 0.3 is not tagged at the commit of this note. ``tests/release.rs`` holds this table to ``signoff/pending``: every row of the list must be named here, and every row named here must stand in the list, but for the threshold fit's own row, which leaves with it.
+No release is tagged while the list holds a row, so release 0.3 is not tagged at the commit of this note. ``tests/release.rs`` holds this table to ``signoff/pending``, so that every row of the list is named here and every row named here stands in the list.

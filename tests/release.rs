@@ -2,9 +2,6 @@ use std::path::Path;
 
 use fatgate::pending;
 
-// the threshold fit's row leaves the list with it, so the note may name it after it has gone
-const OWN_ROW: &str = "project:unbuilt:osc_fit";
-
 fn read(file: &str) -> String {
     std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(file)).unwrap()
 }
@@ -25,8 +22,8 @@ fn named_rows(note: &str) -> Vec<String> {
 fn unmatched(note: &str, list: &str) -> (Vec<String>, Vec<String>) {
     let keys: Vec<String> = pending::parse(list, "pending").unwrap().into_iter().map(|row| row.key).collect();
     let named = named_rows(note);
-    let missing = keys.iter().filter(|key| *key != OWN_ROW && !named.contains(key)).cloned().collect();
-    let stale = named.iter().filter(|key| *key != OWN_ROW && !keys.contains(key)).cloned().collect();
+    let missing = keys.iter().filter(|key| !named.contains(key)).cloned().collect();
+    let stale = named.iter().filter(|key| !keys.contains(key)).cloned().collect();
     (missing, stale)
 }
 
@@ -43,10 +40,10 @@ fn a_row_left_out_or_gone_is_found() {
     let note = "Rows ``project:unbuilt:later`` and ``project:unbuilt:osc_fit`` stand, and ``fatgate osc fit`` runs.";
     assert_eq!(unmatched(note, list), (vec![], vec![]));
 
-    // the fit's own row may be named after it has left the list, but no other
-    assert_eq!(unmatched(note, "project:unbuilt:later  not built yet: later work\n"), (vec![], vec![]));
+    // a row named after it has left the list
+    assert_eq!(unmatched(note, "project:unbuilt:later  not built yet: later work\n"), (vec![], vec!["project:unbuilt:osc_fit".to_string()]));
     let gone = "Rows ``project:unbuilt:later`` and ``project:unbuilt:internal_power`` stand.";
-    assert_eq!(unmatched(gone, list), (vec![], vec!["project:unbuilt:internal_power".to_string()]));
+    assert_eq!(unmatched(gone, list), (vec!["project:unbuilt:osc_fit".to_string()], vec!["project:unbuilt:internal_power".to_string()]));
 
     // a row of the list that the note leaves out, of any project
     let longer = format!("{list}fatgate:liberty:sky130_fd_sc_hd__inv_4/tt_svt_b00/present  error 12%\n");
