@@ -391,6 +391,10 @@ For each step one rung up the ladder at a fixed bias, and each step one bias up 
 
 A missing library, a library whose name is not its corner's, a garbled table, a missing leakage state or a leakage state that is not positive stops the command before anything is written. A cell absent from a library is reported as left out only where ``build/excluded.txt`` holds its ``matrix:liberty:`` row, with that row's reason, and otherwise stops the command. ``tests/matrix.rs`` recomputes one row by hand from the small library ``tests/cases/matrix/small.lib``, whose slew and load lie between table points on both axes.
 
+The release build ran at commit 59f5c60 as ``fatgate build --sample full --jobs 8 --bench`` on eight cores, under ``nice`` while CI runs and other builds shared the machine. It ran 159513 simulations with 9265 circuit loads in 5345 s of wall time and 42406 s of worker time, 1198 s a corner on average (1042 s at ``tt_hvt_b06`` to 1781 s at ``tt_slvt_b08``), about 20 core-minutes against the 7.4 measured for the CI sample on two unshared cores at commit 56e041c. Worker time counts a worker's wait for a core, so that figure holds the sharing, and the plan's 260 core-minutes for the matrix has not been measured on unshared cores. ``reports/throughput_full.md`` is that run's report. signoff's arcs check on the candidate libraries passed 13121 of 13122 items in 94 s. The miss was inv_4 at ``tt_lvt_b06``, whose falling delay between grid points at a slew of 1244 ps and 25.03 fF was 32.04 ps against 34.05 ps in ngspice, 2.01 ps short against a bound of 2 ps, and ``fatgate exclude --sample full`` left that cell out of that library. The whole ``signoff run signoff/matrix.toml`` then took 129 s and ended SIGNOFF OPEN, with lock, reference, logic (279 of 279), arcs (13110 of 13110) and goals passed and the liberty check open on that one row of ``signoff/pending``. Every library but that one holds all eight cells, and OpenSTA read every library in the liberty check.
+
+``reports/matrix.md`` and ``reports/matrix/`` are ``fatgate matrix report`` of those libraries. At every cell ``tt_hhvt_b10`` is the slowest corner and the one of least mean leakage. For inv_4 at 5 fF and 53.1 ps, the mean delay runs from 25.17 ps at ``tt_llvt_b00`` to 65.07 ps at ``tt_hhvt_b10`` and the mean leakage from 7662 to 3.149 pW. Above SVT a step up the ladder saves 0.047 to 0.056 pW of inv_4's leakage per picosecond added, while a bias step at the same rungs saves 0.40 to 1.29 pW per picosecond, because the state with A high leaks the same 10.81 pW at HSVT, HVT and HHVT without bias and falls with bias to 6.26 pW at 10%. That is the ladder report's finding that the p-channel rungs above SVT leak alike, since ``pfet_01v8_hvt``'s off-current is mostly gate-induced drain leakage.
+
 Throughput
 ----------
 
