@@ -833,7 +833,7 @@ Two hand checks run on every ``fatgate rings``. The period check takes mux2i_1's
 Results
 ~~~~~~~
 
-``build/rings.csv`` holds a row for each ring that ran, and ``build/reports/rings.md``, committed as ``reports/rings.md``, gives frequency, current, ring period, STA period, error, spread and the arc OpenSTA took for each ring that passed, each figure also against the same cell at ``tt_svt_b00``, then the rings that missed and both hand checks. A ring that misses is left out of the table, listed below it and written to ``build/rings_missed.txt`` as ``fatgate:rings:CELL/CORNER``, or ``matrix:rings:CELL/CORNER`` in the ``full`` sample, with its measured error, and the command fails.
+``build/rings.csv`` holds a row for each ring that ran, and ``build/reports/rings.md``, committed as ``reports/rings.md``, gives frequency, current, ring period, STA period, error, spread and the arc OpenSTA took for each ring that passed, each figure also against the same cell at ``tt_svt_b00``, then the rings that missed and both hand checks. A ring that misses is left out of the table, listed below it and written to ``build/rings_missed.txt`` as ``fatgate:rings:CELL/CORNER``, or ``matrix:rings:CELL/CORNER`` in the ``full`` sample, with its measured error, and the command fails. A ring whose cell the build left out of the corner's library, with its row in ``build/excluded.txt``, is not run and is listed under the table with that row, which already stands in ``signoff/pending``. A cell absent from a library without such a row is a miss.
 
 In ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` under two cores (taskset) at commit c37024c, which took 40 s, the predicted period lay +0.05% and +0.44% from inv_4's rings at ``tt_svt_b00`` and ``tt_hsvt_b10``, and +2.75% and +4.87% from mux2i_1's. OpenSTA took the ``!A1&!S`` arc of mux2i_1 at every stage, on the falling edge together with the default arc, whose delay table the tied state sets there. The hand sum of mux2i_1's ring at ``tt_svt_b00`` lay +0.45% from the ring and 2.23% under OpenSTA's period: the hand sum carries the tied state's own falling slew of 61.0 ps, where OpenSTA carries 73.4 ps, the largest of the arcs from A0. inv_4's ring at ``tt_svt_b00`` drew 1.568 times its least current. ``fatgate verify rings`` at the same commit, which took 31 s, held the four currents within 0.05% of its own rings.
 

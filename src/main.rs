@@ -396,13 +396,17 @@ fn act(command: Action) -> fatgate::Result<()> {
             }
             let usage = &outcome.usage;
             println!(
-                "rings: {} rings, {} simulations run and {} from the cache, {:.0} s of worker time in {:.0} s on {jobs} workers",
+                "rings: {} rings, {} left out with their cell, {} simulations run and {} from the cache, {:.0} s of worker time in {:.0} s on {jobs} workers",
                 outcome.rows.len() + outcome.missed.iter().filter(|missed| !outcome.rows.iter().any(|row| row.cell() == missed.cell && row.corner == missed.corner)).count(),
+                outcome.left_out.len(),
                 usage.simulations,
                 usage.cached,
                 usage.session_time.as_secs_f64(),
                 outcome.wall_seconds
             );
+            for left in &outcome.left_out {
+                println!("rings: not run: {} at {}: {}", left.cell, left.corner, left.reason);
+            }
             println!("rings: wrote build/rings.csv, build/rings_missed.txt, build/reports/rings.md, and the chains and OpenSTA logs under build/rings/");
             let failures = outcome.failures();
             if failures.is_empty() {

@@ -132,6 +132,8 @@ impl CurrentCheck {
 pub struct Outcome {
     pub rows: Vec<Row>,
     pub missed: Vec<Missed>,
+    // rings whose cell the build left out of the corner's library, each with the build's row
+    pub left_out: Vec<Missed>,
     pub period_check: Result<PeriodCheck>,
     pub current_check: Result<CurrentCheck>,
     pub usage: Usage,
@@ -312,13 +314,21 @@ pub fn rings(root: &Path, sample_name: &str, stages: usize, jobs: usize, cache: 
     let corners = sample.corners.iter().map(|corner| open_corner(&context, &corner.name(), sample_name)).collect::<Result<Vec<Corner>>>()?;
 
     // every ring's parity is checked before anything runs
+    let excluded_path = context.build.join("excluded.txt");
+    let excluded = if excluded_path.is_file() { crate::pending::read(&excluded_path)? } else { Vec::new() };
     let mut missed = Vec::new();
+    let mut left_out = Vec::new();
     let mut planned: Vec<(usize, Stage)> = Vec::new();
     for (index, corner) in corners.iter().enumerate() {
         for cell in &cells {
             let tie: Tie = ring::tie(cell)?;
             if corner.library.find("cell", Some(cell)).is_none() {
-                missed.push(Missed { project: sample.project, cell: cell.to_string(), corner: corner.name.clone(), reason: format!("left out of {}, so its ring cannot be timed", corner.path.display()) });
+                let key = format!("{}:liberty:{cell}/{}/present", sample.project, corner.name);
+                let entry = Missed { project: sample.project, cell: cell.to_string(), corner: corner.name.clone(), reason: String::new() };
+                match excluded.iter().find(|row| row.key == key) {
+                    Some(row) => left_out.push(Missed { reason: format!("left out of {} as {key}: {}", corner.path.display(), row.reason), ..entry }),
+                    None => missed.push(Missed { reason: format!("absent from {} without a row in build/excluded.txt, so its ring cannot be timed", corner.path.display()), ..entry }),
+                }
                 continue;
             }
             planned.push((index, ring::stage(&corner.library, &tie, stages)?));
@@ -386,7 +396,7 @@ pub fn rings(root: &Path, sample_name: &str, stages: usize, jobs: usize, cache: 
 
     let period_check = period_check(&rows, &corners);
     let current_check = current_check(&rows, &corners, vdd);
-    let mut outcome = Outcome { rows, missed, period_check, current_check, usage: pool.usage(), wall_seconds: began.elapsed().as_secs_f64() };
+    let mut outcome = Outcome { rows, missed, left_out, period_check, current_check, usage: pool.usage(), wall_seconds: began.elapsed().as_secs_f64() };
     drop(pool);
 
     let run = crate::report::run_line(&context.root, command)?;
@@ -434,7 +444,7 @@ pub mod tests {
     }
 
     fn outcome(period: Result<PeriodCheck>, current: Result<CurrentCheck>) -> Outcome {
-        Outcome { rows: Vec::new(), missed: Vec::new(), period_check: period, current_check: current, usage: Usage::default(), wall_seconds: 0.0 }
+        Outcome { rows: Vec::new(), missed: Vec::new(), left_out: Vec::new(), period_check: period, current_check: current, usage: Usage::default(), wall_seconds: 0.0 }
     }
 
     #[test]

@@ -171,6 +171,13 @@ pub fn report(run: &str, outcome: &Outcome) -> Result<String> {
         }
     }
 
+    if !outcome.left_out.is_empty() {
+        writeln!(text, "\nThese rings were not run, because the build left their cell out of the corner's library, and the row of that library stands in `signoff/pending`.\n").expect("string");
+        for left in &outcome.left_out {
+            writeln!(text, "- {} at {}: {}", left.cell, left.corner, left.reason).expect("string");
+        }
+    }
+
     writeln!(text, "\n## Hand checks\n").expect("string");
     writeln!(text, "{}\n", period_text(&outcome.period_check)).expect("string");
     writeln!(text, "{}", current_text(&outcome.current_check)).expect("string");
@@ -203,6 +210,7 @@ mod tests {
         let outcome = Outcome {
             rows: vec![row("sky130_fd_sc_hd__mux2i_1", "tt_svt_b00", 1.05), row("sky130_fd_sc_hd__mux2i_1", "tt_hsvt_b10", 1.2)],
             missed: vec![Missed { project: "fatgate", cell: "sky130_fd_sc_hd__mux2i_1".into(), corner: "tt_hsvt_b10".into(), reason: "STA period 1.2 ns, +20%".into() }],
+            left_out: vec![Missed { project: "fatgate", cell: "sky130_fd_sc_hd__inv_4".into(), corner: "tt_hsvt_b10".into(), reason: "left out as fatgate:liberty:sky130_fd_sc_hd__inv_4/tt_hsvt_b10/present: arcs".into() }],
             period_check: Err(error("no ring")),
             current_check: Err(error("no ring")),
             usage: Usage::default(),
@@ -214,5 +222,8 @@ mod tests {
         assert!(text.contains("| sky130_fd_sc_hd__mux2i_1 | tt_svt_b00 | 11 | A0 driven, A1 and S low | 1.0000 | 60.00 | 1.0000 | 1.0500 | +5.00 |"), "{text}");
         assert!(text.contains("- sky130_fd_sc_hd__mux2i_1 at tt_hsvt_b10: STA period 1.2 ns, +20%\n"), "{text}");
         assert!(text.contains("The hand sum of the period did not run: no ring."));
+        assert!(text.contains("These rings were not run, because the build left their cell out"), "{text}");
+        assert!(text.contains("- sky130_fd_sc_hd__inv_4 at tt_hsvt_b10: left out as fatgate:liberty:"), "{text}");
+        assert!(!outcome.failures().iter().any(|failure| failure.contains("inv_4")), "{:?}", outcome.failures());
     }
 }
