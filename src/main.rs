@@ -66,15 +66,15 @@ enum Action {
         #[arg(long, default_value = "ci", value_parser = SAMPLES)]
         sample: String,
     },
-    /// Run the project's own checks on what build wrote: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, or all
+    /// Run the project's own checks on what build wrote: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, power, or all
     Verify {
         /// The check to run
         #[arg(default_value = "all", value_parser = checks())]
         what: String,
-        /// Narrow bias or leakage to this catalogued cell, given once for each cell [default: every cell]
+        /// Narrow bias, leakage or power to this catalogued cell, given once for each cell [default: every cell]
         #[arg(long = "cell", value_name = "CELL")]
         cells: Vec<String>,
-        /// Narrow bias or leakage to this corner, given once for each corner [default: every corner of the check]
+        /// Narrow bias, leakage or power to this corner, given once for each corner [default: every corner of the check]
         #[arg(long = "corner", value_name = "CORNER")]
         corners: Vec<String>,
     },

@@ -2,9 +2,15 @@ mod common;
 
 use std::path::Path;
 
-use fatgate::cell::characterise::{Capacitance, input_capacitance, leakage};
+use fatgate::cell::characterise::{
+    Capacitance, CellModel, Ending, LoadLimit, Point, arc_models, geometric_index, geometric_points, input_capacitance, leakage, load_groups, table_quiescent, table_rows,
+};
+use fatgate::cell::measure::{Edge, charge};
+use fatgate::kit::header::read_header;
 use fatgate::kit::models::{assignment, find_subckt, statements};
 use fatgate::kit::netlist::{Element, Netlist, length_um, read_subckt, spice_number};
+use fatgate::liberty::reader::{parse, table};
+use fatgate::liberty::{assemble, writer};
 use fatgate::spice::pool::Session;
 
 use common::{INV_4, VDD, deck, fixture, folder, inverter, pool, preamble, relative, section, setup};
@@ -328,5 +334,130 @@ fn nand2_1_with_both_inputs_high_leaks_under_the_old_floor() {
     println!("nand2_1 with A and B high leaks {:.3} pA ({:.3} pW)", current * 1e12, both_high.power * 1e12);
     assert!(current < 5e-12, "the case no longer holds: {current:e} A");
     assert!(current > 20.0 * 0.05e-12, "0.05 pA is no longer under 5% of this state: {current:e} A");
+    std::fs::remove_dir_all(build).unwrap();
+}
+
+// At the fastest input slew the falling input turns the n-channel devices off before the output
+// moves, so nearly all that the supply gives inv_4 beyond its load's C VDD^2 charges the cell's
+// own output node. That node's capacitance comes from a run of the cell alone, with no load,
+// as the charge its supply gives over a settled falling input. A heavy load holds the output
+// still while the input moves, so the supply also restores the charge that the gate-drain
+// overlap took from the output node, and the falling edge gives that charge back: the written
+// rising energy lies above C_out VDD^2 by about the falling energy's magnitude, and their sum
+// lies on it.
+#[test]
+fn rising_energy_of_inv_4_is_its_own_output_charge() {
+    let build = folder("hand-energy");
+    let pool = pool(&build, 2);
+    let mut setup = setup(&fixture());
+    let fastest = setup.slews[0];
+    setup.slews = vec![fastest];
+    let arc = setup.cell.arcs[0].clone();
+    let loads = geometric_index(&geometric_points(0.5e-15, 0.3e-12, 8).unwrap()).unwrap();
+    let group = pool
+        .run(vec![("load groups".to_string(), |session: &mut Session| load_groups(session, &setup, &arc, &[], &loads))])
+        .pop()
+        .unwrap()
+        .unwrap()
+        .pop()
+        .unwrap();
+    let heavy = *group.loads.last().unwrap();
+
+    // the written library of one slew and the heaviest group
+    type Job<'a> = Box<dyn FnOnce(&mut Session) -> fatgate::Result<Vec<Vec<Point>>> + Send + 'a>;
+    let tasks: Vec<(String, Job)> = [Edge::Rise, Edge::Fall]
+        .into_iter()
+        .map(|edge| {
+            let (setup, arc, group) = (&setup, &arc, &group);
+            let job: Job = Box::new(move |session: &mut Session| {
+                let quiescent = table_quiescent(session, setup, arc, &[], group)?;
+                table_rows(session, setup, arc, &[], edge, &[fastest], group, 1.0, Ending::Settled, Some(&quiescent))
+            });
+            (format!("{} input", edge.name()), job)
+        })
+        .collect();
+    let mut rows: Vec<Vec<Vec<Point>>> = pool.run(tasks).into_iter().map(Result::unwrap).collect();
+    let (falling_output, rising_output) = (rows.remove(0), rows.remove(0));
+    let capacitance = pool.run(vec![("capacitance".to_string(), |session: &mut Session| input_capacitance(session, &setup, "A", &[]))]).pop().unwrap().unwrap();
+    let states = pool.run(vec![("leakage".to_string(), |session: &mut Session| leakage(session, &setup))]).pop().unwrap().unwrap();
+    let model = CellModel {
+        cell: setup.cell.clone(),
+        corner: setup.corner.clone(),
+        slews: setup.slews.clone(),
+        loads: group.loads.clone(),
+        limit: LoadLimit { load: heavy, fastest_slew: fastest },
+        limited_by: "A".to_string(),
+        groups: vec![group.clone()],
+        arcs: arc_models(&arc, vec![(rising_output, falling_output)]).unwrap(),
+        capacitance: vec![("A", capacitance)],
+        leakage: states,
+        holding: Vec::new(),
+        transients: 2,
+        table_seconds: 0.0,
+    };
+    let header = read_header(&common::kit().tt_liberty()).unwrap();
+    let library = writer::Library {
+        name: writer::library_name("tt_svt_b00").unwrap(),
+        header,
+        commit: writer::Commit::Unknown,
+        cells: vec![assemble::cell(&model, 3.75).unwrap()],
+    };
+    let text = writer::write(&library).unwrap();
+    let read = parse(&text, "hand.lib").unwrap();
+    let power = read.find("cell", None).unwrap().find("pin", Some("Y")).unwrap().find("internal_power", None).unwrap();
+    let written = |name: &str| table(power.find(name, None).unwrap()).unwrap().at(fastest / 1e-9, heavy / 1e-12).unwrap() * 1e-12;
+    let (rise, fall) = (written("rise_power"), written("fall_power"));
+
+    // the cell alone, written here, with its supply charge over a falling input
+    let end = 20.3e-12 + fastest / 0.6;
+    let mut instance = String::from("x1");
+    for port in inverter().ports {
+        instance.push(' ');
+        instance.push_str(&match port.as_str() {
+            "VPWR" | "VPB" => "vdd".to_string(),
+            "VGND" | "VNB" => "0".to_string(),
+            other => other.to_ascii_lowercase(),
+        });
+    }
+    let alone = deck(
+        "inv_4 alone, falling input",
+        &preamble(),
+        &format!(
+            ".include \"{}\"\n.option klu reltol=1e-4 method=gear\nvdd vdd 0 {VDD}\nva a 0 pwl(0 {VDD} 20.3p {VDD} {end:e} 0 1 0)\n{instance} {INV_4}\n",
+            fixture().display()
+        ),
+    );
+    let (time, drawn) = pool
+        .run(vec![("inv_4 alone".to_string(), move |session: &mut Session| {
+            session.load(alone);
+            session.command("tran 0.1p 1n 0 0.1p");
+            let vectors = session.take(&["time", "i(vdd)", "v(y)"])?;
+            let settled = *vectors.get("v(y)")?.last().unwrap();
+            assert!((settled - VDD).abs() < 1e-4, "the output stands at {settled} V after 1 ns");
+            let drawn: Vec<f64> = vectors.get("i(vdd)")?.iter().map(|amps| -amps).collect();
+            Ok((vectors.get("time")?.to_vec(), drawn))
+        })])
+        .pop()
+        .unwrap()
+        .unwrap();
+    let own = charge(&time, &drawn, time[0], time[time.len() - 1]).unwrap() / VDD;
+    let hand = own * VDD * VDD;
+    println!(
+        "inv_4 at {:.1} ps and {:.1} fF: written rise_power {:.4} fJ, fall_power {:.4} fJ; output node alone {:.4} fF, C VDD^2 {:.4} fJ ({:+.1}%, with the fall {:+.2}%)",
+        fastest * 1e12,
+        heavy * 1e15,
+        rise * 1e15,
+        fall * 1e15,
+        own * 1e15,
+        hand * 1e15,
+        100.0 * (rise / hand - 1.0),
+        100.0 * ((rise + fall) / hand - 1.0)
+    );
+    assert!(relative(rise, hand) < 0.25, "written rising-output energy {rise:e} J against {hand:e} J");
+    assert!(relative(rise + fall, hand) < 0.03, "written rise and fall {:e} J against {hand:e} J", rise + fall);
+
+    // the bound tells the rising energy from half and twice itself and from the falling one
+    assert!(relative(2.0 * rise, hand) > 0.25 && relative(rise / 2.0, hand) > 0.25);
+    assert!(relative(fall, hand) > 0.25, "falling-output energy {fall:e} J");
     std::fs::remove_dir_all(build).unwrap();
 }

@@ -89,7 +89,7 @@ fn halving_the_step_moves_no_table_entry() {
                 let (setup, chunk) = (&setup, *chunk);
                 tasks.push((format!("step x{scale} slews {index} loads {}", group.first), move |session: &mut Session| {
                     let began = Instant::now();
-                    let rows = table_rows(session, setup, arc, side, Edge::Rise, chunk, group, scale, Ending::LastCrossing)?;
+                    let rows = table_rows(session, setup, arc, side, Edge::Rise, chunk, group, scale, Ending::LastCrossing, None)?;
                     Ok((index, group.first, rows, began.elapsed().as_secs_f64()))
                 }));
             }

@@ -51,7 +51,7 @@ fn tables(pool: &Pool, setup: &Setup, groups: &[Group], edges: &[Edge]) -> [(Vec
                     let name = format!("{ending:?} {} slews {index} loads {}", edge.name(), group.first);
                     tasks.push((name, move |session: &mut Session| {
                         let began = Instant::now();
-                        let rows = table_rows(session, setup, arc, side, edge, chunk, group, 1.0, ending)?;
+                        let rows = table_rows(session, setup, arc, side, edge, chunk, group, 1.0, ending, None)?;
                         let mut entries = Vec::new();
                         for (row, points) in rows.into_iter().enumerate() {
                             for (column, point) in points.into_iter().enumerate() {

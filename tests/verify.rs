@@ -12,7 +12,7 @@ use fatgate::verify::ladder::{self, FLAVOURS, Probe};
 use fatgate::verify::netlist;
 use fatgate::verify::ngspice;
 use fatgate::verify::variant::{Edge, Setting, Variant};
-use fatgate::verify::{capacitance, fits, leakage};
+use fatgate::verify::{capacitance, fits, leakage, power};
 
 use common::{INV_4, fixture, folder};
 
@@ -754,6 +754,117 @@ fn written_leakage_is_held_to_a_direct_run() {
     // a missing netlist fails the run
     std::fs::remove_file(root.join(format!("build/extracted/{INV_4}.spice"))).unwrap();
     let error = leakage::direct(&setting, &folder, "tt_svt_b00", &written).unwrap_err();
+    assert!(error.0.contains("cannot read"), "{error}");
+    std::fs::remove_dir_all(root).unwrap();
+}
+
+fn geometric(first: f64, last: f64) -> Vec<f64> {
+    let ratio = (last / first).powf(1.0 / 14.0);
+    (0..15).map(|at| if at == 14 { last } else { first * ratio.powi(at) }).collect()
+}
+
+fn rows(values: &[Vec<f64>]) -> String {
+    values
+        .iter()
+        .map(|row| format!("\"{}\"", row.iter().map(|value| format!("{value:.9e}")).collect::<Vec<_>>().join(", ")))
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+fn joined(values: &[f64]) -> String {
+    values.iter().map(|value| format!("{value:.9e}")).collect::<Vec<_>>().join(", ")
+}
+
+// an inv_4 whose energy tables hold, at the four corners around each point, the value given there
+fn energy_library(slews: &[f64], loads: &[f64], rise: &[Vec<f64>], fall: &[Vec<f64>]) -> String {
+    let table = |name: &str, values: &[Vec<f64>]| {
+        format!("        {name} (\"p\") {{ index_1 (\"{}\"); index_2 (\"{}\"); values ({}); }}\n", joined(slews), joined(loads), rows(values))
+    };
+    format!(
+        "library (\"case\") {{\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n  capacitive_load_unit (1, \"pf\");\n  cell (\"{INV_4}\") {{\n    \
+         pin (\"A\") {{\n      direction : input;\n    }}\n    pin (\"Y\") {{\n      direction : output;\n      internal_power () {{\n        related_pin : \"A\";\n{}{}      }}\n    }}\n  }}\n}}\n",
+        table("rise_power", rise),
+        table("fall_power", fall)
+    )
+}
+
+fn corners_around(values: &mut [Vec<f64>], slews: &[f64], loads: &[f64], slew: f64, load: f64, value: f64) {
+    let row = slews.iter().rposition(|point| *point < slew).unwrap();
+    let column = loads.iter().rposition(|point| *point < load).unwrap();
+    for (r, c) in [(row, column), (row + 1, column), (row, column + 1), (row + 1, column + 1)] {
+        values[r][c] = value;
+    }
+}
+
+#[test]
+fn written_energy_is_held_to_a_direct_run() {
+    let root = root("verify-power");
+    let setting = Setting::open(&root).unwrap();
+    let folder = root.join(power::FOLDER);
+    let slews = geometric(0.01, 1.5);
+    let loads = geometric(0.0005, 0.4);
+    let flat = vec![vec![0.01; 15]; 15];
+    let placeholder = energy_library(&slews, &loads, &flat, &flat);
+    let written = power::read_library(&placeholder, "tt_svt_b00.lib").unwrap().pop().unwrap().unwrap();
+    let (cell, logic) = power::prepare(&setting, &folder, "tt_svt_b00", INV_4).unwrap();
+    let mut problems = Vec::new();
+    let points = power::plan(&cell, &written, &logic, &mut problems).unwrap();
+    assert!(problems.is_empty(), "{problems:?}");
+    assert_eq!(points.len(), 3);
+    let results = power::run_points(&setting, &points, &logic);
+
+    // the output rises with the input falling, the fine run's values in pJ
+    let (mut rise, mut fall) = (flat.clone(), flat.clone());
+    for (placed, result) in points.iter().zip(&results) {
+        let drawn = result.as_ref().unwrap()[1][0];
+        let load = placed.load.unwrap();
+        println!("inv_4 at {:.4} ns and {:.4} fF: rising output {:.4} fJ, falling output {:.4} fJ", placed.slew, load * 1e3, drawn.fall * 1e15, drawn.rise * 1e15);
+        corners_around(&mut rise, &slews, &loads, placed.slew, load, drawn.fall / 1e-12);
+        corners_around(&mut fall, &slews, &loads, placed.slew, load, drawn.rise / 1e-12);
+    }
+    let judged = |text: &str| {
+        let written = power::read_library(text, "tt_svt_b00.lib").unwrap().pop().unwrap().unwrap();
+        let mut outcome = power::Outcome::default();
+        power::compare("tt_svt_b00", &cell.spec, &written, &logic, &points, results.clone(), &mut outcome);
+        for entry in &outcome.entries {
+            println!("{}", entry.line());
+        }
+        outcome
+    };
+
+    // the direct values as written pass, exchanged they fail, and a doubled rise fails alone
+    let outcome = judged(&energy_library(&slews, &loads, &rise, &fall));
+    assert!(outcome.problems.is_empty(), "{:?}", outcome.problems);
+    assert_eq!(outcome.entries.len(), 6);
+    assert!(outcome.entries.iter().all(|entry| entry.passes() && entry.steps_agree()));
+    let outcome = judged(&energy_library(&slews, &loads, &fall, &rise));
+    assert!(outcome.entries.iter().all(|entry| !entry.passes()), "{:?}", outcome.entries);
+    let doubled: Vec<Vec<f64>> = rise.iter().map(|row| row.iter().map(|value| 2.0 * value).collect()).collect();
+    let outcome = judged(&energy_library(&slews, &loads, &doubled, &fall));
+    for entry in &outcome.entries {
+        assert_eq!(entry.passes(), entry.table == "fall_power", "{}", entry.line());
+    }
+    let missing = energy_library(&slews, &loads, &rise, &fall).replace("related_pin : \"A\";", "related_pin : \"A\"; when : \"A\";");
+    let outcome = judged(&missing);
+    assert!(outcome.entries.is_empty());
+    assert_eq!(outcome.problems.len(), 2, "{:?}", outcome.problems);
+    assert!(outcome.problems[0].contains("no internal_power of pin Y related to A without when"), "{:?}", outcome.problems);
+
+    // the whole check, narrowed to the one library that stands
+    write(&root, "build/lib/tt_svt_b00.lib", &energy_library(&slews, &loads, &rise, &fall));
+    let narrow = fatgate::verify::Scope::new(vec![INV_4.to_string()], vec!["tt_svt_b00".to_string()]).unwrap();
+    let outcome = power::measure(&root, &narrow).unwrap();
+    assert!(outcome.problems.is_empty(), "{:?}", outcome.problems);
+    assert_eq!(outcome.entries.len(), 6);
+    assert!(outcome.entries.iter().all(|entry| entry.passes()));
+    let csv = std::fs::read_to_string(root.join(power::RESULT)).unwrap();
+    assert_eq!(csv.lines().count(), 7, "{csv}");
+    let outcome = power::measure(&root, &fatgate::verify::Scope::default()).unwrap();
+    assert!(outcome.problems.iter().any(|problem| problem.ends_with("build/lib: no library of tt_hsvt_b10")), "{:?}", outcome.problems);
+
+    // a missing netlist fails the cell
+    std::fs::remove_file(root.join(format!("build/extracted/{INV_4}.spice"))).unwrap();
+    let error = power::prepare(&setting, &folder, "tt_svt_b00", INV_4).err().unwrap();
     assert!(error.0.contains("cannot read"), "{error}");
     std::fs::remove_dir_all(root).unwrap();
 }

@@ -175,8 +175,14 @@ impl Setup {
             .collect()
     }
 
+    // the sources of the rails at VDD, whose currents carry every joule the copy draws
+    pub fn supply_names(&self, copy: usize) -> Vec<String> {
+        POWER.iter().filter(|(_, high)| *high).map(|(pin, _)| format!("i(v{}_{copy})", node(pin))).collect()
+    }
+
+    // every copy has rails of its own, so that its supply current is its alone
     fn timing_body(&self, arc: &Arc, side: &[(&str, bool)], loads: &[f64]) -> Result<String> {
-        let mut body = self.rails("");
+        let mut body = String::new();
         for pin in &self.cell.inputs {
             if *pin == arc.input {
                 body.push_str(&format!("v{0} {0} 0 pwl(0 0 1 0)\n", node(pin)));
@@ -188,7 +194,9 @@ impl Setup {
             }
         }
         for (copy, load) in loads.iter().enumerate() {
-            body.push_str(&self.instance(&copy.to_string(), "", "", &copy.to_string())?);
+            let rails = format!("_{copy}");
+            body.push_str(&self.rails(&rails));
+            body.push_str(&self.instance(&copy.to_string(), &rails, "", &copy.to_string())?);
             body.push('\n');
             if *load > 0.0 {
                 body.push_str(&format!("cload{copy} {}{copy} 0 {}\n", node(self.cell.output), number(*load)));
@@ -300,12 +308,39 @@ fn output_edge(arc: &Arc, input: Edge) -> Edge {
 pub struct Point {
     pub delay: f64,
     pub slew: f64,
+    pub energy: Option<f64>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Ending {
     LastCrossing,
     StopTime,
+    Settled,
+}
+
+// the supply power of each copy with the switching input held low and held high
+#[derive(Debug, Clone, PartialEq)]
+pub struct Quiescent {
+    pub low: Vec<f64>,
+    pub high: Vec<f64>,
+}
+
+impl Quiescent {
+    pub fn before_and_after(&self, copy: usize, input_edge: Edge) -> Result<[f64; 2]> {
+        let (Some(low), Some(high)) = (self.low.get(copy), self.high.get(copy)) else {
+            fail!("no quiescent power for copy {copy} of {} and {}", self.low.len(), self.high.len());
+        };
+        Ok(match input_edge {
+            Edge::Rise => [*low, *high],
+            Edge::Fall => [*high, *low],
+        })
+    }
+}
+
+#[derive(Debug, Clone, Copy)]
+pub struct Energy<'a> {
+    pub loads: &'a [f64],
+    pub quiescent: &'a Quiescent,
 }
 
 pub struct Transient<'a> {
@@ -316,6 +351,7 @@ pub struct Transient<'a> {
     pub settle: f64,
     pub scale: f64,
     pub ending: Ending,
+    pub energy: Option<Energy<'a>>,
 }
 
 pub const SETTLE: f64 = 3.0;
@@ -325,6 +361,62 @@ pub const PROBE_STEP: f64 = 0.2e-12;
 pub const SETTLE_MARGIN: f64 = 100e-12;
 pub const LARGEST_STEP: f64 = 5e-12;
 pub const CAPACITANCE_STEP: f64 = 1e-12;
+
+// a copy has settled when it stands within this share of the supply from its rail
+pub const SETTLED_SHARE: f64 = 0.001;
+
+// a settled run ends once its heaviest copy has settled, so its stop time is only a bound
+pub const SETTLED_STRETCH: f64 = 3.0;
+
+fn rail_of(edge: Edge, vdd: f64) -> f64 {
+    match edge {
+        Edge::Rise => vdd,
+        Edge::Fall => 0.0,
+    }
+}
+
+pub fn settled(output: &[f64], rail: f64, vdd: f64, what: &str) -> Result<()> {
+    let Some(last) = output.last() else {
+        fail!("{what} has no samples");
+    };
+    if !((last - rail).abs() <= SETTLED_SHARE * vdd) {
+        fail!("{what} stands at {last:.6} V at the end of the run, not within {}% of the supply from {rail} V, so it has not settled", SETTLED_SHARE * 100.0);
+    }
+    Ok(())
+}
+
+// current out of the rail sources at VDD into the cell, summed at each sample
+pub fn drawn_current(vectors: &Vectors, names: &[String]) -> Result<Vec<f64>> {
+    let length = vectors.get("time")?.len();
+    let mut drawn = vec![0.0; length];
+    for name in names {
+        let current = vectors.get(name)?;
+        if current.len() != length {
+            fail!("{name} has {} samples for {length} time points", current.len());
+        }
+        for (total, amps) in drawn.iter_mut().zip(current) {
+            *total -= amps;
+        }
+    }
+    Ok(drawn)
+}
+
+// the energy drawn from the supplies over the whole record, less the leakage of the state
+// before and after the input's threshold crossing, less what the supply put on the load
+pub fn internal_energy(time: &[f64], drawn: &[f64], vdd: f64, crossing: f64, leakage: [f64; 2], load_charge: f64) -> Result<f64> {
+    let (Some(first), Some(last)) = (time.first(), time.last()) else {
+        fail!("an energy needs a record with time points");
+    };
+    if !(crossing > *first && crossing < *last) {
+        fail!("the input crosses its threshold at {crossing:e} s, outside the record from {first:e} to {last:e} s");
+    }
+    if !(leakage.iter().all(|power| power.is_finite()) && load_charge.is_finite()) {
+        fail!("leakage {leakage:?} W or load charge {load_charge:e} C is not finite");
+    }
+    let supplied = vdd * measure::charge(time, drawn, *first, *last)?;
+    let leaked = leakage[0] * (crossing - first) + leakage[1] * (last - crossing);
+    Ok(supplied - leaked - vdd * load_charge)
+}
 
 impl Transient<'_> {
     fn stop(&self, slew: f64) -> f64 {
@@ -340,17 +432,25 @@ impl Transient<'_> {
         }
         let setup = self.setup;
         let mut run = Run::new(self.step(slew), self.stop(slew))?;
-        if self.ending == Ending::LastCrossing {
-            let edge = output_edge(self.arc, self.input_edge);
-            let (lower, upper) = setup.thresholds.slew(edge);
-            let last = match edge {
-                Edge::Rise => upper,
-                Edge::Fall => lower,
-            };
-            let (_, ramp_end) = setup.ramp(slew, self.input_edge)?;
-            let heaviest = format!("v({}{})", node(setup.cell.output), copies - 1);
-            run.condition = Some(stop_command(ramp_end, &heaviest, edge, setup.vdd * last / 100.0));
-        }
+        let edge = output_edge(self.arc, self.input_edge);
+        let level = match self.ending {
+            Ending::StopTime => return Ok(run),
+            Ending::LastCrossing => {
+                let (lower, upper) = setup.thresholds.slew(edge);
+                let last = match edge {
+                    Edge::Rise => upper,
+                    Edge::Fall => lower,
+                };
+                setup.vdd * last / 100.0
+            }
+            Ending::Settled => match edge {
+                Edge::Rise => setup.vdd * (1.0 - SETTLED_SHARE),
+                Edge::Fall => setup.vdd * SETTLED_SHARE,
+            },
+        };
+        let (_, ramp_end) = setup.ramp(slew, self.input_edge)?;
+        let heaviest = format!("v({}{})", node(setup.cell.output), copies - 1);
+        run.condition = Some(stop_command(ramp_end, &heaviest, edge, level));
         Ok(run)
     }
 
@@ -362,16 +462,26 @@ impl Transient<'_> {
 
     pub fn run(&self, session: &mut Session, slew: f64, copies: usize) -> Result<Vec<Point>> {
         let setup = self.setup;
+        let energy = match (self.ending, self.energy) {
+            (Ending::Settled, Some(energy)) if energy.loads.len() == copies => Some(energy),
+            (Ending::Settled, Some(energy)) => fail!("{} loads were given for {copies} copies", energy.loads.len()),
+            (Ending::Settled, None) => fail!("a settled run needs the loads and the quiescent power of its copies"),
+            _ => None,
+        };
         let run = self.plan(slew, copies)?;
         session.command(setup.ramp_command(self.arc.input, slew, self.input_edge)?);
         let outputs: Vec<String> = (0..copies).map(|copy| format!("v({}{copy})", node(setup.cell.output))).collect();
+        let supplies: Vec<Vec<String>> = (0..copies).map(|copy| setup.supply_names(copy)).collect();
         let mut names: Vec<&str> = vec!["time"];
         names.extend(outputs.iter().map(String::as_str));
+        if energy.is_some() {
+            names.extend(supplies.iter().flatten().map(String::as_str));
+        }
         let vectors = run.take(session, &names)?;
-        self.measure(&vectors, slew, &outputs)
+        self.measure(&vectors, slew, &outputs, &supplies, energy)
     }
 
-    fn measure(&self, vectors: &Vectors, slew: f64, outputs: &[String]) -> Result<Vec<Point>> {
+    fn measure(&self, vectors: &Vectors, slew: f64, outputs: &[String], supplies: &[Vec<String>], energy: Option<Energy>) -> Result<Vec<Point>> {
         let setup = self.setup;
         let time = vectors.get("time")?;
         let ramp = setup.ramp(slew, self.input_edge)?;
@@ -379,7 +489,8 @@ impl Transient<'_> {
         let (lower, upper) = setup.thresholds.slew(edge);
         outputs
             .par_iter()
-            .map(|name| {
+            .enumerate()
+            .map(|(copy, name)| {
                 let output = vectors.get(name)?;
                 let delay = measure::ramp_delay(
                     time,
@@ -392,11 +503,53 @@ impl Transient<'_> {
                     setup.thresholds.output(edge),
                 )?;
                 let slew = measure::slew(time, output, setup.vdd, edge, lower, upper, START)?;
-                Ok(Point { delay, slew })
+                let energy = match energy {
+                    Some(energy) => {
+                        settled(output, rail_of(edge, setup.vdd), setup.vdd, &format!("copy {copy} ({name})"))?;
+                        let drawn = drawn_current(vectors, &supplies[copy])?;
+                        let crossing = measure::ramp_crossing(ramp.0, ramp.1, self.input_edge, setup.thresholds.input(self.input_edge))?;
+                        let load_charge = match edge {
+                            Edge::Rise => energy.loads[copy] * (output[output.len() - 1] - output[0]),
+                            Edge::Fall => 0.0,
+                        };
+                        Some(internal_energy(time, &drawn, setup.vdd, crossing, energy.quiescent.before_and_after(copy, self.input_edge)?, load_charge)?)
+                    }
+                    None => None,
+                };
+                Ok(Point { delay, slew, energy })
             })
             .collect::<Result<Vec<Point>>>()
             .map_err(|cause| error(format!("{} {} edge: {cause}", self.arc.input, self.input_edge.name())))
     }
+}
+
+// operating points of every copy with the input held at each rail, on the loaded deck
+pub fn quiescent(session: &mut Session, setup: &Setup, pin: &str, copies: usize) -> Result<Quiescent> {
+    let names: Vec<Vec<String>> = (0..copies).map(|copy| setup.supply_names(copy)).collect();
+    let refs: Vec<&str> = names.iter().flatten().map(String::as_str).collect();
+    let mut levels = Vec::new();
+    for volts in [0.0, setup.vdd] {
+        session.command(format!("alter @v{}[pwl] = [ 0 {volts} 1 {volts} ]", node(pin)));
+        session.command("op");
+        let values = session.take(&refs)?;
+        let powers = names
+            .iter()
+            .map(|list| {
+                let mut power = 0.0;
+                for name in list {
+                    power -= setup.vdd * values.scalar(name)?;
+                }
+                if !power.is_finite() {
+                    fail!("{}: the supply power with {pin} at {volts} V is {power}", setup.cell.name);
+                }
+                Ok(power)
+            })
+            .collect::<Result<Vec<f64>>>()?;
+        levels.push(powers);
+    }
+    let high = levels.pop().expect("two levels");
+    let low = levels.pop().expect("two levels");
+    Ok(Quiescent { low, high })
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -415,7 +568,7 @@ pub fn load_limit(session: &mut Session, setup: &Setup, arc: &Arc, side: &[(&str
     let fine = 0.2e-12;
     let mut fastest = f64::INFINITY;
     for edge in [Edge::Rise, Edge::Fall] {
-        let transient = Transient { setup, arc, input_edge: edge, step: fine, settle: SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing };
+        let transient = Transient { setup, arc, input_edge: edge, step: fine, settle: SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing, energy: None };
         fastest = fastest.min(transient.run(session, slew, 1)?[0].slew);
     }
 
@@ -424,7 +577,7 @@ pub fn load_limit(session: &mut Session, setup: &Setup, arc: &Arc, side: &[(&str
         session.command(format!("alter cload0 = {}", number(load)));
         let mut slowest: f64 = 0.0;
         for edge in [Edge::Rise, Edge::Fall] {
-            let transient = Transient { setup, arc, input_edge: edge, step: coarse, settle: SEARCH_SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing };
+            let transient = Transient { setup, arc, input_edge: edge, step: coarse, settle: SEARCH_SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing, energy: None };
             slowest = slowest.max(transient.run(session, slew, 1)?[0].slew);
         }
         Ok(slowest)
@@ -505,7 +658,7 @@ pub fn load_groups(session: &mut Session, setup: &Setup, arc: &Arc, side: &[(&st
         session.command(format!("alter cload0 = {}", number(lightest)));
         let mut fastest = f64::INFINITY;
         for edge in [Edge::Rise, Edge::Fall] {
-            let transient = Transient { setup, arc, input_edge: edge, step: PROBE_STEP, settle: SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing };
+            let transient = Transient { setup, arc, input_edge: edge, step: PROBE_STEP, settle: SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing, energy: None };
             fastest = fastest.min(transient.run(session, slew, 1)?[0].slew);
         }
         // a fifth of a heavy load's output slew still moved entries by 0.9 ps when halved
@@ -514,11 +667,11 @@ pub fn load_groups(session: &mut Session, setup: &Setup, arc: &Arc, side: &[(&st
         session.command(format!("alter cload0 = {}", number(heaviest)));
         // a cell of two stages, such as a2bb2o_1, crosses long after its input, so the delay
         // counts in the settling as well as the output slew
-        let mut slowest = Point { delay: 0.0, slew: 0.0 };
+        let mut slowest = Point { delay: 0.0, slew: 0.0, energy: None };
         for edge in [Edge::Rise, Edge::Fall] {
-            let transient = Transient { setup, arc, input_edge: edge, step, settle: SEARCH_SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing };
+            let transient = Transient { setup, arc, input_edge: edge, step, settle: SEARCH_SETTLE * setup.max_transition, scale: 1.0, ending: Ending::LastCrossing, energy: None };
             let point = transient.run(session, slew, 1)?[0];
-            slowest = Point { delay: slowest.delay.max(point.delay), slew: slowest.slew.max(point.slew) };
+            slowest = Point { delay: slowest.delay.max(point.delay), slew: slowest.slew.max(point.slew), energy: None };
         }
         groups.push(Group { first: index * GROUP_SIZE, loads: chunk.to_vec(), step, settle: settling(slowest) });
     }
@@ -547,6 +700,23 @@ pub fn merged_groups(per_pair: &[Vec<Group>]) -> Result<Vec<Group>> {
     Ok(merged)
 }
 
+pub fn table_deck(setup: &Setup, arc: &Arc, side: &[(&str, bool)], loads: &[f64]) -> Result<String> {
+    let Some(lightest) = loads.first() else {
+        fail!("{}: a load group without loads", setup.cell.name);
+    };
+    if let Some(pair) = loads.windows(2).find(|pair| !(pair[1] > pair[0])) {
+        fail!("{}: loads {:e} and {:e} F do not rise within their group, so the last copy is not the heaviest", setup.cell.name, pair[0], pair[1]);
+    }
+    let body = setup.timing_body(arc, side, loads)?;
+    setup.deck(&format!("{} input, side {}, loads from {:.3e} F", arc.input, when(side), lightest), &body)
+}
+
+// the quiescent power of every copy of a group, on the deck that its table runs load
+pub fn table_quiescent(session: &mut Session, setup: &Setup, arc: &Arc, side: &[(&str, bool)], group: &Group) -> Result<Quiescent> {
+    session.load(table_deck(setup, arc, side, &group.loads)?);
+    quiescent(session, setup, arc.input, group.loads.len())
+}
+
 pub fn table_rows(
     session: &mut Session,
     setup: &Setup,
@@ -557,19 +727,13 @@ pub fn table_rows(
     group: &Group,
     scale: f64,
     ending: Ending,
+    quiescent: Option<&Quiescent>,
 ) -> Result<Vec<Vec<Point>>> {
-    let Some(lightest) = group.loads.first() else {
-        fail!("{}: a load group without loads", setup.cell.name);
-    };
-    if let Some(pair) = group.loads.windows(2).find(|pair| !(pair[1] > pair[0])) {
-        fail!("{}: loads {:e} and {:e} F do not rise within their group, so the last copy is not the heaviest", setup.cell.name, pair[0], pair[1]);
-    }
-
     // one deck for both edges, so that a worker keeps its circuit from one edge to the other
-    let body = setup.timing_body(arc, side, &group.loads)?;
-    let purpose = format!("{} input, side {}, loads from {:.3e} F", arc.input, when(side), lightest);
-    session.load(setup.deck(&purpose, &body)?);
-    let transient = Transient { setup, arc, input_edge, step: group.step, settle: group.settle, scale, ending };
+    session.load(table_deck(setup, arc, side, &group.loads)?);
+    let settle = if ending == Ending::Settled { SETTLED_STRETCH * group.settle } else { group.settle };
+    let energy = quiescent.map(|quiescent| Energy { loads: &group.loads, quiescent });
+    let transient = Transient { setup, arc, input_edge, step: group.step, settle, scale, ending, energy };
     slews.iter().map(|slew| transient.run(session, *slew, group.loads.len())).collect()
 }
 
@@ -596,6 +760,106 @@ pub fn input_capacitance(session: &mut Session, setup: &Setup, pin: &'static str
         values[slot] = measure::capacitance(time, &drawn, time[0], time[time.len() - 1], setup.vdd)?;
     }
     Ok(Capacitance { rise: values[0], fall: values[1] })
+}
+
+// the side states in which the input leaves the output where it stands
+pub fn holding_states(truth: &TruthTable, pin: &str) -> Result<Vec<Vec<(&'static str, bool)>>> {
+    let count = truth.inputs.len();
+    let Some(input) = truth.inputs.iter().position(|name| *name == pin) else {
+        fail!("{pin} is not an input of {:?}", truth.inputs);
+    };
+    let bit = 1 << (count - 1 - input);
+    let mut states = Vec::new();
+    for vector in (0..truth.outputs.len()).filter(|vector| vector & bit == 0) {
+        if truth.outputs[vector] != truth.outputs[vector | bit] {
+            continue;
+        }
+        let side = (0..count).filter(|other| *other != input).map(|other| (truth.inputs[other], vector & (1 << (count - 1 - other)) != 0)).collect();
+        states.push(side);
+    }
+    Ok(states)
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct HoldingEnergy {
+    pub pin: &'static str,
+    pub side: Vec<(&'static str, bool)>,
+    // one entry per slew, rise for the input rising
+    pub rise: Vec<f64>,
+    pub fall: Vec<f64>,
+}
+
+impl Setup {
+    // one copy per side state, each with rails and side inputs of its own, all on one switching input
+    fn holding_body(&self, pin: &str, states: &[Vec<(&'static str, bool)>]) -> Result<String> {
+        let mut body = format!("v{0} {0} 0 pwl(0 0 1 0)\n", node(pin));
+        for (copy, state) in states.iter().enumerate() {
+            let suffix = format!("_{copy}");
+            body.push_str(&self.rails(&suffix));
+            let mut line = format!("x{copy}");
+            for port in &self.ports {
+                let net = if self.rail(port).is_some() {
+                    format!("{}{suffix}", node(port))
+                } else if port == pin {
+                    node(pin)
+                } else if let Some((_, level)) = state.iter().find(|(name, _)| name == port) {
+                    let net = format!("{}{suffix}", node(port));
+                    body.push_str(&format!("v{net} {net} 0 {}\n", if *level { self.vdd } else { 0.0 }));
+                    net
+                } else if port == self.cell.output {
+                    format!("{}{suffix}", node(port))
+                } else {
+                    fail!("{}: port {port} is neither a rail, the switching input {pin}, a side input of {state:?} nor the output", self.cell.name);
+                };
+                line.push(' ');
+                line.push_str(&net);
+            }
+            body.push_str(&format!("{line} {}\n", self.cell.name));
+        }
+        Ok(body)
+    }
+}
+
+// the energy each side state draws while the pin switches and the output holds, at every
+// slew of the index and both edges, from runs long enough for every internal node to settle
+pub fn holding_energy(session: &mut Session, setup: &Setup, pin: &'static str, states: &[Vec<(&'static str, bool)>], group: &Group) -> Result<Vec<HoldingEnergy>> {
+    if states.is_empty() {
+        fail!("{}: {pin} holds the output in no side state", setup.cell.name);
+    }
+    let purpose = format!("{pin} switching with the output held");
+    session.load(setup.deck(&purpose, &setup.holding_body(pin, states)?)?);
+    let quiescent = quiescent(session, setup, pin, states.len())?;
+    let outputs: Vec<String> = (0..states.len()).map(|copy| format!("v({}_{copy})", node(setup.cell.output))).collect();
+    let supplies: Vec<Vec<String>> = (0..states.len()).map(|copy| setup.supply_names(copy)).collect();
+    let mut names: Vec<&str> = vec!["time"];
+    names.extend(outputs.iter().map(String::as_str));
+    names.extend(supplies.iter().flatten().map(String::as_str));
+
+    let mut energies: Vec<HoldingEnergy> = states.iter().map(|side| HoldingEnergy { pin, side: side.clone(), rise: Vec::new(), fall: Vec::new() }).collect();
+    for edge in [Edge::Rise, Edge::Fall] {
+        for slew in &setup.slews {
+            let (start, end) = setup.ramp(*slew, edge)?;
+            let run = Run::new(group.step.min(slew * STEP_FRACTION), end + group.settle)?;
+            session.command(setup.ramp_command(pin, *slew, edge)?);
+            let vectors = run.take(session, &names)?;
+            let time = vectors.get("time")?;
+            let crossing = measure::ramp_crossing(start, end, edge, setup.thresholds.input(edge))?;
+            for (copy, energy) in energies.iter_mut().enumerate() {
+                let output = vectors.get(&outputs[copy])?;
+                let place = format!("{pin} {} edge at {slew:e} s, side {}", edge.name(), when(&energy.side));
+                let rail = if output[0] > 0.5 * setup.vdd { setup.vdd } else { 0.0 };
+                settled(&output[..1], rail, setup.vdd, &format!("{place}: the output at the start"))?;
+                settled(output, rail, setup.vdd, &format!("{place}: the held output"))?;
+                let drawn = drawn_current(&vectors, &supplies[copy])?;
+                let value = internal_energy(time, &drawn, setup.vdd, crossing, quiescent.before_and_after(copy, edge)?, 0.0)?;
+                match edge {
+                    Edge::Rise => energy.rise.push(value),
+                    Edge::Fall => energy.fall.push(value),
+                }
+            }
+        }
+    }
+    Ok(energies)
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -697,6 +961,7 @@ pub struct CellModel {
     pub arcs: Vec<ArcModel>,
     pub capacitance: Vec<(&'static str, Capacitance)>,
     pub leakage: Vec<LeakageState>,
+    pub holding: Vec<HoldingEnergy>,
     pub transients: usize,
     pub table_seconds: f64,
 }
@@ -715,6 +980,7 @@ enum Part {
     Rows(Vec<Placed>),
     Capacitance(&'static str, Capacitance),
     Leakage(Vec<LeakageState>),
+    Holding(Vec<HoldingEnergy>),
 }
 
 type Task<'a> = Box<dyn FnOnce(&mut Session) -> Result<Part> + Send + 'a>;
@@ -752,7 +1018,8 @@ pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellM
     let mut tasks: Vec<(String, Task)> = Vec::new();
 
     // one job runs every edge and slew of one deck, so that its worker loads the circuit once
-    // and keeps it between the sessions of five slews
+    // and keeps it between the sessions of five slews. The table runs go on until every copy
+    // has settled, because their energy is a small difference of large terms.
     for (arc_index, arc) in setup.cell.arcs.iter().enumerate() {
         for (side_index, side) in arc.sides.iter().enumerate() {
             for group in &groups {
@@ -761,10 +1028,11 @@ pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellM
                     label,
                     Box::new(move |session: &mut Session| {
                         let mut placed = Vec::new();
+                        let quiescent = table_quiescent(session, setup, arc, side, group)?;
                         for edge in [Edge::Rise, Edge::Fall] {
                             for (chunk_index, chunk) in setup.slews.chunks(SLEWS_A_SESSION).enumerate() {
                                 let began = std::time::Instant::now();
-                                let rows = table_rows(session, setup, arc, side, edge, chunk, group, step_scale, Ending::LastCrossing)?;
+                                let rows = table_rows(session, setup, arc, side, edge, chunk, group, step_scale, Ending::Settled, Some(&quiescent))?;
                                 let seconds = began.elapsed().as_secs_f64();
                                 placed.push(Placed { arc: arc_index, side: side_index, edge, first_slew: chunk_index * SLEWS_A_SESSION, first_load: group.first, rows, seconds });
                             }
@@ -789,11 +1057,27 @@ pub fn characterise(pool: &Pool, setup: &Setup, step_scale: f64) -> Result<CellM
     }
     tasks.push((format!("{name} leakage"), Box::new(|session: &mut Session| Ok(Part::Leakage(leakage(session, setup)?)))));
 
+    // input energy with the output held, at the finest step of any group
+    let finest = groups.first().ok_or_else(|| error(format!("{name}: no load group")))?;
+    let mut holding_pins = Vec::new();
+    for pin in &setup.cell.inputs {
+        let states = holding_states(&truth, pin)?;
+        if states.is_empty() {
+            continue;
+        }
+        let pin: &'static str = pin;
+        holding_pins.push(pin);
+        tasks.push((
+            format!("{name} energy of {pin} with the output held"),
+            Box::new(move |session: &mut Session| Ok(Part::Holding(holding_energy(session, setup, pin, &states, finest)?))),
+        ));
+    }
+
     let mut parts = Vec::new();
     for result in pool.run(tasks) {
         parts.push(result?);
     }
-    let mut model = assemble(setup, limit, loads, groups.clone(), parts)?;
+    let mut model = assemble(setup, limit, loads, groups.clone(), parts, &holding_pins)?;
     model.limited_by = limited_by;
     Ok(model)
 }
@@ -805,7 +1089,7 @@ fn side_states(setup: &Setup, pin: &str) -> Vec<Vec<(&'static str, bool)>> {
         .collect()
 }
 
-fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, groups: Vec<Group>, parts: Vec<Part>) -> Result<CellModel> {
+fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, groups: Vec<Group>, parts: Vec<Part>, holding_pins: &[&str]) -> Result<CellModel> {
     let mut arcs = Vec::new();
     for (arc_index, arc) in setup.cell.arcs.iter().enumerate() {
         let mut per_side: Vec<(Vec<Vec<Point>>, Vec<Vec<Point>>)> = Vec::new();
@@ -873,6 +1157,22 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, groups: Vec<Group>
         }
     }
 
+    let mut holding = Vec::new();
+    for pin in holding_pins {
+        let found: Vec<&HoldingEnergy> = parts
+            .iter()
+            .flat_map(|part| match part {
+                Part::Holding(list) => list.as_slice(),
+                _ => &[],
+            })
+            .filter(|energy| energy.pin == *pin)
+            .collect();
+        if found.is_empty() {
+            fail!("{}: the energy of {pin} with the output held is missing", setup.cell.name);
+        }
+        holding.extend(found.into_iter().cloned());
+    }
+
     let leakage = parts
         .into_iter()
         .find_map(|part| match part {
@@ -892,6 +1192,7 @@ fn assemble(setup: &Setup, limit: LoadLimit, loads: Vec<f64>, groups: Vec<Group>
         arcs,
         capacitance,
         leakage,
+        holding,
         transients,
         table_seconds,
     })
@@ -936,7 +1237,15 @@ pub fn envelope(per_side: &[Tables]) -> Result<Tables> {
                 let candidates: Vec<Point> = per_side.iter().map(|tables| select(tables)[row][column]).collect();
                 let delay = measure::slowest(&candidates.iter().map(|point| ((), point.delay)).collect::<Vec<_>>())?.1;
                 let slew = measure::slowest(&candidates.iter().map(|point| ((), point.slew)).collect::<Vec<_>>())?.1;
-                *point = Point { delay, slew };
+                let energies: Vec<f64> = candidates.iter().filter_map(|point| point.energy).collect();
+                let energy = if energies.is_empty() {
+                    None
+                } else if energies.len() == candidates.len() {
+                    Some(measure::slowest(&energies.iter().map(|energy| ((), *energy)).collect::<Vec<_>>())?.1)
+                } else {
+                    fail!("{} of {} side states carry an energy at slew {row} and load {column}", energies.len(), candidates.len());
+                };
+                *point = Point { delay, slew, energy };
             }
         }
         Ok(table)
@@ -1083,7 +1392,7 @@ mod tests {
         let setup = inverter(thresholds(10.0, 90.0), vec![]);
         let arc = &setup.cell.arcs[0];
         for (input_edge, level) in [(Edge::Rise, "< 1.800000e-1"), (Edge::Fall, "> 1.620000e0")] {
-            let transient = Transient { setup: &setup, arc, input_edge, step: 1e-12, settle: 1e-9, scale: 1.0, ending: Ending::LastCrossing };
+            let transient = Transient { setup: &setup, arc, input_edge, step: 1e-12, settle: 1e-9, scale: 1.0, ending: Ending::LastCrossing, energy: None };
             let run = transient.plan(50e-12, 5).unwrap();
             let (_, end) = setup.ramp(50e-12, input_edge).unwrap();
             assert_eq!(run.condition.unwrap(), format!("stop when time > {} when v(y4) {level}", number(end)));
@@ -1117,18 +1426,18 @@ mod tests {
     }
 
     fn point(delay: f64) -> Point {
-        Point { delay, slew: delay * 2.0 }
+        Point { delay, slew: delay * 2.0, energy: None }
     }
 
     // one state is slower in delay and the other wider in slew, at the same entry
     #[test]
     fn envelope_takes_delay_and_slew_from_different_states_in_both_orders() {
-        let slower = (vec![vec![Point { delay: 3.0, slew: 4.0 }, point(1.0)]], vec![vec![point(2.0), Point { delay: 1.0, slew: 9.0 }]]);
-        let wider = (vec![vec![Point { delay: 2.0, slew: 7.0 }, point(5.0)]], vec![vec![point(1.0), Point { delay: 4.0, slew: 3.0 }]]);
+        let slower = (vec![vec![Point { delay: 3.0, slew: 4.0, energy: None }, point(1.0)]], vec![vec![point(2.0), Point { delay: 1.0, slew: 9.0, energy: None }]]);
+        let wider = (vec![vec![Point { delay: 2.0, slew: 7.0, energy: None }, point(5.0)]], vec![vec![point(1.0), Point { delay: 4.0, slew: 3.0, energy: None }]]);
         for sides in [vec![slower.clone(), wider.clone()], vec![wider.clone(), slower.clone()]] {
             let (rise, fall) = envelope(&sides).unwrap();
-            assert_eq!(rise[0], vec![Point { delay: 3.0, slew: 7.0 }, point(5.0)]);
-            assert_eq!(fall[0], vec![point(2.0), Point { delay: 4.0, slew: 9.0 }]);
+            assert_eq!(rise[0], vec![Point { delay: 3.0, slew: 7.0, energy: None }, point(5.0)]);
+            assert_eq!(fall[0], vec![point(2.0), Point { delay: 4.0, slew: 9.0, energy: None }]);
         }
     }
 
@@ -1139,7 +1448,7 @@ mod tests {
         let two = (vec![vec![point(1.0), point(2.0)]], vec![vec![point(1.0), point(2.0)]]);
         assert!(envelope(&[one.clone(), two.clone()]).is_err());
         assert!(envelope(&[two, one.clone()]).is_err());
-        let broken = (vec![vec![Point { delay: f64::NAN, slew: 1.0 }]], vec![vec![point(1.0)]]);
+        let broken = (vec![vec![Point { delay: f64::NAN, slew: 1.0, energy: None }]], vec![vec![point(1.0)]]);
         assert!(envelope(&[one, broken]).is_err());
     }
 
@@ -1150,12 +1459,12 @@ mod tests {
     #[test]
     fn unate_arc_of_two_states_gets_a_default_envelope_and_two_conditional_arcs() {
         let arc = unate(vec![vec![("A1", false), ("S", false)], vec![("A1", true), ("S", false)]], false);
-        let low = (vec![vec![Point { delay: 3.0, slew: 4.0 }]], vec![vec![point(2.0)]]);
-        let high = (vec![vec![Point { delay: 2.0, slew: 7.0 }]], vec![vec![point(1.0)]]);
+        let low = (vec![vec![Point { delay: 3.0, slew: 4.0, energy: None }]], vec![vec![point(2.0)]]);
+        let high = (vec![vec![Point { delay: 2.0, slew: 7.0, energy: None }]], vec![vec![point(1.0)]]);
         let models = arc_models(&arc, vec![low.clone(), high.clone()]).unwrap();
         let whens: Vec<Option<&str>> = models.iter().map(|model| model.when.as_deref()).collect();
         assert_eq!(whens, [None, Some("!A1&!S"), Some("A1&!S")]);
-        assert_eq!(models[0].rise[0][0], Point { delay: 3.0, slew: 7.0 });
+        assert_eq!(models[0].rise[0][0], Point { delay: 3.0, slew: 7.0, energy: None });
         assert_eq!((models[1].rise.clone(), models[1].fall.clone()), low);
         assert_eq!((models[2].rise.clone(), models[2].fall.clone()), high);
         assert!(arc_models(&arc, vec![low]).is_err());
@@ -1171,6 +1480,110 @@ mod tests {
         let models = arc_models(&single, vec![table]).unwrap();
         assert_eq!(models.len(), 1);
         assert_eq!(models[0].when, None);
+    }
+
+    fn energy(value: f64) -> Point {
+        Point { delay: 1.0, slew: 2.0, energy: Some(value) }
+    }
+
+    // the default arc takes the largest energy at each entry, which may come from either state
+    #[test]
+    fn envelope_takes_the_largest_energy_in_both_orders() {
+        let first = (vec![vec![energy(-0.4e-15), energy(3.0e-15)]], vec![vec![energy(1.0e-15), energy(2.0e-15)]]);
+        let second = (vec![vec![energy(-0.2e-15), energy(2.5e-15)]], vec![vec![energy(1.5e-15), energy(1.0e-15)]]);
+        for sides in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
+            let (rise, fall) = envelope(&sides).unwrap();
+            assert_eq!(rise[0].iter().map(|point| point.energy.unwrap()).collect::<Vec<_>>(), [-0.2e-15, 3.0e-15]);
+            assert_eq!(fall[0].iter().map(|point| point.energy.unwrap()).collect::<Vec<_>>(), [1.5e-15, 2.0e-15]);
+        }
+        let without = (vec![vec![point(1.0), point(1.0)]], vec![vec![point(1.0), point(1.0)]]);
+        assert!(envelope(&[first.clone(), without.clone()]).unwrap_err().0.contains("1 of 2 side states carry an energy"));
+        assert_eq!(envelope(&[without.clone(), without]).unwrap().0[0][0].energy, None);
+        let broken = (vec![vec![energy(f64::NAN), energy(1.0)]], vec![vec![energy(1.0), energy(1.0)]]);
+        assert!(envelope(&[first, broken]).is_err());
+    }
+
+    #[test]
+    fn settled_within_a_thousandth_of_the_supply() {
+        assert!(settled(&[0.0, 1.7983], 1.8, 1.8, "y4").is_ok());
+        assert!(settled(&[0.0, 1.8017], 1.8, 1.8, "y4").is_ok());
+        let error = settled(&[0.0, 1.7981], 1.8, 1.8, "y4").unwrap_err();
+        assert!(error.0.contains("y4 stands at 1.798100 V at the end of the run, not within 0.1% of the supply from 1.8 V"), "{error}");
+        assert!(settled(&[1.8, 0.0017], 0.0, 1.8, "y0").is_ok());
+        assert!(settled(&[1.8, 0.0019], 0.0, 1.8, "y0").is_err());
+        assert!(settled(&[1.8, -0.0019], 0.0, 1.8, "y0").is_err());
+        assert!(settled(&[], 0.0, 1.8, "y0").is_err());
+        assert!(settled(&[f64::NAN], 0.0, 1.8, "y0").is_err());
+    }
+
+    // a pulse of 2 mA for 1 ns draws 3.6 pJ at 1.8 V, and 1 pF charged to 1.8 V takes 3.24 pJ of it
+    #[test]
+    fn internal_energy_subtracts_leakage_on_both_sides_and_the_load() {
+        let time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9];
+        let drawn = [0.0, 0.0, 2e-3, 0.0, 0.0];
+        let supplied = 1.8 * 2e-3 * 1e-9;
+        let close = |a: f64, b: f64| (a - b).abs() <= 1e-9 * b.abs().max(1e-18);
+        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, [0.0, 0.0], 0.0).unwrap(), supplied));
+        let leaked = 1e-6 * 1.5e-9 + 3e-6 * 2.5e-9;
+        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, [1e-6, 3e-6], 0.0).unwrap(), supplied - leaked));
+        let swapped = 3e-6 * 1.5e-9 + 1e-6 * 2.5e-9;
+        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, [3e-6, 1e-6], 0.0).unwrap(), supplied - swapped));
+        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, [0.0, 0.0], 1e-12 * 1.8).unwrap(), supplied - 3.24e-12));
+        for crossing in [0.0, 4e-9, -1e-9, f64::NAN] {
+            assert!(internal_energy(&time, &drawn, 1.8, crossing, [0.0, 0.0], 0.0).is_err(), "{crossing:e}");
+        }
+        assert!(internal_energy(&time, &drawn, 1.8, 1.5e-9, [f64::NAN, 0.0], 0.0).is_err());
+        assert!(internal_energy(&[], &[], 1.8, 1.5e-9, [0.0, 0.0], 0.0).is_err());
+        assert!(internal_energy(&time, &drawn[..4], 1.8, 1.5e-9, [0.0, 0.0], 0.0).is_err());
+    }
+
+    #[test]
+    fn drawn_current_is_out_of_every_rail_source() {
+        let vectors = Vectors(
+            [("time", vec![0.0, 1.0]), ("i(vvpwr_0)", vec![-1e-3, -2e-3]), ("i(vvpb_0)", vec![1e-6, -1e-6])]
+                .into_iter()
+                .map(|(name, values)| (name.to_string(), values))
+                .collect(),
+        );
+        let names = vec!["i(vvpwr_0)".to_string(), "i(vvpb_0)".to_string()];
+        assert_eq!(drawn_current(&vectors, &names).unwrap(), vec![1e-3 - 1e-6, 2e-3 + 1e-6]);
+        assert!(drawn_current(&vectors, &["i(vvpwr_1)".to_string()]).is_err());
+        let setup = inverter(thresholds(20.0, 80.0), vec![]);
+        assert_eq!(setup.supply_names(3), ["i(vvpwr_3)", "i(vvpb_3)"]);
+    }
+
+    #[test]
+    fn quiescent_power_follows_the_input_edge() {
+        let quiescent = Quiescent { low: vec![1.0, 2.0], high: vec![3.0, 4.0] };
+        assert_eq!(quiescent.before_and_after(1, Edge::Rise).unwrap(), [2.0, 4.0]);
+        assert_eq!(quiescent.before_and_after(0, Edge::Fall).unwrap(), [3.0, 1.0]);
+        assert!(quiescent.before_and_after(2, Edge::Rise).is_err());
+    }
+
+    #[test]
+    fn settled_runs_stop_when_the_heaviest_copy_has_settled() {
+        let setup = inverter(thresholds(20.0, 80.0), vec![]);
+        let arc = &setup.cell.arcs[0];
+        for (input_edge, level) in [(Edge::Rise, "< 1.800000e-3"), (Edge::Fall, "> 1.798200e0")] {
+            let transient = Transient { setup: &setup, arc, input_edge, step: 1e-12, settle: 1e-9, scale: 1.0, ending: Ending::Settled, energy: None };
+            let run = transient.plan(50e-12, 5).unwrap();
+            let (_, end) = setup.ramp(50e-12, input_edge).unwrap();
+            assert_eq!(run.condition.unwrap(), format!("stop when time > {} when v(y4) {level}", number(end)));
+        }
+    }
+
+    #[test]
+    fn holding_states_leave_the_output_where_it_stands() {
+        let nand2 = TruthTable::new(vec!["A", "B"], vec![true, true, true, false]).unwrap();
+        assert_eq!(holding_states(&nand2, "A").unwrap(), vec![vec![("B", false)]]);
+        assert_eq!(holding_states(&nand2, "B").unwrap(), vec![vec![("A", false)]]);
+        let xor = TruthTable::new(vec!["A", "B"], vec![false, true, true, false]).unwrap();
+        assert!(holding_states(&xor, "A").unwrap().is_empty());
+        let inverter = TruthTable::new(vec!["A"], vec![true, false]).unwrap();
+        assert!(holding_states(&inverter, "A").unwrap().is_empty());
+        let nand3 = TruthTable::new(vec!["A", "B", "C"], (0..8).map(|vector| vector != 7).collect()).unwrap();
+        assert_eq!(holding_states(&nand3, "C").unwrap(), vec![vec![("A", false), ("B", false)], vec![("A", false), ("B", true)], vec![("A", true), ("B", false)]]);
+        assert!(holding_states(&nand2, "C").is_err());
     }
 
     fn limit(load: f64, fastest_slew: f64) -> LoadLimit {
@@ -1193,8 +1606,8 @@ mod tests {
 
     #[test]
     fn settling_covers_the_delay_and_three_slews() {
-        assert!((settling(Point { delay: 200e-12, slew: 50e-12 }) - 450e-12).abs() < 1e-18);
-        assert!((settling(Point { delay: -30e-12, slew: 50e-12 }) - 250e-12).abs() < 1e-18);
+        assert!((settling(Point { delay: 200e-12, slew: 50e-12, energy: None }) - 450e-12).abs() < 1e-18);
+        assert!((settling(Point { delay: -30e-12, slew: 50e-12, energy: None }) - 250e-12).abs() < 1e-18);
     }
 
     #[test]

@@ -1,12 +1,15 @@
 use crate::cell::catalogue::{POWER, Unate, when};
 use crate::cell::characterise::{CellModel, Point};
-use crate::error::Result;
+use crate::error::{Result, error};
 use crate::fail;
-use crate::liberty::writer::{Capacitance, Cell, Direction, Leakage, Pin, PgPin, Sense, Timing};
+use crate::liberty::writer::{Capacitance, Cell, Direction, InputPower, Leakage, Pin, PgPin, Sense, Timing};
 
 pub const NANOSECOND: f64 = 1e-9;
 pub const PICOFARAD: f64 = 1e-12;
 pub const NANOWATT: f64 = 1e-9;
+
+// the capacitive load unit times the voltage unit squared, which the writer holds to pF and V
+pub const PICOJOULE: f64 = 1e-12;
 
 pub fn pg_pins() -> Vec<PgPin> {
     POWER
@@ -27,8 +30,23 @@ fn scaled(points: &[Vec<Point>], pick: fn(&Point) -> f64) -> Vec<Vec<f64>> {
     points.iter().map(|row| row.iter().map(|point| pick(point) / NANOSECOND).collect()).collect()
 }
 
+fn energies(points: &[Vec<Point>], place: &str) -> Result<Vec<Vec<f64>>> {
+    points
+        .iter()
+        .enumerate()
+        .map(|(row, entries)| {
+            entries
+                .iter()
+                .enumerate()
+                .map(|(column, point)| point.energy.map(|joules| joules / PICOJOULE).ok_or_else(|| error(format!("{place} has no energy at slew {} and load {}", row + 1, column + 1))))
+                .collect()
+        })
+        .collect()
+}
+
 pub fn cell(model: &CellModel, area: f64) -> Result<Cell> {
     let spec = &model.cell;
+    let slews: Vec<f64> = model.slews.iter().map(|slew| slew / NANOSECOND).collect();
     let mut pins = Vec::new();
     for pin in &spec.inputs {
         let Some((_, value)) = model.capacitance.iter().find(|(name, _)| name == pin) else {
@@ -44,15 +62,28 @@ pub fn cell(model: &CellModel, area: f64) -> Result<Cell> {
             max_transition: None,
             max_capacitance: None,
             timing: Vec::new(),
+            power: model
+                .holding
+                .iter()
+                .filter(|energy| energy.pin == *pin)
+                .map(|energy| InputPower {
+                    when: when(&energy.side),
+                    slews: slews.clone(),
+                    rise: energy.rise.iter().map(|joules| joules / PICOJOULE).collect(),
+                    fall: energy.fall.iter().map(|joules| joules / PICOJOULE).collect(),
+                })
+                .collect(),
         });
     }
 
-    let slews: Vec<f64> = model.slews.iter().map(|slew| slew / NANOSECOND).collect();
     let loads: Vec<f64> = model.loads.iter().map(|load| load / PICOFARAD).collect();
-    let timing = model
-        .arcs
-        .iter()
-        .map(|arc| Timing {
+    let mut timing = Vec::new();
+    for arc in &model.arcs {
+        let place = match &arc.when {
+            Some(when) => format!("{} arc from {} when {when}", spec.name, arc.arc.input),
+            None => format!("{} arc from {}", spec.name, arc.arc.input),
+        };
+        timing.push(Timing {
             related_pin: arc.arc.input.to_string(),
             sense: match arc.arc.unate {
                 Unate::Negative => Sense::NegativeUnate,
@@ -65,8 +96,10 @@ pub fn cell(model: &CellModel, area: f64) -> Result<Cell> {
             cell_fall: scaled(&arc.fall, |point| point.delay),
             rise_transition: scaled(&arc.rise, |point| point.slew),
             fall_transition: scaled(&arc.fall, |point| point.slew),
-        })
-        .collect();
+            rise_power: energies(&arc.rise, &format!("{place}, rising output"))?,
+            fall_power: energies(&arc.fall, &format!("{place}, falling output"))?,
+        });
+    }
     pins.push(Pin {
         name: spec.output.to_string(),
         direction: Direction::Output,
@@ -77,6 +110,7 @@ pub fn cell(model: &CellModel, area: f64) -> Result<Cell> {
         max_transition: None,
         max_capacitance: Some(model.limit.load / PICOFARAD),
         timing,
+        power: Vec::new(),
     });
 
     let leakage = model

@@ -99,6 +99,7 @@ pub struct Pin {
     pub max_transition: Option<f64>,
     pub max_capacitance: Option<f64>,
     pub timing: Vec<Timing>,
+    pub power: Vec<InputPower>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -118,6 +119,19 @@ pub struct Timing {
     pub cell_fall: Vec<Vec<f64>>,
     pub rise_transition: Vec<Vec<f64>>,
     pub fall_transition: Vec<Vec<f64>>,
+    // internal energy of the output's rise and fall, on the delay tables' indices
+    pub rise_power: Vec<Vec<f64>>,
+    pub fall_power: Vec<Vec<f64>>,
+}
+
+// the energy an input draws when it switches in the side state of `when` and the output holds,
+// rise for the input rising, one value per slew
+#[derive(Debug, Clone, PartialEq)]
+pub struct InputPower {
+    pub when: String,
+    pub slews: Vec<f64>,
+    pub rise: Vec<f64>,
+    pub fall: Vec<f64>,
 }
 
 impl Direction {
@@ -306,30 +320,57 @@ struct Template {
 }
 
 impl Template {
-    fn serves(&self, timing: &Timing) -> bool {
-        self.slews == list(&timing.slews) && self.loads == list(&timing.loads)
+    fn serves(&self, slews: &[f64], loads: &[f64]) -> bool {
+        self.slews == list(slews) && self.loads == list(loads)
     }
 }
 
-fn template_name(slews: &[f64], loads: &[f64]) -> String {
+fn template_name(kind: &str, slews: &[f64], loads: &[f64]) -> String {
     let digest = Sha256::digest(format!("{}\n{}", list(slews), list(loads)).as_bytes());
     let short: String = digest.iter().take(4).map(|byte| format!("{:02x}", byte)).collect();
-    format!("delay_{}x{}_{}", slews.len(), loads.len(), short)
+    if loads.is_empty() {
+        format!("{kind}_{}_{}", slews.len(), short)
+    } else {
+        format!("{kind}_{}x{}_{}", slews.len(), loads.len(), short)
+    }
 }
 
-fn templates(library: &Library) -> Result<Vec<Template>> {
+fn collect_templates<'a>(kind: &str, indices: impl Iterator<Item = (&'a [f64], &'a [f64])>) -> Result<Vec<Template>> {
     let mut templates: Vec<Template> = Vec::new();
-    for timing in library.cells.iter().flat_map(|cell| &cell.pins).flat_map(|pin| &pin.timing) {
-        if templates.iter().any(|known| known.serves(timing)) {
+    for (slews, loads) in indices {
+        if templates.iter().any(|known| known.serves(slews, loads)) {
             continue;
         }
-        let name = template_name(&timing.slews, &timing.loads);
+        let name = template_name(kind, slews, loads);
         if templates.iter().any(|known| known.name == name) {
             fail!("two different indices share the template name {}", name);
         }
-        templates.push(Template { slews: list(&timing.slews), loads: list(&timing.loads), name });
+        templates.push(Template { slews: list(slews), loads: list(loads), name });
     }
     Ok(templates)
+}
+
+struct Templates {
+    delay: Vec<Template>,
+    power: Vec<Template>,
+    input_power: Vec<Template>,
+}
+
+fn templates(library: &Library) -> Result<Templates> {
+    let pins = || library.cells.iter().flat_map(|cell| &cell.pins);
+    let timings = || pins().flat_map(|pin| &pin.timing).map(|timing| (timing.slews.as_slice(), timing.loads.as_slice()));
+    Ok(Templates {
+        delay: collect_templates("delay", timings())?,
+        power: collect_templates("power", timings())?,
+        input_power: collect_templates("power", pins().flat_map(|pin| &pin.power).map(|power| (power.slews.as_slice(), &[][..])))?,
+    })
+}
+
+fn find_template<'a>(templates: &'a [Template], slews: &[f64], loads: &[f64], place: &str) -> Result<&'a str> {
+    match templates.iter().find(|known| known.serves(slews, loads)) {
+        Some(template) => Ok(&template.name),
+        None => fail!("{} has no template", place),
+    }
 }
 
 fn check_units(header: &Header) -> Result<()> {
@@ -338,6 +379,11 @@ fn check_units(header: &Header) -> Result<()> {
     }
     if header.leakage_power_unit != "1nW" {
         fail!("leakage power unit {} differs from the nW that the cells hold", header.leakage_power_unit);
+    }
+
+    // Liberty takes energy in the capacitive load unit times the voltage unit squared, pJ here
+    if header.voltage_unit != "1V" {
+        fail!("voltage unit {} differs from the V in which the energies are written as pJ", header.voltage_unit);
     }
     let (scale, unit) = &header.capacitive_load_unit;
     if *scale != 1.0 || !unit.eq_ignore_ascii_case("pf") {
@@ -467,7 +513,7 @@ fn check_table(rows: &[Vec<f64>], timing: &Timing, place: &str, table: &str, pos
     Ok(())
 }
 
-fn write_timing(output: &mut Output, timing: &Timing, template: &str, place: &str) -> Result<()> {
+fn check_timing(timing: &Timing, place: &str) -> Result<()> {
     check_index(&timing.slews, &format!("{} slews", place))?;
     check_index(&timing.loads, &format!("{} loads", place))?;
     let tables = [
@@ -475,24 +521,80 @@ fn write_timing(output: &mut Output, timing: &Timing, template: &str, place: &st
         ("cell_fall", &timing.cell_fall, false),
         ("rise_transition", &timing.rise_transition, true),
         ("fall_transition", &timing.fall_transition, true),
+        ("rise_power", &timing.rise_power, false),
+        ("fall_power", &timing.fall_power, false),
     ];
     for (name, rows, positive) in tables {
         check_table(rows, timing, place, name, positive)?;
     }
+    Ok(())
+}
 
+fn write_when(output: &mut Output, when: &str, place: &str) -> Result<()> {
+    output.text("when", when)?;
+    output.text("sdf_cond", &sdf_condition(when).map_err(|cause| error(format!("{place}: {cause}")))?)
+}
+
+fn write_timing(output: &mut Output, timing: &Timing, template: &str, place: &str) -> Result<()> {
     output.open("timing", None)?;
     output.text("related_pin", &timing.related_pin)?;
     output.simple("timing_sense", timing.sense.keyword());
     output.simple("timing_type", "combinational");
     if let Some(when) = &timing.when {
-        output.text("when", when)?;
-        output.text("sdf_cond", &sdf_condition(when).map_err(|cause| error(format!("{place}: {cause}")))?)?;
+        write_when(output, when, place)?;
     }
-    for (name, rows, _) in tables {
+    for (name, rows) in [
+        ("cell_rise", &timing.cell_rise),
+        ("cell_fall", &timing.cell_fall),
+        ("rise_transition", &timing.rise_transition),
+        ("fall_transition", &timing.fall_transition),
+    ] {
         output.open(name, Some(template))?;
         output.index("index_1", &timing.slews);
         output.index("index_2", &timing.loads);
         output.values(rows);
+        output.close();
+    }
+    output.close();
+    Ok(())
+}
+
+// the output's energy of one arc, with the arc's related pin and when
+fn write_output_power(output: &mut Output, timing: &Timing, template: &str, place: &str) -> Result<()> {
+    output.open("internal_power", None)?;
+    output.text("related_pin", &timing.related_pin)?;
+    if let Some(when) = &timing.when {
+        output.text("when", when)?;
+        sdf_condition(when).map_err(|cause| error(format!("{place}: {cause}")))?;
+    }
+    for (name, rows) in [("rise_power", &timing.rise_power), ("fall_power", &timing.fall_power)] {
+        output.open(name, Some(template))?;
+        output.index("index_1", &timing.slews);
+        output.index("index_2", &timing.loads);
+        output.values(rows);
+        output.close();
+    }
+    output.close();
+    Ok(())
+}
+
+fn write_input_power(output: &mut Output, power: &InputPower, template: &str, place: &str) -> Result<()> {
+    check_index(&power.slews, &format!("{place} slews"))?;
+    sdf_condition(&power.when).map_err(|cause| error(format!("{place}: {cause}")))?;
+    for (name, values) in [("rise_power", &power.rise), ("fall_power", &power.fall)] {
+        if values.len() != power.slews.len() {
+            fail!("{} {} has {} values for {} slews", place, name, values.len(), power.slews.len());
+        }
+        if let Some(at) = values.iter().position(|value| !value.is_finite()) {
+            fail!("{} {} holds {} at slew {}", place, name, values[at], at + 1);
+        }
+    }
+    output.open("internal_power", None)?;
+    output.text("when", &power.when)?;
+    for (name, values) in [("rise_power", &power.rise), ("fall_power", &power.fall)] {
+        output.open(name, Some(template))?;
+        output.index("index_1", &power.slews);
+        output.values(std::slice::from_ref(values));
         output.close();
     }
     output.close();
@@ -515,7 +617,7 @@ pub fn sdf_condition(when: &str) -> Result<String> {
     Ok(terms.join(" && "))
 }
 
-fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin, templates: &[Template]) -> Result<()> {
+fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin, templates: &Templates) -> Result<()> {
     let place = format!("cell {} pin {}", cell.name, pin.name);
     for (key, related) in [("related_power_pin", &pin.related_power_pin), ("related_ground_pin", &pin.related_ground_pin)] {
         if !cell.pg_pins.iter().any(|pg_pin| &pg_pin.name == related) {
@@ -527,6 +629,14 @@ fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin, templates: &[Template]
     }
     if pin.direction == Direction::Input && !pin.timing.is_empty() {
         fail!("{} is an input with timing arcs", place);
+    }
+    if pin.direction == Direction::Output && !pin.power.is_empty() {
+        fail!("{} is an output with the energy of a switching input", place);
+    }
+    for (number, power) in pin.power.iter().enumerate() {
+        if pin.power[..number].iter().any(|earlier| earlier.when == power.when) {
+            fail!("{} gives its energy when {} twice", place, power.when);
+        }
     }
 
     output.open("pin", Some(&pin.name))?;
@@ -559,22 +669,34 @@ fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin, templates: &[Template]
         output.text("function", function)?;
     }
 
+    for power in &pin.power {
+        let group = format!("{} internal_power when {}", place, power.when);
+        let template = find_template(&templates.input_power, &power.slews, &[], &group)?;
+        write_input_power(output, power, template, &group)?;
+    }
+    let mut arcs = Vec::new();
     for timing in &pin.timing {
         let arc = format!("{} timing from {}", place, timing.related_pin);
         let related = cell.pins.iter().find(|other| other.name == timing.related_pin);
         if !related.is_some_and(|other| other.direction == Direction::Input) {
             fail!("{} names no input pin of the cell", arc);
         }
-        let Some(template) = templates.iter().find(|known| known.serves(timing)) else {
-            fail!("{} has no template", arc);
-        };
-        write_timing(output, timing, &template.name, &arc)?;
+        check_timing(timing, &arc)?;
+        let delay = find_template(&templates.delay, &timing.slews, &timing.loads, &arc)?;
+        let power = find_template(&templates.power, &timing.slews, &timing.loads, &arc)?;
+        arcs.push((timing, arc, delay, power));
+    }
+    for (timing, arc, _, power) in &arcs {
+        write_output_power(output, timing, power, arc)?;
+    }
+    for (timing, arc, delay, _) in &arcs {
+        write_timing(output, timing, delay, arc)?;
     }
     output.close();
     Ok(())
 }
 
-fn write_cell(output: &mut Output, cell: &Cell, header: &Header, templates: &[Template]) -> Result<()> {
+fn write_cell(output: &mut Output, cell: &Cell, header: &Header, templates: &Templates) -> Result<()> {
     if !(cell.area.is_finite() && cell.area > 0.0) {
         fail!("cell {} area is {}", cell.name, cell.area);
     }
@@ -647,12 +769,26 @@ pub fn write(library: &Library) -> Result<String> {
     output.open("library", Some(&library.name))?;
     write_header(&mut output, header)?;
     write_driver_waveform(&mut output, header)?;
-    for template in &templates {
+    for template in &templates.delay {
         output.open("lu_table_template", Some(&template.name))?;
         output.simple("variable_1", "input_net_transition");
         output.simple("variable_2", "total_output_net_capacitance");
         output.listed("index_1", &template.slews);
         output.listed("index_2", &template.loads);
+        output.close();
+    }
+    for template in &templates.power {
+        output.open("power_lut_template", Some(&template.name))?;
+        output.simple("variable_1", "input_transition_time");
+        output.simple("variable_2", "total_output_net_capacitance");
+        output.listed("index_1", &template.slews);
+        output.listed("index_2", &template.loads);
+        output.close();
+    }
+    for template in &templates.input_power {
+        output.open("power_lut_template", Some(&template.name))?;
+        output.simple("variable_1", "input_transition_time");
+        output.listed("index_1", &template.slews);
         output.close();
     }
     for cell in &library.cells {
@@ -739,6 +875,8 @@ mod tests {
             cell_fall: grid(0.022, 0.53),
             rise_transition: grid(0.047, 0.89),
             fall_transition: grid(0.029, 0.67),
+            rise_power: grid(0.0061, 0.43),
+            fall_power: grid(-0.0007, 0.37),
         };
         Library {
             name: "fatgate_hd_tt_025C_1v80_svt_b00".to_string(),
@@ -764,6 +902,7 @@ mod tests {
                         max_transition: Some(1.5),
                         max_capacitance: None,
                         timing: Vec::new(),
+                        power: Vec::new(),
                     },
                     Pin {
                         name: "Y".to_string(),
@@ -775,6 +914,7 @@ mod tests {
                         max_transition: None,
                         max_capacitance: Some(0.5690123),
                         timing: vec![timing],
+                        power: Vec::new(),
                     },
                 ],
                 leakage: vec![
@@ -1125,6 +1265,98 @@ mod tests {
         let mut library = self::library();
         library.cells[0].pg_pins[2].voltage_name = "KAPWR".to_string();
         assert!(write(&library).is_err());
+    }
+
+    #[test]
+    fn output_energy_reads_back_beside_its_arc() {
+        let library = library();
+        let read = read_back(&write(&library).unwrap());
+        let pin = read.find("cell", None).unwrap().find("pin", Some("Y")).unwrap();
+        let power = pin.find("internal_power", None).unwrap();
+        assert_eq!(power.text("related_pin").unwrap(), "A");
+        assert!(power.attribute("when").is_none());
+        let expected = timing_of(&library);
+        for (name, values) in [("rise_power", &expected.rise_power), ("fall_power", &expected.fall_power)] {
+            let group = power.find(name, None).unwrap();
+            let parsed = table(group).unwrap();
+            assert_eq!(parsed.index_1, expected.slews, "{name}");
+            assert_eq!(parsed.index_2, expected.loads, "{name}");
+            assert_eq!(parsed.values, rounded_rows(values), "{name}");
+            let template = group.name.as_deref().unwrap();
+            assert!(template.starts_with("power_3x3_"), "{template}");
+            let template = read.find("power_lut_template", Some(template)).unwrap();
+            assert_eq!(template.text("variable_1").unwrap(), "input_transition_time");
+            assert_eq!(template.text("variable_2").unwrap(), "total_output_net_capacitance");
+            assert_eq!(table_index(template, "index_2"), expected.loads);
+        }
+        assert!(table(power.find("fall_power", None).unwrap()).unwrap().values[0][0] < 0.0);
+    }
+
+    #[test]
+    fn output_energy_carries_the_arc_when_without_sdf_cond() {
+        let mut library = library();
+        library.cells[0].pins[1].timing[0].when = Some("!B".to_string());
+        let read = read_back(&write(&library).unwrap());
+        let power = read.find("cell", None).unwrap().find("pin", Some("Y")).unwrap().find("internal_power", None).unwrap();
+        assert_eq!(power.text("when").unwrap(), "!B");
+        assert!(power.attribute("sdf_cond").is_none());
+    }
+
+    fn with_input_power(rise: Vec<f64>, fall: Vec<f64>) -> Library {
+        let mut library = library();
+        let mut other = library.cells[0].pins[0].clone();
+        other.name = "B".to_string();
+        library.cells[0].pins.insert(1, other);
+        library.cells[0].pins[0].power = vec![InputPower { when: "!B".to_string(), slews: vec![0.03, 0.17, 0.9], rise, fall }];
+        library
+    }
+
+    #[test]
+    fn input_energy_reads_back_by_its_slew() {
+        let library = with_input_power(vec![-0.0038912345, -0.0038, -0.0037], vec![0.0048, 0.0049, 0.005]);
+        let read = read_back(&write(&library).unwrap());
+        let pin = read.find("cell", None).unwrap().find("pin", Some("A")).unwrap();
+        let power = pin.find("internal_power", None).unwrap();
+        assert_eq!(power.text("when").unwrap(), "!B");
+        assert!(power.attribute("related_pin").is_none());
+        let rise = power.find("rise_power", None).unwrap();
+        let template = rise.name.as_deref().unwrap();
+        assert!(template.starts_with("power_3_"), "{template}");
+        assert_eq!(table_index(rise, "index_1"), vec![0.03, 0.17, 0.9]);
+        assert_eq!(table_index(rise, "values"), vec![-0.003891235, -0.0038, -0.0037]);
+        let template = read.find("power_lut_template", Some(template)).unwrap();
+        assert_eq!(template.text("variable_1").unwrap(), "input_transition_time");
+        assert!(template.attribute("variable_2").is_none());
+        assert!(read.find("cell", None).unwrap().find("pin", Some("B")).unwrap().find("internal_power", None).is_none());
+    }
+
+    #[test]
+    fn refuses_garbled_energies() {
+        let short = with_input_power(vec![0.1, 0.2], vec![0.1, 0.2, 0.3]);
+        assert!(write(&short).unwrap_err().0.contains("rise_power has 2 values for 3 slews"));
+        let broken = with_input_power(vec![0.1, 0.2, 0.3], vec![0.1, f64::NAN, 0.3]);
+        assert!(write(&broken).unwrap_err().0.contains("fall_power holds NaN at slew 2"));
+        let mut twice = with_input_power(vec![0.1, 0.2, 0.3], vec![0.1, 0.2, 0.3]);
+        let first = twice.cells[0].pins[0].power[0].clone();
+        twice.cells[0].pins[0].power.push(first);
+        assert!(write(&twice).unwrap_err().0.contains("gives its energy when !B twice"));
+        let mut garbled = with_input_power(vec![0.1, 0.2, 0.3], vec![0.1, 0.2, 0.3]);
+        garbled.cells[0].pins[0].power[0].when = "B|C".to_string();
+        assert!(write(&garbled).unwrap_err().0.contains("is not a conjunction"));
+        let mut on_output = with_input_power(vec![0.1, 0.2, 0.3], vec![0.1, 0.2, 0.3]);
+        let power = on_output.cells[0].pins[0].power.clone();
+        on_output.cells[0].pins[2].power = power;
+        assert!(write(&on_output).unwrap_err().0.contains("pin Y is an output with the energy of a switching input"));
+
+        let mut nan = library();
+        nan.cells[0].pins[1].timing[0].rise_power[1][2] = f64::NAN;
+        assert!(write(&nan).unwrap_err().0.contains("rise_power holds NaN at slew 2 and load 3"));
+        let mut short = library();
+        short.cells[0].pins[1].timing[0].fall_power.pop();
+        assert!(write(&short).unwrap_err().0.contains("fall_power has 2 rows for 3 slews"));
+        let mut millivolts = library();
+        millivolts.header.voltage_unit = "1mV".to_string();
+        assert!(write(&millivolts).unwrap_err().0.contains("voltage unit 1mV differs"));
     }
 
     #[test]

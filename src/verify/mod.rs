@@ -9,6 +9,7 @@ pub mod liberty;
 pub mod mapping;
 pub mod netlist;
 pub mod ngspice;
+pub mod power;
 pub mod tables;
 pub mod variant;
 
@@ -19,7 +20,7 @@ use crate::error::Result;
 use crate::fail;
 use crate::flavour::ladder::Corner;
 
-pub const CHECKS: [&str; 8] = [
+pub const CHECKS: [&str; 9] = [
     "fits",
     "ladder",
     "devices",
@@ -28,10 +29,16 @@ pub const CHECKS: [&str; 8] = [
     "capacitance",
     "mapping",
     "leakage",
+    "power",
 ];
 
 // the checks that a run may narrow to some cells and corners
-pub const SCOPED: [&str; 2] = ["bias", "leakage"];
+pub const SCOPED: [&str; 3] = ["bias", "leakage", "power"];
+
+fn scoped_text() -> String {
+    let (last, rest) = SCOPED.split_last().expect("scoped checks");
+    format!("{} and {last}", rest.join(", "))
+}
 
 // a narrowed run serves a planted fault, and the whole check still runs on the clean build
 #[derive(Debug, Clone, Default, PartialEq)]
@@ -68,7 +75,7 @@ impl Scope {
 
 fn check(root: &Path, what: &str, scope: &Scope) -> Result<()> {
     if !scope.is_whole() && !SCOPED.contains(&what) {
-        fail!("verify {what} runs whole; only {} take --cell and --corner", SCOPED.join(" and "));
+        fail!("verify {what} runs whole; only {} take --cell and --corner", scoped_text());
     }
     if !scope.is_whole() {
         println!("verify {what}: narrowed to {}", scope.describe());
@@ -82,6 +89,7 @@ fn check(root: &Path, what: &str, scope: &Scope) -> Result<()> {
         "capacitance" => capacitance::run(root),
         "mapping" => mapping::run(root),
         "leakage" => leakage::run(root, scope),
+        "power" => power::run(root, scope),
         _ => fail!(
             "verify {what}: unknown check, one of {} or all was expected",
             CHECKS.join(", ")
@@ -106,7 +114,7 @@ pub fn run(root: &Path, what: &str, scope: &Scope) -> Result<()> {
         return check(root, what, scope);
     }
     if !scope.is_whole() {
-        fail!("verify all runs whole; only {} take --cell and --corner", SCOPED.join(" and "));
+        fail!("verify all runs whole; only {} take --cell and --corner", scoped_text());
     }
     let failed: Vec<String> = CHECKS
         .iter()
@@ -151,7 +159,7 @@ mod tests {
         let root = PathBuf::from("/nonexistent/fatgate");
         for what in ["fits", "ladder", "devices", "liberty", "capacitance", "mapping", "all"] {
             let error = run(&root, what, &narrow).unwrap_err();
-            assert!(error.0.contains("runs whole; only bias and leakage take --cell and --corner"), "{what}: {error}");
+            assert!(error.0.contains("runs whole; only bias, leakage and power take --cell and --corner"), "{what}: {error}");
         }
     }
 
@@ -221,7 +229,8 @@ mod tests {
                 "bias",
                 "capacitance",
                 "mapping",
-                "leakage"
+                "leakage",
+                "power"
             ]
         );
         let error = run(std::path::Path::new("/nonexistent"), "pairs", &Scope::default()).unwrap_err();
