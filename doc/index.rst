@@ -458,8 +458,11 @@ A job is a session that loads one circuit once and then alters it for each point
      - one copy of the cell at 0.5 fF
      - ``alter`` of the load and of the input ``pwl``, ``tran``
    * - table rows
-     - one copy of the cell for each of the five loads of a group
-     - ``alter`` of the input ``pwl`` for both edges and all 15 slews, ``tran``
+     - one copy of the cell for each of the five loads of a group, each on rail sources of its own
+     - ``op`` with the input held low and high, then ``alter`` of the input ``pwl`` for both edges and all 15 slews, ``tran``
+   * - input energy
+     - one unloaded copy for each side state in which the input holds the output, each on rail and side-input sources of its own
+     - ``op`` with the input held low and high, then ``alter`` of the input ``pwl`` for both edges and all 15 slews, ``tran``
    * - capacitance
      - one unloaded copy, for one side state
      - ``alter`` of the input ``pwl`` for each edge, ``tran``
@@ -476,7 +479,7 @@ A result is stored in ``build/cache/KEY.vec``, written aside and renamed. The ke
 Stops and limits
 ~~~~~~~~~~~~~~~~
 
-Every table transient, load-search run and group probe stops at its last crossing. Before each ``tran`` the session clears the stop conditions and sets ``stop after N`` and ``stop when time > END when v(OUT) < LEVEL`` (``>`` for a rising output), where END is the end of the input ramp as written to its source, OUT the heaviest copy of the group and LEVEL its last slew threshold. Every copy sees the same input and the heaviest crosses last. The stop waits for the end of the ramp, because at fast corners a light copy's output moves before the input's 50% point ("Design review of the fatgate architecture", F3), and the input's crossing times are taken from the ramp's corners, not from the input waveform. ngspice keeps every stop condition with the circuit until ``delete all``, so a rising run's condition would stop the next falling run at its first point (F1); the clear runs ``delete all`` and ``status`` before every run and fails if a condition is still listed.
+Every load-search run and group probe stops at its last crossing, and every table transient once its heaviest copy has settled. Before each ``tran`` the session clears the stop conditions and sets ``stop after N`` and ``stop when time > END when v(OUT) < LEVEL`` (``>`` for a rising output), where END is the end of the input ramp as written to its source, OUT the heaviest copy of the group and LEVEL its last slew threshold in a delay-only run and 0.1% of the supply from its final rail in a table run. The table run's energy is a small difference of large terms, and a run stopped at the last slew threshold left the heaviest copy's load with 80% of its charge: inv_4's rising energy at 300 fF came out negative ("Design review of the fatgate architecture", M3). The settled run's stop time is three times the group's settling time after the ramp, and only bounds the run. Every copy sees the same input and the heaviest crosses last. The stop waits for the end of the ramp, because at fast corners a light copy's output moves before the input's 50% point ("Design review of the fatgate architecture", F3), and the input's crossing times are taken from the ramp's corners, not from the input waveform. ngspice keeps every stop condition with the circuit until ``delete all``, so a rising run's condition would stop the next falling run at its first point (F1); the clear runs ``delete all`` and ``status`` before every run and fails if a condition is still listed.
 
 The ``tran`` stop time is still the settling time of the run. A run whose last time point reaches it never met its stop condition, and its job fails with its name, never with a partial table. Every transient of the workers and of verify's decks carries ``stop after N``, with N four times the run's stop time divided by its maximum step, plus 100. A run that reaches N fails with its job's or deck's name and "reached its count limit". Operating points and ``.dc`` sweeps have fixed counts and carry no limit. No limit is set in seconds.
 
@@ -515,6 +518,12 @@ Conditions are the nominal voltage and temperature of the tt Liberty header, 1.8
    * - leakage
      - Power summed over all sources of one copy (the four rails and every input), ``-sum(V*I)``, at gmin 1e-15 and 1e-16. The two must agree within 1% or 0.05 pA after division by VDD. A total of zero or less fails.
      - ``src/cell/characterise.rs``
+   * - output energy
+     - The energy drawn from the VPWR and VPB sources of one copy over the whole table run, less the leakage of the state before the input's 50% crossing up to that crossing and of the state after it over the rest of the run, less VDD times the load times the swing the load made where the output rises. Each copy has rail sources of its own. The run goes on until the heaviest copy of the group stands within 0.1% of the supply from its final rail, and a copy that has not settled there fails its job. Each state's leakage is the supply power of an operating point of the same deck with the input held at that level. Written in pJ, for the output's rise and fall.
+     - ``src/cell/characterise.rs``
+   * - input energy
+     - The same energy, less the same leakage, drawn while an input switches in a side state in which the output holds, at every slew of the index and both edges. One unloaded copy for each such side state sits on rails and side inputs of its own, and the output must stand within 0.1% of the supply from its rail at the start and at the end. The run lasts the settling time of the lightest load group after the ramp, at that group's step.
+     - ``src/cell/characterise.rs``
    * - logic
      - One copy of the cell for each input vector, each input at its rail and the output unloaded, one operating point. An output within a tenth of the supply of a rail is that level, and any other voltage fails the cell.
      - ``src/cell/characterise.rs``, ``src/cell/logic.rs``
@@ -525,7 +534,7 @@ Conditions are the nominal voltage and temperature of the tt Liberty header, 1.8
      - For each input, every side state of the other inputs in which that input moves the output, with the sense it moves it in. An input whose sense depends on a side state gets one arc for each side state, written with its ``when`` and its own sense, never one ``non_unate`` arc ("Design review of the fatgate architecture", R4).
      - ``src/cell/logic.rs``
    * - unate arc
-     - An arc with one sensitising side state is written once, without ``when``. An arc with several is written as one conditional arc for each side state, with its ``when`` and ``sdf_cond``, and one default arc without ``when`` that carries, entry by entry, the slowest delay and the largest output slew over the states. The two may come from different states ("Design review of the fatgate architecture", M1 and M6).
+     - An arc with one sensitising side state is written once, without ``when``. An arc with several is written as one conditional arc for each side state, with its ``when`` and ``sdf_cond``, and one default arc without ``when`` that carries, entry by entry, the slowest delay, the largest output slew and the largest energy over the states. They may come from different states ("Design review of the fatgate architecture", M1 and M6).
      - ``src/cell/characterise.rs``
 
 Cells
@@ -664,7 +673,7 @@ The 15 loads are split into three groups of five, and each group is characterise
 Contents
 ~~~~~~~~
 
-The header is written from the units, thresholds, operating conditions, nominal values, voltage map and default maximum transition of ``sky130_fd_sc_hd__tt_025C_1v80.lib``. Tables are in ns and pF and leakage in nW, and a kit header with other units is refused. No table, index or attribute of a kit cell is copied. The kit's ``leakage_power`` values are read only for the comparison of the leakage report.
+The header is written from the units, thresholds, operating conditions, nominal values, voltage map and default maximum transition of ``sky130_fd_sc_hd__tt_025C_1v80.lib``. Tables are in ns and pF, energies in pJ (the capacitive load unit times the voltage unit squared) and leakage in nW, and a kit header with other units is refused. No table, index or attribute of a kit cell is copied. The kit's ``leakage_power`` values are read only for the comparison of the leakage report.
 
 Every number is written with 7 significant digits, as in the kit's own files, in plain decimals up to 12 characters and with an exponent beyond. An index whose points round alike is refused, and ``cell_leakage_power`` is the mean of the states as written. The first line is a comment that names the fatgate version and the commit of the tree that built the library, with "with uncommitted changes" where the tree differs from it, and ``revision`` names the version alone, for example ``revision : "fatgate 0.1.0";``. The commit stays out of ``revision`` because signoff's ``[[rebuilt]]`` compares that attribute of the committed sample with the rebuilt library, and a sample committed after its build always names an earlier commit. Comments are not compared.
 
@@ -674,17 +683,17 @@ Every number is written with 7 significant digits, as in the kit's own files, in
    * - group
      - written
    * - library
-     - header, ``normalized_driver_waveform`` as a straight ramp over the header's eight slews, one ``lu_table_template`` for each pair of indices
+     - header, ``normalized_driver_waveform`` as a straight ramp over the header's eight slews, one ``lu_table_template`` and one ``power_lut_template`` for each pair of indices, and one one-dimensional ``power_lut_template`` for each slew index of an input's energy
    * - cell
      - ``area`` from the kit LEF, ``cell_leakage_power`` (the mean over input vectors), one ``leakage_power`` with ``when`` for each input vector, ``driver_waveform_rise`` and ``driver_waveform_fall``
    * - pg_pin
      - VPWR (primary_power), VGND (primary_ground), VPB (nwell) and VNB (pwell), each with its ``voltage_name``, the wells with ``physical_connection``
    * - input pin
-     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``capacitance`` (the larger edge), ``rise_capacitance``, ``fall_capacitance``
+     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``capacitance`` (the larger edge), ``rise_capacitance``, ``fall_capacitance``, and one ``internal_power`` for each side state in which the pin holds the output, with that state's ``when`` and ``rise_power`` and ``fall_power`` (the input's edge) over the slew index
    * - output pin
-     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``max_capacitance`` (the heaviest load of the index), ``function``, and one ``timing`` for each arc with ``related_pin``, ``timing_sense``, ``timing_type`` combinational, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, and ``when`` with ``sdf_cond`` on a conditional arc
+     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``max_capacitance`` (the heaviest load of the index), ``function``, one ``internal_power`` for each arc with ``related_pin``, the arc's ``when`` and ``rise_power`` and ``fall_power`` (the output's edge) on the delay tables' indices, and one ``timing`` for each arc with ``related_pin``, ``timing_sense``, ``timing_type`` combinational, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, and ``when`` with ``sdf_cond`` on a conditional arc
 
-Internal power, output pin capacitance and ``max_transition`` on pins are not written. The catalogue holds only combinational cells, so no constraint is written either.
+An input's energy is written only under the ``when`` of a holding state, without a default group, so that a tool charges it only where the side inputs hold the output. inv_4, buf_1 and xor2_1 have no such state. Output pin capacitance and ``max_transition`` on pins are not written. The catalogue holds only combinational cells, so no constraint is written either.
 
 Verification
 ------------

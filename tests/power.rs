@@ -56,7 +56,8 @@ impl Record {
     fn rising_energy(&self, setup: &Setup, copy: usize, load: f64) -> f64 {
         let drawn = drawn_current(&self.vectors, &setup.supply_names(copy)).unwrap();
         let leakage = self.quiescent.before_and_after(copy, Edge::Fall).unwrap();
-        internal_energy(self.vectors.get("time").unwrap(), &drawn, VDD, self.crossing, leakage, load * VDD).unwrap()
+        let time = self.vectors.get("time").unwrap();
+        internal_energy(time, &drawn, VDD, self.crossing, time[time.len() - 1], leakage, load * VDD).unwrap()
     }
 }
 

@@ -811,7 +811,7 @@ fn written_energy_is_held_to_a_direct_run() {
     let points = power::plan(&cell, &written, &logic, &mut problems).unwrap();
     assert!(problems.is_empty(), "{problems:?}");
     assert_eq!(points.len(), 3);
-    let results = power::run_points(&setting, &points, &logic);
+    let results = power::run_points(&setting, &points);
 
     // the output rises with the input falling, the fine run's values in pJ
     let (mut rise, mut fall) = (flat.clone(), flat.clone());

@@ -368,6 +368,14 @@ pub const SETTLED_SHARE: f64 = 0.001;
 // a settled run ends once its heaviest copy has settled, so its stop time is only a bound
 pub const SETTLED_STRETCH: f64 = 3.0;
 
+// the energy of an input switching with the output held is taken to this long after its ramp,
+// by the product and by verify alike, because internal nodes go on charging slowly for far longer
+pub const HOLD_SPAN: f64 = 1e-9;
+
+// an input's energy with the output held is a small charge that its own ramp moves, so the run
+// resolves the ramp in forty steps as well as keeping the group's step
+pub const HOLD_RAMP_STEPS: f64 = 40.0;
+
 fn rail_of(edge: Edge, vdd: f64) -> f64 {
     match edge {
         Edge::Rise => vdd,
@@ -383,6 +391,37 @@ pub fn settled(output: &[f64], rail: f64, vdd: f64, what: &str) -> Result<()> {
         fail!("{what} stands at {last:.6} V at the end of the run, not within {}% of the supply from {rail} V, so it has not settled", SETTLED_SHARE * 100.0);
     }
     Ok(())
+}
+
+// the time the output last enters the band within the settled share of the supply from its rail,
+// or the first sample where it never leaves it
+pub fn settling_time(time: &[f64], output: &[f64], rail: f64, vdd: f64) -> Result<f64> {
+    if time.len() != output.len() || time.is_empty() {
+        fail!("{} output samples for {} time points", output.len(), time.len());
+    }
+    let band = SETTLED_SHARE * vdd;
+    let outside = |value: f64| !((value - rail).abs() <= band);
+    if outside(output[output.len() - 1]) {
+        fail!("the output stands at {:.6} V at the end of the run, not within {}% of the supply from {rail} V, so it has not settled", output[output.len() - 1], SETTLED_SHARE * 100.0);
+    }
+    let Some(last) = (0..output.len()).rev().find(|at| outside(output[*at])) else {
+        return Ok(time[0]);
+    };
+    let (before, after) = ((output[last] - rail).abs(), (output[last + 1] - rail).abs());
+    let share = (before - band) / (before - after);
+    Ok(time[last] + share * (time[last + 1] - time[last]))
+}
+
+pub fn value_at(time: &[f64], wave: &[f64], at: f64) -> Result<f64> {
+    if time.len() != wave.len() || time.is_empty() || !(at >= time[0] && at <= time[time.len() - 1]) {
+        fail!("no sample of a record of {} points from {:e} s covers {at:e} s", time.len(), time.first().copied().unwrap_or(f64::NAN));
+    }
+    let high = time.partition_point(|point| *point < at).clamp(1, time.len() - 1);
+    let low = high - 1;
+    if time[high] == time[low] {
+        return Ok(wave[high]);
+    }
+    Ok(wave[low] + (wave[high] - wave[low]) * (at - time[low]) / (time[high] - time[low]))
 }
 
 // current out of the rail sources at VDD into the cell, summed at each sample
@@ -401,20 +440,20 @@ pub fn drawn_current(vectors: &Vectors, names: &[String]) -> Result<Vec<f64>> {
     Ok(drawn)
 }
 
-// the energy drawn from the supplies over the whole record, less the leakage of the state
-// before and after the input's threshold crossing, less what the supply put on the load
-pub fn internal_energy(time: &[f64], drawn: &[f64], vdd: f64, crossing: f64, leakage: [f64; 2], load_charge: f64) -> Result<f64> {
-    let (Some(first), Some(last)) = (time.first(), time.last()) else {
+// the energy drawn from the supplies from the start of the record to its end, less the leakage
+// of the state before and after the input's threshold crossing, less what the supply put on the load
+pub fn internal_energy(time: &[f64], drawn: &[f64], vdd: f64, crossing: f64, end: f64, leakage: [f64; 2], load_charge: f64) -> Result<f64> {
+    let Some(first) = time.first() else {
         fail!("an energy needs a record with time points");
     };
-    if !(crossing > *first && crossing < *last) {
-        fail!("the input crosses its threshold at {crossing:e} s, outside the record from {first:e} to {last:e} s");
+    if !(crossing > *first && crossing < end) {
+        fail!("the input crosses its threshold at {crossing:e} s, outside the window from {first:e} to {end:e} s");
     }
     if !(leakage.iter().all(|power| power.is_finite()) && load_charge.is_finite()) {
         fail!("leakage {leakage:?} W or load charge {load_charge:e} C is not finite");
     }
-    let supplied = vdd * measure::charge(time, drawn, *first, *last)?;
-    let leaked = leakage[0] * (crossing - first) + leakage[1] * (last - crossing);
+    let supplied = vdd * measure::charge(time, drawn, *first, end)?;
+    let leaked = leakage[0] * (crossing - first) + leakage[1] * (end - crossing);
     Ok(supplied - leaked - vdd * load_charge)
 }
 
@@ -505,14 +544,16 @@ impl Transient<'_> {
                 let slew = measure::slew(time, output, setup.vdd, edge, lower, upper, START)?;
                 let energy = match energy {
                     Some(energy) => {
-                        settled(output, rail_of(edge, setup.vdd), setup.vdd, &format!("copy {copy} ({name})"))?;
+                        let rail = rail_of(edge, setup.vdd);
+                        settled(output, rail, setup.vdd, &format!("copy {copy} ({name})"))?;
+                        let end = settling_time(time, output, rail, setup.vdd)?.max(ramp.1);
                         let drawn = drawn_current(vectors, &supplies[copy])?;
                         let crossing = measure::ramp_crossing(ramp.0, ramp.1, self.input_edge, setup.thresholds.input(self.input_edge))?;
                         let load_charge = match edge {
-                            Edge::Rise => energy.loads[copy] * (output[output.len() - 1] - output[0]),
+                            Edge::Rise => energy.loads[copy] * (value_at(time, output, end)? - output[0]),
                             Edge::Fall => 0.0,
                         };
-                        Some(internal_energy(time, &drawn, setup.vdd, crossing, energy.quiescent.before_and_after(copy, self.input_edge)?, load_charge)?)
+                        Some(internal_energy(time, &drawn, setup.vdd, crossing, end, energy.quiescent.before_and_after(copy, self.input_edge)?, load_charge)?)
                     }
                     None => None,
                 };
@@ -821,7 +862,7 @@ impl Setup {
 }
 
 // the energy each side state draws while the pin switches and the output holds, at every
-// slew of the index and both edges, from runs long enough for every internal node to settle
+// slew of the index and both edges, over the ramp and the hold span after it
 pub fn holding_energy(session: &mut Session, setup: &Setup, pin: &'static str, states: &[Vec<(&'static str, bool)>], group: &Group) -> Result<Vec<HoldingEnergy>> {
     if states.is_empty() {
         fail!("{}: {pin} holds the output in no side state", setup.cell.name);
@@ -839,7 +880,8 @@ pub fn holding_energy(session: &mut Session, setup: &Setup, pin: &'static str, s
     for edge in [Edge::Rise, Edge::Fall] {
         for slew in &setup.slews {
             let (start, end) = setup.ramp(*slew, edge)?;
-            let run = Run::new(group.step.min(slew * STEP_FRACTION), end + group.settle)?;
+            let step = group.step.min((end - start) / HOLD_RAMP_STEPS);
+            let run = Run::new(step, end + HOLD_SPAN + step)?;
             session.command(setup.ramp_command(pin, *slew, edge)?);
             let vectors = run.take(session, &names)?;
             let time = vectors.get("time")?;
@@ -851,7 +893,7 @@ pub fn holding_energy(session: &mut Session, setup: &Setup, pin: &'static str, s
                 settled(&output[..1], rail, setup.vdd, &format!("{place}: the output at the start"))?;
                 settled(output, rail, setup.vdd, &format!("{place}: the held output"))?;
                 let drawn = drawn_current(&vectors, &supplies[copy])?;
-                let value = internal_energy(time, &drawn, setup.vdd, crossing, quiescent.before_and_after(copy, edge)?, 0.0)?;
+                let value = internal_energy(time, &drawn, setup.vdd, crossing, end + HOLD_SPAN, quiescent.before_and_after(copy, edge)?, 0.0)?;
                 match edge {
                     Edge::Rise => energy.rise.push(value),
                     Edge::Fall => energy.fall.push(value),
@@ -1523,18 +1565,56 @@ mod tests {
         let drawn = [0.0, 0.0, 2e-3, 0.0, 0.0];
         let supplied = 1.8 * 2e-3 * 1e-9;
         let close = |a: f64, b: f64| (a - b).abs() <= 1e-9 * b.abs().max(1e-18);
-        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, [0.0, 0.0], 0.0).unwrap(), supplied));
+        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, 4e-9, [0.0, 0.0], 0.0).unwrap(), supplied));
         let leaked = 1e-6 * 1.5e-9 + 3e-6 * 2.5e-9;
-        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, [1e-6, 3e-6], 0.0).unwrap(), supplied - leaked));
+        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, 4e-9, [1e-6, 3e-6], 0.0).unwrap(), supplied - leaked));
         let swapped = 3e-6 * 1.5e-9 + 1e-6 * 2.5e-9;
-        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, [3e-6, 1e-6], 0.0).unwrap(), supplied - swapped));
-        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, [0.0, 0.0], 1e-12 * 1.8).unwrap(), supplied - 3.24e-12));
+        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, 4e-9, [3e-6, 1e-6], 0.0).unwrap(), supplied - swapped));
+        assert!(close(internal_energy(&time, &drawn, 1.8, 1.5e-9, 4e-9, [0.0, 0.0], 1e-12 * 1.8).unwrap(), supplied - 3.24e-12));
         for crossing in [0.0, 4e-9, -1e-9, f64::NAN] {
-            assert!(internal_energy(&time, &drawn, 1.8, crossing, [0.0, 0.0], 0.0).is_err(), "{crossing:e}");
+            assert!(internal_energy(&time, &drawn, 1.8, crossing, 4e-9, [0.0, 0.0], 0.0).is_err(), "{crossing:e}");
         }
-        assert!(internal_energy(&time, &drawn, 1.8, 1.5e-9, [f64::NAN, 0.0], 0.0).is_err());
-        assert!(internal_energy(&[], &[], 1.8, 1.5e-9, [0.0, 0.0], 0.0).is_err());
-        assert!(internal_energy(&time, &drawn[..4], 1.8, 1.5e-9, [0.0, 0.0], 0.0).is_err());
+        assert!(internal_energy(&time, &drawn, 1.8, 1.5e-9, 4e-9, [f64::NAN, 0.0], 0.0).is_err());
+        assert!(internal_energy(&[], &[], 1.8, 1.5e-9, 4e-9, [0.0, 0.0], 0.0).is_err());
+        assert!(internal_energy(&time, &drawn[..4], 1.8, 1.5e-9, 4e-9, [0.0, 0.0], 0.0).is_err());
+    }
+
+    // the window ends where the output last enters its band, which may follow an overshoot
+    #[test]
+    fn settling_time_is_the_last_entry_into_the_band() {
+        let time = [0.0, 1.0, 2.0, 3.0, 4.0];
+        let overshoot = [0.0, 1.0, 1.8036, 1.7990, 1.8];
+        let found = settling_time(&time, &overshoot, 1.8, 1.8).unwrap();
+        assert!((found - (2.0 + 0.0018 / 0.0026)).abs() < 1e-9, "{found}");
+        let falling = [1.8, 0.9, 0.0036, 0.0009, 0.0];
+        assert!((settling_time(&time, &falling, 0.0, 1.8).unwrap() - (2.0 + 0.0018 / 0.0027)).abs() < 1e-9);
+        assert_eq!(settling_time(&time, &[1.8; 5], 1.8, 1.8).unwrap(), 0.0);
+        let error = settling_time(&time, &[0.0, 1.0, 1.7, 1.79, 1.798], 1.8, 1.8).unwrap_err();
+        assert!(error.0.contains("stands at 1.798000 V at the end of the run"), "{error}");
+        assert!(settling_time(&time, &[1.8; 4], 1.8, 1.8).is_err());
+        assert!(settling_time(&[], &[], 1.8, 1.8).is_err());
+    }
+
+    #[test]
+    fn values_between_samples_are_interpolated() {
+        let time = [0.0, 1.0, 3.0];
+        let wave = [0.0, 2.0, 6.0];
+        assert_eq!(value_at(&time, &wave, 2.0).unwrap(), 4.0);
+        assert_eq!(value_at(&time, &wave, 0.0).unwrap(), 0.0);
+        assert_eq!(value_at(&time, &wave, 3.0).unwrap(), 6.0);
+        assert!(value_at(&time, &wave, 3.5).is_err());
+        assert!(value_at(&time, &wave[..2], 0.5).is_err());
+    }
+
+    // half of the pulse's fall lies inside a window that ends at 2.5 ns
+    #[test]
+    fn a_window_may_end_before_the_record() {
+        let time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9];
+        let drawn = [0.0, 0.0, 2e-3, 0.0, 0.0];
+        let found = internal_energy(&time, &drawn, 1.8, 1.5e-9, 2.5e-9, [1e-6, 3e-6], 0.0).unwrap();
+        let expected = 1.8 * 1.75e-12 - 1e-6 * 1.5e-9 - 3e-6 * 1e-9;
+        assert!((found - expected).abs() < 1e-24, "{found:e} {expected:e}");
+        assert!(internal_energy(&time, &drawn, 1.8, 1.5e-9, 4.5e-9, [0.0, 0.0], 0.0).is_err());
     }
 
     #[test]

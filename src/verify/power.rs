@@ -21,15 +21,20 @@ pub const RESULT: &str = "build/verify/power.csv";
 
 pub const RELATIVE: f64 = 0.05;
 
-// the floor stands above the integral's own noise, the difference between runs at two steps,
-// which every point must also keep under it
+// the floor lies above the integral's own noise, the difference between the runs at the two
+// steps, which every entry must also keep under it
 pub const FLOOR_FJ: f64 = 0.05;
 pub const FLOOR: f64 = FLOOR_FJ * 1e-15;
 
-// each direct run settles far closer than the product's 0.1%, so that its own tail is negligible
-pub const SETTLED: f64 = 1e-4;
+// a transition ends where its output last enters the band within 0.1% of the supply from its
+// rail, or at the end of the input ramp if that is later. An input's energy with the output held
+// is taken to 1 ns after its ramp. Internal nodes go on charging slowly after both, so the product
+// and verify take the same windows.
+pub const SETTLED: f64 = 1e-3;
+pub const HOLD_SPAN: f64 = 1e-9;
+pub const HOLD_MARGIN: f64 = 0.2e-9;
 pub const SETTLE_FLOOR: f64 = 1e-9;
-pub const SETTLE_SPANS: f64 = 8.0;
+pub const SETTLE_SPANS: f64 = 6.0;
 
 // the coarse step resolves the input ramp in forty steps, and the fine run halves it
 pub const RAMP_STEPS: f64 = 40.0;
@@ -501,31 +506,30 @@ pub fn matched(written: &Written, wanted: &[Expected], spec: &CellSpec) -> (Vec<
     (found, problems)
 }
 
-// starts are moved later by fortieths of the finer step until both corners lie clear of both grids
-pub fn placed(earliest: f64, duration: f64, steps: &[f64]) -> Result<f64> {
+// starts are moved later by fortieths of the finer step until every corner lies clear of both grids
+pub fn placed(earliest: f64, durations: &[f64], steps: &[f64]) -> Result<f64> {
     let finest = steps.iter().copied().fold(f64::INFINITY, f64::min);
-    if !(finest > 0.0 && finest.is_finite() && duration > 0.0 && earliest >= 0.0) {
-        fail!("a ramp of {duration:e} s from {earliest:e} s on steps {steps:?} cannot be placed");
+    if !(finest > 0.0 && finest.is_finite() && !durations.is_empty() && durations.iter().all(|duration| *duration > 0.0) && earliest >= 0.0) {
+        fail!("ramps of {durations:?} s from {earliest:e} s on steps {steps:?} cannot be placed");
     }
     for tried in 0..=4 * GRID_TRIES {
         let start = earliest + tried as f64 * finest / GRID_TRIES as f64;
         let start = (start * TIME_STEPS_PER_SECOND).round() / TIME_STEPS_PER_SECOND;
-        if steps.iter().all(|step| {
-            grid_distance(start, *step) >= GRID_MARGIN && grid_distance(start + duration, *step) >= GRID_MARGIN
-        }) {
+        let corners: Vec<f64> = std::iter::once(start).chain(durations.iter().map(|duration| start + duration)).collect();
+        if steps.iter().all(|step| corners.iter().all(|corner| grid_distance(*corner, *step) >= GRID_MARGIN)) {
             return Ok(start);
         }
     }
-    fail!("no start after {earliest:e} s keeps a ramp of {duration:e} s off the grids of {steps:?}")
+    fail!("no start after {earliest:e} s keeps ramps of {durations:?} s off the grids of {steps:?}")
 }
 
-// the input rises, settles, falls and settles; each edge's window runs to the next edge
+// one rising and one falling input, both from the same start, each on copies of its own, so
+// that each edge starts from the operating point of its state as the product's runs do
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Schedule {
     pub rise: f64,
     pub fall: f64,
-    pub rise_start: f64,
-    pub fall_start: f64,
+    pub start: f64,
     pub stop: f64,
     pub step: f64,
 }
@@ -543,70 +547,96 @@ impl Schedule {
         let fall = span(header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)?;
         let coarse = (rise.min(fall) / RAMP_STEPS).min(MAX_STEP);
         let steps = [coarse, coarse / STEPS as f64];
-        let rise_start = placed(START, rise, &steps)?;
-        let fall_start = placed(rise_start + rise + settle, fall, &steps)?;
+        let start = placed(START, &[rise, fall], &steps)?;
         Ok(Schedule {
             rise,
             fall,
-            rise_start,
-            fall_start,
-            stop: fall_start + fall + settle,
+            start,
+            stop: start + rise.max(fall) + settle,
             step: if fine { steps[1] } else { steps[0] },
         })
     }
 
-    pub fn source(&self) -> String {
-        format!(
-            "pwl(0 0 {:e} 0 {:e} {VDD} {:e} {VDD} {:e} 0)",
-            self.rise_start,
-            self.rise_start + self.rise,
-            self.fall_start,
-            self.fall_start + self.fall
-        )
+    pub fn ramp_end(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.start + self.rise,
+            Edge::Fall => self.start + self.fall,
+        }
+    }
+
+    pub fn source(&self, edge: Edge) -> String {
+        let (from, to) = match edge {
+            Edge::Rise => (0.0, VDD),
+            Edge::Fall => (VDD, 0.0),
+        };
+        format!("pwl(0 {from} {:e} {from} {:e} {to})", self.start, self.ramp_end(edge))
     }
 
     pub fn crossing(&self, edge: Edge, threshold_pct: f64) -> f64 {
         match edge {
-            Edge::Rise => self.rise_start + self.rise * threshold_pct / 100.0,
-            Edge::Fall => self.fall_start + self.fall * (1.0 - threshold_pct / 100.0),
+            Edge::Rise => self.start + self.rise * threshold_pct / 100.0,
+            Edge::Fall => self.start + self.fall * (1.0 - threshold_pct / 100.0),
         }
     }
 }
+
+// the output of each state with the pin low and with it high
+pub type Outputs = Vec<(bool, bool)>;
 
 pub struct Deck<'a> {
     pub spec: &'a CellSpec,
     pub pin: &'a str,
     pub states: &'a [Side],
+    pub outputs: &'a Outputs,
     pub subcircuit: Subcircuit<'a>,
     pub load: f64,
     pub schedule: Schedule,
 }
 
-fn names(copy: usize) -> [String; 6] {
-    ["q_rise", "q_fall", "p_low", "p_high", "y_rise", "y_fall"].map(|kind| format!("{kind}_{copy}"))
+pub const EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
+
+fn copy_name(edge: Edge, copy: usize) -> String {
+    format!("{}_{copy}", edge.name())
+}
+
+pub const VALUES: [&str; 6] = ["e_p", "e_te", "e_q", "e_ye", "e_yz", "e_yb"];
+
+fn names(edge: Edge, copy: usize) -> [String; 6] {
+    let name = copy_name(edge, copy);
+    VALUES.map(|kind| format!("{kind}_{name}"))
+}
+
+fn rail_volts(high: bool) -> f64 {
+    if high { VDD } else { 0.0 }
 }
 
 impl Deck<'_> {
-    // every state a switching copy and a copy held high, each on a supply of its own
+    // every state a rising and a falling copy, each on a supply of its own
     pub fn body(&self) -> Result<String> {
         let spec = self.spec;
         let schedule = &self.schedule;
-        let mut text = format!("vgnd vgnd 0 0\nvin in 0 {}\nvhold hold 0 {VDD}\n", schedule.source());
+        if self.outputs.len() != self.states.len() {
+            fail!("{}: {} output levels for {} states", spec.name, self.outputs.len(), self.states.len());
+        }
+        let mut text = String::from("vgnd vgnd 0 0\n");
+        for edge in EDGES {
+            text.push_str(&format!("vin_{0} in_{0} 0 {1}\n", edge.name(), schedule.source(edge)));
+        }
         for (copy, side) in self.states.iter().enumerate() {
-            for (role, input) in [("", "in"), ("held_", "hold")] {
-                let supply = format!("vpwr_{role}{copy}");
-                text.push_str(&format!("v{supply} {supply} 0 {VDD}\n"));
+            for edge in EDGES {
+                let name = copy_name(edge, copy);
+                text.push_str(&format!("vvpwr_{name} vpwr_{name} 0 {VDD}\n"));
                 let mut nodes = Vec::new();
                 for port in self.subcircuit.ports {
                     let node = match variant::rail(port) {
-                        Some("vpwr") => supply.clone(),
+                        Some("vpwr") => format!("vpwr_{name}"),
                         Some(_) => "vgnd".to_string(),
-                        None if port.eq_ignore_ascii_case(self.pin) => input.to_string(),
-                        None if spec.output.eq_ignore_ascii_case(port) => format!("y_{role}{copy}"),
-                        None => match side.iter().find(|(name, _)| name.eq_ignore_ascii_case(port)) {
-                            Some((name, level)) => {
-                                let node = format!("s_{role}{}_{copy}", name.to_ascii_lowercase());
-                                text.push_str(&format!("v{node} {node} 0 {}\n", if *level { VDD } else { 0.0 }));
+                        None if port.eq_ignore_ascii_case(self.pin) => format!("in_{}", edge.name()),
+                        None if spec.output.eq_ignore_ascii_case(port) => format!("y_{name}"),
+                        None => match side.iter().find(|(input, _)| input.eq_ignore_ascii_case(port)) {
+                            Some((input, level)) => {
+                                let node = format!("s_{}_{name}", input.to_ascii_lowercase());
+                                text.push_str(&format!("v{node} {node} 0 {}\n", rail_volts(*level)));
                                 node
                             }
                             None => fail!("{}: port {port} is neither a rail, {}, a side input of {} nor the output", spec.name, self.pin, when(side)),
@@ -614,9 +644,9 @@ impl Deck<'_> {
                     };
                     nodes.push(node);
                 }
-                text.push_str(&format!("x{role}{copy} {} {}\n", nodes.join(" "), self.subcircuit.name));
+                text.push_str(&format!("x_{name} {} {}\n", nodes.join(" "), self.subcircuit.name));
                 if self.load > 0.0 {
-                    text.push_str(&format!("c{role}{copy} y_{role}{copy} 0 {:e}\n", self.load));
+                    text.push_str(&format!("c_{name} y_{name} 0 {:e}\n", self.load));
                 }
             }
         }
@@ -624,35 +654,43 @@ impl Deck<'_> {
         text.push_str(".control\n");
         text.push_str(&decks::tran(schedule.step, schedule.stop + schedule.step)?);
         let mut printed = Vec::new();
-        for copy in 0..self.states.len() {
-            let [q_rise, q_fall, p_low, p_high, y_rise, y_fall] = names(copy);
-            text.push_str(&format!(
-                "meas tran {q_rise} integ i(vvpwr_{copy}) from=0 to={:e}\n\
-                 meas tran {q_fall} integ i(vvpwr_{copy}) from={:e} to={:e}\n\
-                 meas tran {p_low} avg i(vvpwr_{copy}) from=0 to={:e}\n\
-                 meas tran {p_high} avg i(vvpwr_held_{copy}) from=0 to={:e}\n\
-                 meas tran {y_rise} find v(y_{copy}) at={:e}\n\
-                 meas tran {y_fall} find v(y_{copy}) at={:e}\n",
-                schedule.fall_start,
-                schedule.fall_start,
-                schedule.stop,
-                schedule.rise_start,
-                schedule.stop,
-                schedule.fall_start,
-                schedule.stop
-            ));
-            printed.extend([q_rise, q_fall, p_low, p_high]);
+        for (copy, (low, high)) in self.outputs.iter().enumerate() {
+            for edge in EDGES {
+                let name = copy_name(edge, copy);
+                let ramp_end = schedule.ramp_end(edge);
+                text.push_str(&format!("meas tran p_{name} avg i(vvpwr_{name}) from=0 to={:e}\n", schedule.start));
+                let after = if edge == Edge::Rise { *high } else { *low };
+                if low == high {
+                    text.push_str(&format!("let te_{name} = {:e}\n", ramp_end + HOLD_SPAN));
+                } else {
+                    let level = if after { VDD * (1.0 - SETTLED) } else { VDD * SETTLED };
+                    text.push_str(&format!(
+                        "meas tran ts_{name} when v(y_{name})={level:.6e} cross=LAST\nlet te_{name} = ts_{name}\nif te_{name} < {ramp_end:e}\n  let te_{name} = {ramp_end:e}\nend\n"
+                    ));
+                }
+                text.push_str(&format!(
+                    "meas tran q_{name} integ i(vvpwr_{name}) from=0 to=$&te_{name}\n\
+                     meas tran ye_{name} find v(y_{name}) at=$&te_{name}\n\
+                     meas tran yz_{name} find v(y_{name}) at={:e}\n\
+                     meas tran yb_{name} find v(y_{name}) at={:e}\n",
+                    schedule.stop, schedule.start
+                ));
+                for (kind, label) in ["p", "te", "q", "ye", "yz", "yb"].iter().zip(names(edge, copy)) {
+                    text.push_str(&format!("let {label} = {kind}_{name}\n"));
+                    printed.push(label);
+                }
+            }
         }
         text.push_str(&format!("print {}\n.endc\n.end\n", printed.join(" ")));
         Ok(text)
     }
 
     pub fn names(&self) -> Vec<String> {
-        (0..self.states.len()).flat_map(names).collect()
+        (0..self.states.len()).flat_map(|copy| EDGES.into_iter().flat_map(move |edge| names(edge, copy))).collect()
     }
 }
 
-// energy of each copy with the input rising and falling, each window from its edge to the next
+// energy of each state with the input rising and falling, each from its own operating point
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Drawn {
     pub rise: f64,
@@ -664,49 +702,53 @@ pub struct Levels {
     pub threshold_fall: f64,
 }
 
-// a source's current is positive into its upper terminal, so the supply delivers -VDD I
 pub struct Copies<'a> {
-    pub pin: &'a str,
+    pub outputs: &'a Outputs,
     pub states: &'a [Side],
     pub load: f64,
     pub schedule: &'a Schedule,
 }
 
-pub fn energies(copies: &Copies, logic: &Logic, levels: &Levels, values: &[f64], origin: &Path) -> Result<Vec<Drawn>> {
-    let count = names(0).len();
-    if values.len() != count * copies.states.len() {
-        fail!("{}: {} values read, {} expected", origin.display(), values.len(), count * copies.states.len());
+// a source's current is positive into its upper terminal, so the supply delivers -VDD I
+pub fn energies(copies: &Copies, levels: &Levels, values: &[f64], origin: &Path) -> Result<Vec<Drawn>> {
+    let count = VALUES.len();
+    if copies.outputs.len() != copies.states.len() || values.len() != 2 * count * copies.states.len() {
+        fail!("{}: {} values read, {} expected", origin.display(), values.len(), 2 * count * copies.states.len());
     }
     let schedule = copies.schedule;
-    let rise_crossing = schedule.crossing(Edge::Rise, levels.threshold_rise);
-    let fall_crossing = schedule.crossing(Edge::Fall, levels.threshold_fall);
     let mut drawn = Vec::new();
-    for (copy, side) in copies.states.iter().enumerate() {
-        let [q_rise, q_fall, p_low, p_high, y_rise, y_fall]: [f64; 6] = values[copy * count..(copy + 1) * count].try_into().expect("six values");
-        let (low, high) = (-VDD * p_low, -VDD * p_high);
-        let after_rise = logic.output(copies.pin, side, true)?;
-        let after_fall = logic.output(copies.pin, side, false)?;
-        for (level, high_wanted, window) in [(y_rise, after_rise, "rise"), (y_fall, after_fall, "fall")] {
-            let rail = if high_wanted { VDD } else { 0.0 };
-            if !((level - rail).abs() <= SETTLED * VDD) {
-                fail!(
-                    "{}: copy {copy} ({}) stands at {level:.6} V at the end of the {window} window, not within {}% of the supply from {rail} V",
-                    origin.display(),
-                    when(side),
-                    SETTLED * 100.0
-                );
+    for (copy, (side, (low, high))) in copies.states.iter().zip(copies.outputs).enumerate() {
+        let at = |edge: Edge| -> [f64; 6] {
+            let offset = (2 * copy + usize::from(edge == Edge::Fall)) * count;
+            values[offset..offset + count].try_into().expect("six values")
+        };
+        let (rising, falling) = (at(Edge::Rise), at(Edge::Fall));
+        let (quiet_low, quiet_high) = (-VDD * rising[0], -VDD * falling[0]);
+        let mut found = [0.0; 2];
+        for (slot, edge) in EDGES.into_iter().enumerate() {
+            let [_, end, charge, at_end, at_stop, at_start] = if edge == Edge::Rise { rising } else { falling };
+            let (before, after) = if edge == Edge::Rise { (*low, *high) } else { (*high, *low) };
+            for (level, wanted, moment) in [(at_start, before, "before the ramp"), (at_stop, after, "at the end of the run")] {
+                let rail = rail_volts(wanted);
+                if !((level - rail).abs() <= SETTLED * VDD) {
+                    fail!(
+                        "{}: the {} copy of state {} stands at {level:.6} V {moment}, not within {}% of the supply from {rail} V",
+                        origin.display(),
+                        edge.name(),
+                        when(side),
+                        SETTLED * 100.0
+                    );
+                }
             }
+            let crossing = schedule.crossing(edge, if edge == Edge::Rise { levels.threshold_rise } else { levels.threshold_fall });
+            if !(end >= schedule.ramp_end(edge) && end <= schedule.stop) {
+                fail!("{}: the {} window of state {} ends at {end:e} s, outside its ramp's end and the run", origin.display(), edge.name(), when(side));
+            }
+            let (leak_before, leak_after) = if edge == Edge::Rise { (quiet_low, quiet_high) } else { (quiet_high, quiet_low) };
+            let load = if after && !before { copies.load * VDD * (at_end - at_start) } else { 0.0 };
+            found[slot] = -VDD * charge - leak_before * crossing - leak_after * (end - crossing) - load;
         }
-        let load = VDD * VDD * copies.load;
-        let rise = -VDD * q_rise
-            - low * (rise_crossing - 0.0)
-            - high * (schedule.fall_start - rise_crossing)
-            - if after_rise && !after_fall { load } else { 0.0 };
-        let fall = -VDD * q_fall
-            - high * (fall_crossing - schedule.fall_start)
-            - low * (schedule.stop - fall_crossing)
-            - if after_fall && !after_rise { load } else { 0.0 };
-        drawn.push(Drawn { rise, fall });
+        drawn.push(Drawn { rise: found[0], fall: found[1] });
     }
     Ok(drawn)
 }
@@ -843,6 +885,7 @@ pub struct Point {
     pub slew: f64,
     pub load: Option<f64>,
     pub states: Vec<Side>,
+    pub outputs: Outputs,
     pub schedules: [Schedule; STEPS],
     pub runs: [Run; STEPS],
 }
@@ -863,18 +906,23 @@ pub struct Cell<'a> {
 }
 
 impl Cell<'_> {
-    pub fn point(&self, pin: &'static str, states: Vec<Side>, slew: f64, load: Option<f64>, largest_load: f64, label: &str) -> Result<Point> {
-        let length = settle(self.setting, load.unwrap_or(0.0), largest_load);
+    pub fn point(&self, logic: &Logic, pin: &'static str, states: Vec<Side>, slew: f64, load: Option<f64>, largest_load: f64, label: &str) -> Result<Point> {
+        let length = match load {
+            Some(load) => settle(self.setting, load, largest_load),
+            None => HOLD_SPAN + HOLD_MARGIN,
+        };
         let schedules = [
             Schedule::new(self.setting, slew, length, false)?,
             Schedule::new(self.setting, slew, length, true)?,
         ];
+        let outputs = outputs(logic, pin, &states)?;
         let mut runs = Vec::new();
         for (schedule, step) in schedules.iter().zip(["coarse", "fine"]) {
             let deck = Deck {
                 spec: &self.spec,
                 pin,
                 states: &states,
+                outputs: &outputs,
                 subcircuit: Subcircuit { name: &self.subcircuit, ports: &self.ports },
                 load: load.unwrap_or(0.0),
                 schedule: *schedule,
@@ -888,7 +936,7 @@ impl Cell<'_> {
             });
         }
         let runs: [Run; STEPS] = runs.try_into().map_err(|_| Error("two runs".to_string()))?;
-        Ok(Point { pin, slew, load, states, schedules, runs })
+        Ok(Point { pin, slew, load, states, outputs, schedules, runs })
     }
 }
 
@@ -900,18 +948,22 @@ pub fn levels(setting: &Setting) -> Levels {
 }
 
 // each run's energies per state, coarse then fine
-pub fn direct(point: &Point, logic: &Logic, levels: &Levels) -> Result<[Vec<Drawn>; STEPS]> {
+pub fn outputs(logic: &Logic, pin: &str, states: &[Side]) -> Result<Outputs> {
+    states.iter().map(|side| Ok((logic.output(pin, side, false)?, logic.output(pin, side, true)?))).collect()
+}
+
+pub fn direct(point: &Point, levels: &Levels) -> Result<[Vec<Drawn>; STEPS]> {
     let mut found = Vec::new();
     for (run, schedule) in point.runs.iter().zip(&point.schedules) {
         let refs: Vec<&str> = run.names.iter().map(String::as_str).collect();
         let values = ngspice::values(&ngspice::run(&run.deck, &run.text)?, &refs)?;
         let copies = Copies {
-            pin: point.pin,
+            outputs: &point.outputs,
             states: &point.states,
             load: point.load.unwrap_or(0.0),
             schedule,
         };
-        found.push(energies(&copies, logic, levels, &values, &run.deck)?);
+        found.push(energies(&copies, levels, &values, &run.deck)?);
     }
     found.try_into().map_err(|_| Error("two runs".to_string()))
 }
@@ -949,7 +1001,7 @@ pub fn plan(cell: &Cell, written: &Written, logic: &Logic, problems: &mut Vec<St
             for (number, (slew_at, load_at)) in OUTPUT_POINTS.iter().enumerate() {
                 let slew = middle(&first.rise.index_1, *slew_at)?;
                 let load = middle(&first.rise.index_2, *load_at)?;
-                let point = cell.point(pin, states.clone(), slew * units.seconds, Some(load * units.farads), largest_load, &format!("output_{number}"))?;
+                let point = cell.point(logic, pin, states.clone(), slew * units.seconds, Some(load * units.farads), largest_load, &format!("output_{number}"))?;
                 points.push(Placed { point, slew, load: Some(load) });
             }
         }
@@ -960,7 +1012,7 @@ pub fn plan(cell: &Cell, written: &Written, logic: &Logic, problems: &mut Vec<St
             }
             for (number, slew_at) in INPUT_POINTS.iter().enumerate() {
                 let slew = middle(&first.slews, *slew_at)?;
-                let point = cell.point(pin, logic.holding(pin), slew * units.seconds, None, 0.0, &format!("input_{number}"))?;
+                let point = cell.point(logic, pin, logic.holding(pin), slew * units.seconds, None, 0.0, &format!("input_{number}"))?;
                 points.push(Placed { point, slew, load: None });
             }
         }
@@ -969,9 +1021,9 @@ pub fn plan(cell: &Cell, written: &Written, logic: &Logic, problems: &mut Vec<St
 }
 
 // decks run side by side, one ngspice process each
-pub fn run_points(setting: &Setting, points: &[Placed], logic: &Logic) -> Vec<Result<[Vec<Drawn>; STEPS]>> {
+pub fn run_points(setting: &Setting, points: &[Placed]) -> Vec<Result<[Vec<Drawn>; STEPS]>> {
     let levels = levels(setting);
-    points.par_iter().map(|placed| direct(&placed.point, logic, &levels)).collect()
+    points.par_iter().map(|placed| direct(&placed.point, &levels)).collect()
 }
 
 // every written group at each of its pin's points against the largest of its states' runs
@@ -1131,7 +1183,7 @@ pub fn prepare<'a>(setting: &'a Setting, folder: &Path, corner: &str, name: &str
 pub fn judge(setting: &Setting, folder: &Path, corner: &str, written: &Written, outcome: &mut Outcome) -> Result<()> {
     let (cell, logic) = prepare(setting, folder, corner, &written.cell)?;
     let points = plan(&cell, written, &logic, &mut outcome.problems)?;
-    let results = run_points(setting, &points, &logic);
+    let results = run_points(setting, &points);
     compare(corner, &cell.spec, written, &logic, &points, results, outcome);
     Ok(())
 }
@@ -1487,66 +1539,83 @@ mod tests {
 
     #[test]
     fn ramp_corners_lie_off_both_grids() {
-        for (earliest, duration, step) in [(50e-12, 16.7e-12, 0.83e-12), (50e-12, 2.5e-9, 1e-12), (1.35e-9, 0.1e-9, 1e-12)] {
+        for (earliest, durations, step) in [(50e-12, [16.7e-12, 16.7e-12], 0.42e-12), (50e-12, [2.5e-9, 2.4e-9], 1e-12), (1.35e-9, [0.1e-9, 0.1e-9], 1e-12)] {
             let steps = [step, step / 2.0];
-            let start = placed(earliest, duration, &steps).unwrap();
+            let start = placed(earliest, &durations, &steps).unwrap();
             assert!(start >= earliest && start < earliest + 4.0 * step, "{start:e}");
             for grid in steps {
-                for corner in [start, start + duration] {
+                for corner in [start, start + durations[0], start + durations[1]] {
                     assert!(grid_distance(corner, grid) >= GRID_MARGIN - 1e-9, "{corner:e} on {grid:e}");
                 }
             }
         }
-        assert!(placed(50e-12, 0.0, &[1e-12]).is_err());
-        assert!(placed(50e-12, 1e-12, &[]).is_err());
+        assert!(placed(50e-12, &[0.0], &[1e-12]).is_err());
+        assert!(placed(50e-12, &[], &[1e-12]).is_err());
+        assert!(placed(50e-12, &[1e-12], &[]).is_err());
     }
 
     fn schedule() -> Schedule {
-        Schedule { rise: 1e-10, fall: 1e-10, rise_start: 5e-11, fall_start: 2e-9, stop: 4e-9, step: 1e-12 }
+        Schedule { rise: 1e-10, fall: 1e-10, start: 5e-11, stop: 2e-9, step: 1e-12 }
     }
 
     #[test]
-    fn deck_gives_every_state_a_switching_and_a_held_copy() {
+    fn deck_gives_every_state_a_rising_and_a_falling_copy() {
         let spec = catalogue::find(NAND2).unwrap();
         let ports: Vec<String> = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
-        let states = vec![vec![("B", true)]];
-        let deck = Deck { spec: &spec, pin: "A", states: &states, subcircuit: Subcircuit { name: "verify_nand2", ports: &ports }, load: 5e-15, schedule: schedule() };
+        let states = vec![vec![("B", true)], vec![("B", false)]];
+        let outputs = vec![(true, false), (true, true)];
+        let deck = Deck { spec: &spec, pin: "A", states: &states, outputs: &outputs, subcircuit: Subcircuit { name: "verify_nand2", ports: &ports }, load: 5e-15, schedule: schedule() };
         let text = deck.body().unwrap();
-        assert!(text.contains("\nx0 in s_b_0 vgnd vgnd vpwr_0 vpwr_0 y_0 verify_nand2\nc0 y_0 0 5e-15\n"), "{text}");
-        assert!(text.contains("\nxheld_0 hold s_held_b_0 vgnd vgnd vpwr_held_0 vpwr_held_0 y_held_0 verify_nand2\n"), "{text}");
-        assert!(text.contains("\nvvpwr_0 vpwr_0 0 1.8\n") && text.contains("\nvs_b_0 s_b_0 0 1.8\n"), "{text}");
-        assert!(text.contains("meas tran q_rise_0 integ i(vvpwr_0) from=0 to=2e-9\n"), "{text}");
-        assert!(text.contains("meas tran p_high_0 avg i(vvpwr_held_0) from=0 to=4e-9\n"), "{text}");
-        assert!(text.contains("print q_rise_0 q_fall_0 p_low_0 p_high_0\n"), "{text}");
-        assert!(text.contains("\ntran 1e-12 4.001"), "{text}");
-        assert_eq!(deck.names().len(), 6);
+        assert!(text.contains("\nvin_rise in_rise 0 pwl(0 0 5e-11 0 1.5e-10 1.8)\nvin_fall in_fall 0 pwl(0 1.8 5e-11 1.8 1.5e-10 0)\n"), "{text}");
+        assert!(text.contains("\nx_rise_0 in_rise s_b_rise_0 vgnd vgnd vpwr_rise_0 vpwr_rise_0 y_rise_0 verify_nand2\nc_rise_0 y_rise_0 0 5e-15\n"), "{text}");
+        assert!(text.contains("\nx_fall_1 in_fall s_b_fall_1 vgnd vgnd vpwr_fall_1 vpwr_fall_1 y_fall_1 verify_nand2\n"), "{text}");
+        assert!(text.contains("\nvvpwr_fall_0 vpwr_fall_0 0 1.8\n") && text.contains("\nvs_b_rise_0 s_b_rise_0 0 1.8\n") && text.contains("\nvs_b_fall_1 s_b_fall_1 0 0\n"), "{text}");
+
+        // the moving state ends where its output settles, the holding one 1 ns after its ramp
+        assert!(text.contains("meas tran ts_rise_0 when v(y_rise_0)=1.800000e-3 cross=LAST\nlet te_rise_0 = ts_rise_0\nif te_rise_0 < 1.5e-10\n  let te_rise_0 = 1.5e-10\nend\n"), "{text}");
+        assert!(text.contains("meas tran ts_fall_0 when v(y_fall_0)=1.798200e0 cross=LAST\n"), "{text}");
+        assert!(text.contains("let te_rise_1 = 1.15e-9\n") && !text.contains("ts_rise_1"), "{text}");
+        assert!(text.contains("meas tran q_rise_0 integ i(vvpwr_rise_0) from=0 to=$&te_rise_0\n"), "{text}");
+        assert!(text.contains("meas tran p_fall_1 avg i(vvpwr_fall_1) from=0 to=5e-11\n"), "{text}");
+        assert!(text.contains("\nprint e_p_rise_0 e_te_rise_0 e_q_rise_0 e_ye_rise_0 e_yz_rise_0 e_yb_rise_0 e_p_fall_0 "), "{text}");
+        assert!(text.contains("\ntran 1e-12 2.001"), "{text}");
+        assert_eq!(deck.names().len(), 24);
+        assert_eq!(deck.names()[6], "e_p_fall_0");
 
         let odd: Vec<String> = ["A", "C", "VGND", "VPWR", "Y"].map(String::from).to_vec();
-        let deck = Deck { subcircuit: Subcircuit { name: "x", ports: &odd }, ..deck };
-        assert!(deck.body().unwrap_err().0.contains("port C is neither a rail"));
+        let garbled = Deck { subcircuit: Subcircuit { name: "x", ports: &odd }, ..deck };
+        assert!(garbled.body().unwrap_err().0.contains("port C is neither a rail"));
+        let short = vec![(true, false)];
+        let garbled = Deck { outputs: &short, subcircuit: Subcircuit { name: "x", ports: &ports }, ..garbled };
+        assert!(garbled.body().unwrap_err().0.contains("1 output levels for 2 states"));
     }
 
-    // 1 pC drawn at 1.8 V is 1.8 pJ; the rising output's window also charges 10 fF to 1.8 V
+    // 1 pC drawn at 1.8 V is 1.8 pJ; the rising output also charges 10 fF to 1.8 V
     #[test]
     fn energies_take_leakage_and_the_rising_load_out() {
-        let inverter = Logic { inputs: vec!["A"], outputs: vec![true, false] };
         let states = vec![vec![]];
+        let outputs = vec![(true, false)];
         let schedule = schedule();
-        let copies = Copies { pin: "A", states: &states, load: 10e-15, schedule: &schedule };
+        let copies = Copies { outputs: &outputs, states: &states, load: 10e-15, schedule: &schedule };
         let levels = Levels { threshold_rise: 50.0, threshold_fall: 50.0 };
         let origin = Path::new("case.sp");
-        let values = [-1e-12, -2e-12, -1e-9, -2e-9, 0.0, VDD];
-        let found = energies(&copies, &inverter, &levels, &values, origin).unwrap();
+        // p, te, q, ye, yz, yb for the rising copy, then the falling one
+        let values = [-1e-9, 0.4e-9, -1e-12, 0.0, 0.0, VDD, -2e-9, 0.6e-9, -2e-12, VDD * 0.999, VDD, 0.0];
+        let found = energies(&copies, &levels, &values, origin).unwrap();
         let (low, high) = (VDD * 1e-9, VDD * 2e-9);
-        let rise = VDD * 1e-12 - low * 1e-10 - high * (2e-9 - 1e-10);
-        let fall = VDD * 2e-12 - high * 5e-11 - low * (4e-9 - 2.05e-9) - VDD * VDD * 10e-15;
+        let rise = VDD * 1e-12 - low * 1e-10 - high * (0.4e-9 - 1e-10);
+        let fall = VDD * 2e-12 - high * 1e-10 - low * (0.6e-9 - 1e-10) - 10e-15 * VDD * VDD * 0.999;
         assert!((found[0].rise - rise).abs() < 1e-24, "{found:?} {rise:e}");
         assert!((found[0].fall - fall).abs() < 1e-24, "{found:?} {fall:e}");
 
-        let unsettled = [-1e-12, -2e-12, -1e-9, -2e-9, 0.0, VDD - 2e-4];
-        let error = energies(&copies, &inverter, &levels, &unsettled, origin).unwrap_err();
-        assert!(error.0.contains("stands at 1.799800 V at the end of the fall window"), "{error}");
-        assert!(energies(&copies, &inverter, &levels, &values[..5], origin).is_err());
+        let mut unsettled = values;
+        unsettled[10] = VDD - 2e-3;
+        let error = energies(&copies, &levels, &unsettled, origin).unwrap_err();
+        assert!(error.0.contains("the fall copy of state  stands at 1.798000 V at the end of the run"), "{error}");
+        let mut early = values;
+        early[1] = 0.1e-9;
+        assert!(energies(&copies, &levels, &early, origin).unwrap_err().0.contains("window of state  ends at"));
+        assert!(energies(&copies, &levels, &values[..11], origin).is_err());
     }
 
     #[test]

@@ -43,6 +43,14 @@ The build runs `signoff extract` for each cell that `build/extracted` lacks. `si
 
 Progress goes to stderr and results to stdout. The worker pool counts the jobs queued and finished across the whole run. On a terminal, `jobs: DONE of QUEUED` is rewritten on one line, and elsewhere it is printed as a line of its own every 25 finished jobs and once at the end. `build` prints a line for each cell and corner as it finishes, with its simulations, its simulations from the cache, its worker time and the time since the pool started. Its last line on stdout names every file it wrote.
 
+## Internal power
+
+Every written library carries internal energy in pJ, the capacitive load unit times the voltage unit squared. Each output pin has one `internal_power` group for each timing arc, with the arc's `related_pin` and `when`, and `rise_power` and `fall_power` for the output's edges on the delay tables' indices. A default arc's energy is the largest over its side states at each entry, as its delay is the slowest. Each input pin has one group for each side state in which it switches while the output holds, with that state's `when` and the input's edges over the slew index. inv_4, buf_1 and xor2_1 have no such state.
+
+An energy is what the supplies give over the whole transition, less the leakage of the state before and after the input's 50% crossing over the same time, and less C x VDD^2 where the supply charges the load. It is a small difference of large terms, so it is taken only from runs in which every copy has settled within 0.1% of the supply from its rail, each copy on supply sources of its own. The table runs therefore go on until the heaviest copy of a load group has settled, while the load search and the group probes still stop at the last slew threshold. A table run that has not settled by its stop time fails its cell.
+
+`fatgate verify power` holds each written energy, at fixed points between the index points, to settled runs of the independently rewritten netlist through the ngspice binary (see Commands).
+
 ## Test
 
 ```
@@ -61,7 +69,7 @@ Progress goes to stderr and results to stdout. The worker pool counts the jobs q
 | `fatgate bench devices [--jobs N]` | Runs the full device sweep afresh, without the cache, and writes its throughput report. |
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
 | `fatgate netlists [--sample ci]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
-| `fatgate verify [fits\|ladder\|devices\|liberty\|bias\|capacitance\|mapping\|leakage\|all] [--cell CELL] [--corner CORNER]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and, where a shifted device runs, its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, `mapping` maps `synth/small.v` with Yosys onto every written library, `leakage` holds every written leakage state to direct runs of the independently rewritten netlist at two gmin values, and `all` (the default) runs the eight. `--cell` and `--corner`, each given once for every name, narrow `bias` and `leakage` to those cells and corners for the planted faults, and the other checks refuse them. |
+| `fatgate verify [fits\|ladder\|devices\|liberty\|bias\|capacitance\|mapping\|leakage\|power\|all] [--cell CELL] [--corner CORNER]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and, where a shifted device runs, its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, `mapping` maps `synth/small.v` with Yosys onto every written library, `leakage` holds every written leakage state to direct runs of the independently rewritten netlist at two gmin values, `power` holds every written energy at fixed points between the index points to settled direct runs of that netlist at two time steps, and `all` (the default) runs the nine. `--cell` and `--corner`, each given once for every name, narrow `bias`, `leakage` and `power` to those cells and corners for the planted faults, and the other checks refuse them. |
 | `fatgate histograms` | Reads signoff's `models/reference.CORNER.csv` and `report.json` under `build/signoff/fatgate/` and writes, for every cell and corner, a histogram of the error of each delay and slew entry against the kit and one against signoff's direct runs, with the report that gives their counts, medians and worst errors. |
 | `fatgate exclude [--sample ci] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. |
 | `fatgate pending [--sample ci]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners, and fails on a row that names an accuracy gate, a fitted step or a fitted pair, and on a key that either file holds twice, with both line numbers. |
@@ -79,7 +87,7 @@ Everything under `build/` is written by the commands above and is never committe
 | `models/fatgate_devices.spice` | The kit's device subcircuits copied as `fatgate_DEVICE`, each with `dvt=0 mu=1` on its subcircuit line, `+dvt` at the end of its `delvto` expression and `+ mulu0 = {mu}` after it |
 | `extracted/CELL.spice` | The cell's netlist from `signoff extract` |
 | `netlists/CORNER/CELL.spice` | The extracted netlist with the corner's shifts and bias, as characterised and as signoff simulates it, for all 35 corners |
-| `lib/CORNER.lib` | The corner's Liberty, named `fatgate_hd_tt_025C_1v80_FLAVOUR_bBIAS` |
+| `lib/CORNER.lib` | The corner's Liberty, named `fatgate_hd_tt_025C_1v80_FLAVOUR_bBIAS`, with delays, slews, internal energy, input capacitance and leakage |
 | `fits.csv` | Both pairs, each with the two-parameter fit (`dvt_v`, `mu`), its currents and errors, the one-parameter fit and the Ion-only shift |
 | `ladder.csv` | Every rung of both channels, with its device, `dvt`, target and reached threshold |
 | `bench.csv` | Rise, fall and mean delay of each inv_4 variant |
