@@ -519,10 +519,10 @@ Conditions are the nominal voltage and temperature of the tt Liberty header, 1.8
      - Power summed over all sources of one copy (the four rails and every input), ``-sum(V*I)``, at gmin 1e-15 and 1e-16. The two must agree within 1% or 0.05 pA after division by VDD. A total of zero or less fails.
      - ``src/cell/characterise.rs``
    * - output energy
-     - The energy drawn from the VPWR and VPB sources of one copy over the whole table run, less the leakage of the state before the input's 50% crossing up to that crossing and of the state after it over the rest of the run, less VDD times the load times the swing the load made where the output rises. Each copy has rail sources of its own. The run goes on until the heaviest copy of the group stands within 0.1% of the supply from its final rail, and a copy that has not settled there fails its job. Each state's leakage is the supply power of an operating point of the same deck with the input held at that level. Written in pJ, for the output's rise and fall.
+     - The energy drawn from the VPWR and VPB sources of one copy from the start of the table run to the end of its transition, less the leakage of the state before the input's 50% crossing up to that crossing and of the state after it over the rest, less VDD times the load times the swing the load made where the output rises. The transition ends where the output last enters the band within 0.1% of the supply from its final rail, or at the end of the input ramp if that is later, because floating internal nodes go on charging for far longer. Each copy has rail sources of its own. The run goes on until the heaviest copy of the group has settled, and a copy that stands outside the band at the end fails its job. Each state's leakage is the supply power of an operating point of the same deck with the input held at that level. Written in pJ, for the output's rise and fall.
      - ``src/cell/characterise.rs``
    * - input energy
-     - The same energy, less the same leakage, drawn while an input switches in a side state in which the output holds, at every slew of the index and both edges. One unloaded copy for each such side state sits on rails and side inputs of its own, and the output must stand within 0.1% of the supply from its rail at the start and at the end. The run lasts the settling time of the lightest load group after the ramp, at that group's step.
+     - The same energy, less the same leakage, drawn while an input switches in a side state in which the output holds, from the start of the run to 1 ns after the input ramp, at every slew of the index and both edges. One unloaded copy for each such side state sits on rails and side inputs of its own, and the output must stand within 0.1% of the supply from its rail at the start and at the end. The step is the lightest load group's and at most a fortieth of the ramp, because the energy is a small charge that the ramp itself moves.
      - ``src/cell/characterise.rs``
    * - logic
      - One copy of the cell for each input vector, each input at its rail and the output unloaded, one operating point. An output within a tenth of the supply of a rail is that level, and any other voltage fails the cell.
@@ -797,7 +797,67 @@ A library without a buffer and a two-input NAND, AND, OR or NOR cannot be mapped
 
 ``fatgate verify leakage`` reads every cell of every ``build/lib/*.lib`` with its pins and each ``leakage_power`` group, scaled by ``leakage_power_unit``. Both CI corners' libraries must be there. For each cell and corner it rewrites the extracted netlist by its own rule and writes one deck with one copy of the cell for each input vector under ``build/verify/leakage/CORNER/CELL/``. Each copy has a source of its own on every input, at 0 or VDD as the vector gives, with VPWR and VPB at VDD and VGND and VNB at 0, and its output is left open. The ngspice binary takes one operating point at gmin 1e-15 and another at 1e-16, and a state's power is the sum of V x I delivered by the sources of its copy. The two runs must agree within 1% of the larger or 0.05 pA (power divided by VDD), whichever is larger, and each written value must lie within 5% or 0.05 pA of the run at 1e-15 (R3). Every vector must have exactly one group, whose ``when`` names every input once in the writer's form and order, and ``cell_leakage_power`` must equal the mean of the written states within half a unit of their seventh significant digit. A missing unit, a missing or repeated vector, a pin the cell lacks, a non-positive value and a failed run each fail the check. The states go to ``build/verify/leakage.csv``, and a table gives each cell's worst state per corner, the one whose error is the largest share of its bound, a tie keeping the first. The last line is ``verify leakage: PASS`` or ``verify leakage: FAIL``, with the leakage misses first among the reasons.
 
-``fatgate verify all`` runs the fits, the ladder, the device tables, the read-back of every ``build/lib/*.lib``, the bias check, the capacitance check, the mapping check and the leakage check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must equal their mean rounded to 7 significant digits.
+``fatgate verify power`` reads every ``internal_power`` group of every cell in the libraries of both CI corners, with the library's ``time_unit``, ``voltage_unit`` and ``capacitive_load_unit``, an energy being the capacitive load unit times the voltage unit squared. For each cell and corner it rewrites the extracted netlist by its own rule and takes the cell's logic from one operating point of the rewritten netlist for each input vector. From that logic it finds, for each input, the side states in which the input moves the output, with their sense, and those in which it holds it. Each input must have one output group without ``when`` where its moving states share one sense, one conditional output group for each moving state where there are several or their senses differ, and one input group for each holding state, and no other group. A missing, repeated, garbled or unexpected group, a group whose index differs from the other groups of its pin, a missing unit and a failed run each fail the check.
+
+For each input and each fixed point below, one deck under ``build/verify/power/CORNER/`` holds, for every state, a copy with a rising input and a copy with a falling input, each on a VPWR and VPB source and side-input sources of its own, loaded by the point's load. Each edge therefore starts from the operating point of its state, as the product's runs do. A copy's energy is -VDD times the integral of its supply current from 0 to the end of its window, less each state's leakage over its part of the window, taken as the copy's mean supply power before the ramp, less VDD times the load times the load's swing where the output rises. The windows are the product's: an output's transition ends where the output last enters the band within 0.1% of the supply from its final rail (``meas ... when ... cross=LAST``), or at the end of the ramp if that is later, and a held input's window ends 1 ns after its ramp. The output must stand within 0.1% of its rail before the ramp and at the end of the run. A default group is held to the largest energy of its states, and the written value is the table's, interpolated bilinearly (linearly for an input's table).
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - fixed points, each the geometric middle of an interval of the written index, counted from 1
+   * - output, on the delay tables' indices
+     - slew interval 2 with load interval 3, slew interval 8 with load interval 9, and the last interval of both
+   * - input, on the slew index
+     - slew interval 4 and the last interval
+
+Each deck runs at a step of a fortieth of its ramp and at most 1 ps, and again at half of it. The two runs must agree within the floor, and each written value must lie within 5% or the floor of the finer run, whichever is larger. The floor is 0.05 fJ. An energy is a small difference of large terms, and many entries lie under 1 fJ, where 5% is smaller than the integral's own noise. The floor is set from that noise, measured as the difference between the two steps: in ``fatgate verify power`` after ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 75435de, the largest difference between the two steps over all 844 entries of both CI libraries was 0.0149 fJ, at inv_4's ``rise_power`` at ``tt_hsvt_b10``, 18.7 ps and 1.67 fF, and the floor lies over three times above it. The floor binds only where 5% of the direct value is less than 0.05 fJ, that is under 1 fJ.
+
+In that run every entry passed, in 7 min 18 s on two cores that other runs shared. The largest difference was 0.088 fJ, nand3_2's ``rise_power`` from C at ``tt_svt_b00``, 18.7 ps and 1.55 fF (26.035 fJ written against 26.122 fJ direct). The table gives each cell's entry nearest its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - entries
+     - entry nearest its bound
+     - written against direct
+   * - inv_4
+     - 12
+     - ``tt_svt_b00`` A ``fall_power`` at 1217.4 ps, 442.57 fF
+     - -4.4707 fJ against -4.5003 fJ (-0.66%), 0.13 of its bound
+   * - buf_1
+     - 12
+     - ``tt_hsvt_b10`` A ``rise_power`` at 18.7 ps, 1.25 fF
+     - 5.4827 fJ against 5.5157 fJ (-0.60%), 0.12 of its bound
+   * - nand2_1
+     - 40
+     - ``tt_hsvt_b10`` A ``fall_power`` at 18.7 ps, 1.30 fF
+     - -0.0637 fJ against -0.0487 fJ (+30.75%), 0.30 of its bound
+   * - nand3_2
+     - 108
+     - ``tt_svt_b00`` C ``fall_power`` at 18.7 ps, 1.55 fF
+     - 2.7960 fJ against 2.7297 fJ (+2.43%), 0.49 of its bound
+   * - o21ai_1
+     - 128
+     - ``tt_hsvt_b10`` A1 ``fall_power`` at 18.7 ps, 1.13 fF
+     - 1.1033 fJ against 1.0859 fJ (+1.60%), 0.32 of its bound
+   * - xor2_1
+     - 48
+     - ``tt_svt_b00`` A when B ``fall_power`` at 18.7 ps, 1.20 fF
+     - -1.0406 fJ against -1.0115 fJ (+2.88%), 0.58 of its bound
+   * - mux2i_1
+     - 144
+     - ``tt_hsvt_b10`` A1 when A0&S ``fall_power`` at 18.7 ps, 1.13 fF
+     - -0.3565 fJ against -0.3359 fJ (+6.15%), 0.41 of its bound
+   * - a2bb2o_1
+     - 352
+     - ``tt_svt_b00`` A2_N with A1_N low and B1 and B2 high (held output), ``rise_power`` at 1217.4 ps
+     - 1.8638 fJ against 1.8559 fJ (+0.42%), 0.08 of its bound
+
+At commit 629923f the check still held each transition to 1e-4 of the supply over a fixed time and ran the falling edge after the rising one in the same copy, and ``fatgate verify power`` failed. Floating nodes between two off transistors had not reached their operating point by the second edge, so o21ai_1's energy of A2 falling with A1 and B1 high at ``tt_svt_b00`` came out 1.735 fJ direct against 2.457 fJ written. Stacked outputs stood 0.2 to 0.65 mV short of their rail after 1 ns, because their internal nodes go on charging in subthreshold, and each window's length moved the small energies. The windows are therefore the product's, and each edge starts from its own operating point.
+
+``fatgate verify all`` runs the fits, the ladder, the device tables, the read-back of every ``build/lib/*.lib``, the bias check, the capacitance check, the mapping check, the leakage check and the power check, each even when an earlier one fails. In the read-back, each input must have a positive capacitance, each timing must hold its four tables whole, each cell must give one leakage state for each input vector with distinct ``when``, and ``cell_leakage_power`` must equal their mean rounded to 7 significant digits.
 
 ``fatgate pending --sample ci`` reads ``signoff/pending`` and ``build/excluded.txt``. It fails when a row names an accuracy gate (the checks ``verify``, ``arcs``, ``reference``, ``goals``, ``rebuilt`` and ``faults``), when a row names a fitted step or pair (the checks ``equivalence``, ``fits`` and ``ladder``, the devices ``nfet_01v8_lvt`` and ``pfet_01v8_hvt``, or the word ``fitted``), when a cell was left out of a built corner without a row, and when a row of a built corner names a cell that the build wrote.
 
@@ -824,7 +884,9 @@ Sign-off
    * - ``[[rebuilt]]``
      - ``liberty/tt_svt_b00.lib`` and ``liberty/tt_hsvt_b10.lib`` against the libraries just built
    * - ``[[fault]]``
-     - ``reversed_dvt_sign``, ``reversed_dvt_sign_ladder``, ``p_only_bias``, ``transposed_table`` and ``leakage_complement``, below
+     - ``reversed_dvt_sign``, ``reversed_dvt_sign_ladder``, ``p_only_bias``, ``transposed_table``, ``leakage_complement`` and ``swapped_energy``, below
+
+With the libraries of ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 75435de, ``signoff run signoff/fatgate.toml --only liberty,arcs -v`` passed 56 of 56 liberty items and 796 of 796 arcs items, 46 of them energy items, each a pin's rise plus fall energy at 10 ps and 0.5 fF against signoff's own run within a factor of 1.35. Where the direct energy exceeded 1 fJ the largest difference was a2bb2o_1's X at ``tt_hsvt_b10``, 20.99 fJ against 21.97 fJ (-4.5%).
 
 In ``.ci/run`` at commit 56e041c, run from a clean clone with an empty HOME on 2 cores, with all eight cells, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 56 of 56 items, logic 16 of 16, arcs 446 of 446, reference 1 of 1, rebuilt 2 of 2 and faults 5 of 5, and the ``tt_svt_b00`` kit median error was 7.452%. The whole ``.ci/run`` took 2042 s on those 2 cores, 870 s of it in the five faults. At commit 76d1355, with five cells, the same run took 1024 s, 469 s of it in the faults, and the kit median error was 6.462%.
 
@@ -882,8 +944,12 @@ Faults
      - the Liberty assembly writes each leakage state under the complement of its ``when``, while the states in memory, their count and the mean stay right, so ``verify liberty`` still passes
      - ``fatgate build --sample ci``, which reads every simulation from the copied cache
      - ``verify leakage: FAIL (leakage at``, from ``fatgate verify leakage --cell sky130_fd_sc_hd__inv_4``
+   * - ``swapped_energy``
+     - the Liberty assembly writes each arc's falling-output energy as its ``rise_power`` and its rising-output energy as its ``fall_power``, while every table keeps its size
+     - ``fatgate build --sample ci``, which reads every simulation from the copied cache
+     - ``verify power: FAIL (energy``, from ``fatgate verify power --cell sky130_fd_sc_hd__inv_4 --corner tt_svt_b00``
 
-Each fault builds with the narrowest command that writes what its check reads and checks with the narrowest run of the same check that covers what its patch changes ("Design review of the fatgate architecture", M5). ``p_only_bias`` runs the bias check on inv_4 at ``tt_hhvt_b10`` alone, the corner whose 1.5 ns and 0.5 fF point the patch moves most, and ``leakage_complement`` runs the leakage check on inv_4 at both CI corners. The whole checks still run on the clean build in ``fatgate verify all``. In a copy of the tree at commit 89e665e with the patch applied, on two cores that other runs shared, ``fatgate verify bias --cell sky130_fd_sc_hd__inv_4 --corner tt_hhvt_b10`` failed in 7.7 s with the netlists written, at 18 points of which the worst was the fall at 1.5 ns and 0.5 fF, +18.19% (+10.25 ps). In a copy at commit ccb8bae, ``fatgate build --sample ci`` read every simulation from the copied cache in 14.8 s under ``leakage_complement``, and ``fatgate verify leakage --cell sky130_fd_sc_hd__inv_4`` then failed in 2.3 s with both of inv_4's states beyond the bound at each corner.
+Each fault builds with the narrowest command that writes what its check reads and checks with the narrowest run of the same check that covers what its patch changes ("Design review of the fatgate architecture", M5). ``p_only_bias`` runs the bias check on inv_4 at ``tt_hhvt_b10`` alone, the corner whose 1.5 ns and 0.5 fF point the patch moves most, ``leakage_complement`` runs the leakage check on inv_4 at both CI corners, and ``swapped_energy`` runs the power check on inv_4 at ``tt_svt_b00``, whose rising and falling energies differ by about 30 fJ at every point. The whole checks still run on the clean build in ``fatgate verify all``. In a copy of the tree at commit 89e665e with the patch applied, on two cores that other runs shared, ``fatgate verify bias --cell sky130_fd_sc_hd__inv_4 --corner tt_hhvt_b10`` failed in 7.7 s with the netlists written, at 18 points of which the worst was the fall at 1.5 ns and 0.5 fF, +18.19% (+10.25 ps). In a copy at commit ccb8bae, ``fatgate build --sample ci`` read every simulation from the copied cache in 14.8 s under ``leakage_complement``, and ``fatgate verify leakage --cell sky130_fd_sc_hd__inv_4`` then failed in 2.3 s with both of inv_4's states beyond the bound at each corner.
 
 Under ``reversed_dvt_sign`` the fits solve to the mirrored shifts (+98.6 mV for the n-channel pair, +343.4 mV for the p-channel pair), and ``verify fits`` misses both pairs: the n-channel pair by Ion -22.4%, Ioff -98.7% and a fall +55.6% (+11.29 ps), the p-channel pair by Ion +121.4% and a rise -54.7%. Under the same patch ``verify ladder`` misses every synthetic rung, the worst HHVT on the p channel by -723.6 mV, and finds 10 of the 14 reported thresholds beyond 1 mV of its own run. Under ``p_only_bias`` four delay points of the 54 fail, each with a 1.5 ns slew: inv_4 at ``tt_hhvt_b10`` falls 18.2% (+10.25 ps) late at 0.5 fF and 6.4% (+8.19 ps) at 5 fF, and at ``tt_hsvt_b10`` the fall moves by -15.3% (+7.70 ps) at 0.5 fF and +48.3% (+6.54 ps) at 5 fF. The length comparison fails on every n-channel device of both biased corners. These figures are from ``signoff run signoff/fatgate.toml`` at commit 92ba3f8, and the same runs in ``.ci/run`` at commits 027931c and 53e00f3 printed the same verdict lines. Under ``transposed_table``, in ``.ci/run`` at commit 7ebe6f6, 521 of the 630 playback points missed, the worst at the ``subthreshold`` point of ``nfet_01v8_lvt_w1.00_l0.50_b00.csv`` (Vgs 0.2637 V, Vds 0.9062 V), where the table gave 29.4 uA against 0.863 nA direct.
 
@@ -1003,6 +1069,18 @@ Integration tests
    * - ``tests/hand.rs``
      - ``nand2_1_with_both_inputs_high_leaks_under_the_old_floor``
      - nand2_1 with both inputs high leaks less than 5 pA and more than twenty times 0.05 pA, the case that set the leakage check's floor
+   * - ``tests/power.rs``
+     - ``heaviest_copy_of_a_group_is_held_to_a_settled_run``
+     - the settled table run of inv_4's heaviest load group (48 to 300 fF) gives the 300 fF copy's rising energy at a 100 ps input within 1% or 0.01 fJ of one copy run for 20 ns and taken by the definition as written, the same copy stopped at its last slew threshold gives a negative energy that the settling rule refuses, and the settled run leaves every delay and slew of the group bit for bit as the stop left them ("Design review of the fatgate architecture", M3)
+   * - ``tests/power.rs``
+     - ``a_run_that_does_not_settle_fails_its_energy``
+     - a settled run whose stop time comes before its heaviest copy settles fails its job with the stop condition, and a settled run without its quiescent power fails
+   * - ``tests/hand.rs``
+     - ``rising_energy_of_inv_4_is_its_own_output_charge``
+     - inv_4's written ``rise_power`` at its fastest slew and 300 fF, from the product's settled runs through the Liberty writer and read back, lies within 25% of C_out x VDD^2, where C_out is the charge that the supply gives the cell alone over a settled falling input divided by VDD, and the sum of ``rise_power`` and ``fall_power`` lies within 3% of it, so that half, twice and the falling energy all fail
+   * - ``tests/verify.rs``
+     - ``written_energy_is_held_to_a_direct_run``
+     - inv_4's energies at verify's own points pass the power check, exchanged rise and fall fail it, a doubled rise fails alone, a group with a wrong ``when`` is named as missing and unexpected, and a missing library or netlist fails it too
 
 Limits
 ------
@@ -1093,7 +1171,10 @@ Limits
      - a run that does not end, in the workers and in verify's decks
    * - stop at the last crossing
      - after the end of the input ramp, once the heaviest copy crosses its last slew threshold, and before the run's stop time
-     - the length of every table, load-search and probe transient
+     - the length of every load-search and probe transient
+   * - stop once settled
+     - after the end of the input ramp, once the heaviest copy stands within 0.1% of the supply from its final rail, and before the run's stop time
+     - the length of every table transient
    * - sessions at once
      - ``--jobs``
      - the workers of the pool, for every concurrent run
@@ -1115,6 +1196,21 @@ Limits
    * - leakage against the independently built netlist
      - 5% or 0.05 pA, whichever is larger
      - every leakage state, in ``fatgate verify leakage``
+   * - settled copy
+     - within 0.1% of the supply from its final rail
+     - every energy, in the table runs, the input energy runs and ``fatgate verify power``
+   * - settled run's stop time
+     - three times the group's settling time after the ramp, a bound the stop condition ends
+     - every table transient
+   * - window of a held input's energy
+     - the ramp and 1 ns after it, at a fortieth of the ramp and at most the lightest group's step
+     - every input's energy, and its check in ``fatgate verify power``
+   * - written energy against the independently built netlist
+     - 5% or 0.05 fJ, whichever is larger, at fixed points between the index points, and the runs at two steps within 0.05 fJ
+     - every energy, in ``fatgate verify power``
+   * - inv_4's rising energy against C_out x VDD^2
+     - 25%, and 3% for the sum of rise and fall
+     - the energy definition, its units and its rise and fall, in ``tests/hand.rs``
    * - ring mean supply current against an ngspice-binary run (not built yet)
      - 5%
      - the ring's current, in the planned oscillator checks

@@ -179,3 +179,64 @@ fn a_run_that_does_not_settle_fails_its_energy() {
     assert!(missing.unwrap_err().0.contains("a settled run needs the loads and the quiescent power of its copies"));
     std::fs::remove_dir_all(build).unwrap();
 }
+
+// both endings share one queue, job by job, so that both see the same load on the machine
+#[test]
+fn settled_inv_4_table_keeps_every_delay_and_slew() {
+    let build = folder("power-table");
+    let pool = pool(&build, 2);
+    let setup = setup(&fixture());
+    let arc = &setup.cell.arcs[0];
+    let loads = geometric_index(&geometric_points(0.5e-15, 0.5e-12, 8).unwrap()).unwrap();
+    let groups = pool
+        .run(vec![("load groups".to_string(), |session: &mut Session| load_groups(session, &setup, arc, &[], &loads))])
+        .pop()
+        .unwrap()
+        .unwrap();
+
+    type Job<'a> = Box<dyn FnOnce(&mut Session) -> fatgate::Result<(Ending, Vec<Vec<Point>>, f64)> + Send + 'a>;
+    let mut tasks: Vec<(String, Job)> = Vec::new();
+    for group in &groups {
+        for edge in [Edge::Rise, Edge::Fall] {
+            for (index, chunk) in setup.slews.chunks(5).enumerate() {
+                for ending in [Ending::LastCrossing, Ending::Settled] {
+                    let setup = &setup;
+                    let name = format!("{ending:?} {} slews {index} loads {}", edge.name(), group.first);
+                    tasks.push((
+                        name,
+                        Box::new(move |session: &mut Session| {
+                            let began = std::time::Instant::now();
+                            let quiescent = if ending == Ending::Settled { Some(table_quiescent(session, setup, arc, &[], group)?) } else { None };
+                            let rows = table_rows(session, setup, arc, &[], edge, chunk, group, 1.0, ending, quiescent.as_ref())?;
+                            Ok((ending, rows, began.elapsed().as_secs_f64()))
+                        }),
+                    ));
+                }
+            }
+        }
+    }
+    let results: Vec<(Ending, Vec<Vec<Point>>, f64)> = pool.run(tasks).into_iter().map(Result::unwrap).collect();
+    let mut seconds = [0.0; 2];
+    let mut entries = 0;
+    for pair in results.chunks(2) {
+        let [(stopped_ending, stopped, stopped_time), (settled_ending, settled, settled_time)] = pair else { panic!("unpaired jobs") };
+        assert_eq!((*stopped_ending, *settled_ending), (Ending::LastCrossing, Ending::Settled));
+        seconds[0] += stopped_time;
+        seconds[1] += settled_time;
+        for (row, settled_row) in stopped.iter().zip(settled) {
+            for (point, kept) in row.iter().zip(settled_row) {
+                assert_eq!((point.delay.to_bits(), point.slew.to_bits()), (kept.delay.to_bits(), kept.slew.to_bits()));
+                assert!(kept.energy.is_some());
+                entries += 1;
+            }
+        }
+    }
+    println!(
+        "{entries} entries bit-identical; job time {:.2} s stopped at the last threshold and {:.2} s settled, {:.2} times",
+        seconds[0],
+        seconds[1],
+        seconds[1] / seconds[0]
+    );
+    assert_eq!(entries, 2 * 15 * 15);
+    std::fs::remove_dir_all(build).unwrap();
+}
