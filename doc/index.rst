@@ -372,6 +372,8 @@ Throughput
 
 With the five cells and the device tables of the CI sample, ``fatgate build --sample ci --no-cache --jobs 2 --bench`` under two cores at commit 99044cd ran 3733 simulations, 2160 of them table transients, with 232 circuit loads and 360 kept circuits. It took 344.7 s of wall time and 681.8 s of worker time, of which 224.8 s were solves and 452.9 s circuit loads. A libngspice process loads each circuit more slowly than the last: in ``tests/engine.rs`` ``loads_grow_slower_within_one_worker`` the kit's models with one device loaded in 0.150 s on average over the first five loads of one worker and in 0.574 s over loads 44 to 48. A worker therefore retires after 16 loads at the end of the session that made them, and the pool starts a fresh one in a run folder of its own (``a_worker_retires_after_its_loads``). With that, the same build at commit 3e074f2 took 166.0 s of wall time and 327.3 s of worker time, of which 252.3 s were solves and 70.1 s loads, and the ratio of wall time times workers to solve time fell from 3.07 to 1.32. A helper's compilation shared those cores during that run. The cells took 120.7 s of worker time at ``tt_svt_b00`` and 113.2 s at ``tt_hsvt_b10``, nand3_2 and o21ai_1 about 40 s each (``reports/throughput.md``). Both runs wrote the same libraries. With all eight cells, the same build at commit 56e041c ran 9615 simulations with 563 circuit loads and 1020 kept circuits in 498.3 s of wall time and 989.2 s of worker time, 782.4 s of it solves and 196.0 s loads, a ratio of 1.27. The cells took 446.0 s of worker time at ``tt_svt_b00`` and 440.7 s at ``tt_hsvt_b10``, about 7.4 core-minutes a corner against the plan's 20, a2bb2o_1 alone 207 and 211 s.
 
+With internal power, every table transient runs until its heaviest copy has settled, each table job first takes two operating points, and each input with a holding state gets runs of its own. ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 75435de, on two cores that other runs shared at a load average of about 8 to 9, ran 10983 simulations in 1007.2 s of wall time and 2003.5 s of worker time, 1709.3 s of it solves, and its table jobs took 1262.5 s of worker time. The same command with the binary built at commit ac48a68, run next in a copy of that tree at a load average that fell from about 8 to below 1, ran 9615 simulations in 561.0 s of wall time, 884.4 s of it solves, with 682.5 s of table jobs. The table jobs took 1.85 times as long and the cells' solve time 2.07 times, against the 1.8 times that the plan allows for the settled runs, but the two runs did not see the same load. inv_4, buf_1 and nand2_1 grew by 1.2 to 1.6 times in table-job time, and nand3_2, o21ai_1, xor2_1 and mux2i_1 by 1.8 to 2.2 times. Run job by job in one queue, so that both see the same load, inv_4's 15 by 15 table with loads to 500 fF took 1.28, 1.33 and 1.50 times as long settled as stopped at the last threshold in three runs of ``tests/power.rs`` ``settled_inv_4_table_keeps_every_delay_and_slew`` at commit 72b0d09, with every delay and slew the same bit for bit. By these figures the CI run, 2042 s at commit 56e041c, grows by the difference of the two builds' wall times, 446 s, and by the power check, which took 7 min 18 s on the same shared cores, and the ``swapped_energy`` fault adds its compilation, a build from the cache and an inv_4 check. That comes to about 49 minutes before the fault, so the plan's 45 minutes on two cores are at risk.
+
 With ``--jobs 8`` on eight cores (``fatgate build --sample ci --no-cache --jobs 8 --bench`` at commit e01bee7) the same build took 59.5 s of wall time, and the ratio of wall time times workers to solve time was 2.87, because the CI sample holds fewer tasks than workers during the fits, the ladder and the bench. The stop alone saves 26.7% of the solve time of one inv_4 table at ``tt_svt_b00``, less than the 45% that the plan gives, because the runs of the lightest group must still wait for the end of slow input ramps (``tests/stop.rs``, printed by ``stop_at_the_last_crossing_leaves_the_inv_4_table``). In that test 353 of the 450 entries are bit-identical with and without the stop, and the others move by at most 1.6e-12 ps, because the stop's time sets a breakpoint in ngspice.
 
 Decks
@@ -395,7 +397,7 @@ Deck templates live in ``decks/`` as plain SPICE. A placeholder is a name in bra
      - the inv_4 bench
      - ``cell``, ``preamble``, ``devices``, ``subcircuits``, ``temp``, ``body``
    * - ``decks/cell.sp``
-     - load search, tables, capacitance, leakage
+     - load search, tables, capacitance, leakage, input energy
      - ``cell``, ``corner``, ``purpose``, ``preamble``, ``devices``, ``netlist``, ``temp``, ``body``
 
 The preamble is the ``tt`` section's ``.param`` lines and an ``.include`` of each of its model files, read from ``sky130.lib.spice``. It is used in place of the ``.lib`` route, which is slower to load and gives the same currents ("Design review of the fatgate architecture", P4). Every template sets ``.option gmin=1e-15``, and ``decks/bench.sp`` and ``decks/cell.sp`` add ``klu reltol=1e-4 method=gear``. A threshold is read from a ``.dc`` sweep of the gate in 1 mV steps from -0.9 to 1.8 V of abs(Vgs) at abs(Vds) = 1.8 V, as the first rise of abs(Id) through 100 nA x W/L, interpolated in ``ln(abs(Id))``. The sweep starts below zero so that a rung shifted to the end of the bracket still crosses. Ramps of the bench and the characteriser start at 20.3 ps, off the print grid, because a ramp corner on the grid aborted a probe's transient ("Design review of the fatgate architecture", P8). The decks of ``fatgate verify`` are written by ``src/verify/decks.rs`` and not from these templates.
@@ -949,7 +951,7 @@ Faults
      - ``fatgate build --sample ci``, which reads every simulation from the copied cache
      - ``verify power: FAIL (energy``, from ``fatgate verify power --cell sky130_fd_sc_hd__inv_4 --corner tt_svt_b00``
 
-Each fault builds with the narrowest command that writes what its check reads and checks with the narrowest run of the same check that covers what its patch changes ("Design review of the fatgate architecture", M5). ``p_only_bias`` runs the bias check on inv_4 at ``tt_hhvt_b10`` alone, the corner whose 1.5 ns and 0.5 fF point the patch moves most, ``leakage_complement`` runs the leakage check on inv_4 at both CI corners, and ``swapped_energy`` runs the power check on inv_4 at ``tt_svt_b00``, whose rising and falling energies differ by about 30 fJ at every point. The whole checks still run on the clean build in ``fatgate verify all``. In a copy of the tree at commit 89e665e with the patch applied, on two cores that other runs shared, ``fatgate verify bias --cell sky130_fd_sc_hd__inv_4 --corner tt_hhvt_b10`` failed in 7.7 s with the netlists written, at 18 points of which the worst was the fall at 1.5 ns and 0.5 fF, +18.19% (+10.25 ps). In a copy at commit ccb8bae, ``fatgate build --sample ci`` read every simulation from the copied cache in 14.8 s under ``leakage_complement``, and ``fatgate verify leakage --cell sky130_fd_sc_hd__inv_4`` then failed in 2.3 s with both of inv_4's states beyond the bound at each corner.
+Each fault builds with the narrowest command that writes what its check reads and checks with the narrowest run of the same check that covers what its patch changes ("Design review of the fatgate architecture", M5). ``p_only_bias`` runs the bias check on inv_4 at ``tt_hhvt_b10`` alone, the corner whose 1.5 ns and 0.5 fF point the patch moves most, ``leakage_complement`` runs the leakage check on inv_4 at both CI corners, and ``swapped_energy`` runs the power check on inv_4 at ``tt_svt_b00``, whose rising and falling energies differ by about 30 fJ at every point. In a copy of the tree at commit 75435de with ``swapped_energy`` applied and the cache copied, ``fatgate build --sample ci --jobs 2`` ran no simulation and took 8.7 s, and ``fatgate verify power --cell sky130_fd_sc_hd__inv_4 --corner tt_svt_b00`` failed in 4.7 s on all six entries, the worst ``fall_power`` at 1.2174 ns and 442.6 fF, 25.60 fJ written against -4.50 fJ direct. The whole checks still run on the clean build in ``fatgate verify all``. In a copy of the tree at commit 89e665e with the patch applied, on two cores that other runs shared, ``fatgate verify bias --cell sky130_fd_sc_hd__inv_4 --corner tt_hhvt_b10`` failed in 7.7 s with the netlists written, at 18 points of which the worst was the fall at 1.5 ns and 0.5 fF, +18.19% (+10.25 ps). In a copy at commit ccb8bae, ``fatgate build --sample ci`` read every simulation from the copied cache in 14.8 s under ``leakage_complement``, and ``fatgate verify leakage --cell sky130_fd_sc_hd__inv_4`` then failed in 2.3 s with both of inv_4's states beyond the bound at each corner.
 
 Under ``reversed_dvt_sign`` the fits solve to the mirrored shifts (+98.6 mV for the n-channel pair, +343.4 mV for the p-channel pair), and ``verify fits`` misses both pairs: the n-channel pair by Ion -22.4%, Ioff -98.7% and a fall +55.6% (+11.29 ps), the p-channel pair by Ion +121.4% and a rise -54.7%. Under the same patch ``verify ladder`` misses every synthetic rung, the worst HHVT on the p channel by -723.6 mV, and finds 10 of the 14 reported thresholds beyond 1 mV of its own run. Under ``p_only_bias`` four delay points of the 54 fail, each with a 1.5 ns slew: inv_4 at ``tt_hhvt_b10`` falls 18.2% (+10.25 ps) late at 0.5 fF and 6.4% (+8.19 ps) at 5 fF, and at ``tt_hsvt_b10`` the fall moves by -15.3% (+7.70 ps) at 0.5 fF and +48.3% (+6.54 ps) at 5 fF. The length comparison fails on every n-channel device of both biased corners. These figures are from ``signoff run signoff/fatgate.toml`` at commit 92ba3f8, and the same runs in ``.ci/run`` at commits 027931c and 53e00f3 printed the same verdict lines. Under ``transposed_table``, in ``.ci/run`` at commit 7ebe6f6, 521 of the 630 playback points missed, the worst at the ``subthreshold`` point of ``nfet_01v8_lvt_w1.00_l0.50_b00.csv`` (Vgs 0.2637 V, Vds 0.9062 V), where the table gave 29.4 uA against 0.863 nA direct.
 

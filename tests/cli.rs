@@ -161,7 +161,7 @@ fn help_has_a_line_for_every_option() {
         ("models", vec!["-h"]),
         ("fits", vec!["--jobs", "--no-cache", "-h"]),
         ("netlists", vec!["--sample", "-h"]),
-        ("verify", vec!["-h"]),
+        ("verify", vec!["--cell", "--corner", "-h"]),
         ("exclude", vec!["--sample", "--from", "-h"]),
         ("pending", vec!["--sample", "-h"]),
         ("histograms", vec!["-h"]),
@@ -187,7 +187,7 @@ fn help_says_what_each_option_does() {
     assert!(line("--bench").starts_with("Write build/reports/throughput.md"), "{build}");
     let exclude = help("exclude");
     assert!(exclude.contains("--from <FILE>      signoff's verbose output of the arcs check on the candidate library"), "{exclude}");
-    assert!(help("verify").contains("[possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, all]"));
+    assert!(help("verify").contains("[possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, power, all]"));
     assert!(help("pending").contains("[possible values: ci]"));
 }
 
@@ -198,7 +198,7 @@ fn bad_arguments_fail_with_the_accepted_values() {
         (&["build", "--sample", "all"][..], "invalid value 'all' for '--sample <SAMPLE>'\n  [possible values: ci]"),
         (&["build", "--jobs", "0"], "invalid value '0' for '--jobs <N>': 0 is not a count of at least 1"),
         (&["fits", "--jobs", "two"], "invalid value 'two' for '--jobs <N>': two is not a count of at least 1"),
-        (&["verify", "everything"], "invalid value 'everything' for '[WHAT]'\n  [possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, all]"),
+        (&["verify", "everything"], "invalid value 'everything' for '[WHAT]'\n  [possible values: fits, ladder, devices, liberty, bias, capacitance, mapping, leakage, power, all]"),
         (&["exclude"], "the following required arguments were not provided:\n  --from <FILE>"),
     ] {
         let output = fatgate(&project, arguments).output().unwrap();

@@ -49,7 +49,7 @@ Every written library carries internal energy in pJ, the capacitive load unit ti
 
 An energy is what the supplies give over the whole transition, less the leakage of the state before and after the input's 50% crossing over the same time, and less C x VDD^2 where the supply charges the load. It is a small difference of large terms, so it is taken only from runs in which every copy has settled within 0.1% of the supply from its rail, each copy on supply sources of its own. The table runs therefore go on until the heaviest copy of a load group has settled, while the load search and the group probes still stop at the last slew threshold. A table run that has not settled by its stop time fails its cell.
 
-`fatgate verify power` holds each written energy, at fixed points between the index points, to settled runs of the independently rewritten netlist through the ngspice binary (see Commands).
+An output's transition ends where its output last enters that band, or at the end of the input ramp if that is later, and a held input's energy is taken to 1 ns after its ramp, because floating internal nodes go on charging in subthreshold for far longer. `fatgate verify power` takes the same windows from runs of the independently rewritten netlist through the ngspice binary, each edge from its own operating point, at fixed points between the index points. Each written energy must lie within 5% or 0.05 fJ of them, and the runs at two time steps must agree within 0.05 fJ. The floor stands over three times above the largest difference between the two steps over both CI libraries, 0.0149 fJ, which the reference manual gives with the run that made it.
 
 ## Test
 
