@@ -176,12 +176,12 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - Energy taken from a transient stopped at the heaviest copy's last slew threshold came out -176.6 fJ for inv_4 at 300 fF against +21.7 fJ settled.
      - high
      - Energy comes only from runs in which every copy has settled within 0.1% of its rail, and delay-only runs keep the early stop.
-     - Not built yet (``project:unbuilt:internal_power``), to be built by the issue "Release 0.3, part 2".
+     - ``tests/power.rs``, which holds the heaviest copy of a group to a single copy settled for 20 ns (26.69 against 26.71 fJ for inv_4 at 300 fF and a 100 ps input, where the stopped run gives -168.0 fJ), refuses a rising-output energy taken without the settling, and ``fatgate verify power`` in ``.ci/run``. These figures are from the branch's runs at commit 75435de.
    * - M4
      - OpenSTA's ``report_power`` stops without a clock when given ``-activity``, counts ``-density`` per library time unit, and leaves out the net on the input port.
      - high
      - A clock of the predicted period with activity 2 on every net, the open end loaded like the ring, and one stage checked against a hand sum.
-     - Not built yet (``project:unbuilt:internal_power``), to be built by the issue "Release 0.3, part 2".
+     - Not built yet (``project:unbuilt:ring_power``). The libraries carry the internal power it needs.
    * - M5
      - Release 0.3 had no CI budget, and the planted faults took 999 s of a 2222 s CI run on 2 cores because each rebuilt the whole sample.
      - high

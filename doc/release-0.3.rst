@@ -21,9 +21,12 @@ Contents
    * - The rings' own check: each ring's mean supply current within 5% of an ngspice-binary run of a ring that verify builds by its own rule
      - ``fatgate verify rings``
      - built
-   * - Internal power in every library, ``fatgate verify power``, and the ring current predicted from the libraries by OpenSTA's ``report_power`` within 10% of the ring's
+   * - Internal power in every library from settled runs, and ``fatgate verify power``
      - ``fatgate build``, ``fatgate verify power``
-     - not built on this branch. ``project:unbuilt:internal_power`` stands in the pending list.
+     - built
+   * - The ring current predicted from the libraries by OpenSTA's ``report_power`` within 10% of the ring's
+     - none yet
+     - not built. ``project:unbuilt:ring_power`` stands in the pending list.
    * - The threshold fit: one shift a flavour fitted to the frequency and current of measured rings, with synthetic rings at known shifts for CI and the release build
      - ``fatgate osc synth``, ``fatgate osc fit``
      - built
@@ -118,8 +121,8 @@ At the commit of this note, ``signoff/pending`` holds these rows.
    * - row
      - what is open
      - part of release 0.3
-   * - ``project:unbuilt:internal_power``
-     - internal power in every library, ``fatgate verify power``, the hand check of inv_4's rising energy and the ring current predicted by OpenSTA's ``report_power``
+   * - ``project:unbuilt:ring_power``
+     - the ring current predicted from the libraries by OpenSTA's ``report_power`` on the chain, within 10% of the transistor-level ring's mean current at each CI corner, with one stage summed by hand
      - yes
    * - ``project:unbuilt:later``
      - the ss and ff corners, the 3.3 V devices in level-shifter benches and the flavour-assignment study

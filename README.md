@@ -43,6 +43,14 @@ The build runs `signoff extract` for each cell that `build/extracted` lacks. `si
 
 Progress goes to stderr and results to stdout. The worker pool counts the jobs queued and finished across the whole run. On a terminal, `jobs: DONE of QUEUED` is rewritten on one line, and elsewhere it is printed as a line of its own every 25 finished jobs and once at the end. `build` prints a line for each cell and corner as it finishes, with its simulations, its simulations from the cache, its worker time and the time since the pool started. Its last line on stdout names every file it wrote.
 
+## Internal power
+
+Every written library carries internal energy in pJ, the capacitive load unit times the voltage unit squared. Each output pin has one `internal_power` group for each timing arc, with the arc's `related_pin` and `when`, and `rise_power` and `fall_power` for the output's edges on the delay tables' indices. A default arc's energy is the largest over its side states at each entry, as its delay is the slowest. Each input pin has one group for each side state in which it switches while the output holds, with that state's `when` and the input's edges over the slew index. inv_4, buf_1 and xor2_1 have no such state.
+
+An energy is what the supplies give over the whole transition, less the leakage of the state before and after the input's 50% crossing over the same time, and less C x VDD^2 where the supply charges the load. It is a small difference of large terms, so it is taken only from runs in which every copy has settled within 0.1% of the supply from its rail, each copy on supply sources of its own. The table runs therefore go on until the heaviest copy of a load group has settled, while the load search and the group probes still stop at the last slew threshold. A table run that has not settled by its stop time fails its cell.
+
+An output's transition ends where its output last enters that band, or at the end of the input ramp if that is later, and a held input's energy is taken to 1 ns after its ramp, because floating internal nodes go on charging in subthreshold for far longer. `fatgate verify power` takes the same windows from runs of the independently rewritten netlist through the ngspice binary, each edge from its own operating point, at fixed points between the index points. Each written energy must lie within 5% or 0.05 fJ of them, and the runs at two time steps must agree within 0.05 fJ. The floor stands over three times above the largest difference between the two steps over both CI libraries, 0.0149 fJ, which the reference manual gives with the run that made it.
+
 ## Test
 
 ```
@@ -85,7 +93,7 @@ fatgate osc fit build/osc/synth.csv --grid full --known build/osc/synth_shifts.c
 | `fatgate rings [--sample ci\|full] [--stages N] [--jobs N] [--no-cache]` | Runs the rings of the sample at transistor level through the worker pool, on the variant netlists and the shifted device file as characterised, and times each ring's chain with OpenSTA (`sta/chain.tcl`) on the library that `build` wrote. `ci` (the default) runs the rings of inv_4 and mux2i_1 at `tt_svt_b00` and `tt_hsvt_b10`, and `full` every cell but buf_1 at the 35 corners of the matrix. `--stages` sets the stages of each ring (default 11), and an even count or one under 3 is refused before anything runs. The command fails when a ring does not oscillate steadily, when its predicted period misses the ring's by more than 10%, or when a hand check fails. |
 | `fatgate osc synth [--sample ci\|full] [--jobs N] [--no-cache]` | Runs rings at threshold shifts that are known and off the model grid, and writes them as a measurement file, `build/osc/synth.csv`, with the shift of each flavour in `build/osc/synth_shifts.csv`. `ci` (the default) is inv_4's ring at `tt_svt_b00` shifted by +17 mV at 25 C, and `full` adds inv_4 at every flavour, inv_4 at `tt_hsvt_b10`, mux2i_1 at `tt_svt_b00` and `tt_hsvt_b10`, and inv_4 at -40 and 125 C and at 1.62 V. |
 | `fatgate osc fit FILE [--grid ci\|full] [--known FILE] [--jobs N] [--no-cache]` | Reads a measurement file with the columns `oscillator, cell, flavour, bias_pct, stages, vdd_v, temp_c, freq_hz, idd_a`, runs each distinct ring at every shift of the grid, and fits one threshold shift a flavour by least squares on ln f and ln I. `full` (the default) is the grid from -60 to +60 mV in steps of 10 mV, and `ci` the five shifts from -40 to +40 mV. The first row of each flavour is run again at its fitted shift. `--known` names the shifts that synth applied, and each fitted shift must then lie within 1 mV of its own. The command fails on a garbled file, naming the line, on a shift past the grid, on a direct run that misses the model, and on a known shift that is missed. |
-| `fatgate verify [fits\|ladder\|devices\|liberty\|bias\|capacitance\|mapping\|leakage\|rings\|all] [--cell CELL] [--corner CORNER]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and, where a shifted device runs, its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, `mapping` maps `synth/small.v` with Yosys onto every written library, `leakage` holds every written leakage state to direct runs of the independently rewritten netlist at two gmin values, `rings` holds each ring's mean supply current in `build/rings.csv` within 5% of an ngspice-binary run of a ring that verify builds by its own rule, and `all` (the default) runs the nine. `--cell` and `--corner`, each given once for every name, narrow `bias` and `leakage` to those cells and corners for the planted faults, and the other checks refuse them. |
+| `fatgate verify [fits\|ladder\|devices\|liberty\|bias\|capacitance\|mapping\|leakage\|rings\|power\|all] [--cell CELL] [--corner CORNER]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and, where a shifted device runs, its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, `mapping` maps `synth/small.v` with Yosys onto every written library, `leakage` holds every written leakage state to direct runs of the independently rewritten netlist at two gmin values, `rings` holds each ring's mean supply current in `build/rings.csv` within 5% of an ngspice-binary run of a ring that verify builds by its own rule, `power` holds every written energy at fixed points between the index points to settled direct runs of that netlist at two time steps, and `all` (the default) runs the ten. `--cell` and `--corner`, each given once for every name, narrow `bias`, `leakage` and `power` to those cells and corners for the planted faults, and the other checks refuse them. |
 | `fatgate histograms` | Reads signoff's `models/reference.CORNER.csv` and `report.json` under `build/signoff/fatgate/` and writes, for every cell and corner, a histogram of the error of each delay and slew entry against the kit and one against signoff's direct runs, with the report that gives their counts, medians and worst errors. |
 | `fatgate exclude [--sample ci\|full] --from FILE` | Reads signoff's verbose output of the arcs check on the candidate library, removes each cell that a failed item names from its corner's Liberty, and adds its row, with signoff's message, to `build/excluded.txt`. The rows are `fatgate:liberty:CELL/CORNER/present` for `ci` and `matrix:liberty:CELL/CORNER/present` for `full`. |
 | `fatgate pending [--sample ci\|full]` | Compares `signoff/pending` with `build/excluded.txt` for the sample's corners and rows (`fatgate:liberty:` for `ci`, `matrix:liberty:` for `full`), and fails on a row that names an accuracy gate, a fitted step or a fitted pair, and on a key that either file holds twice, with both line numbers. |
@@ -105,7 +113,7 @@ Everything under `build/` is written by the commands above and is never committe
 | `models/fatgate_devices.spice` | The kit's device subcircuits copied as `fatgate_DEVICE`, each with `dvt=0 mu=1` on its subcircuit line, `+dvt` at the end of its `delvto` expression and `+ mulu0 = {mu}` after it |
 | `extracted/CELL.spice` | The cell's netlist from `signoff extract` |
 | `netlists/CORNER/CELL.spice` | The extracted netlist with the corner's shifts and bias, as characterised and as signoff simulates it, for all 35 corners |
-| `lib/CORNER.lib` | The corner's Liberty, named `fatgate_hd_tt_025C_1v80_FLAVOUR_bBIAS` |
+| `lib/CORNER.lib` | The corner's Liberty, named `fatgate_hd_tt_025C_1v80_FLAVOUR_bBIAS`, with delays, slews, internal energy, input capacitance and leakage |
 | `fits.csv` | Both pairs, each with the two-parameter fit (`dvt_v`, `mu`), its currents and errors, the one-parameter fit and the Ion-only shift |
 | `ladder.csv` | Every rung of both channels, with its device, `dvt`, target and reached threshold |
 | `bench.csv` | Rise, fall and mean delay of each inv_4 variant |
