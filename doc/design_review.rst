@@ -31,7 +31,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - Three xor2_1 stages timed in OpenSTA with one non_unate arc per input come out 31% slower than with the arcs split by ``when`` on B.
      - high
      - Every arc whose sense depends on a side input (xor2_1 A and B, mux2i_1 S) is written once per side state with its ``when``, and the chain ties side inputs to constants.
-     - ``src/cell/logic.rs`` ``senses_that_depend_on_a_side_input_split_the_arc`` gives xor2_1 one arc per side state with complementary senses and mux2i_1 a split S beside unsplit A0 and A1, and ``src/liberty/writer.rs`` ``when_is_written_where_given`` covers the writing of ``when``. signoff's arcs check holds each split arc of xor2_1 and mux2i_1 to its own side state at both CI corners in ``.ci/run``. ``fatgate rings --sample ci`` in ``.ci/run`` times the mux2i_1 chain against its ring at both CI corners, within 2.75% and 4.87% in ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` at commit c37024c (``reports/rings.md``), and ``tests/rings.rs`` ``every_chain_is_timed_with_its_tied_arc`` times every chain with its tied arc. The xor2_1 ring is run by the full sample, which has not been run yet.
+     - ``src/cell/logic.rs`` ``senses_that_depend_on_a_side_input_split_the_arc`` gives xor2_1 one arc per side state with complementary senses and mux2i_1 a split S beside unsplit A0 and A1, and ``src/liberty/writer.rs`` ``when_is_written_where_given`` covers the writing of ``when``. signoff's arcs check holds each split arc of xor2_1 and mux2i_1 to its own side state at both CI corners in ``.ci/run``. ``fatgate rings --sample ci`` in ``.ci/run`` times the mux2i_1 chain against its ring at both CI corners, within 2.75% and 4.87% in ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` at commit c37024c (``reports/rings.md``), and ``tests/rings.rs`` ``every_chain_is_timed_with_its_tied_arc`` times every chain with its tied arc. In ``fatgate rings --sample full --jobs 6`` at commit e04efe4, on the libraries of the release build at commit 59f5c60, the xor2_1 chains came within +1.04 to +4.57% of their rings and the mux2i_1 chains within +0.86 to +9.02% at the 35 corners.
    * - R5
      - Device tables with 0.2 V gate steps put ``nfet_01v8`` near threshold more than five times off a direct run, and an Id-Vgs table with two drain values is 30% off.
      - high
@@ -191,4 +191,4 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - A timed path through an a2bb2o_1 stage whose side input sat in a faster state came out 11% slow in OpenSTA, because the single arc held the slowest state.
      - high
      - State-dependent arcs, one conditional arc for each sensitising side state beside the default arc of M1, which OpenSTA takes wherever the side inputs are constant.
-     - ``tests/sta.rs`` ``tied_side_input_takes_its_conditional_arc_each_way``, ``src/liberty/writer.rs`` ``when_is_written_where_given`` and ``sdf_condition_of_a_conjunction``, and signoff's arcs check at both CI corners, which passed 750 of 750 items with the libraries of ``fatgate build --sample ci`` at commit 3d89d24. signoff compares every conditional arc with the kit's single arc, and the ``tt_svt_b00`` kit median error rose from 7.452% (``.ci/run`` at commit 56e041c) to 8.685% in the same run, under the bound of 10%. The a2bb2o_1 chain against its ring runs in the full sample of ``fatgate rings``, which has not been run yet; the CI rings are inv_4 and mux2i_1.
+     - ``tests/sta.rs`` ``tied_side_input_takes_its_conditional_arc_each_way``, ``src/liberty/writer.rs`` ``when_is_written_where_given`` and ``sdf_condition_of_a_conjunction``, and signoff's arcs check at both CI corners, which passed 750 of 750 items with the libraries of ``fatgate build --sample ci`` at commit 3d89d24. signoff compares every conditional arc with the kit's single arc, and the ``tt_svt_b00`` kit median error rose from 7.452% (``.ci/run`` at commit 56e041c) to 8.685% in the same run, under the bound of 10%. The a2bb2o_1 chain, driven at A1_N with its side inputs tied, came within +1.40 to +2.06% of its ring at the 35 corners in ``fatgate rings --sample full --jobs 6`` at commit e04efe4. The CI rings are inv_4 and mux2i_1.
