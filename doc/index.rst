@@ -846,6 +846,8 @@ Results
 
 ``build/rings.csv`` holds a row for each ring that ran, and ``build/reports/rings.md``, committed as ``reports/rings.md``, gives frequency, current, ring period, STA period, error, spread and the arc OpenSTA took for each ring that passed, each figure also against the same cell at ``tt_svt_b00``, then the rings that missed and both hand checks. A ring that misses is left out of the table, listed below it and written to ``build/rings_missed.txt`` as ``fatgate:rings:CELL/CORNER``, or ``matrix:rings:CELL/CORNER`` in the ``full`` sample, with its measured error, and the command fails. A ring whose cell the build left out of the corner's library, with its row in ``build/excluded.txt``, is not run and is listed under the table with that row, which already stands in ``signoff/pending``. A cell absent from a library without such a row is a miss.
 
+The ``full`` sample also writes ``build/reports/rings/CELL.svg`` for each cell, which plots the frequency and the mean supply current of its rings that passed against the rung from LLVT to HHVT, one line for each bias, and the report shows each picture under Pictures. A ring that was not run or that missed leaves a gap in its line, and a cell none of whose rings passed has nothing to plot and stops the command before the report is written. The ``ci`` sample writes no picture, and a run of either sample first removes the pictures of an earlier run.
+
 In ``fatgate rings --sample full --jobs 6`` at commit e04efe4, on the libraries of the release build at commit 59f5c60, 244 of the 245 rings ran and passed in 1084 s of wall time and 6349 s of worker time on six workers that other runs shared. The ring of inv_4 at ``tt_lvt_b06`` was not run, because the build left that cell out of its library (Release build). The predicted periods lay from -7.07% (nand3_2 at ``tt_hsvt_b10``) to +9.02% (mux2i_1 at ``tt_hhvt_b10``) of the rings', with nand2_1 and nand3_2 always short, from -1.80 to -7.07%, and the other cells long. ``fatgate verify rings`` on those 244 rings passed in 1008 s, the largest current difference +0.069% (inv_4 at ``tt_llvt_b00``). That run predates the listing of left-out rings, so it ended with the left-out ring as a miss. ``fatgate rings --sample full --jobs 4`` then ran in the same tree with a binary built at commit 00f7884, which lists it, read all 716 simulations from the cache in 36 s and passed.
 
 In ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` under two cores (taskset) at commit c37024c, which took 40 s, the predicted period lay +0.05% and +0.44% from inv_4's rings at ``tt_svt_b00`` and ``tt_hsvt_b10``, and +2.75% and +4.87% from mux2i_1's. OpenSTA took the ``!A1&!S`` arc of mux2i_1 at every stage, on the falling edge together with the default arc, whose delay table the tied state sets there. The hand sum of mux2i_1's ring at ``tt_svt_b00`` lay +0.45% from the ring and 2.23% under OpenSTA's period: the hand sum carries the tied state's own falling slew of 61.0 ps, where OpenSTA carries 73.4 ps, the largest of the arcs from A0. inv_4's ring at ``tt_svt_b00`` drew 1.568 times its least current. ``fatgate verify rings`` at the same commit, which took 31 s, held the four currents within 0.05% of its own rings.

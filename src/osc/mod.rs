@@ -3,6 +3,7 @@ pub mod fit;
 pub mod hand;
 pub mod measured;
 pub mod monotone;
+pub mod pictures;
 pub mod report;
 pub mod ring;
 pub mod run;
@@ -402,7 +403,20 @@ pub fn rings(root: &Path, sample_name: &str, stages: usize, jobs: usize, cache: 
     let run = crate::report::run_line(&context.root, command)?;
     build::write(&context.build.join(RESULT), &report::csv(&outcome.rows))?;
     build::write(&context.build.join(MISSED), &outcome.missed.iter().map(|missed| format!("{}\n", missed.line())).collect::<String>())?;
-    build::write(&context.build.join("reports").join(REPORT), &report::report(&run, &outcome)?)?;
+
+    // pictures of an earlier run are removed, and the ci sample's two corners give none
+    let folder = context.build.join("reports").join(pictures::FOLDER);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).map_err(|cause| error(format!("{}: cannot empty: {cause}", folder.display())))?;
+    }
+    let mut pictured = Vec::new();
+    if sample_name != "ci" {
+        for cell in &cells {
+            build::write(&folder.join(format!("{cell}.svg")), &pictures::svg(cell, &outcome.rows)?)?;
+            pictured.push(*cell);
+        }
+    }
+    build::write(&context.build.join("reports").join(REPORT), &report::report(&run, &outcome, &pictured)?)?;
     outcome.wall_seconds = began.elapsed().as_secs_f64();
     Ok(outcome)
 }

@@ -121,7 +121,7 @@ fn current_text(check: &Result<CurrentCheck>) -> String {
     }
 }
 
-pub fn report(run: &str, outcome: &Outcome) -> Result<String> {
+pub fn report(run: &str, outcome: &Outcome, pictures: &[&str]) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Rings\n\n{run}\n").expect("string");
     writeln!(
@@ -178,6 +178,20 @@ pub fn report(run: &str, outcome: &Outcome) -> Result<String> {
         }
     }
 
+    if !pictures.is_empty() {
+        writeln!(text, "\n## Pictures\n").expect("string");
+        writeln!(
+            text,
+            "Each picture plots a cell's ring frequency, above, and its mean supply current, below, against the rung from LLVT to HHVT, with one line for each bias. \
+             A ring that was not run or that missed leaves a gap in its line. \
+             The picture paths are relative to `build/reports/`."
+        )
+        .expect("string");
+        for cell in pictures {
+            writeln!(text, "\n![{cell}](rings/{cell}.svg)").expect("string");
+        }
+    }
+
     writeln!(text, "\n## Hand checks\n").expect("string");
     writeln!(text, "{}\n", period_text(&outcome.period_check)).expect("string");
     writeln!(text, "{}", current_text(&outcome.current_check)).expect("string");
@@ -216,7 +230,7 @@ mod tests {
             usage: Usage::default(),
             wall_seconds: 0.0,
         };
-        let text = report("Made by a test.", &outcome).unwrap();
+        let text = report("Made by a test.", &outcome, &[]).unwrap();
         assert!(text.starts_with("# Rings\n\nMade by a test.\n"));
         assert_eq!(text.matches("| sky130_fd_sc_hd__mux2i_1 |").count(), 1, "{text}");
         assert!(text.contains("| sky130_fd_sc_hd__mux2i_1 | tt_svt_b00 | 11 | A0 driven, A1 and S low | 1.0000 | 60.00 | 1.0000 | 1.0500 | +5.00 |"), "{text}");
@@ -225,5 +239,24 @@ mod tests {
         assert!(text.contains("These rings were not run, because the build left their cell out"), "{text}");
         assert!(text.contains("- sky130_fd_sc_hd__inv_4 at tt_hsvt_b10: left out as fatgate:liberty:"), "{text}");
         assert!(!outcome.failures().iter().any(|failure| failure.contains("inv_4")), "{:?}", outcome.failures());
+    }
+
+    #[test]
+    fn pictures_are_linked_only_where_they_were_written() {
+        let outcome = Outcome {
+            rows: vec![row("sky130_fd_sc_hd__mux2i_1", "tt_svt_b00", 1.05)],
+            missed: Vec::new(),
+            left_out: Vec::new(),
+            period_check: Err(error("no ring")),
+            current_check: Err(error("no ring")),
+            usage: Usage::default(),
+            wall_seconds: 0.0,
+        };
+        let plain = report("Made by a test.", &outcome, &[]).unwrap();
+        assert!(!plain.contains("## Pictures") && !plain.contains(".svg"), "{plain}");
+        let text = report("Made by a test.", &outcome, &["sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__mux2i_1"]).unwrap();
+        assert!(text.contains("\n## Pictures\n\nEach picture plots"), "{text}");
+        assert!(text.contains("\n![sky130_fd_sc_hd__inv_4](rings/sky130_fd_sc_hd__inv_4.svg)\n\n![sky130_fd_sc_hd__mux2i_1](rings/sky130_fd_sc_hd__mux2i_1.svg)\n\n## Hand checks\n"), "{text}");
+        assert_eq!(text.replace(&text[text.find("\n## Pictures").unwrap()..text.find("\n## Hand checks").unwrap()], ""), plain);
     }
 }

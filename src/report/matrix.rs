@@ -494,9 +494,9 @@ const RIGHT: f64 = 170.0;
 const TOP: f64 = 80.0;
 const BOTTOM: f64 = 60.0;
 const MOST_TICKS: f64 = 8.0;
-const COLOURS: [&str; 5] = ["#1f4e9c", "#2e8b57", "#d2691e", "#8b008b", "#b22222"];
+pub const COLOURS: [&str; 5] = ["#1f4e9c", "#2e8b57", "#d2691e", "#8b008b", "#b22222"];
 
-fn escaped(text: &str) -> String {
+pub fn escaped(text: &str) -> String {
     text.replace('&', "&amp;").replace('<', "&lt;").replace('>', "&gt;").replace('"', "&quot;")
 }
 
@@ -514,7 +514,7 @@ pub fn tick_step(span: f64) -> f64 {
     }
 }
 
-fn number(value: f64) -> String {
+pub fn number(value: f64) -> String {
     let text = format!("{:.6}", value);
     let text = text.trim_end_matches('0').trim_end_matches('.');
     if text == "-0" { "0".to_string() } else { text.to_string() }

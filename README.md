@@ -126,7 +126,7 @@ Everything under `build/` is written by the commands above and is never committe
 | `rings_missed.txt` | One `fatgate:rings:CELL/CORNER` row (`matrix:rings:CELL/CORNER` in the full sample), with its measured error or failure, for each ring that missed |
 | `rings/CELL.v`, `rings/CELL.spef` | The chain of each ring cell as Verilog, and its wires as SPEF |
 | `rings/CORNER/CELL.tcl`, `rings/CORNER/CELL.txt` | The variables that `sta/chain.tcl` reads, and OpenSTA's output |
-| `reports/rings.md` | Frequency, current, ring period, STA period and its error, spread and the arc OpenSTA took for each ring that passed, the rings that missed, and both hand checks, with the run that made them |
+| `reports/rings.md`, `reports/rings/CELL.svg` | Frequency, current, ring period, STA period and its error, spread and the arc OpenSTA took for each ring that passed, the rings that missed, and both hand checks, with the run that made them. The `full` sample adds a picture for each cell of its ring frequency and mean supply current against the rung, one line for each bias. |
 | `osc/synth.csv`, `osc/synth_shifts.csv` | From `fatgate osc synth`: the synthetic measurement file, and the shift that each flavour's rows were run at |
 | `osc/netlists/CORNER_SHIFTmV/CELL.spice` | The extracted netlist at the corner, with every device on its rung's `fatgate_` copy and the shift added to its `dvt` |
 | `osc/curves.csv` | From `fatgate osc fit`: the frequency and current of every distinct ring of the file at every shift of the grid |
