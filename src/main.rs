@@ -407,7 +407,8 @@ fn act(command: Action) -> fatgate::Result<()> {
             for left in &outcome.left_out {
                 println!("rings: not run: {} at {}: {}", left.cell, left.corner, left.reason);
             }
-            println!("rings: wrote build/rings.csv, build/rings_missed.txt, build/reports/rings.md, and the chains and OpenSTA logs under build/rings/");
+            let pictures = if sample == "ci" { "" } else { " a picture a cell under build/reports/rings/," };
+            println!("rings: wrote build/rings.csv, build/rings_missed.txt, build/reports/rings.md,{pictures} and the chains and OpenSTA logs under build/rings/");
             let failures = outcome.failures();
             if failures.is_empty() {
                 println!("rings: PASS");
