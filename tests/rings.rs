@@ -138,3 +138,83 @@ fn a_missing_or_garbled_spef_fails_the_chain() {
     let cause = time_chain("open", "tt_svt_b00", &stage, Some(&open)).unwrap_err();
     assert!(cause.0.contains("was not read whole"), "{cause}");
 }
+
+fn power_chain(name: &str, corner: &str, stage: &Stage, power_script: &str) -> (fatgate::Result<chain::Timed>, fatgate::Result<chain::ChainPower>) {
+    let folder = folder(&format!("rings-power-{name}"));
+    let verilog = folder.join("chain.v");
+    let spef = folder.join("chain.spef");
+    std::fs::write(&verilog, ring::verilog(&stage.tie, &stage.output, ring::STAGES)).unwrap();
+    std::fs::write(&spef, ring::spef(&stage.tie, &stage.output, ring::STAGES)).unwrap();
+    let inputs = Inputs { liberty: sample(corner), verilog, spef, rise_load_ff: stage.rise_capacitance * 1e3, fall_load_ff: stage.fall_capacitance * 1e3 };
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let script = root.join(chain::SCRIPT);
+    let timed = chain::time(&folder.join("chain.tcl"), &inputs, &script, ring::STAGES, &stage.output);
+    let power = match &timed {
+        Ok(timed) => {
+            let activity = chain::Activity {
+                period_ps: timed.period() * 1e12,
+                driven: stage.tie.driven.to_string(),
+                output: stage.output.clone(),
+                ties: stage.tie.side.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(),
+                instance: fatgate::osc::middle(ring::STAGES),
+            };
+            chain::power(&folder.join("power.tcl"), &inputs, &script, &root.join(power_script), &activity)
+        }
+        Err(cause) => Err(fatgate::Error(cause.0.clone())),
+    };
+    std::fs::remove_dir_all(folder).unwrap();
+    (timed, power)
+}
+
+// inv_4's pin holds one energy group, so the hand sum must meet report_power's stage
+#[test]
+fn report_power_meets_the_hand_sum_of_an_inverter_stage() {
+    for corner in ["tt_svt_b00", "tt_hsvt_b10"] {
+        let library = library(corner);
+        let tie = ring::tie(INV_4).unwrap();
+        let stage = ring::stage(&library, &tie, ring::STAGES).unwrap();
+        let (timed, power) = power_chain(&format!("inv-{corner}"), corner, &stage, chain::POWER_SCRIPT);
+        let (timed, power) = (timed.unwrap(), power.unwrap());
+        let cell = library.find("cell", Some(INV_4)).unwrap();
+        let group = hand::energy_group(cell, "A", None).unwrap();
+        let leakage = (hand::leakage(cell, &tie, false, 1e-9).unwrap(), hand::leakage(cell, &tie, true, 1e-9).unwrap());
+        let summed = hand::stage_power(group, &timed, power.instance, UNITS, 1e-12, VDD, timed.period(), leakage).unwrap();
+        assert!(hand::stage_passes(summed.power, power.stage.total), "{corner}: {summed:?} against {:?}", power.stage);
+
+        // every stage draws alike, and the open end's load counts as the ring's last net
+        let ratio = power.design.total / (ring::STAGES as f64 * power.stage.total);
+        assert!((ratio - 1.0).abs() < 1e-5, "{corner}: {ratio}");
+    }
+}
+
+// OpenSTA 3.1.0 gives every energy group of A0 the same weight, default and conditional, even
+// the one whose state cannot hold with A1 tied low
+#[test]
+fn report_power_weights_every_group_of_the_mux_alike() {
+    let library = library("tt_svt_b00");
+    let tie = ring::tie("sky130_fd_sc_hd__mux2i_1").unwrap();
+    let stage = ring::stage(&library, &tie, ring::STAGES).unwrap();
+    let (timed, power) = power_chain("mux", "tt_svt_b00", &stage, chain::POWER_SCRIPT);
+    let (timed, power) = (timed.unwrap(), power.unwrap());
+    let cell = library.find("cell", Some("sky130_fd_sc_hd__mux2i_1")).unwrap();
+    let leakage = (hand::leakage(cell, &tie, false, 1e-9).unwrap(), hand::leakage(cell, &tie, true, 1e-9).unwrap());
+    let mut internal = Vec::new();
+    for when in [None, Some("!A1&!S"), Some("A1&!S")] {
+        let group = hand::energy_group(cell, "A0", when).unwrap();
+        let summed = hand::stage_power(group, &timed, power.instance, UNITS, 1e-12, VDD, timed.period(), leakage).unwrap();
+        internal.push((summed.rise_energy + summed.fall_energy) / timed.period());
+    }
+    let mean = internal.iter().sum::<f64>() / 3.0;
+    assert!((power.stage.internal / mean - 1.0).abs() < 1e-4, "{:e} against {internal:?}", power.stage.internal);
+    assert!((power.stage.internal / internal[1] - 1.0).abs() > 0.02, "{:e} against {internal:?}", power.stage.internal);
+}
+
+#[test]
+fn a_missing_power_script_fails() {
+    let library = library("tt_svt_b00");
+    let stage = ring::stage(&library, &ring::tie(INV_4).unwrap(), ring::STAGES).unwrap();
+    let (timed, power) = power_chain("missing", "tt_svt_b00", &stage, "sta/absent.tcl");
+    assert!(timed.is_ok());
+    let cause = power.unwrap_err();
+    assert!(cause.0.contains("exited with"), "{cause}");
+}

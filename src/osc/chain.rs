@@ -8,6 +8,7 @@ use crate::files::write_whole;
 
 pub const STA: &str = "sta";
 pub const SCRIPT: &str = "sta/chain.tcl";
+pub const POWER_SCRIPT: &str = "sta/power.tcl";
 
 // the chain's slews start here and follow its own output, to at most this many passes
 pub const START_SLEW_PS: f64 = 50.0;
@@ -160,12 +161,7 @@ pub fn parse_path(block: &str, stages: usize, output: &str) -> Result<TimedPath>
 }
 
 pub fn parse(text: &str, stages: usize, output: &str) -> Result<Timed> {
-    for line in text.lines() {
-        let lower = line.to_ascii_lowercase();
-        if lower.contains("warning") || lower.contains("error") {
-            fail!("OpenSTA reported: {}", line.trim());
-        }
-    }
+    refuse_warnings(text)?;
     for wanted in ["Found 0 unannotated drivers.", "Found 0 partially unannotated drivers."] {
         if !text.lines().any(|line| line.trim() == wanted) {
             fail!("OpenSTA did not report \"{wanted}\", so the SPEF was not read whole");
@@ -187,9 +183,105 @@ pub fn parse(text: &str, stages: usize, output: &str) -> Result<Timed> {
     Ok(Timed { rising, falling, passes })
 }
 
+// the chain's activity for report_power: a clock of the predicted period, the driven and
+// output pins switching twice in it and the tied pins held at their level
+#[derive(Debug, Clone, PartialEq)]
+pub struct Activity {
+    pub period_ps: f64,
+    pub driven: String,
+    pub output: String,
+    pub ties: Vec<(String, bool)>,
+    pub instance: usize,
+}
+
+pub fn power_wrapper(inputs: &Inputs, script: &Path, power_script: &Path, activity: &Activity) -> Result<String> {
+    let ties: Vec<String> = activity.ties.iter().map(|(pin, level)| format!("{pin} {}", u8::from(*level))).collect();
+    Ok(format!(
+        "{}set period {}\nset driven {}\nset output {}\nset ties {{{}}}\nset stage {}\nsource {}\n",
+        wrapper(inputs, script)?,
+        activity.period_ps,
+        activity.driven,
+        activity.output,
+        ties.join(" "),
+        activity.instance,
+        braced(power_script)?
+    ))
+}
+
+// internal, switching, leakage and total power in watts
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Power {
+    pub internal: f64,
+    pub switching: f64,
+    pub leakage: f64,
+    pub total: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ChainPower {
+    pub design: Power,
+    pub stage: Power,
+    pub instance: usize,
+}
+
+// report_power prints six significant digits, so its parts sum to its total within this
+pub const PARTS: f64 = 1e-5;
+
+fn power_row(words: &[&str], line: &str) -> Result<Power> {
+    let values = numbers(words, line)?;
+    let [internal, switching, leakage, total] = values[..] else {
+        fail!("a power row holds {} numbers, 4 were expected: {line}", values.len());
+    };
+    if values.iter().any(|value| !value.is_finite() || *value < 0.0) || total <= 0.0 {
+        fail!("a power row holds a negative or zero power: {line}");
+    }
+    if (internal + switching + leakage - total).abs() > PARTS * total {
+        fail!("internal, switching and leakage power sum to {:e} W against a total of {total:e} W: {line}", internal + switching + leakage);
+    }
+    Ok(Power { internal, switching, leakage, total })
+}
+
+pub fn parse_power(text: &str, instance: usize) -> Result<ChainPower> {
+    refuse_warnings(text)?;
+    let name = format!("x{instance}");
+    let (mut design, mut stage) = (Vec::new(), Vec::new());
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words[..] {
+            ["Total", a, b, c, d, percent] if percent.ends_with('%') => design.push(power_row(&[a, b, c, d], line)?),
+            [a, b, c, d, last] if last == name => stage.push(power_row(&[a, b, c, d], line)?),
+            _ => {}
+        }
+    }
+    let [design] = design[..] else {
+        fail!("report_power printed {} design totals, 1 was expected", design.len());
+    };
+    let [stage] = stage[..] else {
+        fail!("report_power printed {} rows of instance {name}, 1 was expected", stage.len());
+    };
+    Ok(ChainPower { design, stage, instance })
+}
+
+fn refuse_warnings(text: &str) -> Result<()> {
+    for line in text.lines() {
+        let lower = line.to_ascii_lowercase();
+        if lower.contains("warning") || lower.contains("error") {
+            fail!("OpenSTA reported: {}", line.trim());
+        }
+    }
+    Ok(())
+}
+
+// the power run times the chain again before its report, so its slews are the timing run's
+pub fn power(wrapper_path: &Path, inputs: &Inputs, script: &Path, power_script: &Path, activity: &Activity) -> Result<ChainPower> {
+    let text = run(wrapper_path, &power_wrapper(inputs, script, power_script, activity)?)?;
+    let log = wrapper_path.with_extension("txt");
+    parse_power(&text, activity.instance).map_err(|cause| error(format!("{}: {cause}", log.display())))
+}
+
 // OpenSTA's output is kept beside its wrapper for whoever reads a failure
-pub fn time(wrapper_path: &Path, inputs: &Inputs, script: &Path, stages: usize, output: &str) -> Result<Timed> {
-    write_whole(wrapper_path, &wrapper(inputs, script)?)?;
+fn run(wrapper_path: &Path, wrapper_text: &str) -> Result<String> {
+    write_whole(wrapper_path, wrapper_text)?;
     let result = Command::new(STA)
         .arg("-no_init")
         .arg("-exit")
@@ -203,6 +295,12 @@ pub fn time(wrapper_path: &Path, inputs: &Inputs, script: &Path, stages: usize, 
         let tail: Vec<&str> = text.lines().filter(|line| !line.trim().is_empty()).collect();
         fail!("{STA} {} exited with {}: {}", wrapper_path.display(), result.status, tail[tail.len().saturating_sub(3)..].join(" / "));
     }
+    Ok(text)
+}
+
+pub fn time(wrapper_path: &Path, inputs: &Inputs, script: &Path, stages: usize, output: &str) -> Result<Timed> {
+    let text = run(wrapper_path, &wrapper(inputs, script)?)?;
+    let log = wrapper_path.with_extension("txt");
     parse(&text, stages, output).map_err(|cause| error(format!("{}: {cause}", log.display())))
 }
 
@@ -295,6 +393,56 @@ Path Type: max
             let cause = parse_path(&text, stages, "Y").unwrap_err();
             assert!(cause.0.contains(reason), "{reason}: {cause}");
         }
+    }
+
+    const POWER: &str = "Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+Clock                2.701219e-04 4.739269e-04 6.418256e-11 7.440489e-04 100.0%
+------------------------------------------------------------------------
+Total                2.701219e-04 4.739269e-04 6.418256e-11 7.440489e-04 100.0%
+                            36.3%        63.7%         0.0%
+     Internal    Switching      Leakage        Total
+        Power        Power        Power        Power (Watts)
+----------------------------------------------------
+ 2.455654e-05 4.308427e-05 5.834779e-12 6.764082e-05 x5
+";
+
+    #[test]
+    fn power_is_read_for_the_chain_and_its_stage() {
+        let power = parse_power(&output(RISING, &falling()).replace("chain: converged", &format!("{POWER}chain: converged")), 5).unwrap();
+        assert_eq!(power.design, Power { internal: 2.701219e-4, switching: 4.739269e-4, leakage: 6.418256e-11, total: 7.440489e-4 });
+        assert_eq!(power.stage, Power { internal: 2.455654e-5, switching: 4.308427e-5, leakage: 5.834779e-12, total: 6.764082e-5 });
+        assert_eq!(power.instance, 5);
+    }
+
+    #[test]
+    fn missing_or_garbled_power_fails() {
+        for (text, instance, reason) in [
+            (String::new(), 5, "printed 0 design totals"),
+            (POWER.replace("Total                2.701219e-04", "Total                2.7012x9e-04"), 5, "is not a number"),
+            (POWER.replace("Total                2.701219e-04", "Total                5.402438e-04"), 5, "sum to"),
+            (POWER.replace("7.440489e-04 100.0%\n   ", "0.000000e+00 100.0%\n   "), 5, "negative or zero power"),
+            (POWER.replace("6.764082e-05 x5", "6.764082e-05"), 5, "0 rows of instance x5"),
+            (POWER.replace("6.764082e-05 x5", "6.76408-05 x5"), 5, "\"6.76408-05\" is not a number"),
+            (POWER.to_string(), 4, "0 rows of instance x4"),
+            (format!("{POWER}{POWER}"), 5, "2 design totals"),
+            (format!("Warning 310: activity cannot be set on clock ports.\n{POWER}"), 5, "OpenSTA reported: Warning 310"),
+            (format!("{POWER}Error: report_power requires a clock\n"), 5, "OpenSTA reported: Error"),
+        ] {
+            let cause = parse_power(&text, instance).unwrap_err();
+            assert!(cause.0.contains(reason), "{reason}: {cause}");
+        }
+    }
+
+    #[test]
+    fn the_power_wrapper_sets_the_activity() {
+        let inputs = Inputs { liberty: "/b/lib/tt.lib".into(), verilog: "/b/chain.v".into(), spef: "/b/chain.spef".into(), rise_load_ff: 2.44, fall_load_ff: 2.43 };
+        let activity = Activity { period_ps: 2320.5, driven: "A0".into(), output: "Y".into(), ties: vec![("A1".into(), false), ("S".into(), true)], instance: 5 };
+        let text = power_wrapper(&inputs, Path::new("/r/sta/chain.tcl"), Path::new("/r/sta/power.tcl"), &activity).unwrap();
+        assert!(text.starts_with(&wrapper(&inputs, Path::new("/r/sta/chain.tcl")).unwrap()));
+        assert!(text.ends_with("source {/r/sta/chain.tcl}\nset period 2320.5\nset driven A0\nset output Y\nset ties {A1 0 S 1}\nset stage 5\nsource {/r/sta/power.tcl}\n"), "{text}");
     }
 
     #[test]

@@ -181,6 +181,65 @@ pub fn period_passes(hand: f64, ring: f64) -> bool {
     (hand / ring - 1.0).abs() <= PERIOD_BOUND
 }
 
+// the output pin's energy group of the driven input with the arc's when, or without one
+pub fn energy_group<'a>(cell: &'a Group, driven: &str, when: Option<&str>) -> Result<&'a Group> {
+    let output = output_pin(cell)?;
+    let mut found = Vec::new();
+    for group in output.find_all("internal_power") {
+        if group.text("related_pin")? != driven {
+            continue;
+        }
+        let own = group.once("when")?.map(|_| group.text("when")).transpose()?;
+        if own == when {
+            found.push(group);
+        }
+    }
+    match found[..] {
+        [group] => Ok(group),
+        _ => fail!("{}: {} internal_power groups related to {driven} with when {}, one was expected", output.place(), found.len(), when.unwrap_or("absent")),
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct HandStage {
+    pub rise_energy: f64,
+    pub fall_energy: f64,
+    pub rise_input_slew: f64,
+    pub fall_input_slew: f64,
+    pub capacitance: f64,
+    pub leakage: f64,
+    pub period: f64,
+    pub power: f64,
+}
+
+// one stage's power in watts: (E_rise + E_fall + C x VDD^2) / T plus its leakage, half the
+// time in each state. Each energy is read at the stage's own input slew and load on the path
+// that gives that output edge, and C is the load of the rising edge, which the supply charges.
+pub fn stage_power(energy: &Group, timed: &Timed, instance: usize, units: Units, joules: f64, vdd: f64, period: f64, leakage: (f64, f64)) -> Result<HandStage> {
+    let hop = |edge: Edge| {
+        timed.rising.hops.iter().chain(&timed.falling.hops).find(|hop| hop.instance == instance && hop.output == edge).ok_or_else(|| error(format!("no path has a {} output at x{instance}", edge.name())))
+    };
+    let (rise, fall) = (hop(Edge::Rise)?, hop(Edge::Fall)?);
+    let value = |kind: &str, slew_ps: f64, load_ff: f64| -> Result<f64> {
+        let found = table(energy.find_one(kind, None)?)?;
+        Ok(found.at(slew_ps * 1e-12 / units.time, load_ff * 1e-15 / units.capacitance).map_err(|cause| error(format!("{}: {kind}: {cause}", energy.place())))? * joules)
+    };
+    let rise_energy = value("rise_power", rise.input_slew, rise.load)?;
+    let fall_energy = value("fall_power", fall.input_slew, fall.load)?;
+    let capacitance = rise.load * 1e-15;
+    let leakage = (leakage.0 + leakage.1) / 2.0;
+    let power = (rise_energy + fall_energy + capacitance * vdd * vdd) / period + leakage;
+    Ok(HandStage { rise_energy, fall_energy, rise_input_slew: rise.input_slew * 1e-12, fall_input_slew: fall.input_slew * 1e-12, capacitance, leakage, period, power })
+}
+
+// the hand sum reads the tables, slews and load that OpenSTA reads and differs from it only by
+// the rounding of printed figures, so 1% is far from a factor of 2 or a unit off by 1000
+pub const STAGE_BOUND: f64 = 0.01;
+
+pub fn stage_passes(hand: f64, sta: f64) -> bool {
+    (hand / sta - 1.0).abs() <= STAGE_BOUND
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -309,6 +368,61 @@ mod tests {
 
     fn library_text_with_extra_state() -> String {
         cell(0.0).replacen("    pin (\"Y\")", "    leakage_power () {\n      when : \"!A0\";\n      value : 1;\n    }\n    pin (\"Y\")", 1)
+    }
+
+    // energies in pJ: 10 fJ rising everywhere, and falling from 2 fJ at 10 ps to 4 fJ at 2 ns
+    fn with_energy(rise_default: f64) -> String {
+        let group = |when: &str, rise: f64| {
+            format!(
+                "      internal_power () {{\n        related_pin : \"A0\";\n{when}        rise_power (\"e\") {{\n          index_1 (\"0.01, 2\");\n          index_2 (\"0.001, 0.01\");\n          values (\"{rise}, {rise}\", \"{rise}, {rise}\");\n        }}\n        fall_power (\"e\") {{\n          index_1 (\"0.01, 2\");\n          index_2 (\"0.001, 0.01\");\n          values (\"0.002, 0.002\", \"0.004, 0.004\");\n        }}\n      }}\n"
+            )
+        };
+        let groups = group("", rise_default) + &group("        when : \"!A1&!S\";\n", 0.01);
+        cell(0.0).replacen("      direction : output;\n", &format!("      direction : output;\n{groups}"), 1)
+    }
+
+    #[test]
+    fn the_energy_group_is_the_one_with_the_arcs_when() {
+        let library = parsed(&with_energy(0.03));
+        let cell = library.find("cell", None).unwrap();
+        let tied = energy_group(cell, "A0", Some("!A1&!S")).unwrap();
+        assert_eq!(tied.text("when").unwrap(), "!A1&!S");
+        assert!(energy_group(cell, "A0", None).unwrap().once("when").unwrap().is_none());
+        assert!(energy_group(cell, "A0", Some("A1&!S")).unwrap_err().0.contains("0 internal_power groups related to A0 with when A1&!S"));
+        assert!(energy_group(cell, "A1", None).unwrap_err().0.contains("0 internal_power groups related to A1"));
+        let doubled = parsed(&with_energy(0.01).replace("related_pin : \"A0\";\n        rise_power", "related_pin : \"A0\";\n        when : \"!A1&!S\";\n        rise_power"));
+        assert!(energy_group(doubled.find("cell", None).unwrap(), "A0", Some("!A1&!S")).unwrap_err().0.contains("2 internal_power groups"));
+    }
+
+    #[test]
+    fn a_stage_is_summed_at_its_own_slew_and_load() {
+        let library = parsed(&with_energy(0.03));
+        let cell = library.find("cell", None).unwrap();
+        let group = energy_group(cell, "A0", Some("!A1&!S")).unwrap();
+        let stage = stage_power(group, &timed(550.0, 275.0), 1, UNITS, 1e-12, 1.8, 2e-9, (2e-12, 4e-12)).unwrap();
+        let fall = (0.002 + 0.49 / 1.99 * 0.002) * 1e-12;
+        assert!((stage.rise_energy - 10e-15).abs() < 1e-24, "{stage:?}");
+        assert!((stage.fall_energy - fall).abs() < 1e-24, "{stage:?}");
+        assert!((stage.capacitance - 5e-15).abs() < 1e-27);
+        let expected = (10e-15 + fall + 5e-15 * 1.8 * 1.8) / 2e-9 + 3e-12;
+        assert!((stage.power - expected).abs() < 1e-15 * expected, "{} {expected}", stage.power);
+        assert!(stage_passes(stage.power, expected));
+
+        // the default group, energies in the leakage unit, and a doubled energy all leave the bound
+        let default = stage_power(energy_group(cell, "A0", None).unwrap(), &timed(550.0, 275.0), 1, UNITS, 1e-12, 1.8, 2e-9, (2e-12, 4e-12)).unwrap();
+        assert!(!stage_passes(default.power, expected), "{default:?}");
+        let wrong_unit = stage_power(group, &timed(550.0, 275.0), 1, UNITS, 1e-9, 1.8, 2e-9, (2e-12, 4e-12)).unwrap();
+        assert!(!stage_passes(wrong_unit.power, expected));
+        let doubled = (2.0 * (10e-15 + fall) + 5e-15 * 1.8 * 1.8) / 2e-9 + 3e-12;
+        assert!(!stage_passes(doubled, expected));
+        assert!(stage_power(group, &timed(550.0, 275.0), 2, UNITS, 1e-12, 1.8, 2e-9, (2e-12, 4e-12)).unwrap_err().0.contains("no path has a rising output at x2"));
+        assert!(stage_power(group, &timed(3000.0, 275.0), 1, UNITS, 1e-12, 1.8, 2e-9, (2e-12, 4e-12)).is_ok());
+    }
+
+    #[test]
+    fn the_stage_bound_holds_either_way() {
+        assert!(stage_passes(1.0099, 1.0) && stage_passes(0.9901, 1.0));
+        assert!(!stage_passes(1.0101, 1.0) && !stage_passes(0.9899, 1.0));
     }
 
     #[test]

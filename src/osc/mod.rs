@@ -17,8 +17,8 @@ use crate::fail;
 use crate::kit::header::read_header;
 use crate::kit::netlist::read_subckt;
 use crate::liberty::reader::{Extent, Group, read};
-use crate::osc::chain::{Inputs, Timed};
-use crate::osc::hand::{HandPeriod, Units};
+use crate::osc::chain::{Activity, ChainPower, Inputs, Timed};
+use crate::osc::hand::{HandPeriod, HandStage, Units};
 use crate::osc::ring::{NO_RING, Stage, Tie, WIRE};
 use crate::osc::run::{Figures, Levels};
 use crate::spice::deck;
@@ -30,8 +30,10 @@ pub const RESULT: &str = "rings.csv";
 pub const MISSED: &str = "rings_missed.txt";
 pub const REPORT: &str = "rings.md";
 
-// the specification's bound for whole timed paths
+// the specification's bound for whole timed paths, which the current predicted from the same
+// tables is also held to
 pub const PERIOD_BOUND: f64 = 0.10;
+pub const CURRENT_BOUND: f64 = 0.10;
 
 pub const CI_RINGS: [&str; 2] = ["sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__mux2i_1"];
 
@@ -39,6 +41,10 @@ pub const CI_RINGS: [&str; 2] = ["sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__mux
 // cell without internal nodes
 pub const HAND_PERIOD: (&str, &str) = ("sky130_fd_sc_hd__mux2i_1", "tt_svt_b00");
 pub const HAND_CURRENT: (&str, &str) = ("sky130_fd_sc_hd__inv_4", "tt_svt_b00");
+
+// the stage summed by hand against report_power is one with a single energy group per edge,
+// because OpenSTA weights every group of an output pin by its own rule
+pub const HAND_POWER: (&str, &str) = ("sky130_fd_sc_hd__inv_4", "tt_svt_b00");
 
 // the ci sample rings two cells, and every other sample every cell that has a ring
 pub fn ring_cells(sample_name: &str, sample: &Sample) -> Vec<&'static str> {
@@ -54,6 +60,8 @@ pub struct Row {
     pub timed: Timed,
     pub arcs: Vec<(Edge, Vec<String>)>,
     pub tied_arc: String,
+    pub power: ChainPower,
+    pub vdd: f64,
     pub seconds: f64,
 }
 
@@ -66,10 +74,25 @@ impl Row {
         self.timed.period() / self.figures.period() - 1.0
     }
 
-    pub fn passes(&self) -> bool {
+    pub fn period_passes(&self) -> bool {
         self.error().abs() <= PERIOD_BOUND
     }
 
+    pub fn predicted_current(&self) -> f64 {
+        self.power.design.total / self.vdd
+    }
+
+    pub fn current_error(&self) -> f64 {
+        self.predicted_current() / self.figures.current - 1.0
+    }
+
+    pub fn current_passes(&self) -> bool {
+        self.current_error().abs() <= CURRENT_BOUND
+    }
+
+    pub fn passes(&self) -> bool {
+        self.period_passes() && self.current_passes()
+    }
 }
 
 // the row is named for the signoff configuration that judges the sample, as the build's are
@@ -129,6 +152,32 @@ impl CurrentCheck {
     }
 }
 
+// one stage of a ring summed by hand from the tied state's energy group, against OpenSTA's power
+// of that instance
+#[derive(Debug, Clone, PartialEq)]
+pub struct StageCheck {
+    pub cell: String,
+    pub corner: String,
+    pub arc: String,
+    pub instance: usize,
+    pub hand: HandStage,
+    pub sta: f64,
+}
+
+impl StageCheck {
+    pub fn error(&self) -> f64 {
+        self.hand.power / self.sta - 1.0
+    }
+
+    pub fn passes(&self) -> bool {
+        hand::stage_passes(self.hand.power, self.sta)
+    }
+
+    pub fn judged(&self) -> bool {
+        (self.cell.as_str(), self.corner.as_str()) == HAND_POWER
+    }
+}
+
 pub struct Outcome {
     pub rows: Vec<Row>,
     pub missed: Vec<Missed>,
@@ -136,6 +185,7 @@ pub struct Outcome {
     pub left_out: Vec<Missed>,
     pub period_check: Result<PeriodCheck>,
     pub current_check: Result<CurrentCheck>,
+    pub stage_checks: Vec<Result<StageCheck>>,
     pub usage: Usage,
     pub wall_seconds: f64,
 }
@@ -169,6 +219,22 @@ impl Outcome {
             Ok(_) => {}
             Err(cause) => failures.push(format!("hand check of the current did not run: {cause}")),
         }
+        let (cell, corner) = HAND_POWER;
+        match self.stage_checks.iter().filter_map(|check| check.as_ref().ok()).find(|check| check.judged()) {
+            Some(check) if !check.passes() => failures.push(format!(
+                "hand sum of stage x{} of {cell} at {corner}: {:.4} uW lies {:+.2}% from report_power's {:.4} uW, outside {}%",
+                check.instance,
+                check.hand.power * 1e6,
+                check.error() * 100.0,
+                check.sta * 1e6,
+                hand::STAGE_BOUND * 100.0
+            )),
+            Some(_) => {}
+            None => failures.push(format!("hand sum of a stage of {cell} at {corner} did not run")),
+        }
+        for cause in self.stage_checks.iter().filter_map(|check| check.as_ref().err()) {
+            failures.push(format!("hand sum of a stage did not run: {cause}"));
+        }
         failures
     }
 }
@@ -178,6 +244,7 @@ struct Corner {
     path: PathBuf,
     library: Group,
     units: Units,
+    joules: f64,
     leakage_watts: f64,
 }
 
@@ -188,7 +255,10 @@ fn open_corner(context: &Context, name: &str, sample_name: &str) -> Result<Corne
     }
     let header = read_header(&path)?;
     let units = Units { time: header.time_unit_seconds()?, capacitance: header.capacitance_unit_farads()? };
-    Ok(Corner { name: name.to_string(), library: read(&path, Extent::Whole)?, path, units, leakage_watts: header.leakage_power_unit_watts()? })
+
+    // internal_power is in the capacitance unit times the square of the voltage unit
+    let joules = units.capacitance * header.voltage_unit_volts()?.powi(2);
+    Ok(Corner { name: name.to_string(), library: read(&path, Extent::Whole)?, path, units, joules, leakage_watts: header.leakage_power_unit_watts()? })
 }
 
 fn cell_group<'a>(corner: &'a Corner, cell: &str) -> Result<&'a Group> {
@@ -242,6 +312,12 @@ struct Timing {
     timed: Timed,
     arcs: Vec<(Edge, Vec<String>)>,
     tied_arc: String,
+    power: Result<ChainPower>,
+}
+
+// the middle stage stands for the stages, which report_power gives equal powers
+pub fn middle(stages: usize) -> usize {
+    stages / 2
 }
 
 fn timing(context: &Context, corner: &Corner, stage: &Stage, stages: usize, files: &(PathBuf, PathBuf)) -> Result<Timing> {
@@ -259,7 +335,18 @@ fn timing(context: &Context, corner: &Corner, stage: &Stage, stages: usize, file
     let arcs = hand::arcs(group, stage.tie.driven)?;
     let tied_arc = hand::tied(&arcs, &stage.tie)?.name.clone();
     let used = hand::used(&arcs, &timed, corner.units)?;
-    Ok(Timing { timed, arcs: used, tied_arc })
+
+    // report_power under a clock of the predicted period
+    let activity = Activity {
+        period_ps: timed.period() * 1e12,
+        driven: stage.tie.driven.to_string(),
+        output: stage.output.clone(),
+        ties: stage.tie.side.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(),
+        instance: middle(stages),
+    };
+    let power_wrapper = wrapper.with_file_name(format!("{cell}.power.tcl"));
+    let power = chain::power(&power_wrapper, &inputs, &context.root.join(chain::SCRIPT), &context.root.join(chain::POWER_SCRIPT), &activity);
+    Ok(Timing { timed, arcs: used, tied_arc, power })
 }
 
 // the hand sum runs on the tied state's own tables at the stage's own slew and load
@@ -278,6 +365,22 @@ fn period_check(rows: &[Row], corners: &[Corner]) -> Result<PeriodCheck> {
     let pin = (row.stage.rise_capacitance * farads, row.stage.fall_capacitance * farads);
     let hand = hand::period(arc.group, row.stages, pin, found.units, chain::START_SLEW_PS * 1e-12)?;
     Ok(PeriodCheck { cell: cell.to_string(), corner: corner.to_string(), hand, ring: row.figures.period(), sta: row.timed.period(), arc: arc.name.clone() })
+}
+
+fn stage_check(row: &Row, corners: &[Corner]) -> Result<StageCheck> {
+    let cell = row.cell();
+    let Some(found) = corners.iter().find(|found| found.name == row.corner) else {
+        fail!("no library of {} was read", row.corner);
+    };
+    let group = cell_group(found, cell)?;
+    let tie = &row.stage.tie;
+    let arcs = hand::arcs(group, tie.driven)?;
+    let arc = hand::tied(&arcs, tie)?;
+    let energy = hand::energy_group(group, tie.driven, arc.when.as_deref())?;
+    let leakage = (hand::leakage(group, tie, false, found.leakage_watts)?, hand::leakage(group, tie, true, found.leakage_watts)?);
+    let hand = hand::stage_power(energy, &row.timed, row.power.instance, found.units, found.joules, row.vdd, row.timed.period(), leakage)
+        .map_err(|cause| error(format!("{cell} at {}: {cause}", row.corner)))?;
+    Ok(StageCheck { cell: cell.to_string(), corner: row.corner.clone(), arc: arc.name.clone(), instance: row.power.instance, hand, sta: row.power.stage.total })
 }
 
 fn current_check(rows: &[Row], corners: &[Corner], vdd: f64) -> Result<CurrentCheck> {
@@ -378,8 +481,24 @@ pub fn rings(root: &Path, sample_name: &str, stages: usize, jobs: usize, cache: 
                 continue;
             }
         };
-        let row = Row { stage, corner: corners[index].name.clone(), stages, figures, timed: timing.timed, arcs: timing.arcs, tied_arc: timing.tied_arc, seconds };
-        if !row.passes() {
+        let power = match timing.power {
+            Ok(power) => power,
+            Err(cause) => {
+                missed.push(miss(format!("report_power gave no prediction ({cause}); the ring draws {:.2} uA", figures.current * 1e6)));
+                continue;
+            }
+        };
+        let row = Row { stage, corner: corners[index].name.clone(), stages, figures, timed: timing.timed, arcs: timing.arcs, tied_arc: timing.tied_arc, power, vdd, seconds };
+        if !row.current_passes() {
+            missed.push(miss(format!(
+                "report_power predicts {:.2} uA against the ring's {:.2} uA, {:+.2}%, outside {}%",
+                row.predicted_current() * 1e6,
+                row.figures.current * 1e6,
+                row.current_error() * 100.0,
+                CURRENT_BOUND * 100.0
+            )));
+        }
+        if !row.period_passes() {
             missed.push(miss(format!(
                 "STA period {:.4} ns against the ring's {:.4} ns, {:+.2}%, outside {}%",
                 row.timed.period() * 1e9,
@@ -396,7 +515,8 @@ pub fn rings(root: &Path, sample_name: &str, stages: usize, jobs: usize, cache: 
 
     let period_check = period_check(&rows, &corners);
     let current_check = current_check(&rows, &corners, vdd);
-    let mut outcome = Outcome { rows, missed, left_out, period_check, current_check, usage: pool.usage(), wall_seconds: began.elapsed().as_secs_f64() };
+    let stage_checks = rows.iter().map(|row| stage_check(row, &corners)).collect();
+    let mut outcome = Outcome { rows, missed, left_out, period_check, current_check, stage_checks, usage: pool.usage(), wall_seconds: began.elapsed().as_secs_f64() };
     drop(pool);
 
     let run = crate::report::run_line(&context.root, command)?;
@@ -410,21 +530,41 @@ pub fn rings(root: &Path, sample_name: &str, stages: usize, jobs: usize, cache: 
 #[cfg(test)]
 pub mod tests {
     use super::*;
-    use crate::osc::chain::{Hop, TimedPath};
+    use crate::osc::chain::{Hop, Power, TimedPath};
 
     fn path(start: Edge, arrival_ps: f64) -> TimedPath {
         let hop = Hop { instance: 0, input_slew: 50.0, output: if start == Edge::Rise { Edge::Fall } else { Edge::Rise }, delay: arrival_ps, output_slew: 50.0, load: 3.4 };
         TimedPath { start, hops: vec![hop], arrival: arrival_ps }
     }
 
-    // a ring of 1 ns whose chain sums to the given period
+    // a ring of 1 ns and 60 uA whose chain sums to the given period
     pub fn row(cell: &str, corner: &str, sta_ns: f64) -> Row {
+        row_drawing(cell, corner, sta_ns, 60e-6)
+    }
+
+    // the same ring, with report_power predicting the given current at 1.8 V
+    pub fn row_drawing(cell: &str, corner: &str, sta_ns: f64, predicted: f64) -> Row {
         let tie = ring::tie(cell).unwrap();
-        let stage = Stage { tie, output: "Y".to_string(), function: String::new(), rise_capacitance: 0.0024, fall_capacitance: 0.0023 };
+        let ring_stage = Stage { tie, output: "Y".to_string(), function: String::new(), rise_capacitance: 0.0024, fall_capacitance: 0.0023 };
         let figures = Figures { edges: Vec::new(), periods: vec![1e-9; 10], frequency: 1e9, current: 60e-6, spread: 0.0, step: 2e-12, stop: 20e-9 };
         let timed = Timed { rising: path(Edge::Rise, sta_ns * 500.0), falling: path(Edge::Fall, sta_ns * 500.0), passes: 2 };
         let arcs = vec![(Edge::Rise, vec!["!A1&!S".to_string()]), (Edge::Fall, vec!["default".to_string(), "!A1&!S".to_string()])];
-        Row { stage, corner: corner.to_string(), stages: 11, figures, timed, arcs, tied_arc: "!A1&!S".to_string(), seconds: 1.0 }
+        let total = predicted * 1.8;
+        let design = Power { internal: total * 0.5, switching: total * 0.5 - 2e-11, leakage: 2e-11, total };
+        let stage = Power { internal: total / 22.0, switching: total / 22.0 - 2e-12, leakage: 2e-12, total: total / 11.0 };
+        let power = ChainPower { design, stage, instance: 5 };
+        Row { stage: ring_stage, corner: corner.to_string(), stages: 11, figures, timed, arcs, tied_arc: "!A1&!S".to_string(), power, vdd: 1.8, seconds: 1.0 }
+    }
+
+    #[test]
+    fn a_predicted_current_just_past_ten_percent_misses_either_way() {
+        for (ratio, passes) in [(1.0999, true), (1.1001, false), (0.9001, true), (0.8999, false)] {
+            let row = row_drawing("sky130_fd_sc_hd__inv_4", "tt_svt_b00", 1.0, 60e-6 * ratio);
+            assert!((row.predicted_current() - 60e-6 * ratio).abs() < 1e-15);
+            assert_eq!(row.current_passes(), passes, "{ratio}");
+            assert_eq!(row.passes(), passes, "{ratio}");
+            assert!(row.period_passes());
+        }
     }
 
     #[test]
@@ -443,8 +583,38 @@ pub mod tests {
         CurrentCheck { cell: "c".into(), corner: "k".into(), frequency: 1e9, switched: 1e-13, leakage: (1e-12, 1e-12), least: 1e-4, measured, vdd: 1.8 }
     }
 
+    pub fn stage_check(cell: &str, corner: &str, hand: f64, sta: f64) -> StageCheck {
+        let hand = HandStage { rise_energy: 25e-15, fall_energy: -5e-15, rise_input_slew: 5e-11, fall_input_slew: 5e-11, capacitance: 1e-14, leakage: 5e-12, period: 1e-9, power: hand };
+        StageCheck { cell: cell.into(), corner: corner.into(), arc: "single".into(), instance: 5, hand, sta }
+    }
+
+    fn judged(hand: f64) -> Vec<Result<StageCheck>> {
+        vec![Ok(stage_check(HAND_POWER.0, HAND_POWER.1, hand, 1e-4))]
+    }
+
     fn outcome(period: Result<PeriodCheck>, current: Result<CurrentCheck>) -> Outcome {
-        Outcome { rows: Vec::new(), missed: Vec::new(), left_out: Vec::new(), period_check: period, current_check: current, usage: Usage::default(), wall_seconds: 0.0 }
+        Outcome { rows: Vec::new(), missed: Vec::new(), left_out: Vec::new(), period_check: period, current_check: current, stage_checks: judged(1e-4), usage: Usage::default(), wall_seconds: 0.0 }
+    }
+
+    #[test]
+    fn the_judged_stage_fails_past_its_bound_or_when_missing() {
+        let good = || outcome(Ok(check(1.0, 1.05)), Ok(current(1.5e-4)));
+        for (hand, passes) in [(1.0099e-4, true), (1.0101e-4, false), (0.9901e-4, true), (0.9899e-4, false), (2e-4, false), (1e-7, false)] {
+            let outcome = Outcome { stage_checks: judged(hand), ..good() };
+            assert_eq!(outcome.failures().is_empty(), passes, "{hand}: {:?}", outcome.failures());
+        }
+
+        // an unjudged stage far off is reported only, and a missing or failed sum fails
+        let mut checks = judged(1e-4);
+        checks.push(Ok(stage_check("sky130_fd_sc_hd__mux2i_1", "tt_svt_b00", 2e-4, 1e-4)));
+        assert!(Outcome { stage_checks: checks, ..good() }.failures().is_empty());
+        let failures = Outcome { stage_checks: vec![Ok(stage_check("sky130_fd_sc_hd__inv_4", "tt_hsvt_b10", 1e-4, 1e-4))], ..good() }.failures();
+        assert_eq!(failures, ["hand sum of a stage of sky130_fd_sc_hd__inv_4 at tt_svt_b00 did not run"]);
+        let mut checks = judged(1e-4);
+        checks.push(Err(error("no rise_power")));
+        assert_eq!(Outcome { stage_checks: checks, ..good() }.failures(), ["hand sum of a stage did not run: no rise_power"]);
+        let failures = Outcome { stage_checks: judged(2e-4), ..good() }.failures();
+        assert!(failures[0].contains("200.0000 uW lies +100.00% from report_power's 100.0000 uW, outside 1%"), "{failures:?}");
     }
 
     #[test]

@@ -4,9 +4,9 @@ use crate::cell::measure::Edge;
 use crate::error::Result;
 use crate::osc::hand::{self, DEFAULT, SINGLE};
 use crate::osc::run::{DISCARDED, MEASURED, SPREAD};
-use crate::osc::{CurrentCheck, Outcome, PERIOD_BOUND, PeriodCheck, Row};
+use crate::osc::{CURRENT_BOUND, CurrentCheck, HAND_POWER, Outcome, PERIOD_BOUND, PeriodCheck, Row, StageCheck};
 
-pub const HEADER: &str = "cell,corner,stages,tie,frequency_hz,current_a,period_s,spread_pct,step_s,sta_rising_s,sta_falling_s,sta_period_s,error_pct,tied_arc,rise_arcs,fall_arcs,worker_s,verdict\n";
+pub const HEADER: &str = "cell,corner,stages,tie,frequency_hz,current_a,period_s,spread_pct,step_s,sta_rising_s,sta_falling_s,sta_period_s,error_pct,tied_arc,rise_arcs,fall_arcs,worker_s,verdict,internal_w,switching_w,leakage_w,predicted_current_a,current_error_pct\n";
 
 fn arcs_of(row: &Row, edge: Edge) -> String {
     row.arcs.iter().find(|(found, _)| *found == edge).map(|(_, names)| names.join(" = ")).unwrap_or_default()
@@ -17,7 +17,7 @@ pub fn csv(rows: &[Row]) -> String {
     for row in rows {
         writeln!(
             text,
-            "{},{},{},{},{:.7e},{:.7e},{:.7e},{:.4},{:.3e},{:.7e},{:.7e},{:.7e},{:.3},{},{},{},{:.1},{}",
+            "{},{},{},{},{:.7e},{:.7e},{:.7e},{:.4},{:.3e},{:.7e},{:.7e},{:.7e},{:.3},{},{},{},{:.1},{},{:.6e},{:.6e},{:.6e},{:.6e},{:.3}",
             row.cell(),
             row.corner,
             row.stages,
@@ -35,7 +35,12 @@ pub fn csv(rows: &[Row]) -> String {
             arcs_of(row, Edge::Rise),
             arcs_of(row, Edge::Fall),
             row.seconds,
-            if row.passes() { "pass" } else { "miss" }
+            if row.passes() { "pass" } else { "miss" },
+            row.power.design.internal,
+            row.power.design.switching,
+            row.power.design.leakage,
+            row.predicted_current(),
+            row.current_error() * 100.0
         )
         .expect("string");
     }
@@ -121,6 +126,86 @@ fn current_text(check: &Result<CurrentCheck>) -> String {
     }
 }
 
+fn power_section(text: &mut String, outcome: &Outcome) {
+    writeln!(text, "\n## Ring current from the libraries\n").expect("string");
+    writeln!(
+        text,
+        "OpenSTA's `report_power` runs on each chain after its timing, under a propagated clock on the chain's input whose period is the predicted period, with an activity of 2 a period on the driven input and the output of every stage and the tied inputs held at their level with an activity of 0. \
+         The open end carries the first stage's pin and its wire, so the chain holds every net of the ring once. \
+         The total over VDD is the predicted current, which must lie within {}% of the ring's mean supply current.\n",
+        CURRENT_BOUND * 100.0
+    )
+    .expect("string");
+    writeln!(text, "| cell | corner | clock (ns) | internal (uW) | switching (uW) | leakage (pW) | predicted (uA) | ring (uA) | error (%) |").expect("string");
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|").expect("string");
+    for row in &outcome.rows {
+        writeln!(
+            text,
+            "| {} | {} | {:.4} | {:.3} | {:.3} | {:.2} | {:.2} | {:.2} | {:+.2} |",
+            row.cell(),
+            row.corner,
+            row.timed.period() * 1e9,
+            row.power.design.internal * 1e6,
+            row.power.design.switching * 1e6,
+            row.power.design.leakage * 1e12,
+            row.predicted_current() * 1e6,
+            row.figures.current * 1e6,
+            row.current_error() * 100.0
+        )
+        .expect("string");
+    }
+    if outcome.rows.is_empty() {
+        writeln!(text, "\nNo ring ran with a chain.").expect("string");
+    }
+
+    let (cell, corner) = HAND_POWER;
+    writeln!(
+        text,
+        "\nOne stage of each ring is also summed by hand as (E_rise + E_fall + C x VDD^2) / T plus its leakage, half the time in each state. \
+         Each energy comes from the tied state's own `internal_power` group at the stage's input slew and load in OpenSTA's paths, C is the stage's load of the rising edge (the next pin and 1 fF of wire) and T the clock's period. \
+         The sum of {cell} at {corner}, whose pin holds one energy group, must lie within {}% of OpenSTA's power of the same instance. \
+         The other rows are reported and not judged, because OpenSTA weights an output pin's groups by its own rule where the cell holds several.\n",
+        hand::STAGE_BOUND * 100.0
+    )
+    .expect("string");
+    writeln!(text, "| cell | corner | stage | energy group | E_rise (fJ) | E_fall (fJ) | C (fF) | leakage (pW) | hand sum (uW) | report_power (uW) | difference (%) |").expect("string");
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|").expect("string");
+    let mut failed = Vec::new();
+    for check in &outcome.stage_checks {
+        match check {
+            Ok(check) => stage_row(text, check),
+            Err(cause) => failed.push(cause.to_string()),
+        }
+    }
+    for cause in failed {
+        writeln!(text, "\nA hand sum did not run: {cause}.").expect("string");
+    }
+}
+
+fn stage_row(text: &mut String, check: &StageCheck) {
+    writeln!(
+        text,
+        "| {} | {} | x{} | `{}` | {:.4} | {:.4} | {:.4} | {:.2} | {:.4} | {:.4} | {:+.2}{} |",
+        check.cell,
+        check.corner,
+        check.instance,
+        check.arc,
+        check.hand.rise_energy * 1e15,
+        check.hand.fall_energy * 1e15,
+        check.hand.capacitance * 1e15,
+        check.hand.leakage * 1e12,
+        check.hand.power * 1e6,
+        check.sta * 1e6,
+        check.error() * 100.0,
+        match (check.judged(), check.passes()) {
+            (true, true) => ", passes",
+            (true, false) => ", fails",
+            (false, _) => "",
+        }
+    )
+    .expect("string");
+}
+
 pub fn report(run: &str, outcome: &Outcome) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Rings\n\n{run}\n").expect("string");
@@ -181,6 +266,7 @@ pub fn report(run: &str, outcome: &Outcome) -> Result<String> {
     writeln!(text, "\n## Hand checks\n").expect("string");
     writeln!(text, "{}\n", period_text(&outcome.period_check)).expect("string");
     writeln!(text, "{}", current_text(&outcome.current_check)).expect("string");
+    power_section(&mut text, outcome);
     Ok(text)
 }
 
@@ -189,7 +275,7 @@ mod tests {
     use super::*;
     use crate::error::error;
     use crate::osc::Missed;
-    use crate::osc::tests::row;
+    use crate::osc::tests::{row, row_drawing, stage_check};
     use crate::spice::pool::Usage;
 
     #[test]
@@ -199,7 +285,7 @@ mod tests {
         assert_eq!(lines[0], HEADER.trim_end());
         assert_eq!(
             lines[1],
-            "sky130_fd_sc_hd__mux2i_1,tt_svt_b00,11,A0 driven; A1 and S low,1.0000000e9,6.0000000e-5,1.0000000e-9,0.0000,2.000e-12,5.2500000e-10,5.2500000e-10,1.0500000e-9,5.000,!A1&!S,!A1&!S,default = !A1&!S,1.0,pass"
+            "sky130_fd_sc_hd__mux2i_1,tt_svt_b00,11,A0 driven; A1 and S low,1.0000000e9,6.0000000e-5,1.0000000e-9,0.0000,2.000e-12,5.2500000e-10,5.2500000e-10,1.0500000e-9,5.000,!A1&!S,!A1&!S,default = !A1&!S,1.0,pass,5.400000e-5,5.399998e-5,2.000000e-11,6.000000e-5,0.000"
         );
         assert_eq!(lines[1].split(',').count(), HEADER.split(',').count());
         assert_eq!(arc_text(&row("sky130_fd_sc_hd__mux2i_1", "tt_svt_b00", 1.0)), "rise: `!A1&!S`, fall: default or `!A1&!S` (equal tables)");
@@ -213,17 +299,44 @@ mod tests {
             left_out: vec![Missed { project: "fatgate", cell: "sky130_fd_sc_hd__inv_4".into(), corner: "tt_hsvt_b10".into(), reason: "left out as fatgate:liberty:sky130_fd_sc_hd__inv_4/tt_hsvt_b10/present: arcs".into() }],
             period_check: Err(error("no ring")),
             current_check: Err(error("no ring")),
+            stage_checks: vec![Ok(stage_check("sky130_fd_sc_hd__inv_4", "tt_svt_b00", 1.5e-4, 1e-4)), Err(error("no internal_power groups"))],
             usage: Usage::default(),
             wall_seconds: 0.0,
         };
         let text = report("Made by a test.", &outcome).unwrap();
         assert!(text.starts_with("# Rings\n\nMade by a test.\n"));
-        assert_eq!(text.matches("| sky130_fd_sc_hd__mux2i_1 |").count(), 1, "{text}");
+        let rings = text.split("## Hand checks").next().unwrap();
+        assert_eq!(rings.matches("| sky130_fd_sc_hd__mux2i_1 |").count(), 1, "{text}");
         assert!(text.contains("| sky130_fd_sc_hd__mux2i_1 | tt_svt_b00 | 11 | A0 driven, A1 and S low | 1.0000 | 60.00 | 1.0000 | 1.0500 | +5.00 |"), "{text}");
         assert!(text.contains("- sky130_fd_sc_hd__mux2i_1 at tt_hsvt_b10: STA period 1.2 ns, +20%\n"), "{text}");
         assert!(text.contains("The hand sum of the period did not run: no ring."));
         assert!(text.contains("These rings were not run, because the build left their cell out"), "{text}");
         assert!(text.contains("- sky130_fd_sc_hd__inv_4 at tt_hsvt_b10: left out as fatgate:liberty:"), "{text}");
-        assert!(!outcome.failures().iter().any(|failure| failure.contains("inv_4")), "{:?}", outcome.failures());
+        assert!(!outcome.failures().iter().any(|failure| failure.contains("inv_4 at tt_hsvt_b10")), "{:?}", outcome.failures());
+
+        // every ring with a chain has its prediction, and each stage sum its row or its cause
+        assert!(text.contains("| sky130_fd_sc_hd__mux2i_1 | tt_hsvt_b10 | 1.2000 | 54.000 | 54.000 | 20.00 | 60.00 | 60.00 | +0.00 |"), "{text}");
+        assert!(text.contains("| sky130_fd_sc_hd__inv_4 | tt_svt_b00 | x5 | `single` | 25.0000 | -5.0000 | 10.0000 | 5.00 | 150.0000 | 100.0000 | +50.00, fails |"), "{text}");
+        assert!(text.contains("A hand sum did not run: no internal_power groups."), "{text}");
+    }
+
+    #[test]
+    fn a_ring_whose_prediction_misses_leaves_the_table_of_rings() {
+        let rows = vec![row_drawing("sky130_fd_sc_hd__inv_4", "tt_svt_b00", 1.0, 66.1e-6)];
+        let text = csv(&rows);
+        assert!(text.lines().nth(1).unwrap().contains(",miss,5.949000e-5,5.948998e-5,2.000000e-11,6.610000e-5,10.167"), "{text}");
+        let outcome = Outcome {
+            rows,
+            missed: Vec::new(),
+            left_out: Vec::new(),
+            period_check: Err(error("no ring")),
+            current_check: Err(error("no ring")),
+            stage_checks: Vec::new(),
+            usage: Usage::default(),
+            wall_seconds: 0.0,
+        };
+        let text = report("Made by a test.", &outcome).unwrap();
+        assert!(text.contains("No ring passed."), "{text}");
+        assert!(text.contains("| 66.10 | 60.00 | +10.17 |"), "{text}");
     }
 }
