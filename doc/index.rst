@@ -765,7 +765,7 @@ An input's energy is written only under the ``when`` of a holding state, without
 Rings
 -----
 
-``fatgate rings`` measures ring oscillators at transistor level and predicts their period from the written libraries with OpenSTA ("fatgate architecture", section Oscillators). It reads ``build/lib/CORNER.lib``, ``build/netlists/CORNER/CELL.spice`` and ``build/models/fatgate_devices.spice`` of every corner of its sample, so ``fatgate build`` runs first. The ``ci`` sample runs the rings of inv_4 and mux2i_1 at ``tt_svt_b00`` and ``tt_hsvt_b10``, and the ``full`` sample runs every cell with a ring at the 35 corners of the matrix, each with the corner's library of ``fatgate build --sample full``.
+``fatgate rings`` measures ring oscillators at transistor level and predicts their period and mean supply current from the written libraries with OpenSTA ("fatgate architecture", section Oscillators). It reads ``build/lib/CORNER.lib``, ``build/netlists/CORNER/CELL.spice`` and ``build/models/fatgate_devices.spice`` of every corner of its sample, so ``fatgate build`` runs first. The ``ci`` sample runs the rings of inv_4 and mux2i_1 at ``tt_svt_b00`` and ``tt_hsvt_b10``, and the ``full`` sample runs every cell with a ring at the 35 corners of the matrix, each with the corner's library of ``fatgate build --sample full``.
 
 Rings and chains
 ~~~~~~~~~~~~~~~~
@@ -836,19 +836,32 @@ The script sets the command units to ps and fF and prints ``report_parasitic_ann
 
 The side inputs are constants, so OpenSTA times each stage with the conditional arc of its tied state (M6, R4). For each output edge, ``src/osc/hand.rs`` looks up every arc of the driven input at each stage's slew and load as OpenSTA reports them, and names the arcs whose table gives OpenSTA's delay within 0.01 ps at every stage. A delay that no arc gives fails the chain. Where the tied state is the slowest, its table and the default arc's envelope agree and both are named. OpenSTA 3.1.0 still carries into a pin the largest output slew of all the arcs, the envelope of the default arc included, so a stage whose tied state has a faster edge than another state passes a slower slew to the next stage than its own table gives.
 
+Ring current
+~~~~~~~~~~~~
+
+After the timing, ``sta/power.tcl`` runs behind ``build/rings/CORNER/CELL.power.tcl``, which sets the chain's variables and ``period`` (the predicted period in ps), ``driven``, ``output``, ``ties`` and ``stage``, and sources ``sta/chain.tcl`` and then the power script, so that the chain is timed again to the same slews. OpenSTA's output goes to ``build/rings/CORNER/CELL.power.txt``.
+
+The script puts a clock of the predicted period on ``a`` and propagates it, because OpenSTA's power reads an ideal clock's slew of zero in place of the chain's own slews. It sets an activity of 2 a period with a duty of 0.5 on the driven input and the output of every stage, and an activity of 0 with the tied level as duty on each tied input. ``-global`` is not used, because OpenSTA 3.1.0 did not take mux2i_1's ``1'b0`` ties for constants and would toggle them too (the ``1'b1`` ties of other cells were not probed). In a probe with ``sta`` 3.1.0 on mux2i_1's chain and library at ``tt_svt_b00``, built at commit 48d87ab, ``-global -activity 2`` under an ideal clock predicted 104.8 uA against the ring's 60.9 uA. The open end ``y`` carries the first stage's pin and its wire, so every net of the ring is counted once, and the net on ``a``, which OpenSTA counts nowhere, stands for none. ``report_power`` is printed for the chain and for its middle stage, ``x5`` of 11.
+
+``src/osc/chain.rs`` fails the prediction on a line that holds "warning" or "error", on a count of design totals or stage rows other than one, on a field that is not a number, on a negative or zero power, and on parts that do not sum to their total within 1e-5. The total power over VDD is the predicted current, which must lie within 10% of the ring's mean supply current, the bound of timed paths, because the prediction rests on the same tables.
+
+OpenSTA weights the energy groups of an output pin by its own rule. In the same probe, with this script's set-up, OpenSTA's power debug output (``sta::set_debug power 2``) gave each of the three groups of Y related to A0, the default group, ``!A1&!S`` and ``A1&!S``, a duty of 1 and a weight of one third, although A1 and S are held low with an activity of 0 and ``A1&!S`` never holds. A stage's internal power is thus the mean of the three groups' energies, where the ring runs in the ``!A1&!S`` state alone. inv_4 has one group and is not affected.
+
 Hand checks
 ~~~~~~~~~~~
 
-Two hand checks run on every ``fatgate rings``. The period check takes mux2i_1's ring at ``tt_svt_b00``, reads the ``!A1&!S`` tables of the tied state from the library and repeats a rising and a falling stage, each loaded by the next stage's pin at its edge and the wire, until both slews move by under 0.1 fs. The sum of the two delays times the stages must lie within 10% of the ring's period. The current check takes inv_4's ring at ``tt_svt_b00``. Its least current is f x C x VDD plus the leakage, with f the ring's frequency, C every net's wire and next pin at the mean of its rise and fall capacitance, and the leakage of the two states of a stage from the library, half the time each. The ring must draw from 1 to under 2 times its least current: the cell's own drain and internal capacitance and its crossing current come on top, and a doubled or halved current leaves the range. A hand check that cannot run, because its ring missed or did not run, fails the command.
+Three hand checks run on every ``fatgate rings``. The period check takes mux2i_1's ring at ``tt_svt_b00``, reads the ``!A1&!S`` tables of the tied state from the library and repeats a rising and a falling stage, each loaded by the next stage's pin at its edge and the wire, until both slews move by under 0.1 fs. The sum of the two delays times the stages must lie within 10% of the ring's period. The current check takes inv_4's ring at ``tt_svt_b00``. Its least current is f x C x VDD plus the leakage, with f the ring's frequency, C every net's wire and next pin at the mean of its rise and fall capacitance, and the leakage of the two states of a stage from the library, half the time each. The ring must draw from 1 to under 2 times its least current: the cell's own drain and internal capacitance and its crossing current come on top, and a doubled or halved current leaves the range. The stage check sums the middle stage of every ring by hand as (E_rise + E_fall + C x VDD^2) / T plus its leakage, half the time in each state. Each energy is read from the tied state's own group at the stage's input slew and load in OpenSTA's paths, in the capacitance unit times the square of the voltage unit, C is the load of the stage's rising edge, the next pin and 1 fF of wire, and T is the clock's period. The sum of inv_4's stage at ``tt_svt_b00`` must lie within 1% of OpenSTA's power of that instance. It reads the tables, slews and load that OpenSTA reads, so only printed rounding separates the two, and a doubled energy or a unit off by 1000 leaves the bound. The sums of the other rings are reported and not judged, because mux2i_1's differ by OpenSTA's weighting. A hand check that cannot run, because its ring missed or did not run, fails the command.
 
 Results
 ~~~~~~~
 
-``build/rings.csv`` holds a row for each ring that ran, and ``build/reports/rings.md``, committed as ``reports/rings.md``, gives frequency, current, ring period, STA period, error, spread and the arc OpenSTA took for each ring that passed, each figure also against the same cell at ``tt_svt_b00``, then the rings that missed and both hand checks. A ring that misses is left out of the table, listed below it and written to ``build/rings_missed.txt`` as ``fatgate:rings:CELL/CORNER``, or ``matrix:rings:CELL/CORNER`` in the ``full`` sample, with its measured error, and the command fails. A ring whose cell the build left out of the corner's library, with its row in ``build/excluded.txt``, is not run and is listed under the table with that row, which already stands in ``signoff/pending``. A cell absent from a library without such a row is a miss.
+``build/rings.csv`` holds a row for each ring that ran, and ``build/reports/rings.md``, committed as ``reports/rings.md``, gives frequency, current, ring period, STA period, error, spread and the arc OpenSTA took for each ring that passed, each figure also against the same cell at ``tt_svt_b00``, then the rings that missed and the hand checks. Under Ring current from the libraries it gives, for every ring with a chain, the clock, ``report_power``'s internal, switching and leakage power, the predicted and the measured current and the error, and the stage sum of each ring beside OpenSTA's power of that stage. ``build/rings.csv`` keeps its earlier columns and adds ``internal_w``, ``switching_w``, ``leakage_w``, ``predicted_current_a`` and ``current_error_pct`` after ``verdict``, which now counts the current too. A ring that misses is left out of the table, listed below it and written to ``build/rings_missed.txt`` as ``fatgate:rings:CELL/CORNER``, or ``matrix:rings:CELL/CORNER`` in the ``full`` sample, with its measured error, and the command fails. A ring whose cell the build left out of the corner's library, with its row in ``build/excluded.txt``, is not run and is listed under the table with that row, which already stands in ``signoff/pending``. A cell absent from a library without such a row is a miss.
 
 In ``fatgate rings --sample full --jobs 6`` at commit e04efe4, on the libraries of the release build at commit 59f5c60, 244 of the 245 rings ran and passed in 1084 s of wall time and 6349 s of worker time on six workers that other runs shared. The ring of inv_4 at ``tt_lvt_b06`` was not run, because the build left that cell out of its library (Release build). The predicted periods lay from -7.07% (nand3_2 at ``tt_hsvt_b10``) to +9.02% (mux2i_1 at ``tt_hhvt_b10``) of the rings', with nand2_1 and nand3_2 always short, from -1.80 to -7.07%, and the other cells long. ``fatgate verify rings`` on those 244 rings passed in 1008 s, the largest current difference +0.069% (inv_4 at ``tt_llvt_b00``). That run predates the listing of left-out rings, so it ended with the left-out ring as a miss. ``fatgate rings --sample full --jobs 4`` then ran in the same tree with a binary built at commit 00f7884, which lists it, read all 716 simulations from the cache in 36 s and passed.
 
 In ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` under two cores (taskset) at commit c37024c, which took 40 s, the predicted period lay +0.05% and +0.44% from inv_4's rings at ``tt_svt_b00`` and ``tt_hsvt_b10``, and +2.75% and +4.87% from mux2i_1's. OpenSTA took the ``!A1&!S`` arc of mux2i_1 at every stage, on the falling edge together with the default arc, whose delay table the tied state sets there. The hand sum of mux2i_1's ring at ``tt_svt_b00`` lay +0.45% from the ring and 2.23% under OpenSTA's period: the hand sum carries the tied state's own falling slew of 61.0 ps, where OpenSTA carries 73.4 ps, the largest of the arcs from A0. inv_4's ring at ``tt_svt_b00`` drew 1.568 times its least current. ``fatgate verify rings`` at the same commit, which took 31 s, held the four currents within 0.05% of its own rings.
+
+In ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` under two cores (taskset) at commit 9914401, which took 36 s, the current predicted by ``report_power`` lay +0.10% and -0.61% from inv_4's rings at ``tt_svt_b00`` and ``tt_hsvt_b10`` (413.36 uA against 412.96 uA, 314.98 uA against 316.93 uA), and -0.05% and -1.37% from mux2i_1's (60.87 uA against 60.90 uA, 45.17 uA against 45.79 uA). The hand sum of inv_4's stage at ``tt_svt_b00``, from 25.1071 fJ rising, -5.5299 fJ falling, 10.6013 fF and 5.83 pW at 0.7972 ns, gave 67.6408 uW, equal to ``report_power``'s within the six digits of the report. At ``tt_hsvt_b10`` the unjudged sum of inv_4 agreed as closely, at 51.5424 uW. mux2i_1's sums of the ``!A1&!S`` group lay 3.23% and 4.11% under OpenSTA's stage, which takes the mean of three groups. Its prediction still lies close to the ring because two errors of opposite sign meet: the equal weighting raises the stage, and the predicted period, 2.75% and 4.87% longer than the ring's, lowers every power that the clock sets.
 
 Threshold fit
 -------------
@@ -1323,6 +1336,9 @@ Integration tests
    * - ``tests/rings.rs``
      - ``every_chain_is_timed_with_its_tied_arc``, ``a_missing_or_garbled_spef_fails_the_chain``
      - OpenSTA reads the chain of every tie on both committed libraries with no warning, the tied state's arc gives its delay at every stage on both edges, every stage's load holds the wire, and a missing SPEF, a garbled one and one with a net that no resistor joins each fail. The tests need OpenSTA on PATH.
+   * - ``tests/rings.rs``
+     - ``report_power_meets_the_hand_sum_of_an_inverter_stage``, ``report_power_weights_every_group_of_the_mux_alike``, ``a_missing_power_script_fails``
+     - on both committed libraries the hand sum of inv_4's middle stage lies within 1% of ``report_power``'s and the chain's total is 11 times the stage, mux2i_1's stage internal power at ``tt_svt_b00`` is the mean of its three A0 groups within 0.01% and more than 2% from the ``!A1&!S`` group alone, and a missing power script fails
    * - ``tests/cli.rs``
      - ``rings_refuse_an_even_count_and_a_missing_library_before_running``
      - ``fatgate rings`` without libraries names the missing file, and with the committed libraries and ``--stages 10`` refuses inv_4's ring before any worker starts, writing nothing
@@ -1501,3 +1517,9 @@ Limits
    * - inv_4's ring current over its least current
      - 1 to under 2
      - the ring's current, in ``fatgate rings``
+   * - current predicted by ``report_power`` against the ring's mean supply current
+     - 10%
+     - the libraries' internal power, switching and leakage and the chain's activity, in ``fatgate rings``
+   * - hand sum of inv_4's middle stage at ``tt_svt_b00`` against ``report_power``'s power of that stage
+     - 1%
+     - the power set-up, its units and a doubled or halved energy, in ``fatgate rings``

@@ -90,7 +90,7 @@ fatgate osc fit build/osc/synth.csv --grid full --known build/osc/synth_shifts.c
 | `fatgate bench devices [--jobs N]` | Runs the full device sweep afresh, without the cache, and writes its throughput report. |
 | `fatgate models` | Writes `build/models/fatgate_devices.spice` alone. |
 | `fatgate netlists [--sample ci\|full]` | Writes the variant netlists of every cell of the sample at all 35 corners from `build/ladder.csv`, without simulating. |
-| `fatgate rings [--sample ci\|full] [--stages N] [--jobs N] [--no-cache]` | Runs the rings of the sample at transistor level through the worker pool, on the variant netlists and the shifted device file as characterised, and times each ring's chain with OpenSTA (`sta/chain.tcl`) on the library that `build` wrote. `ci` (the default) runs the rings of inv_4 and mux2i_1 at `tt_svt_b00` and `tt_hsvt_b10`, and `full` every cell but buf_1 at the 35 corners of the matrix. `--stages` sets the stages of each ring (default 11), and an even count or one under 3 is refused before anything runs. The command fails when a ring does not oscillate steadily, when its predicted period misses the ring's by more than 10%, or when a hand check fails. |
+| `fatgate rings [--sample ci\|full] [--stages N] [--jobs N] [--no-cache]` | Runs the rings of the sample at transistor level through the worker pool, on the variant netlists and the shifted device file as characterised, and times each ring's chain with OpenSTA (`sta/chain.tcl`) on the library that `build` wrote. OpenSTA's `report_power` (`sta/power.tcl`) then predicts each ring's mean supply current from the library's internal power, switching power and leakage. `ci` (the default) runs the rings of inv_4 and mux2i_1 at `tt_svt_b00` and `tt_hsvt_b10`, and `full` every cell but buf_1 at the 35 corners of the matrix. `--stages` sets the stages of each ring (default 11), and an even count or one under 3 is refused before anything runs. The command fails when a ring does not oscillate steadily, when its predicted period or its predicted current misses the ring's by more than 10%, when `report_power` gives no figures, or when a hand check fails. |
 | `fatgate osc synth [--sample ci\|full] [--jobs N] [--no-cache]` | Runs rings at threshold shifts that are known and off the model grid, and writes them as a measurement file, `build/osc/synth.csv`, with the shift of each flavour in `build/osc/synth_shifts.csv`. `ci` (the default) is inv_4's ring at `tt_svt_b00` shifted by +17 mV at 25 C, and `full` adds inv_4 at every flavour, inv_4 at `tt_hsvt_b10`, mux2i_1 at `tt_svt_b00` and `tt_hsvt_b10`, and inv_4 at -40 and 125 C and at 1.62 V. |
 | `fatgate osc fit FILE [--grid ci\|full] [--known FILE] [--jobs N] [--no-cache]` | Reads a measurement file with the columns `oscillator, cell, flavour, bias_pct, stages, vdd_v, temp_c, freq_hz, idd_a`, runs each distinct ring at every shift of the grid, and fits one threshold shift a flavour by least squares on ln f and ln I. `full` (the default) is the grid from -60 to +60 mV in steps of 10 mV, and `ci` the five shifts from -40 to +40 mV. The first row of each flavour is run again at its fitted shift. `--known` names the shifts that synth applied, and each fitted shift must then lie within 1 mV of its own. The command fails on a garbled file, naming the line, on a shift past the grid, on a direct run that misses the model, and on a known shift that is missed. |
 | `fatgate verify [fits\|ladder\|devices\|liberty\|bias\|capacitance\|mapping\|leakage\|rings\|power\|all] [--cell CELL] [--corner CORNER]` | Runs the project's own checks on what the build wrote, through the ngspice binary, decks of its own and, where a shifted device runs, its own copy of the shifted devices. `fits` judges the two-parameter fit of both pairs, `ladder` holds every synthetic rung's threshold to its target, `liberty` reads every Liberty back, `bias` holds the variant netlists to an independent rewrite on lengths and delays, `capacitance` holds each written input capacitance to a direct run, `devices` plays the device tables back against direct operating points and holds their figures and bins to its own runs, `mapping` maps `synth/small.v` with Yosys onto every written library, `leakage` holds every written leakage state to direct runs of the independently rewritten netlist at two gmin values, `rings` holds each ring's mean supply current in `build/rings.csv` within 5% of an ngspice-binary run of a ring that verify builds by its own rule, `power` holds every written energy at fixed points between the index points to settled direct runs of that netlist at two time steps, and `all` (the default) runs the ten. `--cell` and `--corner`, each given once for every name, narrow `bias`, `leakage` and `power` to those cells and corners for the planted faults, and the other checks refuse them. |
@@ -122,11 +122,12 @@ Everything under `build/` is written by the commands above and is never committe
 | `devices/bins.csv` | For every table: the model bin at the biased length with its limits, the bin at the drawn length, the crossing flag and the bin that ngspice reported |
 | `bench/sky130_fd_sc_hd__inv_4.spice` | The bench's variant subcircuits |
 | `excluded.txt` | One `fatgate:liberty:CELL/CORNER/present` row for each cell left out of a library, or `matrix:liberty:CELL/CORNER/present` in the full sample |
-| `rings.csv` | From `fatgate rings`: each ring's cell, corner, stages and tie, its frequency, mean supply current, period, spread of periods and time step, OpenSTA's delays for a rising and a falling start and their sum, the error against the ring, the arc of the tied state and the arcs whose tables give OpenSTA's delays, its worker time, and its verdict |
+| `rings.csv` | From `fatgate rings`: each ring's cell, corner, stages and tie, its frequency, mean supply current, period, spread of periods and time step, OpenSTA's delays for a rising and a falling start and their sum, the error against the ring, the arc of the tied state and the arcs whose tables give OpenSTA's delays, its worker time, its verdict, and then `report_power`'s internal, switching and leakage power, the predicted current and its error against the ring |
 | `rings_missed.txt` | One `fatgate:rings:CELL/CORNER` row (`matrix:rings:CELL/CORNER` in the full sample), with its measured error or failure, for each ring that missed |
 | `rings/CELL.v`, `rings/CELL.spef` | The chain of each ring cell as Verilog, and its wires as SPEF |
 | `rings/CORNER/CELL.tcl`, `rings/CORNER/CELL.txt` | The variables that `sta/chain.tcl` reads, and OpenSTA's output |
-| `reports/rings.md` | Frequency, current, ring period, STA period and its error, spread and the arc OpenSTA took for each ring that passed, the rings that missed, and both hand checks, with the run that made them |
+| `rings/CORNER/CELL.power.tcl`, `rings/CORNER/CELL.power.txt` | The same variables with those of `sta/power.tcl`, and OpenSTA's output with `report_power` |
+| `reports/rings.md` | Frequency, current, ring period, STA period and its error, spread and the arc OpenSTA took for each ring that passed, the rings that missed, both hand checks, and the current that `report_power` predicts for every ring with a chain beside the hand sum of one of its stages, with the run that made them |
 | `osc/synth.csv`, `osc/synth_shifts.csv` | From `fatgate osc synth`: the synthetic measurement file, and the shift that each flavour's rows were run at |
 | `osc/netlists/CORNER_SHIFTmV/CELL.spice` | The extracted netlist at the corner, with every device on its rung's `fatgate_` copy and the shift added to its `dvt` |
 | `osc/curves.csv` | From `fatgate osc fit`: the frequency and current of every distinct ring of the file at every shift of the grid |
@@ -181,7 +182,7 @@ No plotting crate is used, because a histogram is a few rectangles and labels th
 
 A ring is an odd number of stages of one cell at one corner, 11 by default, each stage driving the next stage's input and a wire of 1 fF. The side inputs are tied so that the cell inverts: nand2_1 with B high, nand3_2 with B and C high, o21ai_1 with A2 low and B1 high, xor2_1 with B high, mux2i_1 with A1 and S low, and a2bb2o_1 driven at A1_N with A2_N, B1 and B2 low. buf_1 gets no ring. Before anything runs, each ring's parity is checked from the output function in the library, so that an even count or a tie under which the cell does not invert is refused.
 
-The transistor-level ring starts from nets that alternate from 0 V at n0, runs past the 14th rise of n0, and gives the frequency and the mean current of the VPWR and VPB supplies over the ten periods after the first three. The chain is the same stages opened at n0, written as Verilog with the side inputs as constants and with the same wires as SPEF. OpenSTA times it for a rising and a falling start, with each input slew set to the chain's own output slew until neither moves by 0.1 ps, and the sum of the two delays is the predicted period. It must lie within 10% of the ring's, and `fatgate verify rings` holds each ring's current within 5% of a run of the ngspice binary on a ring that it builds by its own rule. `reports/rings.md` is a copy of `build/reports/rings.md`, and its second line names the run that made it.
+The transistor-level ring starts from nets that alternate from 0 V at n0, runs past the 14th rise of n0, and gives the frequency and the mean current of the VPWR and VPB supplies over the ten periods after the first three. The chain is the same stages opened at n0, written as Verilog with the side inputs as constants and with the same wires as SPEF. OpenSTA times it for a rising and a falling start, with each input slew set to the chain's own output slew until neither moves by 0.1 ps, and the sum of the two delays is the predicted period. It must lie within 10% of the ring's. `report_power` on the chain, under a clock of the predicted period with every stage switching twice a period and the ties held, gives the predicted current, its total power over VDD, which must lie within 10% of the ring's mean supply current. `fatgate verify rings` holds each ring's current within 5% of a run of the ngspice binary on a ring that it builds by its own rule. `reports/rings.md` is a copy of `build/reports/rings.md`, and its second line names the run that made it.
 
 ## Threshold fit
 
