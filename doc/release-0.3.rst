@@ -24,9 +24,9 @@ Contents
    * - Internal power in every library from settled runs, and ``fatgate verify power``
      - ``fatgate build``, ``fatgate verify power``
      - built
-   * - The ring current predicted from the libraries by OpenSTA's ``report_power`` within 10% of the ring's
-     - none yet
-     - not built. ``project:unbuilt:ring_power`` stands in the pending list.
+   * - The ring current predicted from the libraries by OpenSTA's ``report_power`` within 10% of the ring's, with one stage summed by hand
+     - ``fatgate rings``
+     - built
    * - The threshold fit: one shift a flavour fitted to the frequency and current of measured rings, with synthetic rings at known shifts for CI and the release build
      - ``fatgate osc synth``, ``fatgate osc fit``
      - built
@@ -121,9 +121,6 @@ At the commit of this note, ``signoff/pending`` holds these rows.
    * - row
      - what is open
      - part of release 0.3
-   * - ``project:unbuilt:ring_power``
-     - the ring current predicted from the libraries by OpenSTA's ``report_power`` on the chain, within 10% of the transistor-level ring's mean current at each CI corner, with one stage summed by hand
-     - yes
    * - ``project:unbuilt:later``
      - the ss and ff corners, the 3.3 V devices in level-shifter benches and the flavour-assignment study
      - no, later work

@@ -178,7 +178,7 @@ pub fn svg(cell: &str, rows: &[Row]) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::osc::tests::row;
+    use crate::osc::tests::{row, row_drawing};
 
     const CELL: &str = "sky130_fd_sc_hd__nand2_1";
 
@@ -190,9 +190,10 @@ mod tests {
                 let corner = Corner { flavour: *flavour, bias_pct: *bias_pct }.name();
                 let order = ((rung * 3) % 7) as f64;
                 let frequency = 1e9 * (1.0 + order * 0.1 + bias as f64 * 0.013);
-                let mut made = row(CELL, &corner, 1e9 / frequency);
+                let current = 1e-4 * (2.0 - ((rung * 5) % 7) as f64 * 0.1 - bias as f64 * 0.017);
+                let mut made = row_drawing(CELL, &corner, 1e9 / frequency, current);
                 made.figures.frequency = frequency;
-                made.figures.current = 1e-4 * (2.0 - ((rung * 5) % 7) as f64 * 0.1 - bias as f64 * 0.017);
+                made.figures.current = current;
                 rows.push(made);
             }
         }
@@ -294,8 +295,12 @@ mod tests {
         }
         assert!(svg(CELL, &missed).unwrap_err().0.contains("no ring passed"));
         let mut garbled = rows();
-        garbled[3].figures.current = f64::NAN;
-        assert!(svg(CELL, &garbled).unwrap_err().0.contains("has a current of NaN"));
+        let corner = garbled[3].corner.clone();
+        let sta_ns = garbled[3].timed.period() * 1e9;
+        garbled[3] = row_drawing(CELL, &corner, sta_ns, -1e-4);
+        garbled[3].figures.current = -1e-4;
+        assert!(garbled[3].passes());
+        assert!(svg(CELL, &garbled).unwrap_err().0.contains("has a current of -1e-4"), "{}", svg(CELL, &garbled).unwrap_err());
         let mut twice = rows();
         twice.push(twice[0].clone());
         assert!(svg(CELL, &twice).unwrap_err().0.contains("the ring at tt_llvt_b00 is given twice"));
