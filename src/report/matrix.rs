@@ -235,14 +235,17 @@ fn excluded(root: &Path) -> Result<Vec<pending::Row>> {
 // a cell absent from a library is taken as left out only where the build's exclusions list it
 pub fn gather(root: &Path, cells: &[&str]) -> Result<Vec<CellMatrix>> {
     let corners = matrix();
-    let libraries: Vec<(Group, Units)> = corners
+    // every library is read before the first failure in corner order is named, so that the
+    // message does not depend on which reader finished first
+    let read: Vec<Result<(Group, Units)>> = corners
         .par_iter()
         .map(|corner| {
             let library = read_library(root, &corner.name())?;
             let units = units(&library)?;
             Ok((library, units))
         })
-        .collect::<Result<Vec<_>>>()?;
+        .collect();
+    let libraries = read.into_iter().collect::<Result<Vec<(Group, Units)>>>()?;
     let mut rows: Option<Vec<pending::Row>> = None;
     let mut matrices = Vec::new();
     for cell in cells {
