@@ -186,7 +186,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - Release 0.3 had no CI budget, and the planted faults took 999 s of a 2222 s CI run on 2 cores because each rebuilt the whole sample.
      - high
      - Each fault builds with the narrowest command that writes what its check reads, and CI runs two rings a corner and the oscillator fit on one ring with a short grid.
-     - ``signoff/fatgate.toml``: ``p_only_bias`` checks with ``fatgate verify bias --cell sky130_fd_sc_hd__inv_4 --corner tt_hhvt_b10`` and ``leakage_complement`` with ``fatgate verify leakage --cell sky130_fd_sc_hd__inv_4``, and ``src/verify/mod.rs`` ``scope_refuses_unknown_names_and_unscoped_checks``. The rings and the fit are built by the release 0.3 issues. ``.ci/run`` prints its wall time on every run.
+     - ``signoff/fatgate.toml``: ``p_only_bias`` checks with ``fatgate verify bias --cell sky130_fd_sc_hd__inv_4 --corner tt_hhvt_b10`` and ``leakage_complement`` with ``fatgate verify leakage --cell sky130_fd_sc_hd__inv_4``, and ``src/verify/mod.rs`` ``scope_refuses_unknown_names_and_unscoped_checks``. ``.ci/run`` prints its wall time on every run. On 2 cores, from clean clones with an empty HOME and other runs on the other cores, the faults took 1431 s of 3373 s at commit 4a34a8b and 491 s of 3422 s at commit 48d87ab, where release 0.3's rings, fit and energy runs had been added. The whole run is over the plan's 45 minutes, and ``project:budget:ci_time`` stands in ``signoff/pending``.
    * - M6
      - A timed path through an a2bb2o_1 stage whose side input sat in a faster state came out 11% slow in OpenSTA, because the single arc held the slowest state.
      - high

@@ -1151,6 +1151,8 @@ Sign-off
 
 With the libraries of ``fatgate build --sample ci --no-cache --jobs 2 --bench`` at commit 75435de, ``signoff run signoff/fatgate.toml --only liberty,arcs -v`` passed 56 of 56 liberty items and 796 of 796 arcs items, 46 of them energy items, each a pin's rise plus fall energy at 10 ps and 0.5 fF against signoff's own run within a factor of 1.35. Where the direct energy exceeded 1 fJ the largest difference was a2bb2o_1's X at ``tt_hsvt_b10``, 20.99 fJ against 21.97 fJ (-4.5%).
 
+In ``.ci/run`` at commit ba64810, run from a clean clone with an empty HOME on 6 cores, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable, since the clone had no ``../shared`` beside it. Its liberty check passed 56 of 56 items, logic 16 of 16, arcs 796 of 796 with the conditional arcs and the energy items, reference 1 of 1, rebuilt 2 of 2 and faults 6 of 6 in 266 s, and the ``tt_svt_b00`` kit median error was 8.685%. ``fatgate verify all`` passed, and the whole run took 1647 s. On 2 cores, at commit 48d87ab, the same run ended SIGNOFF PASS in 3422 s with the faults in 491 s, against 3373 s and 1431 s at commit 4a34a8b before the faults were narrowed, both with other runs on the other cores. That is over the plan's 45 minutes, and ``project:budget:ci_time`` stands in ``signoff/pending``.
+
 In ``.ci/run`` at commit 56e041c, run from a clean clone with an empty HOME on 2 cores, with all eight cells, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 56 of 56 items, logic 16 of 16, arcs 446 of 446, reference 1 of 1, rebuilt 2 of 2 and faults 5 of 5, and the ``tt_svt_b00`` kit median error was 7.452%. The whole ``.ci/run`` took 2042 s on those 2 cores, 870 s of it in the five faults. At commit 76d1355, with five cells, the same run took 1024 s, 469 s of it in the faults, and the kit median error was 6.462%.
 
 In ``.ci/run`` at commit 53e00f3, with inv_4 alone, ``signoff run signoff/fatgate.toml`` ended SIGNOFF PASS with 7 checks passed and lock and spec not applicable. Its liberty check passed 14 of 14 items, logic 2 of 2, reference 1 of 1, arcs 24 of 24, rebuilt 2 of 2 and faults 3 of 3, and the ``tt_svt_b00`` kit median error was 2.9776%. It compared capacitance and leakage only roughly and left a tighter bound on both to the project. The whole ``.ci/run`` took 720 s on those 2 cores, 273 s of it in the three faults. At commit 027931c, before the stop, the kept circuits and the shared queue, the same run took 910 s.

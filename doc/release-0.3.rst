@@ -124,6 +124,9 @@ At the commit of this note, ``signoff/pending`` holds these rows.
    * - ``project:unbuilt:later``
      - the ss and ff corners, the 3.3 V devices in level-shifter benches and the flavour-assignment study
      - no, later work
+   * - ``project:budget:ci_time``
+     - CI took 3422 s on 2 cores at commit 48d87ab, against the plan's 45 minutes
+     - yes, since the settled energy runs and ``fatgate verify power`` added the most
    * - ``matrix:liberty:sky130_fd_sc_hd__inv_4/tt_lvt_b06/present``
      - inv_4 left out of the matrix library of ``tt_lvt_b06``, because signoff's arcs check found its falling delay between grid points at a slew of 1244 ps and 25.03 fF 2.01 ps (5.9%) short of ngspice, past the bound of 5% or 2 ps
      - no, the matrix of release 0.2

@@ -176,7 +176,7 @@ No plotting crate is used, because a histogram is a few rectangles and labels th
 
 ## Committed samples
 
-`liberty/tt_svt_b00.lib` and `liberty/tt_hsvt_b10.lib` are the two CI libraries as `fatgate build --sample ci` writes them, and signoff's `[[rebuilt]]` holds each to the CI rebuild. `reports/fits.md`, `reports/ladder.md`, `reports/bias.md`, `reports/devices.md`, `reports/leakage.md`, `reports/histograms.md`, `reports/throughput.md`, `reports/device_throughput.md` and `reports/rings.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it. The pictures under `reports/histograms/` come from the same run as `reports/histograms.md`.
+`liberty/tt_svt_b00.lib` and `liberty/tt_hsvt_b10.lib` are the two CI libraries as `fatgate build --sample ci` writes them, and signoff's `[[rebuilt]]` holds each to the CI rebuild. `reports/fits.md`, `reports/ladder.md`, `reports/bias.md`, `reports/devices.md`, `reports/leakage.md`, `reports/histograms.md`, `reports/throughput.md`, `reports/throughput_full.md`, `reports/device_throughput.md`, `reports/rings.md`, `reports/oscfit.md` and `reports/matrix.md` are copies of the reports under `build/reports/`, and the second line of each names the command, commit and date of the run that made it. The pictures under `reports/histograms/` and `reports/matrix/` come from the same runs as `reports/histograms.md` and `reports/matrix.md`.
 
 ## Rings
 

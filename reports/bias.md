@@ -1,6 +1,6 @@
 # Gate-length bias on inv_4
 
-Made by `fatgate build --sample ci` at commit 7319f781cf0c on 2026-12-20 03:42 UTC.
+Made by `fatgate build --sample ci` at commit ba64810fc2ec on 2026-12-20 20:36 UTC.
 
 Every transistor of sky130_fd_sc_hd__inv_4 (extracted netlist) is lengthened by the bias, from its drawn 0.15 um. Delays are 50% delays driving 5 fF from a straight ramp of 53.1 ps (20 to 80%). Input capacitance is the charge drawn from the input source over a full swing divided by VDD, with the output unloaded, at the middle slew of the table index. Changes are against the same flavour without bias.
 

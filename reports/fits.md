@@ -1,6 +1,6 @@
 # Fitted steps
 
-Made by `fatgate build --sample ci` at commit 7319f781cf0c on 2026-12-20 03:42 UTC.
+Made by `fatgate build --sample ci` at commit ba64810fc2ec on 2026-12-20 20:36 UTC.
 
 Each pair shifts the reference device through its fatgate_ copy until its Ion and Ioff match the target device. The study's fit, after its section 3, moves VTH0 alone by `dvt` and minimises the larger of the two logarithmic errors. The proof's fit adds `mu`, a factor on the mobility (`mulu0`), and solves both errors to under 0.1% by Newton iteration. The shift that matches Ion alone is given beside them. Currents are taken at 25 C and 1.8 V, Ioff at the drain terminal with the gate at its source's rail, and abs(Vth) by the constant-current method at 100 nA x W/L with abs(Vds) = 1.8 V.
 

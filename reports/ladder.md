@@ -1,6 +1,6 @@
 # Flavour ladder
 
-Made by `fatgate build --sample ci` at commit 483a6d3e7965 on 2026-12-20 09:34 UTC.
+Made by `fatgate build --sample ci` at commit ba64810fc2ec on 2026-12-20 20:36 UTC.
 
 SVT is the shipped cell (nfet_01v8 with pfet_01v8_hvt) and LVT is nfet_01v8_lvt with pfet_01v8, each called by its kit name. V_S and V_L are the constant-current thresholds (abs(Id) = 100 nA x W/L at abs(Vds) = 1.8 V) of a channel's SVT and LVT devices at the geometry of inv_4's devices, and D = V_S - V_L. Each synthetic rung is the nearest foundry device with VTH0 shifted by `dvt` alone, solved by bisection until its threshold lies within 0.1 mV of its target, as in the study's section 4.1 and Table 2. The shift stays fixed under bias.
 
