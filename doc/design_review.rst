@@ -181,7 +181,7 @@ This table follows "Design review of the fatgate architecture", its sections Fin
      - OpenSTA's ``report_power`` stops without a clock when given ``-activity``, counts ``-density`` per library time unit, and leaves out the net on the input port.
      - high
      - A clock of the predicted period with activity 2 on every net, the open end loaded like the ring, and one stage checked against a hand sum.
-     - ``fatgate rings --sample ci`` in ``.ci/run`` runs ``sta/power.tcl`` on each chain under a propagated clock of the predicted period, with an activity of 2 a period on every driven pin and the tied pins held, and holds the total over VDD within 10% of the ring's mean current. In ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` at commit 9914401 the predictions lay from -1.37% (mux2i_1 at ``tt_hsvt_b10``) to +0.10% (inv_4 at ``tt_svt_b00``), and inv_4's middle stage summed by hand equalled OpenSTA's power of that instance to six digits. OpenSTA 3.1.0 weights every ``internal_power`` group of an output pin alike where the cell holds several, whatever their ``when``, which puts mux2i_1's stage 3.2 to 4.1% above its tied group's own sum (``src/osc/`` tests pin that behaviour).
+     - ``fatgate rings --sample ci`` in ``.ci/run`` runs ``sta/power.tcl`` on each chain under a propagated clock of the predicted period, with an activity of 2 a period on every driven pin and the tied pins held, and holds the total over VDD within 10% of the ring's mean current. In ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` at commit 9914401 the predictions lay from -1.37% (mux2i_1 at ``tt_hsvt_b10``) to +0.10% (inv_4 at ``tt_svt_b00``), and inv_4's middle stage summed by hand equalled OpenSTA's power of that instance to six digits. OpenSTA 3.1.0 weights every ``internal_power`` group of an output pin alike where the cell holds several, whatever their ``when``, which puts mux2i_1's stage 3.2 to 4.1% above its tied group's own sum (``src/osc/`` tests pin that behaviour). xor2_1's rings fail the bound, because OpenSTA weights pin A's ``B`` and ``!B`` groups equally while the ring holds B high, and ``project:unmet:xor2_1_ring_current`` stands in ``signoff/pending``.
    * - M5
      - Release 0.3 had no CI budget, and the planted faults took 999 s of a 2222 s CI run on 2 cores because each rebuilt the whole sample.
      - high

@@ -393,7 +393,7 @@ A missing library, a library whose name is not its corner's, a garbled table, a 
 
 The release build ran at commit 59f5c60 as ``fatgate build --sample full --jobs 8 --bench`` on eight cores, under ``nice`` while CI runs and other builds shared the machine. It ran 159513 simulations with 9265 circuit loads in 5345 s of wall time and 42406 s of worker time, 1198 s a corner on average (1042 s at ``tt_hvt_b06`` to 1781 s at ``tt_slvt_b08``), about 20 core-minutes against the 7.4 measured for the CI sample on two unshared cores at commit 56e041c. Worker time counts a worker's wait for a core, so that figure holds the sharing, and the plan's 260 core-minutes for the matrix has not been measured on unshared cores. ``reports/throughput_full.md`` is that run's report. signoff's arcs check on the candidate libraries passed 13121 of 13122 items in 94 s. The miss was inv_4 at ``tt_lvt_b06``, whose falling delay between grid points at a slew of 1244 ps and 25.03 fF was 32.04 ps against 34.05 ps in ngspice, 2.01 ps short against a bound of 2 ps, and ``fatgate exclude --sample full`` left that cell out of that library. The whole ``signoff run signoff/matrix.toml`` then took 129 s and ended SIGNOFF OPEN, with lock, reference, logic (279 of 279), arcs (13110 of 13110) and goals passed and the liberty check open on that one row of ``signoff/pending``. Every library but that one holds all eight cells, and OpenSTA read every library in the liberty check.
 
-``reports/matrix.md`` and ``reports/matrix/`` are ``fatgate matrix report`` of those libraries. At every cell ``tt_hhvt_b10`` is the slowest corner and the one of least mean leakage. For inv_4 at 5 fF and 53.1 ps, the mean delay runs from 25.17 ps at ``tt_llvt_b00`` to 65.07 ps at ``tt_hhvt_b10`` and the mean leakage from 7662 to 3.149 pW. Above SVT a step up the ladder saves 0.047 to 0.056 pW of inv_4's leakage per picosecond added, while a bias step at the same rungs saves 0.40 to 1.29 pW per picosecond, because the state with A high leaks the same 10.81 pW at HSVT, HVT and HHVT without bias and falls with bias to 6.26 pW at 10%. That is the ladder report's finding that the p-channel rungs above SVT leak alike, since ``pfet_01v8_hvt``'s off-current is mostly gate-induced drain leakage.
+``reports/matrix.md`` and ``reports/matrix/`` are ``fatgate matrix report`` of those libraries. At every cell ``tt_hhvt_b10`` is the slowest corner and the one of least mean leakage. For inv_4 at 5 fF and 53.1 ps, the mean delay runs from 25.17 ps at ``tt_llvt_b00`` to 65.07 ps at ``tt_hhvt_b10`` and the mean leakage from 7662 to 3.149 pW. The step from SVT to HSVT saves 0.047 to 0.056 pW of inv_4's leakage per picosecond added, and each step above HSVT 0.0021 to 0.013 pW, while a bias step at the same rungs saves 0.40 to 1.29 pW per picosecond, because the state with A high leaks the same 10.81 pW at HSVT, HVT and HHVT without bias and falls with bias to 6.26 pW at 10%. That is the ladder report's finding that the p-channel rungs above SVT leak alike, since ``pfet_01v8_hvt``'s off-current is mostly gate-induced drain leakage.
 
 Throughput
 ----------
@@ -845,7 +845,7 @@ The script puts a clock of the predicted period on ``a`` and propagates it, beca
 
 ``src/osc/chain.rs`` fails the prediction on a line that holds "warning" or "error", on a count of design totals or stage rows other than one, on a field that is not a number, on a negative or zero power, and on parts that do not sum to their total within 1e-5. The total power over VDD is the predicted current, which must lie within 10% of the ring's mean supply current, the bound of timed paths, because the prediction rests on the same tables.
 
-OpenSTA weights the energy groups of an output pin by its own rule. In the same probe, with this script's set-up, OpenSTA's power debug output (``sta::set_debug power 2``) gave each of the three groups of Y related to A0, the default group, ``!A1&!S`` and ``A1&!S``, a duty of 1 and a weight of one third, although A1 and S are held low with an activity of 0 and ``A1&!S`` never holds. A stage's internal power is thus the mean of the three groups' energies, where the ring runs in the ``!A1&!S`` state alone. inv_4 has one group and is not affected.
+OpenSTA weights the energy groups of an output pin by its own rule. In the same probe, with this script's set-up, OpenSTA's power debug output (``sta::set_debug power 2``) gave each of the three groups of Y related to A0, the default group, ``!A1&!S`` and ``A1&!S``, a duty of 1 and a weight of one third, although A1 and S are held low with an activity of 0 and ``A1&!S`` never holds. A stage's internal power is thus the mean of the three groups' energies, where the ring runs in the ``!A1&!S`` state alone. inv_4 has one group and is not affected. xor2_1's ring fails this bound at both CI corners, because OpenSTA weights the ``B`` and ``!B`` groups of pin A equally while the ring holds B high, and these groups differ widely, so the release build's ``fatgate rings --sample full`` fails on xor2_1.
 
 Hand checks
 ~~~~~~~~~~~
@@ -859,7 +859,7 @@ Results
 
 The ``full`` sample also writes ``build/reports/rings/CELL.svg`` for each cell, which plots the frequency and the mean supply current of its rings that passed against the rung from LLVT to HHVT, one line for each bias, and the report shows each picture under Pictures. A ring that was not run or that missed leaves a gap in its line, and a cell none of whose rings passed has nothing to plot and stops the command before the report is written. The ``ci`` sample writes no picture, and a run of either sample first removes the pictures of an earlier run.
 
-In ``fatgate rings --sample full --jobs 6`` at commit e04efe4, on the libraries of the release build at commit 59f5c60, 244 of the 245 rings ran and passed in 1084 s of wall time and 6349 s of worker time on six workers that other runs shared. The ring of inv_4 at ``tt_lvt_b06`` was not run, because the build left that cell out of its library (Release build). The predicted periods lay from -7.07% (nand3_2 at ``tt_hsvt_b10``) to +9.02% (mux2i_1 at ``tt_hhvt_b10``) of the rings', with nand2_1 and nand3_2 always short, from -1.80 to -7.07%, and the other cells long. ``fatgate verify rings`` on those 244 rings passed in 1008 s, the largest current difference +0.069% (inv_4 at ``tt_llvt_b00``). That run predates the listing of left-out rings, so it ended with the left-out ring as a miss. ``fatgate rings --sample full --jobs 4`` then ran in the same tree with a binary built at commit 00f7884, which lists it, read all 716 simulations from the cache in 36 s and passed.
+In ``fatgate rings --sample full --jobs 6`` at commit e04efe4, on the libraries of the release build at commit 59f5c60, 244 of the 245 rings ran and passed in 1084 s of wall time and 6349 s of worker time on six workers that other runs shared. That run predates the current check. The ring of inv_4 at ``tt_lvt_b06`` was not run, because the build left that cell out of its library (Release build). The predicted periods lay from -7.07% (nand3_2 at ``tt_hsvt_b10``) to +9.02% (mux2i_1 at ``tt_hhvt_b10``) of the rings', with nand2_1 and nand3_2 always short, from -1.80 to -7.07%, and the other cells long. ``fatgate verify rings`` on those 244 rings passed in 1008 s, the largest current difference +0.069% (inv_4 at ``tt_llvt_b00``). That run predates the listing of left-out rings, so it ended with the left-out ring as a miss. ``fatgate rings --sample full --jobs 4`` then ran in the same tree with a binary built at commit 00f7884, which lists it, read all 716 simulations from the cache in 36 s and passed.
 
 In ``fatgate rings --sample ci --stages 11 --jobs 2 --no-cache`` under two cores (taskset) at commit c37024c, which took 40 s, the predicted period lay +0.05% and +0.44% from inv_4's rings at ``tt_svt_b00`` and ``tt_hsvt_b10``, and +2.75% and +4.87% from mux2i_1's. OpenSTA took the ``!A1&!S`` arc of mux2i_1 at every stage, on the falling edge together with the default arc, whose delay table the tied state sets there. The hand sum of mux2i_1's ring at ``tt_svt_b00`` lay +0.45% from the ring and 2.23% under OpenSTA's period: the hand sum carries the tied state's own falling slew of 61.0 ps, where OpenSTA carries 73.4 ps, the largest of the arcs from A0. inv_4's ring at ``tt_svt_b00`` drew 1.568 times its least current. ``fatgate verify rings`` at the same commit, which took 31 s, held the four currents within 0.05% of its own rings.
 

@@ -26,7 +26,7 @@ Contents
      - built
    * - The ring current predicted from the libraries by OpenSTA's ``report_power`` within 10% of the ring's, with one stage summed by hand
      - ``fatgate rings``
-     - built
+     - built; fails on xor2_1's rings
    * - The threshold fit: one shift a flavour fitted to the frequency and current of measured rings, with synthetic rings at known shifts for CI and the release build
      - ``fatgate osc synth``, ``fatgate osc fit``
      - built
@@ -127,6 +127,9 @@ At the commit of this note, ``signoff/pending`` holds these rows.
    * - ``project:budget:ci_time``
      - CI took 3422 s on 2 cores at commit 48d87ab, against the plan's 45 minutes
      - yes, since the settled energy runs and ``fatgate verify power`` added the most
+   * - ``project:unmet:xor2_1_ring_current``
+     - the current that ``report_power`` predicts for xor2_1's rings fails the bound of 10% of the ring's mean supply current, because OpenSTA weights the ``B`` and ``!B`` groups of pin A equally while the ring holds B high
+     - yes, the ring current predicted from the libraries
    * - ``matrix:liberty:sky130_fd_sc_hd__inv_4/tt_lvt_b06/present``
      - inv_4 left out of the matrix library of ``tt_lvt_b06``, because signoff's arcs check found its falling delay between grid points at a slew of 1244 ps and 25.03 fF 2.01 ps (5.9%) short of ngspice, past the bound of 5% or 2 ps
      - no, the matrix of release 0.2
